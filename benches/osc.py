@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+"""Oscillator bench: free-running frequency of every band at both fine ends."""
+
+import csv
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from jolic.measure import RawFileError, read_raw, rising_edges  # noqa: E402
+
+BANDS = range(32)
+FINE_ENDS = (63, 0)
+SETTLE_EDGES = 1
+MEASURED_EDGES = 6
+STEPS_PER_CYCLE = 50
+SCOUT_WINDOW = 6e-9
+SCOUT_STEP = 12e-12
+SPREAD_LIMIT = 0.02
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"missing environment: {', '.join(missing)}")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+            folder, float(os.environ["SIGNOFF_VDD"]))
+
+
+def raw_name(band, fine):
+    return f"osc_b{band:02d}_f{fine:02d}.raw"
+
+
+def deck(header, netlist, folder, vdd):
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    lines = ["* jolic oscillator bench: every band at both fine ends",
+             f'.include "{header}"',
+             f'.include "{netlist}"',
+             f'.include "{ROOT / "spice/dco.spice"}"',
+             f'.include "{cells}"',
+             ".option method=trap",
+             "",
+             "* supplies, the ring on its own source for its current",
+             "vsupply vdd 0 {vdd}",
+             "vring vdd_ring 0 {vdd}",
+             "",
+             "* bias, enabled through a kit buffer",
+             "vbias_en bias_en_src 0 {vdd}",
+             "xb_bias_en bias_en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2",
+             "xbias bias_en vbn vdd 0 bias",
+             "* estimated wire, 200 um bias spine",
+             "cw_vbn vbn 0 20f",
+             "",
+             "* oscillator",
+             "xdco p0 p1 p2 p3 p4 p5 p6 p7 inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7",
+             "+ fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b",
+             "+ vbn vdd_ring 0 dco",
+             "",
+             "* injection lines held low through kit resistors, near the pulse generator's drive"]
+    lines += [f"xhold{k} inj{k} 0 0 sky130_fd_pr__res_high_po_1p41 l=1" for k in range(8)]
+    lines += ["* estimated wire, 100 um a line from the pulse generator"]
+    lines += [f"cw_inj{k} inj{k} 0 10f" for k in range(8)]
+    lines += ["", "* code lines through kit buffers"]
+    for bit in range(5):
+        lines.append(f"vcoarse{bit} coarse{bit} 0 0")
+        lines.append(f"xb_coarse{bit} coarse{bit} 0 0 vdd vdd coarse{bit}_b sky130_fd_sc_hd__buf_2")
+    for bit in range(6):
+        lines.append(f"vfine{bit} fine{bit} 0 0")
+        lines.append(f"xb_fine{bit} fine{bit} 0 0 vdd vdd fine{bit}_b sky130_fd_sc_hd__buf_2")
+    lines += ["", "* phase buffers, each into four lane samplers and 60 fF of wire"]
+    for k in range(8):
+        lines.append(f"xphase{k} p{k} p{(k + 4) % 8} phase{k} tap{k} vdd 0 vbn phase_buffer")
+        lines.append(f"cw_phase{k} phase{k} 0 60f")
+        lines.append(f"cw_tap{k} tap{k} 0 5f")
+        lines += [f"xlane{k}_{lane} phase{k} vdd 0 lane_sampler" for lane in range(4)]
+
+    # The ring's balanced point is a valid operating point, so each run starts from a snapshot of
+    # the running ring. Near its full amplitude it settles in a few cycles even where the loop
+    # gain is low (slow corner, top band).
+    snapshot = " ".join(f"v(p{k})={vdd - 0.33 + 0.25 * np.cos(2 * np.pi * k / 8):.3f}" for k in range(8))
+    lines += ["", f".ic {snapshot}", "", ".control", "set num_threads=1"]
+    cycles = SETTLE_EDGES + MEASURED_EDGES + 1
+
+    # A short scout run at the fastest code gives the first period at any corner.
+    lines += ["", "* scout"]
+    lines += [f"alter vfine{bit} dc = {vdd:g}" for bit in range(6)]
+    lines += [f"tran {SCOUT_STEP:g} {SCOUT_WINDOW:g} 0 {SCOUT_STEP:g}",
+              "let ring = v(p0)-v(p4)",
+              "meas tran first when ring=0 rise=2",
+              "meas tran last when ring=0 rise=4",
+              "let measured = (last-first)/2",
+              "set period_value = $&measured",
+              "destroy all",
+              "let period = $period_value"]
+    for band in BANDS:
+        for fine in FINE_ENDS:
+            lines += ["", f"* band {band}, fine {fine}"]
+            lines += [f"alter vcoarse{bit} dc = {vdd * ((band >> bit) & 1):g}" for bit in range(5)]
+            lines += [f"alter vfine{bit} dc = {vdd * ((fine >> bit) & 1):g}" for bit in range(6)]
+
+            # The window is sized from the period of the run before, taken from early edges so
+            # that a short run still updates it. Fine 0 follows fine 63 of the same band and
+            # runs up to a quarter slower. The raw file alone judges each run.
+            spare = 1.3 if fine == 0 else 1.1
+            lines += [f"let step = period/{STEPS_PER_CYCLE}",
+                      f"let stop = period*{cycles * spare:g}",
+                      "tran $&step $&stop 0 $&step",
+                      f"write {folder / raw_name(band, fine)} v(p0) v(p4) v(phase0)",
+                      "meas tran ring_current avg i(vring) from=$&period",
+                      f"echo ring_current {band} {fine} $&ring_current",
+                      "let ring = v(p0)-v(p4)",
+                      "meas tran first when ring=0 rise=2",
+                      "meas tran last when ring=0 rise=4",
+                      "let measured = (last-first)/2",
+                      "set period_value = $&measured",
+                      "destroy all",
+                      "let period = $period_value"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def frequency(path, vdd):
+    """Ring frequency in MHz from phase 0 of the ring, with a check that the buffered phase 0 follows it."""
+    try:
+        trace = read_raw(path)
+    except (OSError, RawFileError) as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    edges = rising_edges(trace["time"], trace["v(p0)"] - trace["v(p4)"], 0.0)
+    if len(edges) < SETTLE_EDGES + MEASURED_EDGES:
+        raise BenchError(f"{path.name}: {len(edges)} rising edges of phase 0, ring not oscillating")
+    settled = edges[SETTLE_EDGES:]
+    periods = np.diff(settled)
+    if np.ptp(periods) > SPREAD_LIMIT * np.mean(periods):
+        raise BenchError(f"{path.name}: period not settled, spread {np.ptp(periods) / np.mean(periods):.1%}")
+
+    # The buffer's detector is AC coupled and takes tens of nanoseconds to centre, which moves its
+    # edges by a few percent of a period over this window. We therefore time the ring itself and
+    # only ask that the buffered phase 0 toggles once for every ring cycle.
+    buffered = rising_edges(trace["time"], trace["v(phase0)"], vdd / 2)
+    count = np.count_nonzero(buffered > settled[0])
+    if abs(count - (len(settled) - 1)) > 2:
+        raise BenchError(f"{path.name}: buffered phase 0 has {count} edges against {len(settled) - 1} ring cycles")
+    slope = np.polyfit(np.arange(len(settled)), settled, 1)[0]
+    return 1e-6 / slope
+
+
+def least_overlap(table):
+    """Least overlap of adjacent bands, as a share of the wider of their two fine ranges."""
+    worst = None
+    for band in BANDS[:-1]:
+        upper = (table[band, 0], table[band, 63])
+        lower = (table[band + 1, 0], table[band + 1, 63])
+        if upper[1] <= upper[0] or lower[1] <= lower[0]:
+            raise BenchError(f"fine code does not raise the frequency in band {band} or {band + 1}")
+        shared = min(upper[1], lower[1]) - max(upper[0], lower[0])
+        share = 100 * shared / max(upper[1] - upper[0], lower[1] - lower[0])
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def main():
+    header, netlist, folder, vdd = environment()
+    deck_path = folder / "osc.sp"
+    deck_path.write_text(deck(header, netlist, folder, vdd))
+    for band in BANDS:
+        for fine in FINE_ENDS:
+            (folder / raw_name(band, fine)).unlink(missing_ok=True)
+
+    with open(folder / "osc.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'osc.log'}")
+
+    table = {(band, fine): frequency(folder / raw_name(band, fine), vdd) for band in BANDS for fine in FINE_ENDS}
+    with open(folder / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "fine", "mhz"])
+        for band in BANDS:
+            for fine in sorted(FINE_ENDS):
+                writer.writerow([band, fine, f"{table[band, fine]:.3f}"])
+
+    # Ring current, for the record only
+    currents = []
+    for line in (folder / "osc.log").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "ring_current":
+            try:
+                currents.append(-float(words[3]))
+            except ValueError:
+                pass
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "osc_summary.txt", "w") as handle:
+        if currents:
+            handle.write(f"ring current {np.mean(currents) * 1e3:.3f} mA, power {np.mean(currents) * vdd * 1e3:.3f} mW\n")
+        handle.write(f"ngspice cpu time {cpu.ru_utime + cpu.ru_stime:.1f} s\n")
+
+    overlap = least_overlap(table)
+    print(f"fmin_mhz = {min(table.values()):.2f}")
+    print(f"fmax_mhz = {max(table.values()):.2f}")
+    print(f"overlap_pct = {overlap:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"osc: {error}", file=sys.stderr)
+        sys.exit(1)

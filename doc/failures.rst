@@ -1,0 +1,101 @@
+Design failures
+===============
+
+Each failure met while building jolic, with its cause and the fix taken. Blocks first, then the benches and
+tools.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - block
+     - failure
+     - cause
+     - fix
+   * - bias
+     - At the fast corner the reference stuck at 3.5 uA with the start-up branch still on.
+     - The start-up sense inverter tripped above the settled ``vbn``.
+     - A stronger 2/0.15 sense nfet, a 0.42/8 pull-up and a weaker kick device. It now trips at 0.55 to 0.65 V.
+   * - bias
+     - Settling took 364 ns at the slow corner.
+     - One 25 uA unit slewed about 2 pF of mirror gates.
+     - The core runs at 50 uA with the resistor halved, and settles in 209 ns.
+   * - bias
+     - The first estimate of the ``vbn`` load was 0.3 pF.
+     - 164 mirror units measure 2.0 pF.
+     - Benches load ``vbn`` with real mirror units.
+   * - pulsegen
+     - The first width line gave 560 ps at code 0.
+     - Switched-off capacitors still loaded the node through their junctions.
+     - A series switch to a pfet gate capacitor for each unit.
+   * - pulsegen
+     - The shortest full-swing pulse stayed near 60 ps.
+     - Slow pfet edges on the shared nets and a three-device stack.
+     - A separate pull-down on each line ends the pulse. Code 0 now gives 45 ps at 94 % of the supply at typical.
+   * - pulsegen
+     - A deselected line glitched to 0.25 V at its first edge.
+     - Charge sharing with a floating stack node.
+     - A small precharge pfet, which leaves 65 mV.
+   * - refbuf
+     - The first buffer (2/1 then 6/3) gave 148 ps of delay and a 96 ps edge.
+     - Too small for its load.
+     - 8/4 then 20/8, 97 ps at typical.
+   * - control logic
+     - The drift search settled on a x21 alias when the target lay outside every band, then looped.
+     - No count check before injection.
+     - A verify count after the drift search, which ends in ``cal_fail``.
+   * - control logic
+     - The tracking loop went unstable at beta 0.3 in x16.
+     - The proportional gain was too large.
+     - Default gains of 2^-7 and 2^-8, scaled by the measured fine gain.
+   * - control logic
+     - Lock was never declared.
+     - The sigma-delta dither moved the residue over -3 to +2, wider than a threshold of 2.
+     - The default lock threshold is 4.
+   * - control logic
+     - A reference change before the mode write forced a full cold start.
+     - The count check raised a loss of lock.
+     - Phase and count losses hold the codes and run the relock counts. Only a rail or the time-out recalibrates.
+   * - control logic
+     - The flow misses setup by 7.5 ns at the slow corner.
+     - The tracking filter, the band decision and the count decode each run in one reference cycle.
+     - Register stages are being added. Until they are, the slack rows stay open.
+
+Benches and tools
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - where
+     - failure
+     - cause
+     - fix
+   * - benches
+     - ngspice failed its last time step, with trap integration, whenever a code line had switched during the
+       run.
+     - Trap rings after a switch puts a capacitor on a node, and the ringing defeats the last step.
+     - The model and loop benches integrate with Gear. The oscillator bench keeps trap, because it never
+       switches a code during a run.
+   * - benches
+     - The band search reported a ring that was not oscillating.
+     - The ring needs about 4 ns to start from its kick, and a slow band shows few edges in a short window.
+     - A lead before the first setting, 10 ns windows, and two edges as the least to time a band.
+   * - logic in ngspice
+     - One reference edge counted as two clock edges in the logic.
+     - An ``adc_bridge`` with separate low and high thresholds passes through the unknown state, and 0 to x and
+       x to 1 are both rising edges in Verilog.
+     - Equal thresholds at half the supply.
+   * - logic in ngspice
+     - A 43-bit input vector came back garbled.
+     - The Icarus co-simulation library holds each port in one 32-bit word.
+     - Two input vectors.
+   * - loop bench
+     - The whole transistor loop would take well over an hour a corner.
+     - The deck has about 1,900 devices and 10,000 equations. Its expansion alone takes over a minute, and a
+       time point costs 40 to 90 ms.
+     - The two runs that the plan keeps ready. See the loop bench in the datasheet.

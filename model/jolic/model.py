@@ -1,0 +1,184 @@
+"""Phase-domain model of the injection-locked ring, one update per reference period."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+@dataclass
+class Plant:
+    f_ref: float
+    n_mult: int
+    beta: float
+    fine_codes: np.ndarray
+    drift: np.ndarray
+    tdc_lsb: float
+    tdc_offset: float = 0.0
+    tdc_mid: int = 16
+    tdc_stages: int = 32
+    lock_offset: float = 0.0
+
+    @property
+    def period(self):
+        return 1.0 / (self.f_ref * self.n_mult)
+
+    def drift_at(self, code):
+        return float(np.interp(code, self.fine_codes, self.drift))
+
+    def drift_gain(self):
+        slope = np.polyfit(self.fine_codes, self.drift, 1)[0]
+        return float(slope)
+
+    def next_error(self, error, code, noise=0.0):
+        # e[k+1] = (1 - beta) (e[k] - e_lock) + e_lock + D(c[k]) + n[k], e taken before the pulse
+        return ((1.0 - self.beta) * (error - self.lock_offset) + self.lock_offset
+                + self.drift_at(code) + noise)
+
+    def tdc_code(self, error):
+        code = int(np.floor((error + self.tdc_offset) / self.tdc_lsb + 0.5)) + self.tdc_mid
+        return min(max(code, 0), self.tdc_stages)
+
+    def sampled_phase(self, error):
+        return int(np.floor(8.0 * error / self.period + 0.5)) % 8
+
+
+@dataclass
+class LoopFilter:
+    """Bit-true copy of the tracking filter in rtl/loop_filter.sv, one call per reference cycle.
+
+    The RTL registers the scaled gain terms first, then updates the integrator and the total
+    together, and its sigma-delta stage makes the fine code from the total on the edge after. So
+    update(residue) returns the fine code of the edge that samples that residue, which carries the
+    residue of two calls before. load(code) leaves the state of a load held for three cycles or more.
+    """
+
+    kp_shift: int
+    ki_shift: int
+    kp_mantissa: int = 8
+    ki_mantissa: int = 8
+    frac_bits: int = 12
+    fine_max: int = 63
+    integrator: int = 0
+    sigma_delta: int = 0
+    history: list = field(default_factory=list)
+
+    # Edges from a residue to the fine code it reaches, beyond the one of a single-stage filter
+    LATENCY = 2
+
+    def __post_init__(self):
+        self.ki_term = 0
+        self.kp_term = 0
+        self.running = False
+        self.loading = False
+        self.load_value = 0
+        self.load_total = False
+        self.total = self.integrator
+        self.fine = self.integrator >> self.frac_bits
+
+    def _clamp(self, value):
+        return min(max(value, 0), self.fine_max << self.frac_bits)
+
+    def _scale(self, residue, mantissa, shift):
+        # mantissa/8 * 2^-shift codes a step, rounded down like the arithmetic shift in the RTL
+        return ((residue * mantissa) << self.frac_bits) >> (shift + 3)
+
+    def load(self, code):
+        # the preset register holds the fraction in 1/256 of a code
+        whole = int(np.floor(code))
+        fraction = min(int(round((code - whole) * 256)), 255)
+        value = self._clamp((whole << self.frac_bits) + (fraction << (self.frac_bits - 8)))
+        self.integrator = self.total = self.load_value = value
+        self.ki_term = self.kp_term = 0
+        self.running = False
+        self.loading = self.load_total = True
+        self.sigma_delta = 0
+        self.fine = value >> self.frac_bits
+
+    def update(self, residue):
+        return self._edge(residue, running=True)
+
+    def hold(self):
+        """One edge with neither run nor load: the integrator holds and the dither goes on."""
+        return self._edge(0, running=False)
+
+    def _edge(self, residue, running):
+        scale = 1 << self.frac_bits
+
+        # Sigma-delta stage
+        if self.load_total:
+            self.sigma_delta = 0
+            self.fine = self.total >> self.frac_bits
+        else:
+            whole, fraction = divmod(self.total, scale)
+            self.sigma_delta += fraction
+            carry = 0
+            if self.sigma_delta >= scale:
+                self.sigma_delta -= scale
+                carry = 1
+            self.fine = min(whole + carry, self.fine_max)
+
+        # Integrator and total stage
+        self.load_total = self.loading
+        if self.loading:
+            self.integrator = self.total = self.load_value
+        elif self.running:
+            self.integrator = self._clamp(self.integrator + self.ki_term)
+            self.total = self._clamp(self.integrator + self.kp_term)
+        else:
+            self.total = self.integrator
+
+        # Gain term stage
+        self.ki_term = self._scale(residue, self.ki_mantissa, self.ki_shift)
+        self.kp_term = self._scale(residue, self.kp_mantissa, self.kp_shift)
+        self.running = running
+        self.loading = False
+        return self.fine
+
+
+def simulate(plant, loop, cycles, error0, fine0, ref_steps=None, tracking=True):
+    """Run the model for a number of reference periods; ref_steps maps period index to a
+    reference phase step in seconds (positive = reference later)."""
+    ref_steps = ref_steps or {}
+    loop.load(fine0)
+    error = error0
+    code = int(np.floor(fine0))
+    errors, codes, residues = [], [], []
+    for k in range(cycles):
+        error -= ref_steps.get(k, 0.0)
+        residue = plant.tdc_code(error) - plant.tdc_mid
+        errors.append(error)
+        residues.append(residue)
+        codes.append(code)
+        if tracking:
+            code = loop.update(residue)
+        error = plant.next_error(error, fine0 if not tracking else code)
+    return np.array(errors), np.array(codes), np.array(residues)
+
+
+def injection_transfer(beta, f_ref, freq):
+    """Transfer of reference phase to output phase through the pulses, H(f)."""
+    z = np.exp(-2j * np.pi * np.asarray(freq) / f_ref)
+    return beta / (1.0 - (1.0 - beta) * z)
+
+
+def tracking_bandwidth(plant, loop, points=4000):
+    """-3 dB frequency of the tracking loop, from reference phase to the fine-code correction."""
+    f_ref = plant.f_ref
+    freq = np.logspace(np.log10(f_ref * 1e-5), np.log10(f_ref / 2.0), points)
+    z = np.exp(2j * np.pi * freq / f_ref)
+    gain_drift = plant.drift_gain()
+    beta = plant.beta
+    # residue per unit of error, fine code per residue (PI), error per drift
+    tdc = 1.0 / plant.tdc_lsb
+    ki = loop.ki_mantissa / 8 * 2.0 ** -loop.ki_shift
+    kp = loop.kp_mantissa / 8 * 2.0 ** -loop.kp_shift
+    controller = (ki / (z - 1.0) * z + kp) * z ** -loop.LATENCY
+    plant_path = 1.0 / (z - (1.0 - beta))
+    open_loop = -gain_drift * tdc * controller * plant_path
+    closed = open_loop / (1.0 + open_loop)
+    magnitude = np.abs(closed)
+    low = magnitude[0]
+    below = np.nonzero(magnitude < low / np.sqrt(2.0))[0]
+    if len(below) == 0:
+        raise ValueError("tracking loop has no -3 dB point below f_ref/2")
+    return float(freq[below[0]])

@@ -1,0 +1,78 @@
+"""Deck plumbing for the benches: the corner from the sign-off tool, kit cells, ngspice runs."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment():
+    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by the sign-off tool: missing " + ", ".join(missing))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                  float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
+                  Path(os.environ["SIGNOFF_NETLIST"]), folder)
+
+
+def kit_cells(folder, names):
+    """Copy the named standard cells out of the kit into the run folder."""
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / KIT_CELLS
+    text = source.read_text()
+    lines = []
+    for name in names:
+        match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S)
+        if not match:
+            raise SimulationError(f"kit cell {name} not found in {source}")
+        lines.append(match.group(0))
+    path = Path(folder) / "kit_cells.spice"
+    path.write_text("* copied from the kit at run time\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def includes(corner, *decks):
+    lines = [f".include {corner.header}", f".include {corner.netlist}",
+             f".include {kit_cells(corner.folder, ['sky130_fd_sc_hd__buf_2'])}"]
+    lines += [f".include {ROOT / 'spice' / deck}" for deck in decks]
+    # Gear, because trap rings after a code line switches a capacitor and then fails its last step
+    lines.append(".option num_threads=1 method=gear")
+    return "\n".join(lines)
+
+
+def run(deck, name, folder):
+    """Run one deck in batch mode; the raw file is written by the deck's own control block."""
+    folder = Path(folder)
+    path = folder / f"{name}.spice"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    fatal = [line for line in text.splitlines()
+             if re.search(r"\berror\b|singular matrix|timestep too small|aborted", line, re.I)
+             and "error=" not in line.lower()]
+    if status != 0 or fatal:
+        raise SimulationError(f"ngspice failed on {path} (exit {status}): " + "; ".join(fatal[:3]))
+    return text

@@ -1,0 +1,645 @@
+// Start-up, calibration and relock sequencer
+//
+// After the bias settles, the band and the top three fine bits are searched by counting the
+// prescaler against the reference, then all six fine bits on the drift of the sampled phase, with
+// injection off. Injection then comes on, the select is moved onto the lock window, the width is
+// trimmed to a zero residue and tracking takes over. A mode change or a loss of lock holds the codes
+// and counts until the count matches again, and only a rail, a missed first lock or 64 failed
+// counts restart the searches. The preset bit skips the searches and tracks from the preset codes.
+module sequencer #(
+    parameter int BIAS_CYCLES = 200
+) (
+    input  logic               clk,
+    input  logic               rst_n,
+
+    input  logic               enable,
+    input  logic               mode,
+    input  logic               preset,
+    input  logic               start,
+    input  logic               relock,
+    input  logic               band_override,
+    input  logic        [4:0]  band_register,
+    input  logic               pulse_override,
+    input  logic        [2:0]  sel_register,
+    input  logic        [3:0]  width_register,
+    input  logic        [3:0]  window,
+    input  logic        [5:0]  preset_fine,
+    input  logic        [7:0]  preset_fraction,
+
+    input  logic signed [3:0]  sector,
+    input  logic               in_window,
+    input  logic signed [5:0]  residue,
+    input  logic               count_done,
+    input  logic        [11:0] count,
+    input  logic        [5:0]  filter_code,
+    input  logic               loss,
+    input  logic               loss_retune,
+
+    output logic        [3:0]  state,
+    output logic        [4:0]  coarse,
+    output logic        [2:0]  sel,
+    output logic        [3:0]  width,
+    output logic               load,
+    output logic        [5:0]  load_code,
+    output logic        [11:0] load_fraction,
+    output logic               run,
+    output logic               count_start,
+    output logic        [3:0]  count_length,
+    output logic        [11:0] expected,
+    output logic               inj_en,
+    output logic               pre_en,
+    output logic               bias_en,
+    output logic               tracking,
+    output logic signed [2:0]  gain_adjust,
+    output logic               cal_done,
+    output logic               cal_fail,
+    output logic               lol
+);
+
+    typedef enum logic [3:0] {
+        IDLE         = 4'd0,
+        BIAS         = 4'd1,
+        COARSE       = 4'd2,
+        NEIGHBOUR    = 4'd3,
+        FINE_COUNT   = 4'd4,
+        DRIFT        = 4'd5,
+        INJECT       = 4'd6,
+        SELECT       = 4'd7,
+        TRIM         = 4'd8,
+        TRACK        = 4'd9,
+        RELOCK       = 4'd10,
+        RELOCK_DRIFT = 4'd11,
+        PRESET       = 4'd12,
+        VERIFY       = 4'd13,
+        FAIL         = 4'd15
+    } state_t;
+
+    typedef enum logic [1:0] {
+        SETTLE,
+        MEASURE,
+        DECIDE
+    } step_t;
+
+    localparam logic [7:0]  BIAS_LAST = 8'(BIAS_CYCLES > 0 ? BIAS_CYCLES - 1 : 0);
+    localparam logic [7:0]  SETTLE_LAST = 8'd7;
+    localparam logic [7:0]  INJECT_LAST = 8'd47;
+    localparam logic [7:0]  TRIM_SETTLE_LAST = 8'd39;
+    localparam logic [7:0]  DRIFT_LAST = 8'd31;
+    localparam logic [7:0]  AVERAGE_LAST = 8'd7;
+    localparam logic [4:0]  DRIFT_MEASUREMENTS = 5'd24;
+    localparam logic [6:0]  RELOCK_TRIES = 7'd64;
+
+    state_t state_q;
+    step_t  step;
+    logic [7:0]  timer;
+
+    logic [4:0]  band_cal;
+    logic [4:0]  band_result;
+    logic [2:0]  bit_index;
+    logic        kept_valid;
+    logic [12:0] error_kept;
+    logic [12:0] error_rejected;
+    logic [12:0] error_measured;
+    logic        at_or_above;
+    logic        at_or_below;
+    logic        relock_near;
+    logic [5:0]  fine_search;
+    logic [2:0]  fine_step;
+    logic [1:0]  last_sign;
+    logic [4:0]  measurements;
+    logic        band_retry;
+    logic [2:0]  sel_cal;
+    logic [3:0]  width_cal;
+    logic [1:0]  select_tries;
+    logic [6:0]  relock_tries;
+    logic        relocking;
+    logic signed [8:0] drift;
+    logic signed [8:0] residue_sum;
+    logic signed [3:0] sector_previous;
+    logic signed [8:0] drift_first;
+    logic [5:0]  code_first;
+    logic [8:0]  drift_change;
+    logic        gain_update;
+    logic        enable_previous;
+
+    // Count windows
+    // The window register is log2 of the x8 window, and x16 halves it, so both modes expect the
+    // same count. Relock counts over half a window until the count matches the new multiple. The
+    // lengths, the targets and the two neighbours of the half target are registered, so a window or
+    // mode write takes effect a cycle later.
+    logic [3:0]  window_used;
+    logic [3:0]  length_full;
+    logic [11:0] expected_full;
+    logic [11:0] expected_half;
+    logic [12:0] half_low;
+    logic [12:0] half_high;
+
+    always_comb
+        if (window < 4'd4)
+            window_used = 4'd4;
+        else if (window > 4'd11)
+            window_used = 4'd11;
+        else
+            window_used = window;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            length_full <= 4'd4;
+            expected_full <= 12'd4;
+            expected_half <= 12'd2;
+            half_low <= 13'd1;
+            half_high <= 13'd3;
+        end else begin
+            length_full <= window_used - 4'(mode);
+            expected_full <= 12'd1 << (window_used - 4'd2);
+            expected_half <= 12'd1 << (window_used - 4'd3);
+            half_low <= (13'd1 << (window_used - 4'd3)) - 13'd1;
+            half_high <= (13'd1 << (window_used - 4'd3)) + 13'd1;
+        end
+
+    assign count_length = (state_q == RELOCK) ? length_full - 4'd1 : length_full;
+    assign expected = (state_q == RELOCK) ? expected_half : expected_full;
+
+    // Phase drift per cycle, unwrapped modulo eight sectors
+    logic signed [2:0] sector_step;
+    assign sector_step = 3'(sector - sector_previous);
+
+    // Distance of a count from its target
+    function automatic logic [12:0] distance(input logic [11:0] value, input logic [11:0] target);
+        return (value >= target) ? 13'(value - target) : 13'(target - value);
+    endfunction
+
+    // Search decisions
+    // The comparisons of a count with its target are registered with the count, so a decision reads
+    // only flops. The coarse search keeps the distance of each count rather than the count.
+    logic        keep;
+    logic [4:0]  result;
+    logic        valid;
+    logic [12:0] rejected;
+    logic        lower;
+    logic [5:0]  fine_kept;
+    logic        slow;
+    logic [1:0]  sign;
+    logic        flipped;
+    logic [2:0]  next_step;
+    logic [3:0]  width_kept;
+    logic        rail_slow;
+    logic        band_fail;
+    logic [4:0]  band_next;
+    logic        hold;
+
+    always_comb begin
+        keep = at_or_above;
+        result = keep ? band_cal : band_result;
+        valid = kept_valid || keep;
+        rejected = keep ? error_rejected : error_measured;
+        lower = (keep ? error_measured : error_kept) <= rejected;
+
+        fine_kept = at_or_below ? fine_search : fine_search & ~(6'd1 << (bit_index + 3'd3));
+
+        slow = drift > 0;
+        sign = slow ? 2'b01 : 2'b11;
+        flipped = (last_sign != 2'b00) && (sign != last_sign);
+        next_step = flipped ? fine_step >> 1 : fine_step;
+
+        width_kept = (residue_sum > 0) ? width_cal & ~(4'd1 << bit_index) : width_cal;
+
+        rail_slow = (state_q == VERIFY) ? !at_or_above : slow;
+        band_fail = band_retry || band_override || (rail_slow && coarse == 5'd0)
+                    || (!rail_slow && coarse == 5'd31);
+        band_next = rail_slow ? coarse - 5'd1 : coarse + 5'd1;
+
+        hold = !start && ((relock && (state_q == TRACK || relocking))
+                          || (!relock && loss && inj_en && !loss_retune));
+    end
+
+    // Fine gain from the first step of the drift search
+    // At the nominal fine step of 0.2 %, a four-code step changes the drift over 32 cycles by 16
+    // sectors in x8 and 32 in x16. Each octave away from that moves both gain shifts by one, so the
+    // tracking bandwidth does not follow the fine gain from corner to corner. The drift change is
+    // registered, so the gain is written the cycle after the decision that calls for it.
+    logic [9:0]  drift_scaled;
+    logic [3:0]  octave;
+    logic signed [4:0] octave_offset;
+    logic signed [2:0] gain_next;
+
+    always_comb begin
+        drift_scaled = 10'(drift_change) + 10'(drift_change >> 1);
+        octave = '0;
+        for (int i = 0; i < 10; i++)
+            if (drift_scaled[i])
+                octave = 4'(i);
+        octave_offset = 5'(octave) - 5'sd4 - 5'(mode);
+        gain_next = (octave_offset > 5'sd3) ? 3'sd3 : (octave_offset < -5'sd4) ? -3'sd4 : 3'(octave_offset);
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state_q <= IDLE;
+            step <= SETTLE;
+            timer <= '0;
+            band_cal <= 5'd16;
+            band_result <= '0;
+            bit_index <= '0;
+            kept_valid <= 1'b0;
+            error_kept <= '0;
+            error_rejected <= '0;
+            error_measured <= '0;
+            at_or_above <= 1'b0;
+            at_or_below <= 1'b0;
+            relock_near <= 1'b0;
+            fine_search <= 6'd32;
+            fine_step <= 3'd4;
+            last_sign <= 2'b00;
+            measurements <= '0;
+            band_retry <= 1'b0;
+            sel_cal <= 3'd4;
+            width_cal <= 4'd8;
+            select_tries <= '0;
+            relock_tries <= '0;
+            relocking <= 1'b0;
+            drift <= '0;
+            residue_sum <= '0;
+            sector_previous <= '0;
+            drift_first <= '0;
+            code_first <= '0;
+            drift_change <= '0;
+            gain_update <= 1'b0;
+            gain_adjust <= '0;
+            enable_previous <= 1'b0;
+            count_start <= 1'b0;
+            cal_done <= 1'b0;
+            cal_fail <= 1'b0;
+            lol <= 1'b0;
+        end else begin
+            count_start <= 1'b0;
+            sector_previous <= sector;
+            enable_previous <= enable;
+            drift_change <= (drift >= drift_first) ? 9'(drift - drift_first) : 9'(drift_first - drift);
+            gain_update <= 1'b0;
+            if (gain_update)
+                gain_adjust <= gain_next;
+
+            if (!enable) begin
+                state_q <= IDLE;
+                cal_done <= 1'b0;
+                cal_fail <= 1'b0;
+                lol <= 1'b0;
+            end else if (start || relock || !enable_previous || (loss && inj_en)) begin
+                // Restart paths
+                // A changed reference breaks lock before the mode write if it comes first, so a loss
+                // of lock holds the codes like a relock and the write then continues that relock.
+                if (start)
+                    lol <= 1'b0;
+                else if (loss && inj_en)
+                    lol <= 1'b1;
+                cal_done <= 1'b0;
+                cal_fail <= 1'b0;
+                band_retry <= 1'b0;
+                relocking <= 1'b0;
+                step <= SETTLE;
+                timer <= '0;
+
+                if (!hold)
+                    gain_adjust <= '0;
+
+                if (hold) begin
+                    state_q <= RELOCK;
+                    relock_tries <= '0;
+                    relocking <= 1'b1;
+                end else if (state_q == IDLE || state_q == BIAS)
+                    state_q <= BIAS;
+                else if (preset)
+                    state_q <= PRESET;
+                else if (band_override) begin
+                    state_q <= FINE_COUNT;
+                    bit_index <= 3'd2;
+                    fine_search <= 6'b100_100;
+                end else begin
+                    state_q <= COARSE;
+                    bit_index <= 3'd4;
+                    band_result <= '0;
+                    band_cal <= 5'b10000;
+                    kept_valid <= 1'b0;
+                    fine_search <= 6'd32;
+                end
+            end else begin
+                case (state_q)
+                    IDLE: state_q <= BIAS;
+
+                    BIAS:
+                        if (timer >= BIAS_LAST) begin
+                            timer <= '0;
+                            step <= SETTLE;
+                            if (preset)
+                                state_q <= PRESET;
+                            else if (band_override) begin
+                                state_q <= FINE_COUNT;
+                                bit_index <= 3'd2;
+                                fine_search <= 6'b100_100;
+                            end else begin
+                                state_q <= COARSE;
+                                bit_index <= 3'd4;
+                                band_result <= '0;
+                                band_cal <= 5'b10000;
+                                kept_valid <= 1'b0;
+                                fine_search <= 6'd32;
+                            end
+                        end else
+                            timer <= timer + 8'd1;
+
+                    // Count measurements
+                    COARSE, NEIGHBOUR, FINE_COUNT, RELOCK, VERIFY:
+                        case (step)
+                            SETTLE:
+                                if (timer == SETTLE_LAST) begin
+                                    timer <= '0;
+                                    step <= MEASURE;
+                                    count_start <= 1'b1;
+                                end else
+                                    timer <= timer + 8'd1;
+
+                            MEASURE:
+                                if (count_done && !count_start) begin
+                                    at_or_above <= count >= expected_full;
+                                    at_or_below <= count <= expected_full;
+                                    error_measured <= distance(count, expected_full);
+                                    relock_near <= ({1'b0, count} == half_low) || (count == expected_half)
+                                                   || ({1'b0, count} == half_high);
+                                    step <= DECIDE;
+                                end
+
+                            DECIDE: begin
+                                step <= SETTLE;
+                                case (state_q)
+                                    // Highest (slowest) band still at or above the target
+                                    COARSE: begin
+                                        band_result <= result;
+                                        kept_valid <= valid;
+                                        if (keep)
+                                            error_kept <= error_measured;
+                                        else
+                                            error_rejected <= error_measured;
+
+                                        if (bit_index != 3'd0) begin
+                                            bit_index <= bit_index - 3'd1;
+                                            band_cal <= result | (5'd1 << (bit_index - 3'd1));
+                                        end else if (!valid || result == 5'd31) begin
+                                            band_cal <= result;
+                                            state_q <= FINE_COUNT;
+                                            bit_index <= 3'd2;
+                                            fine_search <= 6'b100_100;
+                                        end else if (!result[0]) begin
+                                            // The last trial was the next band, so its count is known
+                                            band_cal <= lower ? result : result + 5'd1;
+                                            state_q <= FINE_COUNT;
+                                            bit_index <= 3'd2;
+                                            fine_search <= 6'b100_100;
+                                        end else begin
+                                            band_cal <= result + 5'd1;
+                                            state_q <= NEIGHBOUR;
+                                        end
+                                    end
+
+                                    // Keep the band whose count lies nearer the target at mid fine code
+                                    NEIGHBOUR: begin
+                                        if (error_kept <= error_measured)
+                                            band_cal <= band_result;
+                                        state_q <= FINE_COUNT;
+                                        bit_index <= 3'd2;
+                                        fine_search <= 6'b100_100;
+                                    end
+
+                                    // Top three fine bits, highest code still at or below target
+                                    FINE_COUNT: begin
+                                        if (bit_index != 3'd0) begin
+                                            bit_index <= bit_index - 3'd1;
+                                            fine_search <= fine_kept | (6'd1 << (bit_index + 3'd2));
+                                        end else begin
+                                            fine_search <= fine_kept;
+                                            state_q <= DRIFT;
+                                            fine_step <= 3'd4;
+                                            last_sign <= 2'b00;
+                                            measurements <= '0;
+                                        end
+                                    end
+
+                                    // A drift search can settle on an alias at another multiple, so the
+                                    // count must agree before injection comes on.
+                                    VERIFY:
+                                        if (error_measured <= 13'd1)
+                                            state_q <= INJECT;
+                                        else if (band_fail)
+                                            state_q <= FAIL;
+                                        else begin
+                                            band_retry <= 1'b1;
+                                            band_cal <= band_next;
+                                            state_q <= FINE_COUNT;
+                                            bit_index <= 3'd2;
+                                            fine_search <= 6'b100_100;
+                                        end
+
+                                    RELOCK: begin
+                                        if (relock_near)
+                                            state_q <= RELOCK_DRIFT;
+                                        else if (relock_tries == RELOCK_TRIES - 7'd1) begin
+                                            relocking <= 1'b0;
+                                            state_q <= COARSE;
+                                            bit_index <= 3'd4;
+                                            band_result <= '0;
+                                            band_cal <= 5'b10000;
+                                            kept_valid <= 1'b0;
+                                            fine_search <= 6'd32;
+                                        end else
+                                            relock_tries <= relock_tries + 7'd1;
+                                    end
+
+                                    default: ;
+                                endcase
+                            end
+
+                            default: step <= SETTLE;
+                        endcase
+
+                    // Fine search on the drift of the sampled phase
+                    // The step starts at four codes and halves at each change of sign, so an
+                    // overshoot never takes the drift past half a period a cycle, where it aliases.
+                    DRIFT, RELOCK_DRIFT:
+                        case (step)
+                            SETTLE:
+                                if (timer == SETTLE_LAST) begin
+                                    timer <= '0;
+                                    step <= MEASURE;
+                                    drift <= '0;
+                                end else
+                                    timer <= timer + 8'd1;
+
+                            MEASURE: begin
+                                drift <= drift + 9'(sector_step);
+                                if (timer == DRIFT_LAST) begin
+                                    timer <= '0;
+                                    step <= DECIDE;
+                                end else
+                                    timer <= timer + 8'd1;
+                            end
+
+                            DECIDE: begin
+                                step <= SETTLE;
+
+                                // The relock check passes up to T/32 of drift a reference period, well
+                                // inside the lock range, since tracking leaves the held code a little
+                                // off zero drift whenever the lock point is off phase 0.
+                                if (state_q == RELOCK_DRIFT) begin
+                                    if (drift >= -9'sd8 && drift <= 9'sd8)
+                                        state_q <= INJECT;
+                                    else begin
+                                        state_q <= DRIFT;
+                                        fine_search <= filter_code;
+                                        fine_step <= 3'd4;
+                                        last_sign <= 2'b00;
+                                        measurements <= '0;
+                                    end
+                                end else begin
+                                    if (measurements == 5'd0) begin
+                                        drift_first <= drift;
+                                        code_first <= fine_search;
+                                    end else if (measurements == 5'd1 && (fine_search - code_first == 6'd4
+                                                                          || code_first - fine_search == 6'd4))
+                                        gain_update <= 1'b1;
+
+                                    if (drift == 0 || (flipped && fine_step == 3'd1)
+                                        || measurements == DRIFT_MEASUREMENTS - 5'd1) begin
+                                        state_q <= VERIFY;
+                                        step <= SETTLE;
+                                    end else if ((slow && fine_search == 6'd63) || (!slow && fine_search == 6'd0)) begin
+                                        // Fine range exhausted: step the band once, then give up
+                                        if (band_fail)
+                                            state_q <= FAIL;
+                                        else begin
+                                            band_retry <= 1'b1;
+                                            band_cal <= band_next;
+                                            state_q <= FINE_COUNT;
+                                            bit_index <= 3'd2;
+                                            fine_search <= 6'b100_100;
+                                        end
+                                    end else begin
+                                        measurements <= measurements + 5'd1;
+                                        fine_step <= next_step;
+                                        last_sign <= sign;
+                                        if (slow)
+                                            fine_search <= (fine_search > 6'd63 - 6'(next_step))
+                                                           ? 6'd63 : fine_search + 6'(next_step);
+                                        else
+                                            fine_search <= (fine_search < 6'(next_step))
+                                                           ? 6'd0 : fine_search - 6'(next_step);
+                                    end
+                                end
+                            end
+
+                            default: step <= SETTLE;
+                        endcase
+
+                    INJECT:
+                        if (timer == INJECT_LAST) begin
+                            timer <= '0;
+                            step <= SETTLE;
+                            select_tries <= '0;
+                            if (relocking || pulse_override) begin
+                                state_q <= TRACK;
+                                count_start <= 1'b1;
+                                cal_done <= 1'b1;
+                                relocking <= 1'b0;
+                            end else
+                                state_q <= SELECT;
+                        end else
+                            timer <= timer + 8'd1;
+
+                    // Move the select by the sampled sector, one T/8 a step
+                    SELECT:
+                        if (timer == INJECT_LAST) begin
+                            timer <= '0;
+                            if (in_window || select_tries == 2'd2) begin
+                                state_q <= TRIM;
+                                step <= SETTLE;
+                                bit_index <= 3'd3;
+                                width_cal <= 4'b1000;
+                            end else begin
+                                sel_cal <= sel_cal + 3'(sector);
+                                select_tries <= select_tries + 2'd1;
+                            end
+                        end else
+                            timer <= timer + 8'd1;
+
+                    // Width search on the residue with the fine code held
+                    // We take a wider pulse to move the lock point later, so a late phase 0 clears
+                    // the trial bit. The pulse bench's response curves must keep that sign.
+                    TRIM:
+                        case (step)
+                            SETTLE:
+                                if (timer == TRIM_SETTLE_LAST) begin
+                                    timer <= '0;
+                                    step <= MEASURE;
+                                    residue_sum <= '0;
+                                end else
+                                    timer <= timer + 8'd1;
+
+                            MEASURE: begin
+                                residue_sum <= residue_sum + 9'(residue);
+                                if (timer == AVERAGE_LAST) begin
+                                    timer <= '0;
+                                    step <= DECIDE;
+                                end else
+                                    timer <= timer + 8'd1;
+                            end
+
+                            DECIDE: begin
+                                step <= SETTLE;
+                                if (bit_index != 3'd0) begin
+                                    bit_index <= bit_index - 3'd1;
+                                    width_cal <= width_kept | (4'd1 << (bit_index - 3'd1));
+                                end else begin
+                                    width_cal <= width_kept;
+                                    state_q <= TRACK;
+                                    count_start <= 1'b1;
+                                    cal_done <= 1'b1;
+                                end
+                            end
+
+                            default: step <= SETTLE;
+                        endcase
+
+                    PRESET: begin
+                        state_q <= TRACK;
+                        count_start <= 1'b1;
+                        cal_done <= 1'b1;
+                    end
+
+                    TRACK: ;
+
+                    FAIL: cal_fail <= 1'b1;
+
+                    default: state_q <= IDLE;
+                endcase
+            end
+        end
+
+    // Outputs
+    always_comb begin
+        state = state_q;
+        coarse = band_override ? band_register : band_cal;
+        sel = pulse_override ? sel_register : sel_cal;
+        width = pulse_override ? width_register : width_cal;
+
+        load = (state_q == COARSE) || (state_q == NEIGHBOUR) || (state_q == FINE_COUNT)
+               || (state_q == DRIFT) || (state_q == PRESET);
+        load_code = (state_q == PRESET) ? preset_fine : fine_search;
+        load_fraction = (state_q == PRESET) ? {preset_fraction, 4'b0000} : 12'd0;
+        run = (state_q == TRACK);
+        tracking = (state_q == TRACK);
+
+        bias_en = (state_q != IDLE);
+        pre_en = (state_q != IDLE) && (state_q != FAIL);
+        inj_en = (state_q == INJECT) || (state_q == SELECT) || (state_q == TRIM) || (state_q == TRACK);
+    end
+
+endmodule

@@ -1,0 +1,28 @@
+* bias: constant-gm reference for the unit nfet gate vbn
+.subckt bias en vbn vdd vss
+
+* enable inverter
+xinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static, small
+xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
+
+* beta multiplier core
+* xm1 is two reference units in parallel at 50 uA, so vbn is the gate voltage of one unit at 25 uA.
+* The doubled current halves the settling time constant with the whole mirror load on vbn.
+xm1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two units, 50 uA
+xm2 fold vbn src vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8  $ K = 4 against xm1
+xr1 src vss vss sky130_fd_pr__res_high_po_1p41 l=10.3  $ 2.7 kohm sets 25 uA a unit at tt, wide for matching
+xm3 fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2  $ 1.25 V source-gate at 50 uA, leaves 0.3 V on xm2 at ss
+xm4 vbn fold vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2  $ same as xm3
+
+* power down
+xoff_p fold en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static, small
+xoff_n vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ mirror gates to 10 % within 8 ns
+
+* start-up
+* The sense inverter must trip well below the lowest settled vbn (0.85 V at ff). With a weaker
+* sense nfet the kick device stayed on at ff and held the core at 3.5 uA.
+xkick_p kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, 2 uA at most once started
+xkick_n kick vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ trips at 0.55 to 0.65 V, 0.2 V under the settled vbn
+xkick_r kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
+xkick fold kick vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, only lifts vbn past the trip point
+.ends bias
