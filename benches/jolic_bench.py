@@ -71,12 +71,21 @@ def tuning(corner, settings, window=10e-9, name="tuning"):
 # Pulse response and TDC transfer
 
 def pulse_plan(period):
-    """Select 0 densely, every other select once, two more widths; golden-ratio spacing spreads them."""
-    plan = [(0, WIDTH_MID)] * 6 + [(select, WIDTH_MID) for select in range(1, 8)]
-    plan += [(0, 3), (0, 13), (0, 3), (0, 13)]
-    spacing = period * (6 + 0.618034)
-    rises = [FREE_RUN + index * spacing for index in range(len(plan))]
-    return plan, rises, spacing
+    """Single pulses at golden-ratio spacing land all over the ring period (one on every select),
+    and groups of three at the reference period walk into the lock point of three widths."""
+    gap = period * (6 + 0.618034)
+    singles = [(0, WIDTH_MID), (0, WIDTH_MID)] + [(select, WIDTH_MID) for select in range(1, 8)]
+    plan, rises, time = [], [], FREE_RUN
+    for select, width in singles[1:]:
+        plan.append((select, width, None))
+        rises.append(time)
+        time += gap
+    for group, width in enumerate(GROUP_WIDTHS):
+        for index in range(3):
+            plan.append((0, width, group))
+            rises.append(time)
+            time += 1.0 / F_REF if index < 2 else gap
+    return plan, rises, gap
 
 
 def pulse_response(corner, band, fine):
@@ -84,8 +93,8 @@ def pulse_response(corner, band, fine):
     lead = 1.5e-9
     schedules = {
         "coarse": decks.schedule_const(band), "fine": decks.schedule_const(fine),
-        "sel": [(0.0, plan[0][0])] + [(rise - lead, select) for rise, (select, _) in zip(rises, plan)],
-        "width": [(0.0, plan[0][1])] + [(rise - lead, width) for rise, (_, width) in zip(rises, plan)],
+        "sel": [(0.0, plan[0][0])] + [(rise - lead, entry[0]) for rise, entry in zip(rises, plan)],
+        "width": [(0.0, plan[0][1])] + [(rise - lead, entry[1]) for rise, entry in zip(rises, plan)],
         "inj_en": decks.schedule_const(1), "pre_en": decks.schedule_const(1),
         "bias_en": decks.schedule_const(1)}
     body = ["* reference pin: 50 ohm source, 200 ps edges, one edge per pulse",
@@ -99,6 +108,9 @@ def pulse_response(corner, band, fine):
     trace = measure.read_raw(corner.folder / "bench.raw")
     (corner.folder / "bench.raw").rename(corner.folder / "pulse.raw")
     return calibrate.pulse_points(trace, plan, rises, PERIOD, corner.vdd)
+
+
+GROUP_WIDTHS = (4, 8, 12)
 
 
 # Loop on transistors: ten reference cycles from near lock, with the logic
@@ -138,6 +150,10 @@ def main(mode):
     if mode not in ("model", "loop"):
         raise SystemExit("usage: jolic_bench.py model|loop")
     corner = corner_from_environment()
+    if corner.name != "tt":
+        # A run costs about 45 minutes of CPU, and nothing in it has been designed for this corner yet.
+        raise SimulationError(f"the {mode} bench is designed at typical only and does not run at "
+                              f"{corner.name} yet")
 
     # band search at mid fine, then the fine curve in the band kept and its neighbours
     coarse = tuning(corner, [(band, 32) for band in (0, 2, 4, 6, 9, 13, 18, 24, 31)], name="bands")

@@ -23,6 +23,7 @@ STEPS_PER_CYCLE = 50
 SCOUT_WINDOW = 6e-9
 SCOUT_STEP = 12e-12
 SPREAD_LIMIT = 0.02
+BUFFER_TOLERANCE = 0.1
 
 
 class BenchError(RuntimeError):
@@ -146,13 +147,15 @@ def frequency(path, vdd):
     if np.ptp(periods) > SPREAD_LIMIT * np.mean(periods):
         raise BenchError(f"{path.name}: period not settled, spread {np.ptp(periods) / np.mean(periods):.1%}")
 
-    # The buffer's detector is AC coupled and takes tens of nanoseconds to centre, which moves its
-    # edges by a few percent of a period over this window. We therefore time the ring itself and
-    # only ask that the buffered phase 0 toggles once for every ring cycle.
+    # The buffer's detector is AC coupled and takes tens of nanoseconds to centre, so its first
+    # edges come late and drift by a few percent of a period over this window. We therefore time
+    # the ring itself and only ask that the buffered phase 0 ends up toggling at the ring's rate.
     buffered = rising_edges(trace["time"], trace["v(phase0)"], vdd / 2)
-    count = np.count_nonzero(buffered > settled[0])
-    if abs(count - (len(settled) - 1)) > 2:
-        raise BenchError(f"{path.name}: buffered phase 0 has {count} edges against {len(settled) - 1} ring cycles")
+    if len(buffered) < 3:
+        raise BenchError(f"{path.name}: buffered phase 0 has {len(buffered)} rising edges")
+    ratio = np.median(np.diff(buffered[-3:])) / np.mean(periods)
+    if abs(ratio - 1) > BUFFER_TOLERANCE:
+        raise BenchError(f"{path.name}: buffered phase 0 runs at {1 / ratio:.3f} times the ring frequency")
     slope = np.polyfit(np.arange(len(settled)), settled, 1)[0]
     return 1e-6 / slope
 

@@ -3,7 +3,7 @@
 
 * bank on p0
 * top plate on the ring node, so the bottom plate's parasitics sit behind the switch
-* unit 12.5 fF, 31 units span the bands from 1220 down to 260 MHz at tt
+* unit 12.5 fF, 31 units span the bands from 1210 down to 266 MHz at tt
 * switch 1 kohm a unit, its loss stays within 3 % of the load conductance in every band
 xcap0_0 p0 b0_0 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35 m=1
 xsw0_0 b0_0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -15,13 +15,14 @@ cw_load_n load_n vss 1f
 cw_tail tail vss 0.6f
 
 * coupling and self-biased detector
-* The detector is AC coupled and biased through its own feedback resistor, so its switching point
-* follows the mean of load_p. That removes the detector offset and most of the pair offset from the
-* phase, which a DC-coupled amplifier with a PMOS mirror could not do at this power.
-xcouple load_p sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 133 fF, three times the detector input
-xfeedback detect sense vss sky130_fd_pr__res_high_po_0p35 l=120  $ 120 kohm, small-signal corner near 100 MHz
-xdetect_n detect sense vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds the switching point near 0.88 V
-xdetect_p detect sense vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ drives the phase edge, sized for mismatch
+* The detector is AC coupled and biased through its own feedback resistor, so it switches near the
+* mean of load_p. That cuts the effect of the detector and pair offsets on the phase to about a third,
+* which a DC-coupled amplifier with a PMOS mirror load could not do at this power. The bias follows the
+* ring's amplitude with a time constant of about 10 ns, so allow 50 ns after the ring starts.
+xcouple load_p sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 205 fF, eight times the detector input
+xfeedback detect sense vss sky130_fd_pr__res_high_po_0p35 l=120  $ 120 kohm, small-signal corner near 60 MHz
+xdetect_n detect sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds the switching point near 0.88 V
+xdetect_p detect sense vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ drives the phase edge, sized for mismatch
 * estimated wire, 10 um from the capacitor to the detector
 cw_sense sense vss 1f
 * estimated wire, 12 um from the detector to the driver and the feedback resistor
@@ -34,8 +35,8 @@ xdrive_p drive detect vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as
 cw_drive drive vss 1.5f
 
 * output stage
-xout_n out drive vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 80 ps fall into about 110 fF
-xout_p out drive vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 95 ps rise into four samplers and 60 fF
+xout_n out drive vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 88 ps fall (10 to 90 %) into about 110 fF
+xout_p out drive vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 93 ps rise into four samplers and 60 fF
 
 * tap inverter
 xtap_n tap drive vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 10 to 15 fF load, light on drive

@@ -68,7 +68,7 @@ xsp qb pulse xs vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58
 xss xs set vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrp qr pulse xr vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrs xr reset vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkp1 qb qr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long keeper pfet, the stack wins by about 3 to 1
+xkp1 qb qr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long keeper pfet, so the stack flips the latch at ss
 xkn1 qb qr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkp2 qr qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkn2 qr qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -81,7 +81,7 @@ cw_qr qr vss 0.3f $ 3 um
 * The start copy clears q through xr between conversions. The stop copy ties rg low and
 * clears itself at the first tap0 edge after ref_clk falls. Both see the same load on q.
 .subckt tdc_oneshot clk d q b rg vdd vss
-xp1 n1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum stack
+xp1 n1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two-pfet stack at twice the nfet width
 xp2 a clk n1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn1 a d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp3 b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -102,7 +102,7 @@ cw_q q vss 1f $ 10 um to four stage inputs
 
 * reference input
 xrefp ref_clk refp vdd vss tdc_inv wn=0.84 wp=1.68 $ light load keeps this polarity stage near 30 ps
-xrefb ref_clk refb vdd vss tdc_inv wn=0.84 wp=1.68 $ fan-out 3 into the clock buffer and arming input
+xrefb ref_clk refb vdd vss tdc_inv wn=0.84 wp=1.68 $ fan-out 2 into the sampler pulse and the arming input
 cw_refp refp vss 0.5f $ 5 um
 cw_refb refb vss 2f $ 20 um
 
@@ -124,8 +124,9 @@ xrbrep_load stop_rb vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, the ref_
 cw_rb1 rb1 vss 0.3f $ 3 um
 
 * arming window
-* Both paths wait for the same slow stages, so a tap0 edge up to about 250 ps ahead of
-* ref_clk still reaches the stop flip-flop after it is armed.
+* Both paths wait for the same slow stages, so a tap0 edge that comes more than half a span
+* ahead of ref_clk still reaches the stop flip-flop after it is armed. The code wraps to 32
+* only about 100 ps (ff) to 280 ps (ss) below the code 0 threshold.
 xstart_delay0 start_tap start_x0 vdd vss tdc_slow
 xstart_delay1 start_x0 start_x1 vdd vss tdc_slow
 xstart_delay2 start_x1 start_x2 vdd vss tdc_slow

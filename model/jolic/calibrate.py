@@ -89,7 +89,7 @@ def pulse_points(trace, plan, rises, nominal_period, vdd):
         where = min(np.searchsorted(time, sample), len(time) - 1)
         code = sum(int(trace[f"v(th{k})"][where] > vdd / 2) for k in range(32))
         word = sum(int(trace[f"v(ph{k})"][where] > vdd / 2) << k for k in range(8))
-        select, width = plan[index]
+        select, width, group = plan[index]
         line = trace[f"v(xchip.inj{select})"]
         near = (time > edge) & (time < edge + 2e-9)
         rise = measure.rising_edges(time[near], line[near], vdd / 2)
@@ -97,7 +97,7 @@ def pulse_points(trace, plan, rises, nominal_period, vdd):
         if len(rise) < 1 or len(fall) < 1:
             raise ValueError(f"no injection pulse on line {select} after reference edge {index}")
         middle = 0.5 * (rise[0] + fall[fall > rise[0]][0]) - edge
-        points.append({"select": select, "width": width, "error": error, "shift": shift,
+        points.append({"select": select, "width": width, "group": group, "error": error, "shift": shift,
                        "code": code, "word": word, "ref": float(edge), "middle": float(middle)})
     return {"points": points, "period": period, "free_edges": free, "ref": ref}
 
@@ -110,59 +110,54 @@ def correct_curve(fine_table, code, period):
     return [(row[0], row[1] * scale) for row in fine_table]
 
 
-def fold(points, period):
-    """Errors of every select referred to select 0: phase k lags phase 0 by k T/8."""
-    return np.array([float(wrap(p["error"] + p["select"] * period / 8, period)) for p in points])
+def group_lock(chosen, period, drift):
+    """Lock point and beta of one width from three pulses a reference period apart.
 
-
-def lock_point(points, period):
-    """Fixed point of e -> e + shift(e) and its slope, from the pulses that landed near it.
-
-    A strong pulse resets most of the error, so the pulses cluster near the lock point and the
-    response is far from sinusoidal; a straight line through the near points serves better than a
-    curve through all of them.
+    Between pulses the error follows e[k+1] = e* + (1 - beta)(e[k] - e*) + D, and right after the
+    last pulse it is e* + (1 - beta)(e[3] - e*) with no drift yet, which gives three equations.
     """
-    theta = fold(points, period)
-    shift = np.array([p["shift"] for p in points])
-    small = np.abs(shift) < period / 8
-    if np.count_nonzero(small) < 2:
-        raise ValueError("fewer than two pulses landed near the lock point")
-    landed = wrap(theta[small] + shift[small], period)
-    centre = float(np.angle(np.mean(np.exp(2j * np.pi * landed / period))) * period / (2 * np.pi))
-    near = small & (np.abs(wrap(theta - centre, period)) < period / 5)
-    if np.count_nonzero(near) < 2:
-        raise ValueError("fewer than two pulses landed near the lock point")
-    x = centre + wrap(theta[near] - centre, period)
-    slope, intercept = np.polyfit(x, shift[near], 1)
-    beta = -float(slope)
+    base = chosen[0]["error"]
+    before = np.array([base + float(wrap(p["error"] - base, period)) for p in chosen])
+    after = before[-1] + chosen[-1]["shift"]
+    x = np.array([before[0], before[1], before[2]])
+    y = np.array([before[1] - drift, before[2] - drift, after])
+    slope, intercept = np.polyfit(x, y, 1)
+    beta = 1.0 - float(slope)
     if not 0.05 < beta < 1.95:
-        raise ValueError(f"pulse response slope {slope:.2f} gives no stable lock point")
-    return float(wrap(intercept / beta, period)), beta, int(np.count_nonzero(near))
+        raise ValueError(f"pulses of one width give beta {beta:.2f}, no stable lock point")
+    return float(wrap(intercept / beta, period)), min(beta, 1.0)
 
 
 def fit_plant(pulses, fine_table, f_ref, n_mult, f_target):
     period = pulses["period"]
     points = pulses["points"]
-    mid = [p for p in points if p["width"] == WIDTH_MID]
-    lock0, beta, used = lock_point(mid, period)
+    drift = n_mult * (period - 1.0 / f_target)
 
-    # each select against the common lock point: where its pulse sent the error
+    # lock point and strength of each width, from its group of three
+    widths, locks, betas = [], [], []
+    for group in sorted({p["group"] for p in points if p["group"] is not None}):
+        chosen = [p for p in points if p["group"] == group]
+        lock, beta = group_lock(chosen, period, drift)
+        widths.append(chosen[0]["width"])
+        locks.append(lock)
+        betas.append(beta)
+    if len(widths) < 2:
+        raise ValueError("the pulse run holds fewer than two widths")
+    order = np.argsort(widths)
+    widths = np.array(widths)[order]
+    locks = np.array(locks)[order]
+    locks = locks[0] + wrap(locks - locks[0], period)
+    betas = np.array(betas)[order]
+
+    # each select against select 0: where its single pulse sent the error
+    mid_lock = float(np.interp(WIDTH_MID, widths, locks))
     select_error = []
     for select in range(8):
-        chosen = [p for p in mid if p["select"] == select]
+        chosen = [p for p in points if p["select"] == select and p["group"] is None]
         if not chosen:
             raise ValueError(f"no pulse on select {select}")
-        landed = [float(wrap(p["error"] + p["shift"] + select * period / 8 - lock0, period)) for p in chosen]
+        landed = [float(wrap(p["error"] + p["shift"] + select * period / 8 - mid_lock, period)) for p in chosen]
         select_error.append(landed)
-
-    # the width moves the lock point with the pulse's middle
-    middles = {}
-    for p in points:
-        middles.setdefault(p["width"], []).append(p["middle"])
-    widths = np.array(sorted(middles))
-    if len(widths) < 2:
-        raise ValueError("the pulse run holds a single width")
-    slope = float(np.polyfit(widths, [np.mean(middles[w]) for w in widths], 1)[0])
 
     # TDC transfer over the whole period
     errors = np.array([p["error"] for p in points])
@@ -183,35 +178,37 @@ def fit_plant(pulses, fine_table, f_ref, n_mult, f_target):
 
     codes_fine = np.array([row[0] for row in fine_table], dtype=float)
     freqs = np.array([row[1] for row in fine_table])
-    drift = n_mult * (1.0 / freqs - 1.0 / f_target)
-    plant = Plant(f_ref=f_ref, n_mult=n_mult, beta=min(beta, 1.0), fine_codes=codes_fine, drift=drift,
-                  tdc_lsb=lsb, tdc_offset=-zero, lock_offset=lock0)
-    plant.details = {"lock0": lock0, "beta_slope": beta, "near_points": used, "width_slope": slope,
-                     "select_error": select_error, "tdc_zero": zero, "period": period,
-                     "monotonic": monotonic}
+    drift_table = n_mult * (1.0 / freqs - 1.0 / f_target)
+    plant = Plant(f_ref=f_ref, n_mult=n_mult, beta=float(np.interp(WIDTH_MID, widths, betas)),
+                  fine_codes=codes_fine, drift=drift_table, tdc_lsb=lsb, tdc_offset=-zero, lock_offset=mid_lock)
+    plant.details = {"widths": widths, "locks": locks, "betas": betas, "select_error": select_error,
+                     "tdc_zero": zero, "period": period, "monotonic": monotonic}
     return plant
 
 
 def presets(plant, pulses, band, fine_star, whole):
-    """Select and width that put the injection's lock point on the TDC's zero.
+    """Select and width that put the injection's lock point nearest the TDC's zero.
 
-    The whole fine code stays the one the pulse run used, so the ring runs from the same phase
-    until injection starts, and the fraction carries the rest as far as it can.
+    Only widths whose lock point was measured are candidates: the lock point does not follow the
+    width smoothly enough to interpolate. The whole fine code stays the one the pulse run used, so
+    the ring runs from the same phase until injection starts, and the fraction carries the rest as
+    far as it can.
     """
     details = plant.details
     period = details["period"]
     best = None
     for select in range(8):
-        for width in range(16):
-            lock = wrap(details["lock0"] - select * period / 8 + details["width_slope"] * (width - WIDTH_MID),
-                        period)
+        for width, lock, beta in zip(details["widths"], details["locks"], details["betas"]):
+            lock = float(wrap(lock - select * period / 8, period))
             miss = abs(float(wrap(lock - details["tdc_zero"], period)))
             if best is None or miss < best[0]:
-                best = (miss, select, width, float(lock))
-    _, select, width, lock = best
+                best = (miss, select, int(width), lock, float(beta))
+    _, select, width, lock, beta = best
     plant.lock_offset = lock
+    plant.beta = beta
     fraction = float(np.clip(fine_star - whole, 0.0, 255 / 256))
-    return {"band": band, "fine": whole + fraction, "fine_whole": whole, "fine_fraction": fraction, "select": select, "width": width,
+    return {"band": band, "fine": whole + fraction, "fine_whole": whole, "fine_fraction": fraction,
+            "select": select, "width": width,
             "lock_point": lock - details["tdc_zero"], "free_edges": pulses["free_edges"],
             "period": period}
 

@@ -1,0 +1,122 @@
+jolic datasheet
+===============
+
+jolic is an injection-locked clock that gives eight phases, 45 degrees apart, between 400 and 800 MHz from a 25 to
+100 MHz reference in x8 or x16, on SKY130 at 1.8 V. Four SerDes receive lanes share it. This sheet gives what has
+been simulated so far. Every figure says where it comes from: the schematic (hand-written netlists with junction
+areas and estimated wire loads), the model (the phase-domain model fitted to schematic benches), or an extracted
+layout. Nothing is extracted yet, because the ring core has not been drawn.
+
+Operation
+---------
+
+A four-stage CML ring runs near N times the reference. The pulse generator turns each reference edge into a pulse
+of programmable width on one of eight injection lines, and the injection device on the selected ring output steers
+that stage's tail current for the length of the pulse. That pulls the ring's phase towards a fixed point, the lock
+point, once every reference period. The select moves the lock point in steps of T/8 and the width trims it
+between steps.
+
+The TDC compares the reference with phase 0 on every reference edge. Its eight sampling flip-flops give the sector
+of the error over a whole ring period, and its vernier measures the error within the lock sector to about 12 ps.
+The control logic integrates the vernier residue into the ring's fine code, with a first-order sigma-delta
+modulator for the fractional part, so that the ring's free-running frequency stays where the residue is zero.
+Because the TDC's start and stop paths carry replicas of the tap and the reference buffer, a zero residue means
+that phase 0 and the reference line up at the pins.
+
+At typical the injection is strong. One pulse of the middle width removes nearly all of the error near the lock
+point (beta close to 1), so the ring is reset every reference period rather than nudged. The tracking loop then
+only has to keep the drift between pulses small, which keeps the reference spur down.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - pin
+     - direction
+     - description
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.8 V analog supply, 1.71 to 1.89 V
+   * - ``vddd``
+     - supply
+     - supply of the control logic and of the kit buffers that carry its codes
+   * - ``ref_in``
+     - in
+     - reference, 25 to 100 MHz, CMOS levels
+   * - ``rst_n``
+     - in
+     - asynchronous reset of the logic, active low
+   * - ``reg_we``, ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_rdata[7:0]``
+     - in, out
+     - register port, see the control logic document
+   * - ``phase[7:0]``
+     - out
+     - eight phases, each driving four lane samplers and 60 fF of wire
+   * - ``lock``, ``lol``
+     - out
+     - lock, and sticky loss of lock
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 15 15
+
+   * - block
+     - circuit
+     - devices
+     - file
+   * - refbuf
+     - two tapered inverters from the reference pin
+     - 4
+     - ``spice/refbuf.spice``
+   * - pulsegen
+     - edge and delayed inverse, 4-bit capacitor delay line, 3-bit select onto eight matched line drivers
+     - 176
+     - ``spice/pulsegen.spice``
+   * - ring_core
+     - four CML stages, res_high_po loads, NMOS tails, eight injection devices, 6-bit MOS-capacitor fine loads
+     - 76
+     - ``spice/ring_core.spice``
+   * - coarse_bank
+     - 5-bit binary cap_mim_m3_1 bank with NMOS switches on every ring output
+     - 80
+     - ``spice/coarse_bank.spice``
+   * - bias
+     - constant-gm reference with res_high_po and a start-up branch
+     - 13
+     - ``spice/bias.spice``
+   * - phase_buffer
+     - CML-to-CMOS converter with a self-biased detector and a tap inverter, eight instances
+     - 15
+     - ``spice/phase_buffer.spice``
+   * - tdc
+     - eight-phase sampler and 32-stage vernier with delay-matched inputs and a done-strobe register
+     - 894
+     - ``spice/tdc.spice``
+   * - prescaler
+     - TSPC divide-by-32 with enable
+     - 62
+     - ``spice/prescaler.spice``
+   * - lane_sampler
+     - StrongARM clock input, the bench load of the phase buffers (not part of the IP)
+     - 16
+     - ``spice/lane_sampler.spice``
+
+The device counts are of the netlists, with hierarchy flattened and ``m`` multiples counted once. The whole
+transistor deck, with 32 lane samplers and 22 kit buffers, holds about 2,070 devices.
+
+Results
+-------
+
+RESULTS
+
+Area
+----
+
+There is no layout yet, so no area is reported. The control logic routes on sky130hd in a die of about
+310 um by 310 um in the flow bench.
