@@ -33,8 +33,9 @@ today. Where that run does not exist yet, the table says so, and the open part s
      - blocker
      - An injection device on every ring output, one driven through a 3-bit select in T/8 steps, and the width
        trims the rest.
-     - The pulse run measures the response to one pulse for every select and three widths, and the calibration
-       picks the select and width from it.
+     - The pulse run of the model and loop benches gives one pulse on every select and walks groups of three
+       pulses into the lock point at widths 4, 8 and 12. The calibration picks the select and measured width
+       nearest the TDC's zero. Typical only so far, and the width is not yet trimmed between the measured ones.
    * - DR4
      - The counting search left the ring outside the lock range, and loss of lock restarted the same search.
      - blocker
@@ -80,7 +81,11 @@ today. Where that run does not exist yet, the table says so, and the open part s
      - major
      - Start from the calibrated codes, fraction and trim, and simulate only the injection transient, a settled
        stretch and a phase step.
-     - The loop bench prints its own CPU time as ``loop.cpu_s``.
+     - A ten-cycle transistor run took about 15 minutes of CPU at typical, so the whole settling run on
+       transistors would take well over the 30 minutes. The loop bench uses the two runs the plan keeps ready:
+       the settling run is the phase-domain model fitted at the corner, with the logic's tracking filter copied
+       bit for bit (checked against the RTL by a test) and its lock rule, and ten reference cycles run on
+       transistors with the RTL in the loop. The bench prints its CPU time as ``loop.cpu_s``.
    * - DR12
      - With no tracking, every mismatch sample of the phases bench stayed detuned.
      - major

@@ -94,6 +94,27 @@ Benches and tools
      - A 43-bit input vector came back garbled.
      - The Icarus co-simulation library holds each port in one 32-bit word.
      - Two input vectors.
+   * - calibration
+     - A Fourier fit of the pulse response found no stable point.
+     - At the middle width one pulse removes most of the error, so the response is close to a sawtooth with a
+       jump half a period from the lock point, and the pulses cluster near the lock point.
+     - The lock point and beta of each width come from a group of three pulses one reference period apart,
+       which walk into the lock point, with the drift between them taken out.
+   * - calibration
+     - The first calibration picked a width that no pulse had measured, and the transistor run settled about
+       90 ps from where it aimed.
+     - The lock point was assumed to follow the pulse's middle. Measured lock points at widths 4, 8 and 12 do not
+       move smoothly with the width.
+     - Only measured widths are candidates. The trim of the width between them is still to be designed.
+   * - loop bench
+     - The logic never ran in the transistor deck: its image "could not be opened".
+     - ngspice lower-cases the ``sim_args`` string, and the run folder's path had a capital.
+     - The deck names the image relative to its own folder, and ngspice runs there.
+   * - loop bench
+     - The ring drifted through the whole ten-cycle run.
+     - The logic raises ``bias_en`` on its first cycle, and the bias needs about 160 ns to settle.
+     - The run starts from preset voltages as well as codes: a bench source holds ``bias_en`` high from the
+       start, and the logic's own ``bias_en`` drives a probe node.
    * - loop bench
      - The whole transistor loop would take well over an hour a corner.
      - The deck has about 1,900 devices and 10,000 equations. Its expansion alone takes over a minute, and a

@@ -301,11 +301,12 @@ def transistor_figures(trace, rises, first, plant, gains, presets, vdd, period, 
     ratio = float(np.mean(np.diff(pre)) / period) if len(pre) >= 2 else float("nan")
     count_ok = all(count == n_mult for count in counts) and abs(ratio - 32) < 0.5
 
-    # correction: the error moves towards the settled point, and the first step has the right sign
-    start = errors[0] - errors[-3:].mean()
+    # correction: the first step opposes the start error, and three pulses remove most of it
+    final = errors[-3:].mean()
+    start = errors[0] - final
     first_step = errors[1] - errors[0]
-    sign_ok = bool(abs(errors[-1] - errors[-3:].mean()) < abs(start) / 2 and np.sign(first_step) == -np.sign(start)
-                   and abs(start) > 5e-12)
+    sign_ok = bool(abs(start) > 5e-12 and np.sign(first_step) == -np.sign(start)
+                   and abs(errors[3] - final) < abs(start) / 2)
 
     settled = slice(len(ref) // 2, len(ref))
     static = float(np.mean(errors[settled]))
