@@ -23,9 +23,9 @@ modulator for the fractional part, so that the ring's free-running frequency sta
 Because the TDC's start and stop paths carry replicas of the tap and the reference buffer, a zero residue means
 that phase 0 and the reference line up at the pins.
 
-At typical the injection is strong. One pulse of the middle width removes nearly all of the error near the lock
-point (beta close to 1), so the ring is reset every reference period rather than nudged. The tracking loop then
-only has to keep the drift between pulses small, which keeps the reference spur down.
+At typical the injection is strong. One pulse removes about two thirds of the error near the lock point (beta of
+0.6 to 0.8, depending on the width), so the ring is pulled most of the way back every reference period. The
+tracking loop then only has to keep the drift between pulses small, which keeps the reference spur down.
 
 Pins
 ----
@@ -113,7 +113,13 @@ transistor deck, with 32 lane samplers and 22 kit buffers, holds about 2,070 dev
 Results
 -------
 
-RESULTS
+The results table is kept in the README, with the run that made each figure. All figures are from the
+schematic. In short, at typical the oscillator covers the range with margin at every corner, the power is 12.9 mW
+against 20 mW, and the spur of the transistor run is -38.3 dBc. The loop on transistors does not yet settle at the
+TDC's zero, so lock at typical, the static phase error and the model agreement are open.
+
+The power is that of the analog supply in the transistor run, with all eight phases driving their lane loads.
+The control logic and the kit buffers that carry its codes run from their own supply and are not included.
 
 Area
 ----

@@ -81,6 +81,10 @@ Benches and tools
      - Trap rings after a switch puts a capacitor on a node, and the ringing defeats the last step.
      - The model and loop benches integrate with Gear. The oscillator bench keeps trap, because it never
        switches a code during a run.
+   * - CI
+     - The oscillator bench was stopped after 20 minutes and its three rows had no figure.
+     - Under the full CI load, with every bench at once, one corner took longer than its limit.
+     - The oscillator and flow benches may run an hour each.
    * - benches
      - The band search reported a ring that was not oscillating.
      - The ring needs about 4 ns to start from its kick, and a slow band shows few edges in a short window.
@@ -120,3 +124,36 @@ Benches and tools
      - The deck has about 1,900 devices and 10,000 equations. Its expansion alone takes over a minute, and a
        time point costs 40 to 90 ms.
      - The two runs that the plan keeps ready. See the loop bench in the datasheet.
+
+Attempts at lock at typical
+---------------------------
+
+Each attempt ran the loop bench's two runs at typical on the schematic: the settling run in the model with the
+logic's bit-true filter and lock rule, and ten reference cycles on transistors with the RTL in the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 36 26
+
+   * - attempt
+     - presets
+     - transistor run
+     - outcome
+   * - 1
+     - select 0, width 4, from the lock point moved with the pulse's middle (run by hand on the pulse run's
+       calibration)
+     - started about 250 ps behind, corrected in the right direction, settled near 90 to 110 ps
+     - count and correction shown, static error about 110 ps, spur -26.8 dBc
+   * - 2
+     - select 0, width 8, a measured width (run by hand on the pulse run's calibration)
+     - started 241 ps behind, first pulse took it to 113 ps, then it stayed near 95 to 120 ps
+     - count and correction shown, static error 110 ps, spur -27.0 dBc, power 12.6 mW
+   * - 3
+     - select 7, width 12, chosen by the bench in the CI run of commit fad801f
+     - started at its own lock point, about 172 ps after the reference, and stayed there
+     - no correction to show, so ``loop.locked`` was 0; spur -38.3 dBc, power 12.9 mW
+
+In every attempt the transistor loop settled 80 to 160 ps away from the lock point that the calibration took from
+the pulse run. The suspected cause is the phase buffer's AC-coupled detector, whose bias is still settling during the
+first 60 ns of a run, so the phase 0 pin moves against the ring. It has not been confirmed. A 70 kohm feedback
+resistor that settles in 40 ns was tried in the phase buffer's own bench and is not yet in the netlist.

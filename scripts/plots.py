@@ -42,7 +42,7 @@ def lock(folder):
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("reference period")
     bottom.grid(alpha=0.3)
-    top.set_title(f"Lock at 800 MHz in x8, {Path(folder).name}, schematic")
+    top.set_title(f"Loop on transistors, 800 MHz in x8, {Path(folder).name}, schematic")
     figure.tight_layout()
     figure.savefig(DOC / "lock.png")
 

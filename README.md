@@ -19,7 +19,52 @@ lock range by trimming its fine code.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from two sets of runs of commit fad801f (the benches have not changed since; only
+bench time limits, documents and open items have). The loop, model, logic and flow figures come from one whole
+CI run (`.ci/run` on a clean clone), which ran `signoff run signoff/jolic.toml` and ended `SIGNOFF FAIL`: the
+oscillator bench ran past its 20-minute limit under the full load, and `lock_typical` was not met. The
+oscillator figures come from `signoff sim signoff/jolic.toml osc` at each corner, run after the limit was raised.
+Every figure is from the schematic: the blocks are hand-written netlists with junction areas and estimated wire
+loads, and nothing is extracted yet. Rows that are not met, or not built, stand in `signoff/pending` with their
+reasons.
+
+| row | limit | typical | slow | fast | run | status |
+|---|---|---|---|---|---|---|
+| range_low, MHz | at most 400 | @FMIN_TT@ | @FMIN_SLOW@ | @FMIN_FAST@ | oscillator bench, every band at both fine ends | met |
+| range_high, MHz | at least 800 | @FMAX_TT@ | @FMAX_SLOW@ | @FMAX_FAST@ | oscillator bench | met |
+| band_overlap, % | at least 25 | @OV_TT@ | @OV_SLOW@ | @OV_FAST@ | oscillator bench | met |
+| lock_typical | 1 | 0 | | | loop bench: settling run in the model and ten reference cycles on transistors | open |
+| lock | 1 at every corner | 0 | not run | not run | loop bench | open |
+| static_phase_error, ps | at most 25 | 171.8 | not run | not run | loop bench, transistor run, reference pin to phase 0 pin | open |
+| ref_spur, dBc | at most -30 | -38.3 | not run | not run | loop bench, last six reference periods of the transistor run | typical met, corners open |
+| power, mW | at most 20 | 12.9 | | | loop bench, transistor run, analog supply, all phases into their lane loads | met |
+| model_agreement, % | at most 20 | 2068 | not run | not run | loop bench, transistor run against the model from the same start | open |
+| tracking_bandwidth, kHz | at most 500 | 187 | not run | not run | model bench, gains chosen from the measured plant | typical met, corners open |
+| jitter, cold_start, relock | | | | | model bench | not built |
+| phase_spacing, ps | at most 8 | | | | phases bench | not built |
+| logic_bench | 0 | | | | logic bench with the model | not built |
+| reset_unknowns | 0 | 0 | | | Icarus reset test | met |
+| route_violations | 0 | 0 | | | flow bench, sky130hd | met |
+| setup_slack, ns | at least 0 | | 0.320 | 3.886 | flow bench, 5 % derate | met |
+| hold_slack, ns | at least 0 | | 0.307 | 0.128 | flow bench, 5 % derate | met |
+
+The loop on transistors is judged by the two runs that the specification allows where the whole settling run
+would take over 30 minutes a corner. A ten-cycle transistor run takes about 15 minutes of CPU, so the whole
+settling run would take well over that. The settling run is the phase-domain model fitted at the corner from the
+oscillator, pulse and TDC measurements, with the logic's tracking filter copied bit for bit (a test runs both on
+the same residues) and its lock rule. In the CI run it started 100 ps behind the settled point and locked at cycle
+66. The transistor run is the whole deck with the RTL in the loop through `d_cosim`. It showed eight phase 0 edges
+in every reference period and the prescaler at 32 periods, but it started at the loop's own lock point, about
+170 ps after the reference, so there was no correction to show and `loop.locked` was 0. The bench's own CPU
+time was 2485 s.
+
+At typical one pulse of the chosen width removes about two thirds of the error (beta 0.65), and the TDC's LSB is
+12.3 ps with its zero 8.0 ps from port alignment. The transistor loop settles 80 to 160 ps away from the lock point
+that the calibration takes from the pulse run, which is why the static phase error, the model agreement and lock
+itself are open. The attempts so far are listed in `doc/failures.rst`.
+
+![lock](doc/lock.png)
+![tuning](doc/tuning.png)
 
 ## Layout of the repository
 
