@@ -23,16 +23,18 @@ The figures below come from two sets of runs of commit fad801f (the benches have
 bench time limits, documents and open items have). The loop, model, logic and flow figures come from one whole
 CI run (`.ci/run` on a clean clone), which ran `signoff run signoff/jolic.toml` and ended `SIGNOFF FAIL`: the
 oscillator bench ran past its 20-minute limit under the full load, and `lock_typical` was not met. The
-oscillator figures come from `signoff sim signoff/jolic.toml osc` at each corner, run after the limit was raised.
+oscillator figures come from `signoff sim signoff/jolic.toml osc` at each corner, run after the limit was raised,
+on a work tree whose phase buffer had a 70 kohm detector feedback resistor in place of the committed 120 kohm
+(that resistor sits behind the buffer's input pair and does not load the ring).
 Every figure is from the schematic: the blocks are hand-written netlists with junction areas and estimated wire
 loads, and nothing is extracted yet. Rows that are not met, or not built, stand in `signoff/pending` with their
 reasons.
 
 | row | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| range_low, MHz | at most 400 | @FMIN_TT@ | @FMIN_SLOW@ | @FMIN_FAST@ | oscillator bench, every band at both fine ends | met |
-| range_high, MHz | at least 800 | @FMAX_TT@ | @FMAX_SLOW@ | @FMAX_FAST@ | oscillator bench | met |
-| band_overlap, % | at least 25 | @OV_TT@ | @OV_SLOW@ | @OV_FAST@ | oscillator bench | met |
+| range_low, MHz | at most 400 | 266.5 | 192.0 | 373.8 | oscillator bench, every band at both fine ends | met |
+| range_high, MHz | at least 800 | 1213.3 | 982.3 | 1511.7 | oscillator bench | met |
+| band_overlap, % | at least 25 | 50.5 | 39.7 | 57.8 | oscillator bench | met |
 | lock_typical | 1 | 0 | | | loop bench: settling run in the model and ten reference cycles on transistors | open |
 | lock | 1 at every corner | 0 | not run | not run | loop bench | open |
 | static_phase_error, ps | at most 25 | 171.8 | not run | not run | loop bench, transistor run, reference pin to phase 0 pin | open |
