@@ -22,6 +22,7 @@ FREE_RUN = 20e-9
 RING_START = 6e-9
 MAX_STEP = 20e-12
 WIDTH_MID = 8
+GROUP_WIDTHS = (4, 8, 12)
 INITIAL_ERROR = 100e-12
 START_OFFSET = 80e-12
 EDGES_BEFORE_INJECTION = 5
@@ -74,10 +75,9 @@ def pulse_plan(period):
     """Single pulses at golden-ratio spacing land all over the ring period (one on every select),
     and groups of three at the reference period walk into the lock point of three widths."""
     gap = period * (6 + 0.618034)
-    singles = [(0, WIDTH_MID), (0, WIDTH_MID)] + [(select, WIDTH_MID) for select in range(1, 8)]
     plan, rises, time = [], [], FREE_RUN
-    for select, width in singles[1:]:
-        plan.append((select, width, None))
+    for select in range(8):
+        plan.append((select, WIDTH_MID, None))
         rises.append(time)
         time += gap
     for group, width in enumerate(GROUP_WIDTHS):
@@ -109,8 +109,6 @@ def pulse_response(corner, band, fine):
     (corner.folder / "bench.raw").rename(corner.folder / "pulse.raw")
     return calibrate.pulse_points(trace, plan, rises, PERIOD, corner.vdd)
 
-
-GROUP_WIDTHS = (4, 8, 12)
 
 
 # Loop on transistors: ten reference cycles from near lock, with the logic

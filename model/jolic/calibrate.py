@@ -119,9 +119,8 @@ def group_lock(chosen, period, drift):
     base = chosen[0]["error"]
     before = np.array([base + float(wrap(p["error"] - base, period)) for p in chosen])
     after = before[-1] + chosen[-1]["shift"]
-    x = np.array([before[0], before[1], before[2]])
     y = np.array([before[1] - drift, before[2] - drift, after])
-    slope, intercept = np.polyfit(x, y, 1)
+    slope, intercept = np.polyfit(before, y, 1)
     beta = 1.0 - float(slope)
     if not 0.05 < beta < 1.95:
         raise ValueError(f"pulses of one width give beta {beta:.2f}, no stable lock point")
