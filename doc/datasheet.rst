@@ -23,8 +23,8 @@ modulator for the fractional part, so that the ring's free-running frequency sta
 Because the TDC's start and stop paths carry replicas of the tap and the reference buffer, a zero residue means
 that phase 0 and the reference line up at the pins.
 
-At typical the injection is strong. One pulse removes about two thirds of the error near the lock point (beta of
-0.6 to 0.8, depending on the width), so the ring is pulled most of the way back every reference period. The
+At typical the injection is strong. In the pulse runs at typical on the schematic, one pulse removes about two thirds of the error near the lock point
+(beta of 0.5 to 0.9, depending on the width), so the ring is pulled most of the way back every reference period. The
 tracking loop then only has to keep the drift between pulses small, which keeps the reference spur down.
 
 Pins
@@ -114,7 +114,7 @@ Results
 -------
 
 The results table is kept in the README, with the run that made each figure. All figures are from the
-schematic. In short, at typical the oscillator covers the range with margin at every corner, the power is 12.9 mW
+schematic. In short (CI run of commit fad801f, and the oscillator bench at each corner), at typical the oscillator covers the range with margin at every corner, the power is 12.9 mW
 against 20 mW, and the spur of the transistor run is -38.3 dBc. The loop on transistors does not yet settle at the
 TDC's zero, so lock at typical, the static phase error and the model agreement are open.
 

@@ -43,6 +43,30 @@ Blocks
      - The first buffer (2/1 then 6/3) gave 148 ps of delay and a 96 ps edge.
      - Too small for its load.
      - 8/4 then 20/8, 97 ps at typical.
+   * - ring_core
+     - Injection devices of 1 to 2 um gave beta of only 0.05 to 0.25.
+     - The device shared the tail current with the pair device that was already on.
+     - 10 um in two fingers, which takes most of the tail.
+   * - ring_core
+     - The bands missed the range at the corners, and overlap fell to 26 % at the slow corner.
+     - The MIM and resistor spread is larger in the low bands, and the MOS fine loads shrink against the MIM at 125 C.
+     - Bands re-spanned to 267 to 1214 MHz at typical, and a fine unit of 0.5 um.
+   * - phase_buffer
+     - A PMOS-mirror amplifier gave a delay sigma of 10.3 ps.
+     - Short mirror devices mismatch their currents by 5 to 9 %, and the output slews on that current.
+     - An AC-coupled detector biased from its own output, with no mirror in the phase path (1.11 ps).
+   * - phase_buffer
+     - Phases 4 to 7 lagged 0 to 3 by 13 to 24 ps on the real oscillator after a start.
+     - The 120 kohm detector bias recovers slowly from the start-up kick.
+     - 70 kohm settles within 40 ns in the buffer's own bench. Not yet committed, because it has not been through the loop.
+   * - tdc
+     - The phase flip-flops left an output at mid-rail for a whole period.
+     - A TSPC stage froze a partial evaluation when a tap toggled back during the clock-high phase.
+     - Pulsed set-reset latches driven by tap k and its complement.
+   * - tdc
+     - The start path was 34 ps slower than the stop path.
+     - The polarity inverter in the start path.
+     - Extra load on the stop replica, matching within 2 ps over corners.
    * - control logic
      - The drift search settled on a x21 alias when the target lay outside every band, then looped.
      - No count check before injection.
