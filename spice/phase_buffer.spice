@@ -17,10 +17,10 @@ cw_tail tail vss 0.6f
 * coupling and self-biased detector
 * The detector is AC coupled and biased through its own feedback resistor, so it switches near the
 * mean of load_p. That cuts the effect of the detector and pair offsets on the phase to about a third,
-* which a DC-coupled amplifier with a PMOS mirror load could not do at this power. The bias follows the
-* ring's amplitude with a time constant of about 10 ns, so allow 50 ns after the ring starts.
+* which a DC-coupled amplifier with a PMOS mirror load could not do at this power. The bias settles
+* within about 50 ns after the ring starts or its amplitude jumps, so phases are read after that.
 xcouple load_p sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 205 fF, eight times the detector input
-xfeedback detect sense vss sky130_fd_pr__res_high_po_0p35 l=120  $ 120 kohm, small-signal corner near 60 MHz
+xfeedback detect sense vss sky130_fd_pr__res_high_po_0p35 l=70  $ 70 kohm, small-signal corner near 100 MHz
 xdetect_n detect sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds the switching point near 0.88 V
 xdetect_p detect sense vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ drives the phase edge, sized for mismatch
 * estimated wire, 10 um from the capacitor to the detector

@@ -101,26 +101,28 @@ cw_q q vss 1f $ 10 um to four stage inputs
 + done vdd vss
 
 * reference input
-xrefp ref_clk refp vdd vss tdc_inv wn=0.84 wp=1.68 $ light load keeps this polarity stage near 30 ps
+xrefp ref_clk refp vdd vss tdc_inv wn=0.84 wp=1.68 $ light load keeps this polarity stage near 30 ps at tt
 xrefb ref_clk refb vdd vss tdc_inv wn=0.84 wp=1.68 $ fan-out 2 into the sampler pulse and the arming input
 cw_refp refp vss 0.5f $ 5 um
 cw_refb refb vss 2f $ 20 um
 
 * start replica of the tap inverter
 * refp falls, so the replica makes a rising edge as the real tap does. Its load stands for
-* the tap0 net, 10 fF of route and about 6 fF of inputs.
-xtaprep refp start_tap vdd vss tdc_inv wn=1 wp=2 $ sized like a tap inverter
-xtaprep_load start_tap vss sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83 $ 16 fF
+* the tap0 net, 5 fF of route and about 7 fF of tdc and prescaler inputs.
+xtaprep refp start_tap vdd vss tdc_inv wn=0.6 wp=1.5 $ copy of the phase buffer's tap inverter
+xtaprep_load start_tap vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 12 fF
 
 * stop replica of refbuf
-* Two tapered inverters stand in for refbuf's chain, the second one loaded like the ref_clk net.
-* The start path has one inverter more than the real one (xrefp, for polarity). The extra load
-* on rb1 slows the stop replica by the same delay, so code 16 still means that phase 0 and the
-* reference line up at the pins.
+* Two small inverters stand in for refbuf. Without xrbrep_comp they give 91, 125 and 70 ps at
+* tt, ss and ff from a tap edge, where refbuf gives 93, 113 and 70 ps from its 200 ps pin edge
+* into 50 fF. The start path has one inverter more than the real one (xrefp, for polarity).
+* xrbrep_comp slows the stop replica by that delay, and by the few ps that its sharper edge
+* gains in the arming stages, so code 16 still means that phase 0 and the reference line up
+* at the pins.
 xrbrep1 tap0 rb1 vdd vss tdc_inv $ 2 fF on tap0, like one phase flip-flop
-xrbrep_comp rb1 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ matches the delay of xrefp
-xrbrep2 rb1 stop_rb vdd vss tdc_inv wn=1.26 wp=2.52 $ taper of 3
-xrbrep_load stop_rb vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, the ref_clk net
+xrbrep_comp rb1 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ 3.4 fF, adds the delay of xrefp
+xrbrep2 rb1 stop_rb vdd vss tdc_inv wn=0.64 wp=1.28
+xrbrep_load stop_rb vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ 3 fF, trims the replica to refbuf
 cw_rb1 rb1 vss 0.3f $ 3 um
 
 * arming window
