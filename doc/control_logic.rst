@@ -17,14 +17,14 @@ its count reaches the reference domain in Gray code through two flops.
    * - ``tdc_decode``
      - sampled taps and vernier thermometer into a sector, a residue and a bubble flag
    * - ``loop_filter``
-     - proportional-integral filter with 12 fraction bits and a first-order sigma-delta fine code, in three
-       register stages
+     - proportional-integral filter with 12 fraction bits and a first-order sigma-delta fine code in half
+       steps, in three register stages
    * - ``lock_detect``
-     - lock, loss of lock and the first-lock time-out
+     - lock once a count has confirmed the multiple, loss of lock and the first-lock time-out
    * - ``frequency_counter``
      - prescaler count over a window of reference cycles, from a registered decode of the Gray count
    * - ``sequencer``
-     - bias, searches, injection, select, trim, tracking, relock and failure
+     - bias, searches, injection, select, trim, loop gain, tracking, relock and failure
    * - ``registers``
      - register file and read-back
 
@@ -56,9 +56,9 @@ Ports
    * - ``tdc_therm[31:0]``, ``tdc_phase[7:0]``
      - in
      - vernier thermometer and the eight sampled taps, registered once
-   * - ``coarse[4:0]``, ``fine[5:0]``, ``sel[2:0]``, ``width[3:0]``
+   * - ``coarse[4:0]``, ``fine[5:0]``, ``fine_half``, ``sel[2:0]``, ``width[3:0]``
      - out
-     - band, dithered fine code, injection select and pulse width
+     - band, dithered fine code (``fine`` + ``fine_half``/2 codes), injection select and pulse code
    * - ``inj_en``, ``pre_en``, ``bias_en``
      - out
      - injection, prescaler and bias enables
@@ -71,7 +71,8 @@ Registers
 
 The pulse register fits in one byte, since the select has three bits and the width four. A gain register holds a
 mantissa ``m`` in its high nibble and a shift ``s`` in its low one, for a gain of m/8 · 2\ :sup:`-s` fine codes a
-vernier step. A mantissa of 8 makes it a plain shift.
+vernier step. A mantissa of 8 makes it a plain shift. The register gains are meant for the nominal loop gain, and
+the calibration scales both by the loop gain it measures (see Sequence). Register 15 shows that scaling.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +114,7 @@ vernier step. A mantissa of 8 makes it a plain shift.
      - 
    * - 7
      - fine in use
-     - [5:0] integer part of the fine code (read only)
+     - [6] half step and [5:0] whole codes of the integrator, without its dither (read only)
      - 
    * - 8
      - pulse in use
@@ -125,7 +126,7 @@ vernier step. A mantissa of 8 makes it a plain shift.
      - 32
    * - 10
      - fraction preset
-     - [7:0] sigma-delta fraction of the preset, in 1/256 of a code
+     - [7:0] fraction of the preset, in 1/256 of a code. Bit 7 is the half step.
      - 0
    * - 11
      - kp
@@ -143,6 +144,10 @@ vernier step. A mantissa of 8 makes it a plain shift.
      - fraction in use
      - [7:0] top eight fraction bits of the fine code (read only)
      - 
+   * - 15
+     - gain in use
+     - [4] both mantissas raised by half, [3:0] octaves added to both shifts, signed (read only)
+     - 
 
 The reset values are parameters of ``jolic_ctrl``, so a testbench can start the logic from other values without a
 register write.
@@ -151,24 +156,62 @@ Sequence
 --------
 
 After reset the sequencer waits 200 cycles for the bias, then searches the band by counting with the fine code at
-32, tries the neighbouring band, and keeps the one whose count lies nearer the target. The top three fine bits
-follow by counting, and then the fine code is searched on the drift of the sampled phase over 32 cycles. That
-search starts with steps of four codes and halves the step at each change of sign, so an overshoot never aliases.
-Its first step also measures the fine gain, and each octave of it away from the nominal 0.2 % a code moves both
-gain shifts by one. A final count must then agree within one, because a drift search can settle on an alias at
-another multiple. A rail in either fine search, or a failed final count, steps the band once and repeats. A second
-failure raises cal_fail.
+32. Each count runs over the window register's length (256 cycles at reset in x8, half that in x16) after 8 cycles
+of settling, and a zero count reads as too slow. The search keeps the slowest band still at or above the target,
+then tries the neighbouring band and keeps the one whose count lies nearer the target at mid fine code, so the
+target sits near the middle of the band's fine range.
 
-Injection then comes on, and after 48 cycles the select is moved by the sampled sector. The width is searched bit
-by bit on the sign of the residue summed over 8 cycles. We take a wider pulse to move the lock point later, and
-the pulse bench must confirm that sign. Tracking follows, and lock is declared after 64 consecutive cycles in
-the lock window and within lock_thr.
+The top three fine bits follow by counting, with the probe in the middle of each eight-code segment. In x16 these
+counts, and the check before injection, run over the whole x8 window, since one count of a half window is 1.6 %
+of the frequency and the drift search that follows aliases once the ring is 1/(2N) = 3.1 % off. The target then
+lies between the last code kept and the next probe, and the drift search starts halfway between them, on the next
+multiple of eight. For example, if code 28 counts at or below the target and code 36 above it, the search starts
+at 32. A fine code moves the frequency by up to 0.28 % (slow corner, 800 MHz), so the search starts within about
+1.9 % of the target in x16, half a segment and one count.
+
+The drift search reads the change of the sampled sector over 32 cycles with injection off. It steps the fine code
+by four, toward zero drift, and halves the step at each change of sign, so no step reaches the 1/(2N) where the
+drift aliases. A fine code that rails steps the band once and the searches are repeated, and a second rail raises
+cal_fail. A final count must then agree within one, because a drift search can still settle on an alias at
+another multiple. A count that fails steps the band in the same way.
+
+Injection then comes on, and after 48 cycles the select is moved by the sampled sector. The pulse code is
+searched bit by bit on the sign of the residue summed over 8 cycles, with the fine code held. Its low two bits pick
+one of four pulse widths and its high two bits one of four start delays of about 110 ps, so the lock point moves
+later by about 25 ps a code over all 16 codes. We take a higher code to move the lock point later, and the pulse
+bench must confirm that sign.
+
+The trim centres phase 0 on the TDC's zero with the fine code still where the drift search left it, up to one code
+off zero drift. The lock point therefore ends up off the zero by that drift over beta plus a trim step, and
+tracking holds the ring detuned by beta times that offset. In the testbench's cases this is up to about one and a
+half codes in x8.
+
+The tracking gains must follow the loop gain from fine code to residue. That gain carries the fine step, the
+vernier step and beta, and beta alone spans 0.3 to 0.7 over the width codes. After the trim
+the filter is loaded one code below the held code and then one code above it (half a code each way in x16), and
+the residue is summed over 16 cycles at each end after 40 cycles of settling. Three quarters of the difference is
+taken, and its octave and the bit below it scale the register gains. A result from 64 to 127 leaves both shifts
+as they are, each octave above or below moves them by one, and a result in the lower half of its octave raises
+both mantissas by half. The normalised loop gain then lies within 0.75 to 1.125 of its aim, which keeps the
+tracking bandwidth between 100 and 500 kHz at every reference, mode and corner (120 to 380 kHz in the testbench's
+cases). The x16 step is halved because the residue per code doubles for the same ring, so the
+bandwidth, which goes as the gain times the reference rate, comes out the same in both modes. A step that does
+not lower the residue leaves the register gains as they are.
+
+Tracking then starts from the held code. Lock is declared after 64 consecutive cycles in the lock window and
+within lock_thr, and only once a count has confirmed the multiple. In the full sequence and in a relock that count
+is the one before injection. In the preset start, which has none, lock waits for the first tracking window that
+matches within one count.
 
 A mode change, or a loss of lock by phase or count, turns injection off and holds the codes. A half-window count
-then repeats until it matches the multiple in force, a drift check follows, and injection and tracking resume.
-This covers a reference that changes before or after the mode write. After 64 failed counts the whole sequence
-starts again, as it does at once on a fine code held at a rail for 256 cycles or on a first lock missing 4096
-cycles after injection on.
+then repeats until it matches the multiple in force, a drift check follows, and injection and tracking resume with
+the gains already measured. This covers a reference that changes before or after the mode write. The drift check
+passes up to T/32 a reference period. The detuning that tracking left doubles per reference period when x8 becomes
+x16, so a held code can fail the check by a code. A drift of up to three times the limit therefore loads the held
+code, rounded to a whole code, one code nearer zero drift and measures again, at most three times, before the drift
+search and the count check take over. After 64 failed counts the whole sequence starts again, as it does at once on
+a fine code held at a rail for 256 cycles or on a first lock missing 4096 cycles after injection on. That time-out
+also raises lol, like any loss of lock.
 
 .. list-table::
    :header-rows: 1
@@ -198,18 +241,65 @@ cycles after injection on.
    * - 6, 7, 8
      - inject, select, trim
      - injection on, select and width
+   * - 14
+     - gain
+     - fine-code step and residue sums, gains scaled
    * - 9
      - track
      - loop filter running, lock detection
    * - 10, 11
      - relock, relock drift
-     - codes held, half-window counts, drift check
+     - codes held, half-window counts, drift check with single-code steps
    * - 12
      - preset
      - load the preset fine code and fraction
    * - 15
      - fail
      - cal_fail raised, injection off
+
+The cold start in x8 at 100 MHz takes about 3300 reference cycles, so the specification's 40 us leaves
+about 600 cycles of margin. The counts take most of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - step
+     - reference cycles
+   * - bias
+     - 200
+   * - coarse search and neighbour, 6 counts of 267
+     - 1602
+   * - fine count, 3 counts of 267
+     - 801
+   * - drift search, 40 a step
+     - 200 to 290
+   * - count check
+     - 267
+   * - injection on and select
+     - 96
+   * - width trim, 4 steps of 49
+     - 196
+   * - loop gain
+     - 122
+   * - lock count
+     - 64 and up
+
+Fine code in half steps
+-----------------------
+
+The ring takes the fine code with a half step. ``fine_half`` switches one fine unit on four of the eight ring
+nodes, which is half of one fine step. The integrator and both gains stay in whole fine steps, with 6 integer and
+12 fraction bits, and only the sigma-delta modulator works in half steps. Its fraction is the 11 bits below the
+half-step bit, so in lock the code dithers between two adjacent half steps rather than two whole codes. An
+integrator at 31.25, for example, drives 31.0 and 31.5 on alternate cycles, and one at 31.75 drives 31.5 and
+32.0. This halves the dither step, which sets most of the integrated jitter in x16, where one fine step is 40 to
+53 ps of drift a reference period.
+
+The clamps and the rail detection keep their meaning, 0 and 63.0. A total of 63.0 has no fraction, so the top
+half step (63.5) is never driven. The searches hold whole codes with ``fine_half`` low. A load of the fraction
+preset or of the x16 gain step carries its half in the top fraction bit, so a fraction of one half drives the half
+step itself without dither.
 
 TDC conventions
 ---------------
@@ -218,7 +308,9 @@ Tap k is phase k sampled at the reference edge, and phase k+1 lags phase k by T/
 with the sign of a lag of phase 0. Sector 0 is a lag of 0 to T/8 and sector -1 a lead of 0 to T/8, and together
 they form the lock window. Inside it the residue is the vernier code less 16. Outside it, or when the vernier
 saturates or wraps, the residue is +16 or -16 with the sign of the sector. A positive residue means a slow ring,
-so the fine code rises.
+so the fine code rises. The vernier's arming stages still let an edge up to about 100 ps (ff) to 280 ps (ss) past
+the code 0 threshold stop it, so such a lead reads 0. An earlier edge is missed and the next one, a period later,
+reads full scale, which the sector alone tells from a lag.
 
 Pipeline and latency
 --------------------
@@ -258,8 +350,8 @@ copies the three stages bit for bit, and ``tracking_bandwidth`` includes the two
      - count comparisons, taken with the count
      - none, a decision reads only flops
    * - ``sequencer``
-     - drift change of the first drift step
-     - the fine gain is written one cycle after the decision
+     - residue difference of the gain step
+     - the gain scaling is written one cycle after the measurement, and reaches the filter one cycle later
    * - ``lock_detect``
      - neighbours of the expected count
      - a new expected count applies one cycle later, always before a tracking count ends
@@ -273,10 +365,13 @@ Starting from preset codes
 --------------------------
 
 With the preset bit of ctrl set, a start (reset release, enable, calibrate, or a restart after a rail or a
-time-out) skips the searches. The filter is loaded with the fine preset and its fraction, and injection comes on with the band and
-pulse registers, whose override bits should be set. The transistor loop bench builds the logic with these values
-as reset values and a zero bias wait, so the codes are in place from reset and injection and tracking start on
-the fifth reference edge after reset release.
+time-out) skips the searches and the gain step. The filter is loaded with the fine preset and its fraction, and
+injection comes on with the band and pulse registers, whose override bits should be set. The gains are the
+registers' own. The transistor loop bench builds the logic with these values as reset values and a zero bias wait,
+so the codes are in place from reset and injection and tracking start on the fifth reference edge after reset
+release. Lock then waits for a tracking window whose count matches. The first window after reset reads a few
+counts short, because the prescaler counter leaves its own reset during it, so lock comes with the second window,
+about 520 cycles after reset release with the window register at its reset value.
 
 Co-simulation in ngspice
 ------------------------
@@ -295,25 +390,159 @@ the declaration order, and the first node of each port in the instance line is i
      - rst_n ref_clk pre_clk ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
    * - ``therm_in[31:0]``
      - th31 th30 ... th1 th0
-   * - ``control_out[22:0]``
+   * - ``control_out[23:0]``
      - lol lock bias_en pre_en inj_en width3 width2 width1 width0 sel2 sel1 sel0 fine5 fine4 fine3 fine2
-       fine1 fine0 coarse4 coarse3 coarse2 coarse1 coarse0
+       fine1 fine0 fine_half coarse4 coarse3 coarse2 coarse1 coarse0
 
 ``model/jolic/cosim.py`` compiles the wrapper with the presets as ``-D`` defines (``compile_logic`` or ``build``
-from a calibration's presets) and returns the bridge lines. Inputs and code outputs use the pin names of
-``jolic_analog``, while rst_n, lock and lol become ``ctl_rst_n``, ``ctl_lock`` and ``ctl_lol``. The adc_bridge
-has equal low and high thresholds at vdd/2, since a slow edge through the unknown state would count as two clock
-edges.
+from a calibration's presets) and returns the bridge lines. Inputs and code outputs, ``fine_half`` included, use
+the pin names of ``jolic_analog``, while rst_n, lock and lol become ``ctl_rst_n``, ``ctl_lock`` and ``ctl_lol``.
+The adc_bridge has equal low and high thresholds at vdd/2, since a slow edge through the unknown state would count
+as two clock edges.
 
 Tests
 -----
 
 ``benches/logic.py`` compiles ``tests/logic/reset_test.sv`` with the RTL in Icarus and prints ``x_outputs``. This
 is the number of output bits, ``reg_rdata`` at every address included, that are X or Z at any ``ref_clk`` edge
-from reset assertion through 400 cycles after release. The test covers the default build and a preset build. The
-self-checking cocotb bench with the model is not written yet.
+from reset assertion through 400 cycles after release. The test covers the default build and a preset build.
+
+The same script then runs the self-checking cocotb testbench (``benches/cocotb/``) around the chip plant of each
+corner, the three corners side by side, and prints ``failures``, the number of failed cases. Each failed case is
+listed on a line of its own with its corner and reason. The script exits non-zero when either test cannot run. The
+whole run takes under a minute of CPU.
+
+The plant (``model/jolic/plant.py``) makes one update a reference period, as the model does. The ring's period
+comes from its band and fine code, with 1/f linear in ``fine`` + ``fine_half``/2 between the band's two ends at
+fine 0 and 63. Each period the error moves by the drift N·T\ :sub:`ring` - T\ :sub:`ref`, and each pulse moves
+it by the tabulated phase response around the lock point of its select and pulse code. The TDC reads the error
+before the pulse, as a 32-stage vernier code that saturates and wraps as described under TDC conventions, and as
+eight sampled taps. The prescaler toggles every 16 ring cycles. The testbench drives the TDC half a reference
+period after the edge it measured, so the logic samples it on the next edge, as it samples the TDC's own register.
+
+Each corner's plant is a JSON file in ``tests/cases/``, written by ``scripts/plant_cases.py``, and holds a lock
+point and a beta for each of the 16 pulse codes. The bands come from the oscillator bench at that corner. The
+phase response, the pulses and the TDC are assumed for now. The response is a sine with slope beta at its lock
+point. The low two code bits pick a pulse of 45 to 195 ps in 50 ps steps, with beta from 0.35 to 0.6, and the
+high two a start delay in 110 ps steps, so the lock point rises from 172 to 578 ps after the reference pin at
+typical, by 25 ps a code and 35 ps where the delay steps. The TDC has a 12.3 ps LSB and an 8.0 ps zero at
+typical, and every assumed time is scaled with the LSB of 15 and 10 ps at the slow and fast corners. The vernier
+wraps 190, 280 and 100 ps past code 0 at tt, slow and fast. Each file's ``source`` key says which figures were
+measured and which were assumed. The same script takes the plants that the model bench measures, with
+``--from-model``, and puts new assumed figures on the bands already written, with ``--bands-from``.
+
+Every case runs at every corner, from a start phase of its own, and checks its own outcome. A locked case holds
+lock for 600 cycles with phase 0 in the lock window, lol low and the fine code at least 4 codes off either rail,
+and the model's tracking bandwidth with the gains in use must lie between 100 and 500 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - case
+     - stimulus and check
+   * - ``cold_x8_100mhz``
+     - cold start in x8 at 100 MHz, lock within the specification's 40 us
+   * - ``cold_x8_50mhz``, ``cold_x16_25mhz``, ``cold_x16_50mhz``
+     - cold starts at the other ends of both reference ranges, lock within 4000 reference cycles
+   * - ``relock_reference_first``, ``relock_write_first``
+     - lock in x8 at 100 MHz, then x16 at 50 MHz with the reference changed 50 cycles before or after the mode
+       write. Lock again within 10 us of the later of the two, on the same band, without the full sequence
+   * - ``band_edge_low``, ``band_edge_high``, ``band_middle``
+     - x8 targets just inside the bottom of a band, just inside the top of the next band, and halfway between
+       their mid-fine frequencies
+   * - ``weak_injection``, ``strong_injection``
+     - beta 0.3 in x8 at 100 MHz and beta 0.7 in x16 at 25 MHz, the two ends of the bandwidth
+   * - ``outside_20mhz``, ``outside_120mhz``, ``outside_200mhz``
+     - x8 references of 20, 120 and 200 MHz, which must end in cal_fail with lock never asserted
+   * - ``phase_step``
+     - a reference step of half a ring period in lock. Lock must fall with lol and come back within 1500 cycles
+       on the same band
+   * - ``frequency_step``
+     - the reference 2 % faster in lock. Lock must fall with lol, and come back through the relock on the same
+       band within 1500 cycles
+   * - ``reset_in_search``
+     - reset held for 6 cycles in the drift search, then a cold start within 40 us of the release
+   * - ``first_lock_timeout``
+     - beta 0.01 in x8 at 100 MHz, a lock range of about 2 ps a period, far below the drift that the searches
+       leave. Lock must never rise, and injection must go off 4096 to 4100 cycles after it came on, with the
+       sequence back at the band search. The case checks two such attempts
+
+Results on the plants of ``tests/cases/``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - case
+     - tt
+     - slow
+     - fast
+   * - cold start, x8 100 MHz
+     - 32.9 us, 269 kHz
+     - 36.9 us, 290 kHz
+     - 32.5 us, 316 kHz
+   * - cold start, x8 50 MHz
+     - 68.1 us, 136 kHz
+     - 73.7 us, 152 kHz
+     - 71.3 us, 138 kHz
+   * - cold start, x16 25 MHz
+     - 111.3 us, 151 kHz
+     - 113.6 us, 120 kHz
+     - 113.0 us, 199 kHz
+   * - cold start, x16 50 MHz
+     - 53.0 us, 282 kHz
+     - 58.4 us, 297 kHz
+     - 52.2 us, 325 kHz
+   * - relock, reference first
+     - 4.62 us
+     - 4.62 us
+     - 4.62 us
+   * - relock, write first
+     - 5.12 us
+     - 5.94 us, one code step
+     - 5.94 us, one code step
+   * - weak injection
+     - 319 kHz
+     - 298 kHz
+     - 327 kHz
+   * - strong injection
+     - 135 kHz
+     - 132 kHz
+     - 137 kHz
+   * - phase step
+     - lock falls, back after 313 cycles
+     - lock holds
+     - lock holds
+   * - first-lock time-out
+     - injection off after 4097 cycles
+     - injection off after 4097 cycles
+     - injection off after 4097 cycles
+   * - 120 MHz in x8
+     - locks at 960 MHz
+     - locks at 960 MHz
+     - locks at 960 MHz
+
+Every other case passes at every corner. Two cases fail and stay in as listed misses. The 120 MHz target of
+960 MHz lies inside the bands at every corner (the top band reaches 1213, 982 and 1512 MHz), so the sequence finds
+it and locks there. The logic has no time reference of its own to reject an output above 800 MHz. The 20 and
+200 MHz cases lie outside every band and end in cal_fail. After a step of half a period at the slow and fast
+corners, the pulses bring phase 0 back into the lock window within about 8 cycles, before the 16 cycles that a
+loss of lock takes, so lock holds and the phase step fails there. The frequency step takes the loss-of-lock path
+at every corner.
+
+``model/jolic/logic_run.py`` runs the testbench on any plant file. Its ``cold_start_and_relock`` returns the cold
+start in x8 at 100 MHz and the worse of the two relocks, in microseconds, for the model bench to print with the
+plant it has measured at its corner. Setting ``JOLIC_TRACE`` to a file name writes one line a reference cycle.
+
+``tests/faults/residue_sign.patch`` is a deliberate bug for the logic fault: it inverts the residue's sign into the
+tracking filter. On a copy of the tree with the patch applied, 38 of the 54 case runs fail and the testbench
+counts 32 failures beyond the listed misses. On the clean tree only the 5 listed misses fail.
 
 ``tests/test_filter_model.py`` runs ``loop_filter`` in Icarus through ``tests/logic/loop_filter_bench.sv`` on a
-fixed-seed sequence of about 4200 cycles. The sequence holds a load and then runs with a short hold inside, for
-each of seven gain pairs, and it reaches both rails and both ends of the residue port. Every fine code must match
-the model's ``LoopFilter``.
+fixed-seed sequence of about 4400 cycles. The sequence holds a load and then runs with a short hold inside, for
+each of seven gain pairs, and it reaches both rails and both ends of the residue port. Five loads are then held
+still, and each must dither between the two half steps around it, 31.25 between 31.0 and 31.5 and 31.75 between
+31.5 and 32.0, for example. Every fine code, half step included, must match the model's ``LoopFilter``. The same
+file checks that the model's TDC clamps and wraps as described under TDC conventions and that the settled model
+dithers between two adjacent half steps.

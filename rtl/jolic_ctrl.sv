@@ -27,6 +27,7 @@ module jolic_ctrl #(
     input  logic [7:0]  tdc_phase,
     output logic [4:0]  coarse,
     output logic [5:0]  fine,
+    output logic        fine_half,
     output logic [2:0]  sel,
     output logic [3:0]  width,
     output logic        inj_en,
@@ -123,6 +124,8 @@ module jolic_ctrl #(
     logic [3:0] state;
     logic [5:0] filter_code;
     logic [11:0] filter_fraction;
+    logic signed [3:0] gain_adjust;
+    logic       gain_half;
 
     registers #(
         .CTRL_RESET      (CTRL_RESET),
@@ -166,11 +169,14 @@ module jolic_ctrl #(
         .state           (state),
         .coarse_used     (coarse),
         .fine_used       (filter_code),
+        .fine_half_used  (filter_fraction[11]),
         .sel_used        (sel),
         .width_used      (width),
         .bubble_seen     (bubble_seen),
         .tdc_code        (code),
-        .fraction_used   (filter_fraction[11:4])
+        .fraction_used   (filter_fraction[11:4]),
+        .gain_adjust     (gain_adjust),
+        .gain_half       (gain_half)
     );
 
     // Prescaler count
@@ -201,7 +207,12 @@ module jolic_ctrl #(
     logic        tracking;
     logic        loss;
     logic        retune;
-    logic signed [2:0] gain_adjust;
+    logic        frequency_checked;
+    logic [5:0]  held_code;
+
+    // The relock steps from the held code rounded to whole codes. The integrator's clamp at 63.0
+    // leaves no fraction there, so the rounding never wraps.
+    assign held_code = filter_code + 6'(filter_fraction[11]);
 
     sequencer #(
         .BIAS_CYCLES     (BIAS_CYCLES)
@@ -226,7 +237,7 @@ module jolic_ctrl #(
         .residue         (residue),
         .count_done      (count_done),
         .count           (count),
-        .filter_code     (filter_code),
+        .filter_code     (held_code),
         .loss            (loss),
         .loss_retune     (retune),
         .state           (state),
@@ -245,20 +256,24 @@ module jolic_ctrl #(
         .bias_en         (bias_en),
         .tracking        (tracking),
         .gain_adjust     (gain_adjust),
+        .gain_half       (gain_half),
+        .frequency_checked (frequency_checked),
         .cal_done        (cal_done),
         .cal_fail        (cal_fail),
         .lol             (lol)
     );
 
     // Tracking filter
-    // The drift search's fine gain moves both gain shifts by whole octaves. The shifts change only on
-    // a register write or a new fine gain, so we register them and the filter sees a change a cycle
-    // later.
+    // The measured loop gain moves both gain shifts by whole octaves and can raise both mantissas by
+    // half. The gains change only on a register write or a new measurement, so we register them and
+    // the filter sees a change a cycle later.
+    logic        [3:0] kp_mantissa_used;
     logic        [3:0] kp_shift_used;
+    logic        [3:0] ki_mantissa_used;
     logic        [3:0] ki_shift_used;
     logic              rail;
 
-    function automatic logic [3:0] shifted(input logic [3:0] shift, input logic signed [2:0] adjust);
+    function automatic logic [3:0] shifted(input logic [3:0] shift, input logic signed [3:0] adjust);
         logic signed [5:0] sum;
         sum = signed'({2'b00, shift}) + 6'(adjust);
         if (sum < 0)
@@ -269,12 +284,22 @@ module jolic_ctrl #(
             return sum[3:0];
     endfunction
 
+    function automatic logic [3:0] raised(input logic [3:0] mantissa, input logic half);
+        logic [4:0] sum;
+        sum = {1'b0, mantissa} + (half ? 5'(mantissa >> 1) : 5'd0);
+        return (sum > 5'd15) ? 4'd15 : sum[3:0];
+    endfunction
+
     always_ff @(posedge ref_clk or negedge rst_core_n)
         if (!rst_core_n) begin
+            kp_mantissa_used <= KP_RESET[7:4];
             kp_shift_used <= KP_RESET[3:0];
+            ki_mantissa_used <= KI_RESET[7:4];
             ki_shift_used <= KI_RESET[3:0];
         end else begin
+            kp_mantissa_used <= raised(kp_mantissa, gain_half);
             kp_shift_used <= shifted(kp_shift, gain_adjust);
+            ki_mantissa_used <= raised(ki_mantissa, gain_half);
             ki_shift_used <= shifted(ki_shift, gain_adjust);
         end
 
@@ -289,11 +314,12 @@ module jolic_ctrl #(
         .load_code      (load_code),
         .load_fraction  (load_fraction),
         .residue        (residue),
-        .kp_mantissa    (kp_mantissa),
+        .kp_mantissa    (kp_mantissa_used),
         .kp_shift       (kp_shift_used),
-        .ki_mantissa    (ki_mantissa),
+        .ki_mantissa    (ki_mantissa_used),
         .ki_shift       (ki_shift_used),
         .fine           (fine),
+        .fine_half      (fine_half),
         .code           (filter_code),
         .fraction       (filter_fraction),
         .rail           (rail)
@@ -312,6 +338,7 @@ module jolic_ctrl #(
         .count_done (count_done && !count_start && tracking),
         .count      (count),
         .expected   (expected),
+        .frequency_checked (frequency_checked),
         .lock       (lock),
         .loss       (loss),
         .retune     (retune)

@@ -1,7 +1,9 @@
 // Lock and loss-of-lock detection
 //
 // Lock is declared after 64 consecutive tracking cycles with the sampled phase in the lock window
-// and the residue within the threshold, and it holds until a loss of lock. Loss of lock is a sampled
+// and the residue within the threshold, once a count has confirmed the multiple, and it holds until
+// a loss of lock. The count is the sequencer's own before injection, or else a tracking window that
+// matches, as in the preset start. Loss of lock is a sampled
 // phase outside the window for 16 cycles, the integrator on a rail for 256 cycles, or a prescaler
 // count more than one away from the expected value, which also catches a wrong multiple that keeps
 // phase 0 aligned. Every loss is masked until the first lock, which must come within 4096 cycles of
@@ -19,6 +21,7 @@ module lock_detect (
     input  logic               count_done,
     input  logic        [11:0] count,
     input  logic        [11:0] expected,
+    input  logic               frequency_checked,
     output logic               lock,
     output logic               loss,
     output logic               retune
@@ -30,6 +33,7 @@ module lock_detect (
     logic [11:0] timeout;
     logic        armed;
     logic        count_trusted;
+    logic        count_matched;
 
     logic [5:0]  magnitude;
     logic        good;
@@ -64,6 +68,7 @@ module lock_detect (
             timeout <= '0;
             armed <= 1'b0;
             count_trusted <= 1'b0;
+            count_matched <= 1'b0;
             lock <= 1'b0;
             loss <= 1'b0;
             retune <= 1'b0;
@@ -74,6 +79,7 @@ module lock_detect (
             timeout <= '0;
             armed <= 1'b0;
             count_trusted <= 1'b0;
+            count_matched <= 1'b0;
             lock <= 1'b0;
             loss <= 1'b0;
             retune <= 1'b0;
@@ -82,11 +88,14 @@ module lock_detect (
             retune <= 1'b0;
 
             // Lock count
+            if (count_done && count_near)
+                count_matched <= 1'b1;
+
             if (!good)
                 good_run <= '0;
             else if (good_run != 6'd63)
                 good_run <= good_run + 6'd1;
-            else begin
+            else if (frequency_checked || count_matched) begin
                 lock <= 1'b1;
                 armed <= 1'b1;
             end

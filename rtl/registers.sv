@@ -46,11 +46,14 @@ module registers #(
     input  logic [3:0] state,
     input  logic [4:0] coarse_used,
     input  logic [5:0] fine_used,
+    input  logic       fine_half_used,
     input  logic [2:0] sel_used,
     input  logic [3:0] width_used,
     input  logic       bubble_seen,
     input  logic [5:0] tdc_code,
-    input  logic [7:0] fraction_used
+    input  logic [7:0] fraction_used,
+    input  logic [3:0] gain_adjust,
+    input  logic       gain_half
 );
 
     localparam logic [3:0] CTRL = 4'd0;
@@ -68,6 +71,7 @@ module registers #(
     localparam logic [3:0] KI = 4'd12;
     localparam logic [3:0] TDC = 4'd13;
     localparam logic [3:0] FRACTION_USED = 4'd14;
+    localparam logic [3:0] GAIN_USED = 4'd15;
 
     logic [7:0] kp_register;
     logic [7:0] ki_register;
@@ -136,7 +140,7 @@ module registers #(
             WINDOW: rdata = {4'b0000, window};
             STATUS: rdata = {lock, lol, cal_done, cal_fail, state};
             COARSE_USED: rdata = {3'b000, coarse_used};
-            FINE_USED: rdata = {2'b00, fine_used};
+            FINE_USED: rdata = {1'b0, fine_half_used, fine_used};
             PULSE_USED: rdata = {1'b0, sel_used, width_used};
             FINE_PRESET: rdata = {2'b00, preset_fine};
             FRACTION_PRESET: rdata = preset_fraction;
@@ -144,6 +148,7 @@ module registers #(
             KI: rdata = ki_register;
             TDC: rdata = {bubble_seen, 1'b0, tdc_code};
             FRACTION_USED: rdata = fraction_used;
+            GAIN_USED: rdata = {3'b000, gain_half, gain_adjust};
             default: rdata = 8'h00;
         endcase
 

@@ -3,8 +3,9 @@
 // After the bias settles, the band and the top three fine bits are searched by counting the
 // prescaler against the reference, then all six fine bits on the drift of the sampled phase, with
 // injection off. Injection then comes on, the select is moved onto the lock window, the width is
-// trimmed to a zero residue and tracking takes over. A mode change or a loss of lock holds the codes
-// and counts until the count matches again, and only a rail, a missed first lock or 64 failed
+// trimmed to a zero residue, and a step of the fine code measures the loop gain that scales the
+// tracking filter before tracking takes over. A mode change or a loss of lock holds the
+// codes and counts until the count matches again, and only a rail, a missed first lock or 64 failed
 // counts restart the searches. The preset bit skips the searches and tracks from the preset codes.
 module sequencer #(
     parameter int BIAS_CYCLES = 200
@@ -50,7 +51,9 @@ module sequencer #(
     output logic               pre_en,
     output logic               bias_en,
     output logic               tracking,
-    output logic signed [2:0]  gain_adjust,
+    output logic signed [3:0]  gain_adjust,
+    output logic               gain_half,
+    output logic               frequency_checked,
     output logic               cal_done,
     output logic               cal_fail,
     output logic               lol
@@ -71,6 +74,7 @@ module sequencer #(
         RELOCK_DRIFT = 4'd11,
         PRESET       = 4'd12,
         VERIFY       = 4'd13,
+        GAIN         = 4'd14,
         FAIL         = 4'd15
     } state_t;
 
@@ -86,8 +90,15 @@ module sequencer #(
     localparam logic [7:0]  TRIM_SETTLE_LAST = 8'd39;
     localparam logic [7:0]  DRIFT_LAST = 8'd31;
     localparam logic [7:0]  AVERAGE_LAST = 8'd7;
+    localparam logic [7:0]  GAIN_SUM_LAST = 8'd15;
     localparam logic [4:0]  DRIFT_MEASUREMENTS = 5'd24;
     localparam logic [6:0]  RELOCK_TRIES = 7'd64;
+    localparam logic [1:0]  RELOCK_STEPS = 2'd3;
+
+    // The gain step spans two fine codes in x8 and one in x16, with 16 cycles summed at each end,
+    // so the same ring gives the same difference in both modes, 32 times the residue a code in x8.
+    // The register gains are meant for a normalised difference of 2^GAIN_OCTAVE.
+    localparam int          GAIN_OCTAVE = 7;
 
     state_t state_q;
     step_t  step;
@@ -112,27 +123,35 @@ module sequencer #(
     logic [3:0]  width_cal;
     logic [1:0]  select_tries;
     logic [6:0]  relock_tries;
+    logic [1:0]  relock_steps;
     logic        relocking;
     logic signed [8:0] drift;
-    logic signed [8:0] residue_sum;
+    logic signed [9:0] residue_sum;
     logic signed [3:0] sector_previous;
-    logic signed [8:0] drift_first;
-    logic [5:0]  code_first;
-    logic [8:0]  drift_change;
+    logic [1:0]  gain_phase;
+    logic [5:0]  gain_centre;
+    logic signed [9:0] base_sum;
+    logic signed [10:0] gain_difference;
     logic        gain_update;
     logic        enable_previous;
 
     // Count windows
     // The window register is log2 of the x8 window, and x16 halves it, so both modes expect the
-    // same count. Relock counts over half a window until the count matches the new multiple. The
-    // lengths, the targets and the two neighbours of the half target are registered, so a window or
-    // mode write takes effect a cycle later.
+    // same count. The fine count and the check before injection keep the whole window in x16, since
+    // the drift search that follows aliases beyond 1/(2N) of the target. Relock counts over half a
+    // window until the count matches the new multiple. The lengths, the targets and the two
+    // neighbours of the half target are registered, so a window or mode write takes effect a cycle
+    // later.
     logic [3:0]  window_used;
     logic [3:0]  length_full;
+    logic [3:0]  length_fine;
     logic [11:0] expected_full;
+    logic [11:0] expected_fine;
     logic [11:0] expected_half;
     logic [12:0] half_low;
     logic [12:0] half_high;
+    logic        fine_window;
+    logic [11:0] target;
 
     always_comb
         if (window < 4'd4)
@@ -145,20 +164,26 @@ module sequencer #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             length_full <= 4'd4;
+            length_fine <= 4'd4;
             expected_full <= 12'd4;
+            expected_fine <= 12'd4;
             expected_half <= 12'd2;
             half_low <= 13'd1;
             half_high <= 13'd3;
         end else begin
             length_full <= window_used - 4'(mode);
+            length_fine <= window_used;
             expected_full <= 12'd1 << (window_used - 4'd2);
+            expected_fine <= 12'd1 << (window_used - 4'd2 + 4'(mode));
             expected_half <= 12'd1 << (window_used - 4'd3);
             half_low <= (13'd1 << (window_used - 4'd3)) - 13'd1;
             half_high <= (13'd1 << (window_used - 4'd3)) + 13'd1;
         end
 
-    assign count_length = (state_q == RELOCK) ? length_full - 4'd1 : length_full;
+    assign fine_window = (state_q == FINE_COUNT) || (state_q == VERIFY);
+    assign count_length = (state_q == RELOCK) ? length_full - 4'd1 : fine_window ? length_fine : length_full;
     assign expected = (state_q == RELOCK) ? expected_half : expected_full;
+    assign target = fine_window ? expected_fine : expected_full;
 
     // Phase drift per cycle, unwrapped modulo eight sectors
     logic signed [2:0] sector_step;
@@ -178,6 +203,7 @@ module sequencer #(
     logic [12:0] rejected;
     logic        lower;
     logic [5:0]  fine_kept;
+    logic [5:0]  drift_start;
     logic        slow;
     logic [1:0]  sign;
     logic        flipped;
@@ -187,6 +213,10 @@ module sequencer #(
     logic        band_fail;
     logic [4:0]  band_next;
     logic        hold;
+
+    // The target lies between the last code kept and the next segment's probe, so the drift search
+    // starts halfway, on the next multiple of eight.
+    assign drift_start = (fine_kept >= 6'd56) ? 6'd63 : (fine_kept & 6'b111_000) + 6'd8;
 
     always_comb begin
         keep = at_or_above;
@@ -202,7 +232,7 @@ module sequencer #(
         flipped = (last_sign != 2'b00) && (sign != last_sign);
         next_step = flipped ? fine_step >> 1 : fine_step;
 
-        width_kept = (residue_sum > 0) ? width_cal & ~(4'd1 << bit_index) : width_cal;
+        width_kept = (residue_sum > 10'sd0) ? width_cal & ~(4'd1 << bit_index) : width_cal;
 
         rail_slow = (state_q == VERIFY) ? !at_or_above : slow;
         band_fail = band_retry || band_override || (rail_slow && coarse == 5'd0)
@@ -213,25 +243,31 @@ module sequencer #(
                           || (!relock && loss && inj_en && !loss_retune));
     end
 
-    // Fine gain from the first step of the drift search
-    // At the nominal fine step of 0.2 %, a four-code step changes the drift over 32 cycles by 16
-    // sectors in x8 and 32 in x16. Each octave away from that moves both gain shifts by one, so the
-    // tracking bandwidth does not follow the fine gain from corner to corner. The drift change is
-    // registered, so the gain is written the cycle after the decision that calls for it.
-    logic [9:0]  drift_scaled;
-    logic [3:0]  octave;
-    logic signed [4:0] octave_offset;
-    logic signed [2:0] gain_next;
+    // Loop gain from the fine-code step
+    // The settled change of the residue across the step carries the fine gain, beta and the vernier
+    // step together. In x16 the residue per code doubles for the same ring, so the step is halved
+    // there and needs no rescaling. We take three quarters of the sum, so that its octave and the bit
+    // below set the gains: the octave moves both gain shifts, and a sum in the lower half of its
+    // octave also raises both mantissas by half. The normalised sum then stays within 0.75 to 1.125
+    // of 2^GAIN_OCTAVE. The difference is registered, so the gains follow a cycle after the
+    // measurement.
+    logic signed [10:0] gain_measured;
+    logic [3:0]  gain_top;
+    logic        gain_next_bit;
+    logic signed [4:0] gain_offset;
 
     always_comb begin
-        drift_scaled = 10'(drift_change) + 10'(drift_change >> 1);
-        octave = '0;
+        gain_measured = gain_difference - (gain_difference >>> 2);
+        gain_top = '0;
         for (int i = 0; i < 10; i++)
-            if (drift_scaled[i])
-                octave = 4'(i);
-        octave_offset = 5'(octave) - 5'sd4 - 5'(mode);
-        gain_next = (octave_offset > 5'sd3) ? 3'sd3 : (octave_offset < -5'sd4) ? -3'sd4 : 3'(octave_offset);
+            if (gain_measured[i])
+                gain_top = 4'(i);
+        gain_next_bit = (gain_top == 4'd0) ? 1'b0 : gain_measured[gain_top - 4'd1];
+        gain_offset = 5'(gain_top) - 5'(GAIN_OCTAVE) + 5'sd1;
     end
+
+    // The step is centred on the held code, kept one code off either rail
+    assign gain_centre = (fine_search == 6'd0) ? 6'd1 : (fine_search == 6'd63) ? 6'd62 : fine_search;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -257,15 +293,18 @@ module sequencer #(
             width_cal <= 4'd8;
             select_tries <= '0;
             relock_tries <= '0;
+            relock_steps <= '0;
             relocking <= 1'b0;
             drift <= '0;
             residue_sum <= '0;
             sector_previous <= '0;
-            drift_first <= '0;
-            code_first <= '0;
-            drift_change <= '0;
+            gain_phase <= '0;
+            base_sum <= '0;
+            gain_difference <= '0;
             gain_update <= 1'b0;
             gain_adjust <= '0;
+            gain_half <= 1'b0;
+            frequency_checked <= 1'b0;
             enable_previous <= 1'b0;
             count_start <= 1'b0;
             cal_done <= 1'b0;
@@ -275,10 +314,17 @@ module sequencer #(
             count_start <= 1'b0;
             sector_previous <= sector;
             enable_previous <= enable;
-            drift_change <= (drift >= drift_first) ? 9'(drift - drift_first) : 9'(drift_first - drift);
             gain_update <= 1'b0;
-            if (gain_update)
-                gain_adjust <= gain_next;
+            if (gain_update) begin
+                // A step that did not lower the residue leaves the register gains as they are
+                if (gain_measured <= 11'sd0) begin
+                    gain_adjust <= '0;
+                    gain_half <= 1'b0;
+                end else begin
+                    gain_adjust <= 4'(gain_offset);
+                    gain_half <= !gain_next_bit;
+                end
+            end
 
             if (!enable) begin
                 state_q <= IDLE;
@@ -297,15 +343,19 @@ module sequencer #(
                 cal_fail <= 1'b0;
                 band_retry <= 1'b0;
                 relocking <= 1'b0;
+                frequency_checked <= 1'b0;
                 step <= SETTLE;
                 timer <= '0;
 
-                if (!hold)
+                if (!hold) begin
                     gain_adjust <= '0;
+                    gain_half <= 1'b0;
+                end
 
                 if (hold) begin
                     state_q <= RELOCK;
                     relock_tries <= '0;
+                    relock_steps <= '0;
                     relocking <= 1'b1;
                 end else if (state_q == IDLE || state_q == BIAS)
                     state_q <= BIAS;
@@ -361,9 +411,9 @@ module sequencer #(
 
                             MEASURE:
                                 if (count_done && !count_start) begin
-                                    at_or_above <= count >= expected_full;
-                                    at_or_below <= count <= expected_full;
-                                    error_measured <= distance(count, expected_full);
+                                    at_or_above <= count >= target;
+                                    at_or_below <= count <= target;
+                                    error_measured <= distance(count, target);
                                     relock_near <= ({1'b0, count} == half_low) || (count == expected_half)
                                                    || ({1'b0, count} == half_high);
                                     step <= DECIDE;
@@ -416,7 +466,7 @@ module sequencer #(
                                             bit_index <= bit_index - 3'd1;
                                             fine_search <= fine_kept | (6'd1 << (bit_index + 3'd2));
                                         end else begin
-                                            fine_search <= fine_kept;
+                                            fine_search <= drift_start;
                                             state_q <= DRIFT;
                                             fine_step <= 3'd4;
                                             last_sign <= 2'b00;
@@ -427,8 +477,10 @@ module sequencer #(
                                     // A drift search can settle on an alias at another multiple, so the
                                     // count must agree before injection comes on.
                                     VERIFY:
-                                        if (error_measured <= 13'd1)
+                                        if (error_measured <= 13'd1) begin
                                             state_q <= INJECT;
+                                            frequency_checked <= 1'b1;
+                                        end
                                         else if (band_fail)
                                             state_q <= FAIL;
                                         else begin
@@ -440,8 +492,10 @@ module sequencer #(
                                         end
 
                                     RELOCK: begin
-                                        if (relock_near)
+                                        if (relock_near) begin
                                             state_q <= RELOCK_DRIFT;
+                                            frequency_checked <= 1'b1;
+                                        end
                                         else if (relock_tries == RELOCK_TRIES - 7'd1) begin
                                             relocking <= 1'b0;
                                             state_q <= COARSE;
@@ -488,11 +542,19 @@ module sequencer #(
 
                                 // The relock check passes up to T/32 of drift a reference period, well
                                 // inside the lock range, since tracking leaves the held code a little
-                                // off zero drift whenever the lock point is off phase 0.
+                                // off zero drift whenever the lock point is off phase 0. That offset
+                                // doubles in x16, where it can reach a code, so up to three single
+                                // codes toward zero drift are tried before the drift search.
                                 if (state_q == RELOCK_DRIFT) begin
                                     if (drift >= -9'sd8 && drift <= 9'sd8)
                                         state_q <= INJECT;
-                                    else begin
+                                    else if (relock_steps != RELOCK_STEPS
+                                             && drift >= -9'sd24 && drift <= 9'sd24
+                                             && !(slow && filter_code == 6'd63)
+                                             && !(!slow && filter_code == 6'd0)) begin
+                                        relock_steps <= relock_steps + 2'd1;
+                                        fine_search <= slow ? filter_code + 6'd1 : filter_code - 6'd1;
+                                    end else begin
                                         state_q <= DRIFT;
                                         fine_search <= filter_code;
                                         fine_step <= 3'd4;
@@ -500,13 +562,6 @@ module sequencer #(
                                         measurements <= '0;
                                     end
                                 end else begin
-                                    if (measurements == 5'd0) begin
-                                        drift_first <= drift;
-                                        code_first <= fine_search;
-                                    end else if (measurements == 5'd1 && (fine_search - code_first == 6'd4
-                                                                          || code_first - fine_search == 6'd4))
-                                        gain_update <= 1'b1;
-
                                     if (drift == 0 || (flipped && fine_step == 3'd1)
                                         || measurements == DRIFT_MEASUREMENTS - 5'd1) begin
                                         state_q <= VERIFY;
@@ -544,12 +599,15 @@ module sequencer #(
                             timer <= '0;
                             step <= SETTLE;
                             select_tries <= '0;
-                            if (relocking || pulse_override) begin
+                            gain_phase <= '0;
+                            if (relocking) begin
                                 state_q <= TRACK;
                                 count_start <= 1'b1;
                                 cal_done <= 1'b1;
                                 relocking <= 1'b0;
-                            end else
+                            end else if (pulse_override)
+                                state_q <= GAIN;
+                            else
                                 state_q <= SELECT;
                         end else
                             timer <= timer + 8'd1;
@@ -584,7 +642,7 @@ module sequencer #(
                                     timer <= timer + 8'd1;
 
                             MEASURE: begin
-                                residue_sum <= residue_sum + 9'(residue);
+                                residue_sum <= residue_sum + 10'(residue);
                                 if (timer == AVERAGE_LAST) begin
                                     timer <= '0;
                                     step <= DECIDE;
@@ -599,9 +657,51 @@ module sequencer #(
                                     width_cal <= width_kept | (4'd1 << (bit_index - 3'd1));
                                 end else begin
                                     width_cal <= width_kept;
+                                    state_q <= GAIN;
+                                    gain_phase <= '0;
+                                end
+                            end
+
+                            default: step <= SETTLE;
+                        endcase
+
+                    // Loop gain with injection on
+                    // The filter is loaded below the held code and then above it, and the residue is
+                    // summed over 16 cycles at each end. The held code is then loaded again for
+                    // tracking.
+                    GAIN:
+                        case (step)
+                            SETTLE:
+                                if (gain_phase == 2'd2 && timer == SETTLE_LAST) begin
+                                    timer <= '0;
                                     state_q <= TRACK;
                                     count_start <= 1'b1;
                                     cal_done <= 1'b1;
+                                end else if (gain_phase != 2'd2 && timer == TRIM_SETTLE_LAST) begin
+                                    timer <= '0;
+                                    step <= MEASURE;
+                                    residue_sum <= '0;
+                                end else
+                                    timer <= timer + 8'd1;
+
+                            MEASURE: begin
+                                residue_sum <= residue_sum + 10'(residue);
+                                if (timer == GAIN_SUM_LAST) begin
+                                    timer <= '0;
+                                    step <= DECIDE;
+                                end else
+                                    timer <= timer + 8'd1;
+                            end
+
+                            DECIDE: begin
+                                step <= SETTLE;
+                                if (gain_phase == 2'd0) begin
+                                    base_sum <= residue_sum;
+                                    gain_phase <= 2'd1;
+                                end else begin
+                                    gain_difference <= 11'(base_sum) - 11'(residue_sum);
+                                    gain_update <= 1'b1;
+                                    gain_phase <= 2'd2;
                                 end
                             end
 
@@ -630,16 +730,30 @@ module sequencer #(
         sel = pulse_override ? sel_register : sel_cal;
         width = pulse_override ? width_register : width_cal;
 
+        // A load held on would also hold the sigma-delta modulator, so the gain step loads for a few
+        // cycles and then lets the filter hold. Its x16 codes lie on half steps, which need no dither.
         load = (state_q == COARSE) || (state_q == NEIGHBOUR) || (state_q == FINE_COUNT)
-               || (state_q == DRIFT) || (state_q == PRESET);
-        load_code = (state_q == PRESET) ? preset_fine : fine_search;
-        load_fraction = (state_q == PRESET) ? {preset_fraction, 4'b0000} : 12'd0;
+               || (state_q == DRIFT) || (state_q == PRESET) || (state_q == RELOCK_DRIFT && relock_steps != 2'd0)
+               || (state_q == GAIN && step == SETTLE && timer < 8'd4);
+        load_code = fine_search;
+        load_fraction = 12'd0;
+        if (state_q == PRESET) begin
+            load_code = preset_fine;
+            load_fraction = {preset_fraction, 4'b0000};
+        end else if (state_q == GAIN && gain_phase == 2'd0) begin
+            load_code = gain_centre - 6'd1;
+            load_fraction = mode ? 12'h800 : 12'd0;
+        end else if (state_q == GAIN && gain_phase == 2'd1) begin
+            load_code = mode ? gain_centre : gain_centre + 6'd1;
+            load_fraction = mode ? 12'h800 : 12'd0;
+        end
         run = (state_q == TRACK);
         tracking = (state_q == TRACK);
 
         bias_en = (state_q != IDLE);
         pre_en = (state_q != IDLE) && (state_q != FAIL);
-        inj_en = (state_q == INJECT) || (state_q == SELECT) || (state_q == TRIM) || (state_q == TRACK);
+        inj_en = (state_q == INJECT) || (state_q == SELECT) || (state_q == TRIM) || (state_q == GAIN)
+                 || (state_q == TRACK);
     end
 
 endmodule

@@ -2,8 +2,9 @@
 `timescale 1ps/1ps
 
 // The ivlng shim carries each port in one 32-bit word and garbles wider ones, so the 43 input bits
-// come in two vectors. Icarus keeps the declaration order, and the first SPICE node of each port is
-// its MSB. The register port is tied off, since the presets arrive as register reset values.
+// come in two vectors and the 24 output bits fit in one. Icarus keeps the declaration order, and the
+// first SPICE node of each port is its MSB. The register port is tied off, since the presets arrive
+// as register reset values.
 
 `ifndef JOLIC_PRESET
 `define JOLIC_PRESET 1
@@ -45,7 +46,7 @@
 module jolic_ctrl_cosim (
     input  logic [10:0] control_in,
     input  logic [31:0] therm_in,
-    output logic [22:0] control_out
+    output logic [23:0] control_out
 );
 
     localparam logic       PRESET = 1'(`JOLIC_PRESET);
@@ -59,6 +60,7 @@ module jolic_ctrl_cosim (
     logic [7:0] tdc_phase;
     logic [4:0] coarse;
     logic [5:0] fine;
+    logic       fine_half;
     logic [2:0] sel;
     logic [3:0] width;
     logic       inj_en;
@@ -92,6 +94,7 @@ module jolic_ctrl_cosim (
         .tdc_phase       (tdc_phase),
         .coarse          (coarse),
         .fine            (fine),
+        .fine_half       (fine_half),
         .sel             (sel),
         .width           (width),
         .inj_en          (inj_en),
@@ -101,6 +104,6 @@ module jolic_ctrl_cosim (
         .lol             (lol)
     );
 
-    assign control_out = {lol, lock, bias_en, pre_en, inj_en, width, sel, fine, coarse};
+    assign control_out = {lol, lock, bias_en, pre_en, inj_en, width, sel, fine, fine_half, coarse};
 
 endmodule

@@ -16,7 +16,11 @@ OUTPUTS = (["lol", "lock", "bias_en", "pre_en", "inj_en"]
            + [f"width{k}" for k in range(3, -1, -1)]
            + [f"sel{k}" for k in range(2, -1, -1)]
            + [f"fine{k}" for k in range(5, -1, -1)]
+           + ["fine_half"]
            + [f"coarse{k}" for k in range(4, -1, -1)])
+
+# The ivlng shim carries each port in one 32-bit word
+PORT_BITS = 32
 
 # Signals with no pin on jolic_analog get the prefix
 PREFIXED = ("rst_n", "lock", "lol")
@@ -92,7 +96,7 @@ def build(folder, presets):
 
 def node_names(prefix="ctl", nodes=None):
     """Analog node of every logic signal: the jolic_analog pin of the same name where there is
-    one (ref_clk, ph3, th17, fine0, inj_en, ...), else <prefix>_<signal>, unless nodes says."""
+    one (ref_clk, ph3, th17, fine0, fine_half, inj_en, ...), else <prefix>_<signal>, unless nodes says."""
     nodes = dict(nodes or {})
     unknown = set(nodes) - set(INPUTS) - set(OUTPUTS)
     if unknown:

@@ -4,6 +4,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+# Lead past the code 0 threshold where the vernier wraps to full scale, when a plant does not give
+# it. The TDC netlist gives about 100 ps at ff and 280 ps at ss, and we take the middle.
+TDC_WRAP = 190e-12
+
 
 @dataclass
 class Plant:
@@ -17,13 +21,16 @@ class Plant:
     tdc_mid: int = 16
     tdc_stages: int = 32
     lock_offset: float = 0.0
+    tdc_wrap: float = TDC_WRAP
 
     @property
     def period(self):
         return 1.0 / (self.f_ref * self.n_mult)
 
     def drift_at(self, code):
-        return float(np.interp(code, self.fine_codes, self.drift))
+        """Drift a reference period at a fine code in fine steps, half steps included (31.5 is
+        fine 31 with fine_half set)."""
+        return float(np.interp(float(code), self.fine_codes, self.drift))
 
     def drift_gain(self):
         slope = np.polyfit(self.fine_codes, self.drift, 1)[0]
@@ -35,7 +42,14 @@ class Plant:
                 + self.drift_at(code) + noise)
 
     def tdc_code(self, error):
-        code = int(np.floor((error + self.tdc_offset) / self.tdc_lsb + 0.5)) + self.tdc_mid
+        """Vernier code of the nearest phase 0 edge, saturating at both ends. The arming stages still
+        let an edge up to tdc_wrap past the code 0 threshold stop the vernier, so it reads 0, and an
+        earlier one is taken a period later and reads full scale."""
+        measured = error + self.tdc_offset
+        measured -= self.period * np.floor(measured / self.period + 0.5)
+        code = int(np.floor(measured / self.tdc_lsb + 0.5)) + self.tdc_mid
+        if code < 0 and measured < -(self.tdc_mid - 0.5) * self.tdc_lsb - self.tdc_wrap:
+            return self.tdc_stages
         return min(max(code, 0), self.tdc_stages)
 
     def sampled_phase(self, error):
@@ -49,7 +63,9 @@ class LoopFilter:
     The RTL registers the scaled gain terms first, then updates the integrator and the total
     together, and its sigma-delta stage makes the fine code from the total on the edge after. So
     update(residue) returns the fine code of the edge that samples that residue, which carries the
-    residue of two calls before. load(code) leaves the state of a load held for three cycles or more.
+    residue of two calls before. The code is in fine steps and moves in half steps, as the RTL's
+    {fine, fine_half} does, and half_steps holds it as that 7-bit value. load(code) leaves the state
+    of a load held for three cycles or more.
     """
 
     kp_shift: int
@@ -73,7 +89,11 @@ class LoopFilter:
         self.load_value = 0
         self.load_total = False
         self.total = self.integrator
-        self.fine = self.integrator >> self.frac_bits
+        self.half_steps = self.integrator >> (self.frac_bits - 1)
+
+    @property
+    def fine(self):
+        return self.half_steps / 2
 
     def _clamp(self, value):
         return min(max(value, 0), self.fine_max << self.frac_bits)
@@ -92,7 +112,7 @@ class LoopFilter:
         self.running = False
         self.loading = self.load_total = True
         self.sigma_delta = 0
-        self.fine = value >> self.frac_bits
+        self.half_steps = value >> (self.frac_bits - 1)
 
     def update(self, residue):
         return self._edge(residue, running=True)
@@ -102,20 +122,19 @@ class LoopFilter:
         return self._edge(0, running=False)
 
     def _edge(self, residue, running):
-        scale = 1 << self.frac_bits
-
-        # Sigma-delta stage
+        # Sigma-delta stage, on the fraction below the half step
+        step_bits = self.frac_bits - 1
         if self.load_total:
             self.sigma_delta = 0
-            self.fine = self.total >> self.frac_bits
+            self.half_steps = self.total >> step_bits
         else:
-            whole, fraction = divmod(self.total, scale)
+            whole, fraction = divmod(self.total, 1 << step_bits)
             self.sigma_delta += fraction
             carry = 0
-            if self.sigma_delta >= scale:
-                self.sigma_delta -= scale
+            if self.sigma_delta >= 1 << step_bits:
+                self.sigma_delta -= 1 << step_bits
                 carry = 1
-            self.fine = min(whole + carry, self.fine_max)
+            self.half_steps = min(whole + carry, 2 * self.fine_max)
 
         # Integrator and total stage
         self.load_total = self.loading
@@ -135,17 +154,30 @@ class LoopFilter:
         return self.fine
 
 
+def tdc_residue(plant, error):
+    """Residue as rtl/tdc_decode.sv forms it: the vernier code less mid-code while phase 0 lies
+    within T/8 of the TDC's zero and the code is not at either end, else the full mid-code with the
+    sign of the sampled lag."""
+    lag = error + plant.tdc_offset
+    lag -= plant.period * np.floor(lag / plant.period + 0.5)
+    code = plant.tdc_code(error)
+    if -plant.period / 8 <= lag < plant.period / 8 and 0 < code < plant.tdc_stages:
+        return code - plant.tdc_mid
+    return -plant.tdc_mid if lag < 0 else plant.tdc_mid
+
+
 def simulate(plant, loop, cycles, error0, fine0, ref_steps=None, tracking=True):
     """Run the model for a number of reference periods; ref_steps maps period index to a
-    reference phase step in seconds (positive = reference later)."""
+    reference phase step in seconds (positive = reference later). The codes returned are in fine
+    steps with half steps."""
     ref_steps = ref_steps or {}
     loop.load(fine0)
     error = error0
-    code = int(np.floor(fine0))
+    code = loop.fine
     errors, codes, residues = [], [], []
     for k in range(cycles):
         error -= ref_steps.get(k, 0.0)
-        residue = plant.tdc_code(error) - plant.tdc_mid
+        residue = tdc_residue(plant, error)
         errors.append(error)
         residues.append(residue)
         codes.append(code)

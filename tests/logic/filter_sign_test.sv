@@ -18,11 +18,13 @@ module filter_scenario #(
     localparam int QUARTER = SAMPLES / 4;
 
     // The integrator moves by (CODE-16)/256 of a code a cycle, about 0.8 code a quarter at four
-    // steps, so we ask for at least one code between the first and the last quarter.
-    localparam int MINIMUM_CHANGE = QUARTER;
+    // steps, so we ask for at least one code between the first and the last quarter. The sums are
+    // kept in half steps.
+    localparam int MINIMUM_CHANGE = 2 * QUARTER;
 
     logic [4:0] coarse;
     logic [5:0] fine;
+    logic       fine_half;
     logic [2:0] sel;
     logic [3:0] width;
     logic       inj_en;
@@ -48,6 +50,7 @@ module filter_scenario #(
         .tdc_phase (8'hf0),
         .coarse    (coarse),
         .fine      (fine),
+        .fine_half (fine_half),
         .sel       (sel),
         .width     (width),
         .inj_en    (inj_en),
@@ -69,7 +72,7 @@ module filter_scenario #(
 
     always @(negedge ref_clk)
         if (running) begin
-            if (^{fine, inj_en} === 1'bx)
+            if (^{fine, fine_half, inj_en} === 1'bx)
                 flag($sformatf("unknown fine or inj_en at sample %0d", sample));
             else if (sample < 0 && inj_en)
                 sample = 0;
@@ -77,7 +80,7 @@ module filter_scenario #(
             if (sample >= 0 && sample < SAMPLES) begin
                 if (!inj_en)
                     flag($sformatf("injection off at sample %0d", sample));
-                sums[sample / QUARTER] += fine;
+                sums[sample / QUARTER] += 2 * fine + fine_half;
                 sample++;
             end
         end
@@ -88,13 +91,13 @@ module filter_scenario #(
             flag($sformatf("only %0d samples from injection on", sample < 0 ? 0 : sample));
         for (int q = 1; q < 4; q++)
             if (DIRECTION * (sums[q] - sums[q - 1]) <= 0)
-                flag($sformatf("quarter %0d mean %.2f against %.2f before", q, real'(sums[q]) / QUARTER,
-                               real'(sums[q - 1]) / QUARTER));
+                flag($sformatf("quarter %0d mean %.2f against %.2f before", q, real'(sums[q]) / (2 * QUARTER),
+                               real'(sums[q - 1]) / (2 * QUARTER)));
         if (DIRECTION * (sums[3] - sums[0]) < MINIMUM_CHANGE)
-            flag($sformatf("mean moved %.2f codes", real'(sums[3] - sums[0]) / QUARTER));
+            flag($sformatf("mean moved %.2f codes", real'(sums[3] - sums[0]) / (2 * QUARTER)));
 
-        $display("%0s quarter means %.2f %.2f %.2f %.2f", NAME, real'(sums[0]) / QUARTER,
-                 real'(sums[1]) / QUARTER, real'(sums[2]) / QUARTER, real'(sums[3]) / QUARTER);
+        $display("%0s quarter means %.2f %.2f %.2f %.2f", NAME, real'(sums[0]) / (2 * QUARTER),
+                 real'(sums[1]) / (2 * QUARTER), real'(sums[2]) / (2 * QUARTER), real'(sums[3]) / (2 * QUARTER));
         if (why == "")
             $display("%0s PASS", NAME);
         else

@@ -15,12 +15,17 @@ module frequency_scenario #(
     input logic finished
 );
 
-    localparam int LOCK_BOUND = 80;
+    // Lock waits for a count window that matches. The first window after reset runs while the
+    // prescaler's own reset is still being released, so it reads a few counts short, and lock comes
+    // with the second.
     localparam int WINDOW_CYCLES = 256;
+    localparam int LOCK_EARLIEST = WINDOW_CYCLES;
+    localparam int LOCK_BOUND = 2 * WINDOW_CYCLES + 80;
     localparam int DETECT_BOUND = 2 * WINDOW_CYCLES + 16;
 
     logic [4:0] coarse;
     logic [5:0] fine;
+    logic       fine_half;
     logic [2:0] sel;
     logic [3:0] width;
     logic       inj_en;
@@ -47,6 +52,7 @@ module frequency_scenario #(
         .tdc_phase (PHASE),
         .coarse    (coarse),
         .fine      (fine),
+        .fine_half (fine_half),
         .sel       (sel),
         .width     (width),
         .inj_en    (inj_en),
@@ -82,9 +88,9 @@ module frequency_scenario #(
     // Monitor, sampled mid-cycle
     // We test for X and Z by reduction, since $isunknown of a concatenation reads 1 for known bits in
     // this Icarus.
-    logic [22:0] outputs;
+    logic [23:0] outputs;
 
-    assign outputs = {coarse, fine, sel, width, inj_en, pre_en, bias_en, lock, lol};
+    assign outputs = {coarse, fine, fine_half, sel, width, inj_en, pre_en, bias_en, lock, lol};
 
     int    lock_rise = -1;
     int    lock_fall = -1;
@@ -125,6 +131,8 @@ module frequency_scenario #(
     always @(posedge finished) begin
         if (lock_rise < 0)
             flag("lock never rose");
+        else if (lock_rise < LOCK_EARLIEST)
+            flag($sformatf("lock rose at cycle %0d, before the first count window ended", lock_rise));
         else if (lock_rise > LOCK_BOUND)
             flag($sformatf("lock rose at cycle %0d, bound %0d", lock_rise, LOCK_BOUND));
         else if (lock_rise > CHANGE && CHANGE > 0)

@@ -1,4 +1,4 @@
-// Loop filter driven cycle by cycle from a stimulus file, printing the fine code after every edge
+// Loop filter driven cycle by cycle from a stimulus file, printing the half-step fine code after every edge
 `timescale 1ns/1ps
 
 module loop_filter_bench;
@@ -17,6 +17,7 @@ module loop_filter_bench;
     logic        [3:0]  ki_mantissa = 4'd8;
     logic        [3:0]  ki_shift = 4'd8;
     logic        [5:0]  fine;
+    logic               fine_half;
     logic        [5:0]  code;
     logic        [11:0] fraction;
     logic               rail;
@@ -44,9 +45,9 @@ module loop_filter_bench;
                 = stimulus[n][41:0];
             @(posedge clk);
             #1;
-            if (^fine === 1'bx)
+            if (^{fine, fine_half} === 1'bx)
                 $fatal(1, "unknown fine code at cycle %0d", n);
-            $display("fine %0d %0d", n, fine);
+            $display("steps %0d %0d", n, {fine, fine_half});
         end
         $display("done %0d", cycles);
         $finish;

@@ -23,6 +23,7 @@ module reset_scenario #(
     logic [7:0]  reg_rdata;
     logic [4:0]  coarse;
     logic [5:0]  fine;
+    logic        fine_half;
     logic [2:0]  sel;
     logic [3:0]  width;
     logic        inj_en;
@@ -49,6 +50,7 @@ module reset_scenario #(
         .tdc_phase (tdc_phase),
         .coarse    (coarse),
         .fine      (fine),
+        .fine_half (fine_half),
         .sel       (sel),
         .width     (width),
         .inj_en    (inj_en),
@@ -61,12 +63,12 @@ module reset_scenario #(
     // Checks
     // We test for X and Z by reduction, since $isunknown of a concatenation reads 1 for known bits in
     // this Icarus.
-    logic [30:0] outputs;
+    logic [31:0] outputs;
     int          checks = 0;
     logic        injecting = 1'b0;
     string       why = "";
 
-    assign outputs = {reg_rdata, coarse, fine, sel, width, inj_en, pre_en, bias_en, lock, lol};
+    assign outputs = {reg_rdata, coarse, fine, fine_half, sel, width, inj_en, pre_en, bias_en, lock, lol};
 
     task automatic flag(input string reason);
         if (why == "")

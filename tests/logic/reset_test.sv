@@ -3,7 +3,7 @@
 module reset_test;
 
     localparam int CYCLES = 400;
-    localparam int WIDTH = 39;
+    localparam int WIDTH = 40;
 
     logic        ref_clk = 1'b0;
     logic        pre_clk = 1'b0;
@@ -21,6 +21,7 @@ module reset_test;
         logic [7:0] reg_rdata;
         logic [4:0] coarse;
         logic [5:0] fine;
+        logic       fine_half;
         logic [2:0] sel;
         logic [3:0] width;
         logic       inj_en;
@@ -48,6 +49,7 @@ module reset_test;
             .tdc_phase (tdc_phase),
             .coarse    (coarse),
             .fine      (fine),
+            .fine_half (fine_half),
             .sel       (sel),
             .width     (width),
             .inj_en    (inj_en),
@@ -57,7 +59,7 @@ module reset_test;
             .lol       (lol)
         );
 
-        assign outputs[n] = {reg_rdata, coarse, fine, sel, width, inj_en, pre_en, bias_en, lock, lol};
+        assign outputs[n] = {reg_rdata, coarse, fine, fine_half, sel, width, inj_en, pre_en, bias_en, lock, lol};
     end
 
     // Clocks at 100 MHz and 25 MHz

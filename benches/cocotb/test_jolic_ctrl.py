@@ -1,0 +1,578 @@
+"""Self-checking cases of the control logic, closed around the chip plant one reference cycle at a time."""
+
+import dataclasses
+import json
+import math
+import os
+import random
+import sys
+import zlib
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "model"))
+
+from jolic.model import LoopFilter, Plant, tracking_bandwidth  # noqa: E402
+from jolic.plant import ChipPlant, Ring  # noqa: E402
+
+# Fields of the bench's output word as (lowest bit, width)
+FIELDS = {"coarse": (0, 5), "fine_half": (5, 1), "fine": (6, 6), "sel": (12, 3), "width": (15, 4),
+          "inj_en": (19, 1), "pre_en": (20, 1), "bias_en": (21, 1), "lol": (22, 1), "lock": (23, 1),
+          "reg_rdata": (24, 8)}
+
+# Registers and states
+CTRL = 0
+STATUS = 5
+GAIN_USED = 15
+KP_RESET = 0x87
+KI_RESET = 0x88
+COARSE = 2
+DRIFT = 5
+FAIL = 15
+
+# Limits
+# The sequence is counted in reference cycles, so the specification's 40 us at 100 MHz becomes
+# 4000 cycles for every cold start. The relock limit is 10 us from the later of the two events.
+COLD_START_US = 40.0
+COLD_START_CYCLES = 4000
+RELOCK_US = 10.0
+HOLD_CYCLES = 600
+PHASE_STEP_CYCLES = 1500
+FAIL_CYCLES = 16000
+FIRST_LOCK_CYCLES = 4096
+BANDWIDTH_KHZ = (100.0, 500.0)
+FINE_MARGIN = 4
+SETTLED_WINDOW = 1 / 8
+WEAK_BETA = 0.3
+STRONG_BETA = 0.7
+FEEBLE_BETA = 0.01
+
+# Every case runs at every corner, with its start phase drawn from a seed of its own
+CASES = [
+    "cold_x8_100mhz", "cold_x8_50mhz", "cold_x16_25mhz", "cold_x16_50mhz",
+    "relock_reference_first", "relock_write_first",
+    "band_edge_low", "band_edge_high", "band_middle",
+    "weak_injection", "strong_injection",
+    "outside_20mhz", "outside_120mhz", "outside_200mhz",
+    "phase_step", "frequency_step", "reset_in_search", "first_lock_timeout",
+]
+
+# A file named by JOLIC_TRACE gets one line a reference cycle, for debugging a case
+TRACE = open(os.environ["JOLIC_TRACE"], "w") if os.environ.get("JOLIC_TRACE") else None
+
+
+class CaseFailure(AssertionError):
+    pass
+
+
+def check(condition, reason):
+    if not condition:
+        raise CaseFailure(reason)
+
+
+def reference_period_ps(frequency):
+    return int(round(1e12 / frequency))
+
+
+class Bench:
+    """Drives the reference, the TDC and the prescaler from the plant, one reference period a call.
+
+    The codes read half a period after an edge set the ring for that period, and the select, width
+    and enable read then shape the pulse on the next edge. The TDC reads the error before that pulse
+    and is driven half a period after it, to be sampled on the edge after, as the TDC's own register
+    is. Prescaler edges of a period are played half a period late, which only delays every count
+    window alike.
+    """
+
+    def __init__(self, dut, plant, frequency, seed):
+        self.dut = dut
+        self.plant = plant
+        self.random = random.Random(seed)
+        self.ring = Ring(plant, cycles=self.random.random(), reached=0.0)
+        self.period = reference_period_ps(frequency)
+        self.now = 0
+        self.toggles = []
+        self.pre_level = 0
+        self.cycle = 0
+        self.pulse = (0, 0, 0)
+        self.writes = []
+        self.reading = None
+        self.bus = STATUS
+        self.reset_cycles = 0
+        self.release = None
+        self.delay_next = 0
+        self.outputs = None
+        self.status = 0
+        self.read_value = None
+        self.lock_seen = False
+
+    # Decoded outputs of the last read
+    def field(self, name):
+        low, width = FIELDS[name]
+        return (self.outputs >> low) & ((1 << width) - 1)
+
+    @property
+    def lock(self):
+        return self.field("lock")
+
+    @property
+    def lol(self):
+        return self.field("lol")
+
+    @property
+    def inj_en(self):
+        return self.field("inj_en")
+
+    @property
+    def coarse(self):
+        return self.field("coarse")
+
+    @property
+    def fine(self):
+        """Fine code in fine steps, with fine_half as half a step."""
+        return self.field("fine") + self.field("fine_half") / 2
+
+    @property
+    def state(self):
+        return self.status & 0xf
+
+    @property
+    def cal_fail(self):
+        return (self.status >> 4) & 1
+
+    @property
+    def cal_done(self):
+        return (self.status >> 5) & 1
+
+    @property
+    def frequency(self):
+        return 1e12 / self.period
+
+    def error(self):
+        return self.ring.error()
+
+    async def start(self):
+        dut = self.dut
+        dut.ref_clk.value = 0
+        dut.pre_clk.value = 0
+        dut.rst_n.value = 0
+        dut.reg_we.value = 0
+        dut.reg_addr.value = STATUS
+        dut.reg_wdata.value = 0
+        dut.tdc.value = 0
+        self.reset_cycles = 4
+        await Timer(self.period, "step")
+        self.now = 0
+        self.outputs = 0
+
+    async def _wait_until(self, time):
+        # A prescaler edge that would land on a reference edge goes a picosecond after it
+        if self.toggles and self.toggles[0] == time:
+            self.toggles[0] = time + 1
+        while self.toggles and self.toggles[0] < time:
+            moment = self.toggles.pop(0)
+            if moment > self.now:
+                await Timer(moment - self.now, "step")
+                self.now = moment
+            self.pre_level ^= 1
+            self.dut.pre_clk.value = self.pre_level
+        if time > self.now:
+            await Timer(time - self.now, "step")
+            self.now = time
+
+    async def step(self):
+        """One reference period, from a rising edge to the next."""
+        dut = self.dut
+        period = self.period + self.delay_next
+        self.delay_next = 0
+        edge = self.now
+        middle = edge + self.period // 2
+        dut.ref_clk.value = 1
+        await self._wait_until(middle)
+        dut.ref_clk.value = 0
+
+        # Outputs of this edge
+        try:
+            self.outputs = dut.outputs.value.to_unsigned()
+        except ValueError:
+            raise CaseFailure(f"unknown output at cycle {self.cycle}: {dut.outputs.value}") from None
+        reset = self.reset_cycles > 0
+        if reset:
+            check(not self.inj_en, f"inj_en high in reset at cycle {self.cycle}")
+        if self.bus == STATUS:
+            self.status = self.field("reg_rdata")
+        elif self.bus == self.reading:
+            self.read_value = self.field("reg_rdata")
+            self.reading = None
+        if self.lock:
+            self.lock_seen = True
+
+        # Plant: measure, pulse, run the period
+        therm, taps = self.ring.measure()
+        dut.tdc.value = (taps << 32) | therm
+        inj_en, sel, width = self.pulse
+        if inj_en:
+            self.ring.pulse(sel, width)
+        self.pulse = (self.inj_en, self.field("sel"), self.field("width"))
+        bias = self.field("bias_en")
+        prescaler = self.field("pre_en")
+        toggles = self.ring.advance(self.coarse, self.fine, period * 1e-12, bias, prescaler)
+        self.toggles += [middle + int(round(offset * 1e12)) for offset in toggles]
+
+        # Reset, register writes and reads for the next edge
+        # A write waits three edges after the release, since the registers leave reset on the second.
+        if reset:
+            self.reset_cycles -= 1
+            if self.reset_cycles == 0:
+                self.release = self.cycle + 1
+        dut.rst_n.value = 0 if self.reset_cycles > 0 else 1
+        ready = self.release is not None and self.cycle >= self.release + 3
+        if self.writes and ready:
+            address, data = self.writes.pop(0)
+            dut.reg_we.value = 1
+            self.bus = address
+            dut.reg_wdata.value = data
+        else:
+            dut.reg_we.value = 0
+            self.bus = STATUS if self.reading is None else self.reading
+        dut.reg_addr.value = self.bus
+        self.cycle += 1
+        if TRACE is not None:
+            TRACE.write(f"{self.cycle} {self.state} {self.coarse} {self.fine} {self.pulse[1]} {self.pulse[2]} "
+                        f"{self.inj_en} {self.lock} {self.lol} {therm.bit_count()} {taps:02x} "
+                        f"{self.ring.error() * 1e12:.1f}\n")
+        await self._wait_until(edge + period)
+
+    async def run(self, cycles, until=None):
+        """Up to `cycles` periods, stopping after the first whose outputs satisfy `until`."""
+        for _ in range(cycles):
+            await self.step()
+            if until is not None and until(self):
+                return True
+        return False
+
+    def write(self, address, data):
+        self.writes.append((address, data))
+
+    async def read(self, address):
+        while self.writes:
+            await self.step()
+        self.reading = address
+        while self.reading is not None:
+            await self.step()
+        return self.read_value
+
+    def reset(self, cycles):
+        self.reset_cycles = cycles
+        self.release = None
+
+    def since_release(self):
+        return self.cycle - self.release
+
+
+# Figures of a locked loop
+
+def gains_in_use(value):
+    adjust = (value & 0xf) - 16 * ((value >> 3) & 1)
+    half = (value >> 4) & 1
+    gains = {}
+    for name, register in (("kp", KP_RESET), ("ki", KI_RESET)):
+        mantissa = register >> 4
+        if half:
+            mantissa = min(mantissa + (mantissa >> 1), 15)
+        gains[f"{name}_mantissa"] = mantissa
+        gains[f"{name}_shift"] = min(max((register & 0xf) + adjust, 0), 15)
+    return gains
+
+
+def bandwidth_khz(plant, frequency, multiple, band, code, width, gains):
+    codes = np.arange(max(code - 4, 0), min(code + 4, 63) + 1)
+    drift = np.array([multiple * plant.ring_period(band, c) - 1.0 / frequency for c in codes])
+    linear = Plant(f_ref=frequency, n_mult=multiple, beta=plant.beta[width], fine_codes=codes, drift=drift,
+                   tdc_lsb=plant.tdc_lsb)
+    return tracking_bandwidth(linear, LoopFilter(**gains)) / 1e3
+
+
+async def hold_lock(bench, cycles, figures, lol=False):
+    """Lock must stay, lol keep its level and phase 0 sit in the lock window, for `cycles` periods."""
+    errors = []
+    codes = []
+    for _ in range(cycles):
+        await bench.step()
+        check(bench.lock, f"lock fell at cycle {bench.cycle}")
+        check(bench.lol == lol, f"lol {'fell' if lol else 'rose'} at cycle {bench.cycle}")
+        errors.append(bench.error() - bench.plant.tdc_zero)
+        codes.append(bench.fine)
+    period = bench.ring.period
+    worst = max(abs(error) for error in errors)
+    check(worst < SETTLED_WINDOW * period, f"phase 0 left the lock window by {worst * 1e12:.0f} ps while locked")
+    figures["settled_error_ps"] = float(np.mean(errors)) * 1e12
+    figures["fine"] = float(np.mean(codes))
+    check(FINE_MARGIN <= min(codes) and max(codes) <= 63 - FINE_MARGIN,
+          f"fine code {min(codes)} to {max(codes)} within {FINE_MARGIN} of a rail")
+
+
+async def judge_tracking(bench, multiple, figures):
+    """Tracking bandwidth of the model with the gains in use, linearised at the settled code."""
+    register = await bench.read(GAIN_USED)
+    width = bench.field("width")
+    code = int(round(figures["fine"]))
+    plant = bench.plant
+    bandwidth = bandwidth_khz(plant, bench.frequency, multiple, bench.coarse, code, width, gains_in_use(register))
+    figures["gain_register"] = register
+    figures["bandwidth_khz"] = bandwidth
+
+    # The residue difference that the gain step should see, for the record
+    slope = multiple * (plant.ring_period(bench.coarse, code + 0.5) - plant.ring_period(bench.coarse, code - 0.5))
+    span = 2 if multiple == 8 else 1
+    figures["expected_gain_sum"] = -16 * span * slope / (plant.beta[width] * plant.tdc_lsb)
+    check(BANDWIDTH_KHZ[0] <= bandwidth <= BANDWIDTH_KHZ[1],
+          f"tracking bandwidth {bandwidth:.0f} kHz outside {BANDWIDTH_KHZ[0]:.0f} to {BANDWIDTH_KHZ[1]:.0f} kHz")
+
+
+async def cold_start(bench, mode, figures, limit_us=None):
+    """Reset release to lock."""
+    await bench.start()
+    if mode:
+        bench.write(CTRL, 0x03)
+    locked = await bench.run(COLD_START_CYCLES + 8, until=lambda b: b.lock or b.cal_fail)
+    check(not bench.cal_fail, f"cal_fail at cycle {bench.cycle} (band {bench.coarse}, fine {bench.fine})")
+    check(locked, f"no lock within {COLD_START_CYCLES} cycles (state {bench.state}, band {bench.coarse}, "
+                  f"fine {bench.fine})")
+    check(bench.cal_done, "lock without cal_done")
+    figures["cold_start_cycles"] = bench.since_release()
+    figures["cold_start_us"] = bench.since_release() / bench.frequency * 1e6
+    figures["band"] = bench.coarse
+    check(figures["cold_start_cycles"] <= COLD_START_CYCLES,
+          f"cold start took {figures['cold_start_cycles']} cycles, limit {COLD_START_CYCLES}")
+    if limit_us is not None:
+        check(figures["cold_start_us"] <= limit_us,
+              f"cold start took {figures['cold_start_us']:.1f} us, limit {limit_us:.0f} us")
+
+
+# Cases
+
+async def case_cold(bench, frequency, mode, figures, limit_us=None):
+    await cold_start(bench, mode, figures, limit_us)
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    await judge_tracking(bench, 16 if mode else 8, figures)
+
+
+async def case_relock(bench, reference_first, figures):
+    """Lock in x8 at 100 MHz, then x16 at 50 MHz: the reference and the mode write 1 us apart."""
+    await cold_start(bench, 0, figures)
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    band = bench.coarse
+    gap = 50
+    if reference_first:
+        bench.period = reference_period_ps(50e6)
+        await bench.run(gap)
+        bench.write(CTRL, 0x03)
+    else:
+        bench.write(CTRL, 0x03)
+        await bench.run(gap)
+        bench.period = reference_period_ps(50e6)
+    later = bench.cycle
+    start = bench.now
+
+    fell = await bench.run(200, until=lambda b: not b.lock)
+    check(fell, "lock stayed high through the relock")
+    relocked = await bench.run(4000, until=lambda b: b.lock or b.state == COARSE)
+    check(bench.state != COARSE, f"relock fell back to the full sequence at cycle {bench.cycle}")
+    check(relocked, f"no lock within 4000 cycles of the change (state {bench.state})")
+    figures["relock_us"] = (bench.now - start) * 1e-6
+    figures["relock_cycles"] = bench.cycle - later
+    check(bench.coarse == band, f"band moved from {band} to {bench.coarse} in the relock")
+    check(figures["relock_us"] <= RELOCK_US, f"relock took {figures['relock_us']:.2f} us, limit {RELOCK_US:.0f} us")
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    await judge_tracking(bench, 16, figures)
+
+
+async def case_outside(bench, figures):
+    """A target outside every band must end in cal_fail, and lock must never rise."""
+    await bench.start()
+    failed = await bench.run(FAIL_CYCLES, until=lambda b: b.cal_fail or b.lock)
+    check(not bench.lock_seen, f"lock rose at cycle {bench.cycle} (band {bench.coarse}, fine {bench.fine})")
+    check(failed, f"no cal_fail within {FAIL_CYCLES} cycles (state {bench.state})")
+    figures["cal_fail_cycles"] = bench.cycle
+    await bench.run(200)
+    check(bench.cal_fail and bench.state == FAIL, "cal_fail did not hold")
+    check(not bench.inj_en and not bench.lock_seen, "injection or lock after cal_fail")
+
+
+async def case_phase_step(bench, figures):
+    """A reference step of half a ring period in lock: loss of lock with lol, then a relock on the
+    held band."""
+    await cold_start(bench, 0, figures)
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    band = bench.coarse
+    bench.delay_next = int(round(bench.ring.period * 0.5e12))
+    start = bench.cycle
+    lost = await bench.run(PHASE_STEP_CYCLES, until=lambda b: not b.lock)
+    check(lost, f"lock held for all {PHASE_STEP_CYCLES} cycles after the step")
+    await bench.step()
+    check(bench.lol, "lock fell without lol")
+    relocked = await bench.run(PHASE_STEP_CYCLES, until=lambda b: b.lock)
+    check(relocked, f"no lock within {PHASE_STEP_CYCLES} cycles of the loss (state {bench.state})")
+    check(bench.coarse == band, f"band moved from {band} to {bench.coarse}")
+    figures["relock_cycles"] = bench.cycle - start
+    await hold_lock(bench, HOLD_CYCLES, figures, lol=True)
+
+
+async def case_frequency_step(bench, figures):
+    """The reference 2 % faster in lock, beyond what the pulses and tracking follow: loss of
+    lock, lol, then a relock on the held band."""
+    await cold_start(bench, 0, figures)
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    band = bench.coarse
+    bench.period = reference_period_ps(102e6)
+    start = bench.cycle
+    lost = await bench.run(PHASE_STEP_CYCLES, until=lambda b: not b.lock)
+    check(lost, "lock held through the frequency step")
+    await bench.step()
+    check(bench.lol, "lock fell without lol")
+    relocked = await bench.run(PHASE_STEP_CYCLES, until=lambda b: b.lock or b.state == COARSE)
+    check(bench.state != COARSE, f"the relock fell back to the full sequence at cycle {bench.cycle}")
+    check(relocked, f"no lock within {PHASE_STEP_CYCLES} cycles of the loss (state {bench.state})")
+    check(bench.coarse == band, f"band moved from {band} to {bench.coarse}")
+    figures["relock_cycles"] = bench.cycle - start
+    await hold_lock(bench, HOLD_CYCLES, figures, lol=True)
+
+
+def wrap_error(bench):
+    period = bench.ring.period
+    error = bench.error() - bench.plant.tdc_zero
+    return error - period * math.floor(error / period + 0.5)
+
+
+async def case_reset_in_search(bench, figures):
+    """Reset in the middle of the drift search, then a whole cold start from the release."""
+    await bench.start()
+    found = await bench.run(COLD_START_CYCLES, until=lambda b: b.state == DRIFT)
+    check(found, "the drift search never started")
+    await bench.run(20)
+    bench.reset(6)
+    await bench.run(6)
+    check(bench.state == 0 and not bench.inj_en, f"state {bench.state} in reset")
+    locked = await bench.run(COLD_START_CYCLES + 8, until=lambda b: b.lock or b.cal_fail)
+    check(locked and not bench.cal_fail, f"no lock after the reset (state {bench.state})")
+    figures["cold_start_us"] = bench.since_release() / bench.frequency * 1e6
+    check(figures["cold_start_us"] <= COLD_START_US,
+          f"cold start after reset took {figures['cold_start_us']:.1f} us, limit {COLD_START_US:.0f} us")
+    await hold_lock(bench, HOLD_CYCLES, figures)
+
+
+async def case_first_lock_timeout(bench, figures):
+    """Pulses far too weak for the drift that the searches leave: the first lock never comes, and
+    the missed lock must restart the whole sequence 4096 cycles after injection on."""
+    await bench.start()
+    for attempt in (1, 2):
+        on = await bench.run(COLD_START_CYCLES, until=lambda b: b.inj_en or b.cal_fail)
+        check(on and not bench.cal_fail, f"injection never came on for attempt {attempt} (state {bench.state})")
+        start = bench.cycle
+        off = await bench.run(FIRST_LOCK_CYCLES + 16, until=lambda b: not b.inj_en)
+        check(off, f"injection still on {bench.cycle - start} cycles after it came on")
+        check(not bench.lock_seen, f"lock rose at cycle {bench.cycle} (band {bench.coarse}, fine {bench.fine})")
+        figures[f"injection_cycles_{attempt}"] = bench.cycle - start
+        check(FIRST_LOCK_CYCLES <= bench.cycle - start <= FIRST_LOCK_CYCLES + 4,
+              f"injection went off after {bench.cycle - start} cycles, not at the {FIRST_LOCK_CYCLES}-cycle time-out")
+        check(bench.state == COARSE and not bench.cal_done and not bench.cal_fail,
+              f"state {bench.state} after the time-out, not a restart from the band search")
+        figures["lol_after_timeout"] = bench.lol
+
+
+def band_targets(plant):
+    """Targets in 400 to 800 MHz at a band boundary: just inside the bottom of a band, just inside
+    the top of the next one, and halfway between two bands' mid-fine frequencies."""
+    middle = {band: 2.0 / (1.0 / low + 1.0 / high) for band, (low, high) in plant.bands.items()}
+    inside = [band for band in range(31) if 450e6 < middle[band] < 750e6 and 450e6 < middle[band + 1] < 750e6]
+    if not inside:
+        raise CaseFailure("no pair of bands has both mid-fine frequencies within 450 to 750 MHz")
+    band = inside[len(inside) // 2]
+    return {"band_edge_low": plant.bands[band][0] * 1.004,
+            "band_edge_high": plant.bands[band + 1][1] / 1.004,
+            "band_middle": math.sqrt(middle[band] * middle[band + 1])}
+
+
+def case_setup(name, plant):
+    """Reference frequency and mode of each case."""
+    fixed = {"cold_x8_100mhz": (100e6, 0), "cold_x8_50mhz": (50e6, 0), "cold_x16_25mhz": (25e6, 1),
+             "cold_x16_50mhz": (50e6, 1), "relock_reference_first": (100e6, 0), "relock_write_first": (100e6, 0),
+             "outside_20mhz": (20e6, 0), "outside_120mhz": (120e6, 0), "outside_200mhz": (200e6, 0),
+             "phase_step": (100e6, 0), "frequency_step": (100e6, 0), "reset_in_search": (100e6, 0),
+             "first_lock_timeout": (100e6, 0),
+             "weak_injection": (100e6, 0), "strong_injection": (25e6, 1)}
+    if name in fixed:
+        return fixed[name]
+    return band_targets(plant)[name] / 8, 0
+
+
+def with_beta(plant, beta):
+    """The plant with every width's phase response scaled to another beta."""
+    shift = {width: curve * beta / plant.beta[width] for width, curve in plant.shift.items()}
+    return dataclasses.replace(plant, shift=shift, beta={width: beta for width in plant.beta})
+
+
+async def run_case(dut, name):
+    plant = ChipPlant.load(os.environ["JOLIC_PLANT"])
+    frequency, mode = case_setup(name, plant)
+
+    # The ends of the plan's beta range, weak pulses at the fastest reference and strong ones at the
+    # slowest, where the bandwidth leans hardest on the measured loop gain
+    if name == "weak_injection":
+        plant = with_beta(plant, WEAK_BETA)
+    elif name == "strong_injection":
+        plant = with_beta(plant, STRONG_BETA)
+    elif name == "first_lock_timeout":
+        plant = with_beta(plant, FEEBLE_BETA)
+    seed = zlib.crc32(f"{plant.corner}:{name}".encode())
+    bench = Bench(dut, plant, frequency, seed)
+    figures = {"f_ref_mhz": bench.frequency / 1e6, "mode": "x16" if mode else "x8"}
+    outcome = {"case": name, "corner": plant.corner, "passed": False, "reason": "", "figures": figures}
+    try:
+        if name.startswith("cold_"):
+            limit = COLD_START_US if name == "cold_x8_100mhz" else None
+            await case_cold(bench, frequency, mode, figures, limit)
+        elif name.startswith("relock_"):
+            await case_relock(bench, name == "relock_reference_first", figures)
+        elif name.startswith("band_") or name.endswith("_injection"):
+            await case_cold(bench, frequency, mode, figures)
+        elif name.startswith("outside_"):
+            await case_outside(bench, figures)
+        elif name == "phase_step":
+            await case_phase_step(bench, figures)
+        elif name == "frequency_step":
+            await case_frequency_step(bench, figures)
+        elif name == "reset_in_search":
+            await case_reset_in_search(bench, figures)
+        elif name == "first_lock_timeout":
+            await case_first_lock_timeout(bench, figures)
+        else:
+            raise CaseFailure(f"no case named {name}")
+        outcome["passed"] = True
+    except CaseFailure as failure:
+        outcome["reason"] = str(failure)
+    except Exception as error:
+        outcome["reason"] = f"{type(error).__name__}: {error}"
+    finally:
+        figures["cycles"] = bench.cycle
+        with open(os.environ["JOLIC_RESULTS"], "a") as handle:
+            handle.write(json.dumps(outcome) + "\n")
+    check(outcome["passed"], f"{name} at {plant.corner}: {outcome['reason']}")
+
+
+# One cocotb test a case, named after it
+def _register(name):
+    async def case(dut):
+        await run_case(dut, name)
+    case.__name__ = name
+    case.__qualname__ = name
+    return cocotb.test(name=name)(case)
+
+
+for _name in CASES:
+    globals()[_name] = _register(_name)

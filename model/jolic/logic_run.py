@@ -1,0 +1,140 @@
+"""Runs of the control logic's cocotb testbench around a chip plant, in Icarus."""
+
+import argparse
+import ast
+import json
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "cocotb"
+WRAPPER = BENCH / "jolic_ctrl_bench.sv"
+TEST_MODULE = "test_jolic_ctrl"
+TOPLEVEL = "jolic_ctrl_bench"
+
+COLD_START_CASE = "cold_x8_100mhz"
+RELOCK_CASES = ("relock_reference_first", "relock_write_first")
+
+
+class LogicRunError(RuntimeError):
+    pass
+
+
+def case_names():
+    """The cases of the testbench, in the order it runs them, read without importing cocotb."""
+    tree = ast.parse((BENCH / f"{TEST_MODULE}.py").read_text())
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and getattr(node.targets[0], "id", None) == "CASES":
+            return [element.value for element in node.value.elts]
+    raise LogicRunError(f"no CASES list in {TEST_MODULE}.py")
+
+
+def _simulate(plant, folder, cases):
+    """Build and run in this process; cocotb is imported only here."""
+    from cocotb_tools.runner import get_runner
+
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise LogicRunError("no RTL in rtl/")
+    runner = get_runner("icarus")
+    runner.build(sources=[*sources, WRAPPER], hdl_toplevel=TOPLEVEL, build_dir=folder / "build",
+                 timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
+    # The runner hands its own sys.path to the simulator's Python
+    sys.path[:0] = [str(BENCH), str(ROOT / "model")]
+    runner.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, testcase=list(cases), test_dir=folder,
+                build_dir=folder / "build", results_xml=str(folder / "results.xml"), log_file=folder / "sim.log",
+                extra_env={"JOLIC_PLANT": str(plant), "JOLIC_RESULTS": str(folder / "cases.jsonl")})
+
+
+def run_cases(plant_json_path, folder, cases=None):
+    """Run the cases on one plant; returns one outcome a case, in order.
+
+    An outcome is {"case", "corner", "passed", "reason", "figures"}. A case that the simulator
+    did not finish is a failed outcome. A build or a simulation that could not start raises
+    LogicRunError.
+    """
+    plant = Path(plant_json_path).resolve()
+    if not plant.is_file():
+        raise LogicRunError(f"no plant at {plant}")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    cases = list(cases) if cases else case_names()
+    for name in ("results.xml", "cases.jsonl"):
+        (folder / name).unlink(missing_ok=True)
+
+    command = [sys.executable, str(Path(__file__).resolve()), "--simulate", str(plant), str(folder), *cases]
+    ran = subprocess.run(command, capture_output=True, text=True)
+    (folder / "run.log").write_text(ran.stdout + ran.stderr)
+    if not (folder / "results.xml").is_file():
+        raise LogicRunError(f"the simulation left no results (exit {ran.returncode}), see {folder / 'run.log'}")
+
+    # cocotb's verdicts, then the bench's own record of each case
+    verdicts = {}
+    for testcase in ElementTree.parse(folder / "results.xml").getroot().iter("testcase"):
+        name = testcase.get("name", "").split(".")[-1]
+        failed = testcase.find("failure") is not None or testcase.find("error") is not None
+        verdicts[name] = not failed
+    records = {}
+    if (folder / "cases.jsonl").is_file():
+        for line in (folder / "cases.jsonl").read_text().splitlines():
+            record = json.loads(line)
+            records[record["case"]] = record
+
+    try:
+        corner = json.loads(plant.read_text()).get("corner", plant.stem)
+    except json.JSONDecodeError:
+        corner = plant.stem
+    outcomes = []
+    for name in cases:
+        record = records.get(name, {"case": name, "corner": corner, "passed": False, "figures": {},
+                                    "reason": "the case did not finish"})
+        if name not in verdicts:
+            record = dict(record, passed=False, reason=record["reason"] or "cocotb reported no result")
+        elif not verdicts[name] and record["passed"]:
+            record = dict(record, passed=False, reason="cocotb reported a failure, see sim.log")
+        elif verdicts[name] and not record["passed"]:
+            raise LogicRunError(f"{name}: cocotb passed a case that the bench failed")
+        outcomes.append(record)
+    return outcomes
+
+
+def cold_start_and_relock(plant_json_path, folder):
+    """Cold start in x8 at 100 MHz and the worse relock from x8 at 100 MHz to x16 at 50 MHz, in us.
+
+    Raises LogicRunError when either case fails, so that no figure stands for a run that did not
+    lock.
+    """
+    outcomes = run_cases(plant_json_path, folder, [COLD_START_CASE, *RELOCK_CASES])
+    failed = [f"{outcome['case']}: {outcome['reason']}" for outcome in outcomes if not outcome["passed"]]
+    if failed:
+        raise LogicRunError("; ".join(failed))
+    figures = {outcome["case"]: outcome["figures"] for outcome in outcomes}
+    return {"cold_start_us": figures[COLD_START_CASE]["cold_start_us"],
+            "relock_us": max(figures[name]["relock_us"] for name in RELOCK_CASES)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the logic's testbench around one plant.")
+    parser.add_argument("--simulate", nargs="+", metavar=("PLANT", "FOLDER"), help=argparse.SUPPRESS)
+    parser.add_argument("--plant", type=Path)
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("cases", nargs="*")
+    args = parser.parse_args()
+    if args.simulate:
+        plant, folder, *cases = args.simulate
+        _simulate(Path(plant), Path(folder), cases)
+        return
+    if not args.plant or not args.folder:
+        parser.error("--plant and --folder are needed")
+    outcomes = run_cases(args.plant, args.folder, args.cases or None)
+    print(json.dumps(outcomes, indent=1))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LogicRunError as problem:
+        print(f"logic_run: {problem}", file=sys.stderr)
+        sys.exit(1)
