@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a bench's run folder: tuning curves and the lock transient."""
+"""Datasheet plots from a bench's run folder: tuning curves, the lock transient and phase noise."""
 
 import csv
 import sys
 from pathlib import Path
+
+import numpy as np
 
 import matplotlib
 
@@ -32,22 +34,95 @@ def tuning(folder):
 def lock(folder):
     rows = list(csv.DictReader(open(Path(folder) / "lock.csv")))
     cycle = [int(row["cycle"]) for row in rows]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(cycle, [float(row["error_ps"]) for row in rows], ".-", label="transistors")
-    top.plot(cycle, [float(row["model_ps"]) for row in rows], "--", label="model")
-    top.set_ylabel("phase 0 after reference (ps)")
-    top.legend()
-    top.grid(alpha=0.3)
-    bottom.step(cycle, [float(row["fine"]) for row in rows], where="post")
-    bottom.set_ylabel("fine code")
-    bottom.set_xlabel("reference period")
-    bottom.grid(alpha=0.3)
-    top.set_title(f"Loop on transistors, 800 MHz in x8, {Path(folder).name}, schematic")
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axis.plot(cycle, [float(row["error_ps"]) for row in rows], ".-", label="transistors")
+    axis.plot(cycle, [float(row["model_ps"]) for row in rows], "--", label="model")
+    axis.set_ylabel("phase 0 pin after reference pin (ps)")
+    axis.set_xlabel("reference period after injection starts")
+    axis.legend()
+    axis.grid(alpha=0.3)
+    axis.set_title(f"Lock and a 100 ps reference step, 800 MHz in x8, {Path(folder).name}, schematic",
+                   fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "lock.png")
 
 
+def prc(folder):
+    rows = list(csv.DictReader(open(Path(folder) / "prc.csv")))
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for width in sorted({int(row["width"]) for row in rows}):
+        points = sorted((float(row["phase"]), float(row["shift_ps"])) for row in rows if int(row["width"]) == width)
+        style = ".-" if len(points) > 8 else "o"
+        axis.plot(*zip(*points), style, label=f"width step {width}")
+    axis.axhline(0, color="grey", lw=0.8)
+    axis.set_xlabel("ring phase at the pulse's middle (periods after phase 0 rises)")
+    axis.set_ylabel("phase shift left by one pulse (ps)")
+    axis.set_title(f"Phase response of one injection pulse, {Path(folder).name}, schematic", fontsize=10)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / "prc.png")
+
+
+def trim(folder):
+    rows = list(csv.DictReader(open(Path(folder) / "trim.csv")))
+    codes = [int(row["code"]) for row in rows]
+    locks = [float(row["lock_ring_ps"]) for row in rows]
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axis.plot(codes, locks, "o-")
+    axis.set_xlabel("width code (bits 1:0 width, bits 3:2 start delay)")
+    axis.set_ylabel("lock point of phase 0 at the ring (ps)")
+    axis.set_title(f"Trim curve, select 0, {Path(folder).name}, schematic", fontsize=10)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / "trim.png")
+
+
+NOISE_CURVES = (("ring", "ring through 1 - H", "tab:blue"),
+                ("injected", "refbuf and pulsegen through H", "tab:orange"),
+                ("tdc", "TDC quantisation", "tab:green"),
+                ("dither", "sigma-delta dither", "tab:red"),
+                ("total", "total, x8", "black"))
+
+
+def jitter_ps(frequency, dbc, f_out=800e6):
+    """rms jitter over the curve's span from L(f) in dBc/Hz."""
+    psd = 2 * 10 ** (np.asarray(dbc) / 10) / (2 * np.pi * f_out) ** 2
+    return 1e12 * float(np.sqrt(np.trapezoid(psd, frequency)))
+
+
+def phase_noise(folder, output=None):
+    lines = [line for line in open(Path(folder) / "phase_noise.csv") if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    modes = {mode: [row for row in rows if row["mode"] == mode] for mode in ("x8", "x16")}
+    if not modes["x8"] or not modes["x16"]:
+        raise SystemExit(f"{folder}: phase_noise.csv lacks the x8 or the x16 rows")
+    figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    frequency = np.array([float(row["frequency_hz"]) for row in modes["x8"]])
+    axis.semilogx(frequency, [float(row["free_ring"]) for row in modes["x8"]], ":", color="grey",
+                  label="free-running ring")
+    for name, label, colour in NOISE_CURVES:
+        level = np.array([float(row[name]) for row in modes["x8"]])
+        axis.semilogx(frequency, level, color=colour, lw=2 if name == "total" else 1.2,
+                      label=f"{label} ({jitter_ps(frequency, level):.2f} ps)")
+    wide = np.array([float(row["frequency_hz"]) for row in modes["x16"]])
+    level = np.array([float(row["total"]) for row in modes["x16"]])
+    axis.semilogx(wide, level, "--", color="black", lw=1.5, label=f"total, x16 ({jitter_ps(wide, level):.2f} ps)")
+    top = max(float(row["total"]) for row in rows)
+    axis.set_ylim(top - 70, top + 30)
+    axis.set_xlim(frequency[0], frequency[-1])
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) at 800 MHz (dBc/Hz)")
+    axis.set_title(f"Output phase noise by source, {Path(folder).name}, model estimate", fontsize=10)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(output or DOC / "phase_noise.png",
+                   metadata={"Software": "scripts/plots.py phase_noise, from the noise estimate's phase_noise.csv"})
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3 or sys.argv[1] not in ("tuning", "lock"):
-        raise SystemExit("usage: plots.py tuning|lock RUN_FOLDER")
-    {"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2])
+    commands = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise, "prc": prc, "trim": trim}
+    if len(sys.argv) != 3 or sys.argv[1] not in commands:
+        raise SystemExit("usage: plots.py tuning|lock|phase_noise|prc|trim RUN_FOLDER")
+    commands[sys.argv[1]](sys.argv[2])

@@ -1,0 +1,322 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
+from jolic import noise  # noqa: E402
+from jolic.measure import RawFileError  # noqa: E402
+from jolic.model import LoopFilter, tracking_bandwidth  # noqa: E402
+from jolic.spice import SimulationError  # noqa: E402
+
+F_REF = 100e6
+PERIOD = 1.25e-9
+GRID = np.logspace(4, np.log10(50e6), 3000)
+
+
+def plant_and_loop(beta=0.5, f_ref=F_REF, n_mult=8, drift=24e-12):
+    plant = noise.ring_plant(f_ref, n_mult, beta, 12.3e-12, drift)
+    return plant, LoopFilter(kp_shift=8, ki_shift=8)
+
+
+# Integration and units
+
+def test_integral_of_a_random_walk_profile():
+    # S(f) = A/f^2 integrates to A (1/f1 - 1/f2)
+    level = 1e-12 * 1e-12 * 1e6 ** 2
+    psd = level / GRID ** 2
+    expected = np.sqrt(level * (1 / GRID[0] - 1 / GRID[-1]))
+    assert noise.integrate(GRID, psd) == pytest.approx(expected, rel=1e-3)
+
+
+def test_flat_phase_noise_gives_known_jitter():
+    # L = -110 dBc/Hz flat over 10 kHz to 50 MHz: jitter = sqrt(2 L B) / (2 pi f)
+    dbc = -110.0
+    psd = 2 * 10 ** (dbc / 10) / (2 * np.pi * noise.F_OUT) ** 2
+    assert noise.to_dbc(psd) == pytest.approx(dbc, abs=1e-9)
+    expected = np.sqrt(2 * 10 ** (dbc / 10) * (GRID[-1] - GRID[0])) / (2 * np.pi * noise.F_OUT)
+    assert noise.integrate(GRID, np.full_like(GRID, psd)) == pytest.approx(expected, rel=1e-4)
+    assert expected == pytest.approx(6.29e-12, rel=1e-3)
+
+
+# Injection and loop transfers
+
+@pytest.mark.parametrize("beta", [0.3, 0.5, 0.7])
+def test_injection_transfer_at_dc_and_half_the_reference(beta):
+    plant, loop = plant_and_loop(beta)
+    low, half = 1e-6 * F_REF, 0.5 * F_REF
+    gains = noise.transfers(np.array([low, half]), F_REF, beta, plant, loop)
+    # 1 - H rises as 2 pi (f/f_ref)(1 - beta)/beta from DC
+    assert abs(gains["ring"][0]) == pytest.approx(2 * np.pi * 1e-6 * (1 - beta) / beta, rel=1e-4)
+    assert abs(gains["ring"][1]) == pytest.approx(2 * (1 - beta) / (2 - beta), rel=1e-9)
+    assert abs(gains["injected"][0]) == pytest.approx(1.0, rel=1e-6)
+    # H(f_ref/2) = beta / (2 - beta), and the hold of one period is 2/pi there
+    assert abs(gains["injected"][1]) == pytest.approx(beta / (2 - beta) * 2 / np.pi, rel=1e-9)
+
+
+@pytest.mark.parametrize("beta", [0.3, 0.5])
+def test_drift_reaches_the_output_as_the_period_average(beta):
+    # A steady drift D settles at D/beta before a pulse and (1 - beta) D/beta after it
+    low, half = noise.drift_to_output(np.array([1e-6 * F_REF, 0.5 * F_REF]), F_REF, beta)
+    assert abs(low) == pytest.approx((2 - beta) / (2 * beta), rel=1e-4)
+    # at f_ref/2 the hold is 2/(j pi) and E/D is -1/(2 - beta)
+    assert abs(half) == pytest.approx(np.hypot(2 / np.pi, beta / (2 - beta)) / np.pi, rel=1e-9)
+
+
+def test_loop_gain_matches_the_model_bandwidth():
+    plant, loop = plant_and_loop()
+    assert noise.check_loop_gain(plant, loop) == tracking_bandwidth(plant, loop)
+
+
+def test_a_loop_gain_that_drifts_from_the_model_is_caught(monkeypatch):
+    plant, loop = plant_and_loop()
+    formed = noise.loop_gain
+
+    def without_latency(plant, loop, freq):
+        open_loop, drift_gain = formed(plant, loop, freq)
+        z = np.exp(2j * np.pi * np.asarray(freq) / plant.f_ref)
+        return open_loop * z ** loop.LATENCY, drift_gain * z ** loop.LATENCY
+
+    monkeypatch.setattr(noise, "loop_gain", without_latency)
+    with pytest.raises(ValueError):
+        noise.check_loop_gain(plant, loop)
+
+
+def test_dither_and_tdc_in_the_loop_stop_at_low_offsets():
+    plant, loop = plant_and_loop()
+    gains = noise.transfers(np.array([1e3, 1e7]), F_REF, 0.5, plant, loop)
+    assert abs(gains["dither"][0]) < 1e-3 * abs(gains["dither"][1])
+    # the loop follows the TDC's error, and the output carries its period average, (2 - beta)/2 of it
+    assert abs(gains["tdc"][0]) == pytest.approx((2 - 0.5) / 2, rel=1e-2)
+
+
+@pytest.mark.parametrize("n_mult", [8, 16])
+def test_linear_loop_shares_agree_with_the_bit_true_filter(n_mult):
+    # Without ring noise the filter's patterns sit somewhat below the linear model, never above it
+    f_ref = 800e6 / n_mult
+    plant, _ = plant_and_loop(f_ref=f_ref, n_mult=n_mult, drift=3e-12 * n_mult)
+    gains = {"kp_shift": 8, "ki_shift": 8, "kp_mantissa": 8, "ki_mantissa": 8}
+    spectra = noise.mode_spectra(GRID, f_ref, 0.5, plant, LoopFilter(**gains), np.zeros_like(GRID), 0.0,
+                                 np.zeros_like(GRID))
+    linear = noise.integrate(GRID, spectra["tdc"] + spectra["dither"])
+    bit_true = noise.bit_true_loop(f_ref, n_mult, 0.5, 12.3e-12, 3e-12 * n_mult, gains)
+    assert 1.0 < linear / bit_true < 1.6
+
+
+# ISF from kicks
+
+def synthetic_edges(kicks, isf, drift=2e-16, settle=2e-12, recover=0.4e-12, cycles=None):
+    """Rising edges of a ring whose period still settles, with every kick delaying the later edges by isf(phase) q.
+
+    The two edges after a kick carry a decaying extra error, as the ring's amplitude recovers.
+    """
+    cycles = cycles or int((kicks[-1].time - noise.KICK_START) / PERIOD) + 20
+    start = noise.KICK_START - 12 * PERIOD
+    index = np.arange(cycles + 12)
+    edges = start + index * PERIOD + drift * index ** 2 + settle * np.exp(-index / 40)
+    shifts = []
+    for kick in kicks:
+        previous = edges[edges < kick.time][-1]
+        phase = ((kick.time - previous) / PERIOD) % 1.0
+        shift = isf(phase) * kick.charge
+        later = edges > kick.time
+        edges[later] += shift
+        first = np.nonzero(later)[0][:2]
+        edges[first] += recover * np.array([1.0, 0.3])
+        shifts.append((phase, shift))
+    return edges, shifts
+
+
+def test_kick_response_recovers_sign_and_size():
+    def true_isf(phase):
+        return 2.0e3 * np.sin(2 * np.pi * phase) + 0.3e3 * np.cos(4 * np.pi * phase) - 0.1e3
+
+    kicks = noise.kick_plan(noise.KICK_START, PERIOD)
+    edges, truth = synthetic_edges(kicks, true_isf)
+    phases, shifts = noise.kick_response(edges, kicks)
+    assert phases == pytest.approx([phase for phase, _ in truth], abs=2e-3)
+    assert shifts == pytest.approx([shift for _, shift in truth], abs=0.01e-12)
+
+    isf = noise.fit_isf(phases, shifts / noise.KICK_CHARGE)
+    # positive charge a quarter cycle after the rising crossing delays the ring by 1.6 ps/fC here
+    assert isf(0.25) == pytest.approx(true_isf(0.25), rel=0.02)
+    assert isf(0.75) == pytest.approx(true_isf(0.75), rel=0.02)
+    assert isf.mean == pytest.approx(-0.1e3, abs=0.02e3)
+    assert isf.rms == pytest.approx(np.sqrt(0.1e3 ** 2 + (2.0e3 ** 2 + 0.3e3 ** 2) / 2), rel=0.02)
+
+
+def test_repeat_plan_lands_on_the_same_phase():
+    kicks = noise.kick_plan(noise.KICK_START, PERIOD)
+    shifts = np.array([0.7e-12, 1e-12, -0.5e-12, 2e-12, 0.3e-12])
+    larger = noise.repeat_plan(kicks, shifts, first=1, count=4)
+    assert [kick.charge for kick in larger] == [noise.KICK_CHARGE] + [2 * noise.KICK_CHARGE] * 4
+    delays = [big.time - small.time for big, small in zip(larger, kicks)]
+    assert delays == pytest.approx([0.0, 0.0, 1e-12, 0.5e-12, 2.5e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("error", [-0.003, 0.0, 0.003])
+def test_kick_spacing_covers_the_cycle_within_the_period_error(error):
+    kicks = noise.kick_plan(noise.KICK_START, PERIOD)
+    phases = [((kick.time - noise.KICK_START) / (PERIOD * (1 + error))) % 1.0 for kick in kicks]
+    assert noise.widest_gap(phases) < 0.1
+
+
+def test_widest_gap_catches_clustered_kicks():
+    # a plan 0.5 % long puts the kicks on a few phases, which the bench must refuse
+    kicks = noise.kick_plan(noise.KICK_START, PERIOD)
+    phases = [((kick.time - noise.KICK_START) / (PERIOD * 0.995)) % 1.0 for kick in kicks]
+    assert noise.widest_gap(phases) > noise.PHASE_GAP_LIMIT
+    assert noise.widest_gap([0.9, 0.1]) == pytest.approx(0.8)
+
+
+def test_linearity_miss_is_a_share_of_the_peak():
+    assert noise.linearity_miss([1.0, 2.0, -1.0], [1.0, 2.2, -1.1], 2.0) == pytest.approx(0.1)
+
+
+def test_too_few_edges_fail():
+    kicks = noise.kick_plan(noise.KICK_START, PERIOD, count=3)
+    edges = noise.KICK_START + PERIOD * np.arange(-3, 4)
+    with pytest.raises(ValueError):
+        noise.kick_response(edges, kicks)
+
+
+def test_isf_needs_enough_kicks():
+    with pytest.raises(ValueError):
+        noise.fit_isf(np.linspace(0, 1, 8, endpoint=False), np.zeros(8))
+
+
+# Noise combination
+
+def test_ring_rate_with_flat_isf_and_noise():
+    isf = noise.Isf(np.array([1e3] + [0.0] * 12))
+    phases = np.arange(8) / 8
+    frequency = np.logspace(3, 10, 50)
+    white, flicker_at_1k = 1e-23, 1e-18
+    spectra = np.tile(white + flicker_at_1k * 1e3 / frequency, (8, 1))
+    rate_white, rate_flicker = noise.ring_timing_rate(isf, phases, frequency, spectra, np.array([1e5]))
+    floor = white + flicker_at_1k * 1e3 / 1e10
+    assert rate_white == pytest.approx(8 * 1e6 * floor, rel=1e-9)
+    assert rate_flicker[0] == pytest.approx(8 * 1e6 * (flicker_at_1k * 1e-2 + white - floor), rel=1e-4)
+
+
+def test_odd_isf_cancels_steady_flicker():
+    isf = noise.Isf(np.array([0.0, 0.0, 1e3] + [0.0] * 10))
+    phases = np.arange(32) / 32
+    frequency = np.logspace(3, 10, 50)
+    spectra = np.tile(1e-23 + 1e-18 * 1e3 / frequency, (32, 1))
+    rate_white, rate_flicker = noise.ring_timing_rate(isf, phases, frequency, spectra, np.array([1e5]))
+    assert rate_flicker[0] < 1e-6 * rate_white
+    assert rate_white == pytest.approx(8 * 0.5e6 * spectra[:, -1].min(), rel=1e-9)
+
+
+def test_path_timing_adds_crossings_of_one_node_in_amplitude():
+    frequency = np.array([1e3, 1e6, 1e9])
+    flicker = np.array([1e-20, 1e-23, 0.0])
+    points = [{"node": "a", "sensitivity": 1e3, "window": 20e-12, "white": 1e-22, "flicker": flicker},
+              {"node": "a", "sensitivity": 1e3, "window": 20e-12, "white": 1e-22, "flicker": flicker},
+              {"node": "b", "sensitivity": -2e3, "window": 10e-12, "white": 4e-22, "flicker": flicker}]
+    variance, psd = noise.path_timing({"points": points, "frequency": frequency}, np.array([1e3]))
+    assert variance == pytest.approx(2 * 1e6 * 0.5e-22 * 20e-12 + 4e6 * 2e-22 * 10e-12)
+    assert psd[0] == pytest.approx((2 * 1e3 * 20e-12) ** 2 * 1e-20 + (2e3 * 10e-12) ** 2 * 1e-20)
+
+
+# Netlist reading
+
+NETLIST = """* two levels
+.subckt leaf a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ pull-up
+.ends leaf
+.subckt top in out vdd vss
+x1 in mid vdd vss leaf
+x2 mid out vdd
++ vss leaf
+cw mid vss 1f
+.ends top
+"""
+
+
+def test_internal_nodes_follow_the_flattened_names():
+    cells = noise.subcircuits(NETLIST)
+    assert cells["top"][0] == ["in", "out", "vdd", "vss"]
+    assert noise.internal_nodes(cells, "top", "xtop") == ["xtop.mid"]
+    assert noise.instance(cells, "top", "xtop", {"in": "a", "out": "b", "vdd": "vdd", "vss": "vss"}) \
+        == "xtop a b vdd vss top"
+    assert noise.input_stages(cells, "top", "in", "net", "load") == ["xload_x1 net load_mid vdd vss leaf"]
+
+
+def test_unknown_port_fails():
+    cells = noise.subcircuits(NETLIST)
+    with pytest.raises(SimulationError):
+        noise.instance(cells, "top", "xtop", {"in": "a", "out": "b", "vdd": "vdd"})
+
+
+def test_subcircuit_without_ends_fails():
+    with pytest.raises(SimulationError):
+        noise.subcircuits(NETLIST.replace(".ends top", ""))
+
+
+# Raw files of .noise runs
+
+def noise_raw(path, values, points=None):
+    lines = ["Title: * test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             "No. Variables: 2", f"No. Points: {points or len(values)}", "Variables:",
+             "\t0\tfrequency\tfrequency grid=3", "\t1\tonoise_spectrum\tvoltage-density", "Values:"]
+    for index, value in enumerate(values):
+        lines += [f" {index}\t{10.0 ** (3 + index):.6e}", f"\t{value:.6e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_noise_spectra_reads_densities(tmp_path):
+    noise_raw(tmp_path / "good.raw", [3e-12, 2e-12, 1e-12])
+    frequency, spectra = noise.noise_spectra(tmp_path / "good.raw")
+    assert frequency == pytest.approx([1e3, 1e4, 1e5])
+    assert spectra[0] == pytest.approx([9e-24, 4e-24, 1e-24])
+
+
+def test_truncated_noise_raw_fails(tmp_path):
+    noise_raw(tmp_path / "short.raw", [3e-12, 2e-12], points=3)
+    with pytest.raises(RawFileError):
+        noise.noise_spectra(tmp_path / "short.raw")
+
+
+def test_zero_noise_fails(tmp_path):
+    noise_raw(tmp_path / "zero.raw", [3e-12, 0.0, 1e-12])
+    with pytest.raises(SimulationError):
+        noise.noise_spectra(tmp_path / "zero.raw")
+
+
+def test_missing_noise_raw_fails(tmp_path):
+    with pytest.raises(OSError):
+        noise.noise_spectra(tmp_path / "absent.raw")
+
+
+# Table and plot
+
+def test_table_round_trip_and_plot(tmp_path):
+    import plots
+
+    grid = np.logspace(4, np.log10(50e6), 50)
+    level = 2 * 10 ** (-110 / 10) / (2 * np.pi * noise.F_OUT) ** 2
+    spectra = {mode: {name: np.full_like(grid, level) for name in noise.SOURCES} for mode in ("x8", "x16")}
+    noise.write_table(tmp_path / "phase_noise.csv", grid, np.full_like(grid, level), spectra)
+    text = (tmp_path / "phase_noise.csv").read_text().splitlines()
+    assert text[0].startswith("# written by")
+    total = [line for line in text if line.startswith("x8,")][0].split(",")[-1]
+    assert float(total) == pytest.approx(-110 + 10 * np.log10(4), abs=1e-3)
+    plots.phase_noise(tmp_path, tmp_path / "phase_noise.png")
+    assert (tmp_path / "phase_noise.png").stat().st_size > 10000
+    assert plots.jitter_ps(grid, np.full_like(grid, -110.0)) == pytest.approx(
+        1e12 * np.sqrt(2e-11 * (grid[-1] - grid[0])) / (2 * np.pi * 800e6), rel=1e-6)
+
+
+def test_table_without_x16_fails(tmp_path):
+    import plots
+
+    (tmp_path / "phase_noise.csv").write_text("mode,frequency_hz,free_ring,ring,injected,tdc,dither,total\n"
+                                              "x8,1e4,-60,-90,-120,-130,-140,-90\n")
+    with pytest.raises(SystemExit):
+        plots.phase_noise(tmp_path, tmp_path / "phase_noise.png")
