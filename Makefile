@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check pytest logic signoff lock osc tables plots clean
+.PHONY: all test check pytest logic signoff lock trim400 osc tables plots clean
 
 all: check
 
@@ -25,14 +25,26 @@ signoff:
 	done
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
-# 800 MHz lock at typical, then the lock-transient plot
+# injection lock at 800 MHz at typical from a 100 ps error, then the lock-transient plot
 lock:
-	signoff sim signoff/jolic.toml loop --corner tt
-	$(PYTHON) scripts/plots.py lock build/signoff/jolic.sim.loop/spec/loop/tt
+	signoff sim benches/sweeps/lock.toml lock --corner tt
+	$(PYTHON) scripts/plots.py lock build/signoff/lock.sim.lock/spec/lock/tt
+
+# the trim curve at 400 MHz at the fast corner
+trim400:
+	signoff sim benches/sweeps/trim400.toml trim --corner fast
 
 osc:
 	signoff sim signoff/jolic.toml osc --corner tt
 	$(PYTHON) scripts/plots.py tuning build/signoff/jolic.sim.osc/spec/osc/tt
+
+# every block once at the four corner crossings, outside CI; two crossings at a time keeps two
+# ngspice processes on the shared machine
+.PHONY: crossings
+CROSSINGS_JOBS ?= 2
+crossings:
+	signoff run benches/sweeps/crossings.toml -j $(CROSSINGS_JOBS)
+	@echo "results: build/signoff/crossings/spec/table.md, values.csv and report.json; each crossing's runs in build/signoff/crossings/spec/crossings/CROSSING"
 
 tables:
 	$(PYTHON) scripts/device_tables.py

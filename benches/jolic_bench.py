@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
 """Model and loop benches: block measurements at the corner, calibration, model, transistor loop."""
 
+import json
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from jolic import calibrate, decks, measure  # noqa: E402
+from jolic import calibrate, decks, injection, measure, transfer  # noqa: E402
 from jolic.model import LoopFilter, simulate, tracking_bandwidth  # noqa: E402
 from jolic.spice import SimulationError, corner_from_environment, run  # noqa: E402
 
@@ -18,16 +19,23 @@ F_REF = 100e6
 N_MULT = 8
 F_TARGET = F_REF * N_MULT
 PERIOD = 1.0 / F_TARGET
-FREE_RUN = 20e-9
-RING_START = 6e-9
-MAX_STEP = 20e-12
-WIDTH_MID = 8
-GROUP_WIDTHS = (4, 8, 12)
+SCAN_WINDOW = 10e-9
+SCAN_OFFSETS = (-4, 0, 4, 8)
+BAND0_PERIOD = 0.917e-9
+BAND_STEP = 0.0866e-9
+TUNING_SPAN = 8
+ZERO_GUESS = 0.59
+NEAR_ZERO = (-0.15, -0.1, -0.06, 0.06, 0.1, 0.15)
+TRAIN_PULSES = 7
+FINE_STEP = 2
 INITIAL_ERROR = 100e-12
-START_OFFSET = 80e-12
-EDGES_BEFORE_INJECTION = 5
-TRANSISTOR_CYCLES = 10
-SETTLING_CYCLES = 400
+SETTLING_CYCLES = 600
+REFERENCE_STEP = 100e-12
+LEAD_EDGES = 5
+LEAD_SPACING = 5e-9
+LOCKED_EDGES = 4
+STEP_EDGES = 6
+LOOP_STEP = 10e-12
 
 
 def emit(name, value, unit=""):
@@ -41,162 +49,465 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
-# Tuning near the target
-
-def tuning(corner, settings, window=10e-9, name="tuning"):
-    """Free-running frequency at each (band, fine) pair, one window each, on the ring and its buffers."""
-    # the ring needs a few nanoseconds to start from its kick, so the first setting gets a lead
-    starts = [RING_START + index * window for index in range(len(settings))]
-    schedules = {"coarse": [(start, band) for start, (band, _) in zip(starts, settings)],
-                 "fine": [(start, fine) for start, (_, fine) in zip(starts, settings)]}
-    body = ["vbias_en bias_en 0 " + f"{corner.vdd}"]
-    for code, bits in (("coarse", 5), ("fine", 6)):
-        body += [decks.source(f"v{code}{bit}", f"{code}{bit}", schedules[code], bit, corner.vdd)
-                 for bit in range(bits)]
-    stop = starts[-1] + window
-    deck = decks.ring_only(corner, f"jolic {name}: free-running frequency per code", body, stop, MAX_STEP,
-                           ["v(phase0)"])
-    run(deck, name, corner.folder)
-    trace = measure.read_raw(corner.folder / "bench.raw")
-    (corner.folder / "bench.raw").rename(corner.folder / f"{name}.raw")
-    edges = measure.rising_edges(trace["time"], trace["v(phase0)"], corner.vdd / 2)
-    table = []
-    for start, (band, fine) in zip(starts, settings):
-        inside = edges[(edges > start + 0.3 * window) & (edges < start + window - 0.05e-9)]
-        if len(inside) < 2:
-            raise SimulationError(f"ring not oscillating at band {band} fine {fine}")
-        table.append((band, fine, 1.0 / float(np.mean(np.diff(inside)))))
-    return table
+def peak_memory_mb():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
 
 
-# Pulse response and TDC transfer
+# Bands
 
-def pulse_plan(period):
-    """Single pulses at golden-ratio spacing land all over the ring period (one on every select),
-    and groups of three at the reference period walk into the lock point of three widths."""
-    gap = period * (6 + 0.618034)
-    plan, rises, time = [], [], FREE_RUN
-    for select in range(8):
-        plan.append((select, WIDTH_MID, None))
-        rises.append(time)
-        time += gap
-    for group, width in enumerate(GROUP_WIDTHS):
-        for index in range(3):
-            plan.append((0, width, group))
-            rises.append(time)
-            time += 1.0 / F_REF if index < 2 else gap
-    return plan, rises, gap
-
-
-def pulse_response(corner, band, fine):
-    plan, rises, spacing = pulse_plan(PERIOD)
-    lead = 1.5e-9
-    schedules = {
-        "coarse": decks.schedule_const(band), "fine": decks.schedule_const(fine),
-        "sel": [(0.0, plan[0][0])] + [(rise - lead, entry[0]) for rise, entry in zip(rises, plan)],
-        "width": [(0.0, plan[0][1])] + [(rise - lead, entry[1]) for rise, entry in zip(rises, plan)],
-        "inj_en": decks.schedule_const(1), "pre_en": decks.schedule_const(1),
-        "bias_en": decks.schedule_const(1)}
-    body = ["* reference pin: 50 ohm source, 200 ps edges, one edge per pulse",
-            f"vref ref_src 0 pwl({decks.reference_pwl(rises, corner.vdd, high=3e-9)})",
-            "rref ref_src ref_in 50"]
-    body += decks.code_sources(schedules, corner.vdd)
-    stop = rises[-1] + spacing
-    deck = decks.chip(corner, "jolic pulse response and tdc transfer", body, stop, MAX_STEP,
-                      decks.port_saves() + [f"v(xchip.inj{k})" for k in range(8)])
-    run(deck, "pulse", corner.folder)
-    trace = measure.read_raw(corner.folder / "bench.raw")
-    (corner.folder / "bench.raw").rename(corner.folder / "pulse.raw")
-    return calibrate.pulse_points(trace, plan, rises, PERIOD, corner.vdd)
+def band_scan(corner, folder, target=F_TARGET):
+    """Free-running frequency at both fine ends of a few bands, each run from a cold start, and a
+    fit of the period as a straight line in band and fine code, which is how the ring's load adds up.
+    The bands scanned lie around the band that holds the target at typical."""
+    centre = int(round((1.0 / target - BAND0_PERIOD) / BAND_STEP))
+    bands = sorted({min(31, max(0, centre + offset)) for offset in SCAN_OFFSETS})
+    settings = [(band, fine) for band in bands for fine in (0, 63)]
+    codes = {"coarse": 0, "fine": 0, "sel": 0, "width": 0, "inj_en": 0, "bias_en": 1}
+    deck = decks.ring_deck(corner, "jolic band scan: cold starts at both fine ends", codes,
+                           decks.single_reference(corner.vdd))
+    window = SCAN_WINDOW * F_TARGET / target
+    runs = [(f"scan_b{band:02d}_f{fine:02d}", decks.parameters(dict(codes, coarse=band, fine=fine)),
+             window, 20e-12) for band, fine in settings]
+    run(deck + decks.batch(runs, ["v(xring.p0)", "v(xring.p4)"], folder, corner.vdd), "scan", folder)
+    rows = []
+    for (band, fine), (name, *_) in zip(settings, runs):
+        edges = injection.ring_edges(measure.read_raw(Path(folder) / f"{name}.raw"))
+        edges = edges[edges > 0.3 * window]
+        if len(edges) < 3:
+            raise SimulationError(f"the ring does not run at band {band}, fine {fine}")
+        rows.append((band, fine, float(np.mean(np.diff(edges)))))
+    matrix = np.array([[1.0, band, fine] for band, fine, _ in rows])
+    periods = np.array([period for *_, period in rows])
+    fit, *_ = np.linalg.lstsq(matrix, periods, rcond=None)
+    worst = float(np.max(np.abs(matrix @ fit - periods) / periods))
+    bands = {band: (1.0 / (fit[0] + fit[1] * band), 1.0 / (fit[0] + fit[1] * band + fit[2] * 63)) for band in range(32)}
+    return bands, fit, worst
 
 
+# Block measurements at the corner
 
-# Loop on transistors: ten reference cycles from near lock, with the logic
+class Measurements:
+    """Everything the calibration and the model take from the transistors at one corner."""
 
-def loop_deck(corner, presets, ref_rises, stop, folder):
+    def __init__(self, corner, target=F_TARGET):
+        self.corner = corner
+        self.folder = corner.folder
+        self.target = target
+
+    def take(self, transfer_too=True, codes_timed=range(16)):
+        corner = self.corner
+        self.bands, self.band_fit, self.band_residual = band_scan(corner, self.folder, self.target)
+        table = [(band, fine, frequency) for band, ends in self.bands.items() for fine, frequency in zip((0, 63), ends)]
+        self.band, _, guess = calibrate.best_band(table, self.target)
+
+        # settled ring at the guessed code, then everything from that state
+        codes = {"coarse": self.band, "fine": int(round(guess)), "sel": 0, "width": 0, "inj_en": 0, "bias_en": 1}
+        bench = injection.PulseBench(corner, codes, self.folder / "pulse", injection.WINDOW * F_TARGET / self.target)
+        self.bench = bench
+        bench.settle()
+        bench.quiet_run()
+        fines = [max(0, min(63, codes["fine"] + step)) for step in (-TUNING_SPAN, 0, TUNING_SPAN)]
+        self.tuning = bench.tuning(sorted(set(fines)))
+        self.fine, self.drift_per_code, self.tuning_residual = calibrate.drift_curve(self.tuning, N_MULT, self.target)
+
+        # every code's pulse timing, each width's zero, and the trim curve from them
+        bench.pulse_timing(list(codes_timed))
+        self.responses = bench.zeros(sorted({code % 4 for code in codes_timed}), ZERO_GUESS)
+        self.curve = calibrate.trim_curve(bench.timing, self.responses, bench.period)
+
+        # TDC transfer on the whole analog deck from the same state
+        if transfer_too:
+            self.tdc = transfer.measure_transfer(corner, codes, bench.state, bench.period, self.folder / "tdc")
+        return self
+
+    def widen(self, code, whole_period):
+        """More of one width's phase response: a whole period, or the stretch around its zero that a
+        100 ps step explores."""
+        width = code % 4
+        response = self.responses[width]
+        if whole_period:
+            phases = [index / injection.PHASES for index in range(injection.PHASES)]
+        else:
+            phases = [response.zero() + offset for offset in NEAR_ZERO]
+        extra = self.bench.responses(f"prc_w{width}", [(width, phase % 1.0) for phase in phases])[width]
+        response.phases += extra.phases
+        response.shifts += extra.shifts
+        return response
+
+    def port_curve(self, buffer_delay):
+        return {code: lock + buffer_delay for code, lock in self.curve.items()}
+
+
+# Pulse train: the lock point itself, the buffers under a train and a fine-code step
+
+def pulse_train(measured, select, code, folder, offset=0.0, fine_step=True):
+    """Pulses at the reference rate, starting offset after where the single-pulse curve puts the
+    lock point, then a fine-code step of FINE_STEP codes halfway through.
+
+    Returns the port-to-port error at every pulse and the buffers' delay under the train.
+    """
+    bench = measured.bench
+    corner = measured.corner
+    period = bench.period
+    lock = measured.curve[code] - select * period / 8
+    ring = bench.quiet[0] + period * np.arange(400)
+    first = ring[ring - lock >= 3e-9][0] - lock - offset
+    rises = [first + index / F_REF for index in range(2 * TRAIN_PULSES)]
+    fine_low = int(np.floor(measured.fine))
+    fine_high = min(fine_low + FINE_STEP, 63)
+    codes = dict(bench.codes, sel=select, width=code, fine=fine_low, inj_en=1)
+    steps = {"fine": (rises[TRAIN_PULSES] - 2e-9, fine_high)} if fine_step else None
+    deck = decks.ring_deck(corner, "jolic pulse train with a fine-code step", codes,
+                           decks.train_reference(rises, corner.vdd), bench.state, steps)
+    saves = ["v(xring.p0)", "v(xring.p4)", "v(phase0)", "v(ref_in)"]
+    stop = rises[-1] + 4e-9
+    control = decks.run_control(stop, injection.STEP, saves, Path(folder) / "train.raw")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    run(deck + control, "train", folder)
+    trace = measure.read_raw(Path(folder) / "train.raw")
+    pins = measure.rising_edges(trace["time"], trace["v(ref_in)"], corner.vdd / 2)
+    phase0 = measure.rising_edges(trace["time"], trace["v(phase0)"], corner.vdd / 2)
+    crossings = injection.ring_edges(trace)
+    if len(pins) != len(rises):
+        raise SimulationError(f"{len(pins)} reference edges seen in the train, {len(rises)} driven")
+    errors = measure.phase_error(pins, phase0, period)
+    if np.any(np.isnan(errors)):
+        raise SimulationError("a pulse of the train has no phase 0 edge within a period")
+    window = (phase0 > pins[TRAIN_PULSES - 3]) & (phase0 < pins[TRAIN_PULSES])
+    delays = [edge - crossings[crossings < edge][-1] for edge in phase0[window]]
+    if not delays:
+        raise SimulationError("no phase 0 edge in the settled stretch of the train")
+    return {"errors": errors, "before": float(np.mean(errors[TRAIN_PULSES - 3:TRAIN_PULSES])),
+            "after": float(np.mean(errors[-3:])), "fine_low": fine_low, "fine_high": fine_high,
+            "buffer_delay": float(np.median(delays)), "pins": pins, "lock_ring": float(lock)}
+
+
+# Calibration and the model at this corner
+
+def calibration(measured):
+    """Select and width code nearest the TDC's zero, port to port."""
+    port = measured.port_curve(measured.bench.buffer_delay)
+    select, code, miss = calibrate.choose_trim(port, measured.tdc.zero, measured.bench.period)
+    return select, code, miss, port
+
+
+def plant_at(measured, code, train):
+    """The model's plant: tuning and drift, the chosen code's phase response, the TDC."""
+    bench = measured.bench
+    response = measured.responses[code % 4]
+    offsets = (response.zero() - np.asarray(response.phases)) * bench.period
+    order = np.argsort(calibrate.wrap(offsets, bench.period))
+    table = (np.asarray(calibrate.wrap(offsets, bench.period))[order], np.asarray(response.shifts)[order])
+    # the train ran detuned at a whole fine code; its settled error less the detuning's share is the lock point
+    gain = (train["after"] - train["before"]) / (train["fine_high"] - train["fine_low"])
+    lock = train["before"] - gain * (train["fine_low"] - measured.fine)
+    codes = np.array([code_ for code_, _ in measured.tuning], dtype=float)
+    drift = N_MULT * (np.array([period for _, period in measured.tuning]) - 1.0 / F_TARGET)
+    return calibrate.plant_for(F_REF, N_MULT, codes, drift, response.beta(), measured.tdc.lsb,
+                               measured.tdc.zero, lock, table)
+
+
+def write_plant_file(measured, code, path, run_name, buffer_delay):
+    """The logic testbench's plant: the chosen width's whole phase response, scaled to each width's beta."""
+    bench = measured.bench
+    shape = measured.responses[code % 4]
+    phases = calibrate.wrap(shape.zero() - np.asarray(shape.phases), 1.0)
+    order = np.argsort(phases)
+    shifts = {}
+    for other in range(16):
+        response = measured.responses[other % 4]
+        shifts[other] = list(np.asarray(shape.shifts)[order] * response.beta() / shape.beta())
+    calibrate.write_plant(
+        path, measured.corner.name, F_REF, measured.bands,
+        {"lsb_s": measured.tdc.lsb, "zero_s": measured.tdc.zero, "stages": 32, "mid": 16},
+        bench.period, (list(np.asarray(phases)[order]), shifts),
+        {other: lock for other, lock in measured.curve.items()},
+        {other: measured.responses[other % 4].beta() for other in range(16)},
+        buffer_delay,
+        f"written by benches/jolic_bench.py ({run_name}) at corner {measured.corner.name}: bands fitted to a "
+        f"band scan, phase response of width step {code % 4} over a whole period scaled to each width's "
+        f"measured beta, lock points from each width's zero and timed start delays, TDC from its "
+        f"whole-period transfer; schematic")
+
+
+# Loop on transistors: started in lock, then a reference phase step
+
+def transistor_run(measured, presets, plant, gains, folder):
     from jolic import cosim
 
-    vvp = cosim.build(folder, presets)
-    body = ["* reference pin: 50 ohm source, 200 ps edges",
-            f"vref ref_src 0 pwl({decks.reference_pwl(ref_rises, corner.vdd, high=2.5e-9)})",
-            "rref ref_src ref_in 50", "",
-            "* The run starts from preset voltages as well as codes: the bias is held on from the start, so",
-            "* it is settled as it would be in lock, and the logic's own bias_en drives only a probe node.",
+    corner = measured.corner
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # the ring settled at the presets, half-step code included, so the run starts where it will lock
+    half_steps = int(round(2 * presets["fine"]))
+    codes = {"coarse": presets["band"], "fine": half_steps // 2, "fine_half": half_steps % 2,
+             "sel": presets["select"], "width": presets["width"], "inj_en": 0, "bias_en": 1}
+    ring = injection.PulseBench(corner, codes, folder / "settle")
+    ring.settle()
+    ring.quiet_run()
+    period = ring.period
+
+    # The logic leaves reset and reaches tracking on the fifth edge, with injection still off, so
+    # those edges come every 5 ns. The first injected edge finds phase 0 where the loop settles.
+    settled = presets["settled_error"] + measured.tdc.zero
+    phase0 = ring.quiet[0] + ring.buffer_delay + period * np.arange(400)
+    start = phase0[phase0 - settled >= LEAD_EDGES * LEAD_SPACING + 3e-9][0] - settled
+    rises = [start - (LEAD_EDGES - index) * LEAD_SPACING for index in range(LEAD_EDGES)]
+    rises += [start + index / F_REF + (REFERENCE_STEP if index >= LOCKED_EDGES else 0.0)
+              for index in range(LOCKED_EDGES + STEP_EDGES)]
+
+    image = cosim.build(folder, dict(presets, **gains))
+    body = ["* bias held on, so the run starts settled; the logic's own bias_en drives a probe node",
             f"vbias_en bias_en 0 {corner.vdd}", "", "* control logic"]
-    body += cosim.spice_lines(vvp.name, corner.vdd, nodes={"bias_en": "ctl_bias_en"})
-    saves = decks.port_saves() + cosim.saved_outputs(nodes={"bias_en": "ctl_bias_en"}) + ["v(pre_clk)"]
-    return decks.chip(corner, "jolic loop on transistors, ten reference cycles", body, stop, MAX_STEP, saves)
-
-
-def transistor_run(corner, presets, plant, gains):
-    """Edges before injection starts come every 5 ns, then ten reference periods from near lock."""
-    first = calibrate.first_reference_edge(presets, plant.details["tdc_zero"], 33e-9, START_OFFSET)
-    rises = [first - (EDGES_BEFORE_INJECTION - k) * 5e-9 for k in range(EDGES_BEFORE_INJECTION)]
-    rises += [first + k / F_REF for k in range(TRANSISTOR_CYCLES)]
+    body += cosim.spice_lines(image.name, corner.vdd, nodes={"bias_en": "ctl_bias_en"})
+    deck = decks.chip_deck(corner, "jolic loop on transistors: started in lock, then a reference step", None,
+                           decks.train_reference(rises, corner.vdd), ring.state, body)
+    saves = (["v(ref_in)", "v(phase0)", "i(vdd)", "v(pre_clk)", "v(inj_en)"]
+             + [f"v(fine{bit})" for bit in range(6)] + ["v(fine_half)"])
     stop = rises[-1] + 3e-9
-    deck = loop_deck(corner, dict(presets, **gains), rises, stop, corner.folder)
-    run(deck, "loop", corner.folder)
-    trace = measure.read_raw(corner.folder / "bench.raw")
-    (corner.folder / "bench.raw").rename(corner.folder / "loop.raw")
-    figures = calibrate.transistor_figures(trace, rises, EDGES_BEFORE_INJECTION, plant, gains, presets,
-                                           corner.vdd, PERIOD, F_REF, N_MULT)
-    calibrate.write_lock_table(corner.folder / "lock.csv", trace, figures, corner.vdd)
-    return figures
+    run(deck + decks.run_control(stop, LOOP_STEP, saves, folder / "loop.raw"), "loop", folder)
+    trace = measure.read_raw(folder / "loop.raw")
+    return loop_figures(trace, rises, corner.vdd, period, plant, gains, presets)
 
 
-def main(mode):
-    if mode not in ("model", "loop"):
-        raise SystemExit("usage: jolic_bench.py model|loop")
+def loop_figures(trace, rises, vdd, period, plant, gains, presets):
+    time = trace["time"]
+    pins = measure.rising_edges(time, trace["v(ref_in)"], vdd / 2)
+    edges = measure.rising_edges(time, trace["v(phase0)"], vdd / 2)
+    if len(pins) != len(rises):
+        raise SimulationError(f"{len(pins)} reference edges seen at the pin, {len(rises)} driven")
+    injecting = [trace["v(inj_en)"][min(np.searchsorted(time, pin), len(time) - 1)] > vdd / 2 for pin in pins]
+    if not any(injecting):
+        raise SimulationError("injection never started")
+    first = injecting.index(True)
+    step = LEAD_EDGES + LOCKED_EDGES
+    if step - first < LOCKED_EDGES:
+        raise SimulationError(f"injection started at edge {first}, after the first of the locked edges")
+    errors = measure.phase_error(pins, edges, period)
+    if np.any(np.isnan(errors[first:])):
+        raise SimulationError("an injected reference edge has no phase 0 edge within a period")
+
+    # count: N phase 0 edges in each reference period, the prescaler at 32 ring periods
+    counts = [np.count_nonzero((edges >= a - period / 2) & (edges < b - period / 2))
+              for a, b in zip(pins[first:-1], pins[first + 1:])]
+    prescaled = measure.rising_edges(time, trace["v(pre_clk)"], vdd / 2)
+    prescaled = prescaled[prescaled > pins[first]]
+    if len(prescaled) < 2:
+        raise SimulationError(f"{len(prescaled)} prescaler edges after injection started")
+    ratio = float(np.mean(np.diff(prescaled)) / period)
+    count_ok = all(count == N_MULT for count in counts) and abs(ratio - 32) < 0.5
+
+    # correction: the step takes the error down by 100 ps, the pulses bring it back
+    before = float(np.mean(errors[step - 2:step]))
+    jump = errors[step] - before
+    recovery = errors[step + 1:step + 4] - before
+    sign_ok = bool(jump < -0.5 * REFERENCE_STEP and recovery[0] > jump and abs(recovery[-1]) < abs(jump) / 2)
+
+    # static error, spur and power over the settled stretch before the step
+    static = before
+    stretch = edges[(edges >= pins[first] - period / 2) & (edges < pins[step] - period / 2)]
+    spur = measure.ref_spur_dbc(stretch, F_REF, N_MULT)
+    inside = (time >= pins[first]) & (time <= pins[step])
+    power = -np.trapezoid(trace["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0]) * vdd
+
+    # the model from the first injected edge, with the same step
+    loop = LoopFilter(**gains)
+    model_errors, _, _ = simulate(plant, loop, len(pins) - first, errors[first], presets["fine"],
+                                  ref_steps={step - first: REFERENCE_STEP})
+    measured_decay = errors[step:] - before
+    model_before = float(np.mean(model_errors[step - first - 2:step - first]))
+    modelled_decay = model_errors[step - first:] - model_before
+    model_error = 100.0 * float(np.sqrt(np.mean((measured_decay - modelled_decay) ** 2))) / REFERENCE_STEP
+
+    return {"count_ok": count_ok, "sign_ok": sign_ok, "edges_per_period": float(np.mean(counts)),
+            "prescaler_ratio": ratio, "static_phase_error_ps": abs(static) * 1e12, "ref_spur_dbc": spur,
+            "power_mw": power * 1e3, "model_error_pct": model_error, "step_ps": jump * 1e12,
+            "pins": pins, "errors": errors, "model_errors": model_errors, "first": first}
+
+
+def write_lock_table(path, figures):
+    """Phase error on transistors and in the model at every injected edge, for the lock plot."""
+    first = figures["first"]
+    with open(path, "w") as handle:
+        handle.write("cycle,error_ps,model_ps\n")
+        for cycle, (error, model) in enumerate(zip(figures["errors"][first:], figures["model_errors"])):
+            handle.write(f"{cycle},{error * 1e12:.3f},{model * 1e12:.3f}\n")
+
+
+# The bench
+
+def lock_transient():
+    """Injection lock on transistors from a 100 ps phase error, with the model beside it: the ring
+    deck at the corner's codes and one width's measured response, no TDC and no logic."""
     corner = corner_from_environment()
-    if corner.name != "tt":
-        # A run costs about 45 minutes of CPU, and nothing in it has been designed for this corner yet.
-        raise SimulationError(f"the {mode} bench is designed at typical only and does not run at "
-                              f"{corner.name} yet")
+    code = 1
+    measured = Measurements(corner).take(transfer_too=False, codes_timed=[code])
+    response = measured.widen(code, whole_period=False)
+    train = pulse_train(measured, 0, code, corner.folder / "train", offset=INITIAL_ERROR, fine_step=False)
+    settled = float(np.mean(train["errors"][-3:]))
+    # the model settles where the transistors did, so its drift is folded into the lock point
+    codes = np.array([fine for fine, _ in measured.tuning], dtype=float)
+    drift = np.zeros_like(codes)
+    offsets = (response.zero() - np.asarray(response.phases)) * measured.bench.period
+    order = np.argsort(offsets)
+    plant = calibrate.plant_for(F_REF, N_MULT, codes, drift, response.beta(), 12e-12, 0.0, settled,
+                                (np.asarray(offsets)[order], np.asarray(response.shifts)[order]))
+    model, _, _ = simulate(plant, LoopFilter(kp_shift=8, ki_shift=8), len(train["errors"]), train["errors"][0],
+                           train["fine_low"], tracking=False)
+    with open(corner.folder / "lock.csv", "w") as handle:
+        handle.write("cycle,error_ps,model_ps\n")
+        for cycle, (error, modelled) in enumerate(zip(train["errors"], model)):
+            handle.write(f"{cycle},{error * 1e12:.3f},{modelled * 1e12:.3f}\n")
+    emit("start_error_ps", (train["errors"][0] - settled) * 1e12)
+    emit("settled_error_ps", settled * 1e12)
+    emit("beta", response.beta())
+    emit("cpu_s", cpu_seconds())
 
-    # band search at mid fine, then the fine curve in the band kept and its neighbours
-    coarse = tuning(corner, [(band, 32) for band in (0, 2, 4, 6, 9, 13, 18, 24, 31)], name="bands")
-    guess = calibrate.pick_band(coarse, F_TARGET)
-    neighbours = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 31]
-    curve = tuning(corner, [(band, fine) for band in neighbours for fine in (0, 32, 63)], name="fine")
-    band, fine_table = calibrate.best_band(curve, F_TARGET)
-    fine_star = calibrate.fine_for(fine_table, F_TARGET)
 
-    # pulse response and TDC transfer on the whole chip; its free-running period corrects the curve
-    pulse_code = int(np.floor(fine_star))
-    pulses = pulse_response(corner, band, pulse_code)
-    fine_table = calibrate.correct_curve(fine_table, pulse_code, pulses["period"])
-    fine_star = calibrate.fine_for(fine_table, F_TARGET)
-    plant = calibrate.fit_plant(pulses, fine_table, F_REF, N_MULT, F_TARGET)
-    presets = calibrate.presets(plant, pulses, band, fine_star, pulse_code)
+def trim_reach(target_mhz):
+    """The trim curve at another output frequency, for the reach against T/8."""
+    corner = corner_from_environment()
+    measured = Measurements(corner, float(target_mhz) * 1e6).take(transfer_too=False)
+    period = measured.bench.period
+    emit("period_ps", period * 1e12)
+    emit("trim_reach_ps", calibrate.reach(measured.curve, period) * 1e12)
+    emit("eighth_ps", period / 8 * 1e12)
+    emit("trim_monotonic", int(calibrate.monotonic(measured.curve, period)))
+    for width in range(4):
+        emit(f"beta_w{width}", measured.responses[width].beta())
+    with open(corner.folder / "trim.csv", "w") as handle:
+        handle.write("code,lock_ring_ps\n")
+        for code, lock in sorted(calibrate.unwrapped(measured.curve, period).items()):
+            handle.write(f"{code},{lock * 1e12:.3f}\n")
+
+
+def main(mode, *arguments):
+    if mode == "trim":
+        return trim_reach(*arguments)
+    if mode == "lock":
+        return lock_transient()
+    if mode not in ("model", "loop"):
+        raise SystemExit("usage: jolic_bench.py model|loop|lock|trim MHZ")
+    corner = corner_from_environment()
+    run_name = f"signoff {mode} bench at {corner.name}"
+
+    measured = Measurements(corner).take()
+    bench = measured.bench
+    select, code, miss, _ = calibration(measured)
+    measured.widen(code, whole_period=(mode == "model"))
+    train = pulse_train(measured, select, code, corner.folder / "train")
+    plant = plant_at(measured, code, train)
+    fine_gain = (train["after"] - train["before"]) / (train["fine_high"] - train["fine_low"])
     gains = calibrate.loop_gains(plant)
     loop = LoopFilter(**gains)
+    widths = [measured.responses[width] for width in range(4)]
 
-    for name, value in (("band", band), ("fine_code", fine_star), ("beta", plant.beta),
-                        ("tdc_lsb_ps", plant.tdc_lsb * 1e12), ("tdc_zero_ps", plant.details["tdc_zero"] * 1e12),
-                        ("lock_offset_ps", presets["lock_point"] * 1e12), ("select", presets["select"]),
-                        ("width", presets["width"]), ("kp_shift", gains["kp_shift"]),
-                        ("ki_shift", gains["ki_shift"]), ("tdc_monotonic", int(plant.details["monotonic"]))):
+    figures = {
+        "band": measured.band, "fine_code": measured.fine, "band_fit_residual_pct": measured.band_residual * 100,
+        "drift_per_code_ps": measured.drift_per_code * 1e12, "period_ps": bench.period * 1e12,
+        "beta": plant.beta, "beta_min": min(width.beta() for width in widths),
+        "beta_max": max(width.beta() for width in widths),
+        "trim_reach_ps": calibrate.reach(measured.curve, bench.period) * 1e12,
+        "trim_monotonic": int(calibrate.monotonic(measured.curve, bench.period)),
+        "select": select, "width": code, "trim_miss_ps": miss * 1e12,
+        "tdc_lsb_ps": measured.tdc.lsb * 1e12, "tdc_zero_ps": measured.tdc.zero * 1e12,
+        "tdc_monotonic": int(measured.tdc.monotonic), "tdc_signed": int(measured.tdc.signed),
+        "buffer_delay_free_ps": bench.buffer_delay * 1e12, "buffer_delay_train_ps": train["buffer_delay"] * 1e12,
+        "train_error_ps": train["before"] * 1e12, "lock_point_ps": plant.lock_offset * 1e12,
+        "injection_gain_ps": fine_gain * 1e12,
+        "injection_gain_model_ps": measured.drift_per_code / plant.beta * 1e12,
+        "kp_shift": gains["kp_shift"], "ki_shift": gains["ki_shift"],
+    }
+    for name, value in figures.items():
         emit(name, value)
-    emit("tracking_bw_khz", tracking_bandwidth(plant, loop) / 1e3)
-    calibrate.write_characterisation(corner.folder / "characterisation.csv", pulses, plant)
+    emit("tracking_bw_chosen_khz", tracking_bandwidth(plant, loop) / 1e3)
+    bandwidths = mode_bandwidths(measured)
+    emit("tracking_bw_khz", max(bandwidths) / 1e3)
+    emit("tracking_bw_min_khz", min(bandwidths) / 1e3)
+    write_plant_file(measured, code, corner.folder / "plant.json", run_name, train["buffer_delay"])
+    write_tables(measured, train, corner.folder)
 
-    if mode == "loop":
-        # settling run: the model fitted at this corner with the logic's bit-true filter and lock rule
-        settling = calibrate.settling_run(plant, gains, presets, INITIAL_ERROR, SETTLING_CYCLES)
-        transistors = transistor_run(corner, presets, plant, gains)
-        locked = int(settling["locked"] and transistors["count_ok"] and transistors["sign_ok"])
-        emit("locked", locked)
+    if mode == "model":
+        model_rows(measured, plant, gains, corner)
+    else:
+        settling = calibrate.settling_run(plant, gains, measured.fine, INITIAL_ERROR, SETTLING_CYCLES)
+        if not np.isfinite(settling["lock_cycle"]):
+            raise SimulationError("the settling run in the model did not lock")
+        presets = {"band": measured.band, "fine": settling["settled_fine"], "select": select, "width": code,
+                   "settled_error": settling["settled_error"]}
+        result = transistor_run(measured, presets, plant, gains, corner.folder / "loop")
+        write_lock_table(corner.folder / "lock.csv", result)
+        emit("locked", int(settling["locked"] and result["count_ok"] and result["sign_ok"]))
         emit("settle_lock_cycle", settling["lock_cycle"])
         emit("settled_error_model_ps", settling["settled_error"] * 1e12)
-        for name in ("static_phase_error_ps", "ref_spur_dbc", "power_mw", "model_error_pct",
-                     "initial_error_ps", "edges_per_period", "prescaler_ratio"):
-            emit(name, transistors[name])
+        for name in ("static_phase_error_ps", "ref_spur_dbc", "power_mw", "model_error_pct", "step_ps",
+                     "edges_per_period", "prescaler_ratio"):
+            emit(name, result[name])
     emit("cpu_s", cpu_seconds())
+    emit("peak_memory_mb", peak_memory_mb())
+
+
+def mode_bandwidths(measured):
+    """Tracking bandwidth at every width the trim can pick, in x8 from 100 MHz and x16 from 50 MHz,
+    each with the gains the calibration picks for it. A fine step drifts twice as far a reference
+    period in x16."""
+    codes = np.array([code for code, _ in measured.tuning], dtype=float)
+    periods = np.array([period for _, period in measured.tuning])
+    found = []
+    for width in range(4):
+        beta = measured.responses[width].beta()
+        for f_ref, n_mult in ((F_REF, N_MULT), (F_REF / 2, 2 * N_MULT)):
+            drift = n_mult * (periods - 1.0 / F_TARGET)
+            plant = calibrate.plant_for(f_ref, n_mult, codes, drift, beta, measured.tdc.lsb, measured.tdc.zero, 0.0)
+            found.append(tracking_bandwidth(plant, LoopFilter(**calibrate.loop_gains(plant))))
+    return found
+
+
+def model_rows(measured, plant, gains, corner):
+    """Cold start and relock with the logic around this corner's plant, and the jitter estimate."""
+    from jolic import logic_run, noise
+
+    (corner.folder / "noise").mkdir(exist_ok=True)
+    times = logic_run.cold_start_and_relock(corner.folder / "plant.json", corner.folder / "logic")
+    emit("cold_start_us", times["cold_start_us"])
+    emit("relock_us", times["relock_us"])
+    estimate = noise.estimate(corner, plant.beta, measured.tdc.lsb, measured.drift_per_code,
+                              LoopFilter(**gains), F_REF, N_MULT, measured.band, int(round(measured.fine)),
+                              corner.folder / "noise")
+    print("# jitter figures are model estimates from simulated sensitivities and device noise, in ps rms")
+    emit("jitter_ps", estimate["jitter_ps"])
+    for mode, shares in sorted(estimate["modes"].items()):
+        for source in ("total", "ring", "injected", "tdc", "dither"):
+            if source in shares:
+                emit(f"jitter_{mode}_{source}_ps", shares[source] * 1e12)
+
+
+def write_tables(measured, train, folder):
+    bench = measured.bench
+    with open(folder / "trim.csv", "w") as handle:
+        handle.write("code,lock_ring_ps,pulse_middle_ps,pulse_width_ps\n")
+        for code, lock in sorted(calibrate.unwrapped(measured.curve, bench.period).items()):
+            middle, width = bench.timing[code]
+            handle.write(f"{code},{lock * 1e12:.3f},{middle * 1e12:.3f},{width * 1e12:.3f}\n")
+    with open(folder / "prc.csv", "w") as handle:
+        handle.write("width,phase,shift_ps\n")
+        for width, response in sorted(measured.responses.items()):
+            for phase, shift in sorted(zip(response.phases, response.shifts)):
+                handle.write(f"{width},{phase:.5f},{shift * 1e12:.3f}\n")
+    with open(folder / "train.csv", "w") as handle:
+        handle.write("pulse,error_ps\n")
+        for index, error in enumerate(train["errors"]):
+            handle.write(f"{index},{error * 1e12:.3f}\n")
+    with open(folder / "tuning.csv", "w") as handle:
+        handle.write("fine,period_ps\n")
+        for fine, period in measured.tuning:
+            handle.write(f"{fine},{period * 1e12:.4f}\n")
 
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else "")
+        main(*(sys.argv[1:] or [""]))
     except (SimulationError, ValueError) as problem:
         print(f"jolic_bench: {problem}", file=sys.stderr)
         sys.exit(1)

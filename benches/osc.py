@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator bench: free-running frequency of every band at both fine ends."""
+"""Oscillator bench: free-running frequency of every band at both fine ends, and the drift of the period."""
 
 import csv
 import os
@@ -13,7 +13,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+from jolic import decks  # noqa: E402
 from jolic.measure import RawFileError, read_raw, rising_edges  # noqa: E402
+from jolic.spice import SimulationError, corner_from_environment, run  # noqa: E402
 
 BANDS = range(32)
 FINE_ENDS = (63, 0)
@@ -24,6 +26,12 @@ SCOUT_WINDOW = 6e-9
 SCOUT_STEP = 12e-12
 SPREAD_LIMIT = 0.02
 BUFFER_TOLERANCE = 0.1
+PLATE_START = 0.35
+DRIFT_BAND = 16
+DRIFT_FINE = 32
+DRIFT_TIMES = (100e-9, 300e-9)
+DRIFT_CYCLES = 8
+DRIFT_STEPS_PER_CYCLE = 80
 
 
 class BenchError(RuntimeError):
@@ -61,14 +69,15 @@ def deck(header, netlist, folder, vdd):
              "* bias, enabled through a kit buffer",
              "vbias_en bias_en_src 0 {vdd}",
              "xb_bias_en bias_en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2",
-             "xbias bias_en vbn vdd 0 bias",
-             "* estimated wire, 200 um bias spine",
+             "xbias bias_en 0 0 vbn vinj vdd 0 bias",
+             "* estimated wire, 200 um bias spine and 200 um along the injection sources",
              "cw_vbn vbn 0 20f",
+             "cw_vinj vinj 0 20f",
              "",
              "* oscillator",
              "xdco p0 p1 p2 p3 p4 p5 p6 p7 inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7",
-             "+ fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b",
-             "+ vbn vdd_ring 0 dco",
+             "+ fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b 0 coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b",
+             "+ vbn vinj vdd_ring 0 dco",
              "",
              "* injection lines held low through kit resistors, near the pulse generator's drive"]
     lines += [f"xhold{k} inj{k} 0 0 sky130_fd_pr__res_high_po_1p41 l=1" for k in range(8)]
@@ -92,7 +101,14 @@ def deck(header, netlist, folder, vdd):
     # the running ring. Near its full amplitude it settles in a few cycles even where the loop
     # gain is low (slow corner, top band).
     snapshot = " ".join(f"v(p{k})={vdd - 0.33 + 0.25 * np.cos(2 * np.pi * k / 8):.3f}" for k in range(8))
-    lines += ["", f".ic {snapshot}", "", ".control", "set num_threads=1"]
+    lines += ["", f".ic {snapshot}"]
+
+    # The coarse units' bottom plates start above their running level (about 0.12 V) as well, by the
+    # 0.23 V that the snapshot can move them once the ring runs. From there a plate only slews down and
+    # band 0 reads about 1 % fast, while a plate left at ground loads the ring through its pull-down for
+    # about 10 ns and shortens the first periods of band 0 by 5 %. An on plate discharges at once.
+    plates = " ".join(f"v(xdco.xbank.b{node}_{bit})={PLATE_START:g}" for node in range(8) for bit in range(5))
+    lines += [f".ic {plates}", "", ".save v(p0) v(p4) v(phase0) i(vring)", "", ".control", "set num_threads=1"]
     cycles = SETTLE_EDGES + MEASURED_EDGES + 1
 
     # A short scout run at the fastest code gives the first period at any corner.
@@ -160,6 +176,57 @@ def frequency(path, vdd):
     return 1e-6 / slope
 
 
+def drift_run(table):
+    """Period at DRIFT_TIMES of one long run on the ring-only deck, and the fine step of its band.
+
+    The run starts from the same kick as the tuning, pulse and loop decks, which leaves some of the
+    coarse units' bottom plates far from their running level, so a slow node there shows as drift."""
+    try:
+        corner = corner_from_environment()
+    except SimulationError as error:
+        raise BenchError(str(error)) from None
+    low, high = min(FINE_ENDS), max(FINE_ENDS)
+    period = 1e-6 / table[DRIFT_BAND, high]
+    step = (1 / table[DRIFT_BAND, low] - 1 / table[DRIFT_BAND, high]) * 1e-6 / (high - low)
+    if not step > 0:
+        raise BenchError(f"no fine step in band {DRIFT_BAND}: {step * 1e12:.3f} ps")
+
+    body = [f"vbias_en bias_en 0 {corner.vdd}"]
+    for code, bits, value in (("coarse", 5, DRIFT_BAND), ("fine", 6, DRIFT_FINE)):
+        body += [decks.source(f"v{code}{bit}", f"{code}{bit}", decks.schedule_const(value), bit, corner.vdd)
+                 for bit in range(bits)]
+    # No code line moves in this run, so trap is safe here, and it needs fewer steps than Gear.
+    body += [".option method=trap", ".save v(p0) v(p4)"]
+    stop = DRIFT_TIMES[-1] + (DRIFT_CYCLES + 2) * 1.3 * period
+
+    # At 50 steps a cycle trap lets the step wander with its error estimate, which moved the period by
+    # 0.03 fine steps within one run. At 80 every step is the maximum one, so both windows share one error.
+    deck = decks.ring_only(corner, "jolic oscillator bench: drift of the free-running period", body, stop,
+                           period / DRIFT_STEPS_PER_CYCLE, ["v(p0)", "v(p4)"])
+    try:
+        run(deck, "osc_drift", corner.folder)
+    except SimulationError as error:
+        raise BenchError(str(error)) from None
+    path = corner.folder / "osc_drift.raw"
+    (corner.folder / "bench.raw").replace(path)
+
+    try:
+        trace = read_raw(path)
+    except (OSError, RawFileError) as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    edges = rising_edges(trace["time"], trace["v(p0)"] - trace["v(p4)"], 0.0)
+    periods = []
+    for start in DRIFT_TIMES:
+        window = edges[edges >= start][:DRIFT_CYCLES + 1]
+        if len(window) < DRIFT_CYCLES + 1:
+            raise BenchError(f"{path.name}: {len(window)} rising edges of phase 0 after {start * 1e9:.0f} ns")
+        spread = np.ptp(np.diff(window)) / np.mean(np.diff(window))
+        if spread > SPREAD_LIMIT:
+            raise BenchError(f"{path.name}: period not steady after {start * 1e9:.0f} ns, spread {spread:.1%}")
+        periods.append((window[-1] - window[0]) / DRIFT_CYCLES)
+    return periods, step
+
+
 def least_overlap(table):
     """Least overlap of adjacent bands, as a share of the wider of their two fine ranges."""
     worst = None
@@ -181,11 +248,15 @@ def main():
     for band in BANDS:
         for fine in FINE_ENDS:
             (folder / raw_name(band, fine)).unlink(missing_ok=True)
+    (folder / "osc_drift.raw").unlink(missing_ok=True)
 
     with open(folder / "osc.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'osc.log'}")
+    # ngspice only warns about an initial condition on a node that is not there
+    if "IC on non-existent node" in (folder / "osc.log").read_text(errors="replace"):
+        raise BenchError(f"an initial condition names a node the netlist lacks, see {folder / 'osc.log'}")
 
     table = {(band, fine): frequency(folder / raw_name(band, fine), vdd) for band in BANDS for fine in FINE_ENDS}
     with open(folder / "tuning.csv", "w", newline="") as handle:
@@ -194,6 +265,8 @@ def main():
         for band in BANDS:
             for fine in sorted(FINE_ENDS):
                 writer.writerow([band, fine, f"{table[band, fine]:.3f}"])
+    periods, step = drift_run(table)
+    drift_steps = (periods[1] - periods[0]) / step
 
     # Ring current, for the record only
     currents = []
@@ -208,12 +281,17 @@ def main():
     with open(folder / "osc_summary.txt", "w") as handle:
         if currents:
             handle.write(f"ring current {np.mean(currents) * 1e3:.3f} mA, power {np.mean(currents) * vdd * 1e3:.3f} mW\n")
+        for start, period in zip(DRIFT_TIMES, periods):
+            handle.write(f"band {DRIFT_BAND} fine {DRIFT_FINE}: period {period * 1e12:.3f} ps after {start * 1e9:.0f} ns\n")
+        handle.write(f"fine step {step * 1e12:.3f} ps, drift {drift_steps:+.3g} steps\n")
         handle.write(f"ngspice cpu time {cpu.ru_utime + cpu.ru_stime:.1f} s\n")
 
     overlap = least_overlap(table)
     print(f"fmin_mhz = {min(table.values()):.2f}")
     print(f"fmax_mhz = {max(table.values()):.2f}")
     print(f"overlap_pct = {overlap:.2f}")
+    print(f"period_drift_steps = {abs(drift_steps):.3g}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

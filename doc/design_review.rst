@@ -21,8 +21,9 @@ today. Where that run does not exist yet, the table says so, and the open part s
      - blocker
      - Two-part TDC: eight flip-flops sample all eight taps for the sign and the sector, and a 32-stage vernier
        with its stop delayed by half its span puts lock at mid-code.
-     - The pulse run of the model and loop benches sweeps the reference edge over a whole ring period at the
-       corner and fits the vernier's LSB and zero. Monotonicity and sign are checked there. Typical only so far.
+     - The TDC transfer of the model and loop benches: sixteen single reference edges over a whole ring period
+       on the whole analog deck, from the settled state, at every corner. The bench fits the LSB and the zero
+       and prints ``tdc_monotonic`` and ``tdc_signed``.
    * - DR2
      - A zero residue left phase 0 about 250 ps after the reference port.
      - blocker
@@ -33,21 +34,22 @@ today. Where that run does not exist yet, the table says so, and the open part s
      - blocker
      - An injection device on every ring output, one driven through a 3-bit select in T/8 steps, and the width
        trims the rest.
-     - The pulse run of the model and loop benches gives one pulse on every select and walks groups of three
-       pulses into the lock point at widths 4, 8 and 12. The calibration picks the select and measured width
-       nearest the TDC's zero. Typical only so far, and the width is not yet trimmed between the measured ones.
+     - The pulse bench measures each width's lock point and times every code's start delay, which gives the trim
+       curve over all sixteen codes at every corner. The calibration picks the select and code nearest the TDC's
+       zero, and a pulse train at that code measures the lock point itself.
    * - DR4
      - The counting search left the ring outside the lock range, and loss of lock restarted the same search.
      - blocker
      - Count only the band and the top three fine bits, then search the fine code on the drift of the sampled
        phase. Loss of lock is masked until the first lock, with a 4096-cycle time-out.
-     - Not built yet: the cold-start run of the model with the logic.
+     - ``model.cold_start_us`` at every corner (the logic in cocotb around the corner's measured plant), and the
+       logic bench's cold starts in x8 and x16 at both ends of the reference ranges, with seeded start phases.
    * - DR5
      - The band search could keep a band whose fine range misses the target.
      - blocker
      - Try the neighbouring band and keep the one whose fine range holds the target nearest its middle.
-     - The calibration of the model and loop benches does this on the measured tuning curves. The logic's own
-       search is not built yet.
+     - The logic bench's targets across band boundaries at three corners, and the calibration of the model and
+       loop benches on the measured tuning.
    * - DR6
      - The frequency plan could not close with a fine step capped at 0.15 %.
      - blocker
@@ -59,18 +61,20 @@ today. Where that run does not exist yet, the table says so, and the open part s
      - Fine-code dither, amplified by 1/beta, limit-cycled the integrator.
      - major
      - The sigma-delta modulator makes the step fractional. Its jitter line comes from the model.
-     - The loop run starts from the fractional code and prints the spur. The jitter estimate is not built yet.
+     - The loop run starts from the fractional code and prints the spur. ``model.jitter_ps`` gives the
+       dither's share in both modes.
    * - DR8
      - Fixed gains spread the loop bandwidth at least five times over corners.
      - blocker
      - Scale the gains by the measured fine gain, and let the trim wait only on the injection transient.
-     - The benches choose the gains from the fine gain measured at the corner and print
-       ``model.tracking_bw_khz``. Typical only so far.
+     - ``model.tracking_bw_khz``, the worst of all four pulse widths in x8 and x16, at every corner, and the
+       logic bench's bandwidth checks in every locked case.
    * - DR9
      - Relock keyed to the mode write failed when the reference changed before or after it.
      - major
      - Hold the codes on the write, repeat a half-length count until it matches the new N, then check drift.
-     - Not built yet: the relock run of the model with the logic.
+     - ``model.relock_us`` at every corner, the worse of the two orders, and the logic bench's two relock
+       cases.
    * - DR10
      - The phase-spacing budget did not close with 2.7 ps sigma.
      - major
@@ -79,13 +83,12 @@ today. Where that run does not exist yet, the table says so, and the open part s
    * - DR11
      - The loop on transistors would take about 1.5 h a corner.
      - major
-     - Start from the calibrated codes, fraction and trim, and simulate only the injection transient, a settled
-       stretch and a phase step.
-     - A ten-cycle transistor run took about 15 minutes of CPU at typical, so the whole settling run on
-       transistors would take well over the 30 minutes. The loop bench uses the two runs the plan keeps ready:
-       the settling run is the phase-domain model fitted at the corner, with the logic's tracking filter copied
-       bit for bit (checked against the RTL by a test) and its lock rule, and ten reference cycles run on
-       transistors with the RTL in the loop. The bench prints its CPU time as ``loop.cpu_s``.
+     - Start from the codes, fraction and trim that the model's calibration found at that corner, and simulate
+       only a settled stretch and the phase step.
+     - The loop bench uses the two runs that the specification allows: the settling run in the model with the
+       logic's bit-true filter and lock rule from a 100 ps error, and ten injected reference cycles on
+       transistors with the RTL in the loop, started in lock from the ring's settled state at the presets, with
+       a 100 ps reference step after four. It prints ``cpu_s`` and ``peak_memory_mb`` at every corner.
    * - DR12
      - With no tracking, every mismatch sample of the phases bench stayed detuned.
      - major
@@ -97,7 +100,7 @@ today. Where that run does not exist yet, the table says so, and the open part s
      - blocker
      - The drift search starts in the middle of the counted fine segment, with a doubled count window in x16,
        and keeps its steps within 1/(2N). N is confirmed by a count before injection.
-     - Not built yet: the sequencer's searches and the cocotb bench.
+     - ``rtl/sequencer.sv``, with the logic bench's cold starts in x16 at 25 and 50 MHz at three corners.
    * - DR14
      - A temperature change after calibration moves the injection path's delay, and tracking then cancels it by
        detuning, which pushes the ring halfway to the edge of its lock range.
@@ -111,12 +114,15 @@ today. Where that run does not exist yet, the table says so, and the open part s
      - major
      - The prescaler is counted in every reference window while tracking, and a count that misses N drops lock
        and raises loss of lock.
-     - ``rtl/lock_detect.sv``, with a directed case in the logic's reset test.
+     - ``rtl/lock_detect.sv``, with directed cases in ``tests/test_logic.py``. In the preset start lock waits
+       for the first count window to match.
    * - DR16
      - The model fed the error after the pulse to its TDC, so the tracking bandwidth read low by (1 - beta).
      - major
      - The model uses the error before the pulse, e[k+1] = (1 - beta) e[k] + D(c[k]) + n[k].
-     - ``model/jolic/model.py``. The comparison on a fine-code step is not built yet.
+     - ``model/jolic/model.py``. The pulse train of the model and loop benches steps the fine code by two codes
+       and compares the settled move with drift over beta (``injection_gain_ps`` against
+       ``injection_gain_model_ps``).
    * - DR17
      - Averaging the phase spacing over whole reference periods hides the error of the cycle after each pulse.
      - major
@@ -124,3 +130,78 @@ today. Where that run does not exist yet, the table says so, and the open part s
        worst.
      - ``model/jolic/measure.py`` with a test case of a 20 ps error once a period. The phases bench that uses it
        is not built yet.
+
+The review of the first loop's netlists and waveforms added DR18 to DR22, and a reading of the revised plan added
+DR23 to DR27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR18
+     - The injection device took the whole tail, so the phase response was flat over about half a period and the
+       ring settled at either edge of that zone with the sign of the detuning.
+     - blocker
+     - Each injection device draws from its own current source, six bias units on ``vinj``, so a pulse adds a
+       bounded charge. The response crosses zero once a period.
+     - The pulse bench's phase response (24 single pulses over a period, ``doc/prc.png``) and each width's zero
+       and beta at every corner; ``loop.static_phase_error_ps``.
+   * - DR19
+     - The free-running period kept moving after the bias had settled, by about a fine step after 60 ns.
+     - major
+     - The off coarse units' bottom plates get a weak pull-down each, so their level no longer depends on
+       history, and the benches start from a saved settled state.
+     - ``osc.period_drift_steps`` (period at 100 and 300 ns) at every corner.
+   * - DR20
+     - The phase buffer's delay moved when injection started.
+     - major
+     - Lock points and errors are read in the settled stretch, port to port. The 70 kohm detector stays.
+     - ``buffer_delay_train_ps`` against ``buffer_delay_free_ps`` in the model and loop benches.
+   * - DR21
+     - Every node was kept, 2 GB or more a whole-chip run.
+     - major
+     - Every deck saves only the vectors its bench reads.
+     - ``peak_memory_mb`` of the model and loop benches.
+   * - DR22
+     - A published figure came from an uncommitted tree.
+     - minor
+     - Every figure names its run of a committed tree.
+     - README and datasheet.
+   * - DR23
+     - With a bounded charge, beta follows the width, 0.11 to 0.84 over the widths.
+     - blocker
+     - A current DAC in the bias block sets the injection current from the width code, 12, 9, 7 and 4 units for
+       the four widths.
+     - ``beta_min`` and ``beta_max`` over the four widths at every corner.
+   * - DR24
+     - The tracking gains were scaled by the fine gain with injection off, so a low-beta code raised the
+       bandwidth about four times.
+     - major
+     - After the trim the sequencer steps the fine code and scales the gains by the settled change of the
+       residue.
+     - ``model.tracking_bw_khz`` at every width and in both modes; the logic bench's bandwidth checks.
+   * - DR25
+     - Half the width span falls short of T/8 at the fast corner, at 800 MHz and far more at 400 MHz.
+     - major
+     - The width code's two upper bits add start delays of about 110 ps, so the lock point moves over the sixteen
+       codes by far more than the width alone.
+     - ``trim_reach_ps`` and ``trim_monotonic`` of the model and loop benches at 800 MHz at every corner, and
+       ``make trim400`` at the fast corner.
+   * - DR26
+     - The jitter budget was worked for x8 only, and x16 reached about 11 ps.
+     - major
+     - A half-step fine load (``fine_half``), one fine unit on four of the eight nodes, and a sigma-delta
+       modulator that dithers in half steps.
+     - ``model.jitter_ps``, the worse of x8 and x16, at every corner.
+   * - DR27
+     - The phase response on the whole deck would take up to 44 min a width, and single pulses miss the buffers'
+       shift under a pulse train.
+     - blocker
+     - A smaller deck (jolic_ring with its lane loads) started from saved settled node voltages, runs changed
+       with ``alter``, and the buffers' delay under a pulse train measured on its own.
+     - The pulse bench's CPU time in ``cpu_s``; ``buffer_delay_train_ps``.

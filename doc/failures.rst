@@ -87,6 +87,50 @@ Blocks
      - The flow misses setup by 7.5 ns at the slow corner.
      - The tracking filter, the band decision and the count decode each run in one reference cycle.
      - Register stages are being added. Until they are, the slack rows stay open.
+   * - coarse_bank
+     - The free-running period moved by half a fine step between 100 and 300 ns with the bias settled.
+     - The off units' bottom plates had no DC path, and the start left some below ground, from where they crept
+       up through junction and switch conduction.
+     - A weak pull-down on every unit's plate, biased from a shared 3.6 uA reference. The period now moves by
+       under 0.02 of a fine step between 100 and 300 ns.
+   * - coarse_bank
+     - The first pull-down (0.42/1 with its gate at 0.55 V) made the period 9 % longer.
+     - Its channel was inverted and added about 1.5 fF a unit.
+     - A minimum-size device in weak inversion on the switch's drain.
+   * - coarse_bank
+     - The pull-down bias settled for 30 ns after the start and moved band 0 by 1.4 ps.
+     - A 0.7 uA reference against about 0.2 pF of gates.
+     - The reference runs at 3.6 uA.
+   * - coarse_bank
+     - A 0.42/20 reference pfet stopped the slow-corner run.
+     - The kit's ss model rejects that size in its parameter check.
+     - Length 15.
+   * - tdc
+     - With the replicas copied from the tap and refbuf, code 16 sat 73 ps after the point where phase 0 lines
+       up with the reference.
+     - The tap leaves the phase buffer one stage before the phase pin, so the stop path lacked the delay of the
+       output stage into the lane samplers.
+     - The stop replica's load is 12 fF, which puts the zero at -4.3 ps at typical.
+   * - control logic
+     - The gain step after the trim measured zero gain.
+     - Holding the filter's load also held the sigma-delta modulator, so the half-code fraction never dithered.
+     - Load for four cycles, then hold.
+   * - control logic
+     - A half-code gain step left up to 60 % error in the measured gain.
+     - The noiseless residue sums quantised to within 8 at each end.
+     - Steps of two codes in x8 and one in x16, with 16 cycles at each end.
+   * - control logic
+     - Relock took 15.7 us at the slow corner and 14.2 us at the fast one.
+     - The width trim ran with the fine code off zero drift, and beta drops where the start delay steps, so
+       tracking held the ring about 1.5 codes detuned in x8, twice that in x16, which failed the relock drift
+       check.
+     - The relock drift check reloads the held code one step towards zero drift, up to three times. Relock is now
+       5.9 us.
+   * - control logic
+     - The model's TDC clamped every lead to code 0.
+     - The transistors read full scale for an edge more than about 400 ps early, where the stop meets the next
+       tap edge.
+     - ``Plant.tdc_code`` wraps as the transistors do, and ``simulate`` forms the residue as the decode does.
 
 Benches and tools
 -----------------
@@ -148,6 +192,30 @@ Benches and tools
      - The deck has about 1,900 devices and 10,000 equations. Its expansion alone takes over a minute, and a
        time point costs 40 to 90 ms.
      - The two runs that the plan keeps ready. See the loop bench in the datasheet.
+   * - oscillator bench
+     - Bands 0 to 7 failed the 2 % spread check once the plates had pull-downs.
+     - The plates start at ground at the operating point, and pulling them up loads the ring for about 10 ns.
+     - The bench starts the plates at 0.35 V.
+   * - oscillator bench
+     - The drift run's period moved by 0.03 of a step within one run.
+     - Trap's step wandered with its error estimate at 50 steps a cycle.
+     - 80 steps a cycle.
+   * - noise model
+     - The ISF's linearity check missed by 14 %.
+     - Pairs of kicks six cycles apart slipped on the ISF's steep edge.
+     - The run is replayed from the same start with larger kicks delayed by the measured shifts.
+   * - noise model
+     - Early kicks read up to eight times too large.
+     - The period still crept over the first 30 ns.
+     - Kicks start at 30 ns against a cubic grid through the neighbouring edges.
+   * - noise model
+     - Kicks fell on eight phases only and inflated the ISF by a third.
+     - They were planned on a period from short search runs.
+     - They are planned on a settled run, and a gap of over 0.12 of a cycle between kick phases fails the run.
+   * - noise model
+     - ``.noise`` with no AC input aborted while ngspice exited 0.
+     - The plot left current after ``noise`` is the integrated one.
+     - The holding sources carry ``ac 1``, and the deck selects the spectral plot before writing.
 
 Attempts at lock at typical
 ---------------------------
@@ -178,6 +246,58 @@ logic's bit-true filter and lock rule, and ten reference cycles on transistors w
      - no correction to show, so ``loop.locked`` was 0; spur -38.3 dBc, power 12.9 mW
 
 In every attempt the transistor loop settled 80 to 160 ps away from the lock point that the calibration took from
-the pulse run. The suspected cause is the phase buffer's AC-coupled detector, whose bias is still settling during the
-first 60 ns of a run, so the phase 0 pin moves against the ring. It has not been confirmed. A 70 kohm feedback
-resistor that settles in 40 ns was tried in the phase buffer's own bench and is not yet in the netlist.
+the pulse run. At the time we suspected the phase buffer's detector bias. The design review of these runs found the
+cause (DR18 in the review table): the injection device took the whole tail, so the phase response was flat over
+about half a period, and the ring sat at one edge of that zone with the sign of the detuning. A straight line
+through three pulses reported a lock point that was not there. The redesign below replaced it, and the 70 kohm
+detector resistor went into the netlist with it.
+
+Injection with one lock point
+-----------------------------
+
+These attempts redesigned the injection after the first loop's review. Each ran on the schematic at typical unless
+it says otherwise, on the ring deck (ring core, coarse bank, bias, pulse generator, eight buffers into their lane
+loads) started from saved settled node voltages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - attempt
+     - failure
+     - cause
+     - fix
+   * - injection from the tail
+     - The settled phase sat 160 to 450 ps from the reference, on either side, with the sign of the detuning.
+     - The 10 um injection device took the whole tail, so it acted only where the ring disagreed with it and the
+       phase response was flat over about half a period.
+     - Each injection device draws from its own current source (six bias units on ``vinj``), so a pulse adds a
+       bounded charge whatever the stage is doing.
+   * - one current for every width
+     - With 400 uA for every width, beta rose from 0.25 at 49 ps to 0.88 at 406 ps.
+     - A bounded charge makes beta follow the charge, the current times the width.
+     - A current DAC in the bias block sets the injection current from the width code, falling as the pulse
+       widens (12, 9, 7 and 4 units of 12.5 uA, mirrored three to one).
+   * - eight widths and one start step
+     - The 108 ps pulse gave beta near 0.3 with a lopsided response, and the trim curve had a 50 ps gap where the
+       start delay stepped.
+     - A narrow pulse with a large current is inefficient, and the lock point moves by only a quarter of the
+       width change, so 128 ps of start delay overshot the width's reach.
+     - Four widths from 157 ps, each with its own current, and four start delays of about 110 ps.
+   * - single pulses in one transient
+     - Twenty-four pulses planned over a whole period all landed within a hundredth of a period of each other.
+     - Each pulse moved the ring by about as much as the next pulse's planned advance, so the ring followed them.
+     - Every pulse runs from the same saved state in its own run, and each run's phase is read against a run with
+       no pulse.
+   * - runs from a saved state
+     - A run of 1.6 ns on the whole analog deck cost over a minute.
+     - ``alterparam`` needs a ``reset``, and a reset parses the deck again, about 70 s for jolic_analog.
+     - Sessions change codes and the reference edge with ``alter`` between runs, which parses once.
+   * - width DAC on the bias loop
+     - Every single-pulse run with a width code other than the settled one drifted by 6 to 16 ps a period after
+       the pulse, so no shift settled.
+     - The DAC's pfets hung on ``fold``, the gate line of the constant-gm loop. A width change swung their drains
+       and kicked ``fold``, and ``vbn`` took over 30 ns to recover, moving the ring by 15 ps a period. The width
+       lines were also held by the saved state, so ``vinj`` only started towards its new level at time zero.
+     - The DAC hangs on its own pfet diode (``pinj``), fed from ``vbn`` by two units, and the saved states leave
+       the width lines and ``vinj`` to the operating point. A width step now moves the ring by less than 0.1 ps.

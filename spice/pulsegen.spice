@@ -48,10 +48,27 @@ xen_pb clk_n en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 
 * 10 um to the early chain and the delay driver
 cw_clk_n clk_n vss 1f
 
+* start delay
+* The top width bit delays both pulse edges by about eight width steps' worth of lock point, so
+* the lock point moves evenly over all sixteen codes and the trim reaches past T/8.
+xstart_p start_ramp clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.66 l=0.15 nf=1 ad=0.4814 as=0.4814 pd=3.9 ps=3.9  $ same pull-up as the width ramp
+xstart_n start_ramp clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ resets between edges only
+cw_start_ramp start_ramp vss 1.5f
+xsw_start2 start_ramp w2 load_start2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5  $ five units, about 108 ps
+xcap_start2 vdd load_start2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
+xsw_start3 start_ramp w3 load_start3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10  $ ten units
+xcap_start3 vdd load_start3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+xclkd_p clk_d start_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ like the late edge's first stage
+xclkd_n clk_d start_ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclkb_p clk_b clk_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ taper of 2
+xclkb_n clk_b clk_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclkc_p clk_db clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ fan-out 2 into the early chain and the ramp
+xclkc_n clk_db clk_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_clk_db clk_db vss 1f
+
 * early edge
-* Three stages here against three after the ramp put the shortest pulse near 45 ps at tt.
-xearly1_p early1 clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ delay trim for the shortest width
-xearly1_n early1 clk_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ delay trim for the shortest width
+xearly1_p early1 clk_db vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ delay trim for the shortest width
+xearly1_n early1 clk_db vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ delay trim for the shortest width
 xearly2_p early2 early1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ fan-out 3 into the early driver
 xearly2_n early2 early1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ fan-out 3 into the early driver
 xearly_p early early2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 50 ps rise into eight gate inputs, about 80 fF
@@ -62,18 +79,15 @@ cw_early early vss 10f
 * width ramp
 * A pull-up charges the ramp node and 0 to 15 switched load units. Each unit is one switch and one
 * pfet gate capacitor, and bit k uses 2^k identical units, so the width is linear in the code.
-xdly_p ramp clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.66 l=0.15 nf=1 ad=0.4814 as=0.4814 pd=3.9 ps=3.9  $ 24 ps a load unit, 45 ps shortest width
-xdly_n ramp clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the full load in 0.5 ns at tt, 0.73 ns at ss
+xdly_p ramp clk_db vdd vdd sky130_fd_pr__pfet_01v8 w=1.66 l=0.15 nf=1 ad=0.4814 as=0.4814 pd=3.9 ps=3.9  $ 24 ps a load unit, 45 ps shortest width
+xdly_n ramp clk_db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the full load in 0.5 ns at tt, 0.73 ns at ss
 * 15 um around the load units
 cw_ramp ramp vss 1.5f
-xsw0 ramp w0 load0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, little load on the ramp when off
-xcap0 vdd load0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 8 fF, inverted over the whole ramp
-xsw1 ramp w1 load1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2  $ two units
-xcap1 vdd load1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  $ two units
-xsw2 ramp w2 load2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4  $ four units
-xcap2 vdd load2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4  $ four units
-xsw3 ramp w3 load3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ eight units
-xcap3 vdd load3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ eight units
+xbase vdd ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4  $ fixed, sets the shortest width near 150 ps
+xsw0 ramp w0 load0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4  $ four units a width step, about 95 ps
+xcap0 vdd load0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4  $ about 8 fF a unit
+xsw1 ramp w1 load1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+xcap1 vdd load1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 
 * late edge
 xlate1_p late1 ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small, it is the fixed part of the ramp load

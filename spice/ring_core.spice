@@ -1,6 +1,6 @@
-* ring_core: four CML stages with injection devices and 6-bit fine loads
+* ring_core: four CML stages with injection devices, 6-bit fine loads and a half-step load
 .subckt ring_core p0 p1 p2 p3 p4 p5 p6 p7 inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 f0 f1 f2 f3 f4 f5
-+ vbn vdd vss
++ fh vbn vinj vdd vss
 
 * stage 0, driven by p7 and p3
 * pair at 12.5 uA/um a side, gm/ID 13 (gmid_nfet_01v8, tt, L 0.15, VGS 0.78), wide for offset
@@ -11,10 +11,14 @@ xtail0 t0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.
 * 1.6 kohm, about 0.5 V single-ended swing
 xload0a vdd p4 vss sky130_fd_pr__res_high_po_1p41 l=5.65
 xload0b vdd p0 vss sky130_fd_pr__res_high_po_1p41 l=5.65
-* takes most of the tail current, beta 0.3 at 100 ps and about 0.7 at 200 ps
-xinj0 p0 inj0 t0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xinj4 p4 inj4 t0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* estimated wire, 20 um from the tail to the pair and injection sources
+* Each injection device draws from its own current source, not from the tail, so a pulse adds a
+* bounded charge whatever the stage is doing. A device that steals the tail only acts where the
+* ring disagrees with it and leaves the phase response flat over half a period.
+xinj0 p0 inj0 si0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.5 V of overdrive at 560 uA, little load on the node
+xisrc0 si0 vinj vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6  $ six bias-sized units on vinj, three times the injection DAC
+xinj4 p4 inj4 si4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisrc4 si4 vinj vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+* estimated wire, 20 um from the tail to the pair
 cw_t0 t0 vss 2f
 
 * stage 1, driven by p0 and p4
@@ -23,8 +27,10 @@ xin1b p1 p4 t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1
 xtail1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 xload1a vdd p5 vss sky130_fd_pr__res_high_po_1p41 l=5.65
 xload1b vdd p1 vss sky130_fd_pr__res_high_po_1p41 l=5.65
-xinj1 p1 inj1 t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xinj5 p5 inj5 t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xinj1 p1 inj1 si1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisrc1 si1 vinj vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+xinj5 p5 inj5 si5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisrc5 si5 vinj vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
 cw_t1 t1 vss 2f
 
 * stage 2, driven by p1 and p5
@@ -33,8 +39,10 @@ xin2b p2 p5 t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1
 xtail2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 xload2a vdd p6 vss sky130_fd_pr__res_high_po_1p41 l=5.65
 xload2b vdd p2 vss sky130_fd_pr__res_high_po_1p41 l=5.65
-xinj2 p2 inj2 t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xinj6 p6 inj6 t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xinj2 p2 inj2 si2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisrc2 si2 vinj vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+xinj6 p6 inj6 si6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisrc6 si6 vinj vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
 cw_t2 t2 vss 2f
 
 * stage 3, driven by p2 and p6
@@ -43,8 +51,10 @@ xin3b p3 p6 t3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1
 xtail3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 xload3a vdd p7 vss sky130_fd_pr__res_high_po_1p41 l=5.65
 xload3b vdd p3 vss sky130_fd_pr__res_high_po_1p41 l=5.65
-xinj3 p3 inj3 t3 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xinj7 p7 inj7 t3 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xinj3 p3 inj3 si3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisrc3 si3 vinj vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+xinj7 p7 inj7 si7 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisrc7 si7 vinj vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
 cw_t3 t3 vss 2f
 
 * fine loads on p0
@@ -120,4 +130,12 @@ xfine7_3 f3 p7 f3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 xfine7_4 f4 p7 f4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
 xfine7_5 f5 p7 f5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32
 cw_p7 p7 vss 4f
+* half-step load
+* One fine unit on both outputs of stages 0 and 2 slows two of the four stages, which is half a
+* fine step, since the minimum device can't be made half a unit. The two stages move by 0.2 ps
+* against the other two.
+xhalf0 fh p0 fh vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhalf4 fh p4 fh vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhalf2 fh p2 fh vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhalf6 fh p6 fh vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends ring_core

@@ -112,15 +112,14 @@ cw_refb refb vss 2f $ 20 um
 xtaprep refp start_tap vdd vss tdc_inv wn=0.6 wp=1.5 $ copy of the phase buffer's tap inverter
 xtaprep_load start_tap vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 12 fF
 
-* stop replica of refbuf
-* Two small inverters stand in for refbuf. Without xrbrep_comp they give 91, 125 and 70 ps at
-* tt, ss and ff from a tap edge, where refbuf gives 93, 113 and 70 ps from its 200 ps pin edge
-* into 50 fF. The start path has one inverter more than the real one (xrefp, for polarity).
-* xrbrep_comp slows the stop replica by that delay, and by the few ps that its sharper edge
-* gains in the arming stages, so code 16 still means that phase 0 and the reference line up
-* at the pins.
+* stop replica of refbuf and of the phase pin's driver
+* Two small inverters stand in for refbuf. The tap leaves the phase buffer one stage before the
+* phase pin, whose output stage drives four lane samplers and 60 fF, so the stop path must also
+* carry that stage's delay for code 16 to mean that phase 0 and the reference line up at the
+* pins. xrbrep_comp slows the stop replica by it, and by the polarity inverter xrefp in the
+* start path. At 3.4 fF the zero sat 73 ps late at tt; 12 fF brings it near 0.
 xrbrep1 tap0 rb1 vdd vss tdc_inv $ 2 fF on tap0, like one phase flip-flop
-xrbrep_comp rb1 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ 3.4 fF, adds the delay of xrefp
+xrbrep_comp rb1 vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 12 fF, adds the output stage and xrefp
 xrbrep2 rb1 stop_rb vdd vss tdc_inv wn=0.64 wp=1.28
 xrbrep_load stop_rb vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ 3 fF, trims the replica to refbuf
 cw_rb1 rb1 vss 0.3f $ 3 um

@@ -1,7 +1,11 @@
 """Decks around jolic_analog: the reference source, code drivers and lane loads."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
+from . import measure
 from .spice import includes
 
 VCTL_BITS = {"coarse": 5, "fine": 6, "sel": 3, "width": 4}
@@ -9,10 +13,18 @@ LANES_PER_PHASE = 4
 THRESHOLD = 0.5
 
 
-def analog_pins():
-    pins = ["ref_in"] + [f"phase{k}" for k in range(8)]
+def code_pins():
+    """Control pins in the order jolic_analog and jolic_ring take them."""
+    pins = []
     for name, bits in VCTL_BITS.items():
         pins += [f"{name}{k}" for k in range(bits)]
+        if name == "fine":
+            pins.append("fine_half")
+    return pins
+
+
+def analog_pins():
+    pins = ["ref_in"] + [f"phase{k}" for k in range(8)] + code_pins()
     pins += ["inj_en", "pre_en", "bias_en", "ref_clk", "pre_clk", "done"]
     pins += [f"ph{k}" for k in range(8)] + [f"th{k}" for k in range(32)] + ["vdd", "vddd", "vss"]
     return pins
@@ -43,21 +55,6 @@ def code_pwl(schedule, bit, vdd, edge=50e-12):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def code_sources(schedules, vdd, skip=()):
-    """Voltage sources on the control pins; the kit buffers inside jolic_analog drive the blocks."""
-    lines = []
-    for name, bits in VCTL_BITS.items():
-        if name in skip:
-            continue
-        for bit in range(bits):
-            lines.append(source(f"v{name}{bit}", f"{name}{bit}", schedules[name], bit, vdd))
-    for name in ("inj_en", "pre_en", "bias_en"):
-        if name in skip:
-            continue
-        lines.append(source(f"v{name}", name, schedules[name], 0, vdd))
-    return lines
-
-
 def source(device, node, schedule, bit, vdd):
     """A held level as a DC source, a changing one as a piecewise-linear source."""
     points = code_pwl(schedule, bit, vdd).split()
@@ -66,47 +63,8 @@ def source(device, node, schedule, bit, vdd):
     return f"{device} {node} 0 pwl({' '.join(points)})"
 
 
-def chip(corner, title, body, stop, max_step, saves, ring_start=True):
-    """The whole analog deck: supplies, the chip, lane loads, the bench's own lines and the run."""
-    vdd = corner.vdd
-    lines = [f"* {title}", includes(corner, "dco.spice", "jolic_analog.spice"), "",
-             "* supplies: analog, and the logic's buffer cells apart",
-             f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}", "vss vss 0 0", "",
-             "xchip " + " ".join(analog_pins()) + " jolic_analog", "",
-             "* lane loads and 60 fF of wire on every phase"]
-    for k in range(8):
-        for lane in range(LANES_PER_PHASE):
-            lines.append(f"xlane{k}_{lane} phase{k} vdd vss lane_sampler")
-        lines.append(f"cw_phase{k} phase{k} vss 60f")
-    lines += ["", "* digital outputs into the logic's inputs"]
-    for node in ["ref_clk", "pre_clk", "done"] + [f"ph{k}" for k in range(8)] + [f"th{k}" for k in range(32)]:
-        lines.append(f"cw_{node} {node} vss 2f")
-    lines += [""] + body
-    if ring_start:
-        # kick the ring out of its balanced point, which a simulator can hold forever
-        lines += ["", ".ic v(xchip.p0)=" + f"{vdd - 0.5:.3f}" + f" v(xchip.p4)={vdd:.3f}"]
-    lines += ["", ".control", "set filetype=binary", f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
-              "write bench.raw " + " ".join(saves), "rusage totcputime", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def schedule_const(value):
     return [(0.0, value)]
-
-
-def port_saves():
-    return ["v(ref_in)", "v(phase0)", "i(vdd)", "v(done)"] + [f"v(th{k})" for k in range(32)] \
-        + [f"v(ph{k})" for k in range(8)]
-
-
-def thermometer_codes(trace, times, vdd):
-    """TDC codes read off the th outputs at the given times (count of ones)."""
-    t = trace["time"]
-    codes = []
-    for time in times:
-        index = min(np.searchsorted(t, time), len(t) - 1)
-        codes.append(sum(int(trace[f"v(th{k})"][index] > vdd / 2) for k in range(32)))
-    return np.array(codes)
 
 
 def ring_only(corner, title, body, stop, max_step, saves):
@@ -116,13 +74,13 @@ def ring_only(corner, title, body, stop, max_step, saves):
              f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}", "vss vss 0 0", "",
              "* bias and code lines through kit buffers, as in jolic_analog",
              "xb_bias_en bias_en vss vss vddd vddd bias_en_b sky130_fd_sc_hd__buf_2",
-             "xbias bias_en_b vbn vdd vss bias"]
+             "xbias bias_en_b vss vss vbn vinj vdd vss bias", "cw_vinj vinj vss 20f"]
     codes = [f"fine{k}" for k in range(6)] + [f"coarse{k}" for k in range(5)]
     for code in codes:
         lines.append(f"xb_{code} {code} vss vss vddd vddd {code}_b sky130_fd_sc_hd__buf_2")
     lines.append("xdco " + " ".join([f"p{k}" for k in range(8)] + ["vss"] * 8
-                                    + [f"fine{k}_b" for k in range(6)] + [f"coarse{k}_b" for k in range(5)]
-                                    + ["vbn", "vdd", "vss", "dco"]))
+                                    + [f"fine{k}_b" for k in range(6)] + ["vss"] + [f"coarse{k}_b" for k in range(5)]
+                                    + ["vbn", "vinj", "vdd", "vss", "dco"]))
     for k in range(8):
         lines.append(f"xphase{k} p{k} p{(k + 4) % 8} phase{k} tap{k} vdd vss vbn phase_buffer")
         lines.append(f"cw_phase{k} phase{k} vss 60f")
@@ -131,3 +89,188 @@ def ring_only(corner, title, body, stop, max_step, saves):
     lines += ["", ".control", "set filetype=binary", f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
               "write bench.raw " + " ".join(saves), "rusage totcputime", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# Decks that run many settings from one saved state
+
+RING_PINS = (["ref_in", "ref_int"] + [f"phase{k}" for k in range(8)] + [f"tap{k}" for k in range(8)]
+             + code_pins() + ["inj_en", "bias_en", "vdd", "vddd", "vss"])
+CODE_NAMES = tuple(VCTL_BITS) + ("fine_half", "inj_en", "bias_en", "pre_en")
+REF_RAMP = 250e-12
+REF_HIGH = 3e-9
+NO_EDGE = 1e-6
+
+# TDC and prescaler inputs seen from the taps in jolic_analog, for decks that leave those blocks out
+TAP_LOAD = {0: 9e-15, **{k: 2e-15 for k in range(1, 8)}}
+
+
+def code_values(codes):
+    """{pin: 0 or 1} for every bit of the codes given as {name: value}."""
+    values = {}
+    for name, value in codes.items():
+        bits = VCTL_BITS.get(name, 1)
+        if name not in CODE_NAMES:
+            raise ValueError(f"{name} is not a control code")
+        if not 0 <= int(value) < 1 << bits:
+            raise ValueError(f"{name} = {value} does not fit in {bits} bits")
+        for bit in range(bits):
+            pin = f"{name}{bit}" if name in VCTL_BITS else name
+            values[pin] = (int(value) >> bit) & 1
+    return values
+
+
+def parameters(codes, ref_time=NO_EDGE):
+    """One run's settings: every code bit's level and the reference edge's time."""
+    return {"codes": code_values(codes), "ref_time": ref_time}
+
+
+def code_sources(vdd, codes, steps=None, edge=50e-12):
+    """Code pins held by sources that a batch of runs alters between runs. A code in steps,
+    {name: (time, value)}, changes to that value at that time instead."""
+    lines = []
+    after = code_values({name: value for name, (_, value) in (steps or {}).items()})
+    when = {pin: steps[name][0] for name in (steps or {}) for pin in code_values({name: 0})}
+    for pin, level in code_values(codes).items():
+        if pin in after and after[pin] != level:
+            start, stop = vdd * level, vdd * after[pin]
+            lines.append(f"v{pin} {pin} 0 pwl(0 {start:.4g} {when[pin]:.6e} {start:.4g} "
+                         f"{when[pin] + edge:.6e} {stop:.4g})")
+        else:
+            lines.append(f"v{pin} {pin} 0 {vdd * level:.4g}")
+    return lines
+
+
+def single_edge(ref_time, vdd):
+    """Points of one reference edge at ref_time through the benches' 200 ps edge."""
+    return (f"0 0 {ref_time:.9e} 0 {ref_time + REF_RAMP:.9e} {vdd:.4g} {ref_time + REF_HIGH:.9e} {vdd:.4g} "
+            f"{ref_time + REF_HIGH + REF_RAMP:.9e} 0")
+
+
+def single_reference(vdd, ref_time=NO_EDGE):
+    """One reference edge through the pin's 50 ohm, moved between runs by a batch."""
+    return [f"vref ref_src 0 pwl({single_edge(ref_time, vdd)})", "rref ref_src ref_in 50"]
+
+
+def train_reference(rises, vdd, high=2.5e-9):
+    return [f"vref ref_src 0 pwl({reference_pwl(rises, vdd, high=high)})", "rref ref_src ref_in 50"]
+
+
+def lanes():
+    lines = ["* lane loads and 60 fF of wire on every phase"]
+    for k in range(8):
+        lines += [f"xlane{k}_{lane} phase{k} vdd vss lane_sampler" for lane in range(LANES_PER_PHASE)]
+        lines.append(f"cw_phase{k} phase{k} vss 60f")
+    return lines
+
+
+RING_CODES = {"coarse": 0, "fine": 0, "fine_half": 0, "sel": 0, "width": 0, "inj_en": 0, "bias_en": 1}
+
+
+def ring_deck(corner, title, codes, reference, state=None, steps=None):
+    """jolic_ring with its lane loads, the taps loaded as the tdc and prescaler load them."""
+    vdd = corner.vdd
+    codes = dict(RING_CODES, **codes)
+    lines = [f"* {title}", includes(corner, "dco.spice", "jolic_ring.spice"), "",
+             f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}", "vss vss 0 0", "",
+             "xring " + " ".join(RING_PINS) + " jolic_ring", ""] + lanes() + [""]
+    lines += ["* tdc and prescaler inputs on the taps"]
+    lines += [f"ctap{k} tap{k} vss {load:.3g}" for k, load in TAP_LOAD.items()]
+    lines += ["", "* codes and reference"] + code_sources(vdd, codes, steps) + reference
+    lines += state_lines(state) if state else ["", f".ic v(xring.p0)={vdd - 0.5:.3f} v(xring.p4)={vdd:.3f}"]
+    return "\n".join(lines) + "\n"
+
+
+def batch(runs, saves, folder, vdd):
+    """Control lines for several transient runs in one ngspice process.
+
+    runs: [(name, settings, stop, step)] with settings from parameters(). Each run sets its codes
+    and its reference edge with alter, restarts from the deck's .ic state and writes
+    folder/name.raw. Altering sources costs nothing, where a reset would parse the deck again.
+    """
+    lines = [".save " + " ".join(saves), ".control", "set filetype=binary"]
+    for name, settings, stop, step in runs:
+        lines += [f"alter v{pin} dc = {vdd * level:.4g}" for pin, level in settings["codes"].items()]
+        lines += [f"alter @vref[pwl] = [ {single_edge(settings['ref_time'], vdd)} ]",
+                  f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+                  f"write {Path(folder) / (name + '.raw')} " + " ".join(saves), "destroy all"]
+    lines += ["rusage totcputime", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_control(stop, step, saves, raw):
+    """Control lines for one transient run of the deck as it stands."""
+    return "\n".join([".save " + " ".join(saves), ".control", "set filetype=binary",
+                      f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", f"write {raw} " + " ".join(saves),
+                      "rusage totcputime", ".endc", ".end", ""])
+
+
+def state_control(stop, step, raw):
+    """Control lines for a run that keeps only its last few points, every node, for a later .ic."""
+    return "\n".join([".control", "set filetype=binary",
+                      f"tran {step:.3e} {stop:.6e} {stop - 3 * step:.6e} {step:.3e}",
+                      f"write {raw}", "rusage totcputime", ".endc", ".end", ""])
+
+
+# Nodes that a saved state leaves to the operating point: the reference source and pin, and the
+# width lines with the injection current's mirror, which must follow the width code of every run.
+# Held width lines switched at time zero, and vinj then took over 10 ns to reach its level, so the
+# first pulse carried the old width's charge. Every other node is held, the other code lines too,
+# because the operating point then converges without gmin stepping at the fast corner. A code
+# that a run changes switches its lines at time zero.
+STATE_SKIP = re.compile(r"^(ref_src|ref_in|vinj|xring\.vinj|width[0-3]|xring\.width[0-3]_b|xring\.xbias\.(dac.*|pinj))$")
+
+
+def read_state(raw):
+    """Node voltages at the end of a state run, without device-internal nodes."""
+    trace = measure.read_raw(raw)
+    state = {}
+    for name, values in trace.items():
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if "#" in node or node.startswith("m.") or STATE_SKIP.match(node):
+            continue
+        state[node] = float(values[-1])
+    if not state:
+        raise ValueError(f"no node voltages in {raw}")
+    return state
+
+
+def chip_state(state):
+    """A ring deck's state renamed for a deck with jolic_analog as xchip."""
+    pins = set(analog_pins())
+    renamed = {}
+    for node, value in state.items():
+        top = node.split(".")[0]
+        if node.startswith("xlane") or node in pins:
+            renamed[node] = value
+        elif top == node or node.startswith("xring."):
+            renamed[f"xchip.{node}"] = value
+    return renamed
+
+
+def state_lines(state):
+    return [""] + [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())]
+
+
+def chip_deck(corner, title, codes, reference, state=None, body=()):
+    """jolic_analog with lane loads and the logic's input loads; codes as parameters unless the
+    body drives them."""
+    vdd = corner.vdd
+    lines = [f"* {title}", includes(corner, "dco.spice", "jolic_ring.spice", "jolic_analog.spice"), "",
+             "* supplies: analog, and the logic's buffer cells apart",
+             f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}", "vss vss 0 0", "",
+             "xchip " + " ".join(analog_pins()) + " jolic_analog", ""] + lanes()
+    lines += ["", "* digital outputs into the logic's inputs"]
+    for node in ["ref_clk", "pre_clk", "done"] + [f"ph{k}" for k in range(8)] + [f"th{k}" for k in range(32)]:
+        lines.append(f"cw_{node} {node} vss 2f")
+    lines += [""]
+    if codes:
+        codes = {**RING_CODES, "pre_en": 0, **codes}
+        lines += ["* codes"] + code_sources(vdd, codes)
+    lines += ["", "* reference"] + list(reference) + [""] + list(body)
+    if state:
+        lines += state_lines(chip_state(state))
+    else:
+        lines += ["", f".ic v(xchip.xring.p0)={vdd - 0.5:.3f} v(xchip.xring.p4)={vdd:.3f}"]
+    return "\n".join(lines) + "\n"

@@ -185,9 +185,20 @@ def design_cells(corner):
 # Ring with its loads
 
 def code_levels(band, fine, vdd):
+    """Code pins of the ring benches, with the injection off at width code 0."""
     levels = {f"vcoarse{bit}": vdd * ((band >> bit) & 1) for bit in range(5)}
     levels.update({f"vfine{bit}": vdd * ((fine >> bit) & 1) for bit in range(6)})
+    levels.update({"vfine_half": 0.0, "vwidth0": 0.0, "vwidth1": 0.0})
     return levels
+
+
+def dco_ports():
+    connect = {"vbn": "vbn", "vinj": "vinj", "vdd": "vdd", "vss": "vss", "fh": "fine_half_b"}
+    connect.update({f"p{k}": f"p{k}" for k in range(8)})
+    connect.update({f"inj{k}": f"inj{k}" for k in range(8)})
+    connect.update({f"f{k}": f"fine{k}_b" for k in range(6)})
+    connect.update({f"c{k}": f"coarse{k}_b" for k in range(5)})
+    return connect
 
 
 def ring_circuit(corner, cells, band, fine, lanes=False):
@@ -206,15 +217,10 @@ def ring_circuit(corner, cells, band, fine, lanes=False):
              "* bias, enabled through a kit buffer",
              f"vbias_en bias_en 0 {vdd}",
              "xb_bias_en bias_en vss vss vddd vddd bias_en_b sky130_fd_sc_hd__buf_2",
-             "xbias bias_en_b vbn vdd vss bias",
-             "* estimated wire, 200 um bias spine",
-             "cw_vbn vbn vss 20f", "", "* oscillator"]
-    connect = {"vbn": "vbn", "vdd": "vdd", "vss": "vss"}
-    connect.update({f"p{k}": f"p{k}" for k in range(8)})
-    connect.update({f"inj{k}": f"inj{k}" for k in range(8)})
-    connect.update({f"f{k}": f"fine{k}_b" for k in range(6)})
-    connect.update({f"c{k}": f"coarse{k}_b" for k in range(5)})
-    lines.append(instance(cells, "dco", "xdco", connect))
+             "xbias bias_en_b width0_b width1_b vbn vinj vdd vss bias",
+             "* estimated wire, 200 um bias spine and 200 um along the injection sources",
+             "cw_vbn vbn vss 20f", "cw_vinj vinj vss 20f", "", "* oscillator"]
+    lines.append(instance(cells, "dco", "xdco", dco_ports()))
     lines += ["", "* injection lines held low through kit resistors, near the pulse generator's drive"]
     lines += [f"xhold_inj{k} inj{k} vss vss sky130_fd_pr__res_high_po_1p41 l=1" for k in range(8)]
     lines += [f"cw_inj{k} inj{k} vss 10f" for k in range(8)]
@@ -597,17 +603,13 @@ def path_cells_lines(corner, cells, band, fine, ring_level, rises):
     codes.update({"inj_en": 1, "bias_en": 1})
     codes.update({f"coarse{bit}": (band >> bit) & 1 for bit in range(5)})
     codes.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(6)})
+    codes["fine_half"] = 0
     for node, bit in codes.items():
         lines += [f"v{node} {node} 0 {vdd * bit:g}",
                   f"xb_{node} {node} vss vss vddd vddd {node}_b sky130_fd_sc_hd__buf_2"]
     lines += ["", "* bias and oscillator as the lines' load, the ring nodes held at their mean over a cycle",
-              "xbias bias_en_b vbn vdd vss bias", "cw_vbn vbn vss 20f"]
-    dco = {"vbn": "vbn", "vdd": "vdd", "vss": "vss"}
-    dco.update({f"p{k}": f"p{k}" for k in range(8)})
-    dco.update({f"inj{k}": f"inj{k}" for k in range(8)})
-    dco.update({f"f{k}": f"fine{k}_b" for k in range(6)})
-    dco.update({f"c{k}": f"coarse{k}_b" for k in range(5)})
-    lines.append(instance(cells, "dco", "xdco", dco))
+              "xbias bias_en_b width0_b width1_b vbn vinj vdd vss bias", "cw_vbn vbn vss 20f", "cw_vinj vinj vss 20f"]
+    lines.append(instance(cells, "dco", "xdco", dco_ports()))
     lines += [f"vring{k} p{k} 0 {ring_level:.4f}" for k in range(8)]
     return lines
 

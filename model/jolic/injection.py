@@ -1,0 +1,245 @@
+"""Pulse bench: the ring's phase response to one injection pulse, the trim curve and pulse trains."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, measure
+from .spice import SimulationError, run
+
+SETTLE_TIME = 100e-9
+STEP = 10e-12
+WINDOW = 9e-9
+TIMING_WINDOW = 2.4e-9
+REF_TIME = 2.0e-9
+SHIFT_EDGES = 3
+PHASES = 24
+ZERO_SPAN = 0.04
+WIDTH_STEPS = 4
+START_STEPS = 4
+FIT_SPAN = 1 / 16
+SAVES = ["v(xring.p0)", "v(xring.p4)", "v(phase0)", "v(ref_in)"]
+
+
+def wrap(value, period):
+    return (np.asarray(value, dtype=float) + period / 2) % period - period / 2
+
+
+# Measurement on one pulse against the run without it
+
+def ring_edges(trace):
+    """Rising crossings of phase 0 inside the ring, p0 against p4."""
+    return measure.rising_edges(trace["time"], trace["v(xring.p0)"] - trace["v(xring.p4)"], 0.0)
+
+
+def pulse_middle(time, line, vdd):
+    """Middle and width of the first pulse on an injection line."""
+    rises = measure.rising_edges(time, line, vdd / 2)
+    if len(rises) == 0:
+        raise ValueError("no injection pulse")
+    falls = measure.falling_edges(time, line, vdd / 2)
+    falls = falls[falls > rises[0]]
+    if len(falls) == 0:
+        raise ValueError("the injection pulse never ends")
+    return 0.5 * (rises[0] + falls[0]), falls[0] - rises[0]
+
+
+def pulse_shift(quiet, pulsed, period, edges=SHIFT_EDGES):
+    """Lasting phase shift of the ring from the last edges of a pulsed run against a quiet one.
+
+    Positive: the pulsed ring's edges come later. The runs start from the same state, so their
+    edges pair up one to one.
+    """
+    count = min(len(quiet), len(pulsed))
+    if count < edges + 2:
+        raise ValueError(f"{count} ring edges, too few to read a shift")
+    difference = np.asarray(pulsed[count - edges:count]) - np.asarray(quiet[count - edges:count])
+    if np.ptp(difference) > 0.01 * period:
+        raise ValueError(f"the shift is not settled: it moves by {np.ptp(difference) * 1e12:.1f} ps over the last edges")
+    return float(wrap(np.mean(difference), period))
+
+
+def ring_phase(quiet, when, period):
+    """Phase of the quiet ring at a time, as a fraction of a period after its last rising crossing."""
+    before = np.asarray(quiet)[np.asarray(quiet) <= when]
+    if len(before) == 0:
+        raise ValueError("no ring edge before the pulse")
+    return float(((when - before[-1]) % period) / period)
+
+
+def zero_crossing(phases, shifts):
+    """Phase where the response crosses zero going up, by linear interpolation, from points
+    sorted by phase. The stable lock point is the rising zero: a late ring meets the pulse at an
+    earlier phase and is moved earlier."""
+    phases = np.asarray(phases, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    order = np.argsort(phases)
+    phases, shifts = phases[order], shifts[order]
+    found = [index for index in range(len(phases) - 1) if shifts[index] < 0 <= shifts[index + 1]]
+    if len(found) != 1:
+        raise ValueError(f"the phase response crosses zero upwards {len(found)} times, not once")
+    index = found[0]
+    fraction = -shifts[index] / (shifts[index + 1] - shifts[index])
+    return float(phases[index] + fraction * (phases[index + 1] - phases[index]))
+
+
+def slope_at(phases, shifts, zero, period, span=FIT_SPAN):
+    """Beta: the slope of the shift against the ring's timing error, a straight line fitted to the
+    points within span periods of the zero."""
+    phases = np.asarray(phases, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    offset = wrap((phases - zero) * period, period)
+    near = np.abs(offset) <= span * period + 1e-15
+    if np.count_nonzero(near) < 2:
+        raise ValueError("fewer than two points near the zero")
+    return float(np.polyfit(offset[near], shifts[near], 1)[0])
+
+
+@dataclass
+class Response:
+    """Phase response of one code: pulse middles as ring phases, and the shifts they caused."""
+    code: int
+    period: float
+    middle: float
+    width: float
+    phases: list = field(default_factory=list)
+    shifts: list = field(default_factory=list)
+
+    def zero(self):
+        return zero_crossing(self.phases, self.shifts)
+
+    def beta(self):
+        return slope_at(self.phases, self.shifts, self.zero(), self.period)
+
+    def lock(self):
+        """Ring crossing of phase 0 against the reference pin at the lock point."""
+        return float(wrap(self.middle - self.zero() * self.period, self.period))
+
+
+# Runs
+
+class PulseBench:
+    """The ring deck at one set of codes, its settled state, and runs restarted from it."""
+
+    def __init__(self, corner, codes, folder, window=WINDOW):
+        self.corner = corner
+        self.window = window
+        self.codes = dict(codes)
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.state = None
+        self.quiet = None
+        self.period = None
+        self.buffer_delay = None
+        self.timing = {}
+
+    def deck(self, title, reference, state):
+        return decks.ring_deck(self.corner, title, self.codes, reference, state)
+
+    def settle(self, stop=SETTLE_TIME):
+        """Run the ring until bias, ring and buffers have settled, and keep every node's voltage."""
+        codes = dict(self.codes, inj_en=0)
+        deck = decks.ring_deck(self.corner, "jolic settle: ring, bias and buffers", codes,
+                               decks.single_reference(self.corner.vdd), None)
+        raw = self.folder / "settle.raw"
+        run(deck + decks.state_control(stop, STEP, raw), "settle", self.folder)
+        self.state = decks.read_state(raw)
+        return self.state
+
+    def batch(self, name, runs, saves, reference=None):
+        if self.state is None:
+            raise SimulationError("the pulse bench has no settled state")
+        reference = reference or decks.single_reference(self.corner.vdd)
+        deck = self.deck(f"jolic {name}: runs from the settled state", reference, self.state)
+        run(deck + decks.batch(runs, saves, self.folder, self.corner.vdd), name, self.folder)
+        return [measure.read_raw(self.folder / f"{run_name}.raw") for run_name, *_ in runs]
+
+    def values(self, codes, ref_time=decks.NO_EDGE):
+        return decks.parameters({**decks.RING_CODES, **self.codes, **codes}, ref_time)
+
+    def quiet_run(self, window=None):
+        """The ring from the settled state with no reference edge: the grid every pulse is read against."""
+        window = window or self.window
+        trace, = self.batch("quiet", [("quiet", self.values({"inj_en": 0}), window, STEP)], SAVES)
+        self.quiet = ring_edges(trace)
+        if len(self.quiet) < 6:
+            raise SimulationError(f"the settled ring shows {len(self.quiet)} edges in {window * 1e9:.0f} ns")
+        self.period = float(np.mean(np.diff(self.quiet[1:])))
+        pins = measure.rising_edges(trace["time"], trace["v(phase0)"], self.corner.vdd / 2)
+        delays = [pin - self.quiet[self.quiet < pin][-1] for pin in pins if np.any(self.quiet < pin)]
+        if not delays:
+            raise SimulationError("phase 0 pin never follows the ring")
+        self.buffer_delay = float(np.median(delays))
+        return self.period
+
+    def tuning(self, fines, window=None):
+        """Settled free-running period at each fine code, from the same state."""
+        window = window or self.window
+        runs = [(f"tune_f{fine:02d}", self.values({"fine": fine, "inj_en": 0}), window, STEP) for fine in fines]
+        table = []
+        for fine, trace in zip(fines, self.batch("tuning", runs, SAVES)):
+            edges = ring_edges(trace)
+            edges = edges[edges > window / 2]
+            if len(edges) < 3:
+                raise SimulationError(f"the ring stopped at fine {fine}")
+            table.append((fine, float(np.mean(np.diff(edges)))))
+        return table
+
+    def pulse_timing(self, codes):
+        """Pulse middle after the reference pin edge, and width, for each width code."""
+        saves = ["v(ref_in)"] + [f"v(xring.inj{self.codes['sel']})"]
+        runs = [(f"timing_w{code:02d}", self.values({"width": code, "inj_en": 1}, 0.2e-9), TIMING_WINDOW, STEP / 2)
+                for code in codes]
+        for code, trace in zip(codes, self.batch("timing", runs, saves)):
+            pin = measure.rising_edges(trace["time"], trace["v(ref_in)"], self.corner.vdd / 2)
+            if len(pin) != 1:
+                raise SimulationError(f"{len(pin)} reference edges in the timing run of width {code}")
+            middle, width = pulse_middle(trace["time"], trace[f"v(xring.inj{self.codes['sel']})"], self.corner.vdd)
+            self.timing[code] = (middle - pin[0], width)
+        return self.timing
+
+    def responses(self, name, plan):
+        """Single pulses: plan is [(width code, ring phase of the pulse middle)]. Returns a Response a code."""
+        if self.quiet is None:
+            self.quiet_run()
+        missing = sorted({code for code, _ in plan} - set(self.timing))
+        if missing:
+            self.pulse_timing(missing)
+        line = f"v(xring.inj{self.codes['sel']})"
+        anchor = self.quiet[1]
+        runs = []
+        for index, (code, phase) in enumerate(plan):
+            ref_time = anchor + phase * self.period - self.timing[code][0] - decks.REF_RAMP / 2
+            runs.append((f"{name}_{index:02d}", self.values({"width": code, "inj_en": 1}, ref_time), self.window, STEP))
+        found = {}
+        for (code, _), trace in zip(plan, self.batch(name, runs, SAVES + [line])):
+            middle, width = pulse_middle(trace["time"], trace[line], self.corner.vdd)
+            pin = measure.rising_edges(trace["time"], trace["v(ref_in)"], self.corner.vdd / 2)[0]
+            response = found.setdefault(code, Response(code, self.period, middle - pin, width))
+            response.phases.append(ring_phase(self.quiet, middle, self.period))
+            response.shifts.append(pulse_shift(self.quiet, ring_edges(trace), self.period))
+        return found
+
+    def phase_response(self, code, phases=PHASES):
+        """The whole period at one code: every 1/phases of a period."""
+        return self.responses(f"prc_w{code:02d}", [(code, index / phases) for index in range(phases)])[code]
+
+    def zeros(self, codes, guess, span=ZERO_SPAN):
+        """Each code's rising zero: a bracket around the guess, then one secant step inside it."""
+        first = self.responses("zero_a", [(code, guess + sign * span) for code in codes for sign in (-1, 1)])
+        plan = []
+        for code in codes:
+            response = first[code]
+            low, high = sorted(zip(response.phases, response.shifts))
+            if not low[1] < 0 <= high[1]:
+                # widen once towards the side the zero lies on
+                step = 3 * span if high[1] < 0 else -3 * span
+                plan.append((code, guess + step))
+            else:
+                plan.append((code, low[0] + (high[0] - low[0]) * (-low[1]) / (high[1] - low[1])))
+        second = self.responses("zero_b", plan)
+        for code in codes:
+            first[code].phases += second[code].phases
+            first[code].shifts += second[code].shifts
+        return first

@@ -1,0 +1,96 @@
+"""TDC bench: the vernier code and the sampled phase against the port-to-port phase error."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, measure
+from .spice import SimulationError, run
+
+POINTS = 16
+WINDOW = 5.2e-9
+FIRST = 0.6e-9
+STEP = 10e-12
+STAGES = 32
+MIDDLE = 16
+
+
+def wrap(value, period):
+    return (np.asarray(value, dtype=float) + period / 2) % period - period / 2
+
+
+@dataclass
+class Transfer:
+    """Vernier fit over its linear range and the whole-period points behind it."""
+    errors: np.ndarray
+    codes: np.ndarray
+    words: np.ndarray
+    period: float
+    lsb: float
+    zero: float
+    monotonic: bool
+    signed: bool
+
+    def span(self):
+        return STAGES * self.lsb
+
+
+def fit(errors, codes, words, period):
+    """LSB and zero of the vernier from the points inside its range, and its checks.
+
+    Monotonic: inside the range the code never falls as the error grows. Signed: a phase 0 that
+    lags by more than the range reads full scale and one that leads reads zero.
+    """
+    errors = wrap(errors, period)
+    codes = np.asarray(codes)
+    inside = (codes > 0) & (codes < STAGES)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"{np.count_nonzero(inside)} points inside the vernier's range, at least 3 needed")
+    gain, intercept = np.polyfit(errors[inside], codes[inside], 1)
+    if gain <= 0:
+        raise ValueError("the vernier code does not rise with the error")
+    lsb = 1.0 / gain
+    zero = (MIDDLE - intercept) / gain
+    order = np.argsort(errors[inside])
+    monotonic = bool(np.all(np.diff(codes[inside][order]) >= 0))
+    near = np.abs(wrap(errors - zero, period)) < period / 4
+    late = near & (wrap(errors - zero, period) > (MIDDLE + 1) * lsb)
+    early = near & (wrap(errors - zero, period) < -(MIDDLE + 1) * lsb)
+    signed = bool(np.all(codes[late] == STAGES) and np.all(codes[early] == 0))
+    return Transfer(errors, codes, np.asarray(words), period, float(lsb), float(zero), monotonic, signed)
+
+
+def measure_transfer(corner, codes, state, period, folder, points=POINTS):
+    """One reference edge a run, each a fraction of the ring period later, from the settled state.
+
+    The deck is the whole of jolic_analog with injection and the prescaler off, so the ring runs
+    free and the error is read port to port: phase 0 pin against the reference pin.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = dict(codes, inj_en=0, pre_en=0)
+    deck = decks.chip_deck(corner, "jolic tdc transfer over a whole period", codes,
+                           decks.single_reference(corner.vdd), state)
+    saves = ["v(ref_in)", "v(phase0)", "v(done)"] + [f"v(th{k})" for k in range(STAGES)] + [f"v(ph{k})" for k in range(8)]
+    codes = {**decks.RING_CODES, "pre_en": 0, **codes}
+    runs = [(f"tdc_{index:02d}", decks.parameters(codes, FIRST + index * period / points), WINDOW, STEP)
+            for index in range(points)]
+    run(deck + decks.batch(runs, saves, folder, corner.vdd), "tdc", folder)
+
+    errors, found, words = [], [], []
+    half = corner.vdd / 2
+    for name, *_ in runs:
+        trace = measure.read_raw(folder / f"{name}.raw")
+        pin = measure.rising_edges(trace["time"], trace["v(ref_in)"], half)
+        phase0 = measure.rising_edges(trace["time"], trace["v(phase0)"], half)
+        done = measure.rising_edges(trace["time"], trace["v(done)"], half)
+        if len(pin) != 1 or len(phase0) < 2 or len(done) < 1:
+            raise SimulationError(f"{name}: {len(pin)} reference edges, {len(phase0)} phase 0 edges, "
+                                  f"{len(done)} done strobes")
+        errors.append(float(measure.phase_error(pin, phase0, period)[0]))
+        found.append(sum(int(trace[f"v(th{k})"][-1] > half) for k in range(STAGES)))
+        words.append(sum(int(trace[f"v(ph{k})"][-1] > half) << k for k in range(8)))
+    if np.any(np.isnan(errors)):
+        raise SimulationError("a reference edge had no phase 0 edge within a period")
+    return fit(errors, found, words, period)

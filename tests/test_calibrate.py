@@ -1,0 +1,73 @@
+"""Known-answer cases for the calibration's arithmetic."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+from jolic import calibrate  # noqa: E402
+from jolic.injection import Response  # noqa: E402
+
+PERIOD = 1.25e-9
+
+
+def test_drift_curve_finds_the_code_and_the_gain():
+    # 2.5 ps a code faster as the code rises, 1250 ps at code 30
+    tuning = [(code, 1.25e-9 - (code - 30) * 2.5e-12) for code in (22, 30, 38)]
+    centre, drift, residual = calibrate.drift_curve(tuning, 8, 800e6)
+    assert centre == pytest.approx(30.0, abs=1e-6)
+    assert drift == pytest.approx(-8 * 2.5e-12, rel=1e-6)
+    assert residual < 1e-18
+
+
+def test_drift_curve_out_of_range_fails():
+    tuning = [(code, 1.4e-9 - code * 1e-12) for code in (10, 20, 30)]
+    with pytest.raises(ValueError, match="outside 0 to 63"):
+        calibrate.drift_curve(tuning, 8, 800e6)
+
+
+def test_select_moves_the_lock_point_earlier():
+    port = {0: 100e-12}
+    select, code, miss = calibrate.choose_trim(port, zero=100e-12 - 2 * PERIOD / 8, period=PERIOD)
+    assert (select, code) == (2, 0)
+    assert miss == pytest.approx(0.0, abs=1e-15)
+
+
+def test_nearest_code_wins_in_both_orders():
+    zero = 0.0
+    port = {0: -30e-12, 1: 12e-12, 2: 40e-12}
+    assert calibrate.choose_trim(port, zero, PERIOD)[1] == 1
+    port = {0: 40e-12, 1: -12e-12, 2: -30e-12}
+    assert calibrate.choose_trim(port, zero, PERIOD)[1] == 1
+
+
+def test_trim_curve_adds_the_start_delay():
+    responses = {width: Response(width, PERIOD, 500e-12 + width * 50e-12, 150e-12, [0.5, 0.6], [-20e-12, 20e-12])
+                 for width in range(4)}
+    timing = {code: (500e-12 + (code % 4) * 50e-12 + (code // 4) * 160e-12, 150e-12) for code in range(16)}
+    curve = calibrate.trim_curve(timing, responses, PERIOD)
+    assert curve[5] - curve[1] == pytest.approx(160e-12)
+    assert calibrate.monotonic(curve, PERIOD)
+    assert calibrate.reach(curve, PERIOD) == pytest.approx(3 * 160e-12 + 3 * 50e-12)
+
+
+def test_a_falling_step_is_not_monotonic():
+    curve = {0: 0.0, 1: 20e-12, 2: 10e-12, 3: 30e-12}
+    assert not calibrate.monotonic(curve, PERIOD)
+
+
+def test_response_plant_follows_its_curve():
+    offsets = np.linspace(-PERIOD / 2, PERIOD / 2, 25, endpoint=False)
+    shifts = -0.5 * offsets
+    plant = calibrate.plant_for(100e6, 8, [0, 63], [0.0, 0.0], 0.5, 12e-12, 0.0, 50e-12, (offsets, shifts))
+    assert plant.next_error(50e-12 + 40e-12, 31.0) == pytest.approx(50e-12 + 20e-12, abs=1e-15)
+    assert plant.next_error(50e-12 - 40e-12, 31.0) == pytest.approx(50e-12 - 20e-12, abs=1e-15)
+
+
+def test_a_period_that_grows_with_the_code_fails():
+    tuning = [(code, 1.25e-9 + (code - 30) * 2.5e-12) for code in (22, 30, 38)]
+    with pytest.raises(ValueError, match="does not fall"):
+        calibrate.drift_curve(tuning, 8, 800e6)

@@ -1,0 +1,124 @@
+"""Known-answer cases for the pulse bench's measurements."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+from jolic.injection import (Response, pulse_middle, pulse_shift, ring_phase, slope_at,  # noqa: E402
+                             zero_crossing)
+
+PERIOD = 1.25e-9
+
+
+def grid(start, count, period=PERIOD):
+    return start + period * np.arange(count)
+
+
+# Shift of the ring after a pulse
+
+def test_shift_late_is_positive():
+    quiet = grid(0.1e-9, 8)
+    pulsed = quiet + np.r_[np.zeros(3), np.full(5, 37e-12)]
+    assert pulse_shift(quiet, pulsed, PERIOD) == pytest.approx(37e-12, abs=1e-15)
+
+
+def test_shift_early_is_negative():
+    quiet = grid(0.1e-9, 8)
+    pulsed = quiet - np.r_[np.zeros(3), np.full(5, 52e-12)]
+    assert pulse_shift(quiet, pulsed, PERIOD) == pytest.approx(-52e-12, abs=1e-15)
+
+
+def test_shift_wraps_into_half_a_period():
+    quiet = grid(0.1e-9, 8)
+    pulsed = quiet + 0.9 * PERIOD
+    assert pulse_shift(quiet, pulsed, PERIOD) == pytest.approx(-0.1 * PERIOD, abs=1e-15)
+
+
+def test_shift_not_settled_fails():
+    quiet = grid(0.1e-9, 8)
+    pulsed = quiet + np.linspace(0, 200e-12, 8)
+    with pytest.raises(ValueError, match="not settled"):
+        pulse_shift(quiet, pulsed, PERIOD)
+
+
+def test_shift_with_too_few_edges_fails():
+    quiet = grid(0.1e-9, 3)
+    with pytest.raises(ValueError, match="too few"):
+        pulse_shift(quiet, quiet, PERIOD)
+
+
+# Phase of the pulse in the ring's cycle
+
+def test_ring_phase():
+    quiet = grid(0.2e-9, 6)
+    assert ring_phase(quiet, 0.2e-9 + 2 * PERIOD + 0.3 * PERIOD, PERIOD) == pytest.approx(0.3)
+
+
+def test_ring_phase_before_any_edge_fails():
+    with pytest.raises(ValueError):
+        ring_phase(grid(1e-9, 4), 0.5e-9, PERIOD)
+
+
+# Zero and slope of the phase response
+
+def sawtooth(phases, zero=0.58, beta=0.5, period=PERIOD):
+    offset = (np.asarray(phases) - zero + 0.5) % 1.0 - 0.5
+    return beta * offset * period
+
+
+def test_zero_is_the_rising_crossing():
+    phases = np.arange(24) / 24
+    shifts = sawtooth(phases, zero=0.58, beta=0.5)
+    assert zero_crossing(phases, shifts) == pytest.approx(0.58, abs=1e-6)
+
+
+def test_zero_order_of_points_does_not_matter():
+    phases = np.array([0.62, 0.50, 0.54, 0.66])
+    shifts = sawtooth(phases, zero=0.57, beta=0.4)
+    assert zero_crossing(phases, shifts) == pytest.approx(0.57, abs=1e-6)
+
+
+def test_response_without_a_rising_zero_fails():
+    with pytest.raises(ValueError, match="0 times"):
+        zero_crossing([0.1, 0.2, 0.3], [5e-12, 6e-12, 7e-12])
+
+
+def test_beta_of_a_straight_response():
+    phases = 0.58 + np.array([-0.05, -0.02, 0.02, 0.05])
+    shifts = 0.45 * (phases - 0.58) * PERIOD
+    assert slope_at(phases, shifts, 0.58, PERIOD) == pytest.approx(0.45, rel=1e-6)
+
+
+def test_beta_of_an_uneven_response_lies_between_its_sides():
+    phases = 0.58 + np.array([-0.06, -0.03, 0.03, 0.06])
+    offsets = (phases - 0.58) * PERIOD
+    shifts = np.where(offsets < 0, 0.7 * offsets, 0.2 * offsets)
+    assert 0.2 < slope_at(phases, shifts, 0.58, PERIOD) < 0.7
+
+
+def test_lock_point_from_the_pulse_middle():
+    response = Response(code=0, period=PERIOD, middle=480e-12, width=150e-12,
+                        phases=[0.52, 0.60], shifts=[-40e-12, 24e-12])
+    zero = 0.52 + 0.08 * 40 / 64
+    assert response.zero() == pytest.approx(zero)
+    assert response.lock() == pytest.approx(480e-12 - zero * PERIOD)
+
+
+# Pulse middle and width on an injection line
+
+def test_pulse_middle_and_width():
+    time = np.linspace(0, 2e-9, 2001)
+    line = np.where((time > 0.5e-9) & (time < 0.8e-9), 1.8, 0.0)
+    middle, width = pulse_middle(time, line, 1.8)
+    assert middle == pytest.approx(0.65e-9, abs=2e-12)
+    assert width == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def test_missing_pulse_fails():
+    time = np.linspace(0, 2e-9, 101)
+    with pytest.raises(ValueError, match="no injection pulse"):
+        pulse_middle(time, np.zeros_like(time), 1.8)
