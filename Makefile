@@ -38,10 +38,10 @@ osc:
 	signoff sim signoff/jolic.toml osc --corner tt
 	$(PYTHON) scripts/plots.py tuning build/signoff/jolic.sim.osc/spec/osc/tt
 
-# every block once at the four corner crossings, outside CI; two crossings at a time keeps two
-# ngspice processes on the shared machine
+# every block once at the four corner crossings, outside CI; one crossing at a time keeps one
+# ngspice process on the shared machine
 .PHONY: crossings
-CROSSINGS_JOBS ?= 2
+CROSSINGS_JOBS ?= 1
 crossings:
 	signoff run benches/sweeps/crossings.toml -j $(CROSSINGS_JOBS)
 	@echo "results: build/signoff/crossings/spec/table.md, values.csv and report.json; each crossing's runs in build/signoff/crossings/spec/crossings/CROSSING"

@@ -34,7 +34,7 @@ REFERENCE_STEP = 100e-12
 LEAD_EDGES = 5
 LEAD_SPACING = 5e-9
 LOCKED_EDGES = 4
-STEP_EDGES = 6
+STEP_EDGES = 5
 LOOP_STEP = 10e-12
 
 
@@ -94,7 +94,7 @@ class Measurements:
         self.folder = corner.folder
         self.target = target
 
-    def take(self, transfer_too=True, codes_timed=range(16)):
+    def take(self, transfer_too=True, codes_timed=range(16), whole_transfer=True):
         corner = self.corner
         self.bands, self.band_fit, self.band_residual = band_scan(corner, self.folder, self.target)
         table = [(band, fine, frequency) for band, ends in self.bands.items() for fine, frequency in zip((0, 63), ends)]
@@ -115,9 +115,13 @@ class Measurements:
         self.responses = bench.zeros(sorted({code % 4 for code in codes_timed}), ZERO_GUESS)
         self.curve = calibrate.trim_curve(bench.timing, self.responses, bench.period)
 
-        # TDC transfer on the whole analog deck from the same state
+        # TDC transfer on the whole analog deck from the same state, over a whole period or only
+        # around its zero
         if transfer_too:
-            self.tdc = transfer.measure_transfer(corner, codes, bench.state, bench.period, self.folder / "tdc")
+            times = None
+            if not whole_transfer:
+                times = transfer.near_zero(bench.quiet + bench.buffer_delay, bench.period)
+            self.tdc = transfer.measure_transfer(corner, codes, bench.state, bench.period, self.folder / "tdc", times)
         return self
 
     def widen(self, code, whole_period):
@@ -382,17 +386,34 @@ def trim_reach(target_mhz):
             handle.write(f"{code},{lock * 1e12:.3f}\n")
 
 
+def pulse_figures():
+    """Each width's beta and the trim curve at 800 MHz, from single pulses on the settled ring."""
+    corner = corner_from_environment()
+    measured = Measurements(corner).take(transfer_too=False)
+    period = measured.bench.period
+    betas = [measured.responses[width].beta() for width in range(4)]
+    for width, beta in enumerate(betas):
+        emit(f"beta_w{width}", beta)
+    emit("beta_min", min(betas))
+    emit("beta_max", max(betas))
+    emit("trim_reach_ps", calibrate.reach(measured.curve, period) * 1e12)
+    emit("trim_monotonic", int(calibrate.monotonic(measured.curve, period)))
+    emit("cpu_s", cpu_seconds())
+
+
 def main(mode, *arguments):
+    if mode == "pulse":
+        return pulse_figures()
     if mode == "trim":
         return trim_reach(*arguments)
     if mode == "lock":
         return lock_transient()
     if mode not in ("model", "loop"):
-        raise SystemExit("usage: jolic_bench.py model|loop|lock|trim MHZ")
+        raise SystemExit("usage: jolic_bench.py model|loop|pulse|lock|trim MHZ")
     corner = corner_from_environment()
     run_name = f"signoff {mode} bench at {corner.name}"
 
-    measured = Measurements(corner).take()
+    measured = Measurements(corner).take(whole_transfer=(mode == "model"))
     bench = measured.bench
     select, code, miss, _ = calibration(measured)
     measured.widen(code, whole_period=(mode == "model"))

@@ -216,6 +216,23 @@ Benches and tools
      - ``.noise`` with no AC input aborted while ngspice exited 0.
      - The plot left current after ``noise`` is the integrated one.
      - The holding sources carry ``ac 1``, and the deck selects the spectral plot before writing.
+   * - TDC transfer
+     - At slow the last seven of the sixteen runs had no done strobe.
+     - The strobe comes 2.3 ns after the reference edge at tt and 3.1 ns at slow, and a fixed 5.2 ns window cut
+       off the later edges.
+     - Each run ends 4.2 ns after its own edge.
+   * - CI time
+     - The first whole run of the redesigned benches would have taken about three hours, over the 120 minutes
+       that CI may take.
+     - The TDC transfer (sixteen runs of the whole analog deck, 40 minutes of a loaded machine) ran in both the
+       model and the loop bench, and the circuit fault reran the model bench at three corners after the rest.
+     - The loop bench measures the transfer at nine errors around its zero, the model bench keeps the whole
+       period, and the circuit fault is aimed at the short pulse bench's beta.
+   * - trim at 400 MHz
+     - ``make trim400`` at fast stopped when one width's beta had fewer than two points near its zero, and the
+       curve was not monotonic.
+     - The zero search starts from a guess of the lock point's phase made at 800 MHz.
+     - Not fixed yet. The reach was 374 ps against T/8 of 312 ps.
 
 Attempts at lock at typical
 ---------------------------
@@ -301,3 +318,9 @@ loads) started from saved settled node voltages.
        lines were also held by the saved state, so ``vinj`` only started towards its new level at time zero.
      - The DAC hangs on its own pfet diode (``pinj``), fed from ``vbn`` by two units, and the saved states leave
        the width lines and ``vinj`` to the operating point. A width step now moves the ring by less than 0.1 ps.
+   * - shortest pulse too weak
+     - At tt the shortest width gave beta 0.29, under the 0.3 that every width code must reach.
+     - A narrow pulse at a large current moves the ring less for its charge than a wide one.
+     - Not fixed. Two more DAC units at width step 0 (14 in place of 12) moved its beta from 0.290 to 0.291 in
+       the pulse bench at tt, so the shortest pulse is limited by its width, not its current, and the units
+       came out again. A wider first step is the next thing to try.

@@ -41,8 +41,7 @@ def lock(folder):
     axis.set_xlabel("reference period after injection starts")
     axis.legend()
     axis.grid(alpha=0.3)
-    axis.set_title(f"Lock and a 100 ps reference step, 800 MHz in x8, {Path(folder).name}, schematic",
-                   fontsize=9)
+    axis.set_title(f"Injection lock, 800 MHz in x8, {Path(folder).name}, schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "lock.png")
 

@@ -29,7 +29,7 @@ xkick fold kick vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0
 * injection current
 * The injection sources in the ring mirror vinj three to one. Their current falls as the pulse
 * widens, 12, 9, 7 and 4 units of 12.5 uA for width steps 0 to 3, so the charge of a pulse, and
-* with it beta, stays within 0.3 to 0.7 over the width codes.
+* with it beta, changes little over the width codes.
 * The DAC hangs on its own pfet diode, not on fold. On fold, a width change kicked the
 * constant-gm loop, and vbn took over 30 ns to recover, moving the ring by 15 ps a period.
 xinj_ref pinj vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two units, 50 uA, as xm1

@@ -9,8 +9,13 @@ from . import decks, measure
 from .spice import SimulationError, run
 
 POINTS = 16
-WINDOW = 5.2e-9
+# each run ends this long after its reference edge: the done strobe came 2.3 ns after it at tt
+# and 3.1 ns at slow, and a fixed 5.2 ns window lost the strobe of the later edges at slow
+AFTER_EDGE = 4.2e-9
 FIRST = 0.6e-9
+LAST = 1.9e-9
+# errors of the short transfer, around a zero near port alignment and past both ends of the range
+NEAR_ERRORS = (-300e-12, -200e-12, -120e-12, -60e-12, 0.0, 60e-12, 120e-12, 200e-12, 300e-12)
 STEP = 10e-12
 STAGES = 32
 MIDDLE = 16
@@ -61,12 +66,33 @@ def fit(errors, codes, words, period):
     return Transfer(errors, codes, np.asarray(words), period, float(lsb), float(zero), monotonic, signed)
 
 
-def measure_transfer(corner, codes, state, period, folder, points=POINTS):
-    """One reference edge a run, each a fraction of the ring period later, from the settled state.
+def whole_period(period, points=POINTS):
+    """Reference edge times a fraction of the ring period apart, over a whole period."""
+    return [FIRST + index * period / points for index in range(points)]
+
+
+def near_zero(phase0, period, errors=NEAR_ERRORS):
+    """Reference edge times that put the error, port to port, at each of errors, from the phase 0
+    pin edges that the settled ring gives without a reference."""
+    phase0 = np.asarray(phase0, dtype=float)
+    times = []
+    for error in errors:
+        candidates = phase0 - error - decks.REF_RAMP / 2
+        inside = candidates[(candidates >= FIRST) & (candidates <= LAST)]
+        if len(inside) == 0:
+            raise ValueError(f"no phase 0 edge puts an error of {error * 1e12:.0f} ps inside the window")
+        times.append(float(inside[0]))
+    return times
+
+
+def measure_transfer(corner, codes, state, period, folder, times=None):
+    """One reference edge a run at each of times (default: over a whole period), from the settled
+    state.
 
     The deck is the whole of jolic_analog with injection and the prescaler off, so the ring runs
     free and the error is read port to port: phase 0 pin against the reference pin.
     """
+    times = whole_period(period) if times is None else times
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     codes = dict(codes, inj_en=0, pre_en=0)
@@ -74,8 +100,8 @@ def measure_transfer(corner, codes, state, period, folder, points=POINTS):
                            decks.single_reference(corner.vdd), state)
     saves = ["v(ref_in)", "v(phase0)", "v(done)"] + [f"v(th{k})" for k in range(STAGES)] + [f"v(ph{k})" for k in range(8)]
     codes = {**decks.RING_CODES, "pre_en": 0, **codes}
-    runs = [(f"tdc_{index:02d}", decks.parameters(codes, FIRST + index * period / points), WINDOW, STEP)
-            for index in range(points)]
+    runs = [(f"tdc_{index:02d}", decks.parameters(codes, time), time + AFTER_EDGE, STEP)
+            for index, time in enumerate(times)]
     run(deck + decks.batch(runs, saves, folder, corner.vdd), "tdc", folder)
 
     errors, found, words = [], [], []
