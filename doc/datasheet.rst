@@ -11,21 +11,29 @@ Operation
 ---------
 
 A four-stage CML ring runs near N times the reference. The pulse generator turns each reference edge into a pulse
-of programmable width on one of eight injection lines, and the injection device on the selected ring output steers
-that stage's tail current for the length of the pulse. That pulls the ring's phase towards a fixed point, the lock
-point, once every reference period. The select moves the lock point in steps of T/8 and the width trims it
-between steps.
+on one of eight injection lines, and the injection device on the selected ring output pulls that node for the
+length of the pulse. Each injection device draws from its own current source, a mirror of ``vinj``, so a pulse
+adds a bounded charge whatever the stage is doing. The ring's phase response then crosses zero once a period,
+and that zero is the lock point. One pulse near the lock point removes a fraction beta of the ring's timing
+error.
+
+The select moves the lock point in steps of T/8. The 4-bit width code trims it between those steps: its two low
+bits set the pulse width (about 157, 248, 343 and 439 ps at tt), and its two high bits add start delays of about
+110 ps. A current DAC in the bias block lowers the injection current as the pulse widens (12, 9, 7 and 4 units of
+12.5 uA, mirrored three to one), so the charge of a pulse changes little over the width codes. The DAC hangs on
+its own pfet diode, so a width change does not disturb the ring's bias.
 
 The TDC compares the reference with phase 0 on every reference edge. Its eight sampling flip-flops give the sector
 of the error over a whole ring period, and its vernier measures the error within the lock sector to about 12 ps.
-The control logic integrates the vernier residue into the ring's fine code, with a first-order sigma-delta
-modulator for the fractional part, so that the ring's free-running frequency stays where the residue is zero.
 Because the TDC's start and stop paths carry replicas of the tap and the reference buffer, a zero residue means
-that phase 0 and the reference line up at the pins.
+that phase 0 and the reference line up at the pins. The control logic integrates the vernier residue into the
+ring's fine code. A first-order sigma-delta modulator dithers the fractional part in half steps through the
+``fine_half`` load, one fine unit on four of the eight nodes, so that the ring's free-running frequency stays
+where the residue is zero.
 
-At typical the injection is strong. In the pulse runs at typical on the schematic, one pulse removes about two thirds of the error near the lock point
-(beta of 0.5 to 0.9, depending on the width), so the ring is pulled most of the way back every reference period. The
-tracking loop then only has to keep the drift between pulses small, which keeps the reference spur down.
+The loop's gains are scaled by the injection-on gain, the settled move of the residue for a known fine-code step
+with injection on, which is the fine gain divided by beta. In x16 a fine step drifts twice as far in a reference
+period as in x8, and the calibration picks the gains for each mode.
 
 Pins
 ----
@@ -75,20 +83,24 @@ Blocks
      - 4
      - ``spice/refbuf.spice``
    * - pulsegen
-     - edge and delayed inverse, 4-bit capacitor delay line, 3-bit select onto eight matched line drivers
-     - 176
+     - edge and delayed inverse, start delay and width ramps on the 4-bit width code, 3-bit select onto eight
+       matched line drivers
+     - 185
      - ``spice/pulsegen.spice``
    * - ring_core
-     - four CML stages, res_high_po loads, NMOS tails, eight injection devices, 6-bit MOS-capacitor fine loads
-     - 76
+     - four CML stages, res_high_po loads, NMOS tails, eight injection devices each with its own current source,
+       6-bit MOS-capacitor fine loads and a half-step load
+     - 88
      - ``spice/ring_core.spice``
    * - coarse_bank
-     - 5-bit binary cap_mim_m3_1 bank with NMOS switches on every ring output
-     - 80
+     - 5-bit binary cap_mim_m3_1 bank with NMOS switches on every ring output and weak pull-downs on the
+       bottom plates
+     - 122
      - ``spice/coarse_bank.spice``
    * - bias
-     - constant-gm reference with res_high_po and a start-up branch
-     - 13
+     - constant-gm reference with res_high_po and a start-up branch, and the injection current DAC on its own
+       pfet diode
+     - 23
      - ``spice/bias.spice``
    * - phase_buffer
      - CML-to-CMOS converter with a self-biased detector and a tap inverter, eight instances

@@ -177,7 +177,9 @@ DR23 to DR27.
      - blocker
      - A current DAC in the bias block sets the injection current from the width code, 12, 9, 7 and 4 units for
        the four widths.
-     - ``beta_min`` and ``beta_max`` over the four widths at every corner.
+     - The pulse bench's rows ``injection_beta_low`` and ``injection_beta_high`` (``pulse.beta_min`` and
+       ``pulse.beta_max`` over the four width steps) at every corner. The shortest step reads 0.29 at tt, so the
+       low row is open.
    * - DR24
      - The tracking gains were scaled by the fine gain with injection off, so a low-beta code raised the
        bandwidth about four times.
@@ -190,8 +192,9 @@ DR23 to DR27.
      - major
      - The width code's two upper bits add start delays of about 110 ps, so the lock point moves over the sixteen
        codes by far more than the width alone.
-     - ``trim_reach_ps`` and ``trim_monotonic`` of the model and loop benches at 800 MHz at every corner, and
-       ``make trim400`` at the fast corner.
+     - The pulse bench's row ``trim_reach`` (``pulse.trim_reach_ps`` against T/8) at 800 MHz at every corner,
+       ``trim_monotonic`` in the model and loop benches, and ``make trim400`` at the fast corner, which is still
+       open at 400 MHz.
    * - DR26
      - The jitter budget was worked for x8 only, and x16 reached about 11 ps.
      - major
