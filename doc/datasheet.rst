@@ -126,12 +126,85 @@ Results
 -------
 
 The results table is kept in the README, with the run that made each figure. All figures are from the
-schematic. In short (CI run of commit fad801f, and the oscillator bench at each corner), at typical the oscillator covers the range with margin at every corner, the power is 12.9 mW
-against 20 mW, and the spur of the transistor run is -38.3 dBc. The loop on transistors does not yet settle at the
-TDC's zero, so lock at typical, the static phase error and the model agreement are open.
+schematic or from the model fitted to it. In short, from the CI run of commit 933ccb5, the oscillator covers 400
+to 800 MHz with margin at every corner, and the loop on transistors locked at tt and at slow with 7.9 and 13.0 ps
+of static phase error. At tt the spur was -33.9 dBc, the power 13.1 mW and the jitter estimate 5.9 ps. The
+model's step response is 25 % off the transistors', the shortest pulse's beta is 0.29 at tt, and at fast the
+loop and model benches cannot finish within their limits. Those rows are open.
 
 The power is that of the analog supply in the transistor run, with all eight phases driving their lane loads.
 The control logic and the kit buffers that carry its codes run from their own supply and are not included.
+
+Jitter
+------
+
+The jitter is a model estimate. The ring's impulse sensitivity comes from small charge kicks in one transient,
+its device noise from ``.noise`` at the cycle's bias points, and the injected path's noise from the reference
+buffer and pulse generator. The ring's noise reaches the output through 1 - H(f) and the injected path's through
+H(f), with H set by the measured beta. TDC quantisation and the sigma-delta dither go through the tracking loop.
+Each is integrated from 10 kHz to 50 MHz at 800 MHz, in x8 from 100 MHz and in x16 from 50 MHz. A fine step
+drifts twice as far a reference period in x16, so the dither dominates there, and the worse mode is the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18
+
+   * - source, ps rms at tt
+     - x8 from 100 MHz
+     - x16 from 50 MHz
+   * - ring, through 1 - H
+     - 1.93
+     - 3.30
+   * - reference buffer and pulse generator, through H
+     - 0.26
+     - 0.26
+   * - TDC quantisation
+     - 0.24
+     - 0.37
+   * - sigma-delta dither
+     - 2.25
+     - 4.82
+   * - total
+     - 2.98
+     - 5.86
+
+These are from the model bench at tt in the CI run of 933ccb5 (the same figures as on commit 3863255). At slow
+the bench stopped before the estimate and at fast it cannot finish within its limit, so the row is open.
+
+Benches
+-------
+
+The model and loop benches each measure the band scan, the settled ring's tuning, every width code's pulse
+timing, each width's phase response near its zero and the TDC's transfer, all from saved settled node voltages,
+and then calibrate. The loop bench's transistor run holds the whole analog deck and the RTL. Its CPU time and
+peak memory, from the same CI run, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - bench
+     - tt
+     - slow
+     - fast
+   * - loop, CPU s and peak MB
+     - 3,719 and 1,620
+     - 3,298 and 1,620
+     - cannot finish within 110 minutes
+   * - model, CPU s and peak MB
+     - 3,545 and 1,610
+     - stopped at the relock case
+     - cannot finish within 90 minutes
+   * - pulse, CPU s
+     - 963
+     - 904
+     - stopped in a beta fit
+   * - oscillator, CPU s
+     - 1,098
+     - 991
+     - 1,454
+
+At fast every run of the whole analog deck took about five minutes against under two at tt, in the TDC transfer.
 
 Area
 ----

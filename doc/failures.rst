@@ -324,3 +324,23 @@ loads) started from saved settled node voltages.
      - Not fixed. Two more DAC units at width step 0 (14 in place of 12) moved its beta from 0.290 to 0.291 in
        the pulse bench at tt, so the shortest pulse is limited by its width, not its current, and the units
        came out again. A wider first step is the next thing to try.
+   * - relock at slow
+     - In the model bench at slow the relock with the reference changed before the write took 14.1 us, over
+       10 us, and the bench stopped there, before its cold start and jitter figures.
+     - The logic run raises when a case misses so that no figure stands for a failed case, and that also hides
+       the figures behind it.
+     - Not fixed yet.
+   * - pulse bench at fast
+     - The pulse bench stopped at fast because one width had fewer than two points within T/16 of its zero.
+     - The zero search keeps its bracket and secant points, and at fast one width's fell wider than T/16 apart.
+     - Not fixed yet. The model and loop benches add six points near the chosen width's zero, which the pulse
+       bench does not.
+   * - whole analog deck at fast
+     - Each TDC run of the whole analog deck took about five minutes at fast against under two at tt, so the loop
+       and model benches cannot finish within their limits there.
+     - Not found yet. The crossings bench saw the same deck converge only by true gmin stepping at
+       ``ff_passives_high``.
+     - Not fixed yet.
+
+The loop locked on transistors at tt and at slow in the CI run of commit 933ccb5, with 7.9 and 13.0 ps of static
+phase error, so ``lock_typical`` is met.

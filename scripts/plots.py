@@ -112,7 +112,8 @@ def phase_noise(folder, output=None):
     axis.set_xlim(frequency[0], frequency[-1])
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) at 800 MHz (dBc/Hz)")
-    axis.set_title(f"Output phase noise by source, {Path(folder).name}, model estimate", fontsize=10)
+    corner = Path(folder).name if Path(folder).name != "noise" else Path(folder).parent.name
+    axis.set_title(f"Output phase noise by source, {corner}, model estimate", fontsize=10)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
