@@ -190,11 +190,11 @@ peak memory, from the same CI run, are below.
    * - loop, CPU s and peak MB
      - 3,719 and 1,620
      - 3,298 and 1,620
-     - cannot finish within 110 minutes
+     - cannot finish within 80 minutes
    * - model, CPU s and peak MB
      - 3,545 and 1,610
      - stopped at the relock case
-     - cannot finish within 90 minutes
+     - cannot finish within 80 minutes
    * - pulse, CPU s
      - 963
      - 904
