@@ -309,7 +309,7 @@ loads) started from saved settled node voltages.
    * - runs from a saved state
      - A run of 1.6 ns on the whole analog deck cost over a minute.
      - ``alterparam`` needs a ``reset``, and a reset parses the deck again, about 70 s for jolic_analog.
-     - Sessions change codes and the reference edge with ``alter`` between runs, which parses once.
+     - One ngspice process changes codes and the reference edge with ``alter`` between runs, which parses once.
    * - width DAC on the bias loop
      - Every single-pulse run with a width code other than the settled one drifted by 6 to 16 ps a period after
        the pulse, so no shift settled.
