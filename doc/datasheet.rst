@@ -130,7 +130,8 @@ schematic or from the model fitted to it. In short, from the CI run of commit 93
 to 800 MHz with margin at every corner, and the loop on transistors locked at tt and at slow with 7.9 and 13.0 ps
 of static phase error. At tt the spur was -33.9 dBc, the power 13.1 mW and the jitter estimate 5.9 ps. The
 model's step response is 25 % off the transistors', the shortest pulse's beta is 0.29 at tt, and at fast the
-loop and model benches cannot finish within their limits. Those rows are open.
+loop bench stopped in a beta fit after its TDC transfer, and the model bench cannot finish within its limit.
+Those rows are open.
 
 The power is that of the analog supply in the transistor run, with all eight phases driving their lane loads.
 The control logic and the kit buffers that carry its codes run from their own supply and are not included.
@@ -190,7 +191,7 @@ peak memory, from the same CI run, are below.
    * - loop, CPU s and peak MB
      - 3,719 and 1,620
      - 3,298 and 1,620
-     - cannot finish within 80 minutes
+     - stopped in a beta fit after its TDC transfer
    * - model, CPU s and peak MB
      - 3,545 and 1,610
      - stopped at the relock case

@@ -330,14 +330,15 @@ loads) started from saved settled node voltages.
      - The logic run raises when a case misses so that no figure stands for a failed case, and that also hides
        the figures behind it.
      - Not fixed yet.
-   * - pulse bench at fast
-     - The pulse bench stopped at fast because one width had fewer than two points within T/16 of its zero.
+   * - beta fit at fast
+     - The pulse bench, and the loop bench after its TDC transfer, stopped at fast because one width had fewer
+       than two points within T/16 of its zero.
      - The zero search keeps its bracket and secant points, and at fast one width's fell wider than T/16 apart.
-     - Not fixed yet. The model and loop benches add six points near the chosen width's zero, which the pulse
-       bench does not.
+       Both benches fit beta at all four widths, and only the chosen width gets more points near its zero.
+     - Not fixed yet.
    * - whole analog deck at fast
      - Each TDC run of the whole analog deck took about five minutes at fast against under two at tt, so the loop
-       and model benches cannot finish within their limits there.
+       and model benches take over an hour to reach their transistor and model stages there.
      - Not found yet. The crossings bench saw the same deck converge only by true gmin stepping at
        ``ff_passives_high``.
      - Not fixed yet.

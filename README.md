@@ -37,11 +37,11 @@ built, stand in `signoff/pending` with their reasons.
 | band_overlap, % | at least 25 | 50.6 | 39.5 | 57.8 | oscillator bench | met |
 | period drift, fine steps (DR19) | | 0.005 | 0.017 | 0.007 | oscillator bench, period at 100 ns against 300 ns | |
 | lock_typical | 1 | 1 | | | loop bench: settling run in the model and the transistor run with a 100 ps step | met |
-| lock | 1 at every corner | 1 | 1 | timed out | loop bench | open |
-| static_phase_error, ps | at most 25 | 7.9 | 13.0 | timed out | loop bench, reference pin to phase 0 pin, settled before the step | open |
-| ref_spur, dBc | at most -30 | -33.9 | -38.1 | timed out | loop bench, the locked stretch before the step | open |
+| lock | 1 at every corner | 1 | 1 | stopped | loop bench | open |
+| static_phase_error, ps | at most 25 | 7.9 | 13.0 | stopped | loop bench, reference pin to phase 0 pin, settled before the step | open |
+| ref_spur, dBc | at most -30 | -33.9 | -38.1 | stopped | loop bench, the locked stretch before the step | open |
 | power, mW | at most 20 | 13.1 | (12.4) | | loop bench, analog supply, all phases into their lane loads | met |
-| model_agreement, % | at most 20 | 25.3 | 20.8 | timed out | loop bench, step decay on transistors against the model | open |
+| model_agreement, % | at most 20 | 25.3 | 20.8 | stopped | loop bench, step decay on transistors against the model | open |
 | jitter, ps (model) | at most 10 | 5.9 | stopped | timed out | model bench, worse of x8 and x16 | open |
 | cold_start, us (model) | at most 40 | 37.0 | stopped | timed out | model bench, the logic in cocotb around the corner's plant | open |
 | relock, us (model) | at most 10 | 5.9 | 14.1 | timed out | model bench | open |
@@ -72,7 +72,8 @@ and the prescaler at 32.08 periods. The static phase error was 7.9 ps, the spur 
 The model's decay differed from the transistors' by 25.3 % of the step (20.8 % at slow), because its injection-on
 gain is 20 % off the transistors' (47.0 against 37.9 ps a code at tt, 55.7 against 69.6 at slow), so
 model_agreement is open. At slow the loop locked too, with 13.0 ps of static error. At fast the whole analog deck
-needs about five minutes a TDC run, so the loop and model benches cannot finish within their limits there. The
+needs about five minutes a TDC run, and the loop bench then stopped in the beta fit of one width, which had
+fewer than two points within T/16 of its zero. The model bench cannot finish its longer transfer there. The
 loop bench took 3,719 s of CPU at tt and 3,298 s at slow, each with a peak of 1,620 MB.
 
 The phase response of one pulse (first plot below) crosses zero once a period, so the ring has one lock point,
