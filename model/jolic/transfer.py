@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import decks, measure
+from .injection import wrap
 from .spice import SimulationError, run
 
 POINTS = 16
@@ -19,10 +20,6 @@ NEAR_ERRORS = (-300e-12, -200e-12, -120e-12, -60e-12, 0.0, 60e-12, 120e-12, 200e
 STEP = 10e-12
 STAGES = 32
 MIDDLE = 16
-
-
-def wrap(value, period):
-    return (np.asarray(value, dtype=float) + period / 2) % period - period / 2
 
 
 @dataclass
@@ -96,7 +93,7 @@ def measure_transfer(corner, codes, state, period, folder, times=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     codes = dict(codes, inj_en=0, pre_en=0)
-    deck = decks.chip_deck(corner, "jolic tdc transfer over a whole period", codes,
+    deck = decks.chip_deck(corner, "jolic tdc transfer", codes,
                            decks.single_reference(corner.vdd), state)
     saves = ["v(ref_in)", "v(phase0)", "v(done)"] + [f"v(th{k})" for k in range(STAGES)] + [f"v(ph{k})" for k in range(8)]
     codes = {**decks.RING_CODES, "pre_en": 0, **codes}
