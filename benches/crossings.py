@@ -153,11 +153,11 @@ def pulse_checks(crossing, bench):
 
 
 def injection_checks(crossing, bench):
-    response = bench.zeros([BETA_CODE], ZERO_GUESS)[BETA_CODE]
     try:
+        response = bench.zeros([BETA_CODE], ZERO_GUESS)[BETA_CODE]
         zero = response.zero()
     except ValueError as error:
-        # the zero lies outside the bracket, so one pass over the whole period finds it or shows there is none
+        # the search did not settle a zero, so one pass over the whole period finds it or shows there is none
         print(f"crossings: no zero near phase {ZERO_GUESS} ({error}), the whole period follows", file=sys.stderr)
         response = bench.phase_response(BETA_CODE, FALLBACK_PHASES)
         zero = response.zero()

@@ -195,19 +195,33 @@ def calibration(measured):
     return select, code, miss, port
 
 
+def injection_ratio(measured, code, train):
+    """The injection-on gain of the train's fine-code step against the one that the single-pulse
+    beta predicts. A train's pulses pull harder or softer than one pulse on the settled ring (at
+    typical the train's gain was 20 % under the prediction, at slow 25 % over), and the loop runs
+    on trains, so the model's phase response and beta are scaled by this ratio (DR23)."""
+    gain = (train["after"] - train["before"]) / (train["fine_high"] - train["fine_low"])
+    if not gain > 0:
+        raise SimulationError(f"the fine-code step under injection moved phase 0 by {gain * 1e12:.1f} ps a code, "
+                              "not later")
+    predicted = measured.drift_per_code / measured.responses[code % 4].beta()
+    return float(predicted / gain), float(gain)
+
+
 def plant_at(measured, code, train):
-    """The model's plant: tuning and drift, the chosen code's phase response, the TDC."""
+    """The model's plant: tuning and drift, the chosen code's phase response scaled to the
+    injection-on gain, the TDC."""
     bench = measured.bench
     response = measured.responses[code % 4]
-    offsets = (response.zero() - np.asarray(response.phases)) * bench.period
+    ratio, gain = injection_ratio(measured, code, train)
+    offsets = injection.wrap(response.zero() - np.asarray(response.phases), 1.0) * bench.period
     order = np.argsort(calibrate.wrap(offsets, bench.period))
-    table = (np.asarray(calibrate.wrap(offsets, bench.period))[order], np.asarray(response.shifts)[order])
+    table = (np.asarray(calibrate.wrap(offsets, bench.period))[order], ratio * np.asarray(response.shifts)[order])
     # the train ran detuned at a whole fine code; its settled error less the detuning's share is the lock point
-    gain = (train["after"] - train["before"]) / (train["fine_high"] - train["fine_low"])
     lock = train["before"] - gain * (train["fine_low"] - measured.fine)
     codes = np.array([code_ for code_, _ in measured.tuning], dtype=float)
     drift = N_MULT * (np.array([period for _, period in measured.tuning]) - 1.0 / F_TARGET)
-    return calibrate.plant_for(F_REF, N_MULT, codes, drift, response.beta(), measured.tdc.lsb,
+    return calibrate.plant_for(F_REF, N_MULT, codes, drift, ratio * response.beta(), measured.tdc.lsb,
                                measured.tdc.zero, lock, table)
 
 
@@ -220,17 +234,17 @@ def write_plant_file(measured, code, path, run_name, buffer_delay):
     shifts = {}
     for other in range(16):
         response = measured.responses[other % 4]
-        shifts[other] = list(np.asarray(shape.shifts)[order] * response.beta() / shape.beta())
+        shifts[other] = list(np.asarray(shape.shifts)[order] * measured.ratio * response.beta() / shape.beta())
     calibrate.write_plant(
         path, measured.corner.name, F_REF, measured.bands,
         {"lsb_s": measured.tdc.lsb, "zero_s": measured.tdc.zero, "stages": 32, "mid": 16},
         bench.period, (list(np.asarray(phases)[order]), shifts),
         {other: lock for other, lock in measured.curve.items()},
-        {other: measured.responses[other % 4].beta() for other in range(16)},
+        {other: measured.ratio * measured.responses[other % 4].beta() for other in range(16)},
         buffer_delay,
         f"written by benches/jolic_bench.py ({run_name}) at corner {measured.corner.name}: bands fitted to a "
         f"band scan, phase response of width step {code % 4} over a whole period scaled to each width's "
-        f"measured beta, lock points from each width's zero and timed start delays, TDC from its "
+        f"measured beta and by the pulse train's injection-on gain ({measured.ratio:.3f}), lock points from each width's zero and timed start delays, TDC from its "
         f"whole-period transfer; schematic")
 
 
@@ -353,7 +367,7 @@ def lock_transient():
     # the model settles where the transistors did, so its drift is folded into the lock point
     codes = np.array([fine for fine, _ in measured.tuning], dtype=float)
     drift = np.zeros_like(codes)
-    offsets = (response.zero() - np.asarray(response.phases)) * measured.bench.period
+    offsets = injection.wrap(response.zero() - np.asarray(response.phases), 1.0) * measured.bench.period
     order = np.argsort(offsets)
     plant = calibrate.plant_for(F_REF, N_MULT, codes, drift, response.beta(), 12e-12, 0.0, settled,
                                 (np.asarray(offsets)[order], np.asarray(response.shifts)[order]))
@@ -418,8 +432,8 @@ def main(mode, *arguments):
     select, code, miss, _ = calibration(measured)
     measured.widen(code, whole_period=(mode == "model"))
     train = pulse_train(measured, select, code, corner.folder / "train")
+    measured.ratio, fine_gain = injection_ratio(measured, code, train)
     plant = plant_at(measured, code, train)
-    fine_gain = (train["after"] - train["before"]) / (train["fine_high"] - train["fine_low"])
     gains = calibrate.loop_gains(plant)
     loop = LoopFilter(**gains)
     widths = [measured.responses[width] for width in range(4)]
@@ -437,7 +451,8 @@ def main(mode, *arguments):
         "buffer_delay_free_ps": bench.buffer_delay * 1e12, "buffer_delay_train_ps": train["buffer_delay"] * 1e12,
         "train_error_ps": train["before"] * 1e12, "lock_point_ps": plant.lock_offset * 1e12,
         "injection_gain_ps": fine_gain * 1e12,
-        "injection_gain_model_ps": measured.drift_per_code / plant.beta * 1e12,
+        "injection_gain_pulse_ps": measured.drift_per_code / measured.responses[code % 4].beta() * 1e12,
+        "train_beta_ratio": measured.ratio,
         "kp_shift": gains["kp_shift"], "ki_shift": gains["ki_shift"],
     }
     for name, value in figures.items():
@@ -471,13 +486,14 @@ def main(mode, *arguments):
 
 def mode_bandwidths(measured):
     """Tracking bandwidth at every width the trim can pick, in x8 from 100 MHz and x16 from 50 MHz,
-    each with the gains the calibration picks for it. A fine step drifts twice as far a reference
+    each with the gains the calibration picks for it. Each width's single-pulse beta is scaled by
+    the chosen width's train ratio, since only that width runs a train. A fine step drifts twice as far a reference
     period in x16."""
     codes = np.array([code for code, _ in measured.tuning], dtype=float)
     periods = np.array([period for _, period in measured.tuning])
     found = []
     for width in range(4):
-        beta = measured.responses[width].beta()
+        beta = measured.ratio * measured.responses[width].beta()
         for f_ref, n_mult in ((F_REF, N_MULT), (F_REF / 2, 2 * N_MULT)):
             drift = n_mult * (periods - 1.0 / F_TARGET)
             plant = calibrate.plant_for(f_ref, n_mult, codes, drift, beta, measured.tdc.lsb, measured.tdc.zero, 0.0)
@@ -491,6 +507,8 @@ def model_rows(measured, plant, gains, corner):
 
     (corner.folder / "noise").mkdir(exist_ok=True)
     times = logic_run.cold_start_and_relock(corner.folder / "plant.json", corner.folder / "logic")
+    for reason in times["failed"]:
+        print(f"# logic case failed: {reason}")
     emit("cold_start_us", times["cold_start_us"])
     emit("relock_us", times["relock_us"])
     estimate = noise.estimate(corner, plant.beta, measured.tdc.lsb, measured.drift_per_code,

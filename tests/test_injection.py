@@ -8,8 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from jolic.injection import (Response, pulse_middle, pulse_shift, ring_phase, slope_at,  # noqa: E402
-                             zero_crossing)
+from jolic.injection import (FIT_SPAN, ZERO_ROUNDS, ZERO_SPAN, Response, next_probe, pulse_middle,  # noqa: E402
+                             pulse_shift, ring_phase, slope_at, zero_crossing)
 
 PERIOD = 1.25e-9
 
@@ -106,6 +106,39 @@ def test_lock_point_from_the_pulse_middle():
     zero = 0.52 + 0.08 * 40 / 64
     assert response.zero() == pytest.approx(zero)
     assert response.lock() == pytest.approx(480e-12 - zero * PERIOD)
+
+
+# Zero search: probes until the rising zero has points on both sides within the fit span
+
+def search(response, guess=0.59):
+    """The pulse bench's zero search on a known response, one probe a round."""
+    phases = [(guess - ZERO_SPAN) % 1.0, (guess + ZERO_SPAN) % 1.0]
+    for _ in range(ZERO_ROUNDS):
+        probe = next_probe(phases, response(np.array(phases)), guess)
+        if probe is None:
+            return np.array(phases), response(np.array(phases))
+        phases.append(probe)
+    raise AssertionError(f"no settled zero after {ZERO_ROUNDS} rounds: {phases}")
+
+
+@pytest.mark.parametrize("zero", [0.59, 0.45, 0.72, 0.85, 0.33, 0.02])
+def test_search_finds_a_zero_away_from_the_guess(zero):
+    phases, shifts = search(lambda p: sawtooth(p, zero=zero, beta=0.5))
+    assert zero_crossing(phases, shifts) == pytest.approx(zero, abs=1e-6)
+    assert slope_at(phases, shifts, zero, PERIOD) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_search_leaves_points_on_both_sides():
+    zero = 0.80
+    phases, _ = search(lambda p: sawtooth(p, zero=zero, beta=0.4))
+    offsets = (phases - zero + 0.5) % 1.0 - 0.5
+    near = offsets[np.abs(offsets) <= FIT_SPAN]
+    assert np.any(near < 0) and np.any(near > 0) and len(near) >= 3
+
+
+def test_search_stops_on_two_rising_zeros():
+    with pytest.raises(ValueError, match="upwards 2 times"):
+        next_probe([0.40, 0.50, 0.60, 0.70], [-1e-11, 1e-11, -1e-11, 1e-11], 0.59)
 
 
 # Pulse middle and width on an injection line

@@ -217,7 +217,7 @@ def state_control(stop, step, raw):
 # first pulse carried the old width's charge. Every other node is held, the other code lines too,
 # because the operating point then converges without gmin stepping at the fast corner. A code
 # that a run changes switches its lines at time zero.
-STATE_SKIP = re.compile(r"^(ref_src|ref_in|vinj|xring\.vinj|width[0-3]|xring\.width[0-3]_b|xring\.xbias\.(dac.*|pinj))$")
+STATE_SKIP = re.compile(r"^(ref_src|ref_in|(xchip\.)?(vinj|xring\.vinj|width[0-3]|xring\.width[0-3]_b|xring\.xbias\.(dac.*|pinj)))$")
 
 
 def read_state(raw):
@@ -253,9 +253,10 @@ def state_lines(state):
     return [""] + [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())]
 
 
-def chip_deck(corner, title, codes, reference, state=None, body=()):
+def chip_deck(corner, title, codes, reference, state=None, body=(), own_state=False):
     """jolic_analog with lane loads and the logic's input loads; codes as parameters unless the
-    body drives them."""
+    body drives them. state is a ring deck's, renamed into the chip, or with own_state a chip
+    deck's own."""
     vdd = corner.vdd
     lines = [f"* {title}", includes(corner, "dco.spice", "jolic_ring.spice", "jolic_analog.spice"), "",
              "* supplies: analog, and the logic's buffer cells apart",
@@ -270,7 +271,7 @@ def chip_deck(corner, title, codes, reference, state=None, body=()):
         lines += ["* codes"] + code_sources(vdd, codes)
     lines += ["", "* reference"] + list(reference) + [""] + list(body)
     if state:
-        lines += state_lines(chip_state(state))
+        lines += state_lines(state if own_state else chip_state(state))
     else:
         lines += ["", f".ic v(xchip.xring.p0)={vdd - 0.5:.3f} v(xchip.xring.p4)={vdd:.3f}"]
     return "\n".join(lines) + "\n"

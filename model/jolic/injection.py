@@ -16,6 +16,10 @@ REF_TIME = 2.0e-9
 SHIFT_EDGES = 3
 PHASES = 24
 ZERO_SPAN = 0.04
+# a search step past the outermost point, under two fit spans so that the bracket it closes
+# leaves a point within a fit span of the zero; and the most searching rounds a width may take
+ZERO_STEP = 0.1
+ZERO_ROUNDS = 8
 WIDTH_STEPS = 4
 START_STEPS = 4
 FIT_SPAN = 1 / 16
@@ -70,18 +74,20 @@ def ring_phase(quiet, when, period):
 
 def zero_crossing(phases, shifts):
     """Phase where the response crosses zero going up, by linear interpolation, from points
-    sorted by phase. The stable lock point is the rising zero: a late ring meets the pulse at an
+    sorted by phase around the period. The stable lock point is the rising zero: a late ring meets the pulse at an
     earlier phase and is moved earlier."""
     phases = np.asarray(phases, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
     order = np.argsort(phases)
-    phases, shifts = phases[order], shifts[order]
+    # the period closes on itself: the last point is followed by the first, a period later
+    phases = np.r_[phases[order], phases[order][0] + 1.0]
+    shifts = np.r_[shifts[order], shifts[order][0]]
     found = [index for index in range(len(phases) - 1) if shifts[index] < 0 <= shifts[index + 1]]
     if len(found) != 1:
         raise ValueError(f"the phase response crosses zero upwards {len(found)} times, not once")
     index = found[0]
     fraction = -shifts[index] / (shifts[index + 1] - shifts[index])
-    return float(phases[index] + fraction * (phases[index + 1] - phases[index]))
+    return float((phases[index] + fraction * (phases[index + 1] - phases[index])) % 1.0)
 
 
 def slope_at(phases, shifts, zero, period, span=FIT_SPAN):
@@ -94,6 +100,47 @@ def slope_at(phases, shifts, zero, period, span=FIT_SPAN):
     if np.count_nonzero(near) < 2:
         raise ValueError("fewer than two points near the zero")
     return float(np.polyfit(offset[near], shifts[near], 1)[0])
+
+
+def next_probe(phases, shifts, guess, span=FIT_SPAN, step=ZERO_STEP):
+    """Where the zero search pulses next, as a ring phase, or None when the rising zero is
+    bracketed with at least three points within span of it, one on each side.
+
+    Phases are read as offsets from the guess, so a search may pass the end of the period. With
+    no rising bracket the zero lies to the left of a point that moves the ring later and to the
+    right of one that moves it earlier, so the search steps past the outermost point that way.
+    """
+    offsets = wrap(np.asarray(phases, dtype=float) - guess, 1.0)
+    shifts = np.asarray(shifts, dtype=float)
+    order = np.argsort(offsets)
+    offsets, shifts = offsets[order], shifts[order]
+    rising = [index for index in range(len(offsets) - 1) if shifts[index] < 0 <= shifts[index + 1]]
+    if len(rising) > 1:
+        raise ValueError(f"the phase response crosses zero upwards {len(rising)} times near the guess")
+    if not rising:
+        if shifts[0] >= 0:
+            return float((guess + offsets[0] - step) % 1.0)
+        if shifts[-1] < 0:
+            return float((guess + offsets[-1] + step) % 1.0)
+        raise ValueError("the phase response has no rising zero between its points")
+    index = rising[0]
+    zero = offsets[index] + (offsets[index + 1] - offsets[index]) * (-shifts[index]) / (shifts[index + 1] - shifts[index])
+    near = np.abs(offsets - zero) <= span
+    below = np.count_nonzero(near & (offsets < zero))
+    above = np.count_nonzero(near & (offsets >= zero))
+    if below and above and below + above >= 3:
+        return None
+    # the zero itself first, then the side that lacks a point, then the other, then the span's ends
+    if below == 0:
+        sides = (-span / 2, span / 2)
+    elif above == 0:
+        sides = (span / 2, -span / 2)
+    else:
+        sides = (-span / 2, span / 2) if below <= above else (span / 2, -span / 2)
+    for target in (zero,) + tuple(zero + side for side in sides) + (zero - 0.9 * span, zero + 0.9 * span):
+        if np.min(np.abs(offsets - target)) > span / 4:
+            return float((guess + target) % 1.0)
+    raise ValueError("the zero search has no free phase left within its fit span")
 
 
 @dataclass
@@ -225,21 +272,23 @@ class PulseBench:
         """The whole period at one code: every 1/phases of a period."""
         return self.responses(f"prc_w{code:02d}", [(code, index / phases) for index in range(phases)])[code]
 
-    def zeros(self, codes, guess, span=ZERO_SPAN):
-        """Each code's rising zero: a bracket around the guess, then one secant step inside it."""
-        first = self.responses("zero_a", [(code, guess + sign * span) for code in codes for sign in (-1, 1)])
-        plan = []
-        for code in codes:
-            response = first[code]
-            low, high = sorted(zip(response.phases, response.shifts))
-            if not low[1] < 0 <= high[1]:
-                # widen once towards the side the zero lies on
-                step = 3 * span if high[1] < 0 else -3 * span
-                plan.append((code, guess + step))
-            else:
-                plan.append((code, low[0] + (high[0] - low[0]) * (-low[1]) / (high[1] - low[1])))
-        second = self.responses("zero_b", plan)
-        for code in codes:
-            first[code].phases += second[code].phases
-            first[code].shifts += second[code].shifts
-        return first
+    def zeros(self, codes, guess, span=ZERO_SPAN, rounds=ZERO_ROUNDS):
+        """Each code's rising zero: a bracket around the guess, then one probe a round for each code
+        that still needs one (see next_probe), all codes of a round in one batch."""
+        found = self.responses("zero_a", [(code, (guess + sign * span) % 1.0) for code in codes for sign in (-1, 1)])
+        for index in range(rounds):
+            plan = []
+            for code in codes:
+                probe = next_probe(found[code].phases, found[code].shifts, guess)
+                if probe is not None:
+                    plan.append((code, probe))
+            if not plan:
+                return found
+            extra = self.responses(f"zero_{index + 1}", plan)
+            for code, response in extra.items():
+                found[code].phases += response.phases
+                found[code].shifts += response.shifts
+        unsettled = [code for code in codes if next_probe(found[code].phases, found[code].shifts, guess) is not None]
+        if unsettled:
+            raise ValueError(f"no settled zero for codes {unsettled} after {rounds} rounds")
+        return found

@@ -101,18 +101,23 @@ def run_cases(plant_json_path, folder, cases=None):
 
 
 def cold_start_and_relock(plant_json_path, folder):
-    """Cold start in x8 at 100 MHz and the worse relock from x8 at 100 MHz to x16 at 50 MHz, in us.
+    """Cold start in x8 at 100 MHz and the worse relock from x8 at 100 MHz to x16 at 50 MHz, in us,
+    and the reasons of the cases that failed.
 
-    Raises LogicRunError when either case fails, so that no figure stands for a run that did not
-    lock.
+    A case records its time only once the logic has raised lock, so a figure stands only for a run
+    that locked; a case that locked late keeps its time and its reason. Raises LogicRunError when
+    a case has no time, so no figure stands for a run that did not lock.
     """
     outcomes = run_cases(plant_json_path, folder, [COLD_START_CASE, *RELOCK_CASES])
     failed = [f"{outcome['case']}: {outcome['reason']}" for outcome in outcomes if not outcome["passed"]]
-    if failed:
-        raise LogicRunError("; ".join(failed))
     figures = {outcome["case"]: outcome["figures"] for outcome in outcomes}
+    missing = [name for name, key in [(COLD_START_CASE, "cold_start_us")] + [(name, "relock_us") for name in RELOCK_CASES]
+               if key not in figures[name]]
+    if missing:
+        raise LogicRunError("no lock time from " + ", ".join(missing) + ": " + "; ".join(failed))
     return {"cold_start_us": figures[COLD_START_CASE]["cold_start_us"],
-            "relock_us": max(figures[name]["relock_us"] for name in RELOCK_CASES)}
+            "relock_us": max(figures[name]["relock_us"] for name in RELOCK_CASES),
+            "failed": failed}
 
 
 def main():

@@ -18,6 +18,11 @@ LAST = 1.9e-9
 # errors of the short transfer, around a zero near port alignment and past both ends of the range
 NEAR_ERRORS = (-300e-12, -200e-12, -120e-12, -60e-12, 0.0, 60e-12, 120e-12, 200e-12, 300e-12)
 STEP = 10e-12
+# the chip deck runs at least this long, a whole number of ring periods so that the ring's phase
+# is kept, from the ring's state before its own state is kept: the TDC, the prescaler and the
+# lane loads are not in the ring's state, and an operating point that had to find them took gmin
+# stepping, 75 s of a 98 s run at the fast corner against 17 s at typical
+SETTLE = 3e-9
 STAGES = 32
 MIDDLE = 16
 
@@ -87,14 +92,19 @@ def measure_transfer(corner, codes, state, period, folder, times=None):
     state.
 
     The deck is the whole of jolic_analog with injection and the prescaler off, so the ring runs
-    free and the error is read port to port: phase 0 pin against the reference pin.
+    free and the error is read port to port: phase 0 pin against the reference pin. It first runs
+    from the ring's state to a state of its own, which every run then starts from.
     """
     times = whole_period(period) if times is None else times
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     codes = dict(codes, inj_en=0, pre_en=0)
-    deck = decks.chip_deck(corner, "jolic tdc transfer", codes,
-                           decks.single_reference(corner.vdd), state)
+    settle = decks.chip_deck(corner, "jolic tdc settle: the chip deck from the ring's state", codes,
+                             decks.single_reference(corner.vdd), state)
+    stop = np.ceil(SETTLE / period) * period
+    run(settle + decks.state_control(stop, STEP, folder / "settle.raw"), "settle", folder)
+    deck = decks.chip_deck(corner, "jolic tdc transfer", codes, decks.single_reference(corner.vdd),
+                           decks.read_state(folder / "settle.raw"), own_state=True)
     saves = ["v(ref_in)", "v(phase0)", "v(done)"] + [f"v(th{k})" for k in range(STAGES)] + [f"v(ph{k})" for k in range(8)]
     codes = {**decks.RING_CODES, "pre_en": 0, **codes}
     runs = [(f"tdc_{index:02d}", decks.parameters(codes, time), time + AFTER_EDGE, STEP)
