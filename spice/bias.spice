@@ -28,18 +28,24 @@ xkick fold kick vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0
 
 * injection current
 * The injection sources in the ring mirror vinj three to one. Their current falls as the pulse
-* widens, 12, 9, 7 and 4 units of 12.5 uA for width steps 0 to 3, so the charge of a pulse, and
-* with it beta, changes little over the width codes.
+* widens, 12, 8, 6 and 4 units of 12.5 uA for width steps 0 to 3, so that beta changes little
+* over the width codes. The shortest pulse moves the ring least for its charge, so it gets the
+* most units.
 * The DAC hangs on its own pfet diode, not on fold. On fold, a width change kicked the
 * constant-gm loop, and vbn took over 30 ns to recover, moving the ring by 15 ps a period.
 xinj_ref pinj vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two units, 50 uA, as xm1
 xinj_pd pinj pinj vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2  $ as xm3, so pinj sits at fold
 xinj_off pinj en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ DAC off with the bias
 xdac_fixed vinj pinj vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4  $ units of 12.5 uA, half of xm3's device
-xdac0 dac0 pinj vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=3
-xdac0_sw vinj w0 dac0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3  $ on while the bit is low
-xdac1 dac1 pinj vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=5
-xdac1_sw vinj w1 dac1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
+xdac0 dac0 pinj vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
+xdac0_sw vinj w0 dac0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ on while the bit is low
+xdac1 dac1 pinj vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4
+xdac1_sw vinj w1 dac1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+
+* shortest width only
+xdac2 dac2 pinj vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
+xdac2_sw0 dac2_mid w0 dac2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ two in series, twice as wide
+xdac2_sw1 vinj w1 dac2_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xdac_diode vinj vinj vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two ring units, so 6 units a node carry three times the DAC
 xdac_off vinj enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ injection off with the bias
 .ends bias
