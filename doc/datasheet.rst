@@ -18,9 +18,9 @@ and that zero is the lock point. One pulse near the lock point removes a fractio
 error.
 
 The select moves the lock point in steps of T/8. The 4-bit width code trims it between those steps: its two low
-bits set the pulse width (about 157, 248, 343 and 439 ps at tt), and its two high bits add start delays of about
-110 ps. A current DAC in the bias block lowers the injection current as the pulse widens (12, 9, 7 and 4 units of
-12.5 uA, mirrored three to one), so the charge of a pulse changes little over the width codes. The DAC hangs on
+bits set the pulse width (about 200 to 490 ps at tt in steps of about 95 ps), and its two high bits add start
+delays of about 110 ps. A current DAC in the bias block lowers the injection current as the pulse widens (12, 8, 6
+and 4 units of 12.5 uA, mirrored three to one), so beta changes little over the width codes. The DAC hangs on
 its own pfet diode, so a width change does not disturb the ring's bias.
 
 The TDC compares the reference with phase 0 on every reference edge. Its eight sampling flip-flops give the sector

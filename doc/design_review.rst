@@ -122,7 +122,8 @@ today. Where that run does not exist yet, the table says so, and the open part s
      - The model uses the error before the pulse, e[k+1] = (1 - beta) e[k] + D(c[k]) + n[k].
      - ``model/jolic/model.py``. The pulse train of the model and loop benches steps the fine code by two codes
        and compares the settled move with drift over beta (``injection_gain_ps`` against
-       ``injection_gain_model_ps``).
+       ``injection_gain_pulse_ps``). Their ratio (``train_beta_ratio``) scales the model's phase response, since
+       the loop runs on trains.
    * - DR17
      - Averaging the phase spacing over whole reference periods hides the error of the cycle after each pulse.
      - major
@@ -175,11 +176,10 @@ DR23 to DR27.
    * - DR23
      - With a bounded charge, beta follows the width, 0.11 to 0.84 over the widths.
      - blocker
-     - A current DAC in the bias block sets the injection current from the width code, 12, 9, 7 and 4 units for
-       the four widths.
+     - A current DAC in the bias block sets the injection current from the width code, 12, 8, 6 and 4 units for
+       the four widths, and the shortest pulse is near 200 ps.
      - The pulse bench's rows ``injection_beta_low`` and ``injection_beta_high`` (``pulse.beta_min`` and
-       ``pulse.beta_max`` over the four width steps) at every corner. The shortest step reads 0.29 at tt, so the
-       low row is open.
+       ``pulse.beta_max`` over the four width steps) at every corner.
    * - DR24
      - The tracking gains were scaled by the fine gain with injection off, so a low-beta code raised the
        bandwidth about four times.

@@ -294,7 +294,7 @@ loads) started from saved settled node voltages.
      - With 400 uA for every width, beta rose from 0.25 at 49 ps to 0.88 at 406 ps.
      - A bounded charge makes beta follow the charge, the current times the width.
      - A current DAC in the bias block sets the injection current from the width code, falling as the pulse
-       widens (12, 9, 7 and 4 units of 12.5 uA, mirrored three to one).
+       widens (then 12, 9, 7 and 4 units of 12.5 uA, mirrored three to one).
    * - eight widths and one start step
      - The 108 ps pulse gave beta near 0.3 with a lopsided response, and the trim curve had a 50 ps gap where the
        start delay stepped.
@@ -320,10 +320,14 @@ loads) started from saved settled node voltages.
        the width lines and ``vinj`` to the operating point. A width step now moves the ring by less than 0.1 ps.
    * - shortest pulse too weak
      - At tt the shortest width gave beta 0.29, under the 0.3 that every width code must reach.
-     - A narrow pulse at a large current moves the ring less for its charge than a wide one.
-     - Not fixed. Two more DAC units at width step 0 (14 in place of 12) moved its beta from 0.290 to 0.291 in
-       the pulse bench at tt, so the shortest pulse is limited by its width, not its current, and the units
-       came out again. A wider first step is the next thing to try.
+     - A narrow pulse at a large current moves the ring less for its charge than a wide one. Two more DAC units at
+       width step 0 (14 in place of 12) moved its beta from 0.290 to 0.291 in the pulse bench at tt, so the
+       shortest pulse was limited by its width, not its current.
+     - The fixed ramp load went from four units to six, which widens every pulse by about 48 ps (shortest near
+       200 ps). That alone gave beta 0.419, 0.621, 0.614 and 0.591 at tt, and would have put the middle widths
+       over 0.7 at fast, so the DAC now gives 12, 8, 6 and 4 units, two of them through a series pair that only
+       conducts at width step 0. With both changes, ``signoff sim`` of the pulse bench (commit d550d62, schematic)
+       read 0.436, 0.468, 0.595 and 0.583 at slow, and 0.606, 0.591, 0.601 and 0.580 at fast.
    * - relock at slow
      - In the model bench at slow the relock with the reference changed before the write took 14.1 us, over
        10 us, and the bench stopped there, before its cold start and jitter figures.
@@ -333,15 +337,29 @@ loads) started from saved settled node voltages.
    * - beta fit at fast
      - The pulse bench, and the loop bench after its TDC transfer, stopped at fast because one width had fewer
        than two points within T/16 of its zero.
-     - The zero search keeps its bracket and secant points, and at fast one width's fell wider than T/16 apart.
-       Both benches fit beta at all four widths, and only the chosen width gets more points near its zero.
-     - Not fixed yet.
+     - The zero search kept its bracket and one secant or widened point, and at fast one width's zero lay
+       outside that reach, so the points fell wider than T/16 apart.
+     - The search now adds one pulse a round for each width (at most eight rounds): a step of 0.1 period past
+       the outermost point until the rising zero is bracketed, then the zero itself and points half a fit span
+       to each side until three lie within T/16 with one on each side. The zero is read around the period, so a
+       zero near the period's end is found. With the old widths, ``signoff sim`` of the pulse bench at fast
+       (commit b4970dd, schematic) then read beta 0.414, 0.483, 0.647 and 0.531 and a trim reach of 368 ps.
+   * - model's step response
+     - The model's decay after the 100 ps reference step was 25.3 % (tt) and 20.8 % (slow) off the transistors'
+       in the CI run of commit 933ccb5, against a limit of 20 %.
+     - The model's phase response came from single pulses on the settled ring, but the loop runs on pulse trains,
+       which pulled 24 % harder at tt and 20 % softer at slow than the single pulses predict. The train's
+       fine-code step showed it (37.9 against 47.0 ps a code at tt, 69.6 against 55.7 at slow).
+     - The model's phase response and beta are scaled by the train's injection-on gain against the single-pulse
+       prediction (``train_beta_ratio``), which also sets the tracking gains, as the plan asks for.
    * - whole analog deck at fast
      - Each TDC run of the whole analog deck took about five minutes at fast against under two at tt, so the loop
        and model benches take over an hour to reach their transistor and model stages there.
-     - Not found yet. The crossings bench saw the same deck converge only by true gmin stepping at
-       ``ff_passives_high``.
-     - Not fixed yet.
-
+     - The ring's saved state holds no node of the TDC, the prescaler or the lane loads, so every run's
+       operating point had to find them by gmin stepping. One run of the CI deck of commit 933ccb5 with
+       ``rusage`` took 98 s of analysis at fast, 75 s of it in the operating point, against 38 and 17 s at tt.
+     - The TDC transfer first runs the chip deck a whole number of ring periods (at least 3 ns) from the ring's
+       state and keeps that state for all its runs. The same run from such a state took 31 s of analysis at
+       fast, with no gmin stepping.
 The loop locked on transistors at tt and at slow in the CI run of commit 933ccb5, with 7.9 and 13.0 ps of static
 phase error, so ``lock_typical`` is met.
