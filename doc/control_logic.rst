@@ -207,11 +207,22 @@ A mode change, or a loss of lock by phase or count, turns injection off and hold
 then repeats until it matches the multiple in force, a drift check follows, and injection and tracking resume with
 the gains already measured. This covers a reference that changes before or after the mode write. The drift check
 passes up to T/32 a reference period. The detuning that tracking left doubles per reference period when x8 becomes
-x16, so a held code can fail the check by a code. A drift of up to three times the limit therefore loads the held
-code, rounded to a whole code, one code nearer zero drift and measures again, at most three times, before the drift
-search and the count check take over. After 64 failed counts the whole sequence starts again, as it does at once on
-a fine code held at a rail for 256 cycles or on a first lock missing 4096 cycles after injection on. That time-out
-also raises lol, like any loss of lock.
+x16, so a held code can fail the check by several codes. On the slow corner's measured plant the held code sat
+2.8 codes from zero drift in x16, a drift of 32 where the check passes 8.
+
+A drift of up to T/4 a period (64) is therefore stepped out from the code that was measured, at most three times,
+before the drift search and the count check take over. The step is the drift rounded to half codes at one code
+for every 32/3 in x16, or 16/3 in x8, which is about one code's drift at the slow corner, where the fine step is
+largest (0.28 %). At typical and fast a step falls short and the next one takes the rest. The first step starts
+from the held code rounded to a half code, since that is where the ring ran while the drift was measured. For
+example, a held code of 20.0 with a drift of 32 in x16 is loaded as 23.0, and a held code of 32.5 with a drift of
+16 as 34.0. The step needs an unwrapped drift. A matching count puts the ring within 2/32 of its target, so a
+drift can only have wrapped when its sign disagrees with a count that was one off, and such a drift goes to the
+drift search.
+
+After 64 failed counts the whole sequence starts again, as it does at once on a fine code held at a rail for 256
+cycles or on a first lock missing 4096 cycles after injection on. That time-out also raises lol, like any loss of
+lock.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +260,7 @@ also raises lol, like any loss of lock.
      - loop filter running, lock detection
    * - 10, 11
      - relock, relock drift
-     - codes held, half-window counts, drift check with single-code steps
+     - codes held, half-window counts, drift check with proportional steps
    * - 12
      - preset
      - load the preset fine code and fraction
@@ -298,8 +309,8 @@ integrator at 31.25, for example, drives 31.0 and 31.5 on alternate cycles, and 
 
 The clamps and the rail detection keep their meaning, 0 and 63.0. A total of 63.0 has no fraction, so the top
 half step (63.5) is never driven. The searches hold whole codes with ``fine_half`` low. A load of the fraction
-preset or of the x16 gain step carries its half in the top fraction bit, so a fraction of one half drives the half
-step itself without dither.
+preset, of the x16 gain step or of a relock step carries its half in the top fraction bit, so a fraction of one
+half drives the half step itself without dither.
 
 TDC conventions
 ---------------
@@ -500,8 +511,8 @@ Results on the plants of ``tests/cases/``:
      - 4.62 us
    * - relock, write first
      - 5.12 us
-     - 5.94 us, one code step
-     - 5.94 us, one code step
+     - 5.94 us, one step
+     - 5.94 us, one step
    * - weak injection
      - 319 kHz
      - 298 kHz

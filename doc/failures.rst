@@ -127,6 +127,14 @@ Blocks
      - The relock drift check reloads the held code one step towards zero drift, up to three times. Relock is now
        5.9 us.
    * - control logic
+     - On the plant measured at the slow corner, relock with the mode written first took 14.1 us (705 cycles at
+       50 MHz).
+     - The width trim stopped one code below the residue's zero, where the start delay steps, and tracking held
+       the ring 2.8 codes off zero drift. In x16 that is a drift of 32 against the 24 that single-code steps
+       took, so the relock ran the whole drift search (164 cycles) and the full-window count check (267 cycles).
+     - The relock steps the drift out in proportion, in half codes from the code it measured, up to a drift of
+       64 whose sign agrees with the count. Relock is now 6.3 us at slow and 5.9 us at typical.
+   * - control logic
      - The model's TDC clamped every lead to code 0.
      - The transistors read full scale for an edge more than about 400 ps early, where the stop meets the next
        tap edge.

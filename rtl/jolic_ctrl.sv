@@ -208,11 +208,11 @@ module jolic_ctrl #(
     logic        loss;
     logic        retune;
     logic        frequency_checked;
-    logic [5:0]  held_code;
+    logic [6:0]  held_half_steps;
 
-    // The relock steps from the held code rounded to whole codes. The integrator's clamp at 63.0
+    // The relock steps from the held code rounded to half codes. The integrator's clamp at 63.0
     // leaves no fraction there, so the rounding never wraps.
-    assign held_code = filter_code + 6'(filter_fraction[11]);
+    assign held_half_steps = {filter_code, filter_fraction[11]} + 7'(filter_fraction[10]);
 
     sequencer #(
         .BIAS_CYCLES     (BIAS_CYCLES)
@@ -237,7 +237,7 @@ module jolic_ctrl #(
         .residue         (residue),
         .count_done      (count_done),
         .count           (count),
-        .filter_code     (held_code),
+        .held_half_steps (held_half_steps),
         .loss            (loss),
         .loss_retune     (retune),
         .state           (state),

@@ -32,7 +32,7 @@ module sequencer #(
     input  logic signed [5:0]  residue,
     input  logic               count_done,
     input  logic        [11:0] count,
-    input  logic        [5:0]  filter_code,
+    input  logic        [6:0]  held_half_steps,
     input  logic               loss,
     input  logic               loss_retune,
 
@@ -114,6 +114,8 @@ module sequencer #(
     logic        at_or_above;
     logic        at_or_below;
     logic        relock_near;
+    logic        relock_slow;
+    logic        relock_fast;
     logic [5:0]  fine_search;
     logic [2:0]  fine_step;
     logic [1:0]  last_sign;
@@ -124,6 +126,7 @@ module sequencer #(
     logic [1:0]  select_tries;
     logic [6:0]  relock_tries;
     logic [1:0]  relock_steps;
+    logic        relock_half;
     logic        relocking;
     logic signed [8:0] drift;
     logic signed [9:0] residue_sum;
@@ -213,6 +216,12 @@ module sequencer #(
     logic        band_fail;
     logic [4:0]  band_next;
     logic        hold;
+    logic [7:0]  drift_size;
+    logic [8:0]  drift_scaled;
+    logic [6:0]  relock_halves;
+    logic        relock_agrees;
+    logic [6:0]  relock_next;
+    logic [5:0]  held_code;
 
     // The target lies between the last code kept and the next segment's probe, so the drift search
     // starts halfway, on the next multiple of eight.
@@ -241,6 +250,22 @@ module sequencer #(
 
         hold = !start && ((relock && (state_q == TRACK || relocking))
                           || (!relock && loss && inj_en && !loss_retune));
+
+        // Relock step toward zero drift
+        // We step from the code that was measured, in half codes, and take one code for every 32/3 of
+        // drift in x16 (16/3 in x8). That is about what one code moves at the slow corner, where the
+        // fine step is largest. At the other corners a step falls short and the next one takes the
+        // rest. A count one off its target leaves the ring within 2/32 of it, so a drift whose sign
+        // disagrees with that count's may have wrapped, and it goes to the drift search instead.
+        drift_size = slow ? 8'(drift) : 8'(-drift);
+        drift_scaled = 9'(drift_size) + 9'(drift_size >> 1) + (mode ? 9'd4 : 9'd2);
+        relock_halves = mode ? 7'(drift_scaled >> 3) : 7'(drift_scaled >> 2);
+        relock_agrees = !(relock_slow && !slow) && !(relock_fast && slow);
+        if (slow)
+            relock_next = (held_half_steps > 7'd126 - relock_halves) ? 7'd126 : held_half_steps + relock_halves;
+        else
+            relock_next = (held_half_steps < relock_halves) ? 7'd0 : held_half_steps - relock_halves;
+        held_code = 6'((8'(held_half_steps) + 8'd1) >> 1);
     end
 
     // Loop gain from the fine-code step
@@ -284,6 +309,8 @@ module sequencer #(
             at_or_above <= 1'b0;
             at_or_below <= 1'b0;
             relock_near <= 1'b0;
+            relock_slow <= 1'b0;
+            relock_fast <= 1'b0;
             fine_search <= 6'd32;
             fine_step <= 3'd4;
             last_sign <= 2'b00;
@@ -294,6 +321,7 @@ module sequencer #(
             select_tries <= '0;
             relock_tries <= '0;
             relock_steps <= '0;
+            relock_half <= 1'b0;
             relocking <= 1'b0;
             drift <= '0;
             residue_sum <= '0;
@@ -416,6 +444,8 @@ module sequencer #(
                                     error_measured <= distance(count, target);
                                     relock_near <= ({1'b0, count} == half_low) || (count == expected_half)
                                                    || ({1'b0, count} == half_high);
+                                    relock_slow <= count < expected_half;
+                                    relock_fast <= count > expected_half;
                                     step <= DECIDE;
                                 end
 
@@ -541,22 +571,23 @@ module sequencer #(
                                 step <= SETTLE;
 
                                 // The relock check passes up to T/32 of drift a reference period, well
-                                // inside the lock range, since tracking leaves the held code a little
-                                // off zero drift whenever the lock point is off phase 0. That offset
-                                // doubles in x16, where it can reach a code, so up to three single
-                                // codes toward zero drift are tried before the drift search.
+                                // inside the lock range. Tracking leaves the held code off zero drift
+                                // whenever the lock point is off phase 0, by up to three codes at the
+                                // slow corner, and the drift of that offset doubles in x16. A drift of
+                                // up to T/4 a period is therefore stepped out from the held code in
+                                // proportion, up to three times, before the drift search.
                                 if (state_q == RELOCK_DRIFT) begin
                                     if (drift >= -9'sd8 && drift <= 9'sd8)
                                         state_q <= INJECT;
                                     else if (relock_steps != RELOCK_STEPS
-                                             && drift >= -9'sd24 && drift <= 9'sd24
-                                             && !(slow && filter_code == 6'd63)
-                                             && !(!slow && filter_code == 6'd0)) begin
+                                             && drift >= -9'sd64 && drift <= 9'sd64 && relock_agrees
+                                             && !(slow && held_half_steps == 7'd126)
+                                             && !(!slow && held_half_steps == 7'd0)) begin
                                         relock_steps <= relock_steps + 2'd1;
-                                        fine_search <= slow ? filter_code + 6'd1 : filter_code - 6'd1;
+                                        {fine_search, relock_half} <= relock_next;
                                     end else begin
                                         state_q <= DRIFT;
-                                        fine_search <= filter_code;
+                                        fine_search <= held_code;
                                         fine_step <= 3'd4;
                                         last_sign <= 2'b00;
                                         measurements <= '0;
@@ -737,7 +768,9 @@ module sequencer #(
                || (state_q == GAIN && step == SETTLE && timer < 8'd4);
         load_code = fine_search;
         load_fraction = 12'd0;
-        if (state_q == PRESET) begin
+        if (state_q == RELOCK_DRIFT && relock_half)
+            load_fraction = 12'h800;
+        else if (state_q == PRESET) begin
             load_code = preset_fine;
             load_fraction = {preset_fraction, 4'b0000};
         end else if (state_q == GAIN && gain_phase == 2'd0) begin
