@@ -133,7 +133,8 @@ Blocks
        the ring 2.8 codes off zero drift. In x16 that is a drift of 32 against the 24 that single-code steps
        took, so the relock ran the whole drift search (164 cycles) and the full-window count check (267 cycles).
      - The relock steps the drift out in proportion, in half codes from the code it measured, up to a drift of
-       64 whose sign agrees with the count. Relock is now 6.3 us at slow and 5.9 us at typical.
+       64 whose sign agrees with the count. On the slow and typical plants of the CI run of commit 933ccb5,
+       ``model/jolic/logic_run.py`` then read 6.3 and 5.9 us.
    * - control logic
      - The model's TDC clamped every lead to code 0.
      - The transistors read full scale for an edge more than about 400 ps early, where the stop meets the next
@@ -337,11 +338,13 @@ loads) started from saved settled node voltages.
        conducts at width step 0. With both changes, ``signoff sim`` of the pulse bench (commit d550d62, schematic)
        read 0.436, 0.468, 0.595 and 0.583 at slow, and 0.606, 0.591, 0.601 and 0.580 at fast.
    * - relock at slow
-     - In the model bench at slow the relock with the reference changed before the write took 14.1 us, over
-       10 us, and the bench stopped there, before its cold start and jitter figures.
-     - The logic run raises when a case misses so that no figure stands for a failed case, and that also hides
-       the figures behind it.
-     - Not fixed yet.
+     - In the model bench at slow the relock with the mode written first took 14.1 us, over 10 us, and the bench
+       stopped there, before its cold start and jitter figures.
+     - The logic run raised when a case missed, so that no figure would stand for a failed case, and that also
+       hid the figures behind it.
+     - A case records its time only once lock is raised, so the logic run now returns the times of cases that
+       locked late with their reasons, which the bench prints, and raises only when a time is missing. The relock
+       itself is in the control logic's row above.
    * - beta fit at fast
      - The pulse bench, and the loop bench after its TDC transfer, stopped at fast because one width had fewer
        than two points within T/16 of its zero.
