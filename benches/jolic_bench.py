@@ -427,7 +427,9 @@ def main(mode, *arguments):
     corner = corner_from_environment()
     run_name = f"signoff {mode} bench at {corner.name}"
 
-    measured = Measurements(corner).take(whole_transfer=(mode == "model"))
+    # The model bench shows the TDC over a whole period at typical (DR1). Elsewhere the nine runs
+    # around its zero give the LSB and zero that the model takes, in about half the time.
+    measured = Measurements(corner).take(whole_transfer=(mode == "model" and corner.name == "tt"))
     bench = measured.bench
     select, code, miss, _ = calibration(measured)
     measured.widen(code, whole_period=(mode == "model"))
