@@ -201,10 +201,10 @@ def injection_ratio(measured, code, train):
     typical the train's gain was 20 % under the prediction, at slow 25 % over), and the loop runs
     on trains, so the model's phase response and beta are scaled by this ratio (DR23)."""
     gain = (train["after"] - train["before"]) / (train["fine_high"] - train["fine_low"])
-    if not gain > 0:
-        raise SimulationError(f"the fine-code step under injection moved phase 0 by {gain * 1e12:.1f} ps a code, "
-                              "not later")
     predicted = measured.drift_per_code / measured.responses[code % 4].beta()
+    if not predicted / gain > 0:
+        raise SimulationError(f"the fine-code step under injection moved phase 0 by {gain * 1e12:.1f} ps a code, "
+                              f"against the drift's {measured.drift_per_code * 1e12:.1f} ps a code")
     return float(predicted / gain), float(gain)
 
 

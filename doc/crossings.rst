@@ -110,170 +110,82 @@ how the loop runs.
 Results
 -------
 
-All figures are from ``signoff run benches/sweeps/crossings.toml -j 1`` on a copy of commit 08c1392 plus the
-working-tree changes, schematic. As far as the circuit goes, that tree is commit 3863255 except in two places. The
-bias's injection DAC still hung on the fold node, and the saved state still held the width lines. The run ended
-SIGNOFF FAIL with every row in error, because the bench at ``ff_passives_high`` ran past the configuration's
-45-minute limit and gave no values. The whole run took 107 minutes on one core. The figures below are the ones that
-each crossing's bench printed in its log. The bench prints its pass or fail flags only at its end, so
-``ff_passives_high`` has none.
+All figures are from ``make crossings CROSSINGS_JOBS=4`` (``signoff run benches/sweeps/crossings.toml -j 4``) on
+commit c8b1834, whose circuits and benches are those of c0dd5d0, on the schematic. The run ended SIGNOFF PASS: every check held at all four crossings, and each
+crossing took 18 to 28 minutes of one core.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 32 17 17 17 17
 
    * - figure
      - ``ss_cold``
      - ``ff_hot_low``
      - ``ss_passives_low``
      - ``ff_passives_high``
-   * - ``ring_started``
-     - 1
-     - 1
-     - 1
-     - not printed
-   * - ``fmax_mhz``
-     - 1022.4
-     - 1393.8
-     - 1312.4
-     - 1110.8
-   * - band fit residual, %
-     - 1.11
-     - 0.88
-     - 1.43
-     - 0.86
-   * - band for 800 MHz
-     - 1
-     - 8
-     - 7
-     - 2
-   * - its fine range, MHz
-     - 753.1 to 897.2
-     - 743.1 to 839.0
-     - 741.9 to 845.2
-     - 743.4 to 878.2
-   * - ``covers_800``
-     - 1
-     - 1
-     - 1
-     - not printed
-   * - band for 400 MHz
-     - 12
-     - 28
-     - 27
-     - 13
-   * - its fine range, MHz
-     - 376.6 to 410.5
-     - 384.1 to 408.4
-     - 378.3 to 403.8
-     - 377.2 to 409.6
-   * - ``covers_400``
-     - 1
-     - 1
-     - 1
-     - not printed
-   * - settled period, ps
+   * - band 0 at the top fine code, MHz
+     - 1022
+     - 1394
+     - 1312
+     - 1110
+   * - band for 400 MHz, its fine range in MHz
+     - 12: 377 to 411
+     - 28: 384 to 408
+     - 27: 378 to 404
+     - 13: 377 to 410
+   * - band for 800 MHz, its fine range in MHz
+     - 1: 753 to 897
+     - 8: 743 to 839
+     - 7: 742 to 845
+     - 2: 743 to 878
+   * - settled period near 800 MHz, ps
      - 1266.8
-     - 1248.2
+     - 1248.1
      - 1248.7
-     - 1259.8
-   * - buffer delay, ps
-     - 418.2
-     - 215.0
-     - 265.2
-     - 248.0
-   * - ``buffer_follows``
-     - 1
-     - 1
-     - 1
-     - not printed
-   * - ``pulse_exists``
-     - 1
-     - 1
-     - 1
-     - not printed
-   * - pulse width at codes 0 to 3, ps
-     - 188, 299, 414, 527
-     - 154, 243, 336, 430
-     - 196, 292, 394, 496
-     - 133, 221, 313, 404
-   * - ``width_monotonic``
-     - 1
-     - 1
-     - 1
-     - not printed
-   * - zero of width code 1, period
-     - 0.613
-     - 0.586
-     - 0.599
-     - 0.597
-   * - beta of width code 1
-     - 0.64
-     - 0.38
-     - 0.41
-     - 0.53
-   * - ``injection_zero``
-     - 1
-     - 1
-     - 1
-     - not printed
-   * - TDC codes at -120, -40, 40 and 120 ps
-     - 11, 16, 21, 26
-     - 3, 10, 18, 25
-     - 6, 14, 21, 28
-     - 7, 13, 20, 26
-   * - TDC LSB, ps
-     - 16.0
-     - 10.8
-     - 11.0
-     - 12.5
-   * - TDC zero, ps
-     - -40.5
-     - 20.6
-     - -14.6
-     - -7.3
-   * - ``tdc_monotonic``
-     - 1
-     - 1
-     - 1
-     - not printed
-   * - ``prescaler_ratio``, counted between the first two rises
+     - 1256.5
+   * - ring to phase 0 pin, ps
+     - 418
+     - 215
+     - 265
+     - 248
+   * - pulse widths at codes 0 to 3, ps
+     - 253, 365, 480, 594
+     - 205, 295, 389, 483
+     - 259, 357, 460, 563
+     - 179, 268, 359, 450
+   * - width code 1: zero (period) and beta
+     - 0.628, 0.59
+     - 0.598, 0.46
+     - 0.613, 0.46
+     - 0.609, 0.64
+   * - TDC LSB and zero, ps
+     - 16.3, -45.3
+     - 10.8, 20.6
+     - 11.0, -14.6
+     - 12.7, -10.2
+   * - phase 0 edges a pre_clk period
      - 32
      - 32
-     - **31**
-     - not run
+     - 32
+     - 32
+   * - CPU, s
+     - 1236
+     - 1283
+     - 1108
+     - 1674
 
-At ``ss_cold``, ``ff_hot_low`` and ``ss_passives_low`` every block works. The ring starts, 400 and 800 MHz fall
-well inside a band's fine range, the pulse width rises with the code, the phase response has its lock point near
-0.6 of a period, and the TDC codes rise with the error. At ``ss_cold`` the TDC's LSB is 16 ps, above the 11 to 14
-ps that its netlist aims for from fast to slow. The one failed row at these three crossings is the prescaler's at
-``ss_passives_low``, and the divider is not the cause.
+The ring starts at every band of the scan, and 400 and 800 MHz each fall inside a band's fine range at every
+crossing. The band for 800 MHz moves from 1 at ``ss_cold`` to 8 at ``ff_hot_low``, which the band scan finds at
+start-up. The phase 0 pin follows the ring with 215 to 418 ps of buffer delay, the most at ``ss_cold`` where the
+buffers are slowest. Width code 1 has one rising zero at 0.60 to 0.63 of a period, with beta from 0.46 to 0.64.
+The vernier is monotonic around its zero, with an LSB between 10.8 and 16.3 ps, and the prescaler counts 32.
 
-Failures
---------
+Earlier runs
+------------
 
-At ``ff_passives_high`` the bench did not finish, so no row was judged there and none counts as passed. Each of the
-four TDC runs on the whole analog deck took about 7.5 minutes instead of about 1.5, because its operating point
-failed dynamic gmin stepping and converged only by true gmin stepping. The bench was stopped three minutes into the
-free run, so ``buffer_follows`` for the eight pins and ``prescaler_ratio`` were never measured there. The figures
-printed before that look like those of the other crossings, with the TDC codes rising from 7 to 26.
-
-``prescaler_ratio`` reads 31 at ``ss_passives_low`` and fails its row, but the fault is in how the bench counts,
-not in the divider. The ``pre_clk`` fall comes 15 phase 0 edges after the first rise and 16 before the second, so
-the half period that is clear of the enable holds its full count. The count is short because of where the bench
-starts it. The second ``pre_clk`` rise came 1.14 ns after a phase 0 edge, about 110 ps before the next one, since
-at this crossing the delay from a phase 0 edge to ``pre_clk`` is nearly a whole period. The first rise after
-``pre_en`` came 1.31 ns after its phase 0 edge, 176 ps later, and landed after the next phase 0 edge. Most likely
-the clock gate opened on ``pre_en`` after tap 0 had already risen. The window from the first rise to the second
-then holds 31 edges. The other crossings enable the prescaler at another phase of the ring and count 32.
-
-The fix belongs in the bench, not the prescaler, and it is now in the bench. It counts between the first two
-``pre_clk`` falls, which are clear of the enable, and the free run lasts 53 periods instead of 36.
-
-Changes since the run
----------------------
-
-Three changes came after the run, and none of them has been run yet. The prescaler count moved to the ``pre_clk``
-falls as above. The configuration's limit went from 45 to 75 minutes. The TDC check now takes its four reference
-edges through the near-zero times of the model bench's TDC transfer, which replaced the fixed 5.2 ns window of each
-run with one that ends 4.2 ns after its edge. The four errors and the check itself are the same.
+A first run on commit 08c1392 did not finish at ``ff_passives_high``. The TDC check runs the whole analog deck,
+whose operating point took gmin stepping on every run, because the ring's saved state holds no node of the TDC,
+the prescaler or the lane loads. The TDC transfer now runs the chip deck from the ring's state once and keeps its
+own state for every run (see the design failures). That run also counted 31 prescaled edges at
+``ss_passives_low``, because the count started at a ``pre_clk`` rise that came just after the enable. The bench
+now counts between the first two ``pre_clk`` falls, and read 32 at every crossing here.

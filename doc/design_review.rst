@@ -193,8 +193,8 @@ DR23 to DR27.
      - The width code's two upper bits add start delays of about 110 ps, so the lock point moves over the sixteen
        codes by far more than the width alone.
      - The pulse bench's row ``trim_reach`` (``pulse.trim_reach_ps`` against T/8) at 800 MHz at every corner,
-       ``trim_monotonic`` in the model and loop benches, and ``make trim400`` at the fast corner, which is still
-       open at 400 MHz.
+       ``trim_monotonic`` in the model and loop benches, and ``make trim400`` at the fast corner. On commit
+       c0dd5d0 (schematic) it reached 363 ps at 400 MHz against T/8 of 312 ps, monotonic, with beta 0.32 to 0.39.
    * - DR26
      - The jitter budget was worked for x8 only, and x16 reached about 11 ps.
      - major

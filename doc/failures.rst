@@ -236,12 +236,14 @@ Benches and tools
      - The TDC transfer (sixteen runs of the whole analog deck, 40 minutes of a loaded machine) ran in both the
        model and the loop bench, and the circuit fault reran the model bench at three corners after the rest.
      - The loop bench measures the transfer at nine errors around its zero, the model bench keeps the whole
-       period, and the circuit fault is aimed at the short pulse bench's beta.
+       period at typical only, and the circuit fault is aimed at the short pulse bench's beta.
    * - trim at 400 MHz
      - ``make trim400`` at fast stopped when one width's beta had fewer than two points near its zero, and the
        curve was not monotonic.
-     - The zero search starts from a guess of the lock point's phase made at 800 MHz.
-     - Not fixed yet. The reach was 374 ps against T/8 of 312 ps.
+     - The zero search starts from a guess of the lock point's phase made at 800 MHz, and it could only widen
+       once.
+     - The zero search now steps until each width's zero is bracketed (see beta fit at fast). ``make trim400`` on
+       commit c0dd5d0 then reached 363 ps against T/8 of 312 ps, monotonic, with beta 0.32 to 0.39.
 
 Attempts at lock at typical
 ---------------------------

@@ -1,0 +1,57 @@
+"""Known-answer cases for the loop bench's train scaling of the model's plant."""
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from jolic.injection import Response  # noqa: E402
+from jolic.spice import SimulationError  # noqa: E402
+from jolic_bench import injection_ratio, plant_at  # noqa: E402
+
+PERIOD = 1.25e-9
+
+
+def measured(beta=0.5, drift=-23.6e-12):
+    """A corner's measurements with one straight phase response of slope beta around phase 0.6."""
+    phases = 0.6 + np.array([-0.06, -0.02, 0.02, 0.06])
+    response = Response(code=1, period=PERIOD, middle=500e-12, width=300e-12, phases=list(phases),
+                        shifts=list(beta * (phases - 0.6) * PERIOD))
+    return SimpleNamespace(drift_per_code=drift, responses={1: response}, fine=33.5,
+                           tuning=[(26, 1.2735e-9), (34, 1.2499e-9), (42, 1.2262e-9)],
+                           tdc=SimpleNamespace(lsb=12e-12, zero=-1e-12), bench=SimpleNamespace(period=PERIOD))
+
+
+def train(gain):
+    return {"before": 50e-12, "after": 50e-12 + 2 * gain, "fine_low": 33, "fine_high": 35}
+
+
+def test_ratio_of_a_train_that_pulls_harder():
+    # drift over beta predicts -47.2 ps a code, and the train moved -37.8
+    ratio, gain = injection_ratio(measured(), 1, train(-37.8e-12))
+    assert gain == pytest.approx(-37.8e-12)
+    assert ratio == pytest.approx(47.2 / 37.8, rel=1e-9)
+
+
+def test_ratio_of_a_train_that_pulls_softer():
+    ratio, _ = injection_ratio(measured(), 1, train(-59.0e-12))
+    assert ratio == pytest.approx(47.2 / 59.0, rel=1e-9)
+
+
+def test_step_against_the_drift_fails():
+    with pytest.raises(SimulationError, match="against the drift"):
+        injection_ratio(measured(), 1, train(30.3e-12))
+
+
+def test_plant_beta_and_response_scaled_together():
+    plant = plant_at(measured(), 1, train(-37.8e-12))
+    ratio = 47.2 / 37.8
+    assert plant.beta == pytest.approx(0.5 * ratio, rel=1e-9)
+    slope = np.polyfit(plant.offsets, plant.shifts, 1)[0]
+    assert slope == pytest.approx(-0.5 * ratio, rel=1e-6)
