@@ -126,12 +126,12 @@ Results
 -------
 
 The results table is kept in the README, with the run that made each figure. All figures are from the
-schematic or from the model fitted to it. In short, from the CI run of commit 933ccb5, the oscillator covers 400
-to 800 MHz with margin at every corner, and the loop on transistors locked at tt and at slow with 7.9 and 13.0 ps
-of static phase error. At tt the spur was -33.9 dBc, the power 13.1 mW and the jitter estimate 5.9 ps. The
-model's step response is 25 % off the transistors', the shortest pulse's beta is 0.29 at tt, and at fast the
-loop bench stopped in a beta fit after its TDC transfer, and the model bench cannot finish within its limit.
-Those rows are open.
+schematic or from the model fitted to it. In short, from the CI run of commit 99d0436, the oscillator covers 400
+to 800 MHz with margin at every corner, every width code's beta lies between 0.42 and 0.61, and the loop on
+transistors locked at tt and at slow with 10.9 and 6.1 ps of static phase error. At tt the spur was -32.5 dBc
+and the power 13.2 mW. The jitter estimate is 4.97, 7.25 and 4.33 ps at tt, slow and fast, cold start 33 to 37 us
+and relock 5.9 to 6.3 us. The model's step response is 4.8 % off the transistors' at tt but 48.9 % at slow, and
+at fast the loop bench ran past its time limit in the transistor run. Those rows are open.
 
 The power is that of the analog supply in the transistor run, with all eight phases driving their lane loads.
 The control logic and the kit buffers that carry its codes run from their own supply and are not included.
@@ -154,23 +154,23 @@ drifts twice as far a reference period in x16, so the dither dominates there, an
      - x8 from 100 MHz
      - x16 from 50 MHz
    * - ring, through 1 - H
-     - 1.93
-     - 3.30
+     - 0.95
+     - 1.64
    * - reference buffer and pulse generator, through H
-     - 0.26
-     - 0.26
+     - 0.31
+     - 0.32
    * - TDC quantisation
-     - 0.24
-     - 0.37
+     - 0.17
+     - 0.25
    * - sigma-delta dither
-     - 2.25
-     - 4.82
+     - 2.11
+     - 4.68
    * - total
-     - 2.98
-     - 5.86
+     - 2.34
+     - 4.97
 
-These are from the model bench at tt in the CI run of 933ccb5 (the same figures as on commit 3863255). At slow
-the bench stopped before the estimate and at fast it cannot finish within its limit, so the row is open.
+These are from the model bench at tt in the CI run of 99d0436. The worse mode, x16, totals 7.25 ps at slow (ring
+4.32, dither 5.78) and 4.33 ps at fast (ring 1.89, dither 3.89).
 
 Benches
 -------
@@ -189,23 +189,25 @@ peak memory, from the same CI run, are below.
      - slow
      - fast
    * - loop, CPU s and peak MB
-     - 3,719 and 1,620
-     - 3,298 and 1,620
-     - stopped in a beta fit after its TDC transfer
+     - 4,001 and 1,638
+     - 3,615 and 1,638
+     - past its 80-minute limit in the transistor run
    * - model, CPU s and peak MB
-     - 3,545 and 1,610
-     - stopped at the relock case
-     - cannot finish within 80 minutes
+     - 3,374 and 1,637
+     - 2,858 and 1,638
+     - 3,537 and 1,638
    * - pulse, CPU s
-     - 963
-     - 904
-     - stopped in a beta fit
+     - 1,192
+     - 1,042
+     - 1,355
    * - oscillator, CPU s
-     - 1,098
-     - 991
-     - 1,454
+     - 1,190
+     - 1,010
+     - 1,456
 
-At fast every run of the whole analog deck took about five minutes against under two at tt, in the TDC transfer.
+The whole analog deck's operating point no longer needs gmin stepping, since the TDC transfer runs from the chip
+deck's own settled state, so a TDC run at fast costs about what it does at tt. The loop bench's transistor run
+took 24 minutes at tt on the loaded CI machine, and at fast it did not finish in the 33 minutes that were left.
 
 Area
 ----

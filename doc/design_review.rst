@@ -185,8 +185,10 @@ DR23 to DR27.
        bandwidth about four times.
      - major
      - After the trim the sequencer steps the fine code and scales the gains by the settled change of the
-       residue.
-     - ``model.tracking_bw_khz`` at every width and in both modes; the logic bench's bandwidth checks.
+       residue. The calibration in the model and loop benches does the same from the pulse train's two-code fine
+       step, which scales the model's beta and so the gains it picks.
+     - ``model.tracking_bw_khz`` at every width and in both modes (341, 303 and 219 kHz at tt, slow and fast in
+       the CI run of commit 99d0436); the logic bench's bandwidth checks.
    * - DR25
      - Half the width span falls short of T/8 at the fast corner, at 800 MHz and far more at 400 MHz.
      - major
@@ -200,7 +202,8 @@ DR23 to DR27.
      - major
      - A half-step fine load (``fine_half``), one fine unit on four of the eight nodes, and a sigma-delta
        modulator that dithers in half steps.
-     - ``model.jitter_ps``, the worse of x8 and x16, at every corner.
+     - ``model.jitter_ps``, the worse of x8 and x16, at every corner (4.97, 7.25 and 4.33 ps in the CI run of
+       commit 99d0436, x16 each time).
    * - DR27
      - The phase response on the whole deck would take up to 44 min a width, and single pulses miss the buffers'
        shift under a pulse train.

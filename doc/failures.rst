@@ -364,7 +364,32 @@ loads) started from saved settled node voltages.
        which pulled 24 % harder at tt and 20 % softer at slow than the single pulses predict. The train's
        fine-code step showed it (37.9 against 47.0 ps a code at tt, 69.6 against 55.7 at slow).
      - The model's phase response and beta are scaled by the train's injection-on gain against the single-pulse
-       prediction (``train_beta_ratio``), which also sets the tracking gains, as the plan asks for.
+       prediction (``train_beta_ratio``), which also sets the tracking gains, as the plan asks for. In the CI run
+       of commit 99d0436 the ratio was 1.23 at tt and 0.84 at slow, and the model error fell to 4.8 % at tt but
+       rose to 48.9 % at slow. See the next row.
+   * - model's step response at slow
+     - After the scaling the model's decay at slow was 48.9 % off the transistors' (CI run of 99d0436).
+     - The model settles at the lock point that the pulse train gave (-26.8 ps), 20 ps from where the chip deck
+       settled before the step (-6.1 ps). Both runs start from the same error, so the model was still falling
+       towards its own lock point when the step came, and its decay is read against a level that keeps moving
+       (-120.9, -109.0, -98.4, -75.3 and -69.4 ps after the step, against -99.7, -70.6, -46.4, -16.2 and -7.3 on
+       transistors). Worked by hand and not run, a straight-line response of the same beta (0.38) started at its own
+       lock point gives -100, -62, -39, -24 and -15 ps, within 9 ps of the transistors.
+     - Not fixed yet. The step's decay should be read as a deviation from each run's own settled level, or the
+       model's lock point taken from the chip deck's settled error.
+   * - loop bench at fast
+     - In the CI run of commit 99d0436 the loop bench at fast ran past its 80-minute limit in the transistor run.
+     - The calibration took 47 minutes of the loaded machine (40 at tt), and the transistor run, 24 minutes at tt,
+       had not finished in the 33 minutes left. Its operating point still needs gmin stepping, because it starts
+       from the ring's state, which holds no TDC or prescaler node.
+     - Not fixed yet. The transistor run can start from the chip deck's own settled state, as the TDC transfer now
+       does, and the band scan can drop a band.
+   * - TDC range at fast
+     - The loop and model benches at fast read ``tdc_signed`` 0 in the CI run of commit 99d0436: a point past the
+       vernier's range did not read full scale or zero. The code was monotonic, with an LSB of 9.1 ps.
+     - Not found yet. With a 9.1 ps LSB the range is about 290 ps, so the points at 200 and 300 ps from the zero lie
+       past it, where the sampled phases must take over.
+     - Not fixed yet.
    * - whole analog deck at fast
      - Each TDC run of the whole analog deck took about five minutes at fast against under two at tt, so the loop
        and model benches take over an hour to reach their transistor and model stages there.
@@ -375,4 +400,5 @@ loads) started from saved settled node voltages.
        state and keeps that state for all its runs. The same run from such a state took 31 s of analysis at
        fast, with no gmin stepping.
 The loop locked on transistors at tt and at slow in the CI run of commit 933ccb5, with 7.9 and 13.0 ps of static
-phase error, so ``lock_typical`` is met.
+phase error, so ``lock_typical`` is met. In the CI run of commit 99d0436 it locked at both again, with 10.9 and
+6.1 ps.

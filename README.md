@@ -21,67 +21,65 @@ the middle of the lock range by trimming its fine code against a TDC.
 
 ## Results
 
-The figures below come from one whole CI run (`.ci/run` on a clean clone of commit 933ccb5), which ran
-`signoff run signoff/jolic.toml -j 8` and was still running when this page was written. The figures are those
-that its benches printed in their logs, and "stopped" or "timed out" marks a bench that gave no figure there,
-for the reason in `signoff/pending`. The phase noise plot is from the model bench at tt on commit 3863255, whose
-circuit is the same. Every figure is from the schematic: the blocks are hand-written netlists with junction areas and estimated wire loads, and
-nothing is extracted yet. Jitter, cold start, relock and the tracking bandwidth are from the phase-domain model
-fitted at each corner to the transistor benches, with the logic's own filter. Rows that are not met, or not
-built, stand in `signoff/pending` with their reasons.
+The figures below come from one whole CI run (`.ci/run` on a clean clone of commit 99d0436), which ran
+`signoff run signoff/jolic.toml -j 8`. The figures are those that its benches printed in their logs, and "timed
+out" marks a bench that gave no figure, for the reason in `signoff/pending`. Every figure is from the schematic:
+the blocks are hand-written netlists with junction areas and estimated wire loads, and nothing is extracted yet.
+Jitter, cold start, relock and the tracking bandwidth are from the phase-domain model fitted at each corner to
+the transistor benches, with the logic's own filter. Rows that are not met, or not built, stand in
+`signoff/pending` with their reasons.
 
 | row | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
 | range_low, MHz | at most 400 | 266.2 | 191.7 | 373.5 | oscillator bench, every band at both fine ends | met |
 | range_high, MHz | at least 800 | 1202.9 | 982.4 | 1489.2 | oscillator bench | met |
-| band_overlap, % | at least 25 | 50.6 | 39.5 | 57.8 | oscillator bench | met |
+| band_overlap, % | at least 25 | 50.6 | 39.4 | 57.8 | oscillator bench | met |
 | period drift, fine steps (DR19) | | 0.005 | 0.017 | 0.007 | oscillator bench, period at 100 ns against 300 ns | |
 | lock_typical | 1 | 1 | | | loop bench: settling run in the model and the transistor run with a 100 ps step | met |
-| lock | 1 at every corner | 1 | 1 | stopped | loop bench | open |
-| static_phase_error, ps | at most 25 | 7.9 | 13.0 | stopped | loop bench, reference pin to phase 0 pin, settled before the step | open |
-| ref_spur, dBc | at most -30 | -33.9 | -38.1 | stopped | loop bench, the locked stretch before the step | open |
-| power, mW | at most 20 | 13.1 | (12.4) | | loop bench, analog supply, all phases into their lane loads | met |
-| model_agreement, % | at most 20 | 25.3 | 20.8 | stopped | loop bench, step decay on transistors against the model | open |
-| jitter, ps (model) | at most 10 | 5.9 | stopped | timed out | model bench, worse of x8 and x16 | open |
-| cold_start, us (model) | at most 40 | 37.0 | stopped | timed out | model bench, the logic in cocotb around the corner's plant | open |
-| relock, us (model) | at most 10 | 5.9 | 14.1 | timed out | model bench | open |
-| tracking_bandwidth, kHz (model) | at most 500 | 256 | (264.7) | timed out | model bench, every width code in x8 and x16 | open |
-| injection_beta_low | at least 0.3 | 0.290 | 0.304 | stopped | pulse bench, smallest beta over the four width steps | open |
-| injection_beta_high | at most 0.7 | 0.536 | 0.516 | stopped | pulse bench, largest beta | open |
-| trim_reach, ps | at least 156 | 386.9 | 422.0 | stopped | pulse bench, lock point's travel over the 16 width codes | open |
+| lock | 1 at every corner | 1 | 1 | timed out | loop bench | open |
+| static_phase_error, ps | at most 25 | 10.9 | 6.1 | timed out | loop bench, reference pin to phase 0 pin, settled before the step | open |
+| ref_spur, dBc | at most -30 | -32.5 | -38.1 | timed out | loop bench, the locked stretch before the step | open |
+| power, mW | at most 20 | 13.2 | (12.5) | | loop bench, analog supply, all phases into their lane loads | met |
+| model_agreement, % | at most 20 | 4.8 | 48.9 | timed out | loop bench, step decay on transistors against the model | open |
+| jitter, ps (model) | at most 10 | 4.97 | 7.25 | 4.33 | model bench, worse of x8 and x16 | met |
+| cold_start, us (model) | at most 40 | 36.9 | 36.0 | 33.4 | model bench, the logic in cocotb around the corner's plant | met |
+| relock, us (model) | at most 10 | 5.94 | 6.26 | 6.18 | model bench | met |
+| tracking_bandwidth, kHz (model) | at most 500 | 341 | 303 | 219 | model bench, every width code in x8 and x16 | met |
+| injection_beta_low | at least 0.3 | 0.419 | 0.436 | 0.580 | pulse bench, smallest beta over the four width steps | met |
+| injection_beta_high | at most 0.7 | 0.607 | 0.595 | 0.606 | pulse bench, largest beta | met |
+| trim_reach, ps | at least 156 | 394.9 | 433.8 | 366.8 | pulse bench, lock point's travel over the 16 width codes | met |
 | phase_spacing, ps | at most 8 | | | | phases bench | not built |
 | logic_bench | 0 | 0 | | | logic bench with the model's plants | met |
 | reset_unknowns | 0 | 0 | | | logic bench, Icarus reset test | met |
 | route_violations | 0 | 0 | | | flow bench, sky130hd | met |
-| setup_slack, ns | at least 0 | | 0.267 | | flow bench, 5 % derate | met |
-| hold_slack, ns | at least 0 | | | 0.088 | flow bench, 5 % derate | met |
+| setup_slack, ns | at least 0 | | 0.277 | | flow bench, 5 % derate | met |
+| hold_slack, ns | at least 0 | | | 0.128 | flow bench, 5 % derate | met |
 
 The loop on transistors is judged by the two runs that the specification allows where the whole settling run
 would take over 30 minutes a corner. The settling run is the phase-domain model fitted at the corner from the
 oscillator, pulse and TDC measurements, with the logic's tracking filter copied bit for bit and its lock rule.
 The transistor run is the whole deck with the RTL in the loop through `d_cosim`. It starts from the ring's
-settled node voltages at the presets that the calibration found, with phase 0 where the settling run ends, and
-after four injected reference edges the reference steps by 100 ps. `loop.locked` needs eight phase 0 edges in
+settled node voltages at the presets that the calibration found, with phase 0 near where the settling run ends,
+and after four injected reference edges the reference steps by 100 ps. `loop.locked` needs eight phase 0 edges in
 every reference period, the prescaler at 32 periods and a correction of the right sign after the step. The
 static phase error is the settled port-to-port offset before the step, and the model error compares the step's
 decay on transistors with the model's from the same start.
 
-At typical the transistor run locked: it started 58 ps from the reference, settled to 7 ps within three
+At typical the transistor run locked: it started 76 ps from the reference, settled to 10 ps within three
 reference periods, and after the 100 ps step came back with the right sign, eight phase 0 edges in every period
-and the prescaler at 32.08 periods. The static phase error was 7.9 ps, the spur -33.9 dBc and the power 13.1 mW.
-The model's decay differed from the transistors' by 25.3 % of the step (20.8 % at slow), because its injection-on
-gain is 20 % off the transistors' (47.0 against 37.9 ps a code at tt, 55.7 against 69.6 at slow), so
-model_agreement is open. At slow the loop locked too, with 13.0 ps of static error. At fast the whole analog deck
-needs about five minutes a TDC run, and the loop bench then stopped in the beta fit of one width, which had
-fewer than two points within T/16 of its zero. The model bench cannot finish its longer transfer there. The
-loop bench took 3,719 s of CPU at tt and 3,298 s at slow, each with a peak of 1,620 MB.
+and the prescaler at 32.11 periods. The model's phase response is scaled by the pulse train's injection-on gain,
+and its decay after the step was 4.8 % of the step off the transistors'. At slow the loop locked with 6.1 ps of
+static error, but the model missed by 48.9 %. Its lock point, taken from the pulse train, lay 20 ps from where
+the transistors settled, so the model was still moving when the step came. At fast the loop bench ran past its
+80-minute limit in the transistor run, after 47 minutes of calibration on the loaded machine, so the fast loop
+rows are open. The loop bench took 4,001 s of CPU at tt and 3,615 s at slow, each with a peak of 1,638 MB.
 
 The phase response of one pulse (first plot below) crosses zero once a period, so the ring has one lock point,
-and the trim curve (second) moves that point by 387 ps over the sixteen width codes at tt, against T/8 of 156 ps. Both
-plots are from the model bench at tt in `signoff run signoff/jolic.toml` on commit 3863255, whose circuit is the
-one above. `doc/lock.png` is the transistor run at tt of the CI run of 933ccb5, with the model beside it. `make lock` shows
-an injection lock on the ring deck at tt from single pulses at the reference rate. On commit 3863255 it ran for
-29 minutes on a loaded machine (22 minutes of CPU).
+and the trim curve (second) moves that point by 395 ps over the sixteen width codes at tt, against T/8 of 156 ps.
+Both plots, the lock transient with the model beside it and the phase noise are from the CI run of 99d0436 at tt.
+`make lock` shows an injection lock on the ring deck at tt from single pulses at the reference rate. On commit
+3863255 it ran for 29 minutes on a loaded machine (22 minutes of CPU). The corner crossings are in
+`doc/crossings.rst`: every block works at all four (`make crossings` on commit c8b1834).
 
 ![phase response](doc/prc.png)
 ![trim](doc/trim.png)
@@ -117,7 +115,7 @@ Python packages, cocotb among them, are listed in `requirements.txt`.
 | `make lock` | runs an injection lock at 800 MHz at typical on transistors and writes `doc/lock.png` (about 22 minutes of CPU) |
 | `make test` | runs everything that CI runs: pytest, the logic's bench, the lock comparison and `signoff run` on every configuration |
 | `make osc` | runs the oscillator bench at typical and writes `doc/tuning.png` |
-| `make trim400` | the trim curve at 400 MHz at the fast corner |
+| `make trim400` | the trim curve at 400 MHz at the fast corner (on commit c0dd5d0 it moved 363 ps against T/8 of 312 ps, monotonic) |
 | `make crossings` | every block once at the four corner crossings, outside CI |
 | `make tables` | regenerates the device tables |
 
