@@ -74,6 +74,12 @@ the transistors settled, so the model was still moving when the step came. At fa
 80-minute limit in the transistor run, after 47 minutes of calibration on the loaded machine, so the fast loop
 rows are open. The loop bench took 4,001 s of CPU at tt and 3,615 s at slow, each with a peak of 1,638 MB.
 
+Two planted faults stand in `signoff/jolic.toml`, each a patch that the sign-off applies to a copy of the
+project. In `tests/faults/residue_sign.patch` the residue reaches the tracking filter with its sign inverted, and
+the logic bench must catch it. In `tests/faults/injection_source.patch` phase 0's injection source is drawn as one
+unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run above caught both. The
+whole run took about 107 minutes, 80 of them in the benches and 22 in the faults.
+
 The phase response of one pulse (first plot below) crosses zero once a period, so the ring has one lock point,
 and the trim curve (second) moves that point by 395 ps over the sixteen width codes at tt, against T/8 of 156 ps.
 Both plots, the lock transient with the model beside it and the phase noise are from the CI run of 99d0436 at tt.
