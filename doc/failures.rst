@@ -381,7 +381,9 @@ loads) started from saved settled node voltages.
      - In the CI run of commit 99d0436 the loop bench at fast ran past its 80-minute limit in the transistor run.
      - The calibration took 47 minutes of the loaded machine (40 at tt), and the transistor run, 24 minutes at tt,
        had not finished in the 33 minutes left. Its operating point still needs gmin stepping, because it starts
-       from the ring's state, which holds no TDC or prescaler node.
+       from the ring's state, which holds no TDC or prescaler node. A ``signoff sim`` of the loop bench at fast on
+       the same commit, on a lighter machine, reached the transistor run after 53 minutes and again had not
+       finished it 27 minutes later, so the run itself is slower at fast, not only the machine.
      - Not fixed yet. The transistor run can start from the chip deck's own settled state, as the TDC transfer now
        does, and the band scan can drop a band.
    * - TDC range at fast
