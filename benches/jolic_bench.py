@@ -5,6 +5,7 @@ import json
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -68,10 +69,18 @@ def band_scan(corner, folder, target=F_TARGET):
     window = SCAN_WINDOW * F_TARGET / target
     runs = [(f"scan_b{band:02d}_f{fine:02d}", decks.parameters(dict(codes, coarse=band, fine=fine)),
              window, 20e-12) for band, fine in settings]
-    run(deck + decks.batch(runs, ["v(xring.p0)", "v(xring.p4)"], folder, corner.vdd), "scan", folder)
+    # two ngspice processes, each with half the bands in its own folder
+    halves = [Path(folder) / f"scan{half}" for half in range(2)]
+    for half in halves:
+        half.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = [pool.submit(run, deck + decks.batch(runs[half::2], ["v(xring.p0)", "v(xring.p4)"], halves[half],
+                                                    corner.vdd), "scan", halves[half]) for half in range(2)]
+        for job in done:
+            job.result()
     rows = []
-    for (band, fine), (name, *_) in zip(settings, runs):
-        edges = injection.ring_edges(measure.read_raw(Path(folder) / f"{name}.raw"))
+    for index, ((band, fine), (name, *_)) in enumerate(zip(settings, runs)):
+        edges = injection.ring_edges(measure.read_raw(halves[index % 2] / f"{name}.raw"))
         edges = edges[edges > 0.3 * window]
         if len(edges) < 3:
             raise SimulationError(f"the ring does not run at band {band}, fine {fine}")
@@ -106,22 +115,30 @@ class Measurements:
         self.bench = bench
         bench.settle()
         bench.quiet_run()
-        fines = [max(0, min(63, codes["fine"] + step)) for step in (-TUNING_SPAN, 0, TUNING_SPAN)]
-        self.tuning = bench.tuning(sorted(set(fines)))
-        self.fine, self.drift_per_code, self.tuning_residual = calibrate.drift_curve(self.tuning, N_MULT, self.target)
 
-        # every code's pulse timing, each width's zero, and the trim curve from them
-        bench.pulse_timing(list(codes_timed))
-        self.responses = bench.zeros(sorted({code % 4 for code in codes_timed}), ZERO_GUESS)
-        self.curve = calibrate.trim_curve(bench.timing, self.responses, bench.period)
+        # The TDC transfer on the whole analog deck from the same state, over a whole period or
+        # only around its zero. It needs nothing that the ring runs below find, so it runs in a
+        # second ngspice process, in its own folder, beside them.
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            pending = None
+            if transfer_too:
+                times = None
+                if not whole_transfer:
+                    times = transfer.near_zero(bench.quiet + bench.buffer_delay, bench.period)
+                pending = pool.submit(transfer.measure_transfer, corner, codes, bench.state, bench.period,
+                                      self.folder / "tdc", times)
 
-        # TDC transfer on the whole analog deck from the same state, over a whole period or only
-        # around its zero
-        if transfer_too:
-            times = None
-            if not whole_transfer:
-                times = transfer.near_zero(bench.quiet + bench.buffer_delay, bench.period)
-            self.tdc = transfer.measure_transfer(corner, codes, bench.state, bench.period, self.folder / "tdc", times)
+            fines = [max(0, min(63, codes["fine"] + step)) for step in (-TUNING_SPAN, 0, TUNING_SPAN)]
+            self.tuning = bench.tuning(sorted(set(fines)))
+            self.fine, self.drift_per_code, self.tuning_residual = calibrate.drift_curve(self.tuning, N_MULT,
+                                                                                         self.target)
+
+            # every code's pulse timing, each width's zero, and the trim curve from them
+            bench.pulse_timing(list(codes_timed))
+            self.responses = bench.zeros(sorted({code % 4 for code in codes_timed}), ZERO_GUESS)
+            self.curve = calibrate.trim_curve(bench.timing, self.responses, bench.period)
+            if pending is not None:
+                self.tdc = pending.result()
         return self
 
     def widen(self, code, whole_period):
@@ -195,14 +212,19 @@ def calibration(measured):
     return select, code, miss, port
 
 
+def train_gain(train):
+    """Settled phase 0 movement a fine code under injection, from the train's fine-code step."""
+    return (train["after"] - train["before"]) / (train["fine_high"] - train["fine_low"])
+
+
 def injection_ratio(measured, code, train):
     """The injection-on gain of the train's fine-code step against the one that the single-pulse
     beta predicts. A train's pulses pull harder or softer than one pulse on the settled ring (at
     typical the train's gain was 20 % under the prediction, at slow 25 % over), and the loop runs
     on trains, so the model's phase response and beta are scaled by this ratio (DR23)."""
-    gain = (train["after"] - train["before"]) / (train["fine_high"] - train["fine_low"])
+    gain = train_gain(train)
     predicted = measured.drift_per_code / measured.responses[code % 4].beta()
-    if not predicted / gain > 0:
+    if gain == 0 or not predicted / gain > 0:
         raise SimulationError(f"the fine-code step under injection moved phase 0 by {gain * 1e12:.1f} ps a code, "
                               f"against the drift's {measured.drift_per_code * 1e12:.1f} ps a code")
     return float(predicted / gain), float(gain)
@@ -210,10 +232,10 @@ def injection_ratio(measured, code, train):
 
 def plant_at(measured, code, train):
     """The model's plant: tuning and drift, the chosen code's phase response scaled to the
-    injection-on gain, the TDC."""
+    injection-on gain (measured.ratio, from injection_ratio), the TDC."""
     bench = measured.bench
     response = measured.responses[code % 4]
-    ratio, gain = injection_ratio(measured, code, train)
+    ratio, gain = measured.ratio, train_gain(train)
     offsets = injection.wrap(response.zero() - np.asarray(response.phases), 1.0) * bench.period
     order = np.argsort(calibrate.wrap(offsets, bench.period))
     table = (np.asarray(calibrate.wrap(offsets, bench.period))[order], ratio * np.asarray(response.shifts)[order])
@@ -250,21 +272,30 @@ def write_plant_file(measured, code, path, run_name, buffer_delay):
 
 # Loop on transistors: started in lock, then a reference phase step
 
-def transistor_run(measured, presets, plant, gains, folder):
+def settle_ring(measured, select, code, folder):
+    """The ring deck settled at the chosen band, select and width and at the half step nearest the
+    calibrated fine code, for the transistor run to start from. It runs beside the pulse train,
+    before the model has chosen the presets, which may lie a half step away."""
+    half_steps = min(127, max(0, int(round(2 * measured.fine))))
+    codes = {"coarse": measured.band, "fine": half_steps // 2, "fine_half": half_steps % 2,
+             "sel": select, "width": code, "inj_en": 0, "bias_en": 1}
+    ring = injection.PulseBench(measured.corner, codes, folder)
+    ring.settle()
+    ring.quiet_run()
+    return ring
+
+
+def transistor_run(measured, presets, plant, gains, folder, ring):
     from jolic import cosim
 
     corner = measured.corner
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # the ring settled at the presets, half-step code included, so the run starts where it will lock
-    half_steps = int(round(2 * presets["fine"]))
-    codes = {"coarse": presets["band"], "fine": half_steps // 2, "fine_half": half_steps % 2,
-             "sel": presets["select"], "width": presets["width"], "inj_en": 0, "bias_en": 1}
-    ring = injection.PulseBench(corner, codes, folder / "settle")
-    ring.settle()
-    ring.quiet_run()
-    period = ring.period
+    # The ring was settled at a half step that may differ from the presets' fine code, which the
+    # logic loads at once, so the period that places the edges is moved along the tuning slope.
+    settled_code = ring.codes["fine"] + 0.5 * ring.codes["fine_half"]
+    period = ring.period + (presets["fine"] - settled_code) * measured.drift_per_code / N_MULT
 
     # The logic leaves reset and reaches tracking on the fifth edge, with injection still off, so
     # those edges come every 5 ns. The first injected edge finds phase 0 where the loop settles.
@@ -279,8 +310,13 @@ def transistor_run(measured, presets, plant, gains, folder):
     body = ["* bias held on, so the run starts settled; the logic's own bias_en drives a probe node",
             f"vbias_en bias_en 0 {corner.vdd}", "", "* control logic"]
     body += cosim.spice_lines(image.name, corner.vdd, nodes={"bias_en": "ctl_bias_en"})
+    # The TDC's settled chip deck gives the nodes that the ring deck lacks (TDC, prescaler), and the
+    # settled ring gives the rest, so that the operating point needs no gmin stepping (from the
+    # ring's state alone it took 4 minutes at fast in the CI run of 99d0436).
+    state = dict(measured.tdc.state)
+    state.update(decks.chip_state(ring.state))
     deck = decks.chip_deck(corner, "jolic loop on transistors: started in lock, then a reference step", None,
-                           decks.train_reference(rises, corner.vdd), ring.state, body)
+                           decks.train_reference(rises, corner.vdd), state, body, own_state=True)
     saves = (["v(ref_in)", "v(phase0)", "i(vdd)", "v(pre_clk)", "v(inj_en)"]
              + [f"v(fine{bit})" for bit in range(6)] + ["v(fine_half)"])
     stop = rises[-1] + 3e-9
@@ -329,10 +365,15 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     inside = (time >= pins[first]) & (time <= pins[step])
     power = -np.trapezoid(trace["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0]) * vdd
 
-    # the model from the first injected edge, with the same step
+    # The model's response to the same step, from its own settled point (the presets' error and
+    # fine code, where its tracking loop holds still). Each decay is read against its own settled
+    # level: the specification compares the response to the step, and where each run settles is
+    # the static error's row. A model started at the transistors' first error kept moving toward
+    # its own settled point through the step and read that as decay (48.9 % at slow in the CI run
+    # of 99d0436).
     loop = LoopFilter(**gains)
-    model_errors, _, _ = simulate(plant, loop, len(pins) - first, errors[first], presets["fine"],
-                                  ref_steps={step - first: REFERENCE_STEP})
+    model_errors, _, _ = simulate(plant, loop, len(pins) - first, presets["settled_error"] - plant.tdc_offset,
+                                  presets["fine"], ref_steps={step - first: REFERENCE_STEP})
     measured_decay = errors[step:] - before
     model_before = float(np.mean(model_errors[step - first - 2:step - first]))
     modelled_decay = model_errors[step - first:] - model_before
@@ -432,8 +473,16 @@ def main(mode, *arguments):
     measured = Measurements(corner).take(whole_transfer=(mode == "model" and corner.name == "tt"))
     bench = measured.bench
     select, code, miss, _ = calibration(measured)
-    measured.widen(code, whole_period=(mode == "model"))
-    train = pulse_train(measured, select, code, corner.folder / "train")
+    # Three ngspice processes, each in its own folder: more of the chosen width's phase response,
+    # the pulse train, and for the loop the ring settled for the transistor run.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        widened = pool.submit(measured.widen, code, mode == "model")
+        trained = pool.submit(pulse_train, measured, select, code, corner.folder / "train")
+        settling_ring = pool.submit(settle_ring, measured, select, code, corner.folder / "loop" / "settle") \
+            if mode == "loop" else None
+        widened.result()
+        train = trained.result()
+        ring = settling_ring.result() if settling_ring else None
     measured.ratio, fine_gain = injection_ratio(measured, code, train)
     plant = plant_at(measured, code, train)
     gains = calibrate.loop_gains(plant)
@@ -474,7 +523,7 @@ def main(mode, *arguments):
             raise SimulationError("the settling run in the model did not lock")
         presets = {"band": measured.band, "fine": settling["settled_fine"], "select": select, "width": code,
                    "settled_error": settling["settled_error"]}
-        result = transistor_run(measured, presets, plant, gains, corner.folder / "loop")
+        result = transistor_run(measured, presets, plant, gains, corner.folder / "loop", ring)
         write_lock_table(corner.folder / "lock.csv", result)
         emit("locked", int(settling["locked"] and result["count_ok"] and result["sign_ok"]))
         emit("settle_lock_cycle", settling["lock_cycle"])

@@ -389,9 +389,23 @@ loads) started from saved settled node voltages.
    * - TDC range at fast
      - The loop and model benches at fast read ``tdc_signed`` 0 in the CI run of commit 99d0436: a point past the
        vernier's range did not read full scale or zero. The code was monotonic, with an LSB of 9.1 ps.
-     - Not found yet. With a 9.1 ps LSB the range is about 290 ps, so the points at 200 and 300 ps from the zero lie
-       past it, where the sampled phases must take over.
-     - Not fixed yet.
+     - Found by reading the nine runs' codes (CI run of 99d0436, fast): the point 300 ps early read 32, the other
+       eight read as they should. The stop one-shot is armed only if the delayed tap0 edge comes after ``ref_clk``;
+       its four slow stages give about 100 ps past the code 0 threshold at ff (the TDC's own comment), and with a
+       9.1 ps LSB that threshold lies 146 ps early, so phase 0 wraps to a late reading from about 250 ps early.
+       The check asks for a signed reading within a quarter period (312 ps). The arming stages scale with the
+       corner, about twice as slow at ss, where four stages already put the wrap near half a period at 800 MHz;
+       two more stages would reach a quarter period at ff but pass half a period at ss.
+     - Not fixed. An arming delay that moves less over corners than an inverter chain is needed; until then a
+       phase 0 more than about 250 ps early reads late at fast. In lock the error stays inside the range.
+   * - decks rerun by hand
+     - A deck of the loop bench at fast (CI run of commit 99d0436), rerun with ngspice by hand, ran its ring at
+       1234 ps where the same deck had run at 1249.5 ps in the bench, and the loop did not lock: it looked like a
+       15 ps a period gap between the chip deck and the ring deck.
+     - The sign-off tool points ngspice at its own start-up file (``SPICE_USERINIT_DIR``), which sets
+       ``ngbehavior=hsa`` for the kit's models. A bare ngspice run lacks it and reads the models differently.
+       With that file, the same quiet-run deck gave 1249.5 ps again.
+     - Decks are rerun outside a bench only with the tool's start-up file; figures come only from the benches.
    * - whole analog deck at fast
      - Each TDC run of the whole analog deck took about five minutes at fast against under two at tt, so the loop
        and model benches take over an hour to reach their transistor and model stages there.

@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from jolic.injection import Response  # noqa: E402
 from jolic.spice import SimulationError  # noqa: E402
+from jolic import calibrate  # noqa: E402
+from jolic.model import LoopFilter, simulate  # noqa: E402
 from jolic_bench import injection_ratio, plant_at  # noqa: E402
 
 PERIOD = 1.25e-9
@@ -49,9 +51,34 @@ def test_step_against_the_drift_fails():
         injection_ratio(measured(), 1, train(30.3e-12))
 
 
+def test_step_that_did_not_move_fails():
+    with pytest.raises(SimulationError, match="against the drift"):
+        injection_ratio(measured(), 1, train(0.0))
+
+
+def scaled(gain):
+    corner = measured()
+    corner.ratio, _ = injection_ratio(corner, 1, train(gain))
+    return plant_at(corner, 1, train(gain))
+
+
 def test_plant_beta_and_response_scaled_together():
-    plant = plant_at(measured(), 1, train(-37.8e-12))
+    plant = scaled(-37.8e-12)
     ratio = 47.2 / 37.8
     assert plant.beta == pytest.approx(0.5 * ratio, rel=1e-9)
     slope = np.polyfit(plant.offsets, plant.shifts, 1)[0]
     assert slope == pytest.approx(-0.5 * ratio, rel=1e-6)
+
+
+def test_model_holds_still_at_its_settled_point():
+    # the loop bench starts the model's step response at the settling run's error and fine code
+    plant = scaled(-37.8e-12)
+    gains = calibrate.loop_gains(plant)
+    settled = calibrate.settling_run(plant, gains, 33.5, 100e-12, 600)
+    assert settled["locked"]
+    start = settled["settled_error"] - plant.tdc_offset
+    errors, codes, _ = simulate(plant, LoopFilter(**gains), 12, start, settled["settled_fine"])
+    # it dithers between two half steps (the lock point moves 19 ps a half step here) about where it began
+    assert set(codes) <= {34.5, 35.0}
+    assert abs(np.mean(errors) - start) < 3e-12
+    assert np.ptp(errors) < 20e-12

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -47,7 +48,13 @@ def kit_cells(folder, names):
             raise SimulationError(f"kit cell {name} not found in {source}")
         lines.append(match.group(0))
     path = Path(folder) / "kit_cells.spice"
-    path.write_text("* copied from the kit at run time\n" + "\n".join(lines) + "\n")
+    text = "* copied from the kit at run time\n" + "\n".join(lines) + "\n"
+    # Decks are built while other runs of the same bench read this file, so it is written whole
+    # under another name and renamed, and left alone when it already holds the same cells.
+    if not path.exists() or path.read_text() != text:
+        partial = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+        partial.write_text(text)
+        os.replace(partial, path)
     return path
 
 

@@ -38,6 +38,8 @@ class Transfer:
     zero: float
     monotonic: bool
     signed: bool
+    # the chip deck's own settled state that every run started from, for later chip decks
+    state: dict = None
 
     def span(self):
         return STAGES * self.lsb
@@ -103,8 +105,9 @@ def measure_transfer(corner, codes, state, period, folder, times=None):
                              decks.single_reference(corner.vdd), state)
     stop = np.ceil(SETTLE / period) * period
     run(settle + decks.state_control(stop, STEP, folder / "settle.raw"), "settle", folder)
+    state = decks.read_state(folder / "settle.raw")
     deck = decks.chip_deck(corner, "jolic tdc transfer", codes, decks.single_reference(corner.vdd),
-                           decks.read_state(folder / "settle.raw"), own_state=True)
+                           state, own_state=True)
     saves = ["v(ref_in)", "v(phase0)", "v(done)"] + [f"v(th{k})" for k in range(STAGES)] + [f"v(ph{k})" for k in range(8)]
     codes = {**decks.RING_CODES, "pre_en": 0, **codes}
     runs = [(f"tdc_{index:02d}", decks.parameters(codes, time), time + AFTER_EDGE, STEP)
@@ -126,4 +129,6 @@ def measure_transfer(corner, codes, state, period, folder, times=None):
         words.append(sum(int(trace[f"v(ph{k})"][-1] > half) << k for k in range(8)))
     if np.any(np.isnan(errors)):
         raise SimulationError("a reference edge had no phase 0 edge within a period")
-    return fit(errors, found, words, period)
+    result = fit(errors, found, words, period)
+    result.state = state
+    return result
