@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check pytest logic signoff lock trim400 osc tables plots clean
+.PHONY: all test check pytest logic signoff lock loop trim400 osc tables plots clean
 
 all: check
 
@@ -29,6 +29,11 @@ signoff:
 lock:
 	signoff sim benches/sweeps/lock.toml lock --corner tt
 	$(PYTHON) scripts/plots.py lock build/signoff/lock.sim.lock/spec/lock/tt
+
+# the loop bench at one corner, as CI runs it (at fast it takes over an hour)
+CORNER ?= fast
+loop:
+	signoff sim signoff/jolic.toml loop --corner $(CORNER)
 
 # the trim curve at 400 MHz at the fast corner
 trim400:
