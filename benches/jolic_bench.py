@@ -456,15 +456,7 @@ def pulse_figures():
     emit("cpu_s", cpu_seconds())
 
 
-# The loop bench's calibration and transistor run are the longest chain of the sign-off run, so
-# every other bench of this file lowers its priority and leaves the loop's processes the cores
-# first. A nice value changes only the order in which the runs get the cores, not what they compute.
-BACKGROUND_NICE = 10
-
-
 def main(mode, *arguments):
-    if mode != "loop":
-        os.nice(BACKGROUND_NICE)
     if mode == "pulse":
         return pulse_figures()
     if mode == "trim":

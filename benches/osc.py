@@ -295,8 +295,6 @@ def main():
 
 
 if __name__ == "__main__":
-    # the loop bench is the longest chain of the sign-off run, so this one yields the cores to it
-    os.nice(10)
     try:
         main()
     except BenchError as error:

@@ -375,8 +375,26 @@ loads) started from saved settled node voltages.
        (-120.9, -109.0, -98.4, -75.3 and -69.4 ps after the step, against -99.7, -70.6, -46.4, -16.2 and -7.3 on
        transistors). Worked by hand and not run, a straight-line response of the same beta (0.38) started at its own
        lock point gives -100, -62, -39, -24 and -15 ps, within 9 ps of the transistors.
-     - Not fixed yet. The step's decay should be read as a deviation from each run's own settled level, or the
-       model's lock point taken from the chip deck's settled error.
+     - The model now runs the step from its own settled point (the settling run's error and fine code), and each
+       decay is read against its own level before the step. Where each run settles is the static error's row.
+       In the CI run of commit 7257eaf this gave 6.8 % at tt and 5.4 % at fast, but 40.2 % at slow. See the next
+       row.
+   * - model's step response at slow, second attempt
+     - In the CI run of commit 7257eaf the model's decay at slow was still 40.2 % off the transistors'. After the
+       step the transistors came back by 29, 24 and 30 ps in the first three periods (-106.0, -76.8, -52.6,
+       -22.3 ps), the model by 12, 11 and 10 ps (-132.7, -120.6, -109.9, -100.4 ps). The model did not hold still
+       before the step either: from the settling run's mean error it moved by 25 ps in three periods (17 ps at
+       tt and 6 ps at fast, where the decays still agreed).
+     - Read from the phase response of width step 0 at slow in the same run (``prc.csv``): below its zero it
+       falls 75 ps over a tenth of a period (slope 0.6), above it rises only 32 ps over 0.14 of a period (slope
+       0.18). The model's decay, about 11 % a period, fits the flat side, where the single-pulse response scaled
+       by the train's ratio (0.84) removes about 15 %, and not the steep side; the transistors under the pulse
+       train removed about 29 %. At slow a half step moves the lock point by about 36 ps, so the model's
+       dither between half steps also moves its error by that much, and a mean over the settling run is not a
+       point where it holds still.
+     - Not fixed. The model's phase response needs the train's own response on both sides of the zero, for
+       example a train with a reference step of each sign on the ring deck, in place of one scale factor.
+
    * - loop bench at fast
      - In the CI run of commit 99d0436 the loop bench at fast ran past its 80-minute limit in the transistor run.
      - The calibration took 47 minutes of the loaded machine (40 at tt), and the transistor run, 24 minutes at tt,
@@ -384,8 +402,40 @@ loads) started from saved settled node voltages.
        from the ring's state, which holds no TDC or prescaler node. A ``signoff sim`` of the loop bench at fast on
        the same commit, on a lighter machine, reached the transistor run after 53 minutes and again had not
        finished it 27 minutes later, so the run itself is slower at fast, not only the machine.
-     - Not fixed yet. The transistor run can start from the chip deck's own settled state, as the TDC transfer now
-       does, and the band scan can drop a band.
+     - Independent runs now go side by side, each ngspice process in its own folder: the band scan in two
+       halves, the TDC transfer beside the tuning, pulse timing and zero search, and the pulse train beside the
+       widening of the phase response and the settle of the ring for the transistor run. The transistor run
+       starts from the TDC's settled chip state with the settled ring's nodes laid over it, so its operating
+       point needs no gmin stepping. A ``signoff sim`` of the loop bench at fast on commit 865ad71, with one or
+       two other ngspice runs on the machine, took 71 minutes: 37 to reach the transistor run and 33 in it.
+       Commit 7257eaf also ran every other bench at a lower priority (nice 10). In its CI run the loop bench at
+       fast took 68 minutes (26 to reach the transistor run) and locked, with 7.9 ps of static error, -32.2 dBc
+       of spur and 5.4 % of model error, but the oscillator bench at fast ran past its 60-minute limit and the
+       run failed (next row but one). The priority is taken out again, so the loop bench at fast has not been
+       through CI without it. The transistor run is the whole chip deck with the logic, about 20 s of CPU a
+       simulated ns at fast, 111 ns long.
+   * - CI time
+     - The CI run of commit 7257eaf failed: the oscillator bench at fast ran past its 60-minute limit, so
+       ``range_low``, ``range_high`` and ``band_overlap`` had no figure there. The model bench at tt finished 45 s
+       inside its 80-minute limit, and the benches took 96 minutes, against 80 in the run of 99d0436.
+     - That commit ran every bench but the loop at a lower priority (nice 10), so that the loop's chain got the
+       cores first. The benches' work adds up to about 570 minutes of CPU on eight cores, about 71 minutes at
+       the least, so whatever yields waits: the oscillator bench got under half a core for an hour, and the model
+       bench at tt, which carries the whole-period TDC transfer and phase response (40 runs that the other
+       corners do not make), started its last stage late. The loop and model benches measure the same
+       calibration at each corner, twice.
+     - The priority is taken out again. Not fixed yet: the model and loop benches should share one calibration a
+       corner, which would take about a quarter of the CPU away.
+   * - train's fine step at slow
+     - Read from the CI run of 99d0436 at slow: after the pulse train's two-code fine step, phase 0 still moved
+       by 18, then 15 ps a pulse at the end of the train (-141.8, -159.8, -175.1 ps), so the mean of the last
+       three pulses, which gives the injection-on gain, lay short of the settled level. At tt and fast the same
+       stretch moved by under 1 ps a pulse.
+     - Not run down yet. At slow a fine code moves the lock point by about 73 ps, so two codes carry phase 0
+       about 0.12 of a period along the phase response; the likely cause is that its slope is lower there, so
+       each pulse removes less.
+     - Not fixed yet. A half-step fine step would stay where the response is straight; the train ratio at slow
+       (0.84) may read low by this.
    * - TDC range at fast
      - The loop and model benches at fast read ``tdc_signed`` 0 in the CI run of commit 99d0436: a point past the
        vernier's range did not read full scale or zero. The code was monotonic, with an LSB of 9.1 ps.
