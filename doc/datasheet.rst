@@ -126,12 +126,13 @@ Results
 -------
 
 The results table is kept in the README, with the run that made each figure. All figures are from the
-schematic or from the model fitted to it. In short, from the CI run of commit 99d0436, the oscillator covers 400
-to 800 MHz with margin at every corner, every width code's beta lies between 0.42 and 0.61, and the loop on
-transistors locked at tt and at slow with 10.9 and 6.1 ps of static phase error. At tt the spur was -32.5 dBc
-and the power 13.2 mW. The jitter estimate is 4.97, 7.25 and 4.33 ps at tt, slow and fast, cold start 33 to 37 us
-and relock 5.9 to 6.3 us. The model's step response is 4.8 % off the transistors' at tt but 48.9 % at slow, and
-at fast the loop bench ran past its time limit in the transistor run. Those rows are open.
+schematic or from the model fitted to it. In short, from the benches of the CI run of commit 7257eaf (the
+oscillator at fast from that of 99d0436), the oscillator covers 400 to 800 MHz with margin at every corner, every
+width code's beta lies between 0.42 and 0.61, and the loop on transistors locked at tt, slow and fast with 10.7,
+6.6 and 7.9 ps of static phase error and -32.5, -38.2 and -32.2 dBc of reference spur. At tt the power was
+13.2 mW. The jitter estimate is 4.97, 7.25 and 4.33 ps at tt, slow and fast, cold start 33 to 37 us and relock
+5.9 to 6.3 us. The model's step response is 6.8 % off the transistors' at tt and 5.4 % at fast but 40.2 % at
+slow, which stays open. That CI run failed on the oscillator bench's time limit at fast (see Benches).
 
 The power is that of the analog supply in the transistor run, with all eight phases driving their lane loads.
 The control logic and the kit buffers that carry its codes run from their own supply and are not included.
@@ -169,7 +170,7 @@ drifts twice as far a reference period in x16, so the dither dominates there, an
      - 2.34
      - 4.97
 
-These are from the model bench at tt in the CI run of 99d0436. The worse mode, x16, totals 7.25 ps at slow (ring
+These are from the model bench at tt in the CI run of 7257eaf (the same as in that of 99d0436). The worse mode, x16, totals 7.25 ps at slow (ring
 4.32, dither 5.78) and 4.33 ps at fast (ring 1.89, dither 3.89).
 
 Benches
@@ -177,8 +178,12 @@ Benches
 
 The model and loop benches each measure the band scan, the settled ring's tuning, every width code's pulse
 timing, each width's phase response near its zero and the TDC's transfer, all from saved settled node voltages,
-and then calibrate. The loop bench's transistor run holds the whole analog deck and the RTL. Its CPU time and
-peak memory, from the same CI run, are below.
+and then calibrate. Runs that need nothing from each other go side by side, each ngspice process in its own
+folder: the band scan in two halves, the TDC transfer beside the ring's tuning, pulse timing and zero search,
+and the pulse train beside the rest of the phase response and the settle for the transistor run. The loop
+bench's transistor run holds the whole analog deck and the RTL. The CPU times below add up every process of a
+bench, and the peak memory is that of its largest ngspice process; both are from the CI run of commit 7257eaf,
+the oscillator at fast from that of 99d0436.
 
 .. list-table::
    :header-rows: 1
@@ -189,25 +194,27 @@ peak memory, from the same CI run, are below.
      - slow
      - fast
    * - loop, CPU s and peak MB
-     - 4,001 and 1,638
-     - 3,615 and 1,638
-     - past its 80-minute limit in the transistor run
+     - 4,735 and 1,637
+     - 4,329 and 1,638
+     - 5,900 and 1,637
    * - model, CPU s and peak MB
-     - 3,374 and 1,637
-     - 2,858 and 1,638
-     - 3,537 and 1,638
+     - 4,277 and 1,637
+     - 3,704 and 1,638
+     - 3,963 and 1,637
    * - pulse, CPU s
-     - 1,192
-     - 1,042
-     - 1,355
+     - 1,262
+     - 1,212
+     - 1,529
    * - oscillator, CPU s
-     - 1,190
-     - 1,010
+     - 1,613
+     - 1,432
      - 1,456
 
-The whole analog deck's operating point no longer needs gmin stepping, since the TDC transfer runs from the chip
-deck's own settled state, so a TDC run at fast costs about what it does at tt. The loop bench's transistor run
-took 24 minutes at tt on the loaded CI machine, and at fast it did not finish in the 33 minutes that were left.
+At fast the loop bench took 68 minutes of its 80 in that run: 26 to reach the transistor run, which is about
+20 s of CPU a simulated ns there. That commit ran every other bench at a lower priority; the oscillator bench at
+fast then ran past its own 60-minute limit, and the model bench at tt finished 45 s inside its 80. The priority
+is taken out again, and the current tree has not been through a whole CI run. The two benches measure the same
+calibration at each corner, and sharing it is the next step for the time.
 
 Area
 ----

@@ -21,26 +21,29 @@ the middle of the lock range by trimming its fine code against a TDC.
 
 ## Results
 
-The figures below come from one whole CI run (`.ci/run` on a clean clone of commit 99d0436), which ran
-`signoff run signoff/jolic.toml -j 8`. The figures are those that its benches printed in their logs, and "timed
-out" marks a bench that gave no figure, for the reason in `signoff/pending`. Every figure is from the schematic:
-the blocks are hand-written netlists with junction areas and estimated wire loads, and nothing is extracted yet.
-Jitter, cold start, relock and the tracking bandwidth are from the phase-domain model fitted at each corner to
-the transistor benches, with the logic's own filter. Rows that are not met, or not built, stand in
-`signoff/pending` with their reasons.
+The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit 7257eaf), which
+ran `signoff run signoff/jolic.toml -j 8`, as its benches printed them in their logs. That run failed: the
+commit ran every bench but the loop at a lower priority, and the oscillator bench at fast ran past its 60-minute
+limit, so its three figures at fast are from the CI run of commit 99d0436, whose oscillator bench and netlists
+are the same. The run was stopped in its fault stage, after the benches. The priority is taken out again in the
+current tree, which has not been through a whole CI run (see the design failures). Every figure is from the
+schematic: the blocks are hand-written netlists with junction areas and estimated wire loads, and nothing is
+extracted yet. Jitter, cold start, relock and the tracking bandwidth are from the phase-domain model fitted at
+each corner to the transistor benches, with the logic's own filter. Rows that are not met, or not built, stand
+in `signoff/pending` with their reasons.
 
 | row | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| range_low, MHz | at most 400 | 266.2 | 191.7 | 373.5 | oscillator bench, every band at both fine ends | met |
+| range_low, MHz | at most 400 | 266.2 | 191.7 | 373.5 | oscillator bench, every band at both fine ends (fast: CI run of 99d0436) | met |
 | range_high, MHz | at least 800 | 1202.9 | 982.4 | 1489.2 | oscillator bench | met |
 | band_overlap, % | at least 25 | 50.6 | 39.4 | 57.8 | oscillator bench | met |
 | period drift, fine steps (DR19) | | 0.005 | 0.017 | 0.007 | oscillator bench, period at 100 ns against 300 ns | |
 | lock_typical | 1 | 1 | | | loop bench: settling run in the model and the transistor run with a 100 ps step | met |
-| lock | 1 at every corner | 1 | 1 | timed out | loop bench | open |
-| static_phase_error, ps | at most 25 | 10.9 | 6.1 | timed out | loop bench, reference pin to phase 0 pin, settled before the step | open |
-| ref_spur, dBc | at most -30 | -32.5 | -38.1 | timed out | loop bench, the locked stretch before the step | open |
-| power, mW | at most 20 | 13.2 | (12.5) | | loop bench, analog supply, all phases into their lane loads | met |
-| model_agreement, % | at most 20 | 4.8 | 48.9 | timed out | loop bench, step decay on transistors against the model | open |
+| lock | 1 at every corner | 1 | 1 | 1 | loop bench | met, kept open (CI time) |
+| static_phase_error, ps | at most 25 | 10.7 | 6.6 | 7.9 | loop bench, reference pin to phase 0 pin, settled before the step | met, kept open (CI time) |
+| ref_spur, dBc | at most -30 | -32.5 | -38.2 | -32.2 | loop bench, the locked stretch before the step | met, kept open (CI time) |
+| power, mW | at most 20 | 13.2 | (12.5) | (15.0) | loop bench, analog supply, all phases into their lane loads | met |
+| model_agreement, % | at most 20 | 6.8 | 40.2 | 5.4 | loop bench, step decay on transistors against the model, each from its own settled level | open |
 | jitter, ps (model) | at most 10 | 4.97 | 7.25 | 4.33 | model bench, worse of x8 and x16 | met |
 | cold_start, us (model) | at most 40 | 36.9 | 36.0 | 33.4 | model bench, the logic in cocotb around the corner's plant | met |
 | relock, us (model) | at most 10 | 5.94 | 6.26 | 6.18 | model bench | met |
@@ -58,31 +61,34 @@ the transistor benches, with the logic's own filter. Rows that are not met, or n
 The loop on transistors is judged by the two runs that the specification allows where the whole settling run
 would take over 30 minutes a corner. The settling run is the phase-domain model fitted at the corner from the
 oscillator, pulse and TDC measurements, with the logic's tracking filter copied bit for bit and its lock rule.
-The transistor run is the whole deck with the RTL in the loop through `d_cosim`. It starts from the ring's
-settled node voltages at the presets that the calibration found, with phase 0 near where the settling run ends,
-and after four injected reference edges the reference steps by 100 ps. `loop.locked` needs eight phase 0 edges in
-every reference period, the prescaler at 32 periods and a correction of the right sign after the step. The
-static phase error is the settled port-to-port offset before the step, and the model error compares the step's
-decay on transistors with the model's from the same start.
+The transistor run is the whole deck with the RTL in the loop through `d_cosim`. It starts from settled node
+voltages (the ring's, settled at the calibrated band, select, width and nearest half step, over the TDC's settled
+chip state), with the logic loading the presets that the calibration found and phase 0 placed near where the
+settling run ends, and after four injected reference edges the reference steps by 100 ps. `loop.locked` needs
+eight phase 0 edges in every reference period, the prescaler at 32 periods and a correction of the right sign
+after the step. The static phase error is the settled port-to-port offset before the step, and the model error
+compares the step's decay on transistors with the model's, each read from its own level before the step.
 
-At typical the transistor run locked: it started 76 ps from the reference, settled to 10 ps within three
-reference periods, and after the 100 ps step came back with the right sign, eight phase 0 edges in every period
-and the prescaler at 32.11 periods. The model's phase response is scaled by the pulse train's injection-on gain,
-and its decay after the step was 4.8 % of the step off the transistors'. At slow the loop locked with 6.1 ps of
-static error, but the model missed by 48.9 %. Its lock point, taken from the pulse train, lay 20 ps from where
-the transistors settled, so the model was still moving when the step came. At fast the loop bench ran past its
-80-minute limit in the transistor run, after 47 minutes of calibration on the loaded machine, so the fast loop
-rows are open. The loop bench took 4,001 s of CPU at tt and 3,615 s at slow, each with a peak of 1,638 MB.
+The loop locked on transistors at all three corners. At typical phase 0 came 76 ps after the reference on the
+first injected edge, settled to 10 ps within three reference periods, and after the 100 ps step came back with
+the right sign, with eight phase 0 edges in every period and the prescaler at 32.11 periods. At slow and fast the
+static errors were 6.6 and 7.9 ps. The model runs the same step from its own settled point, and each decay is
+read against its own level before the step: 6.8 % of the step off the transistors' at tt and 5.4 % at fast, but
+40.2 % at slow, where the model takes back about 11 % of the error a period and the transistors about 29 %. The
+loop bench took 4,735, 4,329 and 5,900 s of CPU at tt, slow and fast, each with a peak of 1,638 MB; at fast it
+took 68 of its 80 minutes, with every other bench at a lower priority. Without that priority the loop bench at
+fast has not been through CI, so the fast loop rows stay open, with their figures, in `signoff/pending`.
 
 Two planted faults stand in `signoff/jolic.toml`, each a patch that the sign-off applies to a copy of the
 project. In `tests/faults/residue_sign.patch` the residue reaches the tracking filter with its sign inverted, and
 the logic bench must catch it. In `tests/faults/injection_source.patch` phase 0's injection source is drawn as one
-unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run above caught both. The
-whole run took about 107 minutes, 80 of them in the benches and 22 in the faults.
+unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit 99d0436 caught
+both, in a run of about 107 minutes, 80 of them in the benches and 22 in the faults. In the CI run of 7257eaf the
+benches took 96 minutes.
 
 The phase response of one pulse (first plot below) crosses zero once a period, so the ring has one lock point,
 and the trim curve (second) moves that point by 395 ps over the sixteen width codes at tt, against T/8 of 156 ps.
-Both plots, the lock transient with the model beside it and the phase noise are from the CI run of 99d0436 at tt.
+Both plots, the lock transient with the model beside it and the phase noise are from the CI run of 7257eaf at tt.
 `make lock` shows an injection lock on the ring deck at tt from single pulses at the reference rate. On commit
 3863255 it ran for 29 minutes on a loaded machine (22 minutes of CPU). The corner crossings are in
 `doc/crossings.rst`: every block works at all four (`make crossings` on commit c8b1834).
@@ -121,6 +127,7 @@ Python packages, cocotb among them, are listed in `requirements.txt`.
 | `make lock` | runs an injection lock at 800 MHz at typical on transistors and writes `doc/lock.png` (about 22 minutes of CPU) |
 | `make test` | runs everything that CI runs: pytest, the logic's bench, the lock comparison and `signoff run` on every configuration |
 | `make osc` | runs the oscillator bench at typical and writes `doc/tuning.png` |
+| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; on commit 865ad71 it took 71 minutes at fast and locked with 7.9 ps of static error) |
 | `make trim400` | the trim curve at 400 MHz at the fast corner (on commit c0dd5d0 it moved 363 ps against T/8 of 312 ps, monotonic) |
 | `make crossings` | every block once at the four corner crossings, outside CI |
 | `make tables` | regenerates the device tables |
