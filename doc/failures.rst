@@ -392,8 +392,13 @@ loads) started from saved settled node voltages.
        train removed about 29 %. At slow a half step moves the lock point by about 36 ps, so the model's
        dither between half steps also moves its error by that much, and a mean over the settling run is not a
        point where it holds still.
-     - Not fixed. The model's phase response needs the train's own response on both sides of the zero, for
-       example a train with a reference step of each sign on the ring deck, in place of one scale factor.
+     - Not fixed. Rebuilt outside the bench from that run's ``prc.csv``, ``tuning.csv`` and log (a Python script
+       of the model alone, no simulation), the bench's model gives the same 40.2 %. A straight-line response
+       of the single-pulse beta (0.45) gives 11.8 %, and of the train-scaled beta (0.38) 19.5 %, so the miss
+       comes from the measured response's flat side, not from beta. Without the train's scaling, tt missed
+       (25.3 % in the CI run of 933ccb5), so neither is a fix on its own. The model's phase response needs the
+       train's own response on both sides of the zero, for example a train with a reference step of each sign
+       on the ring deck, in place of one scale factor.
 
    * - loop bench at fast
      - In the CI run of commit 99d0436 the loop bench at fast ran past its 80-minute limit in the transistor run.
