@@ -365,10 +365,11 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     inside = (time >= pins[first]) & (time <= pins[step])
     power = -np.trapezoid(trace["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0]) * vdd
 
-    # The model's response to the same step, from its own settled point (the presets' error and
-    # fine code, where its tracking loop holds still). Each decay is read against its own settled
-    # level: the specification compares the response to the step, and where each run settles is
-    # the static error's row. A model started at the transistors' first error kept moving toward
+    # The model's response to the same step, from its own settled point (the settling run's mean
+    # error and fine code). That mean lies inside its half-step dither, so the model still moves
+    # there (6 to 25 ps before the step in the CI run of 7257eaf). Each decay is read against its
+    # own level just before the step: the specification compares the response to the step, and
+    # where each run settles is the static error's row. A model started at the transistors' first error kept moving toward
     # its own settled point through the step and read that as decay (48.9 % at slow in the CI run
     # of 99d0436).
     loop = LoopFilter(**gains)
