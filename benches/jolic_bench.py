@@ -5,6 +5,7 @@ import json
 import os
 import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -37,12 +38,18 @@ LEAD_SPACING = 5e-9
 LOCKED_EDGES = 4
 STEP_EDGES = 5
 LOOP_STEP = 10e-12
+STARTED = time.monotonic()
 
 
 def emit(name, value, unit=""):
     if value is None or not np.isfinite(value):
         raise SimulationError(f"figure {name} was not measured")
     print(f"{name} = {value:.6g}" + (f"  # {unit}" if unit else ""), flush=True)
+
+
+def stage(name):
+    """A comment line with the bench's wall and CPU time at the end of a stage, for the record."""
+    print(f"# stage {name}: {time.monotonic() - STARTED:.0f} s wall, {cpu_seconds():.0f} s CPU", flush=True)
 
 
 def cpu_seconds():
@@ -108,6 +115,7 @@ class Measurements:
         self.bands, self.band_fit, self.band_residual = band_scan(corner, self.folder, self.target)
         table = [(band, fine, frequency) for band, ends in self.bands.items() for fine, frequency in zip((0, 63), ends)]
         self.band, _, guess = calibrate.best_band(table, self.target)
+        stage("band scan")
 
         # settled ring at the guessed code, then everything from that state
         codes = {"coarse": self.band, "fine": int(round(guess)), "sel": 0, "width": 0, "inj_en": 0, "bias_en": 1}
@@ -115,6 +123,7 @@ class Measurements:
         self.bench = bench
         bench.settle()
         bench.quiet_run()
+        stage("settle and quiet run")
 
         # The TDC transfer on the whole analog deck from the same state, over a whole period or
         # only around its zero. It needs nothing that the ring runs below find, so it runs in a
@@ -137,8 +146,10 @@ class Measurements:
             bench.pulse_timing(list(codes_timed))
             self.responses = bench.zeros(sorted({code % 4 for code in codes_timed}), ZERO_GUESS)
             self.curve = calibrate.trim_curve(bench.timing, self.responses, bench.period)
+            stage("tuning, pulse timing and zeros")
             if pending is not None:
                 self.tdc = pending.result()
+                stage("TDC transfer")
         return self
 
     def widen(self, code, whole_period):
@@ -339,6 +350,11 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     if step - first < LOCKED_EDGES:
         raise SimulationError(f"injection started at edge {first}, after the first of the locked edges")
     errors = measure.phase_error(pins, edges, period)
+    # the fine code in half steps that the logic drove at each reference pin edge
+    bits = [f"v(fine{bit})" for bit in range(6)] + ["v(fine_half)"]
+    at = [min(np.searchsorted(time, pin), len(time) - 1) for pin in pins]
+    chip_codes = np.array([sum((trace[name][index] > vdd / 2) * weight
+                               for name, weight in zip(bits, [1, 2, 4, 8, 16, 32, 0.5])) for index in at])
     if np.any(np.isnan(errors[first:])):
         raise SimulationError("an injected reference edge has no phase 0 edge within a period")
 
@@ -373,8 +389,8 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     # its own settled point through the step and read that as decay (48.9 % at slow in the CI run
     # of 99d0436).
     loop = LoopFilter(**gains)
-    model_errors, _, _ = simulate(plant, loop, len(pins) - first, presets["settled_error"] - plant.tdc_offset,
-                                  presets["fine"], ref_steps={step - first: REFERENCE_STEP})
+    model_errors, model_codes, _ = simulate(plant, loop, len(pins) - first, presets["settled_error"] - plant.tdc_offset,
+                                            presets["fine"], ref_steps={step - first: REFERENCE_STEP})
     measured_decay = errors[step:] - before
     model_before = float(np.mean(model_errors[step - first - 2:step - first]))
     modelled_decay = model_errors[step - first:] - model_before
@@ -383,16 +399,20 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     return {"count_ok": count_ok, "sign_ok": sign_ok, "edges_per_period": float(np.mean(counts)),
             "prescaler_ratio": ratio, "static_phase_error_ps": abs(static) * 1e12, "ref_spur_dbc": spur,
             "power_mw": power * 1e3, "model_error_pct": model_error, "step_ps": jump * 1e12,
-            "pins": pins, "errors": errors, "model_errors": model_errors, "first": first}
+            "pins": pins, "errors": errors, "model_errors": model_errors, "first": first,
+            "chip_codes": chip_codes, "model_codes": model_codes}
 
 
 def write_lock_table(path, figures):
-    """Phase error on transistors and in the model at every injected edge, for the lock plot."""
+    """Phase error and fine code (in half steps) on transistors and in the model at every injected
+    edge, for the lock plot and the comparison."""
     first = figures["first"]
     with open(path, "w") as handle:
-        handle.write("cycle,error_ps,model_ps\n")
-        for cycle, (error, model) in enumerate(zip(figures["errors"][first:], figures["model_errors"])):
-            handle.write(f"{cycle},{error * 1e12:.3f},{model * 1e12:.3f}\n")
+        handle.write("cycle,error_ps,model_ps,fine_chip,fine_model\n")
+        rows = zip(figures["errors"][first:], figures["model_errors"], figures["chip_codes"][first:],
+                   figures["model_codes"])
+        for cycle, (error, model, chip_code, model_code) in enumerate(rows):
+            handle.write(f"{cycle},{error * 1e12:.3f},{model * 1e12:.3f},{chip_code:g},{model_code:g}\n")
 
 
 # The bench
@@ -484,6 +504,7 @@ def main(mode, *arguments):
         widened.result()
         train = trained.result()
         ring = settling_ring.result() if settling_ring else None
+    stage("widened response, pulse train" + (" and settled ring" if ring else ""))
     measured.ratio, fine_gain = injection_ratio(measured, code, train)
     plant = plant_at(measured, code, train)
     gains = calibrate.loop_gains(plant)
@@ -525,6 +546,7 @@ def main(mode, *arguments):
         presets = {"band": measured.band, "fine": settling["settled_fine"], "select": select, "width": code,
                    "settled_error": settling["settled_error"]}
         result = transistor_run(measured, presets, plant, gains, corner.folder / "loop", ring)
+        stage("transistor run")
         write_lock_table(corner.folder / "lock.csv", result)
         emit("locked", int(settling["locked"] and result["count_ok"] and result["sign_ok"]))
         emit("settle_lock_cycle", settling["lock_cycle"])
@@ -561,11 +583,13 @@ def model_rows(measured, plant, gains, corner):
     times = logic_run.cold_start_and_relock(corner.folder / "plant.json", corner.folder / "logic")
     for reason in times["failed"]:
         print(f"# logic case failed: {reason}")
+    stage("cold start and relock")
     emit("cold_start_us", times["cold_start_us"])
     emit("relock_us", times["relock_us"])
     estimate = noise.estimate(corner, plant.beta, measured.tdc.lsb, measured.drift_per_code,
                               LoopFilter(**gains), F_REF, N_MULT, measured.band, int(round(measured.fine)),
                               corner.folder / "noise")
+    stage("jitter estimate")
     print("# jitter figures are model estimates from simulated sensitivities and device noise, in ps rms")
     emit("jitter_ps", estimate["jitter_ps"])
     for mode, shares in sorted(estimate["modes"].items()):

@@ -6,6 +6,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,12 @@ DRIFT_FINE = 32
 DRIFT_TIMES = (100e-9, 300e-9)
 DRIFT_CYCLES = 8
 DRIFT_STEPS_PER_CYCLE = 80
+SIZING_WINDOW = 30e-9
+SIZING_STEP = 25e-12
+# the sizing run's period lies within a few percent of the settled one's
+STEP_TOLERANCE = 1.1
+# the band sweep in two ngspice processes, each with half the bands in order, beside the drift run
+SWEEP_PARTS = 2
 
 
 class BenchError(RuntimeError):
@@ -53,14 +60,14 @@ def raw_name(band, fine):
     return f"osc_b{band:02d}_f{fine:02d}.raw"
 
 
-def deck(header, netlist, folder, vdd):
+def deck(header, netlist, folder, vdd, bands=BANDS):
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     lines = ["* jolic oscillator bench: every band at both fine ends",
              f'.include "{header}"',
              f'.include "{netlist}"',
              f'.include "{ROOT / "spice/dco.spice"}"',
              f'.include "{cells}"',
-             ".option method=trap",
+             ".option method=trap klu",
              "",
              "* supplies, the ring on its own source for its current",
              "vsupply vdd 0 {vdd}",
@@ -111,10 +118,13 @@ def deck(header, netlist, folder, vdd):
     lines += [f".ic {plates}", "", ".save v(p0) v(p4) v(phase0) i(vring)", "", ".control", "set num_threads=1"]
     cycles = SETTLE_EDGES + MEASURED_EDGES + 1
 
-    # A short scout run at the fastest code gives the first period at any corner.
+    # A short scout run at the first band's fastest code gives the first period at any corner.
     lines += ["", "* scout"]
+    lines += [f"alter vcoarse{bit} dc = {vdd * ((bands[0] >> bit) & 1):g}" for bit in range(5)]
     lines += [f"alter vfine{bit} dc = {vdd:g}" for bit in range(6)]
-    lines += [f"tran {SCOUT_STEP:g} {SCOUT_WINDOW:g} 0 {SCOUT_STEP:g}",
+    # the period grows about 1.8 times from band 0 to band 8 and 2.5 times to band 16 (typical band fit)
+    scout_window = SCOUT_WINDOW * (1 + bands[0] / 8)
+    lines += [f"tran {SCOUT_STEP:g} {scout_window:g} 0 {SCOUT_STEP:g}",
               "let ring = v(p0)-v(p4)",
               "meas tran first when ring=0 rise=2",
               "meas tran last when ring=0 rise=4",
@@ -122,7 +132,7 @@ def deck(header, netlist, folder, vdd):
               "set period_value = $&measured",
               "destroy all",
               "let period = $period_value"]
-    for band in BANDS:
+    for band in bands:
         for fine in FINE_ENDS:
             lines += ["", f"* band {band}, fine {fine}"]
             lines += [f"alter vcoarse{bit} dc = {vdd * ((band >> bit) & 1):g}" for bit in range(5)]
@@ -176,39 +186,43 @@ def frequency(path, vdd):
     return 1e-6 / slope
 
 
-def drift_run(table):
-    """Period at DRIFT_TIMES of one long run on the ring-only deck, and the fine step of its band.
+def drift_run(corner):
+    """Period at DRIFT_TIMES of one long run on the ring-only deck.
 
     The run starts from the same kick as the tuning, pulse and loop decks, which leaves some of the
-    coarse units' bottom plates far from their running level, so a slow node there shows as drift."""
-    try:
-        corner = corner_from_environment()
-    except SimulationError as error:
-        raise BenchError(str(error)) from None
-    low, high = min(FINE_ENDS), max(FINE_ENDS)
-    period = 1e-6 / table[DRIFT_BAND, high]
-    step = (1 / table[DRIFT_BAND, low] - 1 / table[DRIFT_BAND, high]) * 1e-6 / (high - low)
-    if not step > 0:
-        raise BenchError(f"no fine step in band {DRIFT_BAND}: {step * 1e12:.3f} ps")
-
+    coarse units' bottom plates far from their running level, so a slow node there shows as drift.
+    It runs beside the band sweep, so it sizes its own step: a short run at the same code first
+    gives the period."""
     body = [f"vbias_en bias_en 0 {corner.vdd}"]
     for code, bits, value in (("coarse", 5, DRIFT_BAND), ("fine", 6, DRIFT_FINE)):
         body += [decks.source(f"v{code}{bit}", f"{code}{bit}", decks.schedule_const(value), bit, corner.vdd)
                  for bit in range(bits)]
     # No code line moves in this run, so trap is safe here, and it needs fewer steps than Gear.
-    body += [".option method=trap", ".save v(p0) v(p4)"]
-    stop = DRIFT_TIMES[-1] + (DRIFT_CYCLES + 2) * 1.3 * period
+    body += [".option method=trap klu", ".save v(p0) v(p4)"]
 
     # At 50 steps a cycle trap lets the step wander with its error estimate, which moved the period by
     # 0.03 fine steps within one run. At 80 every step is the maximum one, so both windows share one error.
-    deck = decks.ring_only(corner, "jolic oscillator bench: drift of the free-running period", body, stop,
-                           period / DRIFT_STEPS_PER_CYCLE, ["v(p0)", "v(p4)"])
+    control = [f"tran {SIZING_STEP:g} {SIZING_WINDOW:g} 0 {SIZING_STEP:g}",
+               "let ring = v(p0)-v(p4)",
+               "meas tran first when ring=0 rise=3",
+               "meas tran last when ring=0 rise=6",
+               "let measured = (last-first)/3",
+               "set period_value = $&measured",
+               "destroy all",
+               "let period = $period_value",
+               f"let step = period/{DRIFT_STEPS_PER_CYCLE}",
+               f"let stop = {DRIFT_TIMES[-1]:g} + {(DRIFT_CYCLES + 2) * 1.3:g}*period",
+               "tran $&step $&stop 0 $&step",
+               "write bench.raw v(p0) v(p4)"]
+    deck = decks.ring_only(corner, "jolic oscillator bench: drift of the free-running period", body, control)
+    folder = corner.folder / "drift"
+    folder.mkdir(exist_ok=True)
     try:
-        run(deck, "osc_drift", corner.folder)
+        run(deck, "osc_drift", folder)
     except SimulationError as error:
         raise BenchError(str(error)) from None
     path = corner.folder / "osc_drift.raw"
-    (corner.folder / "bench.raw").replace(path)
+    (folder / "bench.raw").replace(path)
 
     try:
         trace = read_raw(path)
@@ -224,7 +238,21 @@ def drift_run(table):
         if spread > SPREAD_LIMIT:
             raise BenchError(f"{path.name}: period not steady after {start * 1e9:.0f} ns, spread {spread:.1%}")
         periods.append((window[-1] - window[0]) / DRIFT_CYCLES)
-    return periods, step
+    # the sizing run's period sets the step; a failed measure there would leave it wrong
+    largest = float(np.max(np.diff(trace["time"])))
+    if largest > STEP_TOLERANCE * periods[0] / DRIFT_STEPS_PER_CYCLE:
+        raise BenchError(f"{path.name}: time step up to {largest * 1e12:.2f} ps, over a {DRIFT_STEPS_PER_CYCLE}th "
+                         f"of the period ({periods[0] * 1e12:.1f} ps)")
+    return periods
+
+
+def fine_step(table):
+    """The drift band's fine step, from the band sweep."""
+    low, high = min(FINE_ENDS), max(FINE_ENDS)
+    step = (1 / table[DRIFT_BAND, low] - 1 / table[DRIFT_BAND, high]) * 1e-6 / (high - low)
+    if not step > 0:
+        raise BenchError(f"no fine step in band {DRIFT_BAND}: {step * 1e12:.3f} ps")
+    return step
 
 
 def least_overlap(table):
@@ -241,22 +269,42 @@ def least_overlap(table):
     return worst
 
 
+def sweep(header, netlist, folder, vdd, part):
+    """One part of the band sweep: a deck of adjacent bands, in its own folder."""
+    size = -(-len(BANDS) // SWEEP_PARTS)
+    bands = BANDS[part * size:(part + 1) * size]
+    where = folder / f"sweep{part}"
+    where.mkdir(exist_ok=True)
+    deck_path = where / "osc.sp"
+    deck_path.write_text(deck(header, netlist, folder, vdd, bands))
+    with open(where / "osc.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT, cwd=where)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {where / 'osc.log'}")
+    text = (where / "osc.log").read_text(errors="replace")
+    # ngspice only warns about an initial condition on a node that is not there
+    if "IC on non-existent node" in text:
+        raise BenchError(f"an initial condition names a node the netlist lacks, see {where / 'osc.log'}")
+    return text
+
+
 def main():
     header, netlist, folder, vdd = environment()
-    deck_path = folder / "osc.sp"
-    deck_path.write_text(deck(header, netlist, folder, vdd))
+    try:
+        corner = corner_from_environment()
+    except SimulationError as error:
+        raise BenchError(str(error)) from None
     for band in BANDS:
         for fine in FINE_ENDS:
             (folder / raw_name(band, fine)).unlink(missing_ok=True)
     (folder / "osc_drift.raw").unlink(missing_ok=True)
 
-    with open(folder / "osc.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'osc.log'}")
-    # ngspice only warns about an initial condition on a node that is not there
-    if "IC on non-existent node" in (folder / "osc.log").read_text(errors="replace"):
-        raise BenchError(f"an initial condition names a node the netlist lacks, see {folder / 'osc.log'}")
+    # the sweep's parts and the drift run need nothing from each other: three ngspice processes
+    with ThreadPoolExecutor(max_workers=SWEEP_PARTS + 1) as pool:
+        drifting = pool.submit(drift_run, corner)
+        parts = [pool.submit(sweep, header, netlist, folder, vdd, part) for part in range(SWEEP_PARTS)]
+        logs = [part.result() for part in parts]
+        periods = drifting.result()
 
     table = {(band, fine): frequency(folder / raw_name(band, fine), vdd) for band in BANDS for fine in FINE_ENDS}
     with open(folder / "tuning.csv", "w", newline="") as handle:
@@ -265,12 +313,12 @@ def main():
         for band in BANDS:
             for fine in sorted(FINE_ENDS):
                 writer.writerow([band, fine, f"{table[band, fine]:.3f}"])
-    periods, step = drift_run(table)
+    step = fine_step(table)
     drift_steps = (periods[1] - periods[0]) / step
 
     # Ring current, for the record only
     currents = []
-    for line in (folder / "osc.log").read_text().splitlines():
+    for line in "\n".join(logs).splitlines():
         words = line.split()
         if len(words) == 4 and words[0] == "ring_current":
             try:

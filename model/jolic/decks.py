@@ -67,8 +67,9 @@ def schedule_const(value):
     return [(0.0, value)]
 
 
-def ring_only(corner, title, body, stop, max_step, saves):
-    """The oscillator with its bias and the eight phase buffers as its loads, for frequency alone."""
+def ring_only(corner, title, body, control):
+    """The oscillator with its bias and the eight phase buffers as its loads, for frequency alone;
+    control holds the lines between .control and .endc."""
     vdd = corner.vdd
     lines = [f"* {title}", includes(corner, "dco.spice"), "",
              f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}", "vss vss 0 0", "",
@@ -86,8 +87,7 @@ def ring_only(corner, title, body, stop, max_step, saves):
         lines.append(f"cw_phase{k} phase{k} vss 60f")
     lines += [""] + body
     lines += ["", f".ic v(p0)={vdd - 0.5:.3f} v(p4)={vdd:.3f}"]
-    lines += ["", ".control", "set filetype=binary", f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
-              "write bench.raw " + " ".join(saves), "rusage totcputime", ".endc", ".end", ""]
+    lines += ["", ".control", "set filetype=binary"] + list(control) + ["rusage totcputime", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

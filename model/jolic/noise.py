@@ -54,6 +54,9 @@ WIDTH_CODE = 8
 SELECT_CODE = 0
 
 NOISE_SWEEP = "dec 20 1e3 1e10"
+# Transient decks solve with KLU (faster than ngspice's default Sparse 1.3); .noise decks keep Sparse,
+# since KLU breaks .noise
+TRANSIENT_OPTIONS = ".option num_threads=1 method=trap klu"
 
 # bit-true check of the loop's share
 BIT_TRUE_CENTRES = (31.5, 31.2, 30.9)
@@ -253,7 +256,7 @@ def tuning_runs(corner, cells, settings, name):
     """Free-running frequency at each (band, fine), each run from the running snapshot."""
     vdd = corner.vdd
     lines = [f"* jolic noise: ring frequency search ({name})"] + ring_circuit(corner, cells, *settings[0])
-    lines += ["", running_start(vdd), ".option num_threads=1 method=trap", "", ".control", "set filetype=binary"]
+    lines += ["", running_start(vdd), TRANSIENT_OPTIONS, "", ".control", "set filetype=binary"]
     for index, (band, fine) in enumerate(settings):
         lines += [f"alter {source} dc = {level:g}" for source, level in code_levels(band, fine, vdd).items()]
         lines += [f"tran {SEARCH_STEP:g} {SEARCH_WINDOW:g} 0 {SEARCH_STEP:g}",
@@ -275,7 +278,7 @@ def settled_period(corner, cells, band, fine, guess):
     step = guess / SETTLE_STEPS
     name = f"settle_b{band}_f{fine}"
     lines = [f"* jolic noise: settled period at band {band}, fine {fine}"] + ring_circuit(corner, cells, band, fine)
-    lines += ["", running_start(corner.vdd), ".option num_threads=1 method=trap", "", ".control",
+    lines += ["", running_start(corner.vdd), TRANSIENT_OPTIONS, "", ".control",
               "set filetype=binary", f"tran {step:.4e} {SETTLE_TIME:g} 0 {step:.4e}",
               f"write {name}.raw v(p0) v(p4)", "rusage totcputime", ".endc", ".end", ""]
     run("\n".join(lines), name, corner.folder)
@@ -461,7 +464,7 @@ def kick_deck(corner, cells, band, fine, period, kicks, name, nodes=range(8)):
     step = period / STEPS_PER_CYCLE
     lines = [f"* jolic noise: charge kicks on ring node p0 ({name})"] + ring_circuit(corner, cells, band, fine)
     lines += ["", "* kicks", kick_source("p0", kicks, KICK_HALF_WIDTH), "", running_start(corner.vdd),
-              ".option num_threads=1 method=trap", "", ".control", "set filetype=binary",
+              TRANSIENT_OPTIONS, "", ".control", "set filetype=binary",
               f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               f"write {name}.raw " + " ".join(f"v(p{k})" for k in nodes), "rusage totcputime", ".endc", ".end", ""]
     run("\n".join(lines), name, corner.folder)
@@ -665,7 +668,7 @@ def pulse_centre(trace, line, vdd, start, stop):
 
 def path_deck(corner, cells, band, fine, ring_level, rises, title, extra, saves, stop):
     lines = [f"* jolic noise: {title}"] + path_cells_lines(corner, cells, band, fine, ring_level, rises)
-    lines += [""] + extra + ["", ".option num_threads=1 method=trap", "", ".control", "set filetype=binary",
+    lines += [""] + extra + ["", TRANSIENT_OPTIONS, "", ".control", "set filetype=binary",
                              f"tran {PATH_STEP:g} {stop:.6e} 0 {PATH_STEP:g}", "write path.raw " + " ".join(saves),
                              "rusage totcputime", ".endc", ".end", ""]
     return "\n".join(lines)

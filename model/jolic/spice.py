@@ -62,8 +62,10 @@ def includes(corner, *decks):
     lines = [f".include {corner.header}", f".include {corner.netlist}",
              f".include {kit_cells(corner.folder, ['sky130_fd_sc_hd__buf_2'])}"]
     lines += [f".include {ROOT / 'spice' / deck}" for deck in decks]
-    # Gear, because trap rings after a code line switches a capacitor and then fails its last step
-    lines.append(".option num_threads=1 method=gear")
+    # Gear, because trap rings after a code line switches a capacitor and then fails its last step.
+    # KLU, because it solves the chip deck about 1.8 times and the ring deck 1.3 to 2 times faster than
+    # Sparse 1.3, ngspice's default, with the same steps and edges within a femtosecond (fast corner).
+    lines.append(".option num_threads=1 method=gear klu")
     return "\n".join(lines)
 
 
