@@ -230,9 +230,10 @@ def train_gain(train):
 
 def injection_ratio(measured, code, train):
     """The injection-on gain of the train's fine-code step against the one that the single-pulse
-    beta predicts. A train's pulses pull harder or softer than one pulse on the settled ring (at
-    typical the train's gain was 20 % under the prediction, at slow 25 % over), and the loop runs
-    on trains, so the model's phase response and beta are scaled by this ratio (DR23)."""
+    beta predicts, a static reading of how much harder a train pulls than one pulse (at typical
+    the train's gain was 20 % under the prediction). Printed for the record: the model takes the
+    scale that fits the train's pulses one by one (injection_fit), since at slow the train had not
+    settled after its step and this ratio read 0.84 where the pulses fit 1.13."""
     gain = train_gain(train)
     predicted = measured.drift_per_code / measured.responses[code % 4].beta()
     if gain == 0 or not predicted / gain > 0:
@@ -241,17 +242,61 @@ def injection_ratio(measured, code, train):
     return float(predicted / gain), float(gain)
 
 
-def plant_at(measured, code, train):
-    """The model's plant: tuning and drift, the chosen code's phase response scaled to the
-    injection-on gain (measured.ratio, from injection_ratio), the TDC."""
-    bench = measured.bench
+def response_table(measured, code):
+    """The chosen width's single-pulse response as (offsets from its lock point, shifts), offsets
+    rising within [-T/2, T/2)."""
+    period = measured.bench.period
     response = measured.responses[code % 4]
-    ratio, gain = measured.ratio, train_gain(train)
-    offsets = injection.wrap(response.zero() - np.asarray(response.phases), 1.0) * bench.period
-    order = np.argsort(calibrate.wrap(offsets, bench.period))
-    table = (np.asarray(calibrate.wrap(offsets, bench.period))[order], ratio * np.asarray(response.shifts)[order])
-    # the train ran detuned at a whole fine code; its settled error less the detuning's share is the lock point
-    lock = train["before"] - gain * (train["fine_low"] - measured.fine)
+    offsets = calibrate.wrap(injection.wrap(response.zero() - np.asarray(response.phases), 1.0) * period, period)
+    order = np.argsort(offsets)
+    return np.asarray(offsets)[order], np.asarray(response.shifts)[order]
+
+
+def injection_fit(measured, code, train):
+    """Scale of the single-pulse response and the lock point that describe the pulse train's own
+    pulses. Each pulse moves phase 0 by the response at its offset from the lock point, and each
+    reference period the fine code that the ring ran at drifts it:
+
+        e[k+1] - e[k] = r PRC(e[k] - L) + D(c[k])
+
+    r and L are the least-squares fit over the train's pulses (L on a 0.25 ps grid, r in closed form
+    for each L). Two steps are left out: the first, where the buffers' delay still moves (DR20),
+    and the one whose period holds the fine-code step. A static gain, the settled movement a code,
+    read a wrong scale where the train had not settled after its step (slow corner: 0.84, where
+    its own pulses fit 1.13).
+
+    Returns r, L and the rms of what the fit leaves."""
+    period = measured.bench.period
+    offsets, shifts = response_table(measured, code)
+    errors = np.asarray(train["errors"])
+    codes = np.array([fine for fine, _ in measured.tuning], dtype=float)
+    drift = N_MULT * (np.array([period_ for _, period_ in measured.tuning]) - 1.0 / F_TARGET)
+    steps = [k for k in range(1, len(errors) - 1) if k != TRAIN_PULSES - 1]
+    ran_at = [train["fine_low"] if k < TRAIN_PULSES else train["fine_high"] for k in steps]
+    moved = np.array([errors[k + 1] - errors[k] for k in steps]) - np.interp(ran_at, codes, drift)
+    best = None
+    for lock in np.arange(-period / 4, period / 4, 0.25e-12):
+        at = calibrate.wrap(errors[steps] - lock, period)
+        predicted = np.interp(at, offsets, shifts, period=period)
+        power = float(predicted @ predicted)
+        if power <= 0:
+            continue
+        scale = float(moved @ predicted) / power
+        left = float(np.sqrt(np.mean((moved - scale * predicted) ** 2)))
+        if scale > 0 and (best is None or left < best[2]):
+            best = (scale, float(lock), left)
+    if best is None:
+        raise SimulationError("no positive scale of the phase response fits the pulse train")
+    return best
+
+
+def plant_at(measured, code):
+    """The model's plant: tuning and drift, the chosen code's phase response scaled and placed as the
+    pulse train's own pulses fit it (measured.ratio and measured.lock, from injection_fit), the TDC."""
+    response = measured.responses[code % 4]
+    ratio, lock = measured.ratio, measured.lock
+    offsets, shifts = response_table(measured, code)
+    table = (offsets, ratio * shifts)
     codes = np.array([code_ for code_, _ in measured.tuning], dtype=float)
     drift = N_MULT * (np.array([period for _, period in measured.tuning]) - 1.0 / F_TARGET)
     return calibrate.plant_for(F_REF, N_MULT, codes, drift, ratio * response.beta(), measured.tdc.lsb,
@@ -277,7 +322,7 @@ def write_plant_file(measured, code, path, run_name, buffer_delay):
         buffer_delay,
         f"written by benches/jolic_bench.py ({run_name}) at corner {measured.corner.name}: bands fitted to a "
         f"band scan, phase response of width step {code % 4} over a whole period scaled to each width's "
-        f"measured beta and by the pulse train's injection-on gain ({measured.ratio:.3f}), lock points from each width's zero and timed start delays, TDC from its "
+        f"measured beta and by the scale that fits the pulse train's own pulses ({measured.ratio:.3f}), lock points from each width's zero and timed start delays, TDC from its "
         f"whole-period transfer; schematic")
 
 
@@ -329,7 +374,7 @@ def transistor_run(measured, presets, plant, gains, folder, ring):
     deck = decks.chip_deck(corner, "jolic loop on transistors: started in lock, then a reference step", None,
                            decks.train_reference(rises, corner.vdd), state, body, own_state=True)
     saves = (["v(ref_in)", "v(phase0)", "i(vdd)", "v(pre_clk)", "v(inj_en)"]
-             + [f"v(fine{bit})" for bit in range(6)] + ["v(fine_half)"])
+             + [f"v(fine{bit})" for bit in range(6)] + ["v(fine_half)"] + [f"v(ph{tap})" for tap in range(8)])
     stop = rises[-1] + 3e-9
     run(deck + decks.run_control(stop, LOOP_STEP, saves, folder / "loop.raw"), "loop", folder)
     trace = measure.read_raw(folder / "loop.raw")
@@ -368,6 +413,13 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     ratio = float(np.mean(np.diff(prescaled)) / period)
     count_ok = all(count == N_MULT for count in counts) and abs(ratio - 32) < 0.5
 
+    # window: at every locked edge the sampled word, held from that edge to the next, must put phase 0
+    # in the residue's window, or the tracking filter integrates a saturated residue and walks the
+    # fine code away (at slow, before the sampler's taps were delay-matched, it read -16 at every edge)
+    held = [min(np.searchsorted(time, pin + 0.5 / F_REF), len(time) - 1) for pin in pins[first:step]]
+    words = [sum(int(trace[f"v(ph{tap})"][index] > vdd / 2) << tap for tap in range(8)) for index in held]
+    window_ok = all(transfer.in_window(word) for word in words)
+
     # correction: the step takes the error down by 100 ps, the pulses bring it back
     before = float(np.mean(errors[step - 2:step]))
     jump = errors[step] - before
@@ -396,7 +448,9 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     modelled_decay = model_errors[step - first:] - model_before
     model_error = 100.0 * float(np.sqrt(np.mean((measured_decay - modelled_decay) ** 2))) / REFERENCE_STEP
 
-    return {"count_ok": count_ok, "sign_ok": sign_ok, "edges_per_period": float(np.mean(counts)),
+    return {"count_ok": count_ok, "sign_ok": sign_ok, "window_ok": window_ok,
+            "window_edges": sum(transfer.in_window(word) for word in words), "locked_edges": len(words),
+            "edges_per_period": float(np.mean(counts)),
             "prescaler_ratio": ratio, "static_phase_error_ps": abs(static) * 1e12, "ref_spur_dbc": spur,
             "power_mw": power * 1e3, "model_error_pct": model_error, "step_ps": jump * 1e12,
             "pins": pins, "errors": errors, "model_errors": model_errors, "first": first,
@@ -505,8 +559,9 @@ def main(mode, *arguments):
         train = trained.result()
         ring = settling_ring.result() if settling_ring else None
     stage("widened response, pulse train" + (" and settled ring" if ring else ""))
-    measured.ratio, fine_gain = injection_ratio(measured, code, train)
-    plant = plant_at(measured, code, train)
+    static_ratio, fine_gain = injection_ratio(measured, code, train)
+    measured.ratio, measured.lock, fit_left = injection_fit(measured, code, train)
+    plant = plant_at(measured, code)
     gains = calibrate.loop_gains(plant)
     loop = LoopFilter(**gains)
     widths = [measured.responses[width] for width in range(4)]
@@ -521,11 +576,13 @@ def main(mode, *arguments):
         "select": select, "width": code, "trim_miss_ps": miss * 1e12,
         "tdc_lsb_ps": measured.tdc.lsb * 1e12, "tdc_zero_ps": measured.tdc.zero * 1e12,
         "tdc_monotonic": int(measured.tdc.monotonic), "tdc_signed": int(measured.tdc.signed),
+        "tdc_windowed": int(measured.tdc.windowed),
         "buffer_delay_free_ps": bench.buffer_delay * 1e12, "buffer_delay_train_ps": train["buffer_delay"] * 1e12,
         "train_error_ps": train["before"] * 1e12, "lock_point_ps": plant.lock_offset * 1e12,
         "injection_gain_ps": fine_gain * 1e12,
         "injection_gain_pulse_ps": measured.drift_per_code / measured.responses[code % 4].beta() * 1e12,
-        "train_beta_ratio": measured.ratio,
+        "train_beta_ratio": static_ratio, "train_fit_ratio": measured.ratio,
+        "train_fit_rms_ps": fit_left * 1e12,
         "kp_shift": gains["kp_shift"], "ki_shift": gains["ki_shift"],
     }
     for name, value in figures.items():
@@ -548,7 +605,9 @@ def main(mode, *arguments):
         result = transistor_run(measured, presets, plant, gains, corner.folder / "loop", ring)
         stage("transistor run")
         write_lock_table(corner.folder / "lock.csv", result)
-        emit("locked", int(settling["locked"] and result["count_ok"] and result["sign_ok"]))
+        emit("locked", int(settling["locked"] and result["count_ok"] and result["sign_ok"] and result["window_ok"]))
+        emit("window_edges", result["window_edges"])
+        emit("locked_edges", result["locked_edges"])
         emit("settle_lock_cycle", settling["lock_cycle"])
         emit("settled_error_model_ps", settling["settled_error"] * 1e12)
         for name in ("static_phase_error_ps", "ref_spur_dbc", "power_mw", "model_error_pct", "step_ps",
@@ -561,7 +620,7 @@ def main(mode, *arguments):
 def mode_bandwidths(measured):
     """Tracking bandwidth at every width the trim can pick, in x8 from 100 MHz and x16 from 50 MHz,
     each with the gains the calibration picks for it. Each width's single-pulse beta is scaled by
-    the chosen width's train ratio, since only that width runs a train. A fine step drifts twice as far a reference
+    the chosen width's fitted train scale, since only that width runs a train. A fine step drifts twice as far a reference
     period in x16."""
     codes = np.array([code for code, _ in measured.tuning], dtype=float)
     periods = np.array([period for _, period in measured.tuning])

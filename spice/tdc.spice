@@ -77,6 +77,27 @@ cw_qb qb vss 0.3f $ 3 um
 cw_qr qr vss 0.3f $ 3 um
 .ends tdc_sampler
 
+* delay-matched tap for the phase sampler
+* The sampler's word is the tap state when its write pulse ends, which comes xrefb, xphclk, two
+* slow stages, xphd3, the nand and the pulse driver after ref_clk. Without this line the word
+* lagged the phase pins by 2 to 4 eighths of a period at 800 MHz (about 285 ps at fast and 550 ps
+* at slow), so in lock the decode read phase 0 outside its window and the residue sat at -16 on
+* every edge. Each tap reaches its latches through a copy of the pulse's path, stage for stage, so
+* the word shows the taps as they stood at ref_clk. A copy of the vernier's stop replica (refbuf
+* and the output stage) ahead of it made the word 120 ps (fast) to 200 ps (slow) early, so it is
+* left out: ref_clk's lag behind the pin and the taps' lead on the pins about cancel.
+.subckt tdc_tapline a y vdd vss
+x3 a m1 vdd vss tdc_inv wn=0.84 wp=1.68 $ as xrefb
+x4 m1 m2 vdd vss tdc_inv $ as xphclk
+x5 m2 m3 vdd vss tdc_slow $ as xphd1
+x6 m3 m4 vdd vss tdc_slow $ as xphd2
+x7 m4 m5 vdd vss tdc_inv $ as xphd3
+x8 m5 vdd m6 vdd vss tdc_nand2 wn=0.84 wp=0.84 $ as xsample_n, other input held high
+x9 m6 y vdd vss tdc_inv $ as xsample, scaled to its two stack gates; five inversions in all
+cw_m1 m1 vss 2f $ 20 um, as cw_refb
+cw_y y vss 1f $ 10 um to the two latches
+.ends tdc_tapline
+
 * one-shot flip-flop, q is the inverse of d at the clock edge
 * The start copy clears q through xr between conversions. The stop copy ties rg low and
 * clears itself at the first tap0 edge after ref_clk falls. Both see the same load on q.
@@ -146,7 +167,8 @@ xstop_shot stop_armed refb stop stop_b vss vdd vss tdc_oneshot
 
 * phase sampler
 * A pulse of about 250 ps after each ref_clk edge writes the eight latches, so the word is
-* the tap state at the end of the pulse.
+* the state of the delayed taps at the end of the pulse (see tdc_tapline). A line inverts, so
+* latch k is set by line k+4 and reset by line k.
 xphclk refb phclk vdd vss tdc_inv $ fan-out 2
 xphd1 phclk phd1 vdd vss tdc_slow
 xphd2 phd1 phd2 vdd vss tdc_slow
@@ -154,14 +176,22 @@ xphd3 phd2 phd3 vdd vss tdc_inv
 xsample_n phclk phd3 sample_n vdd vss tdc_nand2 wn=0.84 wp=0.84
 xsample sample_n sample vdd vss tdc_inv wn=2 wp=4 $ fan-out 4 into sixteen stack gates
 cw_sample sample vss 6f $ 60 um along the sampler row
-xph0 tap0 tap4 sample ph0 vdd vss tdc_sampler
-xph1 tap1 tap5 sample ph1 vdd vss tdc_sampler
-xph2 tap2 tap6 sample ph2 vdd vss tdc_sampler
-xph3 tap3 tap7 sample ph3 vdd vss tdc_sampler
-xph4 tap4 tap0 sample ph4 vdd vss tdc_sampler
-xph5 tap5 tap1 sample ph5 vdd vss tdc_sampler
-xph6 tap6 tap2 sample ph6 vdd vss tdc_sampler
-xph7 tap7 tap3 sample ph7 vdd vss tdc_sampler
+xline0 tap0 tapd0 vdd vss tdc_tapline
+xline1 tap1 tapd1 vdd vss tdc_tapline
+xline2 tap2 tapd2 vdd vss tdc_tapline
+xline3 tap3 tapd3 vdd vss tdc_tapline
+xline4 tap4 tapd4 vdd vss tdc_tapline
+xline5 tap5 tapd5 vdd vss tdc_tapline
+xline6 tap6 tapd6 vdd vss tdc_tapline
+xline7 tap7 tapd7 vdd vss tdc_tapline
+xph0 tapd4 tapd0 sample ph0 vdd vss tdc_sampler
+xph1 tapd5 tapd1 sample ph1 vdd vss tdc_sampler
+xph2 tapd6 tapd2 sample ph2 vdd vss tdc_sampler
+xph3 tapd7 tapd3 sample ph3 vdd vss tdc_sampler
+xph4 tapd0 tapd4 sample ph4 vdd vss tdc_sampler
+xph5 tapd1 tapd5 sample ph5 vdd vss tdc_sampler
+xph6 tapd2 tapd6 sample ph6 vdd vss tdc_sampler
+xph7 tapd3 tapd7 sample ph7 vdd vss tdc_sampler
 
 * vernier chains
 * Branch p measures stop after start: start on the slow chain a, stop on the fast chain b.

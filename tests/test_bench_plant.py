@@ -15,7 +15,7 @@ from jolic.injection import Response  # noqa: E402
 from jolic.spice import SimulationError  # noqa: E402
 from jolic import calibrate  # noqa: E402
 from jolic.model import LoopFilter, simulate  # noqa: E402
-from jolic_bench import injection_ratio, plant_at  # noqa: E402
+from jolic_bench import TRAIN_PULSES, injection_fit, injection_ratio, plant_at, response_table  # noqa: E402
 
 PERIOD = 1.25e-9
 
@@ -59,7 +59,9 @@ def test_step_that_did_not_move_fails():
 def scaled(gain):
     corner = measured()
     corner.ratio, _ = injection_ratio(corner, 1, train(gain))
-    return plant_at(corner, 1, train(gain))
+    # the train settled 50 ps late at fine 33, half a code below the centre
+    corner.lock = 50e-12 - gain * (33 - corner.fine)
+    return plant_at(corner, 1)
 
 
 def test_plant_beta_and_response_scaled_together():
@@ -82,3 +84,35 @@ def test_model_holds_still_at_its_settled_point():
     assert set(codes) <= {34.5, 35.0}
     assert abs(np.mean(errors) - start) < 3e-12
     assert np.ptp(errors) < 20e-12
+
+
+def synthetic_train(corner, scale, lock, start=-40e-12):
+    """A train whose pulses follow e[k+1] = e[k] + scale PRC(e[k] - lock) + D(code), with the fine
+    step of the bench's train after TRAIN_PULSES pulses."""
+    offsets, shifts = response_table(corner, 1)
+    codes = np.array([code for code, _ in corner.tuning], dtype=float)
+    drift = 8 * (np.array([period for _, period in corner.tuning]) - PERIOD)
+    errors = [start]
+    for index in range(2 * TRAIN_PULSES - 1):
+        code = 33 if index < TRAIN_PULSES else 35
+        at = calibrate.wrap(errors[-1] - lock, PERIOD)
+        errors.append(errors[-1] + scale * np.interp(at, offsets, shifts, period=PERIOD) + np.interp(code, codes, drift))
+    return {"errors": np.array(errors), "fine_low": 33, "fine_high": 35}
+
+
+def test_fit_finds_the_trains_scale_and_lock_point():
+    corner = measured()
+    scale, lock, left = injection_fit(corner, 1, synthetic_train(corner, 1.2, 10e-12))
+    assert scale == pytest.approx(1.2, rel=0.01)
+    assert lock == pytest.approx(10e-12, abs=0.5e-12)
+    assert left < 0.2e-12
+
+
+def test_fit_leaves_out_the_first_pulse():
+    # the buffers' delay still moves at the first pulse; a train disturbed only there fits as before
+    corner = measured()
+    train = synthetic_train(corner, 0.8, -5e-12)
+    train["errors"][0] += 30e-12
+    scale, lock, _ = injection_fit(corner, 1, train)
+    assert scale == pytest.approx(0.8, rel=0.01)
+    assert lock == pytest.approx(-5e-12, abs=0.5e-12)

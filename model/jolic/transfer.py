@@ -38,11 +38,39 @@ class Transfer:
     zero: float
     monotonic: bool
     signed: bool
+    # the sampled word reads phase 0 inside the residue's window at every point within T/16 of the zero
+    windowed: bool
     # the chip deck's own settled state that every run started from, for later chip decks
     state: dict = None
 
     def span(self):
         return STAGES * self.lsb
+
+
+def sector(word):
+    """Lag sector of phase 0 that the logic decodes from a sampled word (bit k is tap k), as
+    rtl/tdc_decode.sv does: the tap sector s where the reference fell, from the count of taps 0 to
+    3 and the level of tap 0, and the lag sector ~s on three bits, so 0 is a lag of 0 to T/8 and -1
+    a lead of 0 to T/8. A word with a bubble decodes the same way (the logic only flags it), which
+    puts a one-tap bubble at a sector's edge into one of its two neighbours."""
+    bits = [(int(word) >> k) & 1 for k in range(8)]
+    low = sum(bits[:4])
+    tap_sector = (low - 1) % 8 if bits[0] else 7 - low
+    inverted = ~tap_sector & 0b111
+    return inverted - 8 if inverted & 0b100 else inverted
+
+
+def valid(word):
+    """False for a word that the logic flags as a bubble: taps 4 to 7 not the complement of taps 0
+    to 3, or taps 0 to 3 not a Johnson code."""
+    bits = [(int(word) >> k) & 1 for k in range(8)]
+    johnson = sum((bit if bits[0] else 1 - bit) << k for k, bit in enumerate(bits[:4]))
+    return bits[4:] == [1 - bit for bit in bits[:4]] and johnson in (0b0001, 0b0011, 0b0111, 0b1111)
+
+
+def in_window(word):
+    """True when the logic reads the vernier's residue from this word: lag sector 0 or -1."""
+    return sector(word) in (0, -1)
 
 
 def fit(errors, codes, words, period):
@@ -67,7 +95,11 @@ def fit(errors, codes, words, period):
     late = near & (wrap(errors - zero, period) > (MIDDLE + 1) * lsb)
     early = near & (wrap(errors - zero, period) < -(MIDDLE + 1) * lsb)
     signed = bool(np.all(codes[late] == STAGES) and np.all(codes[early] == 0))
-    return Transfer(errors, codes, np.asarray(words), period, float(lsb), float(zero), monotonic, signed)
+    # the sampled word must put phase 0 in the residue's window wherever it lies well inside it
+    inner = np.abs(wrap(errors - zero, period)) <= period / 16
+    windowed = bool(np.count_nonzero(inner) > 0 and all(in_window(word) for word in np.asarray(words)[inner]))
+    return Transfer(errors, codes, np.asarray(words), period, float(lsb), float(zero), monotonic, signed,
+                    windowed)
 
 
 def whole_period(period, points=POINTS):
