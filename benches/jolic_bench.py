@@ -110,7 +110,7 @@ class Measurements:
         self.folder = corner.folder
         self.target = target
 
-    def take(self, transfer_too=True, codes_timed=range(16), whole_transfer=True):
+    def take(self, transfer_too=True, codes_timed=range(16), whole_transfer=True, tuning_too=True):
         corner = self.corner
         self.bands, self.band_fit, self.band_residual = band_scan(corner, self.folder, self.target)
         table = [(band, fine, frequency) for band, ends in self.bands.items() for fine, frequency in zip((0, 63), ends)]
@@ -125,10 +125,23 @@ class Measurements:
         bench.quiet_run()
         stage("settle and quiet run")
 
-        # The TDC transfer on the whole analog deck from the same state, over a whole period or
-        # only around its zero. It needs nothing that the ring runs below find, so it runs in a
-        # second ngspice process, in its own folder, beside them.
-        with ThreadPoolExecutor(max_workers=1) as pool:
+        # The zero search pulses at the four width steps, which start with no delay, so those are timed
+        # first. Then the runs that need nothing from each other go side by side, each ngspice process
+        # under its own names: the TDC transfer on the whole analog deck, over a whole period or only
+        # around its zero; the tuning and the other codes' timing; and the zero search in two halves
+        # (each width's search depends only on its own points).
+        widths = sorted({code % 4 for code in codes_timed})
+        bench.pulse_timing(widths, "timing")
+        others = [code for code in codes_timed if code not in widths]
+        fines = [max(0, min(63, codes["fine"] + step)) for step in (-TUNING_SPAN, 0, TUNING_SPAN)]
+
+        def tune_and_time():
+            tuning = bench.tuning(sorted(set(fines))) if tuning_too else None
+            if others:
+                bench.pulse_timing(others, "timing_more")
+            return tuning
+
+        with ThreadPoolExecutor(max_workers=4) as pool:
             pending = None
             if transfer_too:
                 times = None
@@ -136,15 +149,16 @@ class Measurements:
                     times = transfer.near_zero(bench.quiet + bench.buffer_delay, bench.period)
                 pending = pool.submit(transfer.measure_transfer, corner, codes, bench.state, bench.period,
                                       self.folder / "tdc", times)
-
-            fines = [max(0, min(63, codes["fine"] + step)) for step in (-TUNING_SPAN, 0, TUNING_SPAN)]
-            self.tuning = bench.tuning(sorted(set(fines)))
-            self.fine, self.drift_per_code, self.tuning_residual = calibrate.drift_curve(self.tuning, N_MULT,
-                                                                                         self.target)
-
-            # every code's pulse timing, each width's zero, and the trim curve from them
-            bench.pulse_timing(list(codes_timed))
-            self.responses = bench.zeros(sorted({code % 4 for code in codes_timed}), ZERO_GUESS)
+            timed = pool.submit(tune_and_time)
+            searches = [pool.submit(bench.zeros, half, ZERO_GUESS, name=f"zero{index}")
+                        for index, half in enumerate((widths[0::2], widths[1::2])) if half]
+            self.responses = {}
+            for search in searches:
+                self.responses.update(search.result())
+            self.tuning = timed.result()
+            if tuning_too:
+                self.fine, self.drift_per_code, self.tuning_residual = calibrate.drift_curve(self.tuning, N_MULT,
+                                                                                             self.target)
             self.curve = calibrate.trim_curve(bench.timing, self.responses, bench.period)
             stage("tuning, pulse timing and zeros")
             if pending is not None:
@@ -502,7 +516,7 @@ def lock_transient():
 def trim_reach(target_mhz):
     """The trim curve at another output frequency, for the reach against T/8."""
     corner = corner_from_environment()
-    measured = Measurements(corner, float(target_mhz) * 1e6).take(transfer_too=False)
+    measured = Measurements(corner, float(target_mhz) * 1e6).take(transfer_too=False, tuning_too=False)
     period = measured.bench.period
     emit("period_ps", period * 1e12)
     emit("trim_reach_ps", calibrate.reach(measured.curve, period) * 1e12)
@@ -519,7 +533,7 @@ def trim_reach(target_mhz):
 def pulse_figures():
     """Each width's beta and the trim curve at 800 MHz, from single pulses on the settled ring."""
     corner = corner_from_environment()
-    measured = Measurements(corner).take(transfer_too=False)
+    measured = Measurements(corner).take(transfer_too=False, tuning_too=False)
     period = measured.bench.period
     betas = [measured.responses[width].beta() for width in range(4)]
     for width, beta in enumerate(betas):

@@ -23,10 +23,12 @@ delays of about 110 ps. A current DAC in the bias block lowers the injection cur
 and 4 units of 12.5 uA, mirrored three to one), so beta changes little over the width codes. The DAC hangs on
 its own pfet diode, so a width change does not disturb the ring's bias.
 
-The TDC compares the reference with phase 0 on every reference edge. Its eight sampling flip-flops give the sector
+The TDC compares the reference with phase 0 on every reference edge. Its eight sampling latches give the sector
 of the error over a whole ring period, and its vernier measures the error within the lock sector to about 12 ps.
 Because the TDC's start and stop paths carry replicas of the tap and the reference buffer, a zero residue means
-that phase 0 and the reference line up at the pins. The control logic integrates the vernier residue into the
+that phase 0 and the reference line up at the pins. The latches take their word when a write pulse of about
+250 ps ends, so each tap reaches them through a copy of that pulse's path, and the word shows the taps as they
+stood at the reference: phase 0 at the reference decodes into the residue's window at every corner. The control logic integrates the vernier residue into the
 ring's fine code. A first-order sigma-delta modulator dithers the fractional part in half steps through the
 ``fine_half`` load, one fine unit on four of the eight nodes, so that the ring's free-running frequency stays
 where the residue is zero.
@@ -108,7 +110,7 @@ Blocks
      - ``spice/phase_buffer.spice``
    * - tdc
      - eight-phase sampler and 32-stage vernier with delay-matched inputs and a done-strobe register
-     - 894
+     - 1,070
      - ``spice/tdc.spice``
    * - prescaler
      - TSPC divide-by-32 with enable
@@ -120,19 +122,20 @@ Blocks
      - ``spice/lane_sampler.spice``
 
 The device counts are of the netlists, with hierarchy flattened and ``m`` multiples counted once. The whole
-transistor deck, with 32 lane samplers and 22 kit buffers, holds about 2,070 devices.
+transistor deck, with 32 lane samplers and 22 kit buffers, holds about 2,250 devices.
 
 Results
 -------
 
 The results table is kept in the README, with the run that made each figure. All figures are from the
-schematic or from the model fitted to it. In short, from the benches of the CI run of commit 7257eaf (the
-oscillator at fast from that of 99d0436), the oscillator covers 400 to 800 MHz with margin at every corner, every
-width code's beta lies between 0.42 and 0.61, and the loop on transistors locked at tt, slow and fast with 10.7,
-6.6 and 7.9 ps of static phase error and -32.5, -38.2 and -32.2 dBc of reference spur. At tt the power was
-13.2 mW. The jitter estimate is 4.97, 7.25 and 4.33 ps at tt, slow and fast, cold start 33 to 37 us and relock
-5.9 to 6.3 us. The model's step response is 6.8 % off the transistors' at tt and 5.4 % at fast but 40.2 % at
-slow, which stays open. That CI run failed on the oscillator bench's time limit at fast (see Benches).
+schematic or from the model fitted to it. In short, from the benches of the CI run of commit da3bf83, the
+oscillator covers 400 to 800 MHz with margin at every corner, every width code's beta lies between 0.42 and 0.61,
+and the loop on transistors locked at tt, slow and fast, with the TDC's word inside the residue's window at every
+locked edge, 11.9, 36.3 and 0.9 ps of static phase error and -34.6, -30.9 and -32.7 dBc of reference spur. The
+static error at slow misses its 25 ps: tracking holds phase 0 where the TDC reads zero, 56 ps early there, which
+stays open. At tt the power was 13.9 mW. The jitter estimate is 5.10, 5.82 and 4.30 ps at tt, slow and fast,
+cold start 33 to 37 us and relock 5.9 to 6.3 us, and the model's step response is 8.0, 18.5 and 16.9 % off the
+transistors'.
 
 The power is that of the analog supply in the transistor run, with all eight phases driving their lane loads.
 The control logic and the kit buffers that carry its codes run from their own supply and are not included.
@@ -155,35 +158,40 @@ drifts twice as far a reference period in x16, so the dither dominates there, an
      - x8 from 100 MHz
      - x16 from 50 MHz
    * - ring, through 1 - H
-     - 0.95
-     - 1.64
+     - 1.16
+     - 1.99
    * - reference buffer and pulse generator, through H
-     - 0.31
-     - 0.32
+     - 0.30
+     - 0.30
    * - TDC quantisation
-     - 0.17
-     - 0.25
+     - 0.18
+     - 0.27
    * - sigma-delta dither
-     - 2.11
+     - 2.14
      - 4.68
    * - total
-     - 2.34
-     - 4.97
+     - 2.45
+     - 5.10
 
-These are from the model bench at tt in the CI run of 7257eaf (the same as in that of 99d0436). The worse mode, x16, totals 7.25 ps at slow (ring
-4.32, dither 5.78) and 4.33 ps at fast (ring 1.89, dither 3.89).
+These are from the model bench at tt in the CI run of da3bf83. The worse mode, x16, totals 5.82 ps at slow (ring
+1.73, dither 5.51) and 4.30 ps at fast (ring 1.80, dither 3.89). The model's beta is the single-pulse beta scaled
+by the fit to the pulse train, 1.22 at tt and 1.11 at slow, where the train's static ratio had read 0.84 in the
+CI run of 7257eaf. The slow total fell from 7.25 ps in that run to 5.82, mostly in the ring's share (4.32 to 1.73
+ps in x16), which reaches the output through 1 - H and so falls as beta rises; the chosen width and gains at slow
+changed too, since the TDC's zero moved with the sampler's taps.
 
 Benches
 -------
 
 The model and loop benches each measure the band scan, the settled ring's tuning, every width code's pulse
 timing, each width's phase response near its zero and the TDC's transfer, all from saved settled node voltages,
-and then calibrate. Runs that need nothing from each other go side by side, each ngspice process in its own
-folder: the band scan in two halves, the TDC transfer beside the ring's tuning, pulse timing and zero search,
-and the pulse train beside the rest of the phase response and the settle for the transistor run. The loop
-bench's transistor run holds the whole analog deck and the RTL. The CPU times below add up every process of a
-bench, and the peak memory is that of its largest ngspice process; both are from the CI run of commit 7257eaf,
-the oscillator at fast from that of 99d0436.
+and then calibrate. Runs that need nothing from each other go side by side, each ngspice process under its own
+names: the band scan in two halves, the TDC transfer beside the ring's tuning, the other codes' pulse timing and
+the zero search in two halves, and the pulse train beside the rest of the phase response and the settle for the
+transistor run. The loop bench's transistor run holds the whole analog deck and the RTL. Every transient deck
+solves with KLU. The CPU times below add up every process of a bench, and the peak memory is that of its largest
+ngspice process; both are from the CI run of commit da3bf83, which ran the zero search and the pulse timing in
+one process each (they run side by side since).
 
 .. list-table::
    :header-rows: 1
@@ -194,27 +202,24 @@ the oscillator at fast from that of 99d0436.
      - slow
      - fast
    * - loop, CPU s and peak MB
-     - 4,735 and 1,637
-     - 4,329 and 1,638
-     - 5,900 and 1,637
+     - 3,630 and 1,802
+     - 3,407 and 1,804
+     - 4,380 and 1,803
    * - model, CPU s and peak MB
-     - 4,277 and 1,637
-     - 3,704 and 1,638
-     - 3,963 and 1,637
+     - 3,311 and 1,803
+     - 2,953 and 1,803
+     - 3,116 and 1,803
    * - pulse, CPU s
-     - 1,262
-     - 1,212
-     - 1,529
+     - 1,106
+     - 866
+     - 1,023
    * - oscillator, CPU s
-     - 1,613
-     - 1,432
-     - 1,456
+     - 1,337
+     - 1,184
+     - 1,617
 
-At fast the loop bench took 68 minutes of its 80 in that run: 26 to reach the transistor run, which is about
-20 s of CPU a simulated ns there. That commit ran every other bench at a lower priority; the oscillator bench at
-fast then ran past its own 60-minute limit, and the model bench at tt finished 45 s inside its 80. The priority
-is taken out again, and the current tree has not been through a whole CI run. The two benches measure the same
-calibration at each corner, and sharing it is the next step for the time.
+The whole CI run took 88 minutes: 73 in the benches, with about fifteen processes on eight cores, and 14 in the
+faults. At fast the loop bench took 73 minutes (47 to reach the transistor run), so its time-out is 100 minutes.
 
 Area
 ----

@@ -111,6 +111,34 @@ Blocks
      - The tap leaves the phase buffer one stage before the phase pin, so the stop path lacked the delay of the
        output stage into the lane samplers.
      - The stop replica's load is 12 fF, which puts the zero at -4.3 ps at typical.
+   * - tdc
+     - In lock the phase sampler's word put phase 0 outside the residue's window at every corner, so the residue
+       sat at -16 on every edge and the tracking filter walked the fine code down. The loop bench's nine-edge
+       transistor run at slow (``signoff sim`` of commit 5316b0c, schematic) showed it: the preset 29.43 held at
+       29.0 and fell to 28.5, and a rerun of its deck that kept the taps read the word 11110000 (lag sector -4)
+       at every locked edge. Its lock criterion (edge count, prescaler, sign of the correction) did not look at
+       the residue, so the loop bench had reported lock at all three corners.
+     - The word is the taps' state when the sampler's write pulse of about 250 ps ends, but the logic decodes it
+       as taken at the reference. Chip decks from the operating point with ten reference edges at spread phases
+       (band 4, 1 and 7 at tt, slow and fast) read the word 285 ps (fast) to about 550 ps (slow) late against the
+       phase pins: lag sector -3 at tt, -4 at slow and -2 at fast where phase 0 met the reference.
+     - Each tap reaches its latches through ``tdc_tapline``, a copy of the write pulse's path stage for stage.
+       The same decks then read the word about 65 ps (tt), 100 ps (slow) and 20 ps (fast) late, so phase 0 at the
+       reference decodes as sector -1 or 0, inside the window, at every corner (window from -55 to +255 ps of
+       error at slow, -92 to +222 at tt, -122 to +166 at fast). A first line that also copied the vernier's stop
+       replica read 120 to 200 ps early and was cut back. The loop bench's ``loop.locked`` now also needs the
+       word in the window at every locked edge, and the TDC transfer prints ``tdc_windowed``, the same check at
+       its points within T/16 of the zero.
+   * - tdc
+     - With the sampler's taps delay-matched, the loop at slow settled 36.3 ps from the reference, against 25
+       (CI run of commit da3bf83; 11.9 ps at tt and 0.9 at fast). It had read 6.6 ps before only because
+       tracking never acted.
+     - Tracking holds phase 0 where the vernier reads mid-code, and that lies 55.7 ps early at slow, against 8 to
+       13 ps early at tt and 4.8 ps late at fast (the same run's TDC transfers). The stop path's replica of refbuf
+       and of the phase pin's output stage, a minimum inverter into 12 fF and a second into 3 fF, slows more at
+       ss, 125 C and 1.71 V than the larger stages it copies.
+     - Not fixed; ``static_phase_error`` stays open at slow. The replica should be built from copies of refbuf's
+       own stages and of the buffer's output stage at their own loads, so that it follows them over the corners.
    * - control logic
      - The gain step after the trim measured zero gain.
      - Holding the filter's load also held the sigma-delta modulator, so the half-code fraction never dithered.
@@ -400,6 +428,22 @@ loads) started from saved settled node voltages.
        train's own response on both sides of the zero, for example a train with a reference step of each sign
        on the ring deck, in place of one scale factor.
 
+   * - model's step response at slow, third attempt
+     - After the second attempt the model's decay at slow was still 40.2 % off the transistors' (``signoff sim``
+       of the loop bench at slow on commit 5316b0c, the same figure as the CI run of 7257eaf).
+     - Two causes, read from that run's lock table, which now holds the fine code at each edge. First, the
+       chip's fine code was not the model's: the chip held 29.0 and fell to 28.5, the model 29.5, a difference of
+       about 14 ps of drift a period in the recovery's direction, which the phase sampler's saturated residue
+       (the tdc row above) explains. Second, the train's static ratio (0.84) was read from a fine step whose
+       train had not settled; fitted pulse by pulse, the same train's eleven steps follow the single-pulse
+       response scaled by 1.13 with the lock point at -15.5 ps, leaving 1.0 ps rms.
+     - The sampler's taps are delay-matched (tdc row above). The model's response is now scaled and placed by a
+       least-squares fit to the train's own pulses (``injection_fit``, leaving out the first pulse and the one
+       whose period holds the code step); the static ratio is printed for the record only. Rebuilt from that
+       run's files with the chip's fine codes as they were, the model's error at slow is 25.2 % with the fit (and
+       19.7 % from a settled start), so the fit alone did not meet the row while the chip's code walked. With both
+       changes, the CI run of commit da3bf83 read 8.0, 18.5 and 16.9 % at tt, slow and fast (fitted scales 1.18,
+       1.11 and 1.13, each leaving 0.7 to 1.3 ps rms over the train's eleven steps), so the row is met.
    * - loop bench at fast
      - In the CI run of commit 99d0436 the loop bench at fast ran past its 80-minute limit in the transistor run.
      - The calibration took 47 minutes of the loaded machine (40 at tt), and the transistor run, 24 minutes at tt,
@@ -429,8 +473,19 @@ loads) started from saved settled node voltages.
        bench at tt, which carries the whole-period TDC transfer and phase response (40 runs that the other
        corners do not make), started its last stage late. The loop and model benches measure the same
        calibration at each corner, twice.
-     - The priority is taken out again. Not fixed yet: the model and loop benches should share one calibration a
-       corner, which would take about a quarter of the CPU away.
+     - The priority is taken out again. The CI run of commit 7ac4af7, without it, ran past CI's 120 minutes: the
+       loop bench at fast passed its 80-minute limit. Benches share no results, so the CPU is cut instead: every
+       transient deck solves with KLU (``.option klu``; .noise decks keep Sparse 1.3, since KLU breaks .noise),
+       which ran the chip deck 1.8 times and the ring deck 1.3 to 2 times faster at fast with the same steps and
+       edges within a femtosecond, and the oscillator bench runs its sweep in two halves beside the drift run,
+       which sizes its own step from a short run at its code. ``signoff sim`` at slow on commit 5316b0c: the
+       oscillator bench took 9 minutes (917 s of CPU, the same figures as before), the loop bench 32.5 minutes
+       (2,757 s of CPU against 4,329 in the CI run of 7257eaf), with the same calibration figures. The CI run of
+       commit da3bf83 then took 88 minutes (73 in the benches, 14 in the faults) and passed, but the loop bench
+       at fast took 73 of its 80 minutes with about fifteen processes on eight cores. Its time-out is now 100
+       minutes, and the pulse timing and the zero search run side by side in separate processes (the pulse bench
+       also skips the tuning it does not use), which shortens the chain every calibration waits on but not its
+       CPU.
    * - train's fine step at slow
      - Read from the CI run of 99d0436 at slow: after the pulse train's two-code fine step, phase 0 still moved
        by 18, then 15 ps a pulse at the end of the train (-141.8, -159.8, -175.1 ps), so the mean of the last
@@ -439,8 +494,9 @@ loads) started from saved settled node voltages.
      - Not run down yet. At slow a fine code moves the lock point by about 73 ps, so two codes carry phase 0
        about 0.12 of a period along the phase response; the likely cause is that its slope is lower there, so
        each pulse removes less.
-     - Not fixed yet. A half-step fine step would stay where the response is straight; the train ratio at slow
-       (0.84) may read low by this.
+     - The model no longer takes its scale from the settled level: the fit to the train's pulses one by one
+       (third attempt at the model's step response, above) reads the response where the train went. The train
+       itself is unchanged.
    * - TDC range at fast
      - The loop and model benches at fast read ``tdc_signed`` 0 in the CI run of commit 99d0436: a point past the
        vernier's range did not read full scale or zero. The code was monotonic, with an LSB of 9.1 ps.

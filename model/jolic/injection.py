@@ -233,12 +233,13 @@ class PulseBench:
             table.append((fine, float(np.mean(np.diff(edges)))))
         return table
 
-    def pulse_timing(self, codes):
-        """Pulse middle after the reference pin edge, and width, for each width code."""
+    def pulse_timing(self, codes, name="timing"):
+        """Pulse middle after the reference pin edge, and width, for each width code. Runs of the
+        same bench that go side by side need their own names."""
         saves = ["v(ref_in)"] + [f"v(xring.inj{self.codes['sel']})"]
-        runs = [(f"timing_w{code:02d}", self.values({"width": code, "inj_en": 1}, 0.2e-9), TIMING_WINDOW, STEP / 2)
+        runs = [(f"{name}_w{code:02d}", self.values({"width": code, "inj_en": 1}, 0.2e-9), TIMING_WINDOW, STEP / 2)
                 for code in codes]
-        for code, trace in zip(codes, self.batch("timing", runs, saves)):
+        for code, trace in zip(codes, self.batch(name, runs, saves)):
             pin = measure.rising_edges(trace["time"], trace["v(ref_in)"], self.corner.vdd / 2)
             if len(pin) != 1:
                 raise SimulationError(f"{len(pin)} reference edges in the timing run of width {code}")
@@ -272,10 +273,12 @@ class PulseBench:
         """The whole period at one code: every 1/phases of a period."""
         return self.responses(f"prc_w{code:02d}", [(code, index / phases) for index in range(phases)])[code]
 
-    def zeros(self, codes, guess, span=ZERO_SPAN, rounds=ZERO_ROUNDS):
+    def zeros(self, codes, guess, span=ZERO_SPAN, rounds=ZERO_ROUNDS, name="zero"):
         """Each code's rising zero: a bracket around the guess, then one probe a round for each code
-        that still needs one (see next_probe), all codes of a round in one batch."""
-        found = self.responses("zero_a", [(code, (guess + sign * span) % 1.0) for code in codes for sign in (-1, 1)])
+        that still needs one (see next_probe), all codes of a round in one batch. Each code's search
+        depends only on its own points, so codes may be searched in separate calls side by side,
+        each with its own name."""
+        found = self.responses(f"{name}_a", [(code, (guess + sign * span) % 1.0) for code in codes for sign in (-1, 1)])
         for index in range(rounds):
             plan = []
             for code in codes:
@@ -284,7 +287,7 @@ class PulseBench:
                     plan.append((code, probe))
             if not plan:
                 return found
-            extra = self.responses(f"zero_{index + 1}", plan)
+            extra = self.responses(f"{name}_{index + 1}", plan)
             for code, response in extra.items():
                 found[code].phases += response.phases
                 found[code].shifts += response.shifts

@@ -21,12 +21,8 @@ the middle of the lock range by trimming its fine code against a TDC.
 
 ## Results
 
-The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit 7257eaf), which
-ran `signoff run signoff/jolic.toml -j 8`, as its benches printed them in their logs. That run failed: the
-commit ran every bench but the loop at a lower priority, and the oscillator bench at fast ran past its 60-minute
-limit, so its three figures at fast are from the CI run of commit 99d0436, whose oscillator bench and netlists
-are the same. The run was stopped in its fault stage, after the benches. The priority is taken out again in the
-current tree, which has not been through a whole CI run (see the design failures). Every figure is from the
+The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit da3bf83), which
+ran `signoff run signoff/jolic.toml -j 8`, as its benches printed them in their logs. Every figure is from the
 schematic: the blocks are hand-written netlists with junction areas and estimated wire loads, and nothing is
 extracted yet. Jitter, cold start, relock and the tracking bandwidth are from the phase-domain model fitted at
 each corner to the transistor benches, with the logic's own filter. Rows that are not met, or not built, stand
@@ -34,20 +30,20 @@ in `signoff/pending` with their reasons.
 
 | row | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| range_low, MHz | at most 400 | 266.2 | 191.7 | 373.5 | oscillator bench, every band at both fine ends (fast: CI run of 99d0436) | met |
+| range_low, MHz | at most 400 | 266.2 | 191.7 | 373.5 | oscillator bench, every band at both fine ends | met |
 | range_high, MHz | at least 800 | 1202.9 | 982.4 | 1489.2 | oscillator bench | met |
 | band_overlap, % | at least 25 | 50.6 | 39.4 | 57.8 | oscillator bench | met |
-| period drift, fine steps (DR19) | | 0.005 | 0.017 | 0.007 | oscillator bench, period at 100 ns against 300 ns | |
+| period drift, fine steps (DR19) | | 0.008 | 0.017 | 0.0008 | oscillator bench, period at 100 ns against 300 ns | |
 | lock_typical | 1 | 1 | | | loop bench: settling run in the model and the transistor run with a 100 ps step | met |
-| lock | 1 at every corner | 1 | 1 | 1 | loop bench | met, kept open (CI time) |
-| static_phase_error, ps | at most 25 | 10.7 | 6.6 | 7.9 | loop bench, reference pin to phase 0 pin, settled before the step | met, kept open (CI time) |
-| ref_spur, dBc | at most -30 | -32.5 | -38.2 | -32.2 | loop bench, the locked stretch before the step | met, kept open (CI time) |
-| power, mW | at most 20 | 13.2 | (12.5) | (15.0) | loop bench, analog supply, all phases into their lane loads | met |
-| model_agreement, % | at most 20 | 6.8 | 40.2 | 5.4 | loop bench, step decay on transistors against the model, each from its own settled level | open |
-| jitter, ps (model) | at most 10 | 4.97 | 7.25 | 4.33 | model bench, worse of x8 and x16 | met |
+| lock | 1 at every corner | 1 | 1 | 1 | loop bench, with the TDC's word in the residue's window at every locked edge | met |
+| static_phase_error, ps | at most 25 | 11.9 | 36.3 | 0.9 | loop bench, reference pin to phase 0 pin, settled before the step | open (slow) |
+| ref_spur, dBc | at most -30 | -34.6 | -30.9 | -32.7 | loop bench, the locked stretch before the step | met |
+| power, mW | at most 20 | 13.9 | (13.0) | (15.8) | loop bench, analog supply, all phases into their lane loads | met |
+| model_agreement, % | at most 20 | 8.0 | 18.5 | 16.9 | loop bench, step decay on transistors against the model, each from its own settled level | met |
+| jitter, ps (model) | at most 10 | 5.10 | 5.82 | 4.30 | model bench, worse of x8 and x16 | met |
 | cold_start, us (model) | at most 40 | 36.9 | 36.0 | 33.4 | model bench, the logic in cocotb around the corner's plant | met |
-| relock, us (model) | at most 10 | 5.94 | 6.26 | 6.18 | model bench | met |
-| tracking_bandwidth, kHz (model) | at most 500 | 341 | 303 | 219 | model bench, every width code in x8 and x16 | met |
+| relock, us (model) | at most 10 | 5.94 | 6.30 | 5.94 | model bench | met |
+| tracking_bandwidth, kHz (model) | at most 500 | 341 | 323 | 205 | model bench, every width code in x8 and x16 | met |
 | injection_beta_low | at least 0.3 | 0.419 | 0.436 | 0.580 | pulse bench, smallest beta over the four width steps | met |
 | injection_beta_high | at most 0.7 | 0.607 | 0.595 | 0.606 | pulse bench, largest beta | met |
 | trim_reach, ps | at least 156 | 394.9 | 433.8 | 366.8 | pulse bench, lock point's travel over the 16 width codes | met |
@@ -65,33 +61,36 @@ The transistor run is the whole deck with the RTL in the loop through `d_cosim`.
 voltages (the ring's, settled at the calibrated band, select, width and nearest half step, over the TDC's settled
 chip state), with the logic loading the presets that the calibration found and phase 0 placed near where the
 settling run ends, and after four injected reference edges the reference steps by 100 ps. `loop.locked` needs
-eight phase 0 edges in every reference period, the prescaler at 32 periods and a correction of the right sign
-after the step. The static phase error is the settled port-to-port offset before the step, and the model error
-compares the step's decay on transistors with the model's, each read from its own level before the step.
+eight phase 0 edges in every reference period, the prescaler at 32 periods, a correction of the right sign
+after the step, and the TDC's sampled word inside the residue's window at every locked edge. The static phase
+error is the settled port-to-port offset before the step, and the model error compares the step's decay on
+transistors with the model's, each read from its own level before the step.
 
-The loop locked on transistors at all three corners. At typical phase 0 came 76 ps after the reference on the
-first injected edge, settled to 10 ps within three reference periods, and after the 100 ps step came back with
-the right sign, with eight phase 0 edges in every period and the prescaler at 32.11 periods. At slow and fast the
-static errors were 6.6 and 7.9 ps. The model runs the same step from its own settled point, and each decay is
-read against its own level before the step: 6.8 % of the step off the transistors' at tt and 5.4 % at fast, but
-40.2 % at slow, where the model takes back about 11 % of the error a period and the transistors about 29 %. The
-loop bench took 4,735, 4,329 and 5,900 s of CPU at tt, slow and fast, each with a peak of 1,638 MB; at fast it
-took 68 of its 80 minutes, with every other bench at a lower priority. Without that priority the loop bench at
-fast has not been through CI, so the fast loop rows stay open, with their figures, in `signoff/pending`.
+The loop locked on transistors at all three corners, with the TDC's word in the window at all four locked edges
+of each. Before commit da3bf83 the phase sampler read its word 2 to 4 eighths of a period late, so in lock the
+residue sat at -16 and tracking walked the fine code away; a nine-edge run hid it. Its taps now reach it through
+copies of its write pulse's path (design failures, tdc). With tracking acting, the loop holds phase 0 where the
+TDC reads zero, which at slow lies 56 ps early: the static error there is 36.3 ps against 25, which stays open.
+The model's response is scaled and placed by a fit to the pulse train's own pulses, and its step response is
+8.0, 18.5 and 16.9 % off the transistors' at tt, slow and fast. The loop bench took 3,630, 3,407 and 4,380 s of
+CPU at tt, slow and fast, with a peak of 1,804 MB; at fast it took 73 minutes with about fifteen processes on
+eight cores, so its time-out is 100 minutes.
 
 Two planted faults stand in `signoff/jolic.toml`, each a patch that the sign-off applies to a copy of the
 project. In `tests/faults/residue_sign.patch` the residue reaches the tracking filter with its sign inverted, and
 the logic bench must catch it. In `tests/faults/injection_source.patch` phase 0's injection source is drawn as one
-unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit 99d0436 caught
-both, in a run of about 107 minutes, 80 of them in the benches and 22 in the faults. In the CI run of 7257eaf the
-benches took 96 minutes.
+unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit da3bf83 caught
+both. That run took 88 minutes: 73 in the benches and 14 in the faults. Every transient deck solves with KLU,
+which, with the other cuts in the design failures (CI time), took the loop bench at slow from 4,329 s of CPU (CI
+run of 7257eaf) to 3,407 s.
 
 The phase response of one pulse (first plot below) crosses zero once a period, so the ring has one lock point,
 and the trim curve (second) moves that point by 395 ps over the sixteen width codes at tt, against T/8 of 156 ps.
-Both plots, the lock transient with the model beside it and the phase noise are from the CI run of 7257eaf at tt.
+Both plots, the lock transient with the model beside it and the phase noise are from the CI run of da3bf83 at tt.
 `make lock` shows an injection lock on the ring deck at tt from single pulses at the reference rate. On commit
 3863255 it ran for 29 minutes on a loaded machine (22 minutes of CPU). The corner crossings are in
-`doc/crossings.rst`: every block works at all four (`make crossings` on commit c8b1834).
+`doc/crossings.rst`: every block works at all four (`make crossings` on commit c8b1834). The TDC has changed since
+(delay-matched sampler taps) and has not been run at the crossings again.
 
 ![phase response](doc/prc.png)
 ![trim](doc/trim.png)
@@ -127,7 +126,7 @@ Python packages, cocotb among them, are listed in `requirements.txt`.
 | `make lock` | runs an injection lock at 800 MHz at typical on transistors and writes `doc/lock.png` (about 22 minutes of CPU) |
 | `make test` | runs everything that CI runs: pytest, the logic's bench, the lock comparison and `signoff run` on every configuration |
 | `make osc` | runs the oscillator bench at typical and writes `doc/tuning.png` |
-| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; on commit 865ad71 it took 71 minutes at fast and locked with 7.9 ps of static error) |
+| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of da3bf83 it took 73 minutes at fast and locked with 0.9 ps of static error) |
 | `make trim400` | the trim curve at 400 MHz at the fast corner (on commit c0dd5d0 it moved 363 ps against T/8 of 312 ps, monotonic) |
 | `make crossings` | every block once at the four corner crossings, outside CI |
 | `make tables` | regenerates the device tables |
