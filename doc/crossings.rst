@@ -111,8 +111,9 @@ Results
 -------
 
 All figures are from ``make crossings CROSSINGS_JOBS=4`` (``signoff run benches/sweeps/crossings.toml -j 4``) on
-commit c8b1834, whose circuits and benches are those of c0dd5d0, on the schematic. The run ended SIGNOFF PASS: every check held at all four crossings, and each
-crossing took 18 to 28 minutes of one core.
+commit 77be236, on the schematic, with the TDC's delay-matched sampler taps and KLU in every transient deck. The
+run ended SIGNOFF PASS: every check held at all four crossings, and each crossing took 15 to 20 minutes of one
+core. Against the run on commit c8b1834 only the TDC's figures moved (its taps' load changed), by up to 4 ps.
 
 .. list-table::
    :header-rows: 1
@@ -159,26 +160,28 @@ crossing took 18 to 28 minutes of one core.
      - 0.613, 0.46
      - 0.609, 0.64
    * - TDC LSB and zero, ps
-     - 16.3, -45.3
+     - 15.4, -46.6
      - 10.8, 20.6
-     - 11.0, -14.6
-     - 12.7, -10.2
+     - 11.4, -18.1
+     - 13.3, -14.0
    * - phase 0 edges a pre_clk period
      - 32
      - 32
      - 32
      - 32
    * - CPU, s
-     - 1236
-     - 1283
-     - 1108
-     - 1674
+     - 959
+     - 1061
+     - 871
+     - 1193
 
 The ring starts at every band of the scan, and 400 and 800 MHz each fall inside a band's fine range at every
 crossing. The band for 800 MHz moves from 1 at ``ss_cold`` to 8 at ``ff_hot_low``, which the band scan finds at
 start-up. The phase 0 pin follows the ring with 215 to 418 ps of buffer delay, the most at ``ss_cold`` where the
 buffers are slowest. Width code 1 has one rising zero at 0.60 to 0.63 of a period, with beta from 0.46 to 0.64.
-The vernier is monotonic around its zero, with an LSB between 10.8 and 16.3 ps, and the prescaler counts 32.
+The vernier is monotonic around its zero, with an LSB between 10.8 and 15.4 ps, and the prescaler counts 32. Its
+zero lies from 46.6 ps early (``ss_cold``) to 20.6 ps late (``ff_hot_low``); tracking holds phase 0 there, so
+this spread is the static phase error's, which misses its 25 ps at the slow corner (design failures, tdc).
 
 Earlier runs
 ------------

@@ -89,8 +89,8 @@ and the trim curve (second) moves that point by 395 ps over the sixteen width co
 Both plots, the lock transient with the model beside it and the phase noise are from the CI run of da3bf83 at tt.
 `make lock` shows an injection lock on the ring deck at tt from single pulses at the reference rate. On commit
 3863255 it ran for 29 minutes on a loaded machine (22 minutes of CPU). The corner crossings are in
-`doc/crossings.rst`: every block works at all four (`make crossings` on commit c8b1834). The TDC has changed since
-(delay-matched sampler taps) and has not been run at the crossings again.
+`doc/crossings.rst`: every block works at all four (`make crossings` on commit 77be236, with the delay-matched
+sampler taps).
 
 ![phase response](doc/prc.png)
 ![trim](doc/trim.png)
