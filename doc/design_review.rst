@@ -19,11 +19,15 @@ today. Where that run does not exist yet, the table says so, and the open part s
      - The TDC measured to the next phase 0 edge, so lock sat at code 0 and a 5 ps lead read as a saturated
        1245 ps. The two quadrant bits came from complementary taps and carried one bit.
      - blocker
-     - Two-part TDC: eight flip-flops sample all eight taps for the sign and the sector, and a 32-stage vernier
-       with its stop delayed by half its span puts lock at mid-code.
+     - Two-part TDC: eight latches sample all eight taps for the sign and the sector, and a 32-stage vernier
+       with its stop delayed by half its span puts lock at mid-code. The latches take their word at the end of a
+       write pulse, so since commit da3bf83 each tap reaches them through a copy of that pulse's path; before,
+       the word read 2 to 4 eighths of a period late and put phase 0 outside the residue's window in lock
+       (design failures, tdc).
      - The TDC transfer of the model and loop benches: sixteen single reference edges over a whole ring period
-       on the whole analog deck, from the settled state, at every corner. The bench fits the LSB and the zero
-       and prints ``tdc_monotonic`` and ``tdc_signed``.
+       at typical (nine around the zero elsewhere) on the whole analog deck, from the settled state, at every
+       corner. The bench fits the LSB and the zero and prints ``tdc_monotonic``, ``tdc_signed`` and
+       ``tdc_windowed``, and ``loop.locked`` needs the sampled word in the window at every locked edge.
    * - DR2
      - A zero residue left phase 0 about 250 ps after the reference port.
      - blocker
