@@ -266,6 +266,13 @@ def response_table(measured, code):
     return np.asarray(offsets)[order], np.asarray(response.shifts)[order]
 
 
+def drift_table(measured):
+    """Fine codes of the tuning and the drift a reference period at each, N (T(c) - 1/f_target)."""
+    codes = np.array([code for code, _ in measured.tuning], dtype=float)
+    drift = N_MULT * (np.array([period for _, period in measured.tuning]) - 1.0 / F_TARGET)
+    return codes, drift
+
+
 def injection_fit(measured, code, train):
     """Scale of the single-pulse response and the lock point that describe the pulse train's own
     pulses. Each pulse moves phase 0 by the response at its offset from the lock point, and each
@@ -283,8 +290,7 @@ def injection_fit(measured, code, train):
     period = measured.bench.period
     offsets, shifts = response_table(measured, code)
     errors = np.asarray(train["errors"])
-    codes = np.array([fine for fine, _ in measured.tuning], dtype=float)
-    drift = N_MULT * (np.array([period_ for _, period_ in measured.tuning]) - 1.0 / F_TARGET)
+    codes, drift = drift_table(measured)
     steps = [k for k in range(1, len(errors) - 1) if k != TRAIN_PULSES - 1]
     ran_at = [train["fine_low"] if k < TRAIN_PULSES else train["fine_high"] for k in steps]
     moved = np.array([errors[k + 1] - errors[k] for k in steps]) - np.interp(ran_at, codes, drift)
@@ -311,8 +317,7 @@ def plant_at(measured, code):
     ratio, lock = measured.ratio, measured.lock
     offsets, shifts = response_table(measured, code)
     table = (offsets, ratio * shifts)
-    codes = np.array([code_ for code_, _ in measured.tuning], dtype=float)
-    drift = N_MULT * (np.array([period for _, period in measured.tuning]) - 1.0 / F_TARGET)
+    codes, drift = drift_table(measured)
     return calibrate.plant_for(F_REF, N_MULT, codes, drift, ratio * response.beta(), measured.tdc.lsb,
                                measured.tdc.zero, lock, table)
 
@@ -431,8 +436,8 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     # in the residue's window, or the tracking filter integrates a saturated residue and walks the
     # fine code away (at slow, before the sampler's taps were delay-matched, it read -16 at every edge)
     held = [min(np.searchsorted(time, pin + 0.5 / F_REF), len(time) - 1) for pin in pins[first:step]]
-    words = [sum(int(trace[f"v(ph{tap})"][index] > vdd / 2) << tap for tap in range(8)) for index in held]
-    window_ok = all(transfer.in_window(word) for word in words)
+    words = [transfer.sampled_word(trace, index, vdd) for index in held]
+    window_edges = sum(transfer.in_window(word) for word in words)
 
     # correction: the step takes the error down by 100 ps, the pulses bring it back
     before = float(np.mean(errors[step - 2:step]))
@@ -462,8 +467,8 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     modelled_decay = model_errors[step - first:] - model_before
     model_error = 100.0 * float(np.sqrt(np.mean((measured_decay - modelled_decay) ** 2))) / REFERENCE_STEP
 
-    return {"count_ok": count_ok, "sign_ok": sign_ok, "window_ok": window_ok,
-            "window_edges": sum(transfer.in_window(word) for word in words), "locked_edges": len(words),
+    return {"count_ok": count_ok, "sign_ok": sign_ok, "window_ok": window_edges == len(words),
+            "window_edges": window_edges, "locked_edges": len(words),
             "edges_per_period": float(np.mean(counts)),
             "prescaler_ratio": ratio, "static_phase_error_ps": abs(static) * 1e12, "ref_spur_dbc": spur,
             "power_mw": power * 1e3, "model_error_pct": model_error, "step_ps": jump * 1e12,

@@ -68,6 +68,11 @@ def valid(word):
     return bits[4:] == [1 - bit for bit in bits[:4]] and johnson in (0b0001, 0b0011, 0b0111, 0b1111)
 
 
+def sampled_word(trace, index, vdd):
+    """The sampled word (bit k is ph k) that a trace holds at one time point."""
+    return sum(int(trace[f"v(ph{tap})"][index] > vdd / 2) << tap for tap in range(8))
+
+
 def in_window(word):
     """True when the logic reads the vernier's residue from this word: lag sector 0 or -1."""
     return sector(word) in (0, -1)
@@ -158,7 +163,7 @@ def measure_transfer(corner, codes, state, period, folder, times=None):
                                   f"{len(done)} done strobes")
         errors.append(float(measure.phase_error(pin, phase0, period)[0]))
         found.append(sum(int(trace[f"v(th{k})"][-1] > half) for k in range(STAGES)))
-        words.append(sum(int(trace[f"v(ph{k})"][-1] > half) << k for k in range(8)))
+        words.append(sampled_word(trace, -1, corner.vdd))
     if np.any(np.isnan(errors)):
         raise SimulationError("a reference edge had no phase 0 edge within a period")
     result = fit(errors, found, words, period)
