@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model and loop benches: block measurements at the corner, calibration, model, transistor loop."""
 
-import json
 import os
 import resource
 import sys
@@ -33,10 +32,17 @@ FINE_STEP = 2
 INITIAL_ERROR = 100e-12
 SETTLING_CYCLES = 600
 REFERENCE_STEP = 100e-12
-LEAD_EDGES = 5
-LEAD_SPACING = 5e-9
+PRELOCK_EDGES = 5
+# the ring deck's locked run ends this long after its last edge, with the pulse over and the pin low
+PRELOCK_TAIL = 3e-9
+START_EDGES = 3
+START_FIRST = 1.2e-9
+START_SPACING = 1.2e-9
+START_HIGH = 0.5e-9
 LOCKED_EDGES = 4
 STEP_EDGES = 5
+# the logic updates its codes this long after a reference pin edge
+CODE_DELAY = 0.3e-9
 LOOP_STEP = 10e-12
 STARTED = time.monotonic()
 
@@ -47,9 +53,16 @@ def emit(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"  # {unit}" if unit else ""), flush=True)
 
 
+LAST_STAGE = [STARTED, 0.0]
+
+
 def stage(name):
-    """A comment line with the bench's wall and CPU time at the end of a stage, for the record."""
-    print(f"# stage {name}: {time.monotonic() - STARTED:.0f} s wall, {cpu_seconds():.0f} s CPU", flush=True)
+    """A comment line with the wall and CPU time that a stage took on its own, and the bench's
+    running totals, for the record. Stages that run side by side share one line."""
+    now, cpu = time.monotonic(), cpu_seconds()
+    print(f"# stage {name}: {now - LAST_STAGE[0]:.0f} s wall and {cpu - LAST_STAGE[1]:.0f} s CPU on its own; "
+          f"bench so far {now - STARTED:.0f} s wall, {cpu:.0f} s CPU", flush=True)
+    LAST_STAGE[:] = [now, cpu]
 
 
 def cpu_seconds():
@@ -110,7 +123,9 @@ class Measurements:
         self.folder = corner.folder
         self.target = target
 
-    def take(self, transfer_too=True, codes_timed=range(16), whole_transfer=True, tuning_too=True):
+    def take(self, tdc_points="inside", codes_timed=range(16), tuning_too=True):
+        """tdc_points: the TDC transfer's points, "whole" (over a period), "near" (nine around its
+        zero, past both ends of its range), "inside" (five within it) or None for no transfer."""
         corner = self.corner
         self.bands, self.band_fit, self.band_residual = band_scan(corner, self.folder, self.target)
         table = [(band, fine, frequency) for band, ends in self.bands.items() for fine, frequency in zip((0, 63), ends)]
@@ -123,44 +138,36 @@ class Measurements:
         self.bench = bench
         bench.settle()
         bench.quiet_run()
-        stage("settle and quiet run")
+        bench.pulse_timing(list(codes_timed))
+        stage("settle, quiet run and pulse timing")
 
-        # The zero search pulses at the four width steps, which start with no delay, so those are timed
-        # first. Then the runs that need nothing from each other go side by side, each ngspice process
-        # under its own names: the TDC transfer on the whole analog deck, over a whole period or only
-        # around its zero; the tuning and the other codes' timing; and the zero search in two halves
-        # (each width's search depends only on its own points).
+        # The runs that need nothing from each other go side by side, each ngspice process under its
+        # own names: the TDC transfer on the whole analog deck, the tuning, and the zero search in
+        # two halves (each width's search depends only on its own points).
         widths = sorted({code % 4 for code in codes_timed})
-        bench.pulse_timing(widths, "timing")
-        others = [code for code in codes_timed if code not in widths]
-        fines = [max(0, min(63, codes["fine"] + step)) for step in (-TUNING_SPAN, 0, TUNING_SPAN)]
-
-        def tune_and_time():
-            tuning = bench.tuning(sorted(set(fines))) if tuning_too else None
-            if others:
-                bench.pulse_timing(others, "timing_more")
-            return tuning
-
-        with ThreadPoolExecutor(max_workers=4) as pool:
+        fines = sorted({max(0, min(63, codes["fine"] + step)) for step in (-TUNING_SPAN, 0, TUNING_SPAN)})
+        with ThreadPoolExecutor(max_workers=5) as pool:
             pending = None
-            if transfer_too:
-                times = None
-                if not whole_transfer:
-                    times = transfer.near_zero(bench.quiet + bench.buffer_delay, bench.period)
+            if tdc_points:
+                times, processes = None, 2
+                if tdc_points != "whole":
+                    errors = transfer.NEAR_ERRORS if tdc_points == "near" else transfer.INSIDE_ERRORS
+                    times = transfer.near_zero(bench.quiet + bench.buffer_delay, bench.period, errors)
+                    processes = 2 if tdc_points == "near" else 1
                 pending = pool.submit(transfer.measure_transfer, corner, codes, bench.state, bench.period,
-                                      self.folder / "tdc", times)
-            timed = pool.submit(tune_and_time)
+                                      self.folder / "tdc", times, processes)
+            timed = pool.submit(bench.tuning, fines) if tuning_too else None
             searches = [pool.submit(bench.zeros, half, ZERO_GUESS, name=f"zero{index}")
                         for index, half in enumerate((widths[0::2], widths[1::2])) if half]
             self.responses = {}
             for search in searches:
                 self.responses.update(search.result())
-            self.tuning = timed.result()
             if tuning_too:
+                self.tuning = timed.result()
                 self.fine, self.drift_per_code, self.tuning_residual = calibrate.drift_curve(self.tuning, N_MULT,
                                                                                              self.target)
             self.curve = calibrate.trim_curve(bench.timing, self.responses, bench.period)
-            stage("tuning, pulse timing and zeros")
+            stage("tuning and zeros")
             if pending is not None:
                 self.tdc = pending.result()
                 stage("TDC transfer")
@@ -186,6 +193,13 @@ class Measurements:
 
 # Pulse train: the lock point itself, the buffers under a train and a fine-code step
 
+def first_rise(measured, lock):
+    """A reference pin edge at least 3 ns into a run from the settled state that finds the ring at
+    its lock point, lock being the ring's crossing against the pin."""
+    ring = measured.bench.quiet[0] + measured.bench.period * np.arange(400)
+    return float(ring[ring - lock >= 3e-9][0] - lock)
+
+
 def pulse_train(measured, select, code, folder, offset=0.0, fine_step=True):
     """Pulses at the reference rate, starting offset after where the single-pulse curve puts the
     lock point, then a fine-code step of FINE_STEP codes halfway through.
@@ -196,8 +210,7 @@ def pulse_train(measured, select, code, folder, offset=0.0, fine_step=True):
     corner = measured.corner
     period = bench.period
     lock = measured.curve[code] - select * period / 8
-    ring = bench.quiet[0] + period * np.arange(400)
-    first = ring[ring - lock >= 3e-9][0] - lock - offset
+    first = first_rise(measured, lock) - offset
     rises = [first + index / F_REF for index in range(2 * TRAIN_PULSES)]
     fine_low = int(np.floor(measured.fine))
     fine_high = min(fine_low + FINE_STEP, 63)
@@ -347,57 +360,81 @@ def write_plant_file(measured, code, path, run_name, buffer_delay):
 
 # Loop on transistors: started in lock, then a reference phase step
 
-def settle_ring(measured, select, code, folder):
-    """The ring deck settled at the chosen band, select and width and at the half step nearest the
-    calibrated fine code, for the transistor run to start from. It runs beside the pulse train,
-    before the model has chosen the presets, which may lie a half step away."""
-    half_steps = min(127, max(0, int(round(2 * measured.fine))))
-    codes = {"coarse": measured.band, "fine": half_steps // 2, "fine_half": half_steps % 2,
-             "sel": select, "width": code, "inj_en": 0, "bias_en": 1}
-    ring = injection.PulseBench(measured.corner, codes, folder)
-    ring.settle()
-    ring.quiet_run()
-    return ring
+def dither(fine, count):
+    """The half-step codes of the logic's first-order sigma-delta modulator over count reference
+    periods for a fine code with a fraction, from an empty accumulator."""
+    base = int(np.floor(2 * fine))
+    fraction = 2 * fine - base
+    codes, accumulator = [], 0.0
+    for _ in range(count):
+        accumulator += fraction
+        carry = accumulator >= 1.0
+        accumulator -= carry
+        codes.append(base + int(carry))
+    return codes
 
 
-def transistor_run(measured, presets, plant, gains, folder, ring):
+def prelock(measured, presets, folder):
+    """The ring deck locked at the presets before the transistor run: PRELOCK_EDGES pulses at the
+    reference rate from the settled free-running ring, the first where the single-pulse curve puts
+    the lock point, with the fine code dithered in half steps as the logic dithers it. The chip deck
+    starts from the state at the end, so that its reference edges only continue a settled lock.
+
+    Returns the state and the last edge's time in the state's own time."""
+    corner = measured.corner
+    bench = measured.bench
+    lock = measured.curve[presets["width"]] - presets["select"] * bench.period / 8
+    rises = [first_rise(measured, lock) + index / F_REF for index in range(PRELOCK_EDGES)]
+    codes = dither(presets["fine"], PRELOCK_EDGES + 1)
+    schedule = [(0.0, codes[0])] + [(rise + CODE_DELAY, code) for rise, code in zip(rises, codes[1:])]
+    deck = decks.ring_deck(corner, "jolic lock on the ring deck ahead of the transistor run",
+                           dict(bench.codes, sel=presets["select"], width=presets["width"], inj_en=1),
+                           decks.train_reference(rises, corner.vdd), bench.state,
+                           schedules=decks.half_steps(schedule))
+    stop = rises[-1] + PRELOCK_TAIL
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    run(deck + decks.state_control(stop, injection.STEP, folder / "prelock.raw"), "prelock", folder)
+    return decks.read_state(folder / "prelock.raw"), rises[-1] - stop
+
+
+def transistor_run(measured, presets, plant, gains, folder, locked):
     from jolic import cosim
 
     corner = measured.corner
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # The ring was settled at a half step that may differ from the presets' fine code, which the
-    # logic loads at once, so the period that places the edges is moved along the tuning slope.
-    settled_code = ring.codes["fine"] + 0.5 * ring.codes["fine_half"]
-    period = ring.period + (presets["fine"] - settled_code) * measured.drift_per_code / N_MULT
-
-    # The logic leaves reset and reaches tracking on the fifth edge, with injection still off, so
-    # those edges come every 5 ns. The first injected edge finds phase 0 where the loop settles.
-    settled = presets["settled_error"] + measured.tdc.zero
-    phase0 = ring.quiet[0] + ring.buffer_delay + period * np.arange(400)
-    start = phase0[phase0 - settled >= LEAD_EDGES * LEAD_SPACING + 3e-9][0] - settled
-    rises = [start - (LEAD_EDGES - index) * LEAD_SPACING for index in range(LEAD_EDGES)]
-    rises += [start + index / F_REF + (REFERENCE_STEP if index >= LOCKED_EDGES else 0.0)
-              for index in range(LOCKED_EDGES + STEP_EDGES)]
+    # The logic needs three edges from reset release to its first injecting state, which come while
+    # the ring runs on from its last locked pulse, with injection still off. The fourth edge is the
+    # next one of the locked train, a reference period after that pulse.
+    state, last = locked
+    period = 1.0 / F_REF
+    starts = [START_FIRST + index * START_SPACING for index in range(START_EDGES)]
+    train = [last + (index + 1) * period + (REFERENCE_STEP if index >= LOCKED_EDGES else 0.0)
+             for index in range(LOCKED_EDGES + STEP_EDGES)]
+    if train[0] - starts[-1] < 3e-9:
+        raise SimulationError("the locked train's first edge comes too soon after the logic's start edges")
+    rises = starts + train
+    highs = [START_HIGH] * START_EDGES + [2.5e-9] * len(train)
 
     image = cosim.build(folder, dict(presets, **gains))
     body = ["* bias held on, so the run starts settled; the logic's own bias_en drives a probe node",
             f"vbias_en bias_en 0 {corner.vdd}", "", "* control logic"]
     body += cosim.spice_lines(image.name, corner.vdd, nodes={"bias_en": "ctl_bias_en"})
     # The TDC's settled chip deck gives the nodes that the ring deck lacks (TDC, prescaler), and the
-    # settled ring gives the rest, so that the operating point needs no gmin stepping (from the
+    # locked ring gives the rest, so that the operating point needs no gmin stepping (from the
     # ring's state alone it took 4 minutes at fast in the CI run of 99d0436).
-    state = dict(measured.tdc.state)
-    state.update(decks.chip_state(ring.state))
+    chip = dict(measured.tdc.state)
+    chip.update(decks.chip_state(state))
     deck = decks.chip_deck(corner, "jolic loop on transistors: started in lock, then a reference step", None,
-                           decks.train_reference(rises, corner.vdd), state, body, own_state=True)
+                           decks.train_reference(rises, corner.vdd, high=highs), chip, body, own_state=True)
     saves = (["v(ref_in)", "v(phase0)", "i(vdd)", "v(pre_clk)", "v(inj_en)"]
              + [f"v(fine{bit})" for bit in range(6)] + ["v(fine_half)"] + [f"v(ph{tap})" for tap in range(8)])
     stop = rises[-1] + 3e-9
     run(deck + decks.run_control(stop, LOOP_STEP, saves, folder / "loop.raw"), "loop", folder)
     trace = measure.read_raw(folder / "loop.raw")
-    return loop_figures(trace, rises, corner.vdd, period, plant, gains, presets)
+    return loop_figures(trace, rises, corner.vdd, measured.bench.period, plant, gains, presets)
 
 
 def loop_figures(trace, rises, vdd, period, plant, gains, presets):
@@ -410,9 +447,9 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     if not any(injecting):
         raise SimulationError("injection never started")
     first = injecting.index(True)
-    step = LEAD_EDGES + LOCKED_EDGES
-    if step - first < LOCKED_EDGES:
-        raise SimulationError(f"injection started at edge {first}, after the first of the locked edges")
+    step = START_EDGES + LOCKED_EDGES
+    if first != START_EDGES:
+        raise SimulationError(f"injection started at edge {first}, not at the first edge of the locked train")
     errors = measure.phase_error(pins, edges, period)
     # the fine code in half steps that the logic drove at each reference pin edge
     bits = [f"v(fine{bit})" for bit in range(6)] + ["v(fine_half)"]
@@ -495,7 +532,7 @@ def lock_transient():
     deck at the corner's codes and one width's measured response, no TDC and no logic."""
     corner = corner_from_environment()
     code = 1
-    measured = Measurements(corner).take(transfer_too=False, codes_timed=[code])
+    measured = Measurements(corner).take(tdc_points=None, codes_timed=[code])
     response = measured.widen(code, whole_period=False)
     train = pulse_train(measured, 0, code, corner.folder / "train", offset=INITIAL_ERROR, fine_step=False)
     settled = float(np.mean(train["errors"][-3:]))
@@ -521,7 +558,7 @@ def lock_transient():
 def trim_reach(target_mhz):
     """The trim curve at another output frequency, for the reach against T/8."""
     corner = corner_from_environment()
-    measured = Measurements(corner, float(target_mhz) * 1e6).take(transfer_too=False, tuning_too=False)
+    measured = Measurements(corner, float(target_mhz) * 1e6).take(tdc_points=None, tuning_too=False)
     period = measured.bench.period
     emit("period_ps", period * 1e12)
     emit("trim_reach_ps", calibrate.reach(measured.curve, period) * 1e12)
@@ -538,16 +575,27 @@ def trim_reach(target_mhz):
 def pulse_figures():
     """Each width's beta and the trim curve at 800 MHz, from single pulses on the settled ring."""
     corner = corner_from_environment()
-    measured = Measurements(corner).take(transfer_too=False, tuning_too=False)
+    measured = Measurements(corner).take(tdc_points=None, tuning_too=False)
     period = measured.bench.period
     betas = [measured.responses[width].beta() for width in range(4)]
     for width, beta in enumerate(betas):
+        late, early = measured.responses[width].sides()
         emit(f"beta_w{width}", beta)
+        emit(f"beta_w{width}_late", late)
+        emit(f"beta_w{width}_early", early)
     emit("beta_min", min(betas))
     emit("beta_max", max(betas))
     emit("trim_reach_ps", calibrate.reach(measured.curve, period) * 1e12)
     emit("trim_monotonic", int(calibrate.monotonic(measured.curve, period)))
     emit("cpu_s", cpu_seconds())
+
+
+def tdc_points_for(mode, corner):
+    """The model bench shows the TDC over a whole period at typical (DR1), and elsewhere with points
+    past both ends of its range. The loop takes only its LSB, zero and window, from points inside it."""
+    if mode == "model":
+        return "whole" if corner == "tt" else "near"
+    return "inside"
 
 
 def main(mode, *arguments):
@@ -562,22 +610,17 @@ def main(mode, *arguments):
     corner = corner_from_environment()
     run_name = f"signoff {mode} bench at {corner.name}"
 
-    # The model bench shows the TDC over a whole period at typical (DR1). Elsewhere the nine runs
-    # around its zero give the LSB and zero that the model takes, in about half the time.
-    measured = Measurements(corner).take(whole_transfer=(mode == "model" and corner.name == "tt"))
+    measured = Measurements(corner).take(tdc_points=tdc_points_for(mode, corner.name))
     bench = measured.bench
     select, code, miss, _ = calibration(measured)
-    # Three ngspice processes, each in its own folder: more of the chosen width's phase response,
-    # the pulse train, and for the loop the ring settled for the transistor run.
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # two ngspice processes, each in its own folder: more of the chosen width's phase response, and
+    # the pulse train
+    with ThreadPoolExecutor(max_workers=2) as pool:
         widened = pool.submit(measured.widen, code, mode == "model")
         trained = pool.submit(pulse_train, measured, select, code, corner.folder / "train")
-        settling_ring = pool.submit(settle_ring, measured, select, code, corner.folder / "loop" / "settle") \
-            if mode == "loop" else None
         widened.result()
         train = trained.result()
-        ring = settling_ring.result() if settling_ring else None
-    stage("widened response, pulse train" + (" and settled ring" if ring else ""))
+    stage("widened response and pulse train")
     static_ratio, fine_gain = injection_ratio(measured, code, train)
     measured.ratio, measured.lock, fit_left = injection_fit(measured, code, train)
     plant = plant_at(measured, code)
@@ -588,14 +631,14 @@ def main(mode, *arguments):
     figures = {
         "band": measured.band, "fine_code": measured.fine, "band_fit_residual_pct": measured.band_residual * 100,
         "drift_per_code_ps": measured.drift_per_code * 1e12, "period_ps": bench.period * 1e12,
-        "beta": plant.beta, "beta_min": min(width.beta() for width in widths),
+        "beta": plant.beta, "beta_late": measured.responses[code % 4].sides()[0],
+        "beta_early": measured.responses[code % 4].sides()[1], "beta_min": min(width.beta() for width in widths),
         "beta_max": max(width.beta() for width in widths),
         "trim_reach_ps": calibrate.reach(measured.curve, bench.period) * 1e12,
         "trim_monotonic": int(calibrate.monotonic(measured.curve, bench.period)),
         "select": select, "width": code, "trim_miss_ps": miss * 1e12,
         "tdc_lsb_ps": measured.tdc.lsb * 1e12, "tdc_zero_ps": measured.tdc.zero * 1e12,
-        "tdc_monotonic": int(measured.tdc.monotonic), "tdc_signed": int(measured.tdc.signed),
-        "tdc_windowed": int(measured.tdc.windowed),
+        "tdc_monotonic": int(measured.tdc.monotonic), "tdc_windowed": int(measured.tdc.windowed),
         "buffer_delay_free_ps": bench.buffer_delay * 1e12, "buffer_delay_train_ps": train["buffer_delay"] * 1e12,
         "train_error_ps": train["before"] * 1e12, "lock_point_ps": plant.lock_offset * 1e12,
         "injection_gain_ps": fine_gain * 1e12,
@@ -604,12 +647,15 @@ def main(mode, *arguments):
         "train_fit_rms_ps": fit_left * 1e12,
         "kp_shift": gains["kp_shift"], "ki_shift": gains["ki_shift"],
     }
+    if measured.tdc.signed is not None:
+        figures["tdc_signed"] = int(measured.tdc.signed)
     for name, value in figures.items():
         emit(name, value)
     emit("tracking_bw_chosen_khz", tracking_bandwidth(plant, loop) / 1e3)
-    bandwidths = mode_bandwidths(measured)
-    emit("tracking_bw_khz", max(bandwidths) / 1e3)
-    emit("tracking_bw_min_khz", min(bandwidths) / 1e3)
+    fitted, sided = mode_bandwidths(measured)
+    emit("tracking_bw_khz", max(sided) / 1e3)
+    emit("tracking_bw_fit_khz", max(fitted) / 1e3)
+    emit("tracking_bw_min_khz", min(fitted) / 1e3)
     write_plant_file(measured, code, corner.folder / "plant.json", run_name, train["buffer_delay"])
     write_tables(measured, train, corner.folder)
 
@@ -621,7 +667,9 @@ def main(mode, *arguments):
             raise SimulationError("the settling run in the model did not lock")
         presets = {"band": measured.band, "fine": settling["settled_fine"], "select": select, "width": code,
                    "settled_error": settling["settled_error"]}
-        result = transistor_run(measured, presets, plant, gains, corner.folder / "loop", ring)
+        locked = prelock(measured, presets, corner.folder / "loop" / "prelock")
+        stage("lock on the ring deck")
+        result = transistor_run(measured, presets, plant, gains, corner.folder / "loop", locked)
         stage("transistor run")
         write_lock_table(corner.folder / "lock.csv", result)
         emit("locked", int(settling["locked"] and result["count_ok"] and result["sign_ok"] and result["window_ok"]))
@@ -638,19 +686,27 @@ def main(mode, *arguments):
 
 def mode_bandwidths(measured):
     """Tracking bandwidth at every width the trim can pick, in x8 from 100 MHz and x16 from 50 MHz,
-    each with the gains the calibration picks for it. Each width's single-pulse beta is scaled by
-    the chosen width's fitted train scale, since only that width runs a train. A fine step drifts twice as far a reference
-    period in x16."""
+    each with the gains that the calibration picks for the width's beta. The phase response can bend
+    at its zero, so each is also read with the slope of either side, and the figure is the higher
+    of the two (DR42). Each width's single-pulse beta is scaled by the chosen width's fitted train
+    scale, since only that width runs a train. A fine step drifts twice as far a reference period in
+    x16. Returns the bandwidths with the two-sided slope and with the steeper-loop side."""
     codes = np.array([code for code, _ in measured.tuning], dtype=float)
     periods = np.array([period for _, period in measured.tuning])
-    found = []
+    fitted, sided = [], []
     for width in range(4):
-        beta = measured.ratio * measured.responses[width].beta()
+        response = measured.responses[width]
         for f_ref, n_mult in ((F_REF, N_MULT), (F_REF / 2, 2 * N_MULT)):
             drift = n_mult * (periods - 1.0 / F_TARGET)
-            plant = calibrate.plant_for(f_ref, n_mult, codes, drift, beta, measured.tdc.lsb, measured.tdc.zero, 0.0)
-            found.append(tracking_bandwidth(plant, LoopFilter(**calibrate.loop_gains(plant))))
-    return found
+
+            def plant(beta):
+                return calibrate.plant_for(f_ref, n_mult, codes, drift, measured.ratio * beta, measured.tdc.lsb,
+                                           measured.tdc.zero, 0.0)
+
+            loop = LoopFilter(**calibrate.loop_gains(plant(response.beta())))
+            fitted.append(tracking_bandwidth(plant(response.beta()), loop))
+            sided.append(max(tracking_bandwidth(plant(side), loop) for side in response.sides()))
+    return fitted, sided
 
 
 def model_rows(measured, plant, gains, corner):

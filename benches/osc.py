@@ -325,21 +325,22 @@ def main():
                 currents.append(-float(words[3]))
             except ValueError:
                 pass
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
     with open(folder / "osc_summary.txt", "w") as handle:
         if currents:
             handle.write(f"ring current {np.mean(currents) * 1e3:.3f} mA, power {np.mean(currents) * vdd * 1e3:.3f} mW\n")
         for start, period in zip(DRIFT_TIMES, periods):
             handle.write(f"band {DRIFT_BAND} fine {DRIFT_FINE}: period {period * 1e12:.3f} ps after {start * 1e9:.0f} ns\n")
         handle.write(f"fine step {step * 1e12:.3f} ps, drift {drift_steps:+.3g} steps\n")
-        handle.write(f"ngspice cpu time {cpu.ru_utime + cpu.ru_stime:.1f} s\n")
+        handle.write(f"ngspice cpu time {ngspice.ru_utime + ngspice.ru_stime:.1f} s\n")
 
     overlap = least_overlap(table)
     print(f"fmin_mhz = {min(table.values()):.2f}")
     print(f"fmax_mhz = {max(table.values()):.2f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"period_drift_steps = {abs(drift_steps):.3g}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
+    print(f"cpu_s = {ngspice.ru_utime + ngspice.ru_stime + own.ru_utime + own.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

@@ -377,10 +377,11 @@ Starting from preset codes
 
 With the preset bit of ctrl set, a start (reset release, enable, calibrate, or a restart after a rail or a
 time-out) skips the searches and the gain step. The filter is loaded with the fine preset and its fraction, and
-injection comes on with the band and pulse registers, whose override bits should be set. The gains are the
-registers' own. The transistor loop bench builds the logic with these values as reset values and a zero bias wait,
-so the codes are in place from reset and injection and tracking start on the fifth reference edge after reset
-release. Lock then waits for a tracking window whose count matches. The first window after reset reads a few
+injection runs with the band and pulse registers, whose override bits should be set. The gains are the
+registers' own. Injection comes on with the first state after reset in a preset start, because its codes are known from the
+first edge. A ring that was locked before the reset then stays locked while the logic reaches tracking. The
+transistor loop bench builds the logic with these values as reset values and a zero bias wait, so the codes are
+in place from reset and tracking starts on the fifth reference edge after reset release. Lock then waits for a tracking window whose count matches. The first window after reset reads a few
 counts short, because the prescaler counter leaves its own reset during it, so lock comes with the second window,
 about 520 cycles after reset release with the window register at its reset value.
 

@@ -208,6 +208,7 @@ module jolic_ctrl #(
     logic        loss;
     logic        retune;
     logic        frequency_checked;
+    logic        inj_en_next;
     logic [6:0]  held_half_steps;
 
     // The relock steps from the held code rounded to half codes. The integrator's clamp at 63.0
@@ -251,7 +252,7 @@ module jolic_ctrl #(
         .count_start     (count_start),
         .count_length    (count_length),
         .expected        (expected),
-        .inj_en          (inj_en),
+        .inj_en          (inj_en_next),
         .pre_en          (pre_en),
         .bias_en         (bias_en),
         .tracking        (tracking),
@@ -262,6 +263,15 @@ module jolic_ctrl #(
         .cal_fail        (cal_fail),
         .lol             (lol)
     );
+
+    // Injection enable
+    // The pulse generator gates ref_clk with inj_en, so an enable that changed while ref_clk is high
+    // would start a pulse late or cut one short. We change it on the falling edge.
+    always_ff @(negedge ref_clk or negedge rst_core_n)
+        if (!rst_core_n)
+            inj_en <= 1'b0;
+        else
+            inj_en <= inj_en_next;
 
     // Tracking filter
     // The measured loop gain moves both gain shifts by whole octaves and can raise both mantissas by

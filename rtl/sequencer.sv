@@ -783,10 +783,12 @@ module sequencer #(
         run = (state_q == TRACK);
         tracking = (state_q == TRACK);
 
+        // A preset start has its codes from the first edge after reset, so it injects from there on,
+        // and a ring that was locked before the reset stays locked while the logic reaches tracking.
         bias_en = (state_q != IDLE);
         pre_en = (state_q != IDLE) && (state_q != FAIL);
         inj_en = (state_q == INJECT) || (state_q == SELECT) || (state_q == TRIM) || (state_q == GAIN)
-                 || (state_q == TRACK);
+                 || (state_q == TRACK) || (preset && ((state_q == BIAS) || (state_q == PRESET)));
     end
 
 endmodule

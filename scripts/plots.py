@@ -31,8 +31,10 @@ def tuning(folder):
     figure.savefig(DOC / "tuning.png")
 
 
-def lock(folder):
+def lock(folder, output=None):
     rows = list(csv.DictReader(open(Path(folder) / "lock.csv")))
+    # the loop bench's table carries the fine codes; the lock transient of make lock has none
+    loop = "fine_chip" in rows[0]
     cycle = [int(row["cycle"]) for row in rows]
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.plot(cycle, [float(row["error_ps"]) for row in rows], ".-", label="transistors")
@@ -41,9 +43,10 @@ def lock(folder):
     axis.set_xlabel("reference period after injection starts")
     axis.legend()
     axis.grid(alpha=0.3)
-    axis.set_title(f"Injection lock, 800 MHz in x8, {Path(folder).name}, schematic", fontsize=9)
+    what = "Loop on transistors and a 100 ps reference step" if loop else "Injection lock from a 100 ps error, ring deck"
+    axis.set_title(f"{what}, 800 MHz in x8, {Path(folder).name}, schematic", fontsize=9)
     figure.tight_layout()
-    figure.savefig(DOC / "lock.png")
+    figure.savefig(output or DOC / "lock.png")
 
 
 def prc(folder):
@@ -123,6 +126,8 @@ def phase_noise(folder, output=None):
 
 if __name__ == "__main__":
     commands = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise, "prc": prc, "trim": trim}
-    if len(sys.argv) != 3 or sys.argv[1] not in commands:
-        raise SystemExit("usage: plots.py tuning|lock|phase_noise|prc|trim RUN_FOLDER")
-    commands[sys.argv[1]](sys.argv[2])
+    if len(sys.argv) not in (3, 4) or sys.argv[1] not in commands:
+        raise SystemExit("usage: plots.py tuning|lock|phase_noise|prc|trim RUN_FOLDER [OUTPUT]")
+    if len(sys.argv) == 4 and sys.argv[1] not in ("lock", "phase_noise"):
+        raise SystemExit(f"plots.py {sys.argv[1]} writes doc/ only and takes no OUTPUT")
+    commands[sys.argv[1]](*sys.argv[2:])

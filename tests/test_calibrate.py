@@ -54,6 +54,24 @@ def test_trim_curve_adds_the_start_delay():
     assert calibrate.reach(curve, PERIOD) == pytest.approx(3 * 160e-12 + 3 * 50e-12)
 
 
+def test_trim_curve_takes_start_delays_from_one_deck():
+    # the timing deck's middles sit 7 ps after the ring deck's; only the differences may count
+    responses = {width: Response(width, PERIOD, 500e-12 + width * 50e-12, 150e-12, [0.5, 0.6], [-20e-12, 20e-12])
+                 for width in range(4)}
+    timing = {code: (507e-12 + (code % 4) * 50e-12 + (code // 4) * 160e-12, 150e-12) for code in range(16)}
+    curve = calibrate.trim_curve(timing, responses, PERIOD)
+    for code in range(4):
+        assert curve[code] == pytest.approx(responses[code].lock())
+    assert curve[9] - curve[1] == pytest.approx(320e-12)
+
+
+def test_trim_curve_needs_every_width_step_timed():
+    responses = {width: Response(width, PERIOD, 500e-12, 150e-12, [0.5, 0.6], [-20e-12, 20e-12]) for width in range(4)}
+    timing = {code: (500e-12, 150e-12) for code in range(4, 16)}
+    with pytest.raises(ValueError, match="not timed"):
+        calibrate.trim_curve(timing, responses, PERIOD)
+
+
 def test_a_falling_step_is_not_monotonic():
     curve = {0: 0.0, 1: 20e-12, 2: 10e-12, 3: 30e-12}
     assert not calibrate.monotonic(curve, PERIOD)

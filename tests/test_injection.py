@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from jolic.injection import (FIT_SPAN, ZERO_ROUNDS, ZERO_SPAN, Response, next_probe, pulse_middle,  # noqa: E402
-                             pulse_shift, ring_phase, slope_at, zero_crossing)
+                             pulse_shift, ring_phase, side_slopes, slope_at, zero_crossing)
 
 PERIOD = 1.25e-9
 
@@ -98,6 +98,27 @@ def test_beta_of_an_uneven_response_lies_between_its_sides():
     offsets = (phases - 0.58) * PERIOD
     shifts = np.where(offsets < 0, 0.7 * offsets, 0.2 * offsets)
     assert 0.2 < slope_at(phases, shifts, 0.58, PERIOD) < 0.7
+
+
+def test_side_slopes_of_a_bent_response_in_both_orders():
+    phases = 0.58 + np.array([-0.06, -0.03, 0.03, 0.06])
+    offsets = (phases - 0.58) * PERIOD
+    for late, early in ((0.7, 0.2), (0.2, 0.7)):
+        shifts = np.where(offsets < 0, late * offsets, early * offsets)
+        assert side_slopes(phases, shifts, 0.58, PERIOD) == pytest.approx((late, early), rel=1e-6)
+
+
+def test_side_slopes_need_a_point_on_each_side():
+    phases = 0.58 + np.array([-0.06, -0.03, -0.01])
+    with pytest.raises(ValueError, match="one of its sides"):
+        side_slopes(phases, 0.5 * (phases - 0.58) * PERIOD, 0.58, PERIOD)
+
+
+def test_side_slopes_leave_out_points_past_the_span():
+    phases = 0.58 + np.array([-0.3, -0.03, 0.03, 0.3])
+    offsets = (phases - 0.58) * PERIOD
+    shifts = np.where(np.abs(offsets) > 0.1 * PERIOD, 0.0, 0.5 * offsets)
+    assert side_slopes(phases, shifts, 0.58, PERIOD) == pytest.approx((0.5, 0.5), rel=1e-6)
 
 
 def test_lock_point_from_the_pulse_middle():

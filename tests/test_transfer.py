@@ -45,6 +45,13 @@ def test_wrong_sign_outside_the_range_is_caught():
     assert not fit(errors, codes, np.zeros(5), PERIOD).signed
 
 
+def test_sign_is_not_judged_without_points_past_the_range():
+    errors = np.array([-120e-12, -60e-12, 0.0, 60e-12, 120e-12])
+    result = fit(errors, vernier(errors), np.zeros(5), PERIOD)
+    assert result.signed is None
+    assert result.lsb == pytest.approx(12e-12, rel=0.1)
+
+
 def test_too_few_points_inside_fails():
     with pytest.raises(ValueError, match="inside the vernier"):
         fit([-300e-12, 0.0, 300e-12], [0, 16, 32], [0, 0, 0], PERIOD)

@@ -80,15 +80,17 @@ def trim_curve(timing, responses, period):
 
     The response of a code depends on its pulse's width and lies at a fixed phase from the pulse's
     middle, so a code that only delays the pulse locks later by that delay. Each width's own zero
-    is measured, and the start delays are timed.
+    is measured, and each code's start delay is its pulse middle against that of its width step,
+    both timed on one deck.
     """
     curve = {}
     for code, (middle, _) in sorted(timing.items()):
         width = code % 4
         if width not in responses:
             raise ValueError(f"no phase response for width step {width}")
-        base = responses[width]
-        curve[code] = float(wrap(base.lock() + middle - base.middle, period))
+        if width not in timing:
+            raise ValueError(f"width step {width} was not timed")
+        curve[code] = float(wrap(responses[width].lock() + middle - timing[width][0], period))
     return curve
 
 

@@ -31,12 +31,14 @@ def analog_pins():
 
 
 def reference_pwl(rises, vdd, high=4e-9, edge=200e-12):
-    """Reference pin drive: 10-90 % edges of `edge`, high for `high` after each rise."""
+    """Reference pin drive: 10-90 % edges of `edge`, high for `high` after each rise (one time, or
+    one for each rise)."""
     points = [(0.0, 0.0)]
     ramp = edge / 0.8
-    for rise in rises:
+    highs = np.broadcast_to(np.asarray(high, dtype=float), (len(rises),))
+    for rise, length in zip(rises, highs):
         start = rise - ramp / 2
-        fall = start + high
+        fall = start + length
         points += [(start, 0.0), (start + ramp, vdd), (fall, vdd), (fall + ramp, 0.0)]
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
@@ -124,10 +126,15 @@ def parameters(codes, ref_time=NO_EDGE):
     return {"codes": code_values(codes), "ref_time": ref_time}
 
 
-def code_sources(vdd, codes, steps=None, edge=50e-12):
+def code_sources(vdd, codes, steps=None, edge=50e-12, schedules=None):
     """Code pins held by sources that a batch of runs alters between runs. A code in steps,
-    {name: (time, value)}, changes to that value at that time instead."""
+    {name: (time, value)}, changes to that value at that time instead, and a code in schedules,
+    {name: [(time, value), ...]}, follows its list from the first value at time zero."""
     lines = []
+    for name, schedule in (schedules or {}).items():
+        pins = code_values({name: 0})
+        lines += [source(f"v{pin}", pin, schedule, bit, vdd) for bit, pin in enumerate(pins)]
+    codes = {name: value for name, value in codes.items() if name not in (schedules or {})}
     after = code_values({name: value for name, (_, value) in (steps or {}).items()})
     when = {pin: steps[name][0] for name in (steps or {}) for pin in code_values({name: 0})}
     for pin, level in code_values(codes).items():
@@ -166,7 +173,13 @@ def lanes():
 RING_CODES = {"coarse": 0, "fine": 0, "fine_half": 0, "sel": 0, "width": 0, "inj_en": 0, "bias_en": 1}
 
 
-def ring_deck(corner, title, codes, reference, state=None, steps=None):
+def half_steps(schedule):
+    """Schedules of the fine and fine_half codes from one of fine codes in half steps."""
+    return {"fine": [(time, code // 2) for time, code in schedule],
+            "fine_half": [(time, code % 2) for time, code in schedule]}
+
+
+def ring_deck(corner, title, codes, reference, state=None, steps=None, schedules=None):
     """jolic_ring with its lane loads, the taps loaded as the tdc and prescaler load them."""
     vdd = corner.vdd
     codes = dict(RING_CODES, **codes)
@@ -175,8 +188,34 @@ def ring_deck(corner, title, codes, reference, state=None, steps=None):
              "xring " + " ".join(RING_PINS) + " jolic_ring", ""] + lanes() + [""]
     lines += ["* tdc and prescaler inputs on the taps"]
     lines += [f"ctap{k} tap{k} vss {load:.3g}" for k, load in TAP_LOAD.items()]
-    lines += ["", "* codes and reference"] + code_sources(vdd, codes, steps) + reference
+    lines += ["", "* codes and reference"] + code_sources(vdd, codes, steps, schedules=schedules) + reference
     lines += state_lines(state) if state else ["", f".ic v(xring.p0)={vdd - 0.5:.3f} v(xring.p4)={vdd:.3f}"]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_deck(corner, title, codes, reference):
+    """The reference buffer and pulse generator with the bias, each injection line loaded by the ring
+    core's own injection device with its current source. The core's tails are off, so the ring stands
+    still and a pulse's timing costs a fraction of a run on the ring deck. Its loads and the nodes
+    on its drains sit at their DC levels, which moves a pulse's edges by the same amount at every
+    start delay."""
+    vdd = corner.vdd
+    codes = dict(RING_CODES, **codes)
+    widths = [f"width{k}_b" for k in range(VCTL_BITS["width"])]
+    selects = [f"sel{k}_b" for k in range(VCTL_BITS["sel"])]
+    lines = [f"* {title}", includes(corner, "dco.spice"), "",
+             f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}", "vss vss 0 0", "", "* code lines through kit buffers"]
+    for pin in [name[:-2] for name in widths + selects] + ["inj_en", "bias_en"]:
+        lines.append(f"xb_{pin} {pin} vss vss vddd vddd {pin}_b sky130_fd_sc_hd__buf_2")
+    lines += ["", "* reference buffer, bias and pulse generator",
+              "xrefbuf ref_in ref_int vdd vss refbuf", "cw_ref_int ref_int vss 8f",
+              "xbias bias_en_b width0_b width1_b vbn vinj vdd vss bias", "cw_vbn vbn vss 20f", "cw_vinj vinj vss 20f",
+              "xpulse ref_int inj_en_b " + " ".join(widths + selects) + " "
+              + " ".join(f"inj{k}" for k in range(8)) + " vdd vss pulsegen",
+              "", "* the ring core as the lines' load, tails off",
+              "xcore " + " ".join(f"p{k}" for k in range(8)) + " " + " ".join(f"inj{k}" for k in range(8))
+              + " vss vss vss vss vss vss vss vss vinj vdd vss ring_core"]
+    lines += ["", "* codes and reference"] + code_sources(vdd, codes) + reference
     return "\n".join(lines) + "\n"
 
 
@@ -204,10 +243,11 @@ def run_control(stop, step, saves, raw):
                       "rusage totcputime", ".endc", ".end", ""])
 
 
-def state_control(stop, step, raw):
-    """Control lines for a run that keeps only its last few points, every node, for a later .ic."""
+def state_control(stop, step, raw, uic=False):
+    """Control lines for a run that keeps only its last few points, every node, for a later .ic.
+    With uic the run skips the operating point: the nodes without an .ic start at 0 V."""
     return "\n".join([".control", "set filetype=binary",
-                      f"tran {step:.3e} {stop:.6e} {stop - 3 * step:.6e} {step:.3e}",
+                      f"tran {step:.3e} {stop:.6e} {stop - 3 * step:.6e} {step:.3e}" + (" uic" if uic else ""),
                       f"write {raw}", "rusage totcputime", ".endc", ".end", ""])
 
 

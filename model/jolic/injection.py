@@ -102,6 +102,22 @@ def slope_at(phases, shifts, zero, period, span=FIT_SPAN):
     return float(np.polyfit(offset[near], shifts[near], 1)[0])
 
 
+def side_slopes(phases, shifts, zero, period, span=FIT_SPAN):
+    """Beta on each side of the zero, as (late, early): a line through the zero fitted to the points
+    within span periods on that side. Late is where phase 0 lags its lock point, so the pulse meets
+    the ring at an earlier phase."""
+    phases = np.asarray(phases, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    offset = wrap((phases - zero) * period, period)
+    slopes = []
+    for side in (offset < 0, offset > 0):
+        near = side & (np.abs(offset) <= span * period + 1e-15)
+        if not np.any(near):
+            raise ValueError("no point near the zero on one of its sides")
+        slopes.append(float(offset[near] @ shifts[near] / (offset[near] @ offset[near])))
+    return tuple(slopes)
+
+
 def next_probe(phases, shifts, guess, span=FIT_SPAN, step=ZERO_STEP):
     """Where the zero search pulses next, as a ring phase, or None when the rising zero is
     bracketed with at least three points within span of it, one on each side.
@@ -158,6 +174,10 @@ class Response:
 
     def beta(self):
         return slope_at(self.phases, self.shifts, self.zero(), self.period)
+
+    def sides(self):
+        """Beta on the late and the early side of the zero."""
+        return side_slopes(self.phases, self.shifts, self.zero(), self.period)
 
     def lock(self):
         """Ring crossing of phase 0 against the reference pin at the lock point."""
@@ -234,16 +254,21 @@ class PulseBench:
         return table
 
     def pulse_timing(self, codes, name="timing"):
-        """Pulse middle after the reference pin edge, and width, for each width code. Runs of the
-        same bench that go side by side need their own names."""
-        saves = ["v(ref_in)"] + [f"v(xring.inj{self.codes['sel']})"]
+        """Pulse middle after the reference pin edge, and width, for each width code, on the pulse
+        deck (decks.pulse_deck), which needs no settled state. Runs of the same bench that go side
+        by side need their own names."""
+        line = f"v(inj{self.codes['sel']})"
         runs = [(f"{name}_w{code:02d}", self.values({"width": code, "inj_en": 1}, 0.2e-9), TIMING_WINDOW, STEP / 2)
                 for code in codes]
-        for code, trace in zip(codes, self.batch(name, runs, saves)):
+        deck = decks.pulse_deck(self.corner, f"jolic {name}: pulse timing", self.codes,
+                                decks.single_reference(self.corner.vdd))
+        run(deck + decks.batch(runs, ["v(ref_in)", line], self.folder, self.corner.vdd), name, self.folder)
+        for code, (run_name, *_) in zip(codes, runs):
+            trace = measure.read_raw(self.folder / f"{run_name}.raw")
             pin = measure.rising_edges(trace["time"], trace["v(ref_in)"], self.corner.vdd / 2)
             if len(pin) != 1:
                 raise SimulationError(f"{len(pin)} reference edges in the timing run of width {code}")
-            middle, width = pulse_middle(trace["time"], trace[f"v(xring.inj{self.codes['sel']})"], self.corner.vdd)
+            middle, width = pulse_middle(trace["time"], trace[line], self.corner.vdd)
             self.timing[code] = (middle - pin[0], width)
         return self.timing
 

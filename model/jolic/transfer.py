@@ -1,5 +1,6 @@
 """TDC bench: the vernier code and the sampled phase against the port-to-port phase error."""
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,11 +18,14 @@ FIRST = 0.6e-9
 LAST = 1.9e-9
 # errors of the short transfer, around a zero near port alignment and past both ends of the range
 NEAR_ERRORS = (-300e-12, -200e-12, -120e-12, -60e-12, 0.0, 60e-12, 120e-12, 200e-12, 300e-12)
+# the five inside the range, where only the LSB, the zero and the window are wanted
+INSIDE_ERRORS = NEAR_ERRORS[2:-2]
 STEP = 10e-12
-# the chip deck runs at least this long, a whole number of ring periods so that the ring's phase
-# is kept, from the ring's state before its own state is kept: the TDC, the prescaler and the
-# lane loads are not in the ring's state, and an operating point that had to find them took gmin
-# stepping, 75 s of a 98 s run at the fast corner against 17 s at typical
+# The chip deck runs at least this long from the ring's state before its own state is kept. The
+# TDC and the prescaler are not in the ring's state, and an operating point that had to find them
+# took gmin stepping (the run took 98 s at typical with it and 25 s without), so the run skips it.
+# Those nodes power up from 0 V beside the running ring and settle within the first nanosecond,
+# and their latches come up in any state, which the first conversion overwrites.
 SETTLE = 3e-9
 STAGES = 32
 MIDDLE = 16
@@ -37,7 +41,7 @@ class Transfer:
     lsb: float
     zero: float
     monotonic: bool
-    signed: bool
+    signed: bool | None
     # the sampled word reads phase 0 inside the residue's window at every point within T/16 of the zero
     windowed: bool
     # the chip deck's own settled state that every run started from, for later chip decks
@@ -82,7 +86,8 @@ def fit(errors, codes, words, period):
     """LSB and zero of the vernier from the points inside its range, and its checks.
 
     Monotonic: inside the range the code never falls as the error grows. Signed: a phase 0 that
-    lags by more than the range reads full scale and one that leads reads zero.
+    lags by more than the range reads full scale and one that leads reads zero (None without a
+    point past the range on both sides).
     """
     errors = wrap(errors, period)
     codes = np.asarray(codes)
@@ -99,7 +104,8 @@ def fit(errors, codes, words, period):
     near = np.abs(wrap(errors - zero, period)) < period / 4
     late = near & (wrap(errors - zero, period) > (MIDDLE + 1) * lsb)
     early = near & (wrap(errors - zero, period) < -(MIDDLE + 1) * lsb)
-    signed = bool(np.all(codes[late] == STAGES) and np.all(codes[early] == 0))
+    # None where no point lies past the range on one side, so the check was not made
+    signed = bool(np.all(codes[late] == STAGES) and np.all(codes[early] == 0)) if late.any() and early.any() else None
     # the sampled word must put phase 0 in the residue's window wherever it lies well inside it
     inner = np.abs(wrap(errors - zero, period)) <= period / 16
     windowed = bool(np.count_nonzero(inner) > 0 and all(in_window(word) for word in np.asarray(words)[inner]))
@@ -126,9 +132,9 @@ def near_zero(phase0, period, errors=NEAR_ERRORS):
     return times
 
 
-def measure_transfer(corner, codes, state, period, folder, times=None):
+def measure_transfer(corner, codes, state, period, folder, times=None, processes=1):
     """One reference edge a run at each of times (default: over a whole period), from the settled
-    state.
+    state, the runs dealt out over processes ngspice processes.
 
     The deck is the whole of jolic_analog with injection and the prescaler off, so the ring runs
     free and the error is read port to port: phase 0 pin against the reference pin. It first runs
@@ -141,7 +147,7 @@ def measure_transfer(corner, codes, state, period, folder, times=None):
     settle = decks.chip_deck(corner, "jolic tdc settle: the chip deck from the ring's state", codes,
                              decks.single_reference(corner.vdd), state)
     stop = np.ceil(SETTLE / period) * period
-    run(settle + decks.state_control(stop, STEP, folder / "settle.raw"), "settle", folder)
+    run(settle + decks.state_control(stop, STEP, folder / "settle.raw", uic=True), "settle", folder)
     state = decks.read_state(folder / "settle.raw")
     deck = decks.chip_deck(corner, "jolic tdc transfer", codes, decks.single_reference(corner.vdd),
                            state, own_state=True)
@@ -149,7 +155,11 @@ def measure_transfer(corner, codes, state, period, folder, times=None):
     codes = {**decks.RING_CODES, "pre_en": 0, **codes}
     runs = [(f"tdc_{index:02d}", decks.parameters(codes, time), time + AFTER_EDGE, STEP)
             for index, time in enumerate(times)]
-    run(deck + decks.batch(runs, saves, folder, corner.vdd), "tdc", folder)
+    with ThreadPoolExecutor(max_workers=processes) as pool:
+        done = [pool.submit(run, deck + decks.batch(runs[part::processes], saves, folder, corner.vdd), f"tdc{part}",
+                            folder) for part in range(processes)]
+        for job in done:
+            job.result()
 
     errors, found, words = [], [], []
     half = corner.vdd / 2
