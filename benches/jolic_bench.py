@@ -482,8 +482,13 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     recovery = errors[step + 1:step + 4] - before
     sign_ok = bool(jump < -0.5 * REFERENCE_STEP and recovery[0] > jump and abs(recovery[-1]) < abs(jump) / 2)
 
-    # static error, spur and power over the settled stretch before the step
+    # Static error, spur and power over the settled stretch before the step. The sigma-delta can
+    # toggle the fine code every period, which moves phase 0 by several ps from one period to the
+    # next, so the stretch is judged settled by the last period against the one two before it,
+    # at the same point of a two-period dither.
     static = before
+    settle = abs(errors[step - 1] - errors[step - 2])
+    settle_dither = abs(errors[step - 1] - errors[step - 3])
     stretch = edges[(edges >= pins[first] - period / 2) & (edges < pins[step] - period / 2)]
     spur = measure.ref_spur_dbc(stretch, F_REF, N_MULT)
     inside = (time >= pins[first]) & (time <= pins[step])
@@ -507,7 +512,9 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     return {"count_ok": count_ok, "sign_ok": sign_ok, "window_ok": window_edges == len(words),
             "window_edges": window_edges, "locked_edges": len(words),
             "edges_per_period": float(np.mean(counts)),
-            "prescaler_ratio": ratio, "static_phase_error_ps": abs(static) * 1e12, "ref_spur_dbc": spur,
+            "prescaler_ratio": ratio, "static_phase_error_ps": abs(static) * 1e12, "settle_ps": settle * 1e12,
+            "settle_dither_ps": settle_dither * 1e12,
+            "ref_spur_dbc": spur,
             "power_mw": power * 1e3, "model_error_pct": model_error, "step_ps": jump * 1e12,
             "pins": pins, "errors": errors, "model_errors": model_errors, "first": first,
             "chip_codes": chip_codes, "model_codes": model_codes}
@@ -677,7 +684,7 @@ def main(mode, *arguments):
         emit("locked_edges", result["locked_edges"])
         emit("settle_lock_cycle", settling["lock_cycle"])
         emit("settled_error_model_ps", settling["settled_error"] * 1e12)
-        for name in ("static_phase_error_ps", "ref_spur_dbc", "power_mw", "model_error_pct", "step_ps",
+        for name in ("static_phase_error_ps", "settle_ps", "settle_dither_ps", "ref_spur_dbc", "power_mw", "model_error_pct", "step_ps",
                      "edges_per_period", "prescaler_ratio"):
             emit(name, result[name])
     emit("cpu_s", cpu_seconds())

@@ -243,11 +243,10 @@ def run_control(stop, step, saves, raw):
                       "rusage totcputime", ".endc", ".end", ""])
 
 
-def state_control(stop, step, raw, uic=False):
-    """Control lines for a run that keeps only its last few points, every node, for a later .ic.
-    With uic the run skips the operating point: the nodes without an .ic start at 0 V."""
+def state_control(stop, step, raw):
+    """Control lines for a run that keeps only its last few points, every node, for a later .ic."""
     return "\n".join([".control", "set filetype=binary",
-                      f"tran {step:.3e} {stop:.6e} {stop - 3 * step:.6e} {step:.3e}" + (" uic" if uic else ""),
+                      f"tran {step:.3e} {stop:.6e} {stop - 3 * step:.6e} {step:.3e}",
                       f"write {raw}", "rusage totcputime", ".endc", ".end", ""])
 
 

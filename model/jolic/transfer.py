@@ -21,11 +21,12 @@ NEAR_ERRORS = (-300e-12, -200e-12, -120e-12, -60e-12, 0.0, 60e-12, 120e-12, 200e
 # the five inside the range, where only the LSB, the zero and the window are wanted
 INSIDE_ERRORS = NEAR_ERRORS[2:-2]
 STEP = 10e-12
-# The chip deck runs at least this long from the ring's state before its own state is kept. The
-# TDC and the prescaler are not in the ring's state, and an operating point that had to find them
-# took gmin stepping (the run took 98 s at typical with it and 25 s without), so the run skips it.
-# Those nodes power up from 0 V beside the running ring and settle within the first nanosecond,
-# and their latches come up in any state, which the first conversion overwrites.
+# the chip deck runs at least this long, a whole number of ring periods so that the ring's phase
+# is kept, from the ring's state before its own state is kept. The TDC and the prescaler are not
+# in the ring's state, and the operating point takes gmin stepping to find them (the settle took
+# 99 s at typical). A start without the operating point (uic) took 27 s, but the TDC's power-up
+# from 0 V moved the ring's phase by 17 ps, the zero by 6 ps and the sampled word out of its window,
+# with or without a conversion before the state was kept.
 SETTLE = 3e-9
 STAGES = 32
 MIDDLE = 16
@@ -147,7 +148,7 @@ def measure_transfer(corner, codes, state, period, folder, times=None, processes
     settle = decks.chip_deck(corner, "jolic tdc settle: the chip deck from the ring's state", codes,
                              decks.single_reference(corner.vdd), state)
     stop = np.ceil(SETTLE / period) * period
-    run(settle + decks.state_control(stop, STEP, folder / "settle.raw", uic=True), "settle", folder)
+    run(settle + decks.state_control(stop, STEP, folder / "settle.raw"), "settle", folder)
     state = decks.read_state(folder / "settle.raw")
     deck = decks.chip_deck(corner, "jolic tdc transfer", codes, decks.single_reference(corner.vdd),
                            state, own_state=True)
