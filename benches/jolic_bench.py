@@ -26,6 +26,9 @@ BAND0_PERIOD = 0.917e-9
 BAND_STEP = 0.0866e-9
 TUNING_SPAN = 8
 ZERO_GUESS = 0.59
+# a width's zero moves about two thirds as far as its pulse's middle (0.026, 0.051 and 0.076 of a
+# period for middles 0.037, 0.075 and 0.114 later at typical, loop bench of commit 4acac59)
+ZERO_SLOPE = 0.67
 NEAR_ZERO = (-0.15, -0.1, -0.06, 0.06, 0.1, 0.15)
 TRAIN_PULSES = 7
 FINE_STEP = 2
@@ -157,7 +160,9 @@ class Measurements:
                 pending = pool.submit(transfer.measure_transfer, corner, codes, bench.state, bench.period,
                                       self.folder / "tdc", times, processes)
             timed = pool.submit(bench.tuning, fines) if tuning_too else None
-            searches = [pool.submit(bench.zeros, half, ZERO_GUESS, name=f"zero{index}")
+            guesses = {width: ZERO_GUESS + ZERO_SLOPE * (bench.timing[width][0] - bench.timing[widths[0]][0]) / bench.period
+                       for width in widths}
+            searches = [pool.submit(bench.zeros, half, guesses, name=f"zero{index}")
                         for index, half in enumerate((widths[0::2], widths[1::2])) if half]
             self.responses = {}
             for search in searches:

@@ -299,15 +299,17 @@ class PulseBench:
         return self.responses(f"prc_w{code:02d}", [(code, index / phases) for index in range(phases)])[code]
 
     def zeros(self, codes, guess, span=ZERO_SPAN, rounds=ZERO_ROUNDS, name="zero"):
-        """Each code's rising zero: a bracket around the guess, then one probe a round for each code
-        that still needs one (see next_probe), all codes of a round in one batch. Each code's search
-        depends only on its own points, so codes may be searched in separate calls side by side,
-        each with its own name."""
-        found = self.responses(f"{name}_a", [(code, (guess + sign * span) % 1.0) for code in codes for sign in (-1, 1)])
+        """Each code's rising zero: a bracket around the guess (one phase, or one for each code),
+        then one probe a round for each code that still needs one (see next_probe), all codes of a
+        round in one batch. Each code's search depends only on its own points, so codes may be
+        searched in separate calls side by side, each with its own name."""
+        guesses = guess if isinstance(guess, dict) else {code: guess for code in codes}
+        found = self.responses(f"{name}_a", [(code, (guesses[code] + sign * span) % 1.0)
+                                             for code in codes for sign in (-1, 1)])
         for index in range(rounds):
             plan = []
             for code in codes:
-                probe = next_probe(found[code].phases, found[code].shifts, guess)
+                probe = next_probe(found[code].phases, found[code].shifts, guesses[code])
                 if probe is not None:
                     plan.append((code, probe))
             if not plan:
@@ -316,7 +318,8 @@ class PulseBench:
             for code, response in extra.items():
                 found[code].phases += response.phases
                 found[code].shifts += response.shifts
-        unsettled = [code for code in codes if next_probe(found[code].phases, found[code].shifts, guess) is not None]
+        unsettled = [code for code in codes
+                     if next_probe(found[code].phases, found[code].shifts, guesses[code]) is not None]
         if unsettled:
             raise ValueError(f"no settled zero for codes {unsettled} after {rounds} rounds")
         return found
