@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from jolic import decks  # noqa: E402
+from jolic.injection import SETTLE_TIME  # noqa: E402
 from jolic.measure import RawFileError, read_raw, rising_edges  # noqa: E402
 from jolic.spice import SimulationError, corner_from_environment, run  # noqa: E402
 
@@ -30,7 +31,8 @@ BUFFER_TOLERANCE = 0.1
 PLATE_START = 0.35
 DRIFT_BAND = 16
 DRIFT_FINE = 32
-DRIFT_TIMES = (100e-9, 300e-9)
+# the settle time of the pulse, model and loop benches, and long after it
+DRIFT_TIMES = (SETTLE_TIME, 300e-9)
 DRIFT_CYCLES = 8
 DRIFT_STEPS_PER_CYCLE = 80
 SIZING_WINDOW = 30e-9

@@ -8,7 +8,9 @@ import numpy as np
 from . import decks, measure
 from .spice import SimulationError, run
 
-SETTLE_TIME = 100e-9
+# The ring's period after this long lies within a twentieth of a fine step of its value at 300 ns
+# (oscillator bench's drift run, band 16 at typical); the oscillator bench checks it at every corner.
+SETTLE_TIME = 60e-9
 STEP = 10e-12
 WINDOW = 9e-9
 TIMING_WINDOW = 2.4e-9
