@@ -56,7 +56,7 @@ Ports
    * - ``tdc_therm[31:0]``, ``tdc_phase[7:0]``
      - in
      - vernier thermometer and the eight sampled taps, registered once
-   * - ``coarse[4:0]``, ``fine[5:0]``, ``fine_half``, ``sel[2:0]``, ``width[3:0]``
+   * - ``coarse[4:0]``, ``fine[5:0]``, ``fine_half``, ``sel[2:0]``, ``width[4:0]``
      - out
      - band, dithered fine code (``fine`` + ``fine_half``/2 codes), injection select and pulse code
    * - ``inj_en``, ``pre_en``, ``bias_en``
@@ -69,7 +69,8 @@ Ports
 Registers
 ---------
 
-The pulse register fits in one byte, since the select has three bits and the width four. A gain register holds a
+The pulse register holds the select and the five-bit width code, so its override enable sits in ctrl. Its reset
+value (select 4, width 16) puts the width on the trim's middle code, where the trim starts. A gain register holds a
 mantissa ``m`` in its high nibble and a shift ``s`` in its low one, for a gain of m/8 · 2\ :sup:`-s` fine codes a
 vernier step. A mantissa of 8 makes it a plain shift. The register gains are meant for the nominal loop gain, and
 the calibration scales both by the loop gain it measures (see Sequence). Register 15 shows that scaling.
@@ -84,8 +85,8 @@ the calibration scales both by the loop gain it measures (see Sequence). Registe
      - reset
    * - 0
      - ctrl
-     - [0] mode (0 x8, 1 x16), [1] enable, [2] calibrate, [3] relock, [4] preset. Calibrate and relock read as
-       zero. A write that changes the mode also starts a relock.
+     - [0] mode (0 x8, 1 x16), [1] enable, [2] calibrate, [3] relock, [4] preset, [5] pulse override. Calibrate
+       and relock read as zero. A write that changes the mode also starts a relock.
      - 0x02
    * - 1
      - band
@@ -93,8 +94,8 @@ the calibration scales both by the loop gain it measures (see Sequence). Registe
      - 0x10
    * - 2
      - pulse
-     - [7] override, [6:4] sel, [3:0] width
-     - 0x48
+     - [7:5] sel, [4:0] width, driven while the pulse override is set
+     - 0x90
    * - 3
      - lock_thr
      - [4:0] lock threshold in vernier steps
@@ -118,7 +119,7 @@ the calibration scales both by the loop gain it measures (see Sequence). Registe
      - 
    * - 8
      - pulse in use
-     - [6:4] sel, [3:0] width driven (read only)
+     - [7:5] sel, [4:0] width driven (read only)
      - 
    * - 9
      - fine preset
@@ -175,16 +176,31 @@ drift aliases. A fine code that rails steps the band once and the searches are r
 cal_fail. A final count must then agree within one, because a drift search can still settle on an alias at
 another multiple. A count that fails steps the band in the same way.
 
-Injection then comes on, and after 48 cycles the select is moved by the sampled sector. The pulse code is
-searched bit by bit on the sign of the residue summed over 8 cycles, with the fine code held. Its low two bits pick
-one of four pulse widths and its high two bits one of four start delays of about 110 ps, so the lock point moves
-later by about 25 ps a code over all 16 codes. We take a higher code to move the lock point later, and the pulse
-bench must confirm that sign.
+Injection then comes on with the width at its middle code, 16, and after 48 cycles the select is moved by the
+sampled sector. The width code is then searched bit by bit on the sign of the residue summed over 8 cycles, with
+the fine code held. Its low two bits pick one of four pulse widths and its high three bits a binary start delay of
+4, 8 and 16 width steps, so the lock point moves later by an even 14 to 17 ps a code at typical over all 32 codes
+(up to about 21 ps at slow). We take a higher code to move the lock point later, and the pulse bench must confirm
+that sign. The first trial is the middle code, at which the select has already settled, so it is summed at once.
+Every later trial settles for 24 cycles, which at beta 0.3 leaves under 2·10\ :sup:`-4` of its step.
+
+The search ends on the highest code whose residue is at or below zero, which can leave phase 0 almost a step early,
+so the trim then takes the nearest code. The last trial has already measured one of the two codes on either side of
+the zero, the other one is measured too, and the code whose residue sum lies nearer zero is kept (the lower one on
+a tie). If code 13 sums to -16 and code 14 to +8, for example, code 14 is kept. Without noise the residue resolves
+the error to one vernier step, so the trim misses by at most half a trim step plus half a vernier step.
+
+The select leaves phase 0 anywhere within T/8 of the zero. At 400 MHz that is 312 ps, while the trim reaches only
+about 200 ps either way from the middle code at the fast corner. A trim that ends on code 0 with its residue still
+above zero, or on code 31 with its residue below zero, therefore steps the select by one T/8 toward the zero and
+runs once more from the middle code. This costs 222 cycles and happens only near the bottom of the output range.
 
 The trim centres phase 0 on the TDC's zero with the fine code still where the drift search left it, up to one code
-off zero drift. The lock point therefore ends up off the zero by that drift over beta plus a trim step, and
-tracking holds the ring detuned by beta times that offset. In the testbench's cases this is up to about one and a
-half codes in x8.
+off zero drift. The lock point therefore ends up off the zero by that drift over beta plus up to half a trim step,
+and tracking holds the ring detuned by beta times that offset. In the testbench's cases this is up to about one and
+a half codes in x8. Because beta differs between the four pulse widths, the same drift also makes the steps of the
+settled residue uneven. Across a start delay step they reached 36 ps against a mean of 16 ps in the testbench's
+``trim_nearest`` case at typical.
 
 The tracking gains must follow the loop gain from fine code to residue. That gain carries the fine step, the
 vernier step and beta, and beta alone spans 0.3 to 0.7 over the width codes. After the trim
@@ -268,8 +284,8 @@ lock.
      - fail
      - cal_fail raised, injection off
 
-The cold start in x8 at 100 MHz takes about 3300 reference cycles, so the specification's 40 us leaves
-about 600 cycles of margin. The counts take most of it.
+The cold start in x8 at 100 MHz takes 3230 to 3670 reference cycles on the testbench's plants, so the
+specification's 40 us leaves at least 330 cycles of margin. The counts take most of it.
 
 .. list-table::
    :header-rows: 1
@@ -289,8 +305,10 @@ about 600 cycles of margin. The counts take most of it.
      - 267
    * - injection on and select
      - 96
-   * - width trim, 4 steps of 49
-     - 196
+   * - width trim, the middle code in 9, four trials and the neighbour in 33 each
+     - 174
+   * - select step and second trim, only when the first ends off an end code
+     - 222
    * - loop gain
      - 122
    * - lock count
@@ -377,12 +395,12 @@ Starting from preset codes
 
 With the preset bit of ctrl set, a start (reset release, enable, calibrate, or a restart after a rail or a
 time-out) skips the searches and the gain step. The filter is loaded with the fine preset and its fraction, and
-injection comes on with the band and pulse registers, whose override bits should be set. The gains are the
-registers' own. The transistor loop bench builds the logic with these values as reset values and a zero bias wait,
-so the codes are in place from reset and injection and tracking start on the fifth reference edge after reset
-release. Lock then waits for a tracking window whose count matches. The first window after reset reads a few
-counts short, because the prescaler counter leaves its own reset during it, so lock comes with the second window,
-about 520 cycles after reset release with the window register at its reset value.
+injection comes on with the band and pulse registers, whose overrides (band bit 7 and ctrl bit 5) should be set.
+The gains are the registers' own. The transistor loop bench builds the logic with these values as reset values and
+a zero bias wait, so the codes are in place from reset and injection and tracking start on the fifth reference edge
+after reset release. Lock then waits for a tracking window whose count matches. The first window after reset reads
+a few counts short, because the prescaler counter leaves its own reset during it, so lock comes with the second
+window, about 520 cycles after reset release with the window register at its reset value.
 
 Co-simulation in ngspice
 ------------------------
@@ -401,9 +419,9 @@ the declaration order, and the first node of each port in the instance line is i
      - rst_n ref_clk pre_clk ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
    * - ``therm_in[31:0]``
      - th31 th30 ... th1 th0
-   * - ``control_out[23:0]``
-     - lol lock bias_en pre_en inj_en width3 width2 width1 width0 sel2 sel1 sel0 fine5 fine4 fine3 fine2
-       fine1 fine0 fine_half coarse4 coarse3 coarse2 coarse1 coarse0
+   * - ``control_out[24:0]``
+     - lol lock bias_en pre_en inj_en width4 width3 width2 width1 width0 sel2 sel1 sel0 fine5 fine4 fine3
+       fine2 fine1 fine0 fine_half coarse4 coarse3 coarse2 coarse1 coarse0
 
 ``model/jolic/cosim.py`` compiles the wrapper with the presets as ``-D`` defines (``compile_logic`` or ``build``
 from a calibration's presets) and returns the bridge lines. Inputs and code outputs, ``fine_half`` included, use
@@ -432,11 +450,11 @@ eight sampled taps. The prescaler toggles every 16 ring cycles. The testbench dr
 period after the edge it measured, so the logic samples it on the next edge, as it samples the TDC's own register.
 
 Each corner's plant is a JSON file in ``tests/cases/``, written by ``scripts/plant_cases.py``, and holds a lock
-point and a beta for each of the 16 pulse codes. The bands come from the oscillator bench at that corner. The
-phase response, the pulses and the TDC are assumed for now. The response is a sine with slope beta at its lock
-point. The low two code bits pick a pulse of 45 to 195 ps in 50 ps steps, with beta from 0.35 to 0.6, and the
-high two a start delay in 110 ps steps, so the lock point rises from 172 to 578 ps after the reference pin at
-typical, by 25 ps a code and 35 ps where the delay steps. The TDC has a 12.3 ps LSB and an 8.0 ps zero at
+point and a beta for each of the 32 width codes. The plant refuses a file with any other set of codes. The bands
+come from the oscillator bench at that corner. The phase response, the pulses and the TDC are assumed for now. The
+response is a sine with slope beta at its lock point. The low two code bits pick a pulse of 45, 73, 104 or 138 ps,
+with beta from 0.35 to 0.6, and the high three a binary start delay in 62 ps steps, so the lock point rises from
+172 to 653 ps after the reference pin at typical, by 14 to 17 ps a code. The TDC has a 12.3 ps LSB and an 8.0 ps zero at
 typical, and every assumed time is scaled with the LSB of 15 and 10 ps at the slow and fast corners. The vernier
 wraps 190, 280 and 100 ps past code 0 at tt, slow and fast. Each file's ``source`` key says which figures were
 measured and which were assumed. The same script takes the plants that the model bench measures, with
@@ -478,6 +496,13 @@ and the model's tracking bandwidth with the gains in use must lie between 100 an
      - beta 0.01 in x8 at 100 MHz, a lock range of about 2 ps a period, far below the drift that the searches
        leave. Lock must never rise, and injection must go off 4096 to 4100 cycles after it came on, with the
        sequence back at the band search. The case checks two such attempts
+   * - ``trim_nearest``
+     - calibrations in x8 at 100, 87.5, 75, 62.5 and 50 MHz, each after a calibrate write, on the corner's plant
+       and then again with a vernier step a quarter of the corner's. From the codes each trim held, the settled
+       residue of every width code is worked out on the plant. The select and trim must reach a zero of it, and
+       the trim must end on a code beside that zero, within half the step between the two codes plus half a
+       vernier step. On the corner's plant a vernier step is about as large as a trim step, so the residue
+       there often can't tell the nearer of two codes, and the finer vernier makes the case see the difference
 
 Results on the plants of ``tests/cases/``:
 

@@ -7,7 +7,7 @@
 module jolic_ctrl #(
     parameter logic [7:0] CTRL_RESET      = 8'h02,
     parameter logic [7:0] BAND_RESET      = 8'h10,
-    parameter logic [7:0] PULSE_RESET     = 8'h48,
+    parameter logic [7:0] PULSE_RESET     = 8'h90,
     parameter logic [7:0] THRESHOLD_RESET = 8'd4,
     parameter logic [7:0] WINDOW_RESET    = 8'd8,
     parameter logic [7:0] FINE_RESET      = 8'd32,
@@ -29,7 +29,7 @@ module jolic_ctrl #(
     output logic [5:0]  fine,
     output logic        fine_half,
     output logic [2:0]  sel,
-    output logic [3:0]  width,
+    output logic [4:0]  width,
     output logic        inj_en,
     output logic        pre_en,
     output logic        bias_en,
@@ -110,7 +110,7 @@ module jolic_ctrl #(
     logic [4:0] band_register;
     logic       pulse_override;
     logic [2:0] sel_register;
-    logic [3:0] width_register;
+    logic [4:0] width_register;
     logic [4:0] threshold;
     logic [3:0] window;
     logic [5:0] preset_fine;

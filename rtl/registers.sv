@@ -5,7 +5,7 @@
 module registers #(
     parameter logic [7:0] CTRL_RESET      = 8'h02,
     parameter logic [7:0] BAND_RESET      = 8'h10,
-    parameter logic [7:0] PULSE_RESET     = 8'h48,
+    parameter logic [7:0] PULSE_RESET     = 8'h90,
     parameter logic [7:0] THRESHOLD_RESET = 8'd4,
     parameter logic [7:0] WINDOW_RESET    = 8'd8,
     parameter logic [7:0] FINE_RESET      = 8'd32,
@@ -29,7 +29,7 @@ module registers #(
     output logic [4:0] band,
     output logic       pulse_override,
     output logic [2:0] sel,
-    output logic [3:0] width,
+    output logic [4:0] width,
     output logic [4:0] threshold,
     output logic [3:0] window,
     output logic [5:0] preset_fine,
@@ -48,7 +48,7 @@ module registers #(
     input  logic [5:0] fine_used,
     input  logic       fine_half_used,
     input  logic [2:0] sel_used,
-    input  logic [3:0] width_used,
+    input  logic [4:0] width_used,
     input  logic       bubble_seen,
     input  logic [5:0] tdc_code,
     input  logic [7:0] fraction_used,
@@ -82,13 +82,13 @@ module registers #(
             mode <= CTRL_RESET[0];
             enable <= CTRL_RESET[1];
             preset <= CTRL_RESET[4];
+            pulse_override <= CTRL_RESET[5];
             start <= 1'b0;
             relock <= 1'b0;
             band_override <= BAND_RESET[7];
             band <= BAND_RESET[4:0];
-            pulse_override <= PULSE_RESET[7];
-            sel <= PULSE_RESET[6:4];
-            width <= PULSE_RESET[3:0];
+            sel <= PULSE_RESET[7:5];
+            width <= PULSE_RESET[4:0];
             threshold <= THRESHOLD_RESET[4:0];
             window <= WINDOW_RESET[3:0];
             preset_fine <= FINE_RESET[5:0];
@@ -107,15 +107,15 @@ module registers #(
                         start <= wdata[2];
                         relock <= wdata[3] || (wdata[0] != mode);
                         preset <= wdata[4];
+                        pulse_override <= wdata[5];
                     end
                     BAND: begin
                         band_override <= wdata[7];
                         band <= wdata[4:0];
                     end
                     PULSE: begin
-                        pulse_override <= wdata[7];
-                        sel <= wdata[6:4];
-                        width <= wdata[3:0];
+                        sel <= wdata[7:5];
+                        width <= wdata[4:0];
                     end
                     LOCK_THRESHOLD: threshold <= wdata[4:0];
                     WINDOW: window <= wdata[3:0];
@@ -133,15 +133,15 @@ module registers #(
     // Read back
     always_comb
         case (addr)
-            CTRL: rdata = {3'b000, preset, 2'b00, enable, mode};
+            CTRL: rdata = {2'b00, pulse_override, preset, 2'b00, enable, mode};
             BAND: rdata = {band_override, 2'b00, band};
-            PULSE: rdata = {pulse_override, sel, width};
+            PULSE: rdata = {sel, width};
             LOCK_THRESHOLD: rdata = {3'b000, threshold};
             WINDOW: rdata = {4'b0000, window};
             STATUS: rdata = {lock, lol, cal_done, cal_fail, state};
             COARSE_USED: rdata = {3'b000, coarse_used};
             FINE_USED: rdata = {1'b0, fine_half_used, fine_used};
-            PULSE_USED: rdata = {1'b0, sel_used, width_used};
+            PULSE_USED: rdata = {sel_used, width_used};
             FINE_PRESET: rdata = {2'b00, preset_fine};
             FRACTION_PRESET: rdata = preset_fraction;
             KP: rdata = kp_register;

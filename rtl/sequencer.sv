@@ -3,10 +3,11 @@
 // After the bias settles, the band and the top three fine bits are searched by counting the
 // prescaler against the reference, then all six fine bits on the drift of the sampled phase, with
 // injection off. Injection then comes on, the select is moved onto the lock window, the width is
-// trimmed to a zero residue, and a step of the fine code measures the loop gain that scales the
-// tracking filter before tracking takes over. A mode change or a loss of lock holds the
-// codes and counts until the count matches again, and only a rail, a missed first lock or 64 failed
-// counts restart the searches. The preset bit skips the searches and tracks from the preset codes.
+// trimmed to the code whose residue lies nearest zero, and a step of the fine code measures the loop
+// gain that scales the tracking filter before tracking takes over. A mode change or a loss of lock
+// holds the codes and counts until the count matches again, and only a rail, a missed first lock or
+// 64 failed counts restart the searches. The preset bit skips the searches and tracks from the preset
+// codes.
 module sequencer #(
     parameter int BIAS_CYCLES = 200
 ) (
@@ -22,7 +23,7 @@ module sequencer #(
     input  logic        [4:0]  band_register,
     input  logic               pulse_override,
     input  logic        [2:0]  sel_register,
-    input  logic        [3:0]  width_register,
+    input  logic        [4:0]  width_register,
     input  logic        [3:0]  window,
     input  logic        [5:0]  preset_fine,
     input  logic        [7:0]  preset_fraction,
@@ -39,7 +40,7 @@ module sequencer #(
     output logic        [3:0]  state,
     output logic        [4:0]  coarse,
     output logic        [2:0]  sel,
-    output logic        [3:0]  width,
+    output logic        [4:0]  width,
     output logic               load,
     output logic        [5:0]  load_code,
     output logic        [11:0] load_fraction,
@@ -87,7 +88,8 @@ module sequencer #(
     localparam logic [7:0]  BIAS_LAST = 8'(BIAS_CYCLES > 0 ? BIAS_CYCLES - 1 : 0);
     localparam logic [7:0]  SETTLE_LAST = 8'd7;
     localparam logic [7:0]  INJECT_LAST = 8'd47;
-    localparam logic [7:0]  TRIM_SETTLE_LAST = 8'd39;
+    localparam logic [7:0]  TRIM_SETTLE_LAST = 8'd23;
+    localparam logic [7:0]  GAIN_SETTLE_LAST = 8'd39;
     localparam logic [7:0]  DRIFT_LAST = 8'd31;
     localparam logic [7:0]  AVERAGE_LAST = 8'd7;
     localparam logic [7:0]  GAIN_SUM_LAST = 8'd15;
@@ -122,7 +124,11 @@ module sequencer #(
     logic [4:0]  measurements;
     logic        band_retry;
     logic [2:0]  sel_cal;
-    logic [3:0]  width_cal;
+    logic [4:0]  width_cal;
+    logic        trim_nearest;
+    logic        trim_retried;
+    logic [4:0]  trial_code;
+    logic signed [9:0] trial_sum;
     logic [1:0]  select_tries;
     logic [6:0]  relock_tries;
     logic [1:0]  relock_steps;
@@ -211,7 +217,13 @@ module sequencer #(
     logic [1:0]  sign;
     logic        flipped;
     logic [2:0]  next_step;
-    logic [3:0]  width_kept;
+    logic [4:0]  width_kept;
+    logic [9:0]  trial_size;
+    logic [9:0]  neighbour_size;
+    logic        take_neighbour;
+    logic [4:0]  nearest_code;
+    logic signed [9:0] nearest_sum;
+    logic        railed;
     logic        rail_slow;
     logic        band_fail;
     logic [4:0]  band_next;
@@ -241,7 +253,18 @@ module sequencer #(
         flipped = (last_sign != 2'b00) && (sign != last_sign);
         next_step = flipped ? fine_step >> 1 : fine_step;
 
-        width_kept = (residue_sum > 10'sd0) ? width_cal & ~(4'd1 << bit_index) : width_cal;
+        width_kept = (residue_sum > 10'sd0) ? width_cal & ~(5'd1 << bit_index) : width_cal;
+
+        // Nearest code
+        // A tie keeps the lower code, which is the one the successive approximation found.
+        trial_size = (trial_sum < 10'sd0) ? 10'(-trial_sum) : 10'(trial_sum);
+        neighbour_size = (residue_sum < 10'sd0) ? 10'(-residue_sum) : 10'(residue_sum);
+        take_neighbour = (trial_sum > 10'sd0) ? neighbour_size <= trial_size : neighbour_size < trial_size;
+
+        // Trim out of reach
+        nearest_code = trim_nearest ? (take_neighbour ? width_cal : trial_code) : width_cal;
+        nearest_sum = (trim_nearest && !take_neighbour) ? trial_sum : residue_sum;
+        railed = (nearest_code == 5'd0 && nearest_sum > 10'sd0) || (nearest_code == 5'd31 && nearest_sum < 10'sd0);
 
         rail_slow = (state_q == VERIFY) ? !at_or_above : slow;
         band_fail = band_retry || band_override || (rail_slow && coarse == 5'd0)
@@ -317,7 +340,11 @@ module sequencer #(
             measurements <= '0;
             band_retry <= 1'b0;
             sel_cal <= 3'd4;
-            width_cal <= 4'd8;
+            width_cal <= 5'd16;
+            trim_nearest <= 1'b0;
+            trim_retried <= 1'b0;
+            trial_code <= '0;
+            trial_sum <= '0;
             select_tries <= '0;
             relock_tries <= '0;
             relock_steps <= '0;
@@ -505,11 +532,14 @@ module sequencer #(
                                     end
 
                                     // A drift search can settle on an alias at another multiple, so the
-                                    // count must agree before injection comes on.
+                                    // count must agree before injection comes on. The width then goes to
+                                    // its middle code, so the select centres the trim's range and the
+                                    // trim's first trial needs no settling.
                                     VERIFY:
                                         if (error_measured <= 13'd1) begin
                                             state_q <= INJECT;
                                             frequency_checked <= 1'b1;
+                                            width_cal <= 5'b10000;
                                         end
                                         else if (band_fail)
                                             state_q <= FAIL;
@@ -630,6 +660,7 @@ module sequencer #(
                             timer <= '0;
                             step <= SETTLE;
                             select_tries <= '0;
+                            trim_retried <= 1'b0;
                             gain_phase <= '0;
                             if (relocking) begin
                                 state_q <= TRACK;
@@ -649,9 +680,10 @@ module sequencer #(
                             timer <= '0;
                             if (in_window || select_tries == 2'd2) begin
                                 state_q <= TRIM;
-                                step <= SETTLE;
-                                bit_index <= 3'd3;
-                                width_cal <= 4'b1000;
+                                step <= MEASURE;
+                                residue_sum <= '0;
+                                bit_index <= 3'd4;
+                                trim_nearest <= 1'b0;
                             end else begin
                                 sel_cal <= sel_cal + 3'(sector);
                                 select_tries <= select_tries + 2'd1;
@@ -660,8 +692,14 @@ module sequencer #(
                             timer <= timer + 8'd1;
 
                     // Width search on the residue with the fine code held
-                    // We take a wider pulse to move the lock point later, so a late phase 0 clears
-                    // the trial bit. The pulse bench's response curves must keep that sign.
+                    // A higher code moves the lock point later, so a late phase 0 clears the trial
+                    // bit. The pulse bench's trim curve must keep that sign. The last trial has
+                    // measured one of the two codes around the zero, so only the other one is
+                    // measured again, and we keep the code whose residue lies nearer zero. The select
+                    // leaves phase 0 anywhere within T/8 of the zero, which at 400 MHz lies beyond
+                    // the reach of the trim from mid code, so a trim that ends on an end code with
+                    // phase 0 still off that way steps the select once and runs again. Every later
+                    // trial settles for 24 pulses, which leaves under 0.7^24 of its step at beta 0.3.
                     TRIM:
                         case (step)
                             SETTLE:
@@ -683,11 +721,24 @@ module sequencer #(
 
                             DECIDE: begin
                                 step <= SETTLE;
-                                if (bit_index != 3'd0) begin
+                                if (!trim_nearest && bit_index != 3'd0) begin
                                     bit_index <= bit_index - 3'd1;
-                                    width_cal <= width_kept | (4'd1 << (bit_index - 3'd1));
+                                    width_cal <= width_kept | (5'd1 << (bit_index - 3'd1));
+                                end else if (!trim_nearest && !(residue_sum <= 10'sd0 && width_cal == 5'd31)) begin
+                                    trim_nearest <= 1'b1;
+                                    trial_code <= width_cal;
+                                    trial_sum <= residue_sum;
+                                    width_cal <= (residue_sum > 10'sd0) ? width_kept : width_cal + 5'd1;
+                                end else if (railed && !trim_retried) begin
+                                    // Off the end of the trim: one T/8 step of the select, and the trim again
+                                    state_q <= SELECT;
+                                    timer <= '0;
+                                    select_tries <= 2'd2;
+                                    trim_retried <= 1'b1;
+                                    width_cal <= 5'b10000;
+                                    sel_cal <= (nearest_code == 5'd0) ? sel_cal + 3'd1 : sel_cal - 3'd1;
                                 end else begin
-                                    width_cal <= width_kept;
+                                    width_cal <= nearest_code;
                                     state_q <= GAIN;
                                     gain_phase <= '0;
                                 end
@@ -708,7 +759,7 @@ module sequencer #(
                                     state_q <= TRACK;
                                     count_start <= 1'b1;
                                     cal_done <= 1'b1;
-                                end else if (gain_phase != 2'd2 && timer == TRIM_SETTLE_LAST) begin
+                                end else if (gain_phase != 2'd2 && timer == GAIN_SETTLE_LAST) begin
                                     timer <= '0;
                                     step <= MEASURE;
                                     residue_sum <= '0;

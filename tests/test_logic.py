@@ -20,7 +20,7 @@ CASES_FOLDER = ROOT / "tests" / "cases"
 
 sys.path.insert(0, str(ROOT / "model"))
 from jolic import cosim  # noqa: E402
-from jolic.plant import ChipPlant, PlantError, Ring  # noqa: E402
+from jolic.plant import WIDTHS, ChipPlant, PlantError, Ring  # noqa: E402
 
 CASES = {
     "frequency_check_test": [
@@ -188,6 +188,16 @@ def test_plant_garbled_or_incomplete_fails(tmp_path):
     assert math.isfinite(ChipPlant.from_dict(json.loads((CASES_FOLDER / "plant_tt.json").read_text())).tdc_lsb)
 
 
+def test_plant_needs_every_width_code():
+    data = json.loads((CASES_FOLDER / "plant_tt.json").read_text())
+    assert sorted(map(int, data["injection"]["lock_s"])) == list(range(WIDTHS))
+    for name in ("shift_s", "lock_s", "beta"):
+        short = json.loads(json.dumps(data))
+        short["injection"][name] = {key: value for key, value in short["injection"][name].items() if int(key) < 16}
+        with pytest.raises(PlantError, match=f"{name} holds 16 width codes, not the {WIDTHS}"):
+            ChipPlant.from_dict(short)
+
+
 # Co-simulation wrapper
 
 
@@ -213,4 +223,6 @@ def test_cosim_vectors_follow_the_wrapper(tmp_path):
         assert renamed == listed, f"{port}: the wrapper packs {renamed}"
     assert len(cosim.THERM_IN) <= cosim.PORT_BITS
     assert "fine_half" in cosim.node_names().values()
-    assert cosim.compile_logic(tmp_path, band=10, fine=27, fraction=0.5).is_file()
+    assert cosim.compile_logic(tmp_path, band=10, fine=27, fraction=0.5, width=31).is_file()
+    with pytest.raises(ValueError):
+        cosim.compile_logic(tmp_path, band=10, fine=27, width=32)

@@ -9,7 +9,7 @@ module jolic_ctrl_bench (
     input  logic [3:0]  reg_addr,
     input  logic [7:0]  reg_wdata,
     input  logic [39:0] tdc,
-    output logic [31:0] outputs
+    output logic [32:0] outputs
 );
 
     logic [7:0] reg_rdata;
@@ -17,7 +17,7 @@ module jolic_ctrl_bench (
     logic [5:0] fine;
     logic       fine_half;
     logic [2:0] sel;
-    logic [3:0] width;
+    logic [4:0] width;
     logic       inj_en;
     logic       pre_en;
     logic       bias_en;

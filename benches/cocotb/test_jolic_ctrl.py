@@ -17,12 +17,12 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
 
 from jolic.model import LoopFilter, Plant, tracking_bandwidth  # noqa: E402
-from jolic.plant import ChipPlant, Ring  # noqa: E402
+from jolic.plant import WIDTHS, ChipPlant, Ring  # noqa: E402
 
 # Fields of the bench's output word as (lowest bit, width)
-FIELDS = {"coarse": (0, 5), "fine_half": (5, 1), "fine": (6, 6), "sel": (12, 3), "width": (15, 4),
-          "inj_en": (19, 1), "pre_en": (20, 1), "bias_en": (21, 1), "lol": (22, 1), "lock": (23, 1),
-          "reg_rdata": (24, 8)}
+FIELDS = {"coarse": (0, 5), "fine_half": (5, 1), "fine": (6, 6), "sel": (12, 3), "width": (15, 5),
+          "inj_en": (20, 1), "pre_en": (21, 1), "bias_en": (22, 1), "lol": (23, 1), "lock": (24, 1),
+          "reg_rdata": (25, 8)}
 
 # Registers and states
 CTRL = 0
@@ -32,6 +32,8 @@ KP_RESET = 0x87
 KI_RESET = 0x88
 COARSE = 2
 DRIFT = 5
+TRIM = 8
+GAIN = 14
 FAIL = 15
 
 # Limits
@@ -50,6 +52,9 @@ SETTLED_WINDOW = 1 / 8
 WEAK_BETA = 0.3
 STRONG_BETA = 0.7
 FEEBLE_BETA = 0.01
+TRIM_REFERENCES_MHZ = (100.0, 87.5, 75.0, 62.5, 50.0)
+FINER_VERNIER = 4
+SETTLE_PULSES = 300
 
 # Every case runs at every corner, with its start phase drawn from a seed of its own
 CASES = [
@@ -58,7 +63,7 @@ CASES = [
     "band_edge_low", "band_edge_high", "band_middle",
     "weak_injection", "strong_injection",
     "outside_20mhz", "outside_120mhz", "outside_200mhz",
-    "phase_step", "frequency_step", "reset_in_search", "first_lock_timeout",
+    "phase_step", "frequency_step", "reset_in_search", "first_lock_timeout", "trim_nearest",
 ]
 
 # A file named by JOLIC_TRACE gets one line a reference cycle, for debugging a case
@@ -109,6 +114,8 @@ class Bench:
         self.status = 0
         self.read_value = None
         self.lock_seen = False
+        self.trim_codes = None
+        self.trims = []
 
     # Decoded outputs of the last read
     def field(self, name):
@@ -204,7 +211,9 @@ class Bench:
         if reset:
             check(not self.inj_en, f"inj_en high in reset at cycle {self.cycle}")
         if self.bus == STATUS:
+            state = self.state
             self.status = self.field("reg_rdata")
+            self.watch_trim(state)
         elif self.bus == self.reading:
             self.read_value = self.field("reg_rdata")
             self.reading = None
@@ -269,6 +278,14 @@ class Bench:
     def reset(self, cycles):
         self.reset_cycles = cycles
         self.release = None
+
+    def watch_trim(self, before):
+        """Codes held through each trim, and the width it ends on as the gain step starts."""
+        if self.state == TRIM:
+            self.trim_codes = {"band": self.coarse, "fine": self.fine, "sel": self.field("sel")}
+        elif before == TRIM and self.state == GAIN and self.trim_codes is not None:
+            self.trims.append(dict(self.trim_codes, width=self.field("width"), period=self.period))
+            self.trim_codes = None
 
     def since_release(self):
         return self.cycle - self.release
@@ -352,6 +369,42 @@ async def cold_start(bench, mode, figures, limit_us=None):
     if limit_us is not None:
         check(figures["cold_start_us"] <= limit_us,
               f"cold start took {figures['cold_start_us']:.1f} us, limit {limit_us:.0f} us")
+
+
+def settled_errors(plant, trim, multiple):
+    """Error that the TDC reads, less its zero, once the pulses of each width code have settled with the
+    held codes of a trim."""
+    period = plant.ring_period(trim["band"], trim["fine"])
+    drift = multiple * period - trim["period"] * 1e-12
+    errors = []
+    for width in range(WIDTHS):
+        error = plant.lock_point(trim["sel"], width, period)
+        for _ in range(SETTLE_PULSES):
+            error += plant.pulse_shift(error, trim["sel"], width, period) + drift
+            error -= period * math.floor(error / period + 0.5)
+        errors.append(error - plant.tdc_zero - period * math.floor((error - plant.tdc_zero) / period + 0.5))
+    return errors
+
+
+def judge_trim(plant, trim, multiple, figures):
+    """The select and trim together must reach a zero of the settled residue, and the trim must end
+    next to it, within half a step. The residue resolves the error to one vernier step, so half of
+    that is allowed on top."""
+    errors = settled_errors(plant, trim, multiple)
+    code = trim["width"]
+    figures.update(width=code, sel=trim["sel"], miss_ps=errors[code] * 1e12)
+    crossings = [low for low in range(WIDTHS - 1) if errors[low] <= 0 < errors[low + 1]]
+    check(crossings, f"the residue has no zero over the {WIDTHS} codes at select {trim['sel']} "
+                     f"({errors[0] * 1e12:.1f} to {errors[-1] * 1e12:.1f} ps), trim took code {code}")
+    beside = [low for low in crossings if code in (low, low + 1)]
+    check(beside, f"trim took code {code}, not next to a zero of the residue (zeros after codes {crossings})")
+    low = beside[0]
+    step = errors[low + 1] - errors[low]
+    figures["step_ps"] = step * 1e12
+    check(abs(errors[code]) <= step / 2 + plant.tdc_lsb / 2,
+          f"trim took code {code}, {errors[code] * 1e12:.1f} ps off the zero, against a step of "
+          f"{step * 1e12:.1f} ps from code {low} ({errors[low] * 1e12:.1f} ps) to {low + 1} "
+          f"({errors[low + 1] * 1e12:.1f} ps) and a vernier step of {plant.tdc_lsb * 1e12:.1f} ps")
 
 
 # Cases
@@ -443,6 +496,29 @@ async def case_frequency_step(bench, figures):
     await hold_lock(bench, HOLD_CYCLES, figures, lol=True)
 
 
+async def case_trim_nearest(bench, figures):
+    """A calibration at each of several x8 references from 800 down to 400 MHz, each trim judged
+    against the settled residue of every width code at the codes it held. On the corner's plant a
+    vernier step is about as large as a trim step, so the references are then calibrated again with a
+    vernier four times finer, where the nearer of two codes shows."""
+    await bench.start()
+    trims = []
+    for plant in (bench.plant, with_vernier(bench.plant, bench.plant.tdc_lsb / FINER_VERNIER)):
+        bench.plant = bench.ring.plant = plant
+        for reference in TRIM_REFERENCES_MHZ:
+            if trims:
+                bench.period = reference_period_ps(reference * 1e6)
+                bench.write(CTRL, 0x06)
+            count = len(bench.trims)
+            done = await bench.run(COLD_START_CYCLES + 8, until=lambda b: len(b.trims) > count or b.cal_fail)
+            check(done and not bench.cal_fail,
+                  f"no trim at {reference:g} MHz (state {bench.state}, band {bench.coarse})")
+            judged = {"reference_mhz": reference, "lsb_ps": plant.tdc_lsb * 1e12}
+            trims.append(judged)
+            figures["trims"] = trims
+            judge_trim(plant, bench.trims[-1], 8, judged)
+
+
 def wrap_error(bench):
     period = bench.ring.period
     error = bench.error() - bench.plant.tdc_zero
@@ -504,11 +580,16 @@ def case_setup(name, plant):
              "cold_x16_50mhz": (50e6, 1), "relock_reference_first": (100e6, 0), "relock_write_first": (100e6, 0),
              "outside_20mhz": (20e6, 0), "outside_120mhz": (120e6, 0), "outside_200mhz": (200e6, 0),
              "phase_step": (100e6, 0), "frequency_step": (100e6, 0), "reset_in_search": (100e6, 0),
-             "first_lock_timeout": (100e6, 0),
+             "first_lock_timeout": (100e6, 0), "trim_nearest": (TRIM_REFERENCES_MHZ[0] * 1e6, 0),
              "weak_injection": (100e6, 0), "strong_injection": (25e6, 1)}
     if name in fixed:
         return fixed[name]
     return band_targets(plant)[name] / 8, 0
+
+
+def with_vernier(plant, lsb):
+    """The plant with another vernier step."""
+    return dataclasses.replace(plant, tdc_lsb=lsb)
 
 
 def with_beta(plant, beta):
@@ -551,6 +632,8 @@ async def run_case(dut, name):
             await case_reset_in_search(bench, figures)
         elif name == "first_lock_timeout":
             await case_first_lock_timeout(bench, figures)
+        elif name == "trim_nearest":
+            await case_trim_nearest(bench, figures)
         else:
             raise CaseFailure(f"no case named {name}")
         outcome["passed"] = True

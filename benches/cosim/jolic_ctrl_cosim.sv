@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 
 // The ivlng shim carries each port in one 32-bit word and garbles wider ones, so the 43 input bits
-// come in two vectors and the 24 output bits fit in one. Icarus keeps the declaration order, and the
+// come in two vectors and the 25 output bits fit in one. Icarus keeps the declaration order, and the
 // first SPICE node of each port is its MSB. The register port is tied off, since the presets arrive
 // as register reset values.
 
@@ -25,7 +25,7 @@
 `define JOLIC_SEL 4
 `endif
 `ifndef JOLIC_WIDTH
-`define JOLIC_WIDTH 8
+`define JOLIC_WIDTH 16
 `endif
 `ifndef JOLIC_KP
 `define JOLIC_KP 8'h87
@@ -46,13 +46,13 @@
 module jolic_ctrl_cosim (
     input  logic [10:0] control_in,
     input  logic [31:0] therm_in,
-    output logic [23:0] control_out
+    output logic [24:0] control_out
 );
 
     localparam logic       PRESET = 1'(`JOLIC_PRESET);
-    localparam logic [7:0] CTRL = {3'b000, PRESET, 2'b00, 1'b1, 1'(`JOLIC_MODE)};
+    localparam logic [7:0] CTRL = {2'b00, PRESET, PRESET, 2'b00, 1'b1, 1'(`JOLIC_MODE)};
     localparam logic [7:0] BAND = {PRESET, 2'b00, 5'(`JOLIC_BAND)};
-    localparam logic [7:0] PULSE = {PRESET, 3'(`JOLIC_SEL), 4'(`JOLIC_WIDTH)};
+    localparam logic [7:0] PULSE = {3'(`JOLIC_SEL), 5'(`JOLIC_WIDTH)};
 
     logic       rst_n;
     logic       ref_clk;
@@ -62,7 +62,7 @@ module jolic_ctrl_cosim (
     logic [5:0] fine;
     logic       fine_half;
     logic [2:0] sel;
-    logic [3:0] width;
+    logic [4:0] width;
     logic       inj_en;
     logic       pre_en;
     logic       bias_en;

@@ -13,7 +13,7 @@ CONTROL_IN = ["rst_n", "ref_clk", "pre_clk"] + [f"ph{k}" for k in range(7, -1, -
 THERM_IN = [f"th{k}" for k in range(31, -1, -1)]
 INPUTS = CONTROL_IN + THERM_IN
 OUTPUTS = (["lol", "lock", "bias_en", "pre_en", "inj_en"]
-           + [f"width{k}" for k in range(3, -1, -1)]
+           + [f"width{k}" for k in range(4, -1, -1)]
            + [f"sel{k}" for k in range(2, -1, -1)]
            + [f"fine{k}" for k in range(5, -1, -1)]
            + ["fine_half"]
@@ -32,7 +32,7 @@ def _register(value, low, high, name):
     return int(value)
 
 
-def compile_logic(folder, band, fine, fraction=0.0, sel=4, width=8, mode=0, kp=0x87, ki=0x88,
+def compile_logic(folder, band, fine, fraction=0.0, sel=4, width=16, mode=0, kp=0x87, ki=0x88,
                   threshold=4, window=8, preset=True, bias_cycles=0):
     """Build the wrapper and RTL into folder/jolic_ctrl.vvp and return its path.
 
@@ -50,7 +50,7 @@ def compile_logic(folder, band, fine, fraction=0.0, sel=4, width=8, mode=0, kp=0
         "JOLIC_FINE": _register(fine, 0, 63, "fine"),
         "JOLIC_FRACTION": min(int(round(fraction * 256)), 255),
         "JOLIC_SEL": _register(sel, 0, 7, "sel"),
-        "JOLIC_WIDTH": _register(width, 0, 15, "width"),
+        "JOLIC_WIDTH": _register(width, 0, 31, "width"),
         "JOLIC_KP": _register(kp, 0, 255, "kp"),
         "JOLIC_KI": _register(ki, 0, 255, "ki"),
         "JOLIC_THRESHOLD": _register(threshold, 0, 31, "threshold"),

@@ -20,14 +20,14 @@ The plant is read from a JSON file, one a corner. Times are in seconds and frequ
       "buffer_delay_s": delay of the phase buffers under a pulse train, ring to phase pin
     }
 
-Widths are the keys "0" to "15". The fine code is taken in fine steps with its half step,
-fine + fine_half / 2, and 1/f is linear in it between the band's ends at fine 0 and 63. The error e
-is the time from the reference pin's edge to the nearest phase 0 edge at its pin, so a positive e is
-a late phase 0 and a slow ring. Each reference period the ring drifts by D = N (T_ring - T_ref / N),
-and a pulse moves the error by the tabulated response, e' = e + PRC(e - lock(sel, width)), where
-lock(sel, width) = lock_s + buffer_delay_s - sel T / 8. The response wraps over the period and
-scales with the ring period, while the lock point is a time from the reference. The TDC reads the
-error before the pulse.
+Width codes are the keys "0" to "31", and a file with any other set is refused. The fine code is
+taken in fine steps with its half step, fine + fine_half / 2, and 1/f is linear in it between the
+band's ends at fine 0 and 63. The error e is the time from the reference pin's edge to the nearest
+phase 0 edge at its pin, so a positive e is a late phase 0 and a slow ring. Each reference period
+the ring drifts by D = N (T_ring - T_ref / N), and a pulse moves the error by the tabulated
+response, e' = e + PRC(e - lock(sel, width)), where lock(sel, width) = lock_s + buffer_delay_s - sel
+T / 8. The response wraps over the period and scales with the ring period, while the lock point is a
+time from the reference. The TDC reads the error before the pulse.
 """
 
 import json
@@ -39,7 +39,7 @@ import numpy as np
 
 from .model import TDC_WRAP
 
-WIDTHS = 16
+WIDTHS = 32
 BANDS = 32
 FINE_TOP = 63
 PRESCALE = 32
@@ -89,6 +89,12 @@ class ChipPlant:
             phase = np.asarray(injection["phase"], dtype=float)
             if len(phase) < 8 or np.any(np.diff(phase) <= 0) or phase[-1] - phase[0] >= 1.0:
                 raise PlantError("injection phase must rise over less than one period, 8 points or more")
+            expected = {str(width) for width in range(WIDTHS)}
+            for name in ("shift_s", "lock_s", "beta"):
+                codes = set(injection[name])
+                if codes != expected:
+                    raise PlantError(f"injection {name} holds {len(codes)} width codes, not the {WIDTHS} "
+                                     f"codes 0 to {WIDTHS - 1}")
             shift, lock, beta = {}, {}, {}
             for width in range(WIDTHS):
                 key = str(width)

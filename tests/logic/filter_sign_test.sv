@@ -26,7 +26,7 @@ module filter_scenario #(
     logic [5:0] fine;
     logic       fine_half;
     logic [2:0] sel;
-    logic [3:0] width;
+    logic [4:0] width;
     logic       inj_en;
     logic       pre_en;
     logic       bias_en;
@@ -34,9 +34,9 @@ module filter_scenario #(
     logic       lol;
 
     jolic_ctrl #(
-        .CTRL_RESET  (8'h12),
+        .CTRL_RESET  (8'h32),
         .BAND_RESET  (8'h90),
-        .PULSE_RESET (8'hc8),
+        .PULSE_RESET (8'h90),
         .BIAS_CYCLES (0)
     ) dut (
         .ref_clk   (ref_clk),

@@ -27,7 +27,7 @@ module frequency_scenario #(
     logic [5:0] fine;
     logic       fine_half;
     logic [2:0] sel;
-    logic [3:0] width;
+    logic [4:0] width;
     logic       inj_en;
     logic       pre_en;
     logic       bias_en;
@@ -36,9 +36,9 @@ module frequency_scenario #(
     logic       pre_clk = 1'b0;
 
     jolic_ctrl #(
-        .CTRL_RESET  (8'h12),
+        .CTRL_RESET  (8'h32),
         .BAND_RESET  (8'h90),
-        .PULSE_RESET (8'hc8),
+        .PULSE_RESET (8'h90),
         .BIAS_CYCLES (0)
     ) dut (
         .ref_clk   (ref_clk),
@@ -88,7 +88,7 @@ module frequency_scenario #(
     // Monitor, sampled mid-cycle
     // We test for X and Z by reduction, since $isunknown of a concatenation reads 1 for known bits in
     // this Icarus.
-    logic [23:0] outputs;
+    logic [24:0] outputs;
 
     assign outputs = {coarse, fine, fine_half, sel, width, inj_en, pre_en, bias_en, lock, lol};
 

@@ -25,7 +25,7 @@ module reset_scenario #(
     logic [5:0]  fine;
     logic        fine_half;
     logic [2:0]  sel;
-    logic [3:0]  width;
+    logic [4:0]  width;
     logic        inj_en;
     logic        pre_en;
     logic        bias_en;
@@ -34,9 +34,9 @@ module reset_scenario #(
 
     // Default build, or the preset x8 build of the transistor loop
     jolic_ctrl #(
-        .CTRL_RESET  (PRESET ? 8'h12 : 8'h02),
+        .CTRL_RESET  (PRESET ? 8'h32 : 8'h02),
         .BAND_RESET  (PRESET ? 8'h90 : 8'h10),
-        .PULSE_RESET (PRESET ? 8'hc8 : 8'h48),
+        .PULSE_RESET (8'h90),
         .BIAS_CYCLES (PRESET ? 0 : 200)
     ) dut (
         .ref_clk   (ref_clk),
@@ -63,7 +63,7 @@ module reset_scenario #(
     // Checks
     // We test for X and Z by reduction, since $isunknown of a concatenation reads 1 for known bits in
     // this Icarus.
-    logic [31:0] outputs;
+    logic [32:0] outputs;
     int          checks = 0;
     logic        injecting = 1'b0;
     string       why = "";

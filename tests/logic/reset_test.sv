@@ -3,7 +3,7 @@
 module reset_test;
 
     localparam int CYCLES = 400;
-    localparam int WIDTH = 40;
+    localparam int WIDTH = 41;
 
     logic        ref_clk = 1'b0;
     logic        pre_clk = 1'b0;
@@ -23,7 +23,7 @@ module reset_test;
         logic [5:0] fine;
         logic       fine_half;
         logic [2:0] sel;
-        logic [3:0] width;
+        logic [4:0] width;
         logic       inj_en;
         logic       pre_en;
         logic       bias_en;
@@ -31,9 +31,9 @@ module reset_test;
         logic       lol;
 
         jolic_ctrl #(
-            .CTRL_RESET  (n == 0 ? 8'h02 : 8'h12),
+            .CTRL_RESET  (n == 0 ? 8'h02 : 8'h32),
             .BAND_RESET  (n == 0 ? 8'h10 : 8'h8a),
-            .PULSE_RESET (n == 0 ? 8'h48 : 8'hf4),
+            .PULSE_RESET (n == 0 ? 8'h90 : 8'he4),
             .FINE_RESET  (n == 0 ? 8'd32 : 8'd27),
             .FRACTION_RESET (n == 0 ? 8'd0 : 8'd128),
             .BIAS_CYCLES (n == 0 ? 200 : 0)
