@@ -200,7 +200,7 @@ off zero drift. The lock point therefore ends up off the zero by that drift over
 and tracking holds the ring detuned by beta times that offset. In the testbench's cases this is up to about one and
 a half codes in x8. Because beta differs between the four pulse widths, the same drift also makes the steps of the
 settled residue uneven. Across a start delay step they reached 36 ps against a mean of 16 ps in the testbench's
-``trim_nearest`` case at typical.
+``trim_nearest`` case at typical (see the results under Tests).
 
 The tracking gains must follow the loop gain from fine code to residue. That gain carries the fine step, the
 vernier step and beta, and beta alone spans 0.3 to 0.7 over the width codes. After the trim
@@ -439,7 +439,7 @@ from reset assertion through 400 cycles after release. The test covers the defau
 The same script then runs the self-checking cocotb testbench (``benches/cocotb/``) around the chip plant of each
 corner, the three corners side by side, and prints ``failures``, the number of failed cases. Each failed case is
 listed on a line of its own with its corner and reason. The script exits non-zero when either test cannot run. The
-whole run takes under a minute of CPU.
+whole run takes about a minute of CPU.
 
 The plant (``model/jolic/plant.py``) makes one update a reference period, as the model does. The ring's period
 comes from its band and fine code, with 1/f linear in ``fine`` + ``fine_half``/2 between the band's two ends at
@@ -504,7 +504,8 @@ and the model's tracking bandwidth with the gains in use must lie between 100 an
        vernier step. On the corner's plant a vernier step is about as large as a trim step, so the residue
        there often can't tell the nearer of two codes, and the finer vernier makes the case see the difference
 
-Results on the plants of ``tests/cases/``:
+Results on the plants of ``tests/cases/`` (model), from ``signoff sim signoff/jolic.toml logic`` on commit
+baa23b5:
 
 .. list-table::
    :header-rows: 1
@@ -515,39 +516,47 @@ Results on the plants of ``tests/cases/``:
      - slow
      - fast
    * - cold start, x8 100 MHz
-     - 32.9 us, 269 kHz
-     - 36.9 us, 290 kHz
-     - 32.5 us, 316 kHz
+     - 32.7 us, 362 kHz
+     - 36.6 us, 339 kHz
+     - 32.3 us, 370 kHz
    * - cold start, x8 50 MHz
-     - 68.1 us, 136 kHz
-     - 73.7 us, 152 kHz
-     - 71.3 us, 138 kHz
+     - 67.1 us, 183 kHz
+     - 73.3 us, 142 kHz
+     - 75.3 us, 123 kHz, second trim
    * - cold start, x16 25 MHz
-     - 111.3 us, 151 kHz
-     - 113.6 us, 120 kHz
-     - 113.0 us, 199 kHz
+     - 110.4 us, 142 kHz
+     - 112.7 us, 157 kHz
+     - 111.0 us, 144 kHz
    * - cold start, x16 50 MHz
-     - 53.0 us, 282 kHz
-     - 58.4 us, 297 kHz
-     - 52.2 us, 325 kHz
+     - 52.6 us, 245 kHz
+     - 58.0 us, 263 kHz
+     - 51.8 us, 325 kHz
    * - relock, reference first
      - 4.62 us
      - 4.62 us
      - 4.62 us
    * - relock, write first
      - 5.12 us
-     - 5.94 us, one step
-     - 5.94 us, one step
+     - 5.12 us
+     - 5.12 us
    * - weak injection
      - 319 kHz
      - 298 kHz
      - 327 kHz
    * - strong injection
-     - 135 kHz
+     - 183 kHz
      - 132 kHz
-     - 137 kHz
+     - 186 kHz, second trim
+   * - trim, largest miss against its step, corner's vernier
+     - 5.7 of 10.9 ps
+     - 21.2 of 30.2 ps
+     - 5.0 of 9.2 ps
+   * - trim, the same with a quarter of the vernier step
+     - 5.2 of 10.9 ps
+     - 7.6 of 14.8 ps
+     - 7.4 of 14.3 ps
    * - phase step
-     - lock falls, back after 313 cycles
+     - lock holds
      - lock holds
      - lock holds
    * - first-lock time-out
@@ -562,18 +571,20 @@ Results on the plants of ``tests/cases/``:
 Every other case passes at every corner. Two cases fail and stay in as listed misses. The 120 MHz target of
 960 MHz lies inside the bands at every corner (the top band reaches 1213, 982 and 1512 MHz), so the sequence finds
 it and locks there. The logic has no time reference of its own to reject an output above 800 MHz. The 20 and
-200 MHz cases lie outside every band and end in cal_fail. After a step of half a period at the slow and fast
-corners, the pulses bring phase 0 back into the lock window within about 8 cycles, before the 16 cycles that a
-loss of lock takes, so lock holds and the phase step fails there. The frequency step takes the loss-of-lock path
-at every corner.
+200 MHz cases lie outside every band and end in cal_fail. After a step of half a period, the pulses bring phase 0
+back into the lock window within 8 to 13 cycles, before the 16 cycles that a loss of lock takes, so lock holds and
+the phase step fails at every corner. The frequency step takes the loss-of-lock path at every corner. At the fast
+corner two cases at 400 MHz needed the select step and second trim, which adds 222 cycles to their cold start.
+The slow corner's largest miss on its own plant is a tie of two residues (-1 and +1 vernier steps), which keeps
+the lower code, while the finer vernier takes the code 9.0 ps on the other side.
 
 ``model/jolic/logic_run.py`` runs the testbench on any plant file. Its ``cold_start_and_relock`` returns the cold
 start in x8 at 100 MHz and the worse of the two relocks, in microseconds, for the model bench to print with the
 plant it has measured at its corner. Setting ``JOLIC_TRACE`` to a file name writes one line a reference cycle.
 
 ``tests/faults/residue_sign.patch`` is a deliberate bug for the logic fault: it inverts the residue's sign into the
-tracking filter. On a copy of the tree with the patch applied, 38 of the 54 case runs fail and the testbench
-counts 32 failures beyond the listed misses. On the clean tree only the 5 listed misses fail.
+tracking filter. On a copy of commit baa23b5 with the patch applied, 30 of the 57 case runs fail and
+``benches/logic.py`` counts 25 failures beyond the listed misses. On the clean tree only the 6 listed misses fail.
 
 ``tests/test_filter_model.py`` runs ``loop_filter`` in Icarus through ``tests/logic/loop_filter_bench.sv`` on a
 fixed-seed sequence of about 4400 cycles. The sequence holds a load and then runs with a short hold inside, for
