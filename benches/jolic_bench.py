@@ -38,6 +38,7 @@ LEAD_SPACING = 5e-9
 LOCKED_EDGES = 4
 STEP_EDGES = 5
 LOOP_STEP = 10e-12
+WIDTH_CODES = 1 << decks.VCTL_BITS["width"]
 STARTED = time.monotonic()
 
 
@@ -110,7 +111,7 @@ class Measurements:
         self.folder = corner.folder
         self.target = target
 
-    def take(self, transfer_too=True, codes_timed=range(16), whole_transfer=True, tuning_too=True):
+    def take(self, transfer_too=True, codes_timed=range(WIDTH_CODES), whole_transfer=True, tuning_too=True):
         corner = self.corner
         self.bands, self.band_fit, self.band_residual = band_scan(corner, self.folder, self.target)
         table = [(band, fine, frequency) for band, ends in self.bands.items() for fine, frequency in zip((0, 63), ends)]
@@ -329,7 +330,7 @@ def write_plant_file(measured, code, path, run_name, buffer_delay):
     phases = calibrate.wrap(shape.zero() - np.asarray(shape.phases), 1.0)
     order = np.argsort(phases)
     shifts = {}
-    for other in range(16):
+    for other in range(WIDTH_CODES):
         response = measured.responses[other % 4]
         shifts[other] = list(np.asarray(shape.shifts)[order] * measured.ratio * response.beta() / shape.beta())
     calibrate.write_plant(
@@ -337,7 +338,7 @@ def write_plant_file(measured, code, path, run_name, buffer_delay):
         {"lsb_s": measured.tdc.lsb, "zero_s": measured.tdc.zero, "stages": 32, "mid": 16},
         bench.period, (list(np.asarray(phases)[order]), shifts),
         {other: lock for other, lock in measured.curve.items()},
-        {other: measured.ratio * measured.responses[other % 4].beta() for other in range(16)},
+        {other: measured.ratio * measured.responses[other % 4].beta() for other in range(WIDTH_CODES)},
         buffer_delay,
         f"written by benches/jolic_bench.py ({run_name}) at corner {measured.corner.name}: bands fitted to a "
         f"band scan, phase response of width step {code % 4} over a whole period scaled to each width's "
@@ -547,6 +548,7 @@ def pulse_figures():
     emit("beta_max", max(betas))
     emit("trim_reach_ps", calibrate.reach(measured.curve, period) * 1e12)
     emit("trim_monotonic", int(calibrate.monotonic(measured.curve, period)))
+    emit("trim_step_ratio", calibrate.step_ratio(measured.curve, period))
     emit("cpu_s", cpu_seconds())
 
 

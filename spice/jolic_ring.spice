@@ -2,7 +2,8 @@
 
 .subckt jolic_ring ref_in ref_int phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tap0 tap1
 + tap2 tap3 tap4 tap5 tap6 tap7 coarse0 coarse1 coarse2 coarse3 coarse4 fine0 fine1 fine2 fine3
-+ fine4 fine5 fine_half sel0 sel1 sel2 width0 width1 width2 width3 inj_en bias_en vdd vddd vss
++ fine4 fine5 fine_half sel0 sel1 sel2 width0 width1 width2 width3 width4 inj_en bias_en
++ vdd vddd vss
 
 * control lines from the logic, through kit buffers on the logic's supply
 xb_coarse0 coarse0 vss vss vddd vddd coarse0_b sky130_fd_sc_hd__buf_2
@@ -24,6 +25,7 @@ xb_width0 width0 vss vss vddd vddd width0_b sky130_fd_sc_hd__buf_2
 xb_width1 width1 vss vss vddd vddd width1_b sky130_fd_sc_hd__buf_2
 xb_width2 width2 vss vss vddd vddd width2_b sky130_fd_sc_hd__buf_2
 xb_width3 width3 vss vss vddd vddd width3_b sky130_fd_sc_hd__buf_2
+xb_width4 width4 vss vss vddd vddd width4_b sky130_fd_sc_hd__buf_2
 xb_inj_en inj_en vss vss vddd vddd inj_en_b sky130_fd_sc_hd__buf_2
 xb_bias_en bias_en vss vss vddd vddd bias_en_b sky130_fd_sc_hd__buf_2
 
@@ -40,7 +42,7 @@ cw_vbn vbn vss 20f
 cw_vinj vinj vss 20f
 
 * pulse generator onto the eight injection lines
-xpulse ref_int inj_en_b width0_b width1_b width2_b width3_b sel0_b sel1_b sel2_b inj0 inj1 inj2
+xpulse ref_int inj_en_b width0_b width1_b width2_b width3_b width4_b sel0_b sel1_b sel2_b inj0 inj1 inj2
 + inj3 inj4 inj5 inj6 inj7 vdd vss pulsegen
 
 * oscillator

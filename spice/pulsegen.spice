@@ -38,7 +38,7 @@ xcut_n cut late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 xcut inj cut vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1.7 times the driver pfet current
 .ends pulsegen_line
 
-.subckt pulsegen ref_clk en w0 w1 w2 w3 s0 s1 s2 inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 vdd vss
+.subckt pulsegen ref_clk en w0 w1 w2 w3 w4 s0 s1 s2 inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 vdd vss
 
 * clock gate
 xen_na clk_n ref_clk clk_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 12 fF on ref_clk
@@ -49,15 +49,21 @@ xen_pb clk_n en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 
 cw_clk_n clk_n vss 1f
 
 * start delay
-* The top width bit delays both pulse edges by about eight width steps' worth of lock point, so
-* the lock point moves evenly over all sixteen codes and the trim reaches past T/8.
-xstart_p start_ramp clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.66 l=0.15 nf=1 ad=0.4814 as=0.4814 pd=3.9 ps=3.9  $ same pull-up as the width ramp
+* The upper three width bits delay both pulse edges in binary steps of two load units, so the
+* lock point moves evenly over all 32 codes and the trim reaches past T/8 at 400 MHz. A step is
+* worth about 3.5 width steps at slow and 5 at fast, because the width's lock-point step nearly
+* doubles from fast to slow. The long pull-up makes the delay follow the corner part of the way
+* (1.36 from fast to slow, where the width ramp's pull-up gives 1.12), and the wide switches let
+* every unit follow the ramp, which keeps the binary steps even.
+xstart_p start_ramp clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=0.5 nf=1 ad=1.682 as=1.682 pd=12.18 ps=12.18  $ 74 ps a step at tt
 xstart_n start_ramp clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ resets between edges only
 cw_start_ramp start_ramp vss 1.5f
-xsw_start2 start_ramp w2 load_start2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5  $ five units, about 108 ps
-xcap_start2 vdd load_start2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
-xsw_start3 start_ramp w3 load_start3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10  $ ten units
-xcap_start3 vdd load_start3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+xsw_start2 start_ramp w2 load_start2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2  $ four times the width ramp's switch
+xcap_start2 vdd load_start2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  $ the width ramp's unit
+xsw_start3 start_ramp w3 load_start3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=4
+xcap_start3 vdd load_start3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xsw_start4 start_ramp w4 load_start4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=8
+xcap_start4 vdd load_start4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 xclkd_p clk_d start_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ like the late edge's first stage
 xclkd_n clk_d start_ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclkb_p clk_b clk_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ taper of 2

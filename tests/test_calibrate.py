@@ -59,6 +59,29 @@ def test_a_falling_step_is_not_monotonic():
     assert not calibrate.monotonic(curve, PERIOD)
 
 
+def test_step_ratio_of_even_groups_with_a_wider_delay_step():
+    # width steps of 15 ps and a start delay of 66 ps, so the step into each group is 21 ps
+    curve = {code: (code % 4) * 15e-12 + (code // 4) * 66e-12 for code in range(32)}
+    mean = (7 * 66e-12 + 3 * 15e-12) / 31
+    assert calibrate.step_ratio(curve, PERIOD) == pytest.approx(21e-12 / mean)
+
+
+@pytest.mark.parametrize("steps", [(10e-12, 30e-12, 20e-12), (30e-12, 20e-12, 10e-12)])
+def test_step_ratio_takes_the_largest_step_wherever_it_lies(steps):
+    curve = dict(enumerate(np.cumsum((-200e-12,) + steps)))
+    assert calibrate.step_ratio(curve, PERIOD) == pytest.approx(1.5)
+
+
+def test_step_ratio_runs_across_the_period_wrap():
+    curve = {0: 600e-12, 1: -630e-12, 2: -610e-12}
+    assert calibrate.step_ratio(curve, PERIOD) == pytest.approx(1.0)
+
+
+def test_a_curve_that_runs_backwards_gives_a_negative_step_ratio():
+    assert calibrate.step_ratio({0: 0.0, 1: 20e-12, 2: 10e-12, 3: 30e-12}, PERIOD) < 0
+    assert calibrate.step_ratio({0: 30e-12, 1: 20e-12, 2: 10e-12}, PERIOD) == pytest.approx(-1.0)
+
+
 def test_response_plant_follows_its_curve():
     offsets = np.linspace(-PERIOD / 2, PERIOD / 2, 25, endpoint=False)
     shifts = -0.5 * offsets

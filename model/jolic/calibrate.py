@@ -125,6 +125,20 @@ def monotonic(curve, period):
     return bool(np.all(np.diff([values[code] for code in sorted(values)]) > 0))
 
 
+def step_ratio(curve, period):
+    """Largest step of the unwrapped curve against its mean step, for the trim's worst miss.
+
+    The figure is made negative when any step runs backwards, so that it fails an upper limit
+    however small the step.
+    """
+    values = unwrapped(curve, period)
+    steps = np.diff([values[code] for code in sorted(values)])
+    if len(steps) == 0:
+        raise ValueError("a trim curve of one code has no steps")
+    ratio = float(np.max(np.abs(steps)) / abs(np.mean(steps)))
+    return ratio if np.all(steps > 0) else -ratio
+
+
 # Model of the plant
 
 class ResponsePlant(Plant):

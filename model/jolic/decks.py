@@ -8,7 +8,7 @@ import numpy as np
 from . import measure
 from .spice import includes
 
-VCTL_BITS = {"coarse": 5, "fine": 6, "sel": 3, "width": 4}
+VCTL_BITS = {"coarse": 5, "fine": 6, "sel": 3, "width": 5}
 LANES_PER_PHASE = 4
 THRESHOLD = 0.5
 
@@ -217,7 +217,7 @@ def state_control(stop, step, raw):
 # first pulse carried the old width's charge. Every other node is held, the other code lines too,
 # because the operating point then converges without gmin stepping at the fast corner. A code
 # that a run changes switches its lines at time zero.
-STATE_SKIP = re.compile(r"^(ref_src|ref_in|(xchip\.)?(vinj|xring\.vinj|width[0-3]|xring\.width[0-3]_b|xring\.xbias\.(dac.*|pinj)))$")
+STATE_SKIP = re.compile(r"^(ref_src|ref_in|(xchip\.)?(vinj|xring\.vinj|width[0-4]|xring\.width[0-4]_b|xring\.xbias\.(dac.*|pinj)))$")
 
 
 def read_state(raw):

@@ -21,7 +21,7 @@ ZERO_SPAN = 0.04
 ZERO_STEP = 0.1
 ZERO_ROUNDS = 8
 WIDTH_STEPS = 4
-START_STEPS = 4
+START_STEPS = 8
 FIT_SPAN = 1 / 16
 SAVES = ["v(xring.p0)", "v(xring.p4)", "v(phase0)", "v(ref_in)"]
 

@@ -597,11 +597,11 @@ def path_cells_lines(corner, cells, band, fine, ring_level, rises):
     connect = {"vdd": "vdd", "vss": "vss", "en": "inj_en_b"}
     ports = cells["pulsegen"][0]
     connect[ports[0]] = "ref_int"
-    connect.update({f"w{k}": f"width{k}_b" for k in range(4)})
+    connect.update({f"w{k}": f"width{k}_b" for k in range(decks.VCTL_BITS["width"])})
     connect.update({f"s{k}": f"sel{k}_b" for k in range(3)})
     connect.update({f"inj{k}": f"inj{k}" for k in range(8)})
     lines += ["", instance(cells, "pulsegen", "xpulse", connect), "", "* control lines through kit buffers"]
-    codes = {f"width{bit}": (WIDTH_CODE >> bit) & 1 for bit in range(4)}
+    codes = {f"width{bit}": (WIDTH_CODE >> bit) & 1 for bit in range(decks.VCTL_BITS["width"])}
     codes.update({f"sel{bit}": (SELECT_CODE >> bit) & 1 for bit in range(3)})
     codes.update({"inj_en": 1, "bias_en": 1})
     codes.update({f"coarse{bit}": (band >> bit) & 1 for bit in range(5)})
