@@ -47,6 +47,7 @@ STEP_EDGES = 5
 # the logic updates its codes this long after a reference pin edge
 CODE_DELAY = 0.3e-9
 LOOP_STEP = 10e-12
+WIDTH_CODES = 1 << decks.VCTL_BITS["width"]
 STARTED = time.monotonic()
 
 
@@ -126,7 +127,7 @@ class Measurements:
         self.folder = corner.folder
         self.target = target
 
-    def take(self, tdc_points="inside", codes_timed=range(16), tuning_too=True):
+    def take(self, tdc_points="inside", codes_timed=range(WIDTH_CODES), tuning_too=True):
         """tdc_points: the TDC transfer's points, "whole" (over a period), "near" (nine around its
         zero, past both ends of its range), "inside" (five within it) or None for no transfer."""
         corner = self.corner
@@ -347,7 +348,7 @@ def write_plant_file(measured, code, path, run_name, buffer_delay):
     phases = calibrate.wrap(shape.zero() - np.asarray(shape.phases), 1.0)
     order = np.argsort(phases)
     shifts = {}
-    for other in range(16):
+    for other in range(WIDTH_CODES):
         response = measured.responses[other % 4]
         shifts[other] = list(np.asarray(shape.shifts)[order] * measured.ratio * response.beta() / shape.beta())
     calibrate.write_plant(
@@ -355,7 +356,7 @@ def write_plant_file(measured, code, path, run_name, buffer_delay):
         {"lsb_s": measured.tdc.lsb, "zero_s": measured.tdc.zero, "stages": 32, "mid": 16},
         bench.period, (list(np.asarray(phases)[order]), shifts),
         {other: lock for other, lock in measured.curve.items()},
-        {other: measured.ratio * measured.responses[other % 4].beta() for other in range(16)},
+        {other: measured.ratio * measured.responses[other % 4].beta() for other in range(WIDTH_CODES)},
         buffer_delay,
         f"written by benches/jolic_bench.py ({run_name}) at corner {measured.corner.name}: bands fitted to a "
         f"band scan, phase response of width step {code % 4} over a whole period scaled to each width's "
@@ -576,6 +577,7 @@ def trim_reach(target_mhz):
     emit("trim_reach_ps", calibrate.reach(measured.curve, period) * 1e12)
     emit("eighth_ps", period / 8 * 1e12)
     emit("trim_monotonic", int(calibrate.monotonic(measured.curve, period)))
+    emit("trim_step_ratio", calibrate.step_ratio(measured.curve, period))
     for width in range(4):
         emit(f"beta_w{width}", measured.responses[width].beta())
     with open(corner.folder / "trim.csv", "w") as handle:
@@ -599,6 +601,7 @@ def pulse_figures():
     emit("beta_max", max(betas))
     emit("trim_reach_ps", calibrate.reach(measured.curve, period) * 1e12)
     emit("trim_monotonic", int(calibrate.monotonic(measured.curve, period)))
+    emit("trim_step_ratio", calibrate.step_ratio(measured.curve, period))
     emit("cpu_s", cpu_seconds())
 
 
