@@ -46,6 +46,8 @@ LOCKED_EDGES = 4
 STEP_EDGES = 5
 # the logic updates its codes this long after a reference pin edge
 CODE_DELAY = 0.3e-9
+# and its code lines have settled this long after the edge
+CODE_SETTLED = 1e-9
 LOOP_STEP = 10e-12
 WIDTH_CODES = 1 << decks.VCTL_BITS["width"]
 STARTED = time.monotonic()
@@ -386,7 +388,8 @@ def prelock(measured, presets, folder):
     the lock point, with the fine code dithered in half steps as the logic dithers it. The chip deck
     starts from the state at the end, so that its reference edges only continue a settled lock.
 
-    Returns the state and the last edge's time in the state's own time."""
+    Returns the state, the last edge's time in the state's own time, the port-to-port error that
+    the first edge was placed at and the fine code of every period after an edge, in half steps."""
     corner = measured.corner
     bench = measured.bench
     lock = measured.curve[presets["width"]] - presets["select"] * bench.period / 8
@@ -401,7 +404,8 @@ def prelock(measured, presets, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     run(deck + decks.state_control(stop, injection.STEP, folder / "prelock.raw"), "prelock", folder)
-    return decks.read_state(folder / "prelock.raw"), rises[-1] - stop
+    return {"state": decks.read_state(folder / "prelock.raw"), "last": rises[-1] - stop,
+            "error": float(calibrate.wrap(lock + bench.buffer_delay, bench.period)), "codes": codes[1:]}
 
 
 def transistor_run(measured, presets, plant, gains, folder, locked):
@@ -414,7 +418,7 @@ def transistor_run(measured, presets, plant, gains, folder, locked):
     # The logic needs three edges from reset release to its first injecting state, which come while
     # the ring runs on from its last locked pulse, with injection still off. The fourth edge is the
     # next one of the locked train, a reference period after that pulse.
-    state, last = locked
+    last = locked["last"]
     period = 1.0 / F_REF
     starts = [START_FIRST + index * START_SPACING for index in range(START_EDGES)]
     train = [last + (index + 1) * period + (REFERENCE_STEP if index >= LOCKED_EDGES else 0.0)
@@ -432,7 +436,7 @@ def transistor_run(measured, presets, plant, gains, folder, locked):
     # locked ring gives the rest, so that the operating point needs no gmin stepping (from the
     # ring's state alone it took 4 minutes at fast in the CI run of 99d0436).
     chip = dict(measured.tdc.state)
-    chip.update(decks.chip_state(state))
+    chip.update(decks.chip_state(locked["state"]))
     deck = decks.chip_deck(corner, "jolic loop on transistors: started in lock, then a reference step", None,
                            decks.train_reference(rises, corner.vdd, high=highs), chip, body, own_state=True)
     saves = (["v(ref_in)", "v(phase0)", "i(vdd)", "v(pre_clk)", "v(inj_en)"]
@@ -440,10 +444,10 @@ def transistor_run(measured, presets, plant, gains, folder, locked):
     stop = rises[-1] + 3e-9
     run(deck + decks.run_control(stop, LOOP_STEP, saves, folder / "loop.raw"), "loop", folder)
     trace = measure.read_raw(folder / "loop.raw")
-    return loop_figures(trace, rises, corner.vdd, measured.bench.period, plant, gains, presets)
+    return loop_figures(trace, rises, corner.vdd, measured.bench.period, plant, locked)
 
 
-def loop_figures(trace, rises, vdd, period, plant, gains, presets):
+def loop_figures(trace, rises, vdd, period, plant, locked):
     time = trace["time"]
     pins = measure.rising_edges(time, trace["v(ref_in)"], vdd / 2)
     edges = measure.rising_edges(time, trace["v(phase0)"], vdd / 2)
@@ -457,11 +461,13 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     if first != START_EDGES:
         raise SimulationError(f"injection started at edge {first}, not at the first edge of the locked train")
     errors = measure.phase_error(pins, edges, period)
-    # the fine code in half steps that the logic drove at each reference pin edge
+    # the fine code in half steps that the logic drove over the period after each reference pin
+    # edge, read once its update after the edge has landed, and before the first edge
     bits = [f"v(fine{bit})" for bit in range(6)] + ["v(fine_half)"]
-    at = [min(np.searchsorted(time, pin), len(time) - 1) for pin in pins]
-    chip_codes = np.array([sum((trace[name][index] > vdd / 2) * weight
-                               for name, weight in zip(bits, [1, 2, 4, 8, 16, 32, 0.5])) for index in at])
+    at = [min(np.searchsorted(time, moment), len(time) - 1) for moment in [0.0] + list(pins + CODE_SETTLED)]
+    held = [sum((trace[name][index] > vdd / 2) * weight for name, weight in zip(bits, [1, 2, 4, 8, 16, 32, 0.5]))
+            for index in at]
+    start_code, chip_codes = held[0], np.array(held[1:])
     if np.any(np.isnan(errors[first:])):
         raise SimulationError("an injected reference edge has no phase 0 edge within a period")
 
@@ -500,16 +506,20 @@ def loop_figures(trace, rises, vdd, period, plant, gains, presets):
     inside = (time >= pins[first]) & (time <= pins[step])
     power = -np.trapezoid(trace["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0]) * vdd
 
-    # The model's response to the same step, from its own settled point (the settling run's mean
-    # error and fine code). That mean lies inside its half-step dither, so the model still moves
-    # there (6 to 25 ps before the step in the CI run of 7257eaf). Each decay is read against its
-    # own level just before the step: the specification compares the response to the step, and
-    # where each run settles is the static error's row. A model started at the transistors' first error kept moving toward
-    # its own settled point through the step and read that as decay (48.9 % at slow in the CI run
-    # of 99d0436).
-    loop = LoopFilter(**gains)
-    model_errors, model_codes, _ = simulate(plant, loop, len(pins) - first, presets["settled_error"] - plant.tdc_offset,
-                                            presets["fine"], ref_steps={step - first: REFERENCE_STEP})
+    # The model's response to the same step. It runs the ring deck's locked pulses from where the
+    # first was placed and then the transistor run's injected edges, each period at the fine code that
+    # the transistors ran, so that both carry the same sigma-delta dither, which moves phase 0 by
+    # several ps from one period to the next. The model's own filter is the logic's, bit for bit,
+    # but starts from another accumulator. Each decay is read against its own level just before the
+    # step: where each run settles is the static error's row. A model started at the transistors'
+    # first error kept moving toward its own lock point through the step and read that as decay
+    # (48.9 % at slow in the CI run of 99d0436).
+    history = list(locked["codes"][:-1]) + [2 * start_code] + list(2 * chip_codes[first:])
+    model_all, _, _ = simulate(plant, None, len(history), locked["error"], None,
+                               ref_steps={len(locked["codes"]) + step - first: REFERENCE_STEP},
+                               codes=np.asarray(history) / 2)
+    model_errors = model_all[len(locked["codes"]):]
+    model_codes = chip_codes[first:]
     measured_decay = errors[step:] - before
     model_before = float(np.mean(model_errors[step - first - 2:step - first]))
     modelled_decay = model_errors[step - first:] - model_before

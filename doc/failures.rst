@@ -39,6 +39,28 @@ Blocks
      - A deselected line glitched to 0.25 V at its first edge.
      - Charge sharing with a floating stack node.
      - A small precharge pfet, which leaves 65 mV.
+   * - pulsegen
+     - The trim curve had holes. At typical (loop bench on commit 4acac59) the lock point read -206, -192, -175,
+       -158, -98, -84, -67, -50, 22 ps and on for codes 0 to 8, so codes 3-4, 7-8 and 11-12 jumped 60 to 72 ps,
+       and a target in a hole was trimmed to within 36 ps at best.
+     - A start-delay step of 108 ps over a width span that moves the lock point by only 48 ps. Sixteen even codes
+       can't both abut and reach T/8 at fast at 400 MHz, which needs steps near 21 ps there and about 36 ps at
+       slow.
+     - A fifth width bit: ``width[4:2]`` is a binary start delay, so 32 codes rise evenly. See the next row.
+   * - pulsegen
+     - The first five-bit start delay, three, six and twelve units on the old start ramp, ran backwards at slow
+       (code 3 to 4 by -6.0 ps) and reached a step ratio of 2.08 at fast (pulse bench, schematic).
+     - The width's lock-point step at 800 MHz grows 1.9 times from fast to slow (12.0, 16.0 and 22.8 ps at fast,
+       tt and slow), while the start ramp's delay moved only 1.12 times. At slow a 62.4 ps delay step fell
+       below the three-step width span of 68.4 ps. The narrow unit switches also let the units lag a fast ramp,
+       so the first binary step was 15 to 20 % short.
+     - Two, four and eight units behind switches four times wider, and a start pull-up of 5.8/0.5 whose delay
+       grows 1.36 times from fast to slow, so a delay step is worth 3.5 to 3.8 width steps at slow, 4.6 to 4.8
+       at tt and 5.0 to 5.1 at fast. ``signoff sim`` of the pulse bench on commit 0aa76b7 read
+       ``trim_step_ratio`` 1.53, 1.19 and 1.70 at tt, slow and fast, monotonic, with a reach of 569, 650 and
+       464 ps, and ``make trim400`` at fast 460 ps against 312, monotonic, step ratio 2.00. At 400 MHz the
+       width steps are uneven (8.5, 19.1 and 4.4 ps at fast), and width step 0's beta is 0.294 at slow, which no
+       row judges, since the beta rows are at 800 MHz.
    * - refbuf
      - The first buffer (2/1 then 6/3) gave 148 ps of delay and a 96 ps edge.
      - Too small for its load.
@@ -139,6 +161,18 @@ Blocks
        ss, 125 C and 1.71 V than the larger stages it copies.
      - Not fixed; ``static_phase_error`` stays open at slow. The replica should be built from copies of refbuf's
        own stages and of the buffer's output stage at their own loads, so that it follows them over the corners.
+   * - control logic
+     - The loop bench's transistor run at typical found phase 0 57 ps late at its first locked edge (signoff sim
+       on commit 4acac59), where the presets had placed it at the model's level.
+     - The logic raised ``inj_en`` about 190 ps after the reference pin's edge that took it into tracking, while
+       the reference was still high, so the pulse generator's clock gate opened half way through and fired a
+       late pulse. Phase 0 moved 53 ps between that edge and the first locked one.
+     - ``inj_en`` changes on the falling edge of ``ref_clk``, so injection starts and stops on whole pulses.
+   * - control logic
+     - With the five-bit trim, at fast at 400 to 500 MHz the select left the residue's zero beyond the trim's
+       reach from its middle code (the logic bench's ``trim_nearest`` case).
+     - The trim reaches about 200 ps each way from its middle, against T/8 of 312 ps at 400 MHz.
+     - A trim that ends on code 0 or 31 with phase 0 still off that way steps the select once and trims again.
    * - control logic
      - The gain step after the trim measured zero gain.
      - Holding the filter's load also held the sigma-delta modulator, so the half-code fraction never dithered.

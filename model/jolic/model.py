@@ -166,25 +166,33 @@ def tdc_residue(plant, error):
     return -plant.tdc_mid if lag < 0 else plant.tdc_mid
 
 
-def simulate(plant, loop, cycles, error0, fine0, ref_steps=None, tracking=True):
+def simulate(plant, loop, cycles, error0, fine0, ref_steps=None, tracking=True, codes=None):
     """Run the model for a number of reference periods; ref_steps maps period index to a
     reference phase step in seconds (positive = reference later). The codes returned are in fine
-    steps with half steps."""
+    steps with half steps. With codes, the fine code of every period after an edge is given and the
+    loop is not used."""
     ref_steps = ref_steps or {}
-    loop.load(fine0)
+    if codes is not None:
+        if len(codes) < cycles:
+            raise ValueError(f"{len(codes)} fine codes for {cycles} periods")
+        code = codes[0]
+    else:
+        loop.load(fine0)
+        code = loop.fine
     error = error0
-    code = loop.fine
-    errors, codes, residues = [], [], []
+    errors, held, residues = [], [], []
     for k in range(cycles):
         error -= ref_steps.get(k, 0.0)
         residue = tdc_residue(plant, error)
         errors.append(error)
         residues.append(residue)
-        codes.append(code)
-        if tracking:
+        if codes is not None:
+            code = codes[k]
+        held.append(code)
+        if codes is None and tracking:
             code = loop.update(residue)
-        error = plant.next_error(error, fine0 if not tracking else code)
-    return np.array(errors), np.array(codes), np.array(residues)
+        error = plant.next_error(error, fine0 if codes is None and not tracking else code)
+    return np.array(errors), np.array(held), np.array(residues)
 
 
 def injection_transfer(beta, f_ref, freq):
