@@ -461,10 +461,11 @@ def loop_figures(trace, rises, vdd, period, plant, locked):
     if first != START_EDGES:
         raise SimulationError(f"injection started at edge {first}, not at the first edge of the locked train")
     errors = measure.phase_error(pins, edges, period)
-    # the fine code in half steps that the logic drove over the period after each reference pin
-    # edge, read once its update after the edge has landed, and before the first edge
+    # the fine code that the logic drove over the period after each reference pin edge, read once
+    # its update after the edge has landed, and its reset code, read just before the first edge
     bits = [f"v(fine{bit})" for bit in range(6)] + ["v(fine_half)"]
-    at = [min(np.searchsorted(time, moment), len(time) - 1) for moment in [0.0] + list(pins + CODE_SETTLED)]
+    moments = [pins[0] - CODE_SETTLED / 4] + list(pins + CODE_SETTLED)
+    at = [min(np.searchsorted(time, moment), len(time) - 1) for moment in moments]
     held = [sum((trace[name][index] > vdd / 2) * weight for name, weight in zip(bits, [1, 2, 4, 8, 16, 32, 0.5]))
             for index in at]
     start_code, chip_codes = held[0], np.array(held[1:])
