@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from jolic.injection import (FIT_SPAN, ZERO_ROUNDS, ZERO_SPAN, Response, next_probe, pulse_middle,  # noqa: E402
-                             pulse_shift, ring_phase, side_slopes, slope_at, zero_crossing)
+                             pulse_shift, ring_phase, side_slopes, zero_crossing)
 
 PERIOD = 1.25e-9
 
@@ -87,17 +87,22 @@ def test_response_without_a_rising_zero_fails():
         zero_crossing([0.1, 0.2, 0.3], [5e-12, 6e-12, 7e-12])
 
 
+def response_of(phases, shifts):
+    return Response(code=0, period=PERIOD, middle=0.0, width=150e-12, phases=list(phases), shifts=list(shifts))
+
+
 def test_beta_of_a_straight_response():
     phases = 0.58 + np.array([-0.05, -0.02, 0.02, 0.05])
     shifts = 0.45 * (phases - 0.58) * PERIOD
-    assert slope_at(phases, shifts, 0.58, PERIOD) == pytest.approx(0.45, rel=1e-6)
+    assert response_of(phases, shifts).beta() == pytest.approx(0.45, rel=1e-6)
 
 
-def test_beta_of_an_uneven_response_lies_between_its_sides():
-    phases = 0.58 + np.array([-0.06, -0.03, 0.03, 0.06])
-    offsets = (phases - 0.58) * PERIOD
-    shifts = np.where(offsets < 0, 0.7 * offsets, 0.2 * offsets)
-    assert 0.2 < slope_at(phases, shifts, 0.58, PERIOD) < 0.7
+def test_beta_of_an_uneven_response_is_the_mean_of_its_sides_wherever_the_points_fall():
+    # the zero search puts a point near its zero, here on it
+    for phases in (0.58 + np.array([-0.06, -0.03, 0.0, 0.03, 0.06]), 0.58 + np.array([-0.06, -0.04, -0.02, 0.0, 0.03])):
+        offsets = (phases - 0.58) * PERIOD
+        shifts = np.where(offsets < 0, 0.7 * offsets, 0.2 * offsets)
+        assert response_of(phases, shifts).beta() == pytest.approx(0.45, rel=1e-6)
 
 
 def test_side_slopes_of_a_bent_response_in_both_orders():
@@ -146,7 +151,7 @@ def search(response, guess=0.59):
 def test_search_finds_a_zero_away_from_the_guess(zero):
     phases, shifts = search(lambda p: sawtooth(p, zero=zero, beta=0.5))
     assert zero_crossing(phases, shifts) == pytest.approx(zero, abs=1e-6)
-    assert slope_at(phases, shifts, zero, PERIOD) == pytest.approx(0.5, rel=1e-6)
+    assert np.mean(side_slopes(phases, shifts, zero, PERIOD)) == pytest.approx(0.5, rel=1e-6)
 
 
 def test_search_leaves_points_on_both_sides():

@@ -92,18 +92,6 @@ def zero_crossing(phases, shifts):
     return float((phases[index] + fraction * (phases[index + 1] - phases[index])) % 1.0)
 
 
-def slope_at(phases, shifts, zero, period, span=FIT_SPAN):
-    """Beta: the slope of the shift against the ring's timing error, a straight line fitted to the
-    points within span periods of the zero."""
-    phases = np.asarray(phases, dtype=float)
-    shifts = np.asarray(shifts, dtype=float)
-    offset = wrap((phases - zero) * period, period)
-    near = np.abs(offset) <= span * period + 1e-15
-    if np.count_nonzero(near) < 2:
-        raise ValueError("fewer than two points near the zero")
-    return float(np.polyfit(offset[near], shifts[near], 1)[0])
-
-
 def side_slopes(phases, shifts, zero, period, span=FIT_SPAN):
     """Beta on each side of the zero, as (late, early): a line through the zero fitted to the points
     within span periods on that side. Late is where phase 0 lags its lock point, so the pulse meets
@@ -175,7 +163,10 @@ class Response:
         return zero_crossing(self.phases, self.shifts)
 
     def beta(self):
-        return slope_at(self.phases, self.shifts, self.zero(), self.period)
+        """Beta: the mean of the slopes on the two sides of the zero. A line fitted through every
+        point near the zero moved by a sixth with where the search's points fell, because the
+        response bends at its zero."""
+        return float(np.mean(self.sides()))
 
     def sides(self):
         """Beta on the late and the early side of the zero."""
