@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check pytest logic signoff lock loop trim400 osc tables plots clean
+.PHONY: all test check pytest logic signoff lock loop trim400 tdczero osc tables plots clean
 
 all: check
 
@@ -38,6 +38,13 @@ loop:
 # the trim curve at 400 MHz at the fast corner
 trim400:
 	signoff sim benches/sweeps/trim400.toml trim --corner fast
+
+# the TDC's zero, port to port, at the three corners and the four crossings, outside CI; each corner's
+# band scan runs two ngspice processes
+TDCZERO_JOBS ?= 1
+tdczero:
+	signoff run benches/sweeps/tdczero.toml -j $(TDCZERO_JOBS)
+	@echo "results: build/signoff/tdczero/spec/table.md and values.csv"
 
 osc:
 	signoff sim signoff/jolic.toml osc --corner tt

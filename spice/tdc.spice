@@ -128,22 +128,34 @@ cw_refp refp vss 0.5f $ 5 um
 cw_refb refb vss 2f $ 20 um
 
 * start replica of the tap inverter
-* refp falls, so the replica makes a rising edge as the real tap does. Its load stands for
-* the tap0 net, 5 fF of route and about 7 fF of tdc and prescaler inputs.
+* refp falls, so the replica makes a rising edge as the real tap does. Its load copies the tap0
+* net: the gates of the phase sampler's line, the prescaler and xrb_in, and 5 fF of route.
 xtaprep refp start_tap vdd vss tdc_inv wn=0.6 wp=1.5 $ copy of the phase buffer's tap inverter
-xtaprep_load start_tap vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 12 fF
+xtaprep_line start_tap load_line vdd vss tdc_inv wn=0.84 wp=1.68 $ as the first stage of tdc_tapline
+xtaprep_pre start_tap load_pre vdd vss tdc_inv wn=1 wp=0.84 $ as the prescaler's clock gate
+xtaprep_stop start_tap load_stop vdd vss tdc_inv wn=0.625 wp=1.25 $ as xrb_in
+cw_start_tap start_tap vss 5f $ 50 um, routed as tap0
 
-* stop replica of refbuf and of the phase pin's driver
-* Two small inverters stand in for refbuf. The tap leaves the phase buffer one stage before the
-* phase pin, whose output stage drives four lane samplers and 60 fF, so the stop path must also
-* carry that stage's delay for code 16 to mean that phase 0 and the reference line up at the
-* pins. xrbrep_comp slows the stop replica by it, and by the polarity inverter xrefp in the
-* start path. At 3.4 fF the zero sat 73 ps late at tt; 12 fF brings it near 0.
-xrbrep1 tap0 rb1 vdd vss tdc_inv $ 2 fF on tap0, like one phase flip-flop
-xrbrep_comp rb1 vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 12 fF, adds the output stage and xrefp
-xrbrep2 rb1 stop_rb vdd vss tdc_inv wn=0.64 wp=1.28
-xrbrep_load stop_rb vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ 3 fF, trims the replica to refbuf
+* stop replica of refbuf, xrefp and the phase pin's driver
+* The tap leaves the phase buffer one stage before the phase pin, and the start path carries refbuf
+* and xrefp, so the stop path copies these four stages, ordered so that each copy switches the same
+* edge as its original. Each copy is scaled with its own load (refbuf by 1/6.4, where ref_clk's gate
+* load scales to about one xrefp, the output stage by 1/9), so its delay follows the original over
+* corners. A minimum inverter into 12 fF of MIM, used before, slowed more at ss and followed the
+* capacitor corner, which put the zero at -56 ps at slow against -13 ps at tt.
+xrb_in tap0 rb1 vdd vss tdc_inv wn=0.625 wp=1.25 $ refbuf's input stage at 1/6.4, 3 fF on tap0
 cw_rb1 rb1 vss 0.3f $ 3 um
+xrb_out rb1 rb2 vdd vss tdc_inv wn=1.25 wp=3.12 $ refbuf's output stage at 1/6.4
+cw_rb2 rb2 vss 1.25f $ ref_clk's 8 fF of route at 1/6.4
+xrb_refp rb2 rb3 vdd vss tdc_inv wn=0.84 wp=1.68 $ as xrefp
+cw_rb3 rb3 vss 0.5f $ 5 um
+xrb_pin rb3 stop_rb vdd vss tdc_inv wn=0.56 wp=1.56 $ the phase buffer's output stage at 1/9
+xrb_lanes stop_rb load_lanes vdd vss tdc_inv wn=1.33 wp=1.78 $ clock gates of four lane samplers at 1/9
+cw_stop_rb stop_rb vss 6.7f $ the phase pin's 60 fF at 1/9, drawn as 67 um of route
+
+* The start path's arming stages and one-shot are about 7 ps (tt) to 12 ps (slow) slower than the
+* stop path's, so a gate load as large as xrefp's on rb3 centres the zero over the corners.
+xrb_trim rb3 load_trim vdd vss tdc_inv wn=0.84 wp=1.68 $ zero trim
 
 * arming window
 * Both paths wait for the same slow stages, so a tap0 edge that comes more than half a span

@@ -101,7 +101,7 @@ REF_HIGH = 3e-9
 NO_EDGE = 1e-6
 
 # TDC and prescaler inputs seen from the taps in jolic_analog, for decks that leave those blocks out
-TAP_LOAD = {0: 9e-15, **{k: 2e-15 for k in range(1, 8)}}
+TAP_LOAD = {0: 10e-15, **{k: 2e-15 for k in range(1, 8)}}
 
 
 def code_values(codes):
