@@ -159,8 +159,29 @@ Blocks
        13 ps early at tt and 4.8 ps late at fast (the same run's TDC transfers). The stop path's replica of refbuf
        and of the phase pin's output stage, a minimum inverter into 12 fF and a second into 3 fF, slows more at
        ss, 125 C and 1.71 V than the larger stages it copies.
-     - Not fixed; ``static_phase_error`` stays open at slow. The replica should be built from copies of refbuf's
-       own stages and of the buffer's output stage at their own loads, so that it follows them over the corners.
+     - The stop path now carries scaled copies of the four stages that the start path and the phase pin carry:
+       refbuf's two stages at 1/6.4, a copy of ``xrefp`` and the phase buffer's output stage at 1/9, each into
+       its own load scaled alike (see the next row for the attempts). ``make tdczero`` on commit 40ddb4d
+       (schematic) put the zero at -0.9, -5.4 and -2.8 ps at tt, slow and fast and -7.1, +5.2, -3.0 and -2.8 ps
+       at ss_cold, ff_hot_low, ss_passives_low and ff_passives_high, against -12.9, -55.7, +4.8, -44.0, +18.6,
+       -19.0 and -14.5 ps before. The loop bench at slow then read 8.1 ps of static error.
+   * - tdc
+     - The first scaled replicas missed. All four stages at 1/9 put the zero within 1 ps of the 15 ps limit at
+       ff_hot_low (+14.2 ps). A poly resistor ahead of the input copy, to give it the pin's slow edge, added 39 to
+       63 ps that followed the resistor corner, and one ahead of the start replica as well did not cancel it.
+       Feeding the input copy from the output stage's edge spread the zero over 26 ps, a skewed input copy moved
+       ff_hot_low 1 to 3 ps the right way and the ss corners 7 to 13 ps the wrong way, and refbuf's copies at
+       1/6.4 without a trim sat about 12 ps late (attempts on a small deck of refbuf, one phase buffer replayed
+       from saved ring waveforms and the TDC, whose stage delays agreed with the chip deck within 0.5 ps).
+     - At 1/9 the refbuf output copy was overloaded by the full-size ``xrefp`` copy, 3 to 9 ps slow and worst at
+       ss. The input copy does not see the pin's 200 ps edge, so the real stage, which switches while the pin
+       ramps, slows less at ss and more at ff, hot and low supply than its copy. The start path's arming stages
+       and one-shot are about 7 ps (tt) to 12 ps (slow) slower than the stop path's.
+     - Refbuf copies at 1/6.4, and a gate load like ``xrefp``'s on the copy of ``xrefp`` to centre the zero
+       (a 3 fF plain capacitor there gave the same zeros, -0.9 to +5.2 ps, and a 0.64/1.28 gate was 2 to 4 ps
+       too light). The replica takes 113 uW at tt, about 50 uW more than the old one. The vernier's LSB, 9.2 ps
+       at fast and 15.9 ps at slow, was outside its 10 to 15 ps budget before and after, and ``tdc_signed``
+       still fails at fast (TDC range at fast, below), so ``make tdczero`` ends in SIGNOFF FAIL on those rows.
    * - control logic
      - The loop bench's transistor run at typical found phase 0 57 ps late at its first locked edge (signoff sim
        on commit 4acac59), where the presets had placed it at the model's level.
@@ -520,6 +541,40 @@ loads) started from saved settled node voltages.
        minutes, and the pulse timing and the zero search run side by side in separate processes (the pulse bench
        also skips the tuning it does not use), which shortens the chain every calibration waits on but not its
        CPU.
+   * - loop bench, settled stretch
+     - The transistor run's locked edges were still moving before the step: 40.8, -1.6, -5.9 and -17.8 ps at
+       typical (``signoff sim`` on commit 4acac59) and 57.9, -8.3, -32.1 and -40.4 ps at slow (CI run of
+       da3bf83), so the static error and the spur were read from a transient.
+     - The run started from the free-running ring, so the injection's own transient, the buffers' detectors
+       settling under the pulses, and the late pulse fired as injection came on (control logic row above)
+       all fell into the four locked periods.
+     - The ring deck locks first, five pulses at the presets with the fine code dithered as the logic dithers
+       it, and the chip deck starts from that state. The logic's preset start injects from its first state
+       after reset, and its three start edges come between two pulses of the locked train. ``signoff sim`` of
+       the loop bench on the tree of commit 40ddb4d merged with the bench changes read -5.7, -6.4, -7.8 and
+       -8.5 ps at slow (the last two 0.7 ps apart) and -8.1, -13.5, -17.2 and -19.3 ps at typical (2.2 ps
+       apart). At typical the sigma-delta held the fine code on its upper half step for three periods, which
+       moves phase 0 earlier by about 12 ps a period's worth of drift, and the model run with the same codes
+       moved the same way (-1.1, -3.5, -5.0 ps). The bench prints both differences, the last period against
+       the one before (``settle_ps``) and against the one two before (``settle_dither_ps``).
+   * - TDC transfer without the operating point
+     - The TDC transfer's chip deck takes its own state from a 3 ns run started from the ring's state, whose
+       operating point needs gmin stepping for the TDC and prescaler nodes (99 s at typical). Started without it
+       (``uic``), the run took 27 s, but the zero moved from -12.9 to -6.8 ps and ``tdc_windowed`` fell to 0
+       (scratch comparison at typical on the loop bench's decks, nine points each way).
+     - Those nodes power up from 0 V beside the running ring. The power-up moved the ring's phase by 17 ps and
+       left the vernier reading two codes lower at the same error, also with one conversion made before the
+       state was kept (zero -7.2 ps against -13.2 ps from the operating point).
+     - Not taken: the settle keeps its operating point.
+   * - beta from a line through the points near the zero
+     - With the zero search's brackets moved to a guess for each width, the pulse bench's beta at typical moved
+       by up to a sixth (width step 0: 0.419 in the CI run of da3bf83, 0.490 in a loop bench run with the new
+       guesses), with the same circuit.
+     - The response bends at its zero (at typical width step 1 has a slope of about 0.59 to 0.64 on the late
+       side and 0.40 to 0.43 on the early side), so a line through all the points within T/16 weighs the sides by
+       how many points each holds.
+     - Beta is the mean of the two sides' slopes, each a line through the zero, and the benches print both
+       sides.
    * - train's fine step at slow
      - Read from the CI run of 99d0436 at slow: after the pulse train's two-code fine step, phase 0 still moved
        by 18, then 15 ps a pulse at the end of the train (-141.8, -159.8, -175.1 ps), so the mean of the last
