@@ -180,8 +180,53 @@ crossing. The band for 800 MHz moves from 1 at ``ss_cold`` to 8 at ``ff_hot_low`
 start-up. The phase 0 pin follows the ring with 215 to 418 ps of buffer delay, the most at ``ss_cold`` where the
 buffers are slowest. Width code 1 has one rising zero at 0.60 to 0.63 of a period, with beta from 0.46 to 0.64.
 The vernier is monotonic around its zero, with an LSB between 10.8 and 15.4 ps, and the prescaler counts 32. Its
-zero lies from 46.6 ps early (``ss_cold``) to 20.6 ps late (``ff_hot_low``); tracking holds phase 0 there, so
-this spread is the static phase error's, which misses its 25 ps at the slow corner (design failures, tdc).
+zero lay from 46.6 ps early (``ss_cold``) to 20.6 ps late (``ff_hot_low``) in that run. Tracking holds phase 0
+there, so this spread is the static phase error's, and it missed 25 ps at the slow corner (design failures, tdc).
+
+The TDC's stop replica has since been rebuilt from scaled copies of the stages it stands for, and ``make tdczero``
+measures the zero, port to port, at the three corners and the four crossings, from nine reference edges around it
+on the whole analog deck. On commit 40ddb4d (schematic) it read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - corner
+     - zero, ps
+     - LSB, ps
+     - zero on commit 4acac59, ps
+   * - tt
+     - -0.9
+     - 12.0
+     - -12.9
+   * - slow
+     - -5.4
+     - 15.9
+     - -55.7
+   * - fast
+     - -2.8
+     - 9.2
+     - +4.8
+   * - ``ss_cold``
+     - -7.1
+     - 15.0
+     - -44.0
+   * - ``ff_hot_low``
+     - +5.2
+     - 10.5
+     - +18.6
+   * - ``ss_passives_low``
+     - -3.0
+     - 10.9
+     - -19.0
+   * - ``ff_passives_high``
+     - -2.8
+     - 13.3
+     - -14.5
+
+The run ends in SIGNOFF FAIL: the LSB lies outside its 10 to 15 ps budget at slow and fast, as it did before, and
+``tdc_signed`` fails at fast, where a phase 0 300 ps early reads full scale (design failures, TDC range at fast).
+The other crossings were not rerun with the new trim and replica.
 
 Earlier runs
 ------------

@@ -17,16 +17,21 @@ adds a bounded charge whatever the stage is doing. The ring's phase response the
 and that zero is the lock point. One pulse near the lock point removes a fraction beta of the ring's timing
 error.
 
-The select moves the lock point in steps of T/8. The 4-bit width code trims it between those steps: its two low
-bits set the pulse width (about 200 to 490 ps at tt in steps of about 95 ps), and its two high bits add start
-delays of about 110 ps. A current DAC in the bias block lowers the injection current as the pulse widens (12, 8, 6
-and 4 units of 12.5 uA, mirrored three to one), so beta changes little over the width codes. The DAC hangs on
-its own pfet diode, so a width change does not disturb the ring's bias.
+The select moves the lock point in steps of T/8. The 5-bit width code trims it between those steps: its two low
+bits set the pulse width (about 200 to 490 ps at tt in steps of about 95 ps), and its three high bits add a binary
+start delay of about 74 ps a step at tt. A width step moves the lock point by 14 to 17 ps at tt, and a delay step
+is worth about four width steps, so the lock point rises evenly over the 32 codes. The width's step nearly
+doubles from fast to slow, so the start delay runs from a long pull-up whose delay grows with the corner too.
+A current DAC in the bias block lowers the injection current as the pulse widens (12, 8, 6 and 4 units of
+12.5 uA, mirrored three to one), so beta changes little over the width codes. The DAC hangs on its own pfet
+diode, so a width change does not disturb the ring's bias.
 
 The TDC compares the reference with phase 0 on every reference edge. Its eight sampling latches give the sector
 of the error over a whole ring period, and its vernier measures the error within the lock sector to about 12 ps.
-Because the TDC's start and stop paths carry replicas of the tap and the reference buffer, a zero residue means
-that phase 0 and the reference line up at the pins. The latches take their word when a write pulse of about
+The TDC's start path carries a copy of the tap inverter at the tap's load, and its stop path scaled copies of the
+reference buffer's two stages, of the TDC's own polarity inverter and of the phase buffer's output stage, each
+into its own load scaled alike, so a zero residue means that phase 0 and the reference line up at the pins at
+every corner. The latches take their word when a write pulse of about
 250 ps ends, so each tap reaches them through a copy of that pulse's path, and the word shows the taps as they
 stood at the reference: phase 0 at the reference decodes into the residue's window at every corner. The control logic integrates the vernier residue into the
 ring's fine code. A first-order sigma-delta modulator dithers the fractional part in half steps through the
@@ -85,9 +90,9 @@ Blocks
      - 4
      - ``spice/refbuf.spice``
    * - pulsegen
-     - edge and delayed inverse, start delay and width ramps on the 4-bit width code, 3-bit select onto eight
+     - edge and delayed inverse, start delay and width ramps on the 5-bit width code, 3-bit select onto eight
        matched line drivers
-     - 185
+     - 187
      - ``spice/pulsegen.spice``
    * - ring_core
      - four CML stages, res_high_po loads, NMOS tails, eight injection devices each with its own current source,
@@ -110,7 +115,7 @@ Blocks
      - ``spice/phase_buffer.spice``
    * - tdc
      - eight-phase sampler and 32-stage vernier with delay-matched inputs and a done-strobe register
-     - 1,070
+     - 1,081
      - ``spice/tdc.spice``
    * - prescaler
      - TSPC divide-by-32 with enable
@@ -149,6 +154,14 @@ buffer and pulse generator. The ring's noise reaches the output through 1 - H(f)
 H(f), with H set by the measured beta. TDC quantisation and the sigma-delta dither go through the tracking loop.
 Each is integrated from 10 kHz to 50 MHz at 800 MHz, in x8 from 100 MHz and in x16 from 50 MHz. A fine step
 drifts twice as far a reference period in x16, so the dither dominates there, and the worse mode is the row.
+
+The phase response bends at its zero. Width step 1 at typical pulls about 0.59 of an error back when phase 0 is
+late and 0.43 when it is early (pulse bench, both sides printed at every corner), so beta is the mean of the two
+sides' slopes. The noise estimate takes that mean, scaled by the fit to the pulse train, because in lock the
+sigma-delta dither moves phase 0 a few picoseconds to either side of the zero from one period to the next, and
+the corrections it sees average the two sides. The early side alone would put the injection corner about a
+sixth lower and raise the ring's share. The tracking bandwidth row takes whichever side gives the higher
+bandwidth.
 
 .. list-table::
    :header-rows: 1

@@ -215,3 +215,67 @@ DR23 to DR27.
      - A smaller deck (jolic_ring with its lane loads) started from saved settled node voltages, runs changed
        with ``alter``, and the buffers' delay under a pulse train measured on its own.
      - The pulse bench's CPU time in ``cpu_s``; ``buffer_delay_train_ps``.
+
+The review of the loop locked at every corner (commit 4acac59) read its netlists, benches, waveforms, noise model
+and logic and reran the loop bench at typical and slow. It added DR28 to DR43. The rows below are those on the
+circuits and the benches. Those on the noise model and the logic (DR28, DR29, DR31, DR32, DR35, DR37 to DR39 and
+DR43) are not built yet and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR30, DR36
+     - The trim curve had holes of 60 to 72 ps at codes 3-4, 7-8 and 11-12 (a width step moved the lock point
+       14 to 17 ps and a start-delay step 108 ps), so a target in a hole was trimmed to within 36 ps at best.
+       Sixteen even codes that reach T/8 at fast at 400 MHz have steps up to 36 ps at slow.
+     - major
+     - A fifth width bit. ``width[1:0]`` keeps the four widths and their injection currents, and ``width[4:2]`` is
+       a binary start delay whose step grows with the corner as the width's step does, so the 32 codes rise
+       evenly. The trim searches five bits and keeps the nearer of the two codes around the residue's zero.
+     - The row ``trim_steps`` (``pulse.trim_step_ratio``, the largest step against the mean, at most 2) with
+       ``trim_reach`` and ``pulse.trim_monotonic`` at every corner; ``make trim400`` at fast (460 ps against
+       312 ps on commit 0aa76b7, monotonic); the logic bench's ``trim_nearest`` case at every corner plant.
+   * - DR33, DR40
+     - The landing CI took 76 to 114 minutes of its 120, and the drawn core and the 20-sample phases bench were
+       still to come. The model bench measured the loop's calibration again at every corner and the pulse bench
+       most of it.
+     - blocker
+     - Each quantity on the smallest deck that holds its path: the pulse timing on the reference buffer, pulse
+       generator and the core's injection devices alone, the loop's TDC zero from five points inside the
+       vernier's range, the ring settled 60 ns, the zero search started at a guess for each width, the TDC runs
+       in two processes, and the transistor run continuing a lock made on the ring deck, about
+       25 ns shorter. The
+       faults stay on the pulse and logic benches.
+     - The CI time and the budget table in the datasheet, from one named CI run; one sample of a lean phases
+       deck timed at typical (270 s of CPU).
+   * - DR34
+     - At slow the TDC's zero lay 55.7 ps early, so tracking held phase 0 there and the static error was
+       36.3 ps against 25.
+     - major
+     - The stop path carries scaled copies of refbuf's two stages, of ``xrefp`` and of the phase buffer's output
+       stage, each into its own load scaled alike.
+     - ``static_phase_error`` at every corner; ``make tdczero``, the TDC's zero at the three corners and the four
+       crossings (-7.1 to +5.2 ps on commit 40ddb4d).
+   * - DR41
+     - The transistor run's locked edges before the step were still moving (40.8, -1.6, -5.9, -17.8 ps at tt;
+       57.9, -8.3, -32.1, -40.4 ps at slow), and the static error and the spur were read there.
+     - major
+     - The ring deck locks first at the presets with the logic's dither, and the chip deck continues that lock.
+       The logic's preset start injects from its first state, and ``inj_en`` changes on the falling edge of the
+       reference, so injection never starts with a late pulse. The model runs the same pulses with the same
+       fine codes.
+     - ``loop.settle_ps`` and ``loop.settle_dither_ps`` with the static error, the spur and the model's error
+       at every corner.
+   * - DR42
+     - The phase response bends at its zero (width step 1 at tt: about 0.63 on the late side and 0.3 on the early
+       side), while the beta rows, the tracking bandwidth and the noise model each took one slope.
+     - major
+     - Both sides' slopes are measured, beta is their mean, and the bandwidth row takes the side that gives the
+       higher bandwidth. The noise estimate takes the mean (datasheet, jitter).
+     - The pulse bench's ``beta_wN_late`` and ``beta_wN_early`` at every corner, ``model.tracking_bw_khz``.
