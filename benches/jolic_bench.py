@@ -30,6 +30,8 @@ ZERO_GUESS = 0.59
 # period for middles 0.037, 0.075 and 0.114 later at typical, loop bench of commit 4acac59)
 ZERO_SLOPE = 0.67
 NEAR_ZERO = (-0.15, -0.1, -0.06, 0.06, 0.1, 0.15)
+# the model bench's whole-period response runs in this many ngspice processes beside the pulse train
+WIDEN_PARTS = 2
 TRAIN_PULSES = 7
 FINE_STEP = 2
 INITIAL_ERROR = 100e-12
@@ -155,11 +157,11 @@ class Measurements:
         with ThreadPoolExecutor(max_workers=5) as pool:
             pending = None
             if tdc_points:
-                times, processes = None, 2
+                times, processes = None, 3
                 if tdc_points != "whole":
                     errors = transfer.NEAR_ERRORS if tdc_points == "near" else transfer.INSIDE_ERRORS
                     times = transfer.near_zero(bench.quiet + bench.buffer_delay, bench.period, errors)
-                    processes = 2 if tdc_points == "near" else 1
+                    processes = 3 if tdc_points == "near" else 2
                 pending = pool.submit(transfer.measure_transfer, corner, codes, bench.state, bench.period,
                                       self.folder / "tdc", times, processes)
             timed = pool.submit(bench.tuning, fines) if tuning_too else None
@@ -190,9 +192,15 @@ class Measurements:
             phases = [index / injection.PHASES for index in range(injection.PHASES)]
         else:
             phases = [response.zero() + offset for offset in NEAR_ZERO]
-        extra = self.bench.responses(f"prc_w{width}", [(width, phase % 1.0) for phase in phases])[width]
-        response.phases += extra.phases
-        response.shifts += extra.shifts
+        # the whole period in WIDEN_PARTS ngspice processes side by side, each under its own name
+        parts = WIDEN_PARTS if whole_period else 1
+        with ThreadPoolExecutor(max_workers=parts) as pool:
+            done = [pool.submit(self.bench.responses, f"prc_w{width}" + (f"_{part}" if parts > 1 else ""),
+                                [(width, phase % 1.0) for phase in phases[part::parts]]) for part in range(parts)]
+            for job in done:
+                extra = job.result()[width]
+                response.phases += extra.phases
+                response.shifts += extra.shifts
         return response
 
     def port_curve(self, buffer_delay):
@@ -639,8 +647,8 @@ def main(mode, *arguments):
     measured = Measurements(corner).take(tdc_points=tdc_points_for(mode, corner.name))
     bench = measured.bench
     select, code, miss, _ = calibration(measured)
-    # two ngspice processes, each in its own folder: more of the chosen width's phase response, and
-    # the pulse train
+    # side by side, each in its own folder: more of the chosen width's phase response (the model
+    # bench's whole period in WIDEN_PARTS processes), and the pulse train
     with ThreadPoolExecutor(max_workers=2) as pool:
         widened = pool.submit(measured.widen, code, mode == "model")
         trained = pool.submit(pulse_train, measured, select, code, corner.folder / "train")

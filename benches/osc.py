@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from jolic import decks  # noqa: E402
 from jolic.injection import SETTLE_TIME  # noqa: E402
 from jolic.measure import RawFileError, read_raw, rising_edges  # noqa: E402
-from jolic.spice import SimulationError, corner_from_environment, run  # noqa: E402
+from jolic.spice import SimulationError, corner_from_environment, run, slot  # noqa: E402
 
 BANDS = range(32)
 FINE_ENDS = (63, 0)
@@ -279,7 +279,7 @@ def sweep(header, netlist, folder, vdd, part):
     where.mkdir(exist_ok=True)
     deck_path = where / "osc.sp"
     deck_path.write_text(deck(header, netlist, folder, vdd, bands))
-    with open(where / "osc.log", "w") as log:
+    with open(where / "osc.log", "w") as log, slot():
         result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT, cwd=where)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {where / 'osc.log'}")

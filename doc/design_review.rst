@@ -161,7 +161,7 @@ DR23 to DR27.
      - major
      - The off coarse units' bottom plates get a weak pull-down each, so their level no longer depends on
        history, and the benches start from a saved settled state.
-     - ``osc.period_drift_steps`` (period at 100 and 300 ns) at every corner.
+     - ``osc.period_drift_steps`` (period at the benches' settle time, 80 ns, against 300 ns) at every corner.
    * - DR20
      - The phase buffer's delay moved when injection started.
      - major
@@ -248,10 +248,10 @@ DR43) are not built yet and are not listed here.
      - blocker
      - Each quantity on the smallest deck that holds its path: the pulse timing on the reference buffer, pulse
        generator and the core's injection devices alone, the loop's TDC zero from five points inside the
-       vernier's range, the ring settled 60 ns, the zero search started at a guess for each width, the TDC runs
-       in two processes, and the transistor run continuing a lock made on the ring deck, about
-       25 ns shorter. The
-       faults stay on the pulse and logic benches.
+       vernier's range, the ring settled 80 ns rather than 100 ns, the zero search started at a guess for each
+       width, the TDC transfer and the model bench's whole-period response spread over two or three processes,
+       and the transistor run continuing a lock made on the ring deck, about 25 ns shorter. The faults stay on
+       the pulse and logic benches.
      - The CI time and the budget table in the datasheet, from one named CI run; one sample of a lean phases
        deck timed at typical (270 s of CPU).
    * - DR34

@@ -551,7 +551,7 @@ loads) started from saved settled node voltages.
      - The ring deck locks first, five pulses at the presets with the fine code dithered as the logic dithers
        it, and the chip deck starts from that state. The logic's preset start injects from its first state
        after reset, and its three start edges come between two pulses of the locked train. ``signoff sim`` of
-       the loop bench on the tree of commit 40ddb4d merged with the bench changes read -5.7, -6.4, -7.8 and
+       the loop bench on the tree of commit d2b37d9 (the TDC replica merged with the bench changes) read -5.7, -6.4, -7.8 and
        -8.5 ps at slow (the last two 0.7 ps apart) and -8.1, -13.5, -17.2 and -19.3 ps at typical (2.2 ps
        apart). At typical the sigma-delta held the fine code on its upper half step for three periods, which
        moves phase 0 earlier by about 12 ps a period's worth of drift, and the model run with the same codes

@@ -8,9 +8,9 @@ import numpy as np
 from . import decks, measure
 from .spice import SimulationError, run
 
-# The ring's period after this long lies within a twentieth of a fine step of its value at 300 ns
-# (oscillator bench's drift run, band 16 at typical); the oscillator bench checks it at every corner.
-SETTLE_TIME = 60e-9
+# The ring's period after this long lies within a tenth of a fine step of its value at 300 ns at
+# every corner (oscillator bench's drift run, band 16); at 60 ns slow still moved 0.2 of a step.
+SETTLE_TIME = 80e-9
 STEP = 10e-12
 WINDOW = 9e-9
 TIMING_WINDOW = 2.4e-9

@@ -1,9 +1,14 @@
 """Deck plumbing for the benches: the corner from the sign-off tool, kit cells, ngspice runs."""
 
+import fcntl
 import os
+import random
 import re
 import subprocess
+import tempfile
 import threading
+import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +18,47 @@ KIT_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 class SimulationError(RuntimeError):
     pass
+
+
+# Every ngspice process of every bench takes one of a machine-wide set of slots, one a core, so that
+# the benches that the sign-off runs side by side, each with its own pool of runs, never hold more
+# processes than there are cores. Twelve copies of one ring-deck run (the model bench's tuning deck
+# at typical, three 9 ns runs) on the eight cores here each took 1.36 times the CPU of one run alone,
+# and sixteen 1.51 times, while eight took 1.06 times.
+# JOLIC_SPICE_SLOTS overrides the count. A slot is a lock on a file, so a process that dies frees it.
+SLOT_DIR = Path(tempfile.gettempdir()) / f"jolic-spice-slots-{os.getuid()}"
+SLOT_POLL = 0.2
+
+
+def slot_count():
+    named = os.environ.get("JOLIC_SPICE_SLOTS", "")
+    if named:
+        if not named.isdigit() or int(named) < 1:
+            raise SimulationError(f"JOLIC_SPICE_SLOTS must be a positive whole number, not {named!r}")
+        return int(named)
+    return len(os.sched_getaffinity(0))
+
+
+@contextmanager
+def slot():
+    """Hold one of the machine's ngspice slots for the length of the block; wait while all are held."""
+    SLOT_DIR.mkdir(parents=True, exist_ok=True)
+    count = slot_count()
+    while True:
+        for index in random.sample(range(count), count):
+            handle = os.open(SLOT_DIR / str(index), os.O_CREAT | os.O_RDWR, 0o600)
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(handle)
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                os.close(handle)
+            return
+        time.sleep(SLOT_POLL * (0.5 + random.random()))
 
 
 @dataclass
@@ -75,7 +121,7 @@ def run(deck, name, folder):
     path = folder / f"{name}.spice"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
+    with open(log, "w") as handle, slot():
         status = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
