@@ -10,6 +10,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from jolic.spice import set_priority, slot  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 STA_SCRIPT = ROOT / "flow" / "final_sta.tcl"
@@ -42,7 +46,10 @@ def run_flow(cores):
         f"NUM_CORES={cores}",
         "finish",
     ]
-    with open(WORK / "make.log", "w") as log:
+    # The flow's threads are busy together only in parts of the route, so it holds two of the
+    # machine's slots (jolic.spice.slot) while it runs, taken early since it runs long.
+    set_priority(2)
+    with open(WORK / "make.log", "w") as log, slot(), slot():
         result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise RuntimeError(f"flow failed with exit code {result.returncode}, see {WORK / 'make.log'}")

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from jolic import calibrate, decks, injection, measure, transfer  # noqa: E402
 from jolic.model import LoopFilter, simulate, tracking_bandwidth  # noqa: E402
-from jolic.spice import SimulationError, corner_from_environment, run  # noqa: E402
+from jolic.spice import SimulationError, corner_from_environment, run, set_priority  # noqa: E402
 
 F_REF = 100e6
 N_MULT = 8
@@ -44,7 +44,9 @@ START_EDGES = 3
 START_FIRST = 1.2e-9
 START_SPACING = 1.2e-9
 START_HIGH = 0.5e-9
-LOCKED_EDGES = 4
+# locked edges before the step: with four, the last two periods at tt still differed by 2.5 ps
+# (CI run of commit 263c631; 0.5 ps at slow and 0.8 ps at fast)
+LOCKED_EDGES = 5
 STEP_EDGES = 5
 # the logic updates its codes this long after a reference pin edge
 CODE_DELAY = 0.3e-9
@@ -632,7 +634,12 @@ def tdc_points_for(mode, corner):
     return "inside"
 
 
+# claims on freed ngspice slots (jolic.spice.slot): the loop's chain is the longest, the model's next
+PRIORITIES = {"loop": 3, "model": 2}
+
+
 def main(mode, *arguments):
+    set_priority(PRIORITIES.get(mode, 1))
     if mode == "pulse":
         return pulse_figures()
     if mode == "trim":

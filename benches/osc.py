@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from jolic import decks  # noqa: E402
 from jolic.injection import SETTLE_TIME  # noqa: E402
 from jolic.measure import RawFileError, read_raw, rising_edges  # noqa: E402
-from jolic.spice import SimulationError, corner_from_environment, run, slot  # noqa: E402
+from jolic.spice import SimulationError, corner_from_environment, run, set_priority, slot  # noqa: E402
 
 BANDS = range(32)
 FINE_ENDS = (63, 0)
@@ -291,6 +291,9 @@ def sweep(header, netlist, folder, vdd, part):
 
 
 def main():
+    # The sign-off starts this bench's three corners among its first eight benches, and the model
+    # bench at fast waits for one of their places, so their runs take freed slots first.
+    set_priority(3)
     header, netlist, folder, vdd = environment()
     try:
         corner = corner_from_environment()

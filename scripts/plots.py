@@ -72,7 +72,7 @@ def trim(folder):
     locks = [float(row["lock_ring_ps"]) for row in rows]
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.plot(codes, locks, "o-")
-    axis.set_xlabel("width code (bits 1:0 width, bits 3:2 start delay)")
+    axis.set_xlabel("width code (bits 1:0 width, bits 4:2 start delay)")
     axis.set_ylabel("lock point of phase 0 at the ring (ps)")
     axis.set_title(f"Trim curve, select 0, {Path(folder).name}, schematic", fontsize=10)
     axis.grid(alpha=0.3)

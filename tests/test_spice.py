@@ -13,7 +13,7 @@ from jolic import spice  # noqa: E402
 @pytest.fixture
 def slots(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "SLOT_DIR", tmp_path / "slots")
-    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    monkeypatch.setattr(spice, "SLOT_POLL", {level: 0.01 for level in spice.SLOT_POLL})
     return monkeypatch
 
 
@@ -69,3 +69,8 @@ def test_a_bad_slot_count_is_an_error(slots, value):
     slots.setenv("JOLIC_SPICE_SLOTS", value)
     with pytest.raises(spice.SimulationError, match="JOLIC_SPICE_SLOTS"):
         spice.slot_count()
+
+
+def test_an_unknown_priority_is_an_error():
+    with pytest.raises(spice.SimulationError, match="priority"):
+        spice.set_priority(4)

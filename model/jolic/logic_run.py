@@ -64,8 +64,14 @@ def run_cases(plant_json_path, folder, cases=None):
     for name in ("results.xml", "cases.jsonl"):
         (folder / name).unlink(missing_ok=True)
 
+    # this file also runs as a script, so the package is found from the project's root
+    if str(ROOT / "model") not in sys.path:
+        sys.path.insert(0, str(ROOT / "model"))
+    from jolic.spice import slot
+
     command = [sys.executable, str(Path(__file__).resolve()), "--simulate", str(plant), str(folder), *cases]
-    ran = subprocess.run(command, capture_output=True, text=True)
+    with slot():
+        ran = subprocess.run(command, capture_output=True, text=True)
     (folder / "run.log").write_text(ran.stdout + ran.stderr)
     if not (folder / "results.xml").is_file():
         raise LogicRunError(f"the simulation left no results (exit {ran.returncode}), see {folder / 'run.log'}")

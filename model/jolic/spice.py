@@ -26,8 +26,20 @@ class SimulationError(RuntimeError):
 # at typical, three 9 ns runs) on the eight cores here each took 1.36 times the CPU of one run alone,
 # and sixteen 1.51 times, while eight took 1.06 times.
 # JOLIC_SPICE_SLOTS overrides the count. A slot is a lock on a file, so a process that dies frees it.
+# A waiting run looks for a free slot more often the longer its bench's chain of runs, so the loop
+# bench, whose transistor run comes last and sets when CI ends, takes a freed slot first, then the
+# model bench, and the short benches fill the cores that are left.
 SLOT_DIR = Path(tempfile.gettempdir()) / f"jolic-spice-slots-{os.getuid()}"
-SLOT_POLL = 0.2
+SLOT_POLL = {0: 0.5, 1: 0.25, 2: 0.06, 3: 0.03}
+PRIORITY = 1
+
+
+def set_priority(level):
+    """The calling bench's claim on freed slots, 0 (last) to 3 (first)."""
+    global PRIORITY
+    if level not in SLOT_POLL:
+        raise SimulationError(f"slot priority {level} is not one of {sorted(SLOT_POLL)}")
+    PRIORITY = level
 
 
 def slot_count():
@@ -58,7 +70,7 @@ def slot():
                 fcntl.flock(handle, fcntl.LOCK_UN)
                 os.close(handle)
             return
-        time.sleep(SLOT_POLL * (0.5 + random.random()))
+        time.sleep(SLOT_POLL[PRIORITY] * (0.5 + random.random()))
 
 
 @dataclass
