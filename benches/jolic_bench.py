@@ -44,8 +44,9 @@ START_EDGES = 3
 START_FIRST = 1.2e-9
 START_SPACING = 1.2e-9
 START_HIGH = 0.5e-9
-# locked edges before the step: with four, the last two periods at tt still differed by 2.5 ps
-# (CI run of commit 263c631; 0.5 ps at slow and 0.8 ps at fast)
+# locked edges before the step. With four, the last two periods differed by 2.5, 0.5 and 0.8 ps at
+# tt, slow and fast (CI run of commit 263c631); with five, by 9.2, 11.6 and 0.4 ps (CI run of 3dfaca5),
+# where the logic's proportional path stepped the fine code by a half step at the fifth edge
 LOCKED_EDGES = 5
 STEP_EDGES = 5
 # the logic updates its codes this long after a reference pin edge

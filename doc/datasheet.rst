@@ -133,14 +133,13 @@ Results
 -------
 
 The results table is kept in the README, with the run that made each figure. All figures are from the
-schematic or from the model fitted to it. In short, from the benches of the CI run of commit da3bf83, the
-oscillator covers 400 to 800 MHz with margin at every corner, every width code's beta lies between 0.42 and 0.61,
-and the loop on transistors locked at tt, slow and fast, with the TDC's word inside the residue's window at every
-locked edge, 11.9, 36.3 and 0.9 ps of static phase error and -34.6, -30.9 and -32.7 dBc of reference spur. The
-static error at slow misses its 25 ps: tracking holds phase 0 where the TDC reads zero, 56 ps early there, which
-stays open. At tt the power was 13.9 mW. The jitter estimate is 5.10, 5.82 and 4.30 ps at tt, slow and fast,
-cold start 33 to 37 us and relock 5.9 to 6.3 us, and the model's step response is 8.0, 18.5 and 16.9 % off the
-transistors'.
+schematic or from the model fitted to it. In short, from the benches of the CI run of commit 3dfaca5, the
+oscillator covers 400 to 800 MHz with margin at every corner, every width step's beta lies between 0.42 and 0.60,
+the trim moves the lock point 463 to 649 ps with no step over 1.74 times the mean, and the loop on transistors
+locked at tt, slow and fast, with the TDC's word inside the residue's window at every locked edge, 14.4, 2.8 and
+17.9 ps of static phase error and -38.4, -35.3 and -50.6 dBc of reference spur. At tt the power was 14.1 mW.
+The jitter estimate is 5.31, 5.82 and 4.47 ps at tt, slow and fast, cold start 33 to 36 us and relock 5.1 to
+5.9 us, and the model's step response is 6.5, 2.6 and 8.2 % off the transistors'.
 
 The power is that of the analog supply in the transistor run, with all eight phases driving their lane loads.
 The control logic and the kit buffers that carry its codes run from their own supply and are not included.
@@ -171,68 +170,98 @@ bandwidth.
      - x8 from 100 MHz
      - x16 from 50 MHz
    * - ring, through 1 - H
-     - 1.16
-     - 1.99
+     - 1.41
+     - 2.43
    * - reference buffer and pulse generator, through H
-     - 0.30
-     - 0.30
+     - 0.23
+     - 0.23
    * - TDC quantisation
-     - 0.18
-     - 0.27
+     - 0.20
+     - 0.30
    * - sigma-delta dither
-     - 2.14
-     - 4.68
+     - 2.17
+     - 4.70
    * - total
-     - 2.45
-     - 5.10
+     - 2.61
+     - 5.31
 
-These are from the model bench at tt in the CI run of da3bf83. The worse mode, x16, totals 5.82 ps at slow (ring
-1.73, dither 5.51) and 4.30 ps at fast (ring 1.80, dither 3.89). The model's beta is the single-pulse beta scaled
-by the fit to the pulse train, 1.22 at tt and 1.11 at slow, where the train's static ratio had read 0.84 in the
-CI run of 7257eaf. The slow total fell from 7.25 ps in that run to 5.82, mostly in the ring's share (4.32 to 1.73
-ps in x16), which reaches the output through 1 - H and so falls as beta rises; the chosen width and gains at slow
-changed too, since the TDC's zero moved with the sampler's taps.
+These are from the model bench at tt in the CI run of 3dfaca5 (``doc/phase_noise.png``). The worse mode, x16,
+totals 5.82 ps at slow (ring 1.73, dither 5.52) and 4.47 ps at fast (ring 2.17, dither 3.90). The model's beta is
+the single-pulse beta scaled by the fit to the pulse train, 1.27 at tt, 1.15 at slow and 1.22 at fast.
 
 Benches
 -------
 
 The model and loop benches each measure the band scan, the settled ring's tuning, every width code's pulse
 timing, each width's phase response near its zero and the TDC's transfer, all from saved settled node voltages,
-and then calibrate. Runs that need nothing from each other go side by side, each ngspice process under its own
-names: the band scan in two halves, the TDC transfer beside the ring's tuning, the other codes' pulse timing and
-the zero search in two halves, and the pulse train beside the rest of the phase response and the settle for the
-transistor run. The loop bench's transistor run holds the whole analog deck and the RTL. Every transient deck
-solves with KLU. The CPU times below add up every process of a bench, and the peak memory is that of its largest
-ngspice process; both are from the CI run of commit da3bf83, which ran the zero search and the pulse timing in
-one process each (they run side by side since).
+and then calibrate; the pulse bench measures the part that its rows need. Each quantity is measured on the
+smallest deck that holds its path: the pulse timing on the reference buffer, pulse generator, bias and the
+core's injection devices alone, the phase response and the tuning on the ring deck, the TDC's transfer on the
+whole analog deck, five points inside the vernier's range for the loop and nine or a whole period for the model.
+Runs that need nothing from each other go side by side, each ngspice process under its own names, and the
+transistor run continues a lock made on the ring deck. Every transient deck solves with KLU.
+
+Every ngspice process of every bench, the logic's simulations and the flow take slots from one machine-wide set,
+one a core, so the benches that the sign-off runs side by side never hold more processes than there are cores.
+A waiting run takes a freed slot sooner the longer its bench's chain: the loop bench first, whose transistor run
+ends CI, then the model bench, the flow and the oscillator's corners, then the rest.
+
+The table is the CI run of commit 3dfaca5 (``.ci/run`` on a clean clone, on an otherwise idle machine). CPU is
+each bench's whole CPU time as its ``cpu_s`` prints it, every process included; wall is from the bench's start to
+its end, beside the other benches. The logic and flow benches print no CPU time. The peak memory of the loop and
+model benches, their largest ngspice process, was 1,823 to 1,824 MB.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18
+   :widths: 24 19 19 19
 
-   * - bench
+   * - bench, CPU s and wall minutes
      - tt
      - slow
      - fast
-   * - loop, CPU s and peak MB
-     - 3,630 and 1,802
-     - 3,407 and 1,804
-     - 4,380 and 1,803
-   * - model, CPU s and peak MB
-     - 3,311 and 1,803
-     - 2,953 and 1,803
-     - 3,116 and 1,803
-   * - pulse, CPU s
-     - 1,106
-     - 866
-     - 1,023
-   * - oscillator, CPU s
-     - 1,337
-     - 1,184
-     - 1,617
+   * - oscillator
+     - 953 and 8.8
+     - 876 and 8.6
+     - 1,030 and 13.4
+   * - pulse
+     - 475 and 24.7
+     - 408 and 10.8
+     - 497 and 7.8
+   * - model
+     - 2,077 and 36.3
+     - 1,817 and 33.3
+     - 2,037 and 32.7
+   * - loop
+     - 2,150 and 38.3
+     - 1,933 and 34.4
+     - 2,591 and 42.6
+   * - logic, flow (once)
+     - 3.7 and 15.4 minutes
+     -
+     -
+   * - faults (pulse bench at three corners and logic bench, on patched copies)
+     - 6.4 minutes
+     -
+     -
+   * - whole run
+     - 49.6 minutes: 42.6 in the benches (16,844 s of CPU printed), 6.4 in the faults
+     -
+     -
 
-The whole CI run took 88 minutes: 73 in the benches, with about fifteen processes on eight cores, and 14 in the
-faults. At fast the loop bench took 73 minutes (47 to reach the transistor run), so its time-out is 100 minutes.
+The CPU of a run depends on what runs beside it. The model bench's tuning deck at tt took 31 to 35 s of CPU
+alone, 37 s with seven copies of itself beside it, and 53 to 57 s beside this run's eight processes, so the
+figures above are about 1.7 times those of the same runs alone (the model bench at tt, run alone with ``signoff sim`` on the tree of
+commit 263c631 before the slots went in, took 1,552 s of CPU, against 2,077 here). The CI run of commit 263c631, with the slots but without the
+order, took 52.4 minutes (45.6 in the benches), the loop bench at fast waiting 31 minutes for its calibration.
+
+The budget for what is still to come does not fit in 50 minutes. One sample of a lean phases deck at tt (band
+scan, settle and quiet run, two-point tuning and an eight-period locked train on the ring deck, a scratch deck
+not kept in the project) took 270 s of CPU alone: 20 samples are 5,400 s alone, about 9,200 s at the CPU rate of
+this run. A quarter more on every bench that holds the ring core, until the extracted core's own factor is
+measured, puts the benches at about 21,000 s and the phases bench at about 11,500 s, some 32,500 s of CPU, or
+about 68 minutes on eight cores before the faults. The calibration that the pulse, model and loop benches each
+measure at every corner (everything before the transistor run, the logic's runs and the jitter estimate) took
+10,700 of the 16,844 s, about two thirds.
 
 Area
 ----

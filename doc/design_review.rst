@@ -252,8 +252,9 @@ DR43) are not built yet and are not listed here.
        width, the TDC transfer and the model bench's whole-period response spread over two or three processes,
        and the transistor run continuing a lock made on the ring deck, about 25 ns shorter. The faults stay on
        the pulse and logic benches.
-     - The CI time and the budget table in the datasheet, from one named CI run; one sample of a lean phases
-       deck timed at typical (270 s of CPU).
+     - The CI time and the budget table in the datasheet, from the CI run of commit 3dfaca5 (49.6 minutes, above
+       the 35 aimed at); one sample of a lean phases deck timed at typical (270 s of CPU). The budget for the
+       drawn core and the phases bench does not fit in 50 minutes yet (datasheet, benches).
    * - DR34
      - At slow the TDC's zero lay 55.7 ps early, so tracking held phase 0 there and the static error was
        36.3 ps against 25.
@@ -271,7 +272,9 @@ DR43) are not built yet and are not listed here.
        reference, so injection never starts with a late pulse. The model runs the same pulses with the same
        fine codes.
      - ``loop.settle_ps`` and ``loop.settle_dither_ps`` with the static error, the spur and the model's error
-       at every corner.
+       at every corner. In the CI run of commit 3dfaca5 the last two periods differed by 9.2, 11.6 and 0.4 ps
+       at tt, slow and fast, where the logic's proportional path stepped the fine code (design failures,
+       loop bench), so the 2 ps asked for is met at fast only.
    * - DR42
      - The phase response bends at its zero (width step 1 at tt: about 0.63 on the late side and 0.3 on the early
        side), while the beta rows, the tracking bandwidth and the noise model each took one slope.

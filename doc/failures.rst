@@ -541,6 +541,34 @@ loads) started from saved settled node voltages.
        minutes, and the pulse timing and the zero search run side by side in separate processes (the pulse bench
        also skips the tuning it does not use), which shortens the chain every calibration waits on but not its
        CPU.
+   * - CI time
+     - The landing CI runs of commit 4acac59 and its neighbours took 76 to 114 minutes of their 120, and a
+       clean-clone ``.ci/run`` of 4acac59 on an idle machine 51 minutes (20,200 s of CPU), with the drawn
+       core and the 20-sample phases bench still to come.
+     - Three causes. The loop and model benches measured the same calibration at every corner, on decks
+       larger than the quantity's path and with points that no figure needs. The benches each ran their own
+       pool of ngspice processes, so 12 to 20 processes shared the eight cores: twelve copies of one ring-deck
+       run (the model bench's tuning deck at tt) each took 1.36 times the CPU of one run alone and sixteen
+       1.51 times, against 1.06 times for eight. And the chain that ends CI, the loop bench at fast, waited
+       for the cores like every other bench.
+     - Each quantity on the smallest deck that holds its path, each compared once with the old measurement
+       at tt and slow (scratch comparison benches, not kept): the pulse timing on the reference buffer, pulse
+       generator and the core's injection devices alone (worst difference 0.008 ps at tt, 0.037 ps at slow);
+       the loop's TDC zero from five points inside the vernier's range in place of nine (0 ps at tt,
+       -0.26 ps at slow); the ring settled 80 ns in place of 100 ns (period 0.018 and 0.133 ps, 0.007 and
+       0.030 of a fine step, buffer delay 0.006 and 0.029 ps; 60 ns left 0.56 ps and 0.14 of a step at
+       slow, and the oscillator bench's drift 0.2 of a step there, so it was not taken); the zero search
+       started at a guess for each width; the transistor run continuing a lock made on the ring deck, about
+       25 ns shorter. The TDC transfer and the model bench's whole-period response run in two or three
+       processes. Every ngspice process now takes one of a machine-wide set of slots, one a core
+       (``jolic.spice.slot``), and a waiting run takes a freed slot sooner the longer its bench's chain: the
+       loop bench first, then the model bench, the flow and the oscillator's three corners, which hold
+       three of the sign-off's first eight places. The CI run of commit 263c631 (slots without the order)
+       took 52 minutes (45.6 in the benches, 6.3 in the faults), the loop bench at fast still waiting 31
+       minutes for its calibration. The CI run of commit 3dfaca5, with the order, took 49.6 minutes (42.6 in the benches, 6.4 in the faults),
+       the loop bench at fast 42.6 minutes. Both stay above the 35 minutes aimed at (datasheet, benches). The
+       machine's own speed moved between the two: the same ring-deck run took 35 s of CPU alone before the
+       first and 53 to 57 s beside the second's eight processes.
    * - loop bench, settled stretch
      - The transistor run's locked edges were still moving before the step: 40.8, -1.6, -5.9 and -17.8 ps at
        typical (``signoff sim`` on commit 4acac59) and 57.9, -8.3, -32.1 and -40.4 ps at slow (CI run of
@@ -557,6 +585,28 @@ loads) started from saved settled node voltages.
        moves phase 0 earlier by about 12 ps a period's worth of drift, and the model run with the same codes
        moved the same way (-1.1, -3.5, -5.0 ps). The bench prints both differences, the last period against
        the one before (``settle_ps``) and against the one two before (``settle_dither_ps``).
+   * - loop bench, settled stretch with five edges
+     - With a fifth locked edge before the step (CI run of commit 3dfaca5), the last two periods at tt and slow
+       differed by 9.2 and 11.6 ps, where with four (CI run of 263c631) they had differed by 2.5, 0.5 and
+       0.8 ps at tt, slow and fast. At fast, with no change of the fine code, they differed by 0.4 ps.
+     - At the fifth edge the logic's proportional path moved the fine code by a half step (34.5 to 34 at tt, 29.5
+       to 29 at slow) as the residue crossed a vernier step, and phase 0 moved by 9 to 12 ps; the model, run
+       with the same codes, moved by 10.8 and 12.9 ps. In lock the quantised filter and the sigma-delta step
+       the fine code now and then, so no stretch of a few periods is quiet to 2 ps by itself.
+     - Not fixed. The bench still prints both differences (``settle_ps``, ``settle_dither_ps``); the static
+       error is the mean of the last two locked edges. A stretch long enough to hold a cycle of the filter's
+       steps, or a reading of the transistors against the model period by period (their difference moved by
+       1.6 ps at tt and 1.3 ps at slow over the last two periods), are the two ways left.
+   * - loop bench, level at the presets
+     - At the same fine codes the transistor run sits 14 to 17 ps earlier than the model at tt and fast (at fast
+       -18.1 ps against -1.3 ps, with the fine code held at 40), while at slow the two agree within 1 ps over the last three locked edges
+       (CI run of commit 3dfaca5).
+     - Not run down. The model's lock point and scale are fitted to the pulse train on the ring deck, and the
+       transistor run holds the whole analog deck, whose phase buffers drive the TDC's and the prescaler's taps
+       where the ring deck has estimated loads; the phase buffer's delay on the two decks is the first suspect.
+       Tracking would pull phase 0 to the TDC's zero over some 40 periods, more than the run holds, so the
+       static error is read where the presets put the transistors.
+     - Open; the static error is met at every corner (14.4, 2.8 and 17.9 ps).
    * - TDC transfer without the operating point
      - The TDC transfer's chip deck takes its own state from a 3 ns run started from the ring's state, whose
        operating point needs gmin stepping for the TDC and prescaler nodes (99 s at typical). Started without it

@@ -21,7 +21,7 @@ the middle of the lock range by trimming its fine code against a TDC.
 
 ## Results
 
-The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit da3bf83), which
+The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit 3dfaca5), which
 ran `signoff run signoff/jolic.toml -j 8`, as its benches printed them in their logs. Every figure is from the
 schematic: the blocks are hand-written netlists with junction areas and estimated wire loads, and nothing is
 extracted yet. Jitter, cold start, relock and the tracking bandwidth are from the phase-domain model fitted at
@@ -33,64 +33,70 @@ in `signoff/pending` with their reasons.
 | range_low, MHz | at most 400 | 266.2 | 191.7 | 373.5 | oscillator bench, every band at both fine ends | met |
 | range_high, MHz | at least 800 | 1202.9 | 982.4 | 1489.2 | oscillator bench | met |
 | band_overlap, % | at least 25 | 50.6 | 39.4 | 57.8 | oscillator bench | met |
-| period drift, fine steps (DR19) | | 0.008 | 0.017 | 0.0008 | oscillator bench, period at 100 ns against 300 ns | |
+| period drift, fine steps (DR19) | | 0.012 | 0.068 | 0.003 | oscillator bench, period at 80 ns (the benches' settle) against 300 ns | |
 | lock_typical | 1 | 1 | | | loop bench: settling run in the model and the transistor run with a 100 ps step | met |
 | lock | 1 at every corner | 1 | 1 | 1 | loop bench, with the TDC's word in the residue's window at every locked edge | met |
-| static_phase_error, ps | at most 25 | 11.9 | 36.3 | 0.9 | loop bench, reference pin to phase 0 pin, settled before the step | open (slow) |
-| ref_spur, dBc | at most -30 | -34.6 | -30.9 | -32.7 | loop bench, the locked stretch before the step | met |
-| power, mW | at most 20 | 13.9 | (13.0) | (15.8) | loop bench, analog supply, all phases into their lane loads | met |
-| model_agreement, % | at most 20 | 8.0 | 18.5 | 16.9 | loop bench, step decay on transistors against the model, each from its own settled level | met |
-| jitter, ps (model) | at most 10 | 5.10 | 5.82 | 4.30 | model bench, worse of x8 and x16 | met |
-| cold_start, us (model) | at most 40 | 36.9 | 36.0 | 33.4 | model bench, the logic in cocotb around the corner's plant | met |
-| relock, us (model) | at most 10 | 5.94 | 6.30 | 5.94 | model bench | met |
-| tracking_bandwidth, kHz (model) | at most 500 | 341 | 323 | 205 | model bench, every width code in x8 and x16 | met |
-| injection_beta_low | at least 0.3 | 0.419 | 0.436 | 0.580 | pulse bench, smallest beta over the four width steps | met |
-| injection_beta_high | at most 0.7 | 0.607 | 0.595 | 0.606 | pulse bench, largest beta | met |
-| trim_reach, ps | at least 156 | 394.9 | 433.8 | 366.8 | pulse bench, lock point's travel over the 16 width codes | met |
+| static_phase_error, ps | at most 25 | 14.4 | 2.8 | 17.9 | loop bench, reference pin to phase 0 pin, mean of the last two locked edges before the step | met |
+| ref_spur, dBc | at most -30 | -38.4 | -35.3 | -50.6 | loop bench, the five locked periods before the step | met |
+| power, mW | at most 20 | 14.1 | (13.1) | (16.0) | loop bench, analog supply, all phases into their lane loads | met |
+| model_agreement, % | at most 20 | 6.5 | 2.6 | 8.2 | loop bench, step decay on transistors against the model, each from its own level before the step | met |
+| jitter, ps (model) | at most 10 | 5.31 | 5.82 | 4.47 | model bench, worse of x8 and x16 | met |
+| cold_start, us (model) | at most 40 | 36.2 | 35.8 | 33.2 | model bench, the logic in cocotb around the corner's plant | met |
+| relock, us (model) | at most 10 | 5.12 | 5.94 | 5.12 | model bench | met |
+| tracking_bandwidth, kHz (model) | at most 500 | 364 | 348 | 317 | model bench, every width in x8 and x16, the steeper side of the phase response | met |
+| injection_beta_low | at least 0.3 | 0.442 | 0.418 | 0.520 | pulse bench, smallest beta over the four width steps (mean of the two sides' slopes) | met |
+| injection_beta_high | at most 0.7 | 0.579 | 0.579 | 0.604 | pulse bench, largest beta | met |
+| trim_reach, ps | at least 156 | 568.5 | 649.4 | 463.3 | pulse bench, lock point's travel over the 32 width codes | met |
+| trim_steps | at most 2 | 1.56 | 1.19 | 1.74 | pulse bench, largest step of the trim curve against its mean | met |
 | phase_spacing, ps | at most 8 | | | | phases bench | not built |
 | logic_bench | 0 | 0 | | | logic bench with the model's plants | met |
 | reset_unknowns | 0 | 0 | | | logic bench, Icarus reset test | met |
 | route_violations | 0 | 0 | | | flow bench, sky130hd | met |
-| setup_slack, ns | at least 0 | | 0.277 | | flow bench, 5 % derate | met |
-| hold_slack, ns | at least 0 | | | 0.128 | flow bench, 5 % derate | met |
+| setup_slack, ns | at least 0 | | 0.099 | | flow bench, 5 % derate | met |
+| hold_slack, ns | at least 0 | | | 0.092 | flow bench, 5 % derate | met |
 
 The loop on transistors is judged by the two runs that the specification allows where the whole settling run
 would take over 30 minutes a corner. The settling run is the phase-domain model fitted at the corner from the
 oscillator, pulse and TDC measurements, with the logic's tracking filter copied bit for bit and its lock rule.
-The transistor run is the whole deck with the RTL in the loop through `d_cosim`. It starts from settled node
-voltages (the ring's, settled at the calibrated band, select, width and nearest half step, over the TDC's settled
-chip state), with the logic loading the presets that the calibration found and phase 0 placed near where the
-settling run ends, and after four injected reference edges the reference steps by 100 ps. `loop.locked` needs
-eight phase 0 edges in every reference period, the prescaler at 32 periods, a correction of the right sign
-after the step, and the TDC's sampled word inside the residue's window at every locked edge. The static phase
-error is the settled port-to-port offset before the step, and the model error compares the step's decay on
-transistors with the model's, each read from its own level before the step.
+The transistor run first locks the ring deck: five pulses at the reference rate at the presets that the
+calibration and the settling run found, with the fine code dithered in half steps as the logic dithers it.
+The whole deck, with the RTL in the loop through `d_cosim`, then continues from that state: the logic loads its
+presets on three start edges while the ring runs on, five injected edges continue the locked train, and the
+reference then steps by 100 ps. `loop.locked` needs eight phase 0 edges in every reference period, the prescaler
+at 32 periods, a correction of the right sign after the step, and the TDC's sampled word inside the residue's
+window at every locked edge. The static phase error is the port-to-port offset at the last two locked edges,
+and the model error compares the step's decay on transistors with the model's, run with the same fine code
+each period, each read from its own level before the step.
 
-The loop locked on transistors at all three corners, with the TDC's word in the window at all four locked edges
-of each. Before commit da3bf83 the phase sampler read its word 2 to 4 eighths of a period late, so in lock the
-residue sat at -16 and tracking walked the fine code away; a nine-edge run hid it. Its taps now reach it through
-copies of its write pulse's path (design failures, tdc). With tracking acting, the loop holds phase 0 where the
-TDC reads zero, which at slow lies 56 ps early: the static error there is 36.3 ps against 25, which stays open.
-The model's response is scaled and placed by a fit to the pulse train's own pulses, and its step response is
-8.0, 18.5 and 16.9 % off the transistors' at tt, slow and fast. The loop bench took 3,630, 3,407 and 4,380 s of
-CPU at tt, slow and fast, with a peak of 1,804 MB; at fast it took 73 minutes with about fifteen processes on
-eight cores, so its time-out is 100 minutes.
+The loop locked on transistors at all three corners, with the TDC's word in the window at all five locked edges
+of each. The TDC's stop path now carries scaled copies of the reference buffer's stages and of the phase
+buffer's output stage at their own loads, so its zero lies -1.0, -4.0 and -2.7 ps from the port-to-port zero at
+tt, slow and fast (it was -55.7 ps at slow), and the static error at slow fell from 36.3 to 2.8 ps. The locked
+stretch is not quiet: the logic's proportional path moves the fine code by a half step when the residue crosses
+a vernier step, and the sigma-delta dithers it, so phase 0 moves by up to 12 ps from one period to the next
+(`loop.settle_ps`: 9.2, 11.6 and 0.4 ps over the last two periods at tt, slow and fast), and the model, run with
+the same codes, moves the same way. At tt and fast the transistors sit 14 to 17 ps earlier than the model at the
+same codes, where at slow the two agree; this is open (design failures, loop bench). The loop bench took 2,150,
+1,933 and 2,591 s of CPU at tt, slow and fast, with a peak of 1,824 MB, and at most 43 minutes.
 
 Two planted faults stand in `signoff/jolic.toml`, each a patch that the sign-off applies to a copy of the
 project. In `tests/faults/residue_sign.patch` the residue reaches the tracking filter with its sign inverted, and
 the logic bench must catch it. In `tests/faults/injection_source.patch` phase 0's injection source is drawn as one
-unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit da3bf83 caught
-both. That run took 88 minutes: 73 in the benches and 14 in the faults. Every transient deck solves with KLU,
-which, with the other cuts in the design failures (CI time), took the loop bench at slow from 4,329 s of CPU (CI
-run of 7257eaf) to 3,407 s.
+unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit 3dfaca5
+caught both. That run took 49.6 minutes: 42.6 in the benches and 6.4 in the faults (the datasheet's budget
+table gives each bench). Every ngspice process of every bench takes one of a machine-wide set of slots, one a
+core, and the loop bench's runs take a freed slot first, since its chain ends CI.
 
-The phase response of one pulse (first plot below) crosses zero once a period, so the ring has one lock point,
-and the trim curve (second) moves that point by 395 ps over the sixteen width codes at tt, against T/8 of 156 ps.
-Both plots, the lock transient with the model beside it and the phase noise are from the CI run of da3bf83 at tt.
-`make lock` shows an injection lock on the ring deck at tt from single pulses at the reference rate. On commit
-3863255 it ran for 29 minutes on a loaded machine (22 minutes of CPU). The corner crossings are in
-`doc/crossings.rst`: every block works at all four (`make crossings` on commit 77be236, with the delay-matched
-sampler taps).
+The phase response of one pulse (first plot below) crosses zero once a period, so the ring has one lock point.
+Its slope differs on the two sides of the zero (width step 0 at tt: 0.53 when phase 0 is late, 0.36 when it is
+early), so beta is the mean of the two and both are printed at every corner. The trim curve (second) moves
+the lock point by 569 ps over the 32 width codes at tt, against T/8 of 156 ps, with no step over 1.74 times
+the mean at any corner. The plots, the loop bench's step response with the model beside it, and the phase
+noise are from the CI run of 3dfaca5 at tt. `make lock` shows an injection lock on the ring deck at tt from
+single pulses at the reference rate and writes `build/lock.png`; on commit 3dfaca5 it took 7.2 minutes (510 s of CPU) on an idle machine. The
+corner crossings are in `doc/crossings.rst`: every block works at all four (`make crossings` on commit 77be236,
+with the delay-matched sampler taps), and `make tdczero` gives the TDC's zero at the three corners and the four
+crossings.
 
 ![phase response](doc/prc.png)
 ![trim](doc/trim.png)
@@ -123,11 +129,12 @@ Python packages, cocotb among them, are listed in `requirements.txt`.
 
 | command | what it does |
 |---|---|
-| `make lock` | runs an injection lock at 800 MHz at typical on transistors and writes `doc/lock.png` (about 22 minutes of CPU) |
+| `make lock` | runs an injection lock at 800 MHz at typical on transistors and writes `build/lock.png` (7.2 minutes and 510 s of CPU on commit 3dfaca5) |
 | `make test` | runs everything that CI runs: pytest, the logic's bench, the lock comparison and `signoff run` on every configuration |
 | `make osc` | runs the oscillator bench at typical and writes `doc/tuning.png` |
-| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of da3bf83 it took 73 minutes at fast and locked with 0.9 ps of static error) |
-| `make trim400` | the trim curve at 400 MHz at the fast corner (on commit c0dd5d0 it moved 363 ps against T/8 of 312 ps, monotonic) |
+| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of 3dfaca5 it took 43 minutes at fast beside the other benches and locked with 17.9 ps of static error) |
+| `make trim400` | the trim curve at 400 MHz at the fast corner (on commit 0aa76b7 it moved 460 ps against T/8 of 312 ps, monotonic) |
+| `make tdczero` | the TDC's zero against the port-to-port zero at the three corners and the four crossings, outside CI (on commit 40ddb4d: -7.1 to +5.2 ps; its run ends SIGNOFF FAIL: the vernier's LSB misses the design review's 10 to 15 ps at slow (15.9 ps) and fast (9.2 ps), and at fast a point past the range reads on the wrong side (design failures, TDC range at fast) |
 | `make crossings` | every block once at the four corner crossings, outside CI |
 | `make tables` | regenerates the device tables |
 
