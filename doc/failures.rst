@@ -602,10 +602,13 @@ loads) started from saved settled node voltages.
        -18.1 ps against -1.3 ps, with the fine code held at 40), while at slow the two agree within 1 ps over the last three locked edges
        (CI run of commit 3dfaca5).
      - Not run down. The model's lock point and scale are fitted to the pulse train on the ring deck, and the
-       transistor run holds the whole analog deck, whose phase buffers drive the TDC's and the prescaler's taps
-       where the ring deck has estimated loads; the phase buffer's delay on the two decks is the first suspect.
-       Tracking would pull phase 0 to the TDC's zero over some 40 periods, more than the run holds, so the
-       static error is read where the presets put the transistors.
+       transistor run holds the whole analog deck. The two decks are not the cause: the same ten-pulse train at
+       the same codes from the same settled ring at tt (scratch comparison bench on commit f815f2b's tree, not
+       kept) settled 3.4 ps later on the chip deck than on the ring deck, all of it in the pulse's timing (the
+       reference buffer drives the TDC's start path there), with the phase buffer's delay equal within
+       0.01 ps. So the model's level at these codes is what is off. Tracking would pull phase 0 to the TDC's
+       zero over some 40 periods, more than the run holds, so the static error is read where the presets
+       put the transistors.
      - Open; the static error is met at every corner (14.4, 2.8 and 17.9 ps).
    * - TDC transfer without the operating point
      - The TDC transfer's chip deck takes its own state from a 3 ns run started from the ring's state, whose
