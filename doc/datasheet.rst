@@ -252,7 +252,7 @@ The CPU of a run depends on what runs beside it. The model bench's tuning deck a
 alone, 37 s with seven copies of itself beside it, and 53 to 57 s beside this run's eight processes, so the
 figures above are about 1.7 times those of the same runs alone (the model bench at tt, run alone with ``signoff sim`` on the tree of
 commit 263c631 before the slots went in, took 1,552 s of CPU, against 2,077 here). The CI run of commit 263c631, with the slots but without the
-order, took 52.4 minutes (45.6 in the benches), the loop bench at fast waiting 31 minutes for its calibration.
+order, took 52.4 minutes (45.6 in the benches), the loop bench at fast taking 31 minutes of wall to reach its transistor run, for 24 minutes of CPU.
 
 The budget for what is still to come does not fit in 50 minutes. One sample of a lean phases deck at tt (band
 scan, settle and quiet run, two-point tuning and an eight-period locked train on the ring deck, a scratch deck

@@ -564,11 +564,12 @@ loads) started from saved settled node voltages.
        (``jolic.spice.slot``), and a waiting run takes a freed slot sooner the longer its bench's chain: the
        loop bench first, then the model bench, the flow and the oscillator's three corners, which hold
        three of the sign-off's first eight places. The CI run of commit 263c631 (slots without the order)
-       took 52 minutes (45.6 in the benches, 6.3 in the faults), the loop bench at fast still waiting 31
-       minutes for its calibration. The CI run of commit 3dfaca5, with the order, took 49.6 minutes (42.6 in the benches, 6.4 in the faults),
-       the loop bench at fast 42.6 minutes. Both stay above the 35 minutes aimed at (datasheet, benches). The
-       machine's own speed moved between the two: the same ring-deck run took 35 s of CPU alone before the
-       first and 53 to 57 s beside the second's eight processes.
+       took 52 minutes (45.6 in the benches, 6.3 in the faults), the loop bench at fast taking 31 minutes
+       of wall to reach its transistor run, for 24 minutes of CPU. The CI run of commit 3dfaca5, with the
+       order, took 49.6 minutes (42.6 in the benches, 6.4 in the faults), the loop bench at fast 42.6
+       minutes. Both stay above the 35 minutes aimed at (datasheet, benches). The same ring-deck run took 31
+       to 35 s of CPU alone, 37 s beside seven copies of itself and 53 to 57 s beside the second run's eight
+       processes, so what a bench's CPU costs depends on what runs beside it.
    * - loop bench, settled stretch
      - The transistor run's locked edges were still moving before the step: 40.8, -1.6, -5.9 and -17.8 ps at
        typical (``signoff sim`` on commit 4acac59) and 57.9, -8.3, -32.1 and -40.4 ps at slow (CI run of
