@@ -17,7 +17,7 @@ def slots(tmp_path, monkeypatch):
     return monkeypatch
 
 
-def held_at_once(count, workers, hold=0.15):
+def held_at_once(workers, hold=0.15):
     """Most slots held at the same time when workers threads each take one for hold seconds."""
     lock = threading.Lock()
     state = {"now": 0, "most": 0, "seen": set()}
@@ -42,7 +42,7 @@ def held_at_once(count, workers, hold=0.15):
 
 def test_slots_bound_the_processes_at_once(slots):
     slots.setenv("JOLIC_SPICE_SLOTS", "2")
-    most, seen = held_at_once(2, 6)
+    most, seen = held_at_once(6)
     assert most == 2
     assert seen == {0, 1}
 
@@ -50,7 +50,7 @@ def test_slots_bound_the_processes_at_once(slots):
 def test_one_slot_runs_one_at_a_time(slots):
     slots.setenv("JOLIC_SPICE_SLOTS", "1")
     start = time.monotonic()
-    most, _ = held_at_once(1, 3, hold=0.1)
+    most, _ = held_at_once(3, hold=0.1)
     assert most == 1
     assert time.monotonic() - start >= 0.3
 
