@@ -59,7 +59,7 @@ def closed_loop_cases(folder):
         if not plant.is_file():
             sys.exit(f"logic: no plant for {corner} at {plant}")
     with ThreadPoolExecutor(max_workers=len(PLANTS)) as pool:
-        runs = {corner: pool.submit(run_cases, plant, folder / corner) for corner, plant in PLANTS.items()}
+        runs = {corner: pool.submit(run_cases, plant, folder / corner, hold_slot=False) for corner, plant in PLANTS.items()}
         try:
             outcomes = {corner: run.result() for corner, run in runs.items()}
         except LogicRunError as problem:

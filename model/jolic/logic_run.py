@@ -6,6 +6,7 @@ import json
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
+from contextlib import nullcontext
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -48,8 +49,13 @@ def _simulate(plant, folder, cases):
                 extra_env={"JOLIC_PLANT": str(plant), "JOLIC_RESULTS": str(folder / "cases.jsonl")})
 
 
-def run_cases(plant_json_path, folder, cases=None):
+def run_cases(plant_json_path, folder, cases=None, hold_slot=True):
     """Run the cases on one plant; returns one outcome a case, in order.
+
+    With hold_slot the run takes one of the machine's ngspice slots (jolic.spice.slot), as the loop
+    bench's runs do. The logic bench runs without one: its three runs take about 3 minutes against a
+    10-minute time-out, and queued behind the ngspice benches' runs on a landing machine they had
+    not finished after 10 minutes.
 
     An outcome is {"case", "corner", "passed", "reason", "figures"}. A case that the simulator
     did not finish is a failed outcome. A build or a simulation that could not start raises
@@ -70,7 +76,7 @@ def run_cases(plant_json_path, folder, cases=None):
     from jolic.spice import slot
 
     command = [sys.executable, str(Path(__file__).resolve()), "--simulate", str(plant), str(folder), *cases]
-    with slot():
+    with slot() if hold_slot else nullcontext():
         ran = subprocess.run(command, capture_output=True, text=True)
     (folder / "run.log").write_text(ran.stdout + ran.stderr)
     if not (folder / "results.xml").is_file():
