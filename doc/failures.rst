@@ -672,3 +672,9 @@ loads) started from saved settled node voltages.
 The loop locked on transistors at tt and at slow in the CI run of commit 933ccb5, with 7.9 and 13.0 ps of static
 phase error, so ``lock_typical`` is met. In the CI run of commit 99d0436 it locked at both again, with 10.9 and
 6.1 ps.
+
+The logic bench passed its 10-minute time-out on a landing run of commit aeea351 (3,123 s in all), while it
+took 3.7 minutes in the idle CI runs here. Its three cocotb runs each waited for an ngspice slot at the lowest
+claim, behind the loop, model and oscillator benches, so on a busier machine they did not start in time. The
+logic's runs now take no slot. The bench alone took 17 s of wall and 50 s of CPU on commit 1c8c281, with
+the machine otherwise idle. No whole CI run has been made on this change yet.
