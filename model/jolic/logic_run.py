@@ -52,10 +52,10 @@ def _simulate(plant, folder, cases):
 def run_cases(plant_json_path, folder, cases=None, hold_slot=True):
     """Run the cases on one plant; returns one outcome a case, in order.
 
-    With hold_slot the run takes one of the machine's ngspice slots (jolic.spice.slot), as the loop
-    bench's runs do. The logic bench runs without one: its three runs take about 3 minutes against a
-    10-minute time-out, and queued behind the ngspice benches' runs on a landing machine they had
-    not finished after 10 minutes.
+    With hold_slot the run takes one of the machine's ngspice slots (jolic.spice.slot), as the model
+    bench's cold-start and relock runs do. The logic bench runs without one: its three runs took 17 s
+    on an idle machine, but queued behind the ngspice benches' runs on a landing machine they had not
+    finished within its 10-minute time-out.
 
     An outcome is {"case", "corner", "passed", "reason", "figures"}. A case that the simulator
     did not finish is a failed outcome. A build or a simulation that could not start raises
