@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check pytest logic signoff lock loop trim400 tdczero osc tables plots clean
+.PHONY: all test check pytest logic signoff lock loop trim400 corner tdczero osc tables plots clean
 
 all: check
 
@@ -39,6 +39,12 @@ loop:
 # the trim curve at 400 MHz at the fast corner
 trim400:
 	signoff sim benches/sweeps/trim400.toml trim --corner fast
+
+# the injection transfer's corner across the lock range at typical, each width step's whole phase
+# response, plotted in doc/corner.png
+corner:
+	signoff sim benches/sweeps/corner.toml corner --corner tt
+	$(PYTHON) scripts/plots.py corner build/signoff/corner.sim.corner/spec/corner/tt
 
 # the TDC's zero, port to port, at the three corners and the four crossings, outside CI; each corner's
 # band scan runs two ngspice processes

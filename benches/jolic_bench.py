@@ -627,6 +627,41 @@ def pulse_figures():
     emit("cpu_s", cpu_seconds())
 
 
+CORNER_PHASES = 48
+
+
+def corner_figures():
+    """The injection transfer's corner across the lock range for each width step, from each width's
+    whole phase response at 800 MHz in x8 (outside CI: make corner)."""
+    corner = corner_from_environment()
+    measured = Measurements(corner).take(tdc_points=None, tuning_too=False)
+    period = measured.bench.period
+    plan = {width: [(width, index / CORNER_PHASES) for index in range(CORNER_PHASES)] for width in range(4)}
+    # one ngspice process a width step, two at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = {width: pool.submit(measured.bench.responses, f"corner_w{width}", runs) for width, runs in plan.items()}
+        whole = {width: job.result()[width] for width, job in done.items()}
+    stage("whole phase responses")
+
+    with open(corner.folder / "corner.csv", "w") as table, open(corner.folder / "prc_whole.csv", "w") as points:
+        table.write("width,position,beta,corner_mhz\n")
+        points.write("width,phase,shift_ps\n")
+        for width, response in whole.items():
+            response.phases += measured.responses[width].phases
+            response.shifts += measured.responses[width].shifts
+            for phase, shift in sorted(zip(response.phases, response.shifts)):
+                points.write(f"{width},{phase:.5f},{shift * 1e12:.3f}\n")
+            positions, betas, corners, ends = injection.lock_range_corners(response.phases, response.shifts,
+                                                                           period, F_REF)
+            fraction, middle = injection.corner_fraction(positions, corners)
+            for position, beta, value in zip(positions, betas, corners):
+                table.write(f"{width},{position:.4f},{beta:.4f},{value / 1e6:.4f}\n")
+            emit(f"lock_range_w{width}_ps", (ends[1] - ends[0]) * 1e12, "detuning a reference period, x8")
+            emit(f"corner_middle_w{width}_mhz", middle / 1e6, "at 100 MHz, schematic")
+            emit(f"corner_half_fraction_w{width}", fraction, "of the lock range with the corner above half its middle value")
+    emit("cpu_s", cpu_seconds())
+
+
 def tdc_points_for(mode, corner):
     """The model bench shows the TDC over a whole period at typical (DR1), and elsewhere with points
     past both ends of its range. The loop takes only its LSB, zero and window, from points inside it."""
@@ -647,8 +682,10 @@ def main(mode, *arguments):
         return trim_reach(*arguments)
     if mode == "lock":
         return lock_transient()
+    if mode == "corner":
+        return corner_figures()
     if mode not in ("model", "loop"):
-        raise SystemExit("usage: jolic_bench.py model|loop|pulse|lock|trim MHZ")
+        raise SystemExit("usage: jolic_bench.py model|loop|pulse|lock|corner|trim MHZ")
     corner = corner_from_environment()
     run_name = f"signoff {mode} bench at {corner.name}"
 

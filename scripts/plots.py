@@ -80,6 +80,22 @@ def trim(folder):
     figure.savefig(DOC / "trim.png")
 
 
+def corner(folder):
+    rows = list(csv.DictReader(open(Path(folder) / "corner.csv")))
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for width in sorted({int(row["width"]) for row in rows}):
+        points = [(float(row["position"]), float(row["corner_mhz"])) for row in rows if int(row["width"]) == width]
+        axis.plot(*zip(*points), label=f"width step {width}")
+    axis.set_xlabel("position in the lock range (0 early end, 1 late end)")
+    axis.set_ylabel("corner -f_ref ln(1 - beta) / 2 pi (MHz)")
+    axis.set_title(f"Injection transfer's corner across the lock range, x8 at 100 MHz, {Path(folder).name}, schematic",
+                   fontsize=8)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / "corner.png", metadata={"Software": "scripts/plots.py corner, from the corner bench's corner.csv"})
+
+
 NOISE_CURVES = (("ring", "ring through 1 - H", "tab:blue"),
                 ("injected", "refbuf and pulsegen through H", "tab:orange"),
                 ("tdc", "TDC quantisation", "tab:green"),
@@ -125,9 +141,10 @@ def phase_noise(folder, output=None):
 
 
 if __name__ == "__main__":
-    commands = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise, "prc": prc, "trim": trim}
+    commands = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise, "prc": prc, "trim": trim,
+                "corner": corner}
     if len(sys.argv) not in (3, 4) or sys.argv[1] not in commands:
-        raise SystemExit("usage: plots.py tuning|lock|phase_noise|prc|trim RUN_FOLDER [OUTPUT]")
+        raise SystemExit("usage: plots.py tuning|lock|phase_noise|prc|trim|corner RUN_FOLDER [OUTPUT]")
     if len(sys.argv) == 4 and sys.argv[1] not in ("lock", "phase_noise"):
         raise SystemExit(f"plots.py {sys.argv[1]} writes doc/ only and takes no OUTPUT")
     commands[sys.argv[1]](*sys.argv[2:])

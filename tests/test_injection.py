@@ -181,3 +181,42 @@ def test_missing_pulse_fails():
     time = np.linspace(0, 2e-9, 101)
     with pytest.raises(ValueError, match="no injection pulse"):
         pulse_middle(time, np.zeros_like(time), 1.8)
+
+
+def sine_response(points=48, beta=0.5, period=1.25e-9):
+    phases = np.arange(points) / points
+    amplitude = beta * period / (2 * np.pi)
+    return phases, amplitude * np.sin(2 * np.pi * (phases - 0.6)), period
+
+
+def test_corner_follows_the_slope_of_a_sine_response():
+    from jolic.injection import lock_range_corners
+
+    phases, shifts, period = sine_response()
+    positions, betas, corners, ends = lock_range_corners(phases, shifts, period, 100e6)
+
+    # D = A sin x and beta = 0.5 cos x, so beta = 0.5 sqrt(1 - (2p - 1)^2) across the range
+    assert ends == pytest.approx((-0.5 * period / (2 * np.pi), 0.5 * period / (2 * np.pi)), rel=0.01)
+    expected = 0.5 * np.sqrt(1 - (2 * positions - 1) ** 2)
+    assert np.max(np.abs(betas - expected)) < 0.04
+    assert betas[0] < 0.05 and betas[-1] < 0.05
+    assert corners[50] == pytest.approx(-100e6 * np.log(1 - 0.5) / (2 * np.pi), rel=0.05)
+
+
+def test_corner_fraction_of_a_sine_response():
+    from jolic.injection import corner_fraction, lock_range_corners
+
+    phases, shifts, period = sine_response()
+    positions, _, corners, _ = lock_range_corners(phases, shifts, period, 100e6)
+
+    # above half the middle corner while beta > 0.2929, so |2p - 1| < 0.810
+    fraction, _ = corner_fraction(positions, corners)
+    assert fraction == pytest.approx(0.810, abs=0.03)
+
+
+def test_corner_needs_a_whole_response():
+    from jolic.injection import lock_range_corners
+
+    phases, shifts, period = sine_response(points=8)
+    with pytest.raises(ValueError):
+        lock_range_corners(phases, shifts, period, 100e6)

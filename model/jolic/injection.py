@@ -316,3 +316,50 @@ class PulseBench:
         if unsettled:
             raise ValueError(f"no settled zero for codes {unsettled} after {rounds} rounds")
         return found
+
+
+# The corner across the lock range
+
+def lock_range_corners(phases, shifts, period, f_ref, span=FIT_SPAN, points=101):
+    """The injection transfer's corner at every detuning the ring can hold, from one whole phase
+    response. A detuning D a reference period is held where the response equals D on its rising
+    branch, and beta there is the response's local slope, so beta falls to zero at both ends of the
+    lock range. Returns the positions in the lock range (0 at its early end, 1 at its late end), beta
+    and the corner -f_ref ln(1 - beta) / 2 pi at each, and the range's ends in seconds."""
+    phases = np.asarray(phases, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    order = np.argsort(phases)
+    phases, shifts = phases[order], shifts[order]
+    if np.min(np.diff(phases)) <= 0 or len(phases) < 16:
+        raise ValueError("the phase response needs at least 16 distinct phases over the period")
+
+    # rising branch: from the lowest point, forwards around the period, to the highest
+    low, high = int(np.argmin(shifts)), int(np.argmax(shifts))
+    count = (high - low) % len(phases) + 1
+    index = (low + np.arange(count)) % len(phases)
+    offsets = (phases[index] - phases[low]) % 1.0 * period
+    branch = shifts[index]
+
+    # local slope: a line through the points within span periods on both sides
+    wrapped = np.r_[phases - 1.0, phases, phases + 1.0] * period
+    around = np.r_[shifts, shifts, shifts]
+    slopes = []
+    for phase in phases[index] * period:
+        near = np.abs(wrapped - phase) <= span * period + 1e-15
+        slopes.append(float(np.polyfit(wrapped[near], around[near], 1)[0]))
+    slopes = np.clip(np.asarray(slopes), 0.0, None)
+
+    # hold the detuning on a grid and find where the branch first reaches it
+    detunings = np.linspace(branch[0], branch[-1], points)
+    reached = np.maximum.accumulate(branch)
+    at = np.interp(detunings, reached + 1e-18 * np.arange(count), offsets)
+    betas = np.interp(at, offsets, slopes)
+    corners = -f_ref * np.log(np.clip(1.0 - betas, 1e-9, None)) / (2 * np.pi)
+    positions = (detunings - detunings[0]) / (detunings[-1] - detunings[0])
+    return positions, betas, corners, (float(branch[0]), float(branch[-1]))
+
+
+def corner_fraction(positions, corners):
+    """Fraction of the lock range where the corner stays above half its value at the range's middle."""
+    middle = float(np.interp(0.5, positions, corners))
+    return float(np.mean(corners > middle / 2)), middle
