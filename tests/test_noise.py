@@ -15,6 +15,7 @@ from jolic.spice import SimulationError  # noqa: E402
 F_REF = 100e6
 PERIOD = 1.25e-9
 GRID = np.logspace(4, np.log10(50e6), 3000)
+SILENT_RING = noise.RingRate(0.0, GRID, np.zeros_like(GRID))
 
 
 def plant_and_loop(beta=0.5, f_ref=F_REF, n_mult=8, drift=24e-12):
@@ -49,12 +50,110 @@ def test_injection_transfer_at_dc_and_half_the_reference(beta):
     plant, loop = plant_and_loop(beta)
     low, half = 1e-6 * F_REF, 0.5 * F_REF
     gains = noise.transfers(np.array([low, half]), F_REF, beta, plant, loop)
-    # 1 - H rises as 2 pi (f/f_ref)(1 - beta)/beta from DC
-    assert abs(gains["ring"][0]) == pytest.approx(2 * np.pi * 1e-6 * (1 - beta) / beta, rel=1e-4)
-    assert abs(gains["ring"][1]) == pytest.approx(2 * (1 - beta) / (2 - beta), rel=1e-9)
+    # 1 - H hold rises as 2 pi (f/f_ref)(2 - beta)/(2 beta) from DC, the drift's period average
+    assert abs(gains["ring"][0]) == pytest.approx(2 * np.pi * 1e-6 * (2 - beta) / (2 * beta), rel=1e-4)
+    assert abs(gains["ring"][1]) == pytest.approx(np.hypot(1, 2 * beta / (np.pi * (2 - beta))), rel=1e-9)
     assert abs(gains["injected"][0]) == pytest.approx(1.0, rel=1e-6)
     # H(f_ref/2) = beta / (2 - beta), and the hold of one period is 2/pi there
     assert abs(gains["injected"][1]) == pytest.approx(beta / (2 - beta) * 2 / np.pi, rel=1e-9)
+
+
+# A white-FM ring in the time domain, 20 fs of period jitter a cycle, 16 cycles a reference period at
+# 800 MHz, the error scaled by 1 - beta at every pulse
+RING_SIGMA = 20e-15
+RING_CYCLES = 16
+RING_PERIODS = 2 ** 16
+WELCH_POINTS = 8192
+
+
+def corrected_ring(beta, seed=1):
+    rng = np.random.default_rng(seed)
+    wander = np.concatenate([[0.0], np.cumsum(rng.normal(0.0, RING_SIGMA, RING_PERIODS * RING_CYCLES))])
+    at_pulse = wander[::RING_CYCLES]
+    error = np.empty(RING_PERIODS)
+    after = 0.0
+    for period, step in enumerate(np.diff(at_pulse)):
+        error[period] = after
+        after = (1.0 - beta) * (after + step)
+    return np.repeat(error - at_pulse[:-1], RING_CYCLES) + wander[:-1]
+
+
+def welch(samples, rate, points=WELCH_POINTS):
+    window = np.hanning(points)
+    power = np.zeros(points // 2 + 1)
+    starts = range(0, len(samples) - points + 1, points // 2)
+    for start in starts:
+        part = samples[start:start + points]
+        power += np.abs(np.fft.rfft((part - part.mean()) * window)) ** 2
+    return np.fft.rfftfreq(points, 1.0 / rate), 2.0 * power / len(starts) / (rate * np.sum(window ** 2))
+
+
+@pytest.mark.parametrize("beta, expected", [(0.6, 0.058e-12), (1.0, 0.048e-12)])
+def test_ring_output_matches_a_corrected_ring_in_time(beta, expected):
+    f_ref = noise.F_OUT / RING_CYCLES
+    freq, psd = welch(corrected_ring(beta), noise.F_OUT)
+    inside = (freq >= 1e6) & (freq <= f_ref)
+    measured = np.sqrt(np.sum(psd[inside]) * freq[1])
+    assert measured == pytest.approx(expected, rel=0.02)
+
+    rate = noise.RingRate(2 * RING_SIGMA ** 2 * noise.F_OUT, np.array([1e3, 1e11]), np.zeros(2))
+    grid = np.linspace(1e6, f_ref, 4000)
+    estimate = noise.integrate(grid, noise.ring_output(grid, f_ref, beta, rate))
+    assert estimate == pytest.approx(measured, rel=0.1)
+    # the pulses' error alone, 1 - H, gives about half, and nothing at beta = 1
+    after_pulse = np.abs(1 - noise.injection_transfer(beta, f_ref, grid)) ** 2 * rate(grid) / (2 * np.pi * grid) ** 2
+    assert noise.integrate(grid, after_pulse) < 0.6 * measured
+
+
+def test_ring_rate_holds_below_and_falls_above_its_grid():
+    rate = noise.RingRate(1e-6, np.array([1e4, 1e6, 5e7]), np.array([1e-2, 1e-4, 2e-6]))
+    assert rate(np.array([0.0, 1e3, -1e4])) == pytest.approx([1e-2 + 1e-6] * 3)
+    assert rate(1e5) == pytest.approx(1e-3 + 1e-6, rel=1e-9)
+    assert rate(1e9) == pytest.approx(1e-7 + 1e-6, rel=1e-9)
+
+
+def test_folded_ring_noise_is_finite_at_the_reference():
+    rate = noise.RingRate(1e-6, np.array([1e4, 5e7]), np.array([1e-1, 2e-5]))
+    psd = noise.ring_output(np.array([0.5 * F_REF, F_REF, 2 * F_REF]), F_REF, 0.5, rate)
+    assert np.all(np.isfinite(psd)) and np.all(psd > 0)
+
+
+# The injected oscillator of Boulmirat's thesis ("Design and modelling of a millimetre-wave frequency
+# generator by large-N multiplication, with an integrated lock detector", 2.3.4.2, Eq. 2.47) filters
+# the injected noise by K^2/(f^2 + K^2) and its own by f^2/(f^2 + K^2). A pulse that removes beta
+# of the error a period decays it as exp(-t f_ref ln(1/(1 - beta))), so K = -f_ref ln(1 - beta)/(2 pi).
+THESIS_SPAN = np.linspace(1e-4, 1 / 20, 500)
+THESIS_TOLERANCE = 0.05
+
+
+def thesis_corner(beta, f_ref):
+    return -f_ref * np.log(1 - beta) / (2 * np.pi)
+
+
+@pytest.mark.parametrize("beta", [0.2, 0.4, 0.6, 0.8])
+def test_injected_noise_follows_the_thesis_low_pass(beta):
+    plant, loop = plant_and_loop(beta)
+    freq = THESIS_SPAN * F_REF
+    corner = thesis_corner(beta, F_REF)
+    gains = noise.transfers(freq, F_REF, beta, plant, loop)
+    assert np.abs(gains["injected"]) ** 2 == pytest.approx(corner ** 2 / (freq ** 2 + corner ** 2),
+                                                          rel=THESIS_TOLERANCE)
+
+
+HOLD_DELAY_MISS = ("the hold's half-period delay puts the ring's high-pass corner at beta f_ref / (pi (2 - beta)), "
+                   "below the thesis's K, so |1 - H hold|^2 sits above f^2/(f^2 + K^2) by 14 % at beta 0.6 "
+                   "and 46 % at 0.8 near DC")
+
+
+@pytest.mark.parametrize("beta", [0.2, 0.4,
+                                  pytest.param(0.6, marks=pytest.mark.xfail(strict=True, reason=HOLD_DELAY_MISS)),
+                                  pytest.param(0.8, marks=pytest.mark.xfail(strict=True, reason=HOLD_DELAY_MISS))])
+def test_ring_noise_follows_the_thesis_high_pass(beta):
+    plant, loop = plant_and_loop(beta)
+    freq = THESIS_SPAN * F_REF
+    corner = thesis_corner(beta, F_REF)
+    gains = noise.transfers(freq, F_REF, beta, plant, loop)
+    assert np.abs(gains["ring"]) ** 2 == pytest.approx(freq ** 2 / (freq ** 2 + corner ** 2), rel=THESIS_TOLERANCE)
 
 
 @pytest.mark.parametrize("beta", [0.3, 0.5])
@@ -99,7 +198,7 @@ def test_linear_loop_shares_agree_with_the_bit_true_filter(n_mult):
     f_ref = 800e6 / n_mult
     plant, _ = plant_and_loop(f_ref=f_ref, n_mult=n_mult, drift=3e-12 * n_mult)
     gains = {"kp_shift": 8, "ki_shift": 8, "kp_mantissa": 8, "ki_mantissa": 8}
-    spectra = noise.mode_spectra(GRID, f_ref, 0.5, plant, LoopFilter(**gains), np.zeros_like(GRID), 0.0,
+    spectra = noise.mode_spectra(GRID, f_ref, 0.5, plant, LoopFilter(**gains), SILENT_RING, 0.0,
                                  np.zeros_like(GRID))
     linear = noise.integrate(GRID, spectra["tdc"] + spectra["dither"])
     bit_true = noise.bit_true_loop(f_ref, n_mult, 0.5, 12.3e-12, 3e-12 * n_mult, gains)

@@ -64,6 +64,9 @@ BIT_TRUE_CYCLES = 2 ** 16
 BIT_TRUE_SETTLE = 4000
 BIT_TRUE_SEGMENT = 2 ** 12
 
+# multiples of the reference whose ring noise folds onto the band
+ALIASES = 100
+
 
 # Netlist reading
 
@@ -562,6 +565,24 @@ def on_grid(frequency, values, grid):
     return np.exp(np.array([np.interp(np.log(grid), np.log(frequency), row) for row in safe]))
 
 
+@dataclass
+class RingRate:
+    """Single-sided PSD of the ring's rate of timing error (1/Hz): a white floor, and flicker on a grid."""
+    white: float
+    frequency: np.ndarray
+    flicker: np.ndarray
+
+    def __call__(self, freq):
+        # The folded terms need the rate far off the grid. Above it the flicker goes on as 1/f. Below
+        # it the rate is held at the grid's lowest point, because the tracking loop takes out slower
+        # drift and a 1/f rate there would make the alias next to f_ref diverge in x16.
+        freq = np.abs(np.asarray(freq, dtype=float))
+        low, high = self.frequency[0], self.frequency[-1]
+        level = np.exp(np.interp(np.log(np.clip(freq, low, high)), np.log(self.frequency),
+                                 np.log(np.maximum(self.flicker, 1e-300))))
+        return self.white + level * high / np.maximum(freq, high)
+
+
 def ring_timing_rate(isf, phases, frequency, spectra, grid):
     """Single-sided PSD of the ring's rate of timing error (1/Hz), summed over the eight nodes.
 
@@ -840,15 +861,37 @@ def drift_to_output(freq, f_ref, beta):
 
 
 def transfers(freq, f_ref, beta, plant, loop):
-    """Output timing per unit of each source at each offset: ring noise, the injected edge's timing,
-    the TDC's quantisation (as time) and the fine code's dither (in codes)."""
+    """Output timing per unit of each source at each offset: ring noise at the same offset, the
+    injected edge's timing, the TDC's quantisation (as time) and the fine code's dither (in codes).
+
+    The ring's noise also folds in from the other multiples of the reference, which ring_output adds.
+    """
     freq = np.asarray(freq, dtype=float)
     z = np.exp(2j * np.pi * freq / f_ref)
-    h = injection_transfer(beta, f_ref, freq)
+    held = injection_transfer(beta, f_ref, freq) * hold(freq, f_ref)
     open_loop, drift_gain = loop_gain(plant, loop, freq)
     through_loop = drift_to_output(freq, f_ref, beta) / (1.0 + open_loop)
-    return {"ring": 1.0 - h, "injected": h * hold(freq, f_ref), "tdc": drift_gain * through_loop,
+    return {"ring": 1.0 - held, "injected": held, "tdc": drift_gain * through_loop,
             "dither": abs(plant.drift_gain()) * (1.0 - 1.0 / z) * through_loop}
+
+
+def ring_output(freq, f_ref, beta, rate, aliases=ALIASES):
+    """Single-sided output timing PSD (s^2/Hz) of the ring's own noise, `rate` being a RingRate.
+
+    The ring wanders freely over the N output cycles between pulses, and each pulse takes out beta
+    of the error it finds. The output is the ring's wander less the held corrections, which are
+    samples of that wander once a reference period, so the noise at f - m f_ref folds onto f:
+    |1 - H hold|^2 S(f) + |H hold|^2 sum over m != 0 of S(f - m f_ref). The folded terms are written
+    with the rate, S_rate(f - m f_ref) sinc^2((f - m f_ref)/f_ref) / (2 pi f)^2, which stays finite
+    at f = m f_ref.
+    """
+    freq = np.asarray(freq, dtype=float)
+    h = injection_transfer(beta, f_ref, freq)
+    direct = np.abs(1.0 - h * hold(freq, f_ref)) ** 2 * rate(freq)
+    multiples = np.array([m for m in range(-aliases, aliases + 1) if m])
+    offsets = freq[None, :] - multiples[:, None] * f_ref
+    folded = np.sum(rate(offsets) * np.sinc(offsets / f_ref) ** 2, axis=0)
+    return (direct + np.abs(h) ** 2 * folded) / (2 * np.pi * freq) ** 2
 
 
 def bit_true_loop(f_ref, n_mult, beta, tdc_lsb, drift_per_code, gains, centres=BIT_TRUE_CENTRES,
@@ -888,11 +931,11 @@ def integrate(freq, psd):
     return float(np.sqrt(np.trapezoid(psd, freq)))
 
 
-def mode_spectra(grid, f_ref, beta, plant, loop, ring_psd, path_variance, path_flicker):
+def mode_spectra(grid, f_ref, beta, plant, loop, ring_rate, path_variance, path_flicker):
     """Single-sided output timing PSD (s^2/Hz) of every source in one mode."""
     gain = transfers(grid, f_ref, beta, plant, loop)
     sequence_white = 2.0 / f_ref
-    return {"ring": np.abs(gain["ring"]) ** 2 * ring_psd,
+    return {"ring": ring_output(grid, f_ref, beta, ring_rate),
             "injected": np.abs(gain["injected"]) ** 2 * (sequence_white * path_variance + path_flicker),
             "tdc": np.abs(gain["tdc"]) ** 2 * sequence_white * plant.tdc_lsb ** 2 / 12,
             "dither": np.abs(gain["dither"]) ** 2 * sequence_white * DITHER_STEP ** 2 / 12}
@@ -943,7 +986,8 @@ def estimate(corner, beta, tdc_lsb, drift_per_code_s, loop_filter, f_ref=100e6, 
 
     grid = np.logspace(np.log10(BAND_EDGES[0]), np.log10(BAND_EDGES[1]), points)
     white_rate, flicker_rate = ring_timing_rate(ring["isf"], ring["snapshot_phases"], frequency, spectra, grid)
-    free_ring = (white_rate + flicker_rate) / (2 * np.pi * grid) ** 2
+    ring_rate = RingRate(white_rate, grid, flicker_rate)
+    free_ring = ring_rate(grid) / (2 * np.pi * grid) ** 2
     path_variance, path_flicker = path_timing(path, grid)
 
     per_cycle = abs(drift_per_code_s) / n_mult
@@ -959,7 +1003,7 @@ def estimate(corner, beta, tdc_lsb, drift_per_code_s, loop_filter, f_ref=100e6, 
         else:
             loop = LoopFilter(**calibrate.loop_gains(plant))
         bandwidth = check_loop_gain(plant, loop)
-        spectra_mode = mode_spectra(grid, reference, beta, plant, loop, free_ring, path_variance, path_flicker)
+        spectra_mode = mode_spectra(grid, reference, beta, plant, loop, ring_rate, path_variance, path_flicker)
         shares = {name: integrate(grid, psd) for name, psd in spectra_mode.items()}
         total = integrate(grid, sum(spectra_mode.values()))
         gains = {"kp_shift": loop.kp_shift, "ki_shift": loop.ki_shift, "kp_mantissa": loop.kp_mantissa,
