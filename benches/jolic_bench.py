@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from jolic import calibrate, decks, injection, measure, transfer  # noqa: E402
+from jolic import calibrate, decks, injection, measure, noise, transfer  # noqa: E402
 from jolic.model import LoopFilter, simulate, tracking_bandwidth  # noqa: E402
 from jolic.spice import SimulationError, corner_from_environment, run, set_priority  # noqa: E402
 
@@ -722,6 +722,7 @@ def main(mode, *arguments):
         for name in ("static_phase_error_ps", "settle_ps", "settle_dither_ps", "ref_spur_dbc", "power_mw", "model_error_pct", "step_ps",
                      "edges_per_period", "prescaler_ratio"):
             emit(name, result[name])
+        emit("ref_line_ps", noise.line_jitter(result["ref_spur_dbc"]) * 1e12)
     emit("cpu_s", cpu_seconds())
     emit("peak_memory_mb", peak_memory_mb())
 
@@ -753,7 +754,7 @@ def mode_bandwidths(measured):
 
 def model_rows(measured, plant, gains, corner):
     """Cold start and relock with the logic around this corner's plant, and the jitter estimate."""
-    from jolic import logic_run, noise
+    from jolic import logic_run
 
     (corner.folder / "noise").mkdir(exist_ok=True)
     times = logic_run.cold_start_and_relock(corner.folder / "plant.json", corner.folder / "logic")
@@ -768,6 +769,10 @@ def model_rows(measured, plant, gains, corner):
     stage("jitter estimate")
     print("# jitter figures are model estimates from simulated sensitivities and device noise, in ps rms")
     emit("jitter_ps", estimate["jitter_ps"])
+    print(f"# the reference line at the spur limit, {noise.SPUR_BOUND_DBC:g} dBc, as rms timing; jitter_ps is random "
+          "jitter and leaves it out")
+    emit("ref_line_bound_ps", noise.line_jitter(noise.SPUR_BOUND_DBC) * 1e12)
+    emit("ring_vbn_share_1mhz_pct", 100 * estimate["vbn_share_1mhz"])
     for mode, shares in sorted(estimate["modes"].items()):
         for source in ("total", "ring", "injected", "tdc", "dither"):
             if source in shares:

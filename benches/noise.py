@@ -36,6 +36,8 @@ def main():
     result = noise.estimate(corner, BETA, TDC_LSB, None, None, F_REF, N_MULT)
 
     emit("jitter_ps", result["jitter_ps"], f"ps rms, model estimate, worse mode {result['worse_mode']}")
+    emit("ref_line_bound_ps", noise.line_jitter(noise.SPUR_BOUND_DBC) * 1e12,
+         f"ps rms of a reference line at the spur limit, {noise.SPUR_BOUND_DBC:g} dBc; not in jitter_ps")
     for mode, figures in result["modes"].items():
         emit(f"jitter_{mode}_ps", figures["total"] * 1e12, "ps rms, model estimate")
         for source in noise.SOURCES:
@@ -49,6 +51,8 @@ def main():
     emit("fine", result["fine"])
     emit("drift_per_code_ps", result["drift_per_code"] * 1e12, f"ps a reference period in x{N_MULT}, schematic")
     emit("ring_dbc_1mhz", result["ring_dbc_1mhz"], "dBc/Hz at 800 MHz, free-running ring, model estimate")
+    emit("vbn_share_1mhz_pct", 100 * result["vbn_share_1mhz"],
+         "% of the ring's noise at 1 MHz that comes through vbn, added over the nodes in amplitude")
     emit("isf_rms_ps_per_fc", result["isf_rms"] * 1e-3, "ps of delay per fC on one ring node, schematic")
     emit("isf_mean_ps_per_fc", result["isf_mean"] * 1e-3, "schematic")
     emit("isf_linearity_pct", 100 * result["isf_linearity"], "% of the ISF's peak, kicks of two sizes")

@@ -43,6 +43,11 @@ def test_flat_phase_noise_gives_known_jitter():
     assert expected == pytest.approx(6.29e-12, rel=1e-3)
 
 
+def test_reference_line_at_the_spur_limit():
+    # two sidebands at -30 dBc are 45 mrad rms of phase, 8.9 ps at 800 MHz
+    assert noise.line_jitter(noise.SPUR_BOUND_DBC) == pytest.approx(8.9e-12, rel=2e-3)
+
+
 # Injection and loop transfers
 
 @pytest.mark.parametrize("beta", [0.3, 0.5, 0.7])
@@ -309,6 +314,46 @@ def test_odd_isf_cancels_steady_flicker():
     rate_white, rate_flicker = noise.ring_timing_rate(isf, phases, frequency, spectra, np.array([1e5]))
     assert rate_flicker[0] < 1e-6 * rate_white
     assert rate_white == pytest.approx(8 * 0.5e6 * spectra[:, -1].min(), rel=1e-9)
+
+
+def test_noise_shared_through_vbn_adds_in_amplitude():
+    isf = noise.Isf(np.array([1e3] + [0.0] * 12))
+    phases = np.arange(32) / 32
+    frequency = np.logspace(3, 10, 50)
+    spectra = np.tile(1e-23 + 1e-18 * 1e3 / frequency, (32, 1))
+    grid = np.array([1e5])
+    apart = noise.ring_timing_rate(isf, phases, frequency, spectra, grid)
+    together = noise.shared_timing_rate(isf, phases, frequency, spectra, grid)
+    assert together[0] == pytest.approx(noise.RING_NODES * apart[0], rel=1e-9)
+    assert together[1][0] == pytest.approx(noise.RING_NODES * apart[1][0], rel=1e-9)
+
+
+def test_shared_white_noise_cancels_under_an_odd_isf():
+    # eight nodes an eighth of a cycle apart see the first harmonic of the ISF sum to zero
+    isf = noise.Isf(np.array([0.0, 0.0, 1e3] + [0.0] * 10))
+    phases = np.arange(32) / 32
+    frequency = np.logspace(3, 10, 50)
+    spectra = np.full((32, 50), 1e-23)
+    white, _ = noise.shared_timing_rate(isf, phases, frequency, spectra, np.array([1e5]))
+    assert white < 1e-20 * noise.ring_timing_rate(isf, phases, frequency, spectra, np.array([1e5]))[0]
+
+
+def test_shared_noise_needs_even_snapshots():
+    isf = noise.Isf(np.array([1e3] + [0.0] * 12))
+    with pytest.raises(ValueError):
+        noise.shared_timing_rate(isf, np.arange(12) / 12, np.array([1e3, 1e4]), np.ones((12, 2)), np.array([1e3]))
+
+
+def test_vbn_part_is_the_free_noise_less_the_held():
+    free = np.array([[4e-23, 2e-23], [3e-23, 1e-23]])
+    held = np.array([[1e-23, 2e-23], [1e-23, 1e-23]])
+    frequency = np.array([1e6, 1e9])
+    assert noise.through_vbn(frequency, free, held) == pytest.approx(np.array([[3e-23, 0.0], [2e-23, 0.0]]),
+                                                                     abs=1e-30)
+    with pytest.raises(SimulationError):
+        noise.through_vbn(frequency, held, free)
+    # far above the band a held run may read higher
+    assert noise.through_vbn(frequency, free, held * [[1.0, 1.2]])[:, 1] == pytest.approx([0.0, 0.0])
 
 
 def test_path_timing_adds_crossings_of_one_node_in_amplitude():

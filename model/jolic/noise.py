@@ -12,6 +12,8 @@ from .spice import ROOT, SimulationError, kit_cells, run
 
 F_OUT = 800e6
 BAND_EDGES = (10e3, 50e6)
+# the ref_spur row's limit, the bound on the reference line where a bench measures no spur
+SPUR_BOUND_DBC = -30.0
 
 # the sigma-delta modulator dithers the fine code in half steps, with the half-step load
 DITHER_STEP = 0.5
@@ -41,6 +43,11 @@ SETTLE_TIME = 30e-9
 SETTLE_STEPS = 100
 SETTLE_CYCLES = 8
 PHASE_GAP_LIMIT = 0.12
+
+# vbn in the ring noise runs: free, then held by 1 F; in the band a held run may read above the free one by rounding only
+VBN_FREE = 1e-18
+VBN_HELD = 1.0
+VBN_HOLD_SLACK = 0.01
 
 # injected path
 PATH_SPACING = 2.5e-9
@@ -536,20 +543,40 @@ def noise_control(runs, raw):
 
 
 def ring_noise(corner, cells, band, fine, levels):
-    """Current noise into p0 with the ring broken open: every ring node held at its voltage at each snapshot."""
+    """Current noise into p0 with the ring broken open, every ring node held at its voltage at each
+    snapshot: as built, and again with vbn held, which leaves out the part that comes through vbn."""
     lines = ["* jolic noise: device noise into p0 at the cycle's bias points"]
     lines += ring_circuit(corner, cells, band, fine)
     lines += ["", "* ring nodes held at the snapshot, and the current into p0 read through a 1 ohm probe"]
     lines += [f"vhold{k} p{k} 0 dc {levels[0][k]:.5f} ac 1" for k in range(8)]
-    lines += ["hprobe probe 0 vhold0 1", "", ".options sparse num_threads=1", ""]
-    runs = [([f"alter vhold{k} dc = {row[k]:.5f}" for k in range(8)], "probe", "vhold0") for row in levels]
+    lines += ["hprobe probe 0 vhold0 1", "", "* vbn held for the second set of runs, through 1 F",
+              f"chold_vbn vbn 0 {VBN_FREE}", "", ".options sparse num_threads=1", ""]
+    runs = []
+    for held in (False, True):
+        for index, row in enumerate(levels):
+            alters = [f"alter chold_vbn = {VBN_HELD}"] if held and index == 0 else []
+            alters += [f"alter vhold{k} dc = {row[k]:.5f}" for k in range(8)]
+            runs.append((alters, "probe", "vhold0"))
     lines += noise_control(runs, "ring_noise.raw")
     (corner.folder / "ring_noise.raw").unlink(missing_ok=True)
     run("\n".join(lines), "ring_noise", corner.folder)
     frequency, spectra = noise_spectra(corner.folder / "ring_noise.raw")
-    if len(spectra) != len(levels):
-        raise SimulationError(f"ring noise: {len(spectra)} spectra for {len(levels)} snapshots")
-    return frequency, spectra
+    if len(spectra) != 2 * len(levels):
+        raise SimulationError(f"ring noise: {len(spectra)} spectra for {len(levels)} snapshots, free and held")
+    return frequency, spectra[:len(levels)], spectra[len(levels):]
+
+
+def through_vbn(frequency, free, held):
+    """The part of each spectrum that reaches p0 through vbn, which vbn held by a large capacitor removes.
+
+    Far above the band the capacitor also changes how the tails couple, so the held runs are checked
+    against the free ones inside the band only.
+    """
+    inside = np.asarray(frequency) <= BAND_EDGES[1]
+    if np.any(held[:, inside] > free[:, inside] * (1 + VBN_HOLD_SLACK)):
+        raise SimulationError("holding vbn raised the noise into p0 inside the band; the held runs are not the "
+                              "free ones less vbn")
+    return np.clip(free - held, 0.0, None)
 
 
 def split_white(frequency, spectra):
@@ -594,6 +621,26 @@ def ring_timing_rate(isf, phases, frequency, spectra, grid):
     white_rate = RING_NODES * float(np.mean(weight ** 2 * white))
     flicker_grid = on_grid(frequency, flicker, grid)
     flicker_rate = RING_NODES * np.mean(weight[:, None] * np.sqrt(flicker_grid), axis=0) ** 2
+    return white_rate, flicker_rate
+
+
+def shared_timing_rate(isf, phases, frequency, spectra, grid):
+    """As ring_timing_rate, for noise that reaches all eight nodes together, added in amplitude.
+
+    Node k runs k/8 of a cycle behind p0, so at any moment the nodes sit at eight phases an eighth
+    apart, each with p0's sensitivity and noise at its own phase. A rise of vbn raises every tail's
+    current and pulls each node down by its share of its tail, so the eight shares add with one sign.
+    """
+    count = len(phases)
+    if count % RING_NODES or not np.allclose(phases, np.arange(count) / count):
+        raise ValueError(f"shared noise needs snapshots evenly over the cycle in multiples of {RING_NODES}")
+    weight = isf(phases)
+    white, flicker = split_white(frequency, spectra)
+    amplitude = weight * np.sqrt(white)
+    together = sum(np.roll(amplitude, node * count // RING_NODES) for node in range(RING_NODES))
+    white_rate = float(np.mean(together ** 2))
+    flicker_grid = on_grid(frequency, flicker, grid)
+    flicker_rate = (RING_NODES * np.mean(weight[:, None] * np.sqrt(flicker_grid), axis=0)) ** 2
     return white_rate, flicker_rate
 
 
@@ -941,6 +988,11 @@ def mode_spectra(grid, f_ref, beta, plant, loop, ring_rate, path_variance, path_
             "dither": np.abs(gain["dither"]) ** 2 * sequence_white * DITHER_STEP ** 2 / 12}
 
 
+def line_jitter(dbc, f_out=F_OUT):
+    """Rms timing (s) of the reference line, a sideband of `dbc` on either side of the carrier."""
+    return float(np.sqrt(2 * 10 ** (dbc / 10))) / (2 * np.pi * f_out)
+
+
 def to_dbc(psd, f_out=F_OUT):
     """L(f) in dBc/Hz at f_out from a single-sided timing PSD."""
     return 10 * np.log10(np.maximum((2 * np.pi * f_out) ** 2 * np.asarray(psd) / 2, 1e-300))
@@ -979,14 +1031,18 @@ def estimate(corner, beta, tdc_lsb, drift_per_code_s, loop_filter, f_ref=100e6, 
     ring = ring_kicks(corner, cells, band, fine, period)
     if ring["linearity"] > LINEARITY_LIMIT:
         raise SimulationError(f"kicks twice as large miss the ISF by {100 * ring['linearity']:.1f} % of its peak")
-    frequency, spectra = ring_noise(corner, cells, band, fine, ring["levels"])
+    frequency, spectra, held = ring_noise(corner, cells, band, fine, ring["levels"])
     path = injected_path(corner, cells, band, fine, ring["mean_level"])
     if path["linearity"] > LINEARITY_LIMIT:
         raise SimulationError(f"doubled kicks on the injected path miss by {100 * path['linearity']:.1f} %")
 
     grid = np.logspace(np.log10(BAND_EDGES[0]), np.log10(BAND_EDGES[1]), points)
-    white_rate, flicker_rate = ring_timing_rate(ring["isf"], ring["snapshot_phases"], frequency, spectra, grid)
-    ring_rate = RingRate(white_rate, grid, flicker_rate)
+    own_white, own_flicker = ring_timing_rate(ring["isf"], ring["snapshot_phases"], frequency, held, grid)
+    shared_white, shared_flicker = shared_timing_rate(ring["isf"], ring["snapshot_phases"], frequency,
+                                                      through_vbn(frequency, spectra, held), grid)
+    white_rate = own_white + shared_white
+    ring_rate = RingRate(white_rate, grid, own_flicker + shared_flicker)
+    vbn_share = (shared_white + shared_flicker) / ring_rate(grid)
     free_ring = ring_rate(grid) / (2 * np.pi * grid) ** 2
     path_variance, path_flicker = path_timing(path, grid)
 
@@ -1023,7 +1079,7 @@ def estimate(corner, beta, tdc_lsb, drift_per_code_s, loop_filter, f_ref=100e6, 
             "kicks": ring["kicks"], "path_linearity": path["linearity"],
             "path_jitter": np.sqrt(path_variance), "path_floor": path["floor"],
             "ring_dbc_1mhz": float(np.interp(6.0, np.log10(grid), to_dbc(free_ring, f_out))),
-            "white_rate": white_rate}
+            "white_rate": white_rate, "vbn_share_1mhz": float(np.interp(6.0, np.log10(grid), vbn_share))}
 
 
 def write_table(path, grid, free_ring, spectra_by_mode):
