@@ -27,6 +27,13 @@ Blocks
      - The first estimate of the ``vbn`` load was 0.3 pF.
      - 164 mirror units measure 2.0 pF.
      - Benches load ``vbn`` with real mirror units.
+   * - bias
+     - The jitter estimate at tt rose to 13.4 ps in x16 once ``vbn``'s noise was added over the ring's nodes in
+       amplitude (noise bench, beta 0.5), over the 10 ps row. It was 5.8 ps before.
+     - ``vbn``, mostly the bias's own flicker, drives all four tails together and carries 98 % of the ring's
+       noise at 1 MHz. Added node by node in power, as the model did, it read seven times (8.5 dB) too low.
+     - Open. The ring's tails need a quieter ``vbn``, for example a low-pass between the bias and the ring well
+       below 10 kHz, and the estimate must be rerun at every corner.
    * - pulsegen
      - The first width line gave 560 ps at code 0.
      - Switched-off capacitors still loaded the node through their junctions.
@@ -308,6 +315,18 @@ Benches and tools
      - ``.noise`` with no AC input aborted while ngspice exited 0.
      - The plot left current after ``noise`` is the integrated one.
      - The holding sources carry ``ac 1``, and the deck selects the spectral plot before writing.
+   * - noise model
+     - The ring's own noise read nothing at beta = 1, and about half of a seeded time-domain ring at beta 0.6.
+     - It went through 1 - H, the error just after each pulse, which leaves out the ring's free wander between
+       pulses and the noise that the once-a-period correction folds in from the other multiples of f_ref.
+     - The ring's noise goes through 1 - H hold, and the folded terms through H hold. The time-domain ring is a
+       test within 10 %.
+   * - noise model
+     - Near DC the ring's high-pass misses the injected oscillator's form in Boulmirat's thesis (section
+       2.3.4.2) by 14 % at beta 0.6 and 46 % at 0.8, against 5 % allowed up to f_ref/20.
+     - The hold's half-period delay puts the sampled corner at beta f_ref / (pi (2 - beta)), below the thesis's
+       K = -f_ref ln(1 - beta) / (2 pi).
+     - None. The sampled form stands, and the tests at beta 0.6 and 0.8 stay in as expected failures.
    * - TDC transfer
      - At slow the last seven of the sixteen runs had no done strobe.
      - The strobe comes 2.3 ns after the reference edge at tt and 3.1 ns at slow, and a fixed 5.2 ns window cut
