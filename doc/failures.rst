@@ -32,8 +32,8 @@ Blocks
        amplitude (noise bench, beta 0.5), over the 10 ps row. It was 5.8 ps before.
      - ``vbn``, mostly the bias's own flicker, drives all four tails together and carries 98 % of the ring's
        noise at 1 MHz. Added node by node in power, as the model did, it read seven times (8.5 dB) too low.
-     - Open. The ring's tails need a quieter ``vbn``, for example a low-pass between the bias and the ring well
-       below 10 kHz, and the estimate must be rerun at every corner.
+     - Open. The ring's tails need a quieter ``vbn`` (a filtered mirror or a quieter reference, neither yet sized
+       against the bias's settling), and the estimate must then be rerun at every corner.
    * - pulsegen
      - The first width line gave 560 ps at code 0.
      - Switched-off capacitors still loaded the node through their junctions.
