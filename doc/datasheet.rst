@@ -138,8 +138,9 @@ oscillator covers 400 to 800 MHz with margin at every corner, every width step's
 the trim moves the lock point 463 to 649 ps with no step over 1.74 times the mean, and the loop on transistors
 locked at tt, slow and fast, with the TDC's word inside the residue's window at every locked edge, 14.4, 2.8 and
 17.9 ps of static phase error and -38.4, -35.3 and -50.6 dBc of reference spur. At tt the power was 14.1 mW.
-The jitter estimate is 5.31, 5.82 and 4.47 ps at tt, slow and fast, cold start 33 to 36 us and relock 5.1 to
-5.9 us, and the model's step response is 6.5, 2.6 and 8.2 % off the transistors'.
+The jitter estimate was 5.31, 5.82 and 4.47 ps at tt, slow and fast, before the ring's folded noise and
+``vbn``'s shared noise went in (see Jitter). Cold start took 33 to 36 us and relock 5.1 to 5.9 us, and the
+model's step response is 6.5, 2.6 and 8.2 % off the transistors'.
 
 The power is that of the analog supply in the transistor run, with all eight phases driving their lane loads.
 The control logic and the kit buffers that carry its codes run from their own supply and are not included.
@@ -149,10 +150,41 @@ Jitter
 
 The jitter is a model estimate. The ring's impulse sensitivity comes from small charge kicks in one transient,
 its device noise from ``.noise`` at the cycle's bias points, and the injected path's noise from the reference
-buffer and pulse generator. The ring's noise reaches the output through 1 - H(f) and the injected path's through
-H(f), with H set by the measured beta. TDC quantisation and the sigma-delta dither go through the tracking loop.
-Each is integrated from 10 kHz to 50 MHz at 800 MHz, in x8 from 100 MHz and in x16 from 50 MHz. A fine step
-drifts twice as far a reference period in x16, so the dither dominates there, and the worse mode is the row.
+buffer and pulse generator. TDC quantisation and the sigma-delta dither go through the tracking loop. Each is
+integrated from 10 kHz to 50 MHz at 800 MHz, in x8 from 100 MHz and in x16 from 50 MHz, and the worse mode is
+the row. The row is random jitter only.
+
+Between two pulses the ring runs free for N output cycles, and each pulse removes beta of the error it finds.
+The output is the ring's own wander less a correction that is sampled once a reference period and held until
+the next pulse. With H(z) = beta / (1 - (1 - beta) z^-1), z = exp(j 2 pi f / f_ref), and the hold of one
+period, hold(f) = sinc(f / f_ref) exp(-j pi f / f_ref), the ring's phase noise S(f) reaches the output as
+
+.. code-block:: text
+
+   |1 - H hold|^2 S(f) + |H hold|^2 sum over m != 0 of S(f - m f_ref)
+
+The second term is the ring's noise near the other multiples of the reference, which the sampling folds onto
+f. The model sums 100 multiples on either side and writes each term from the ring's rate of timing error, so
+it stays finite at f = m f_ref. The injected path's noise goes through H hold. The estimate used to take the
+ring's noise through 1 - H alone, the error just after each pulse, which misses the wander between pulses and
+gives nothing at beta = 1. A seeded time-domain ring with white frequency noise (16 cycles a period, 20 fs of
+period jitter a cycle) gives 0.058 ps from 1 to 50 MHz at beta 0.6 and 0.048 ps at beta 1, and the form above
+gives 0.060 and 0.050 ps, where 1 - H gave 0.032 ps and nothing. That ring is a test in ``tests/test_noise.py``.
+
+Well below f_ref, H hold is the first-order low-pass of the injected oscillator in Boulmirat's thesis (Design
+and modelling of a millimetre-wave frequency generator by large-N multiplication, with an integrated lock
+detector, section 2.3.4.2, Eq. 2.47), with its corner at K = -f_ref ln(1 - beta) / (2 pi), to within 0.1 % up
+to f_ref/20. The ring's high-pass, ``|1 - H hold|^2``, has its corner at beta f_ref / (pi (2 - beta)) instead,
+because the hold delays the correction by half a period. The two agree within 5 % up to f_ref/20 at beta 0.2
+(0.8 %) and 0.4 (4.4 %), and miss by 14 % at beta 0.6 and 46 % at 0.8. The model keeps the sampled form, and
+the tests at 0.6 and 0.8 are kept as expected failures.
+
+All four tails of the ring mirror ``vbn``, so its noise reaches every stage at once. The ring's ``.noise``
+runs are repeated with ``vbn`` held by 1 F, and the difference is the part that comes through ``vbn``. That part
+adds over the eight ring nodes in amplitude, each node at its own phase of the cycle, and the rest adds in
+power. At tt, 98 % of the ring's noise at 1 MHz comes through ``vbn``, and the amplitude sum puts the free
+ring 8.5 dB above the power sum (-79.7 against -88.2 dBc/Hz at 1 MHz). This repeat costs about 6 s of CPU at
+a corner.
 
 The phase response bends at its zero. Width step 1 at typical pulls about 0.59 of an error back when phase 0 is
 late and 0.43 when it is early (pulse bench, both sides printed at every corner), so beta is the mean of the two
@@ -169,25 +201,40 @@ bandwidth.
    * - source, ps rms at tt
      - x8 from 100 MHz
      - x16 from 50 MHz
-   * - ring, through 1 - H
-     - 1.41
-     - 2.43
-   * - reference buffer and pulse generator, through H
-     - 0.23
-     - 0.23
+   * - ring, through 1 - H hold and folded
+     - 6.84
+     - 12.51
+   * - reference buffer and pulse generator, through H hold
+     - 0.21
+     - 0.21
    * - TDC quantisation
-     - 0.20
-     - 0.30
+     - 0.24
+     - 0.34
    * - sigma-delta dither
-     - 2.17
-     - 4.70
+     - 2.27
+     - 4.84
    * - total
-     - 2.61
-     - 5.31
+     - 7.21
+     - 13.42
 
-These are from the model bench at tt in the CI run of 3dfaca5 (``doc/phase_noise.png``). The worse mode, x16,
-totals 5.82 ps at slow (ring 1.73, dither 5.52) and 4.47 ps at fast (ring 2.17, dither 3.90). The model's beta is
-the single-pulse beta scaled by the fit to the pulse train, 1.27 at tt, 1.15 at slow and 1.22 at fast.
+These are model figures from the noise bench (``benches/noise.py``) at tt on the tree of commit 28d5add, run
+alone with ``signoff sim``. That bench takes beta 0.5 and the TDC's typical LSB and finds its own codes, so it
+is not the model bench's calibrated estimate. On the tree before the change the same bench gave 2.96 ps in x8
+and 5.83 ps in x16, with the ring at 1.88 and 3.23 ps. The ring's share grew 1.51 times in x8 and 1.52 times in
+x16 from the transfer alone, and about 2.5 times more from ``vbn``. The x16 total is over the 10 ps row (see
+the design failures). The model bench's figures at every corner, and ``doc/phase_noise.png``, come from the
+next CI run. The last CI run, of commit 3dfaca5, still used the old estimate (5.31, 5.82 and 4.47 ps at tt,
+slow and fast). Note that the model leaves out the tracking loop's pull on the ring's slow wander below its
+bandwidth of about 250 kHz, so the ring's share is somewhat high.
+
+The reference line is not random jitter, so it is kept out of the row and printed beside it. A line of L dBc on
+either side of the carrier is sqrt(2 10^(L/10)) / (2 pi f_out) rms, so the ref_spur limit of -30 dBc alone is
+8.9 ps at 800 MHz. The loop bench prints the figure from its measured spur (``ref_line_ps``), and the model
+and noise benches, which measure no spur, print the bound at -30 dBc (``ref_line_bound_ps``). In x8 the line
+at 100 MHz lies outside the 10 kHz to 50 MHz band, but in x16 the line, at f_ref = 25 to 50 MHz, falls inside
+it, so a measurement over that band in x16 includes it.
+
+The 7 ps stretch row is printed like every row, and a miss gates nothing. Only the 10 ps row fails CI.
 
 Benches
 -------

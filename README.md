@@ -40,7 +40,7 @@ in `signoff/pending` with their reasons.
 | ref_spur, dBc | at most -30 | -38.4 | -35.3 | -50.6 | loop bench, the five locked periods before the step | met |
 | power, mW | at most 20 | 14.1 | (13.1) | (16.0) | loop bench, analog supply, all phases into their lane loads | met |
 | model_agreement, % | at most 20 | 6.5 | 2.6 | 8.2 | loop bench, step decay on transistors against the model, each from its own level before the step | met |
-| jitter, ps (model) | at most 10 | 5.31 | 5.82 | 4.47 | model bench, worse of x8 and x16 | met |
+| jitter, ps (model) | at most 10 | 5.31 | 5.82 | 4.47 | model bench, worse of x8 and x16, with the ring's noise through 1 - H and vbn's noise added in power | missed by the new estimate: the noise bench at tt gives 13.4 (datasheet, Jitter) |
 | cold_start, us (model) | at most 40 | 36.2 | 35.8 | 33.2 | model bench, the logic in cocotb around the corner's plant | met |
 | relock, us (model) | at most 10 | 5.12 | 5.94 | 5.12 | model bench | met |
 | tracking_bandwidth, kHz (model) | at most 500 | 364 | 348 | 317 | model bench, every width in x8 and x16, the steeper side of the phase response | met |
@@ -92,7 +92,7 @@ Its slope differs on the two sides of the zero (width step 0 at tt: 0.53 when ph
 early), so beta is the mean of the two and both are printed at every corner. The trim curve (second) moves
 the lock point by 569 ps over the 32 width codes at tt, against T/8 of 156 ps, with no step over 1.74 times
 the mean at any corner. The plots, the loop bench's step response with the model beside it, and the phase
-noise are from the CI run of 3dfaca5 at tt. `make lock` shows an injection lock on the ring deck at tt from
+noise are from the CI run of 3dfaca5 at tt, the phase noise still by the old estimate. `make lock` shows an injection lock on the ring deck at tt from
 single pulses at the reference rate and writes `build/lock.png`; on commit 3dfaca5 it took 7.2 minutes (510 s of CPU) on an idle machine. The
 corner crossings are in `doc/crossings.rst`: every block works at all four (`make crossings` on commit 77be236,
 with the delay-matched sampler taps), and `make tdczero` gives the TDC's zero at the three corners and the four
