@@ -218,8 +218,8 @@ DR23 to DR27.
 
 The review of the loop locked at every corner (commit 4acac59) read its netlists, benches, waveforms, noise model
 and logic and reran the loop bench at typical and slow. It added DR28 to DR43. The rows below are those on the
-circuits and the benches. Those on the noise model and the logic (DR28, DR29, DR31, DR32, DR35, DR37 to DR39 and
-DR43) are not built yet and are not listed here.
+circuits, the benches and the noise model. Those on the logic (DR31, DR32, DR35, DR38, DR39 and DR43) are not
+built yet and are not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -230,6 +230,28 @@ DR43) are not built yet and are not listed here.
      - severity
      - fix
      - covered by
+   * - DR28
+     - The ring's own noise went through 1 - H, the error just after each pulse. That leaves out the free
+       wander between pulses and the noise folded in by the once-a-period correction, and reads nothing at
+       beta = 1.
+     - major
+     - ``|1 - H hold|^2 S(f)`` plus ``|H hold|^2`` times the ring's noise at every other multiple of f_ref, the
+       hold complex with its half-period delay (datasheet, jitter).
+     - ``model.jitter_ps``; a pytest against a seeded time-domain ring at beta 0.6 and 1.
+   * - DR29
+     - All four tails mirror ``vbn``, so its noise reaches every stage together, but each node's noise was
+       added in power.
+     - major
+     - The ring's ``.noise`` runs are repeated with ``vbn`` held by 1 F, and the difference adds over the nodes
+       in amplitude. At tt it carries 98 % of the ring's noise at 1 MHz and takes the noise bench's estimate
+       over the 10 ps row (design failures, bias).
+     - ``model.jitter_ps`` and ``model.ring_vbn_share_1mhz_pct``.
+   * - DR37
+     - In x16 the reference line (25 to 50 MHz) lies inside the 10 kHz to 50 MHz band, and -30 dBc alone is
+       8.9 ps rms.
+     - major
+     - The jitter row stays random jitter, and the line's rms is printed beside it.
+     - ``loop.ref_line_ps``, and ``model.ref_line_bound_ps`` at the -30 dBc limit.
    * - DR30, DR36
      - The trim curve had holes of 60 to 72 ps at codes 3-4, 7-8 and 11-12 (a width step moved the lock point
        14 to 17 ps and a start-delay step 108 ps), so a target in a hole was trimmed to within 36 ps at best.

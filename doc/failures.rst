@@ -688,6 +688,7 @@ loads) started from saved settled node voltages.
      - The TDC transfer first runs the chip deck a whole number of ring periods (at least 3 ns) from the ring's
        state and keeps that state for all its runs. The same run from such a state took 31 s of analysis at
        fast, with no gmin stepping.
+
 The loop locked on transistors at tt and at slow in the CI run of commit 933ccb5, with 7.9 and 13.0 ps of static
 phase error, so ``lock_typical`` is met. In the CI run of commit 99d0436 it locked at both again, with 10.9 and
 6.1 ps.

@@ -80,8 +80,8 @@ def trim(folder):
     figure.savefig(DOC / "trim.png")
 
 
-NOISE_CURVES = (("ring", "ring through 1 - H", "tab:blue"),
-                ("injected", "refbuf and pulsegen through H", "tab:orange"),
+NOISE_CURVES = (("ring", "ring through 1 - H hold, folded", "tab:blue"),
+                ("injected", "refbuf and pulsegen through H hold", "tab:orange"),
                 ("tdc", "TDC quantisation", "tab:green"),
                 ("dither", "sigma-delta dither", "tab:red"),
                 ("total", "total, x8", "black"))
