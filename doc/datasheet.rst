@@ -183,8 +183,8 @@ All four tails of the ring mirror ``vbn``, so its noise reaches every stage at o
 runs are repeated with ``vbn`` held by 1 F, and the difference is the part that comes through ``vbn``. That part
 adds over the eight ring nodes in amplitude, each node at its own phase of the cycle, and the rest adds in
 power. At tt, 98 % of the ring's noise at 1 MHz comes through ``vbn``, and the amplitude sum puts the free
-ring 8.5 dB above the power sum (-79.7 against -88.2 dBc/Hz at 1 MHz). This repeat costs about 6 s of CPU at
-a corner.
+ring 8.5 dB above the power sum (-79.7 against -88.2 dBc/Hz at 1 MHz). The repeat takes the ring's noise
+deck from about 6 to 13 s at tt.
 
 The phase response bends at its zero. Width step 1 at typical pulls about 0.59 of an error back when phase 0 is
 late and 0.43 when it is early (pulse bench, both sides printed at every corner), so beta is the mean of the two
@@ -220,8 +220,9 @@ bandwidth.
 These are model figures from the noise bench (``benches/noise.py``) at tt on the tree of commit 28d5add, run
 alone with ``signoff sim``. That bench takes beta 0.5 and the TDC's typical LSB and finds its own codes, so it
 is not the model bench's calibrated estimate. On the tree before the change the same bench gave 2.96 ps in x8
-and 5.83 ps in x16, with the ring at 1.88 and 3.23 ps. The ring's share grew 1.51 times in x8 and 1.52 times in
-x16 from the transfer alone, and about 2.5 times more from ``vbn``. The x16 total is over the 10 ps row (see
+and 5.83 ps in x16, with the ring at 1.88 and 3.23 ps. Recomputed from the data of these two runs, the ring's
+share grew 1.51 times in x8 and 1.52 times in x16 from the transfer alone, and 2.4 and 2.5 times more from
+``vbn``. The x16 total is over the 10 ps row (see
 the design failures). The model bench's figures at every corner, and ``doc/phase_noise.png``, come from the
 next CI run. The last CI run, of commit 3dfaca5, still used the old estimate (5.31, 5.82 and 4.47 ps at tt,
 slow and fast). Note that the model leaves out the tracking loop's pull on the ring's slow wander below its

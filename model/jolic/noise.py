@@ -44,7 +44,7 @@ SETTLE_STEPS = 100
 SETTLE_CYCLES = 8
 PHASE_GAP_LIMIT = 0.12
 
-# vbn in the ring noise runs: free, then held by 1 F; in the band a held run may read above the free one by rounding only
+# vbn's capacitor in the ring noise runs, free and held, and how far a held run may read above a free one
 VBN_FREE = 1e-18
 VBN_HELD = 1.0
 VBN_HOLD_SLACK = 0.01
@@ -569,8 +569,7 @@ def ring_noise(corner, cells, band, fine, levels):
 def through_vbn(frequency, free, held):
     """The part of each spectrum that reaches p0 through vbn, which vbn held by a large capacitor removes.
 
-    Far above the band the capacitor also changes how the tails couple, so the held runs are checked
-    against the free ones inside the band only.
+    Above the band a held run read up to 0.1 % over the free one at tt, so the check covers the band only.
     """
     inside = np.asarray(frequency) <= BAND_EDGES[1]
     if np.any(held[:, inside] > free[:, inside] * (1 + VBN_HOLD_SLACK)):
