@@ -219,11 +219,11 @@ bandwidth.
 
 These are model figures from the noise bench (``benches/noise.py``) at tt on the tree of commit 28d5add, run alone
 with ``signoff sim``. That bench takes beta 0.5 and the TDC's typical LSB and finds its own codes, so it is not
-the model bench's calibrated estimate. On the tree before the change the same bench gave 2.96 ps in x8 and 5.83 ps
-in x16, with the ring at 1.88 and 3.23 ps. Recomputed from the data of these two runs, the ring's share grew 1.51
-times in x8 and 1.52 times in x16 from the transfer alone, and 2.4 and 2.5 times more from ``vbn``. The x16 total
-is over the 10 ps row (see the design failures). The model bench's figures at every corner, and
-``doc/phase_noise.png``, come from the next CI run. The last CI run, of commit 3dfaca5, still used the old
+the model bench's calibrated estimate. On the tree of commit cce2bfb, before the change, the same bench gave 2.96
+ps in x8 and 5.83 ps in x16, with the ring at 1.88 and 3.23 ps. Recomputed from the data of these two runs, the
+ring's share grew 1.51 times in x8 and 1.52 times in x16 from the transfer alone, and 2.4 and 2.5 times more from
+``vbn``. The x16 total is over the 10 ps row (see the design failures). The model bench's figures at every corner,
+and ``doc/phase_noise.png``, come from the next CI run. The last CI run, of commit 3dfaca5, still used the old
 estimate (5.31, 5.82 and 4.47 ps at tt, slow and fast). Note that the model leaves out the tracking loop's pull on
 the ring's slow wander below its bandwidth of about 250 kHz, so the ring's share is somewhat high.
 
