@@ -96,8 +96,8 @@ def corner(folder):
     figure.savefig(DOC / "corner.png", metadata={"Software": "scripts/plots.py corner, from the corner bench's corner.csv"})
 
 
-NOISE_CURVES = (("ring", "ring through 1 - H", "tab:blue"),
-                ("injected", "refbuf and pulsegen through H", "tab:orange"),
+NOISE_CURVES = (("ring", "ring through 1 - H hold, folded", "tab:blue"),
+                ("injected", "refbuf and pulsegen through H hold", "tab:orange"),
                 ("tdc", "TDC quantisation", "tab:green"),
                 ("dither", "sigma-delta dither", "tab:red"),
                 ("total", "total, x8", "black"))

@@ -12,6 +12,8 @@ from .spice import ROOT, SimulationError, kit_cells, run
 
 F_OUT = 800e6
 BAND_EDGES = (10e3, 50e6)
+# the ref_spur row's limit, the bound on the reference line where a bench measures no spur
+SPUR_BOUND_DBC = -30.0
 
 # the sigma-delta modulator dithers the fine code in half steps, with the half-step load
 DITHER_STEP = 0.5
@@ -42,6 +44,11 @@ SETTLE_STEPS = 100
 SETTLE_CYCLES = 8
 PHASE_GAP_LIMIT = 0.12
 
+# vbn's capacitor in the ring noise runs, free and held, and how far a held run may read above a free one
+VBN_FREE = 1e-18
+VBN_HELD = 1.0
+VBN_HOLD_SLACK = 0.01
+
 # injected path
 PATH_SPACING = 2.5e-9
 PATH_HIGH = 1.2e-9
@@ -63,6 +70,9 @@ BIT_TRUE_CENTRES = (31.5, 31.2, 30.9)
 BIT_TRUE_CYCLES = 2 ** 16
 BIT_TRUE_SETTLE = 4000
 BIT_TRUE_SEGMENT = 2 ** 12
+
+# multiples of the reference whose ring noise folds onto the band
+ALIASES = 100
 
 
 # Netlist reading
@@ -533,20 +543,39 @@ def noise_control(runs, raw):
 
 
 def ring_noise(corner, cells, band, fine, levels):
-    """Current noise into p0 with the ring broken open: every ring node held at its voltage at each snapshot."""
+    """Current noise into p0 with the ring broken open, every ring node held at its voltage at each
+    snapshot: as built, and again with vbn held, which leaves out the part that comes through vbn."""
     lines = ["* jolic noise: device noise into p0 at the cycle's bias points"]
     lines += ring_circuit(corner, cells, band, fine)
     lines += ["", "* ring nodes held at the snapshot, and the current into p0 read through a 1 ohm probe"]
     lines += [f"vhold{k} p{k} 0 dc {levels[0][k]:.5f} ac 1" for k in range(8)]
-    lines += ["hprobe probe 0 vhold0 1", "", ".options sparse num_threads=1", ""]
-    runs = [([f"alter vhold{k} dc = {row[k]:.5f}" for k in range(8)], "probe", "vhold0") for row in levels]
+    lines += ["hprobe probe 0 vhold0 1", "", "* vbn held for the second set of runs, through 1 F",
+              f"chold_vbn vbn 0 {VBN_FREE}", "", ".options sparse num_threads=1", ""]
+    runs = []
+    for held in (False, True):
+        for index, row in enumerate(levels):
+            alters = [f"alter chold_vbn = {VBN_HELD}"] if held and index == 0 else []
+            alters += [f"alter vhold{k} dc = {row[k]:.5f}" for k in range(8)]
+            runs.append((alters, "probe", "vhold0"))
     lines += noise_control(runs, "ring_noise.raw")
     (corner.folder / "ring_noise.raw").unlink(missing_ok=True)
     run("\n".join(lines), "ring_noise", corner.folder)
     frequency, spectra = noise_spectra(corner.folder / "ring_noise.raw")
-    if len(spectra) != len(levels):
-        raise SimulationError(f"ring noise: {len(spectra)} spectra for {len(levels)} snapshots")
-    return frequency, spectra
+    if len(spectra) != 2 * len(levels):
+        raise SimulationError(f"ring noise: {len(spectra)} spectra for {len(levels)} snapshots, free and held")
+    return frequency, spectra[:len(levels)], spectra[len(levels):]
+
+
+def through_vbn(frequency, free, held):
+    """The part of each spectrum that reaches p0 through vbn, which vbn held by a large capacitor removes.
+
+    Above the band a held run read up to 0.1 % over the free one at tt, so the check covers the band only.
+    """
+    inside = np.asarray(frequency) <= BAND_EDGES[1]
+    if np.any(held[:, inside] > free[:, inside] * (1 + VBN_HOLD_SLACK)):
+        raise SimulationError("holding vbn raised the noise into p0 inside the band; the held runs are not the "
+                              "free ones less vbn")
+    return np.clip(free - held, 0.0, None)
 
 
 def split_white(frequency, spectra):
@@ -562,6 +591,24 @@ def on_grid(frequency, values, grid):
     return np.exp(np.array([np.interp(np.log(grid), np.log(frequency), row) for row in safe]))
 
 
+@dataclass
+class RingRate:
+    """Single-sided PSD of the ring's rate of timing error (1/Hz): a white floor, and flicker on a grid."""
+    white: float
+    frequency: np.ndarray
+    flicker: np.ndarray
+
+    def __call__(self, freq):
+        # The folded terms need the rate far off the grid. Above it the flicker goes on as 1/f. Below
+        # it the rate is held at the grid's lowest point, because the tracking loop takes out slower
+        # drift and a 1/f rate there would make the alias next to f_ref diverge in x16.
+        freq = np.abs(np.asarray(freq, dtype=float))
+        low, high = self.frequency[0], self.frequency[-1]
+        level = np.exp(np.interp(np.log(np.clip(freq, low, high)), np.log(self.frequency),
+                                 np.log(np.maximum(self.flicker, 1e-300))))
+        return self.white + level * high / np.maximum(freq, high)
+
+
 def ring_timing_rate(isf, phases, frequency, spectra, grid):
     """Single-sided PSD of the ring's rate of timing error (1/Hz), summed over the eight nodes.
 
@@ -573,6 +620,26 @@ def ring_timing_rate(isf, phases, frequency, spectra, grid):
     white_rate = RING_NODES * float(np.mean(weight ** 2 * white))
     flicker_grid = on_grid(frequency, flicker, grid)
     flicker_rate = RING_NODES * np.mean(weight[:, None] * np.sqrt(flicker_grid), axis=0) ** 2
+    return white_rate, flicker_rate
+
+
+def shared_timing_rate(isf, phases, frequency, spectra, grid):
+    """As ring_timing_rate, for noise that reaches all eight nodes together, added in amplitude.
+
+    Node k runs k/8 of a cycle behind p0, so at any moment the nodes sit at eight phases an eighth
+    apart, each with p0's sensitivity and noise at its own phase. A rise of vbn raises every tail's
+    current and pulls each node down by its share of its tail, so the eight shares add with one sign.
+    """
+    count = len(phases)
+    if count % RING_NODES or not np.allclose(phases, np.arange(count) / count):
+        raise ValueError(f"shared noise needs snapshots evenly over the cycle in multiples of {RING_NODES}")
+    weight = isf(phases)
+    white, flicker = split_white(frequency, spectra)
+    amplitude = weight * np.sqrt(white)
+    together = sum(np.roll(amplitude, node * count // RING_NODES) for node in range(RING_NODES))
+    white_rate = float(np.mean(together ** 2))
+    flicker_grid = on_grid(frequency, flicker, grid)
+    flicker_rate = (RING_NODES * np.mean(weight[:, None] * np.sqrt(flicker_grid), axis=0)) ** 2
     return white_rate, flicker_rate
 
 
@@ -840,15 +907,37 @@ def drift_to_output(freq, f_ref, beta):
 
 
 def transfers(freq, f_ref, beta, plant, loop):
-    """Output timing per unit of each source at each offset: ring noise, the injected edge's timing,
-    the TDC's quantisation (as time) and the fine code's dither (in codes)."""
+    """Output timing per unit of each source at each offset: ring noise at the same offset, the
+    injected edge's timing, the TDC's quantisation (as time) and the fine code's dither (in codes).
+
+    The ring's noise also folds in from the other multiples of the reference, which ring_output adds.
+    """
     freq = np.asarray(freq, dtype=float)
     z = np.exp(2j * np.pi * freq / f_ref)
-    h = injection_transfer(beta, f_ref, freq)
+    held = injection_transfer(beta, f_ref, freq) * hold(freq, f_ref)
     open_loop, drift_gain = loop_gain(plant, loop, freq)
     through_loop = drift_to_output(freq, f_ref, beta) / (1.0 + open_loop)
-    return {"ring": 1.0 - h, "injected": h * hold(freq, f_ref), "tdc": drift_gain * through_loop,
+    return {"ring": 1.0 - held, "injected": held, "tdc": drift_gain * through_loop,
             "dither": abs(plant.drift_gain()) * (1.0 - 1.0 / z) * through_loop}
+
+
+def ring_output(freq, f_ref, beta, rate, aliases=ALIASES):
+    """Single-sided output timing PSD (s^2/Hz) of the ring's own noise, `rate` being a RingRate.
+
+    The ring wanders freely over the N output cycles between pulses, and each pulse takes out beta
+    of the error it finds. The output is the ring's wander less the held corrections, which are
+    samples of that wander once a reference period, so the noise at f - m f_ref folds onto f:
+    |1 - H hold|^2 S(f) + |H hold|^2 sum over m != 0 of S(f - m f_ref). The folded terms are written
+    with the rate, S_rate(f - m f_ref) sinc^2((f - m f_ref)/f_ref) / (2 pi f)^2, which stays finite
+    at f = m f_ref.
+    """
+    freq = np.asarray(freq, dtype=float)
+    h = injection_transfer(beta, f_ref, freq)
+    direct = np.abs(1.0 - h * hold(freq, f_ref)) ** 2 * rate(freq)
+    multiples = np.array([m for m in range(-aliases, aliases + 1) if m])
+    offsets = freq[None, :] - multiples[:, None] * f_ref
+    folded = np.sum(rate(offsets) * np.sinc(offsets / f_ref) ** 2, axis=0)
+    return (direct + np.abs(h) ** 2 * folded) / (2 * np.pi * freq) ** 2
 
 
 def bit_true_loop(f_ref, n_mult, beta, tdc_lsb, drift_per_code, gains, centres=BIT_TRUE_CENTRES,
@@ -888,14 +977,19 @@ def integrate(freq, psd):
     return float(np.sqrt(np.trapezoid(psd, freq)))
 
 
-def mode_spectra(grid, f_ref, beta, plant, loop, ring_psd, path_variance, path_flicker):
+def mode_spectra(grid, f_ref, beta, plant, loop, ring_rate, path_variance, path_flicker):
     """Single-sided output timing PSD (s^2/Hz) of every source in one mode."""
     gain = transfers(grid, f_ref, beta, plant, loop)
     sequence_white = 2.0 / f_ref
-    return {"ring": np.abs(gain["ring"]) ** 2 * ring_psd,
+    return {"ring": ring_output(grid, f_ref, beta, ring_rate),
             "injected": np.abs(gain["injected"]) ** 2 * (sequence_white * path_variance + path_flicker),
             "tdc": np.abs(gain["tdc"]) ** 2 * sequence_white * plant.tdc_lsb ** 2 / 12,
             "dither": np.abs(gain["dither"]) ** 2 * sequence_white * DITHER_STEP ** 2 / 12}
+
+
+def line_jitter(dbc, f_out=F_OUT):
+    """Rms timing (s) of the reference line, a sideband of `dbc` on either side of the carrier."""
+    return float(np.sqrt(2 * 10 ** (dbc / 10))) / (2 * np.pi * f_out)
 
 
 def to_dbc(psd, f_out=F_OUT):
@@ -936,14 +1030,19 @@ def estimate(corner, beta, tdc_lsb, drift_per_code_s, loop_filter, f_ref=100e6, 
     ring = ring_kicks(corner, cells, band, fine, period)
     if ring["linearity"] > LINEARITY_LIMIT:
         raise SimulationError(f"kicks twice as large miss the ISF by {100 * ring['linearity']:.1f} % of its peak")
-    frequency, spectra = ring_noise(corner, cells, band, fine, ring["levels"])
+    frequency, spectra, held = ring_noise(corner, cells, band, fine, ring["levels"])
     path = injected_path(corner, cells, band, fine, ring["mean_level"])
     if path["linearity"] > LINEARITY_LIMIT:
         raise SimulationError(f"doubled kicks on the injected path miss by {100 * path['linearity']:.1f} %")
 
     grid = np.logspace(np.log10(BAND_EDGES[0]), np.log10(BAND_EDGES[1]), points)
-    white_rate, flicker_rate = ring_timing_rate(ring["isf"], ring["snapshot_phases"], frequency, spectra, grid)
-    free_ring = (white_rate + flicker_rate) / (2 * np.pi * grid) ** 2
+    own_white, own_flicker = ring_timing_rate(ring["isf"], ring["snapshot_phases"], frequency, held, grid)
+    shared_white, shared_flicker = shared_timing_rate(ring["isf"], ring["snapshot_phases"], frequency,
+                                                      through_vbn(frequency, spectra, held), grid)
+    white_rate = own_white + shared_white
+    ring_rate = RingRate(white_rate, grid, own_flicker + shared_flicker)
+    vbn_share = (shared_white + shared_flicker) / ring_rate(grid)
+    free_ring = ring_rate(grid) / (2 * np.pi * grid) ** 2
     path_variance, path_flicker = path_timing(path, grid)
 
     per_cycle = abs(drift_per_code_s) / n_mult
@@ -959,7 +1058,7 @@ def estimate(corner, beta, tdc_lsb, drift_per_code_s, loop_filter, f_ref=100e6, 
         else:
             loop = LoopFilter(**calibrate.loop_gains(plant))
         bandwidth = check_loop_gain(plant, loop)
-        spectra_mode = mode_spectra(grid, reference, beta, plant, loop, free_ring, path_variance, path_flicker)
+        spectra_mode = mode_spectra(grid, reference, beta, plant, loop, ring_rate, path_variance, path_flicker)
         shares = {name: integrate(grid, psd) for name, psd in spectra_mode.items()}
         total = integrate(grid, sum(spectra_mode.values()))
         gains = {"kp_shift": loop.kp_shift, "ki_shift": loop.ki_shift, "kp_mantissa": loop.kp_mantissa,
@@ -979,7 +1078,7 @@ def estimate(corner, beta, tdc_lsb, drift_per_code_s, loop_filter, f_ref=100e6, 
             "kicks": ring["kicks"], "path_linearity": path["linearity"],
             "path_jitter": np.sqrt(path_variance), "path_floor": path["floor"],
             "ring_dbc_1mhz": float(np.interp(6.0, np.log10(grid), to_dbc(free_ring, f_out))),
-            "white_rate": white_rate}
+            "white_rate": white_rate, "vbn_share_1mhz": float(np.interp(6.0, np.log10(grid), vbn_share))}
 
 
 def write_table(path, grid, free_ring, spectra_by_mode):
