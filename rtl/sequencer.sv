@@ -5,9 +5,10 @@
 // injection off. Injection then comes on, the select is moved onto the lock window, the width is
 // trimmed to the code whose residue lies nearest zero, and a step of the fine code measures the loop
 // gain that scales the tracking filter before tracking takes over. A mode change or a loss of lock
-// holds the codes and counts until the count matches again, and only a rail, a missed first lock or
-// 64 failed counts restart the searches. The preset bit skips the searches and tracks from the preset
-// codes.
+// holds the codes and counts until the count matches again, and the first full tracking window must
+// then agree before lock. A rail, a missed first lock or 64 spent relock tries restart the searches,
+// and a failed calibration is repeated once before cal_fail. The preset bit skips the searches and
+// tracks from the preset codes.
 module sequencer #(
     parameter int BIAS_CYCLES = 200
 ) (
@@ -95,6 +96,7 @@ module sequencer #(
     localparam logic [7:0]  GAIN_SUM_LAST = 8'd15;
     localparam logic [4:0]  DRIFT_MEASUREMENTS = 5'd24;
     localparam logic [6:0]  RELOCK_TRIES = 7'd64;
+    localparam logic [6:0]  RELOCK_LAST = RELOCK_TRIES - 7'd1;
     localparam logic [1:0]  RELOCK_STEPS = 2'd3;
 
     // The gain step spans two fine codes in x8 and one in x16, with 16 cycles summed at each end,
@@ -134,6 +136,12 @@ module sequencer #(
     logic [1:0]  relock_steps;
     logic        relock_half;
     logic        relocking;
+    logic        confirming;
+    logic        mode_locked;
+    logic        relock_old;
+    logic        sequence_retried;
+    logic        band_override_previous;
+    logic [4:0]  band_register_previous;
     logic signed [8:0] drift;
     logic signed [9:0] residue_sum;
     logic signed [3:0] sector_previous;
@@ -148,9 +156,9 @@ module sequencer #(
     // The window register is log2 of the x8 window, and x16 halves it, so both modes expect the
     // same count. The fine count and the check before injection keep the whole window in x16, since
     // the drift search that follows aliases beyond 1/(2N) of the target. Relock counts over half a
-    // window until the count matches the new multiple. The lengths, the targets and the two
-    // neighbours of the half target are registered, so a window or mode write takes effect a cycle
-    // later.
+    // window until the count matches the new multiple. A held ring still at the old mode's multiple
+    // reads half or twice the half target. The lengths, the targets and the neighbours of the half,
+    // old and full targets are registered, so a window or mode write takes effect a cycle later.
     logic [3:0]  window_used;
     logic [3:0]  length_full;
     logic [3:0]  length_fine;
@@ -159,6 +167,10 @@ module sequencer #(
     logic [11:0] expected_half;
     logic [12:0] half_low;
     logic [12:0] half_high;
+    logic [12:0] old_low;
+    logic [12:0] old_high;
+    logic [12:0] full_low;
+    logic [12:0] full_high;
     logic        fine_window;
     logic [11:0] target;
 
@@ -179,6 +191,10 @@ module sequencer #(
             expected_half <= 12'd2;
             half_low <= 13'd1;
             half_high <= 13'd3;
+            old_low <= 13'd0;
+            old_high <= 13'd2;
+            full_low <= 13'd3;
+            full_high <= 13'd5;
         end else begin
             length_full <= window_used - 4'(mode);
             length_fine <= window_used;
@@ -187,6 +203,10 @@ module sequencer #(
             expected_half <= 12'd1 << (window_used - 4'd3);
             half_low <= (13'd1 << (window_used - 4'd3)) - 13'd1;
             half_high <= (13'd1 << (window_used - 4'd3)) + 13'd1;
+            old_low <= (13'd1 << (window_used - (mode ? 4'd4 : 4'd2))) - 13'd1;
+            old_high <= (13'd1 << (window_used - (mode ? 4'd4 : 4'd2))) + 13'd1;
+            full_low <= (13'd1 << (window_used - 4'd2)) - 13'd1;
+            full_high <= (13'd1 << (window_used - 4'd2)) + 13'd1;
         end
 
     assign fine_window = (state_q == FINE_COUNT) || (state_q == VERIFY);
@@ -228,6 +248,11 @@ module sequencer #(
     logic        band_fail;
     logic [4:0]  band_next;
     logic        hold;
+    logic        band_held;
+    logic [4:0]  band_before;
+    logic [4:0]  band_after;
+    logic        band_moved;
+    logic        full_near;
     logic [7:0]  drift_size;
     logic [8:0]  drift_scaled;
     logic [6:0]  relock_halves;
@@ -266,13 +291,27 @@ module sequencer #(
         nearest_sum = (trim_nearest && !take_neighbour) ? trial_sum : residue_sum;
         railed = (nearest_code == 5'd0 && nearest_sum > 10'sd0) || (nearest_code == 5'd31 && nearest_sum < 10'sd0);
 
+        // Band retry
+        // An overridden band can't be stepped, so its retry repeats the fine searches on it.
         rail_slow = (state_q == VERIFY) ? !at_or_above : slow;
-        band_fail = band_retry || band_override || (rail_slow && coarse == 5'd0)
-                    || (!rail_slow && coarse == 5'd31);
-        band_next = rail_slow ? coarse - 5'd1 : coarse + 5'd1;
+        band_fail = band_retry || (!band_override && ((rail_slow && coarse == 5'd0)
+                                                      || (!rail_slow && coarse == 5'd31)));
+        band_next = band_override ? band_cal : rail_slow ? coarse - 5'd1 : coarse + 5'd1;
 
-        hold = !start && ((relock && (state_q == TRACK || relocking))
-                          || (!relock && loss && inj_en && !loss_retune));
+        // Band register writes
+        // Once the band search is over, a write that changes the band in use runs the fine searches
+        // again on the new band, and one that leaves it alone changes nothing.
+        band_held = (state_q == FINE_COUNT) || (state_q == DRIFT) || (state_q == VERIFY)
+                    || (state_q == INJECT) || (state_q == SELECT) || (state_q == TRIM) || (state_q == GAIN)
+                    || (state_q == TRACK) || (state_q == RELOCK) || (state_q == RELOCK_DRIFT);
+        band_before = band_override_previous ? band_register_previous : band_cal;
+        band_after = band_override ? band_register : band_cal;
+        band_moved = band_held && !preset && (band_after != band_before);
+
+        hold = !start && !band_moved && ((relock && (state_q == TRACK || relocking))
+                                         || (!relock && loss && inj_en && !loss_retune));
+
+        full_near = ({1'b0, count} == full_low) || (count == expected_full) || ({1'b0, count} == full_high);
 
         // Relock step toward zero drift
         // We step from the code that was measured, in half codes, and take one code for every 32/3 of
@@ -350,6 +389,12 @@ module sequencer #(
             relock_steps <= '0;
             relock_half <= 1'b0;
             relocking <= 1'b0;
+            confirming <= 1'b0;
+            mode_locked <= 1'b0;
+            relock_old <= 1'b0;
+            sequence_retried <= 1'b0;
+            band_override_previous <= 1'b0;
+            band_register_previous <= '0;
             drift <= '0;
             residue_sum <= '0;
             sector_previous <= '0;
@@ -369,6 +414,8 @@ module sequencer #(
             count_start <= 1'b0;
             sector_previous <= sector;
             enable_previous <= enable;
+            band_override_previous <= band_override;
+            band_register_previous <= band_register;
             gain_update <= 1'b0;
             if (gain_update) begin
                 // A step that did not lower the residue leaves the register gains as they are
@@ -386,41 +433,48 @@ module sequencer #(
                 cal_done <= 1'b0;
                 cal_fail <= 1'b0;
                 lol <= 1'b0;
-            end else if (start || relock || !enable_previous || (loss && inj_en)) begin
+                sequence_retried <= 1'b0;
+            end else if (start || relock || !enable_previous || (loss && inj_en) || band_moved) begin
                 // Restart paths
                 // A changed reference breaks lock before the mode write if it comes first, so a loss
                 // of lock holds the codes like a relock and the write then continues that relock.
+                // Every loss spends a relock try, and only a relock write clears them before a lock
+                // is confirmed, so a ring that keeps locking on a wrong multiple ends in the searches.
                 if (start)
                     lol <= 1'b0;
                 else if (loss && inj_en)
                     lol <= 1'b1;
+                if (start || !enable_previous)
+                    sequence_retried <= 1'b0;
                 cal_done <= 1'b0;
                 cal_fail <= 1'b0;
                 band_retry <= 1'b0;
                 relocking <= 1'b0;
+                confirming <= 1'b0;
                 frequency_checked <= 1'b0;
                 step <= SETTLE;
                 timer <= '0;
 
-                if (!hold) begin
+                if (!hold || (!relock && relock_tries == RELOCK_LAST)) begin
                     gain_adjust <= '0;
                     gain_half <= 1'b0;
                 end
 
-                if (hold) begin
+                if (hold && (relock || relock_tries != RELOCK_LAST)) begin
                     state_q <= RELOCK;
-                    relock_tries <= '0;
+                    relock_tries <= relock ? 7'd0 : relock_tries + 7'd1;
                     relock_steps <= '0;
                     relocking <= 1'b1;
                 end else if (state_q == IDLE || state_q == BIAS)
                     state_q <= BIAS;
                 else if (preset)
                     state_q <= PRESET;
-                else if (band_override) begin
+                else if (band_moved && !start) begin
                     state_q <= FINE_COUNT;
                     bit_index <= 3'd2;
                     fine_search <= 6'b100_100;
                 end else begin
+                    relock_tries <= '0;
                     state_q <= COARSE;
                     bit_index <= 3'd4;
                     band_result <= '0;
@@ -438,11 +492,7 @@ module sequencer #(
                             step <= SETTLE;
                             if (preset)
                                 state_q <= PRESET;
-                            else if (band_override) begin
-                                state_q <= FINE_COUNT;
-                                bit_index <= 3'd2;
-                                fine_search <= 6'b100_100;
-                            end else begin
+                            else begin
                                 state_q <= COARSE;
                                 bit_index <= 3'd4;
                                 band_result <= '0;
@@ -473,6 +523,8 @@ module sequencer #(
                                                    || ({1'b0, count} == half_high);
                                     relock_slow <= count < expected_half;
                                     relock_fast <= count > expected_half;
+                                    relock_old <= (mode != mode_locked)
+                                                  && ({1'b0, count} >= old_low) && ({1'b0, count} <= old_high);
                                     step <= DECIDE;
                                 end
 
@@ -541,9 +593,18 @@ module sequencer #(
                                             frequency_checked <= 1'b1;
                                             width_cal <= 5'b10000;
                                         end
-                                        else if (band_fail)
+                                        else if (band_fail && sequence_retried)
                                             state_q <= FAIL;
-                                        else begin
+                                        else if (band_fail) begin
+                                            sequence_retried <= 1'b1;
+                                            band_retry <= 1'b0;
+                                            state_q <= COARSE;
+                                            bit_index <= 3'd4;
+                                            band_result <= '0;
+                                            band_cal <= 5'b10000;
+                                            kept_valid <= 1'b0;
+                                            fine_search <= 6'd32;
+                                        end else begin
                                             band_retry <= 1'b1;
                                             band_cal <= band_next;
                                             state_q <= FINE_COUNT;
@@ -551,20 +612,21 @@ module sequencer #(
                                             fine_search <= 6'b100_100;
                                         end
 
+                                    // A count at the old mode's multiple means that the reference has
+                                    // not changed yet, so it spends no try.
                                     RELOCK: begin
-                                        if (relock_near) begin
+                                        if (relock_near)
                                             state_q <= RELOCK_DRIFT;
-                                            frequency_checked <= 1'b1;
-                                        end
-                                        else if (relock_tries == RELOCK_TRIES - 7'd1) begin
+                                        else if (!relock_old && relock_tries == RELOCK_LAST) begin
                                             relocking <= 1'b0;
+                                            relock_tries <= '0;
                                             state_q <= COARSE;
                                             bit_index <= 3'd4;
                                             band_result <= '0;
                                             band_cal <= 5'b10000;
                                             kept_valid <= 1'b0;
                                             fine_search <= 6'd32;
-                                        end else
+                                        end else if (!relock_old)
                                             relock_tries <= relock_tries + 7'd1;
                                     end
 
@@ -628,10 +690,20 @@ module sequencer #(
                                         state_q <= VERIFY;
                                         step <= SETTLE;
                                     end else if ((slow && fine_search == 6'd63) || (!slow && fine_search == 6'd0)) begin
-                                        // Fine range exhausted: step the band once, then give up
-                                        if (band_fail)
+                                        // Fine range exhausted: step the band once, then the whole
+                                        // sequence once more, then give up
+                                        if (band_fail && sequence_retried)
                                             state_q <= FAIL;
-                                        else begin
+                                        else if (band_fail) begin
+                                            sequence_retried <= 1'b1;
+                                            band_retry <= 1'b0;
+                                            state_q <= COARSE;
+                                            bit_index <= 3'd4;
+                                            band_result <= '0;
+                                            band_cal <= 5'b10000;
+                                            kept_valid <= 1'b0;
+                                            fine_search <= 6'd32;
+                                        end else begin
                                             band_retry <= 1'b1;
                                             band_cal <= band_next;
                                             state_q <= FINE_COUNT;
@@ -667,6 +739,7 @@ module sequencer #(
                                 count_start <= 1'b1;
                                 cal_done <= 1'b1;
                                 relocking <= 1'b0;
+                                confirming <= 1'b1;
                             end else if (pulse_override)
                                 state_q <= GAIN;
                             else
@@ -759,6 +832,9 @@ module sequencer #(
                                     state_q <= TRACK;
                                     count_start <= 1'b1;
                                     cal_done <= 1'b1;
+                                    mode_locked <= mode;
+                                    relock_tries <= '0;
+                                    sequence_retried <= 1'b0;
                                 end else if (gain_phase != 2'd2 && timer == GAIN_SETTLE_LAST) begin
                                     timer <= '0;
                                     step <= MEASURE;
@@ -794,9 +870,41 @@ module sequencer #(
                         state_q <= TRACK;
                         count_start <= 1'b1;
                         cal_done <= 1'b1;
+                        mode_locked <= mode;
                     end
 
-                    TRACK: ;
+                    // Relock confirmation
+                    // A half window within one passes a ring near 15 or 17 times the reference in
+                    // x16, so after a relock lock waits for the first whole tracking window, which
+                    // must lie within one of its target. A miss spends a try and holds the codes again.
+                    TRACK:
+                        if (confirming && count_done && !count_start) begin
+                            confirming <= 1'b0;
+                            if (full_near) begin
+                                frequency_checked <= 1'b1;
+                                mode_locked <= mode;
+                                relock_tries <= '0;
+                            end else if (relock_tries == RELOCK_LAST) begin
+                                cal_done <= 1'b0;
+                                relock_tries <= '0;
+                                state_q <= COARSE;
+                                bit_index <= 3'd4;
+                                band_result <= '0;
+                                band_cal <= 5'b10000;
+                                kept_valid <= 1'b0;
+                                fine_search <= 6'd32;
+                                gain_adjust <= '0;
+                                gain_half <= 1'b0;
+                            end else begin
+                                cal_done <= 1'b0;
+                                state_q <= RELOCK;
+                                relocking <= 1'b1;
+                                relock_tries <= relock_tries + 7'd1;
+                                relock_steps <= '0;
+                                step <= SETTLE;
+                                timer <= '0;
+                            end
+                        end
 
                     FAIL: cal_fail <= 1'b1;
 
@@ -808,7 +916,9 @@ module sequencer #(
     // Outputs
     always_comb begin
         state = state_q;
-        coarse = band_override ? band_register : band_cal;
+        // The band search drives its own trials, so it runs and finds the calibrated band even while
+        // the override holds the band everywhere else.
+        coarse = (band_override && state_q != COARSE && state_q != NEIGHBOUR) ? band_register : band_cal;
         sel = pulse_override ? sel_register : sel_cal;
         width = pulse_override ? width_register : width_cal;
 
