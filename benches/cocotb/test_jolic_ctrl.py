@@ -26,6 +26,7 @@ FIELDS = {"coarse": (0, 5), "fine_half": (5, 1), "fine": (6, 6), "sel": (12, 3),
 
 # Registers and states
 CTRL = 0
+BAND = 1
 STATUS = 5
 GAIN_USED = 15
 KP_RESET = 0x87
@@ -55,6 +56,12 @@ FEEBLE_BETA = 0.01
 TRIM_REFERENCES_MHZ = (100.0, 87.5, 75.0, 62.5, 50.0)
 FINER_VERNIER = 4
 SETTLE_PULSES = 300
+ALIAS_REFERENCE_MHZ = 40.0
+ALIAS_CYCLES = 40000
+LATE_REFERENCE_US = 50.0
+DROPOUT_US = 2.0
+DROPOUT_INTO_SEARCH = 100
+OVERRIDE_CYCLES = 3000
 
 # Every case runs at every corner, with its start phase drawn from a seed of its own
 CASES = [
@@ -64,7 +71,12 @@ CASES = [
     "weak_injection", "strong_injection",
     "outside_20mhz", "outside_120mhz", "outside_200mhz",
     "phase_step", "frequency_step", "reset_in_search", "first_lock_timeout", "trim_nearest",
+    "alias_15_01", "alias_16_99", "late_reference", "override_clear", "override_neighbour", "dropout_first_count",
 ]
+
+# Cases whose bench checks the multiple whenever lock is high
+WATCHED = {"alias_15_01", "alias_16_99", "late_reference", "override_clear", "override_neighbour",
+           "dropout_first_count"}
 
 # A file named by JOLIC_TRACE gets one line a reference cycle, for debugging a case
 TRACE = open(os.environ["JOLIC_TRACE"], "w") if os.environ.get("JOLIC_TRACE") else None
@@ -276,8 +288,10 @@ class Bench:
         return self.read_value
 
     def reset(self, cycles):
+        """Hold rst_n low over the next `cycles` reference edges."""
         self.reset_cycles = cycles
         self.release = None
+        self.dut.rst_n.value = 0
 
     def watch_trim(self, before):
         """Codes held through each trim, and the width it ends on as the gain step starts."""
@@ -561,6 +575,172 @@ async def case_first_lock_timeout(bench, figures):
         figures["lol_after_timeout"] = bench.lol
 
 
+class WatchedBench(Bench):
+    """A bench that checks the multiple whenever lock is high and counts the band searches and the
+    times injection comes on. A case that changes the reference, the mode or the band in lock excuses
+    the lock already high, which the logic drops two or more cycles later."""
+
+    def __init__(self, dut, plant, frequency, seed, multiple):
+        super().__init__(dut, plant, frequency, seed)
+        self.multiple = multiple
+        self.searches = 0
+        self.injections = 0
+        self.excused = False
+
+    async def step(self):
+        state, injecting = self.state, self.outputs is not None and self.inj_en
+        await super().step()
+        if self.state == COARSE and state != COARSE:
+            self.searches += 1
+        if self.inj_en and not injecting:
+            self.injections += 1
+        if not self.lock:
+            self.excused = False
+        elif not self.excused:
+            ratio = self.period * 1e-12 / self.ring.period
+            check(round(ratio) == self.multiple,
+                  f"lock high with the ring at {ratio:.3f} times the reference, not {self.multiple}, at cycle "
+                  f"{self.cycle} (band {self.coarse}, fine {self.fine})")
+
+
+async def case_alias(bench, ratio, figures):
+    """Locked in x16, the reference steps so that the held ring runs at `ratio` times it. Lock must never
+    rise on the wrong multiple, and the logic must end in lock on the right one, by the full sequence if
+    the band has to change."""
+    await cold_start(bench, 1, figures)
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    held = bench.plant.ring_period(bench.coarse, figures["fine"])
+    bench.period = reference_period_ps(1.0 / (ratio * held))
+    bench.excused = True
+    figures["step_f_ref_mhz"] = bench.frequency / 1e6
+    figures["held_ratio"] = bench.period * 1e-12 / held
+    target = 16 * bench.frequency
+    low, high = bench.plant.bands[bench.coarse]
+    figures["target_in_band"] = low <= target <= high
+    start = bench.cycle
+    injections = bench.injections
+
+    fell = await bench.run(PHASE_STEP_CYCLES, until=lambda b: not b.lock)
+    check(fell, "lock held through the reference step")
+    searches = bench.searches
+    done = await bench.run(ALIAS_CYCLES, until=lambda b: b.lock or b.searches > searches or b.cal_fail)
+    figures["relock_injections"] = bench.injections - injections
+    check(done, f"neither lock nor the full sequence within {ALIAS_CYCLES} cycles of the step (state {bench.state})")
+    check(not bench.cal_fail, f"cal_fail at cycle {bench.cycle}")
+    figures["full_sequence"] = bench.searches > searches
+    figures["to_full_sequence_cycles"] = bench.cycle - start if figures["full_sequence"] else None
+    if figures["full_sequence"]:
+        locked = await bench.run(COLD_START_CYCLES + 8, until=lambda b: b.lock or b.cal_fail)
+        check(locked and not bench.cal_fail, f"no lock after the full sequence (state {bench.state})")
+    figures["lock_cycles"] = bench.cycle - start
+    figures["band_after"] = bench.coarse
+    await hold_lock(bench, HOLD_CYCLES, figures, lol=True)
+
+
+async def case_late_reference(bench, figures):
+    """Lock in x8 at 100 MHz, then the mode written 50 us before the reference changes to 50 MHz. The
+    counts at the old multiple must spend no try, and the relock must take at most 10 us from the change."""
+    await cold_start(bench, 0, figures)
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    band = bench.coarse
+    bench.write(CTRL, 0x03)
+    bench.multiple = 16
+    bench.excused = True
+    fell = await bench.run(200, until=lambda b: not b.lock)
+    check(fell, "lock stayed high after the mode write")
+    waiting = int(round(LATE_REFERENCE_US * 1e-6 * bench.frequency))
+    await bench.run(waiting, until=lambda b: b.lock or b.state == COARSE or b.cal_fail)
+    check(bench.state != COARSE and not bench.cal_fail,
+          f"the relock left for the full sequence at cycle {bench.cycle}, before the reference changed")
+    bench.period = reference_period_ps(50e6)
+    later = bench.cycle
+    start = bench.now
+    relocked = await bench.run(4000, until=lambda b: b.lock or b.state == COARSE or b.cal_fail)
+    check(bench.state != COARSE and not bench.cal_fail, f"relock fell back to the full sequence at cycle {bench.cycle}")
+    check(relocked, f"no lock within 4000 cycles of the change (state {bench.state})")
+    figures["relock_us"] = (bench.now - start) * 1e-6
+    figures["relock_cycles"] = bench.cycle - later
+    check(bench.coarse == band, f"band moved from {band} to {bench.coarse} in the relock")
+    check(figures["relock_us"] <= RELOCK_US, f"relock took {figures['relock_us']:.2f} us, limit {RELOCK_US:.0f} us")
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    await judge_tracking(bench, 16, figures)
+
+
+def fine_inside(plant, band, frequency):
+    code = plant.fine_for(band, frequency)
+    return FINE_MARGIN + 2 <= code <= 63 - FINE_MARGIN - 2
+
+
+async def override_lock(bench, band, figures, name, cycles=OVERRIDE_CYCLES):
+    """Lock must come back on `band` within `cycles` and hold."""
+    start = bench.cycle
+    locked = await bench.run(cycles, until=lambda b: b.lock or b.cal_fail)
+    check(locked and not bench.cal_fail, f"no lock within {cycles} cycles with {name} (state {bench.state})")
+    check(bench.coarse == band, f"band {bench.coarse} in lock with {name}, not {band}")
+    figures[f"{name}_cycles"] = bench.cycle - start
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    check(bench.coarse == band, f"band {bench.coarse} with {name}, not {band}")
+
+
+async def case_override_clear(bench, figures):
+    """A start that finds band B, a reset, B written as override and a second start. The band search must
+    still run, so clearing the override in lock keeps the calibrated band and lock."""
+    await cold_start(bench, 0, figures)
+    band = bench.coarse
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    bench.reset(4)
+    await bench.run(4)
+    bench.write(BAND, 0x80 | band)
+    bench.write(CTRL, 0x06)
+    searches = bench.searches
+    await override_lock(bench, band, figures, "override", COLD_START_CYCLES + 8)
+    check(bench.searches > searches, "no band search in the start with the override set")
+    lock_seen = bench.cycle
+    bench.write(BAND, band)
+    fell = await bench.run(HOLD_CYCLES, until=lambda b: not b.lock)
+    if fell:
+        await override_lock(bench, band, figures, "cleared")
+    figures["lock_fell_at_clear"] = fell
+    check(bench.coarse == band, f"band {bench.coarse} after the clear, not the calibrated {band}")
+    figures["after_clear_cycles"] = bench.cycle - lock_seen
+
+
+async def case_override_neighbour(bench, figures):
+    """In lock, the neighbouring band that also holds the target written as override: lock must come back on
+    it, and clearing the override must bring back the calibrated band with lock."""
+    await cold_start(bench, 0, figures)
+    band = bench.coarse
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    target = 8 * bench.frequency
+    neighbours = [other for other in (band - 1, band + 1) if 0 <= other <= 31 and fine_inside(bench.plant, other, target)]
+    check(neighbours, f"neither neighbour of band {band} holds {target / 1e6:.0f} MHz away from its fine rails")
+    neighbour = neighbours[0]
+    figures["neighbour"] = neighbour
+    for written, band_after, name in ((0x80 | neighbour, neighbour, "neighbour"), (neighbour, band, "cleared")):
+        bench.write(BAND, written)
+        bench.excused = True
+        fell = await bench.run(HOLD_CYCLES, until=lambda b: not b.lock)
+        check(fell, f"lock held after the band moved ({name})")
+        await override_lock(bench, band_after, figures, name)
+
+
+async def case_dropout(bench, figures):
+    """x8 at 100 MHz with the reference stopped for 2 us in the first band count. The search can end a
+    band off, and the logic must still end in lock by itself."""
+    await bench.start()
+    found = await bench.run(COLD_START_CYCLES, until=lambda b: b.state == COARSE)
+    check(found, "the band search never started")
+    await bench.run(DROPOUT_INTO_SEARCH)
+    bench.delay_next = int(round(DROPOUT_US * 1e6))
+    locked = await bench.run(3 * COLD_START_CYCLES, until=lambda b: b.lock or b.cal_fail)
+    figures["searches"] = bench.searches
+    figures["lock_cycles"] = bench.since_release()
+    check(not bench.cal_fail, f"cal_fail at cycle {bench.cycle} after {bench.searches} band searches")
+    check(locked, f"no lock within {3 * COLD_START_CYCLES} cycles of the dropout (state {bench.state})")
+    figures["band"] = bench.coarse
+    await hold_lock(bench, HOLD_CYCLES, figures)
+
+
 def band_targets(plant):
     """Targets in 400 to 800 MHz at a band boundary: just inside the bottom of a band, just inside
     the top of the next one, and halfway between two bands' mid-fine frequencies."""
@@ -581,9 +761,13 @@ def case_setup(name, plant):
              "outside_20mhz": (20e6, 0), "outside_120mhz": (120e6, 0), "outside_200mhz": (200e6, 0),
              "phase_step": (100e6, 0), "frequency_step": (100e6, 0), "reset_in_search": (100e6, 0),
              "first_lock_timeout": (100e6, 0), "trim_nearest": (TRIM_REFERENCES_MHZ[0] * 1e6, 0),
-             "weak_injection": (100e6, 0), "strong_injection": (25e6, 1)}
+             "weak_injection": (100e6, 0), "strong_injection": (25e6, 1),
+             "alias_15_01": (ALIAS_REFERENCE_MHZ * 1e6, 1), "alias_16_99": (ALIAS_REFERENCE_MHZ * 1e6, 1),
+             "late_reference": (100e6, 0), "override_clear": (100e6, 0), "dropout_first_count": (100e6, 0)}
     if name in fixed:
         return fixed[name]
+    if name == "override_neighbour":
+        return band_targets(plant)["band_middle"] / 8, 0
     return band_targets(plant)[name] / 8, 0
 
 
@@ -611,7 +795,10 @@ async def run_case(dut, name):
     elif name == "first_lock_timeout":
         plant = with_beta(plant, FEEBLE_BETA)
     seed = zlib.crc32(f"{plant.corner}:{name}".encode())
-    bench = Bench(dut, plant, frequency, seed)
+    if name in WATCHED:
+        bench = WatchedBench(dut, plant, frequency, seed, 16 if mode else 8)
+    else:
+        bench = Bench(dut, plant, frequency, seed)
     figures = {"f_ref_mhz": bench.frequency / 1e6, "mode": "x16" if mode else "x8"}
     outcome = {"case": name, "corner": plant.corner, "passed": False, "reason": "", "figures": figures}
     try:
@@ -634,6 +821,16 @@ async def run_case(dut, name):
             await case_first_lock_timeout(bench, figures)
         elif name == "trim_nearest":
             await case_trim_nearest(bench, figures)
+        elif name.startswith("alias_"):
+            await case_alias(bench, float(name[len("alias_"):].replace("_", ".")), figures)
+        elif name == "late_reference":
+            await case_late_reference(bench, figures)
+        elif name == "override_clear":
+            await case_override_clear(bench, figures)
+        elif name == "override_neighbour":
+            await case_override_neighbour(bench, figures)
+        elif name == "dropout_first_count":
+            await case_dropout(bench, figures)
         else:
             raise CaseFailure(f"no case named {name}")
         outcome["passed"] = True
