@@ -2,13 +2,13 @@
 //
 // Lock is declared after 64 consecutive tracking cycles with the sampled phase in the lock window
 // and the residue within the threshold, once a count has confirmed the multiple, and it holds until
-// a loss of lock. The count is the sequencer's own before injection, or else a tracking window that
-// matches, as in the preset start. Loss of lock is a sampled
-// phase outside the window for 16 cycles, the integrator on a rail for 256 cycles, or a prescaler
-// count more than one away from the expected value, which also catches a wrong multiple that keeps
-// phase 0 aligned. Every loss is masked until the first lock, which must come within 4096 cycles of
-// injection on. A rail or a missed first lock also raises retune, since the codes themselves are
-// then wrong.
+// a loss of lock. The count is the sequencer's own whole-window check before injection in the full
+// sequence, or else a tracking window that matches, as after a relock or in the preset start. Loss of
+// lock is a sampled phase outside the window for 16 cycles, the integrator on a rail for 256 cycles,
+// or a prescaler count more than one away from the expected value, which also catches a wrong
+// multiple that keeps phase 0 aligned. Every loss is masked until the first lock, which must come
+// within 4096 cycles of injection on. A rail or a missed first lock also raises retune, since the
+// codes themselves are then wrong.
 module lock_detect (
     input  logic               clk,
     input  logic               rst_n,
