@@ -598,6 +598,7 @@ module sequencer #(
                                         else if (band_fail) begin
                                             sequence_retried <= 1'b1;
                                             band_retry <= 1'b0;
+                                            relocking <= 1'b0;
                                             state_q <= COARSE;
                                             bit_index <= 3'd4;
                                             band_result <= '0;
@@ -697,6 +698,7 @@ module sequencer #(
                                         else if (band_fail) begin
                                             sequence_retried <= 1'b1;
                                             band_retry <= 1'b0;
+                                            relocking <= 1'b0;
                                             state_q <= COARSE;
                                             bit_index <= 3'd4;
                                             band_result <= '0;
