@@ -92,7 +92,8 @@ the calibration scales both by the loop gain it measures (see Sequence). Registe
      - 0x02
    * - 1
      - band
-     - [7] override, [4:0] band
+     - [7] override, [4:0] band. The override holds the band in use everywhere but in the band search (see Band
+       override).
      - 0x10
    * - 2
      - pulse
@@ -174,9 +175,10 @@ at 32. A fine code moves the frequency by up to 0.28 % (slow corner, 800 MHz), s
 
 The drift search reads the change of the sampled sector over 32 cycles with injection off. It steps the fine code
 by four, toward zero drift, and halves the step at each change of sign, so no step reaches the 1/(2N) where the
-drift aliases. A fine code that rails steps the band once and the searches are repeated, and a second rail raises
-cal_fail. A final count must then agree within one, because a drift search can still settle on an alias at
-another multiple. A count that fails steps the band in the same way.
+drift aliases. A fine code that rails steps the band once and the searches are repeated. A final count over the
+whole window must then agree within one, because a drift search can still settle on an alias at another multiple.
+A count that fails steps the band in the same way. A second rail or failed count starts the whole sequence once
+more (see Failed calibration).
 
 Injection then comes on with the width at its middle code, 16, and after 48 cycles the select is moved by the
 sampled sector. The width code is then searched bit by bit on the sign of the residue summed over 8 cycles, with
@@ -217,9 +219,9 @@ bandwidth, which goes as the gain times the reference rate, comes out the same i
 not lower the residue leaves the register gains as they are.
 
 Tracking then starts from the held code. Lock is declared after 64 consecutive cycles in the lock window and
-within lock_thr, and only once a count has confirmed the multiple. In the full sequence and in a relock that count
-is the one before injection. In the preset start, which has none, lock waits for the first tracking window that
-matches within one count.
+within lock_thr, and only once a count over the whole window has confirmed the multiple. In the full sequence that
+count is the one before injection. After a relock and in the preset start, lock waits for the first tracking window
+that matches within one count.
 
 A mode change, or a loss of lock by phase or count, turns injection off and holds the codes. A half-window count
 then repeats until it matches the multiple in force, a drift check follows, and injection and tracking resume with
@@ -238,9 +240,29 @@ example, a held code of 20.0 with a drift of 32 in x16 is loaded as 23.0, and a 
 drift can only have wrapped when its sign disagrees with a count that was one off, and such a drift goes to the
 drift search.
 
-After 64 failed counts the whole sequence starts again, as it does at once on a fine code held at a rail for 256
-cycles or on a first lock missing 4096 cycles after injection on. That time-out also raises lol, like any loss of
-lock.
+A half window in x16 reads 32 and passes one count either way, which is ±3.1 %, half the spacing between
+multiples. A ring held near 15 or 17 times the new reference can therefore pass it, and the drift check can't tell
+either, because the sampled phase then moves by only a few hundredths of a period a cycle. For example, a ring held
+at 640 MHz in x16 reads 30 or 31 once the reference steps from 40 to 42.6 MHz, where it runs at 15.01 times the
+reference. Lock after a relock therefore waits for the first whole tracking window, which must lie within one count
+of its 64 (±1.6 %, where 15 and 17 times the reference read 60 and 68). The window (128 cycles in x16 at the
+reset window, 256 in x8) starts with tracking and runs beside the 64-cycle lock count, so lock comes at the end of
+the window, about 64 cycles later than the lock count alone would allow in x16 and 190 in x8. A window that misses
+turns injection off again and spends a relock try.
+
+The relock has 64 tries. Every failed half-window count, every tracking window that misses after a relock and
+every loss of lock spends one. Only a relock whose tracking window matches, a finished calibration and a write of
+the mode or the relock bit clear them. When they run out, the whole sequence starts again from the band search, so
+a ring that keeps finding a wrong multiple ends in the searches. In the testbench's alias cases that took 4830 to
+5710 cycles from the reference step.
+
+After a mode write the reference may change much later. A count that still reads the old mode's multiple, half the
+target when x8 becomes x16 and twice it the other way (16 and 64 at the reset window), spends no try, because it
+only says that the reference has not changed yet. The relock then waits with injection off for as long as the
+reference takes, and its time counts from the later of the write and the reference change.
+
+The whole sequence also starts again at once on a fine code held at a rail for 256 cycles or on a first lock
+missing 4096 cycles after injection on. That time-out also raises lol, like any loss of lock.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +297,7 @@ lock.
      - fine-code step and residue sums, gains scaled
    * - 9
      - track
-     - loop filter running, lock detection
+     - loop filter running, lock detection, the whole-window count after a relock
    * - 10, 11
      - relock, relock drift
      - codes held, half-window counts, drift check with proportional steps
@@ -315,6 +337,32 @@ specification's 40 us leaves at least 330 cycles of margin. The counts take most
      - 122
    * - lock count
      - 64 and up
+
+Band override
+-------------
+
+The band search always runs, so the calibrated band is known whatever the override does. It drives its own trial
+bands even while the override is set, and every later state drives the override's band instead. With the override
+set, a rail or a failed count repeats the fine searches once on the same band, since that band can't be stepped.
+
+A write of the band register that changes the band in use after the band search (an override set to another band,
+a new band under the override, or an override cleared while it held another band) turns injection off and runs the
+fine searches, the trim and the gain step again on the new band. This took 1690 to 1820 cycles in the testbench's
+``override_neighbour`` case. A held fine code belongs to its own band, so the relock's count would fail on the new
+one and is not used. Lock falls two cycles after such a write, while the ring already runs on the new band. A write
+that leaves the band in use alone changes nothing, so clearing an override that holds the calibrated band keeps
+lock.
+
+Failed calibration
+------------------
+
+When the searches fail a second time, the logic starts the whole sequence once more by itself, from the band
+search, and raises cal_fail only if that sequence fails too. One disturbed count can send a search to the wrong
+band. At the fast corner a reference stopped for 2 us in the first band count of a cold start at 100 MHz added
+about 80 % to that count, the band search ended on band 17 instead of 9 and the band retry failed. Without the
+second sequence cal_fail would have stayed high until a register write. One retry about doubles the time a target
+outside every band takes to reach cal_fail (4560 to 6330 cycles in the testbench's cases). cal_fail then stays
+high, with the ring's bias on and its prescaler and injection off, until a calibrate or enable write or a reset.
 
 Fine code in half steps
 -----------------------
@@ -444,7 +492,7 @@ from reset assertion through 400 cycles after release. The test covers the defau
 The same script then runs the self-checking cocotb testbench (``benches/cocotb/``) around the chip plant of each
 corner, the three corners side by side, and prints ``failures``, the number of failed cases. Each failed case is
 listed on a line of its own with its corner and reason. The script exits non-zero when either test cannot run. The
-whole run takes about a minute of CPU.
+whole run took 28 s of wall and 75 s of CPU on commit 0710fda.
 
 The plant (``model/jolic/plant.py``) makes one update a reference period, as the model does. The ring's period
 comes from its band and fine code, with 1/f linear in ``fine`` + ``fine_half``/2 between the band's two ends at
@@ -508,9 +556,32 @@ and the model's tracking bandwidth with the gains in use must lie between 100 an
        the trim must end on a code beside that zero, within half the step between the two codes plus half a
        vernier step. On the corner's plant a vernier step is about as large as a trim step, so the residue
        there often can't tell the nearer of two codes, and the finer vernier makes the case see the difference
+   * - ``alias_15_01``, ``alias_16_99``
+     - lock in x16 at 40 MHz, then a reference step that leaves the held ring at 15.01 or 16.99 times the new
+       reference (42.6 or 37.6 MHz), worked out from the corner's plant and the settled fine code. Lock must fall,
+       never rise with the ring off 16 times the reference, and end on the right multiple, through the full
+       sequence if the band has to change, within 40000 cycles of the step
+   * - ``late_reference``
+     - lock in x8 at 100 MHz, then the mode written 50 us before the reference changes to 50 MHz. The relock must
+       not leave for the full sequence while it waits, and must lock within 10 us of the change on the same band
+   * - ``override_clear``
+     - a cold start that finds band B, a reset, B written as override and a calibrate write. The band search must
+       run and lock must come on B. Clearing the override in lock must leave the band on B, and lock must hold or come
+       back there
+   * - ``override_neighbour``
+     - lock at the ``band_middle`` target, then the neighbouring band that holds the target at least 6 codes off
+       either fine rail written as override, then the override cleared. Lock must fall each time and come back
+       within 3000 cycles on the overriding band and then on the calibrated one
+   * - ``dropout_first_count``
+     - x8 at 100 MHz with the reference stopped for 2 us, 100 cycles into the first band count. The logic must
+       lock by itself within 12000 cycles of the dropout, without cal_fail
 
-Results on the plants of ``tests/cases/`` (model), from ``signoff sim signoff/jolic.toml logic`` on commit
-baa23b5:
+The alias, late reference, override and dropout cases check the multiple at every cycle with lock high: the
+reference period over the ring's period at its codes must round to 8 or 16. A lock already high when the case
+changes the reference, the mode or the band is excused until it falls.
+
+Results on the plants of ``tests/cases/`` (model), from ``python3 benches/logic.py`` on commit 0710fda. The rows
+without a relock are the same as in the run of ``signoff sim signoff/jolic.toml logic`` on commit baa23b5:
 
 .. list-table::
    :header-rows: 1
@@ -537,13 +608,37 @@ baa23b5:
      - 58.0 us, 263 kHz
      - 51.8 us, 325 kHz
    * - relock, reference first
-     - 4.62 us
-     - 4.62 us
-     - 4.62 us
+     - 5.96 us
+     - 5.96 us
+     - 5.96 us
    * - relock, write first
-     - 5.12 us
-     - 5.12 us
-     - 5.12 us
+     - 6.46 us
+     - 6.46 us
+     - 6.46 us
+   * - relock, mode written 50 us before the reference
+     - 7.20 us
+     - 6.38 us
+     - 6.38 us
+   * - alias at 15.01 times, cycles to the full sequence, windows that missed, band before and after
+     - 4832, none, 8 to 6
+     - 4832, none, 4 to 3
+     - 5051, one, 14 to 12
+   * - alias at 16.99 times, the same
+     - 5708, four, 8 to 9
+     - 5051, one, 4 to 5
+     - 4832, none, 14 to 15
+   * - override on a neighbour band, cycles to lock on it and back on the calibrated band
+     - 1817 and 1728 (10 to 11)
+     - 1728 and 1769 (5 to 6)
+     - 1769 and 1687 (18 to 17)
+   * - override on the calibrated band, cleared in lock
+     - lock holds
+     - lock holds
+     - lock holds
+   * - 2 us reference dropout in the first band count
+     - one sequence, lock 3267 cycles after release
+     - one sequence, 3664 cycles
+     - second sequence, 6881 cycles
    * - weak injection
      - 319 kHz
      - 298 kHz
@@ -582,6 +677,15 @@ the phase step fails at every corner. The frequency step takes the loss-of-lock 
 corner two cases at 400 MHz needed the select step and second trim, which adds 222 cycles to their cold start.
 The slow corner's largest miss on its own plant is a tie of two residues (-1 and +1 vernier steps), which keeps
 the lower code, while the finer vernier takes the code 9.0 ps on the other side.
+
+The relocks take about 67 cycles longer than the lock count alone would allow, for the whole tracking window, and
+stay within 10 us with at least 2.8 us to spare. In the alias cases the target lay beyond the held band's fine
+range except at 16.99 times at typical and slow, where it lay inside it. Every alias case ended in the full
+sequence, which locked on another band, and lock never rose off 16 times the reference. With the mode written
+early, the relock waited the 50 us without leaving for the full sequence and locked within 10 us of the reference
+change. In the
+dropout case the stopped reference sent the first band search astray only at fast, where the second sequence
+locked.
 
 ``model/jolic/logic_run.py`` runs the testbench on any plant file. Its ``cold_start_and_relock`` returns the cold
 start in x8 at 100 MHz and the worse of the two relocks, in microseconds, for the model bench to print with the
