@@ -223,6 +223,52 @@ Blocks
      - The transistors read full scale for an edge more than about 400 ps early, where the stop meets the next
        tap edge.
      - ``Plant.tdc_code`` wraps as the transistors do, and ``simulate`` forms the residue as the decode does.
+   * - control logic
+     - Lock rose on a wrong multiple after a reference step in x16 (design review, DR31). With the sequencer of
+       commit cce2bfb the logic bench's alias cases raised lock at 15.01 times the reference at fast and at
+       16.99 times at typical and slow, and lock kept coming back after each loss.
+     - The relock took its half-window count, which passes one count either way (±3.1 %), as the check of the
+       multiple, and the drift check can't tell a ring one multiple off. Every loss then cleared the relock's
+       tries, so the fall-back to the searches never came.
+     - Lock after a relock waits for the first whole tracking window within one count (±1.6 %). A window that
+       misses and every loss of lock spend a try, and only a confirmed relock, a calibration or a mode or
+       relock write clears them. The alias cases then ended in the full sequence 4830 to 5710 cycles after the
+       step, with lock never off 16 times the reference.
+   * - control logic
+     - With the mode written 50 us before the reference changed, the relock left for the full sequence before the
+       change (the logic bench's ``late_reference`` case, sequencer of commit cce2bfb, every corner), which
+       then aimed at 1.6 GHz (design review, DR38).
+     - Every count still at the old mode's multiple spent a try, and 64 counts take about 47 us at 100 MHz.
+     - A count within one of the old multiple (half the target into x16, twice it into x8) spends no try. The
+       relock then took 6.4 to 7.2 us from the reference change.
+   * - control logic
+     - A start with the band override set skipped the band search, so clearing the override in lock jumped the
+       band to 16, the reset value. A neighbour band written in lock dropped lock into the relock's counts, and
+       the design review found the band search after 64 of them driving the override's band and keeping band 0
+       (DR32). Any override also turned the first rail into cal_fail. With the sequencer of commit cce2bfb the
+       logic bench's ``override_clear`` and ``override_neighbour`` cases failed at every corner.
+     - The override bypassed the band search and also drove the band during it. A band write moved the band under
+       the held fine code, which the relock's count could never match.
+     - The band search always runs and drives its own trials, so the calibrated band is always known. A write
+       that changes the band in use reruns the fine searches, trim and gain step on the new band (1690 to 1820
+       cycles in the logic bench's ``override_neighbour`` case), a write that leaves it alone changes nothing,
+       and under the override a rail repeats the fine searches on the same band once.
+   * - control logic
+     - A reference stopped for 2 us in the first band count of a cold start at fast ended in cal_fail, which
+       stayed until a register write (the logic bench's ``dropout_first_count`` case, sequencer of commit
+       cce2bfb; design review, DR35).
+     - The stopped reference left about 80 % more prescaler edges in the count, the band search ended on band 17
+       instead of 9, and its single band retry failed too.
+     - The logic starts the whole sequence once more by itself before it raises cal_fail. The case then locked
+       6881 cycles after reset release.
+   * - control logic
+     - The plan's whole-window count had to match exactly, which misses by one under ordinary detuning and would
+       stretch the relock to about 10.6 us and the cold start to about 42 us (design review, DR39).
+     - The count of a ring locked at the target can read one either side, from the Gray code's sampling and the
+       residual detuning.
+     - The check before injection and the relock's tracking window both take one count either way. The relock
+       took 5.96 to 7.20 us and the cold start in x8 at 100 MHz 32.3 to 36.6 us in the logic bench on commit
+       0710fda.
 
 Benches and tools
 -----------------
@@ -249,6 +295,10 @@ Benches and tools
      - The band search reported a ring that was not oscillating.
      - The ring needs about 4 ns to start from its kick, and a slow band shows few edges in a short window.
      - A lead before the first setting, 10 ns windows, and two edges as the least to time a band.
+   * - logic bench
+     - ``Bench.reset(n)`` held ``rst_n`` low over only n - 1 reference edges, so ``reset(1)`` did nothing.
+     - It counted the first edge down before it drove ``rst_n`` low.
+     - ``reset`` drives ``rst_n`` low at once, so it is low over exactly n edges.
    * - logic in ngspice
      - One reference edge counted as two clock edges in the logic.
      - An ``adc_bridge`` with separate low and high thresholds passes through the unknown state, and 0 to x and
