@@ -71,12 +71,13 @@ CASES = [
     "weak_injection", "strong_injection",
     "outside_20mhz", "outside_120mhz", "outside_200mhz",
     "phase_step", "frequency_step", "reset_in_search", "first_lock_timeout", "trim_nearest",
-    "alias_15_01", "alias_16_99", "late_reference", "override_clear", "override_neighbour", "dropout_first_count",
+    "alias_15_01", "alias_16_99", "late_reference", "late_reference_x8", "override_clear", "override_neighbour",
+    "dropout_first_count",
 ]
 
 # Cases whose bench checks the multiple whenever lock is high
-WATCHED = {"alias_15_01", "alias_16_99", "late_reference", "override_clear", "override_neighbour",
-           "dropout_first_count"}
+WATCHED = {"alias_15_01", "alias_16_99", "late_reference", "late_reference_x8", "override_clear",
+           "override_neighbour", "dropout_first_count"}
 
 # A file named by JOLIC_TRACE gets one line a reference cycle, for debugging a case
 TRACE = open(os.environ["JOLIC_TRACE"], "w") if os.environ.get("JOLIC_TRACE") else None
@@ -637,14 +638,15 @@ async def case_alias(bench, ratio, figures):
     await hold_lock(bench, HOLD_CYCLES, figures, lol=True)
 
 
-async def case_late_reference(bench, figures):
-    """Lock in x8 at 100 MHz, then the mode written 50 us before the reference changes to 50 MHz. The
-    counts at the old multiple must spend no try, and the relock must take at most 10 us from the change."""
-    await cold_start(bench, 0, figures)
+async def case_late_reference(bench, to_x16, figures):
+    """Lock in x8 at 100 MHz, then the mode written 50 us before the reference changes to 50 MHz, or the
+    other way round. The counts at the old multiple must spend no try, and the relock must take at most
+    10 us from the change."""
+    await cold_start(bench, 0 if to_x16 else 1, figures)
     await hold_lock(bench, HOLD_CYCLES, figures)
     band = bench.coarse
-    bench.write(CTRL, 0x03)
-    bench.multiple = 16
+    bench.write(CTRL, 0x03 if to_x16 else 0x02)
+    bench.multiple = 16 if to_x16 else 8
     bench.excused = True
     fell = await bench.run(200, until=lambda b: not b.lock)
     check(fell, "lock stayed high after the mode write")
@@ -652,7 +654,7 @@ async def case_late_reference(bench, figures):
     await bench.run(waiting, until=lambda b: b.lock or b.state == COARSE or b.cal_fail)
     check(bench.state != COARSE and not bench.cal_fail,
           f"the relock left for the full sequence at cycle {bench.cycle}, before the reference changed")
-    bench.period = reference_period_ps(50e6)
+    bench.period = reference_period_ps(50e6 if to_x16 else 100e6)
     later = bench.cycle
     start = bench.now
     relocked = await bench.run(4000, until=lambda b: b.lock or b.state == COARSE or b.cal_fail)
@@ -663,7 +665,7 @@ async def case_late_reference(bench, figures):
     check(bench.coarse == band, f"band moved from {band} to {bench.coarse} in the relock")
     check(figures["relock_us"] <= RELOCK_US, f"relock took {figures['relock_us']:.2f} us, limit {RELOCK_US:.0f} us")
     await hold_lock(bench, HOLD_CYCLES, figures)
-    await judge_tracking(bench, 16, figures)
+    await judge_tracking(bench, bench.multiple, figures)
 
 
 def fine_inside(plant, band, frequency):
@@ -763,7 +765,7 @@ def case_setup(name, plant):
              "first_lock_timeout": (100e6, 0), "trim_nearest": (TRIM_REFERENCES_MHZ[0] * 1e6, 0),
              "weak_injection": (100e6, 0), "strong_injection": (25e6, 1),
              "alias_15_01": (ALIAS_REFERENCE_MHZ * 1e6, 1), "alias_16_99": (ALIAS_REFERENCE_MHZ * 1e6, 1),
-             "late_reference": (100e6, 0), "override_clear": (100e6, 0), "dropout_first_count": (100e6, 0)}
+             "late_reference": (100e6, 0), "late_reference_x8": (50e6, 1), "override_clear": (100e6, 0), "dropout_first_count": (100e6, 0)}
     if name in fixed:
         return fixed[name]
     if name == "override_neighbour":
@@ -823,8 +825,8 @@ async def run_case(dut, name):
             await case_trim_nearest(bench, figures)
         elif name.startswith("alias_"):
             await case_alias(bench, float(name[len("alias_"):].replace("_", ".")), figures)
-        elif name == "late_reference":
-            await case_late_reference(bench, figures)
+        elif name.startswith("late_reference"):
+            await case_late_reference(bench, name == "late_reference", figures)
         elif name == "override_clear":
             await case_override_clear(bench, figures)
         elif name == "override_neighbour":
