@@ -561,9 +561,10 @@ and the model's tracking bandwidth with the gains in use must lie between 100 an
        reference (42.6 or 37.6 MHz), worked out from the corner's plant and the settled fine code. Lock must fall,
        never rise with the ring off 16 times the reference, and end on the right multiple, through the full
        sequence if the band has to change, within 40000 cycles of the step
-   * - ``late_reference``
-     - lock in x8 at 100 MHz, then the mode written 50 us before the reference changes to 50 MHz. The relock must
-       not leave for the full sequence while it waits, and must lock within 10 us of the change on the same band
+   * - ``late_reference``, ``late_reference_x8``
+     - lock in x8 at 100 MHz, then the mode written 50 us before the reference changes to 50 MHz, and the same
+       from x16 at 50 MHz to x8 at 100 MHz. The relock must not leave for the full sequence while it waits, and
+       must lock within 10 us of the change on the same band
    * - ``override_clear``
      - a cold start that finds band B, a reset, B written as override and a calibrate write. The band search must
        run and lock must come on B. Clearing the override in lock must leave the band on B, and lock must hold or come
@@ -580,7 +581,7 @@ The alias, late reference, override and dropout cases check the multiple at ever
 reference period over the ring's period at its codes must round to 8 or 16. A lock already high when the case
 changes the reference, the mode or the band is excused until it falls.
 
-Results on the plants of ``tests/cases/`` (model), from ``python3 benches/logic.py`` on commit 0710fda. The rows
+Results on the plants of ``tests/cases/`` (model), from ``python3 benches/logic.py`` on commit d54f9c2. The rows
 without a relock are the same as in the run of ``signoff sim signoff/jolic.toml logic`` on commit baa23b5:
 
 .. list-table::
@@ -619,6 +620,10 @@ without a relock are the same as in the run of ``signoff sim signoff/jolic.toml 
      - 7.20 us
      - 6.38 us
      - 6.38 us
+   * - the same into x8 at 100 MHz
+     - 4.88 us
+     - 4.88 us
+     - 4.88 us
    * - alias at 15.01 times, cycles to the full sequence, windows that missed, band before and after
      - 4832, none, 8 to 6
      - 4832, none, 4 to 3
@@ -678,8 +683,8 @@ corner two cases at 400 MHz needed the select step and second trim, which adds 2
 The slow corner's largest miss on its own plant is a tie of two residues (-1 and +1 vernier steps), which keeps
 the lower code, while the finer vernier takes the code 9.0 ps on the other side.
 
-The relocks take about 67 cycles longer than the lock count alone would allow, for the whole tracking window, and
-stay within 10 us with at least 2.8 us to spare. In the alias cases the target lay beyond the held band's fine
+The relocks into x16 take about 67 cycles longer than the lock count alone would allow, for the whole tracking
+window, and every relock stays within 10 us with at least 2.8 us to spare. In the alias cases the target lay beyond the held band's fine
 range except at 16.99 times at typical and slow, where it lay inside it. Every alias case ended in the full
 sequence, which locked on another band, and lock never rose off 16 times the reference. With the mode written
 early, the relock waited the 50 us without leaving for the full sequence and locked within 10 us of the reference
