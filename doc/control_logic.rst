@@ -684,13 +684,12 @@ The slow corner's largest miss on its own plant is a tie of two residues (-1 and
 the lower code, while the finer vernier takes the code 9.0 ps on the other side.
 
 The relocks into x16 take about 67 cycles longer than the lock count alone would allow, for the whole tracking
-window, and every relock stays within 10 us with at least 2.8 us to spare. In the alias cases the target lay beyond the held band's fine
-range except at 16.99 times at typical and slow, where it lay inside it. Every alias case ended in the full
-sequence, which locked on another band, and lock never rose off 16 times the reference. With the mode written
-early, the relock waited the 50 us without leaving for the full sequence and locked within 10 us of the reference
-change. In the
-dropout case the stopped reference sent the first band search astray only at fast, where the second sequence
-locked.
+window, and every relock stays within 10 us with at least 2.8 us to spare. In the alias cases the target lay beyond
+the held band's fine range except at 16.99 times at typical and slow, where it lay inside it. Every alias case ended
+in the full sequence, which locked on another band, and lock never rose off 16 times the reference. With the mode
+written early, the relock waited the 50 us without leaving for the full sequence and locked within 10 us of the
+reference change. In the dropout case the stopped reference sent the first band search astray only at fast, where
+the second sequence locked.
 
 ``model/jolic/logic_run.py`` runs the testbench on any plant file. Its ``cold_start_and_relock`` returns the cold
 start in x8 at 100 MHz and the worse of the two relocks, in microseconds, for the model bench to print with the
