@@ -714,7 +714,8 @@ async def case_override_neighbour(bench, figures):
     band = bench.coarse
     await hold_lock(bench, HOLD_CYCLES, figures)
     target = 8 * bench.frequency
-    neighbours = [other for other in (band - 1, band + 1) if 0 <= other <= 31 and fine_inside(bench.plant, other, target)]
+    neighbours = [other for other in (band - 1, band + 1)
+                  if 0 <= other <= 31 and fine_inside(bench.plant, other, target)]
     check(neighbours, f"neither neighbour of band {band} holds {target / 1e6:.0f} MHz away from its fine rails")
     neighbour = neighbours[0]
     figures["neighbour"] = neighbour
@@ -727,8 +728,8 @@ async def case_override_neighbour(bench, figures):
 
 
 async def case_dropout(bench, figures):
-    """x8 at 100 MHz with the reference stopped for 2 us in the first band count. The search can end a
-    band off, and the logic must still end in lock by itself."""
+    """x8 at 100 MHz with the reference stopped for 2 us in the first band count. The search can end on
+    the wrong band, and the logic must still end in lock by itself."""
     await bench.start()
     found = await bench.run(COLD_START_CYCLES, until=lambda b: b.state == COARSE)
     check(found, "the band search never started")
@@ -765,7 +766,8 @@ def case_setup(name, plant):
              "first_lock_timeout": (100e6, 0), "trim_nearest": (TRIM_REFERENCES_MHZ[0] * 1e6, 0),
              "weak_injection": (100e6, 0), "strong_injection": (25e6, 1),
              "alias_15_01": (ALIAS_REFERENCE_MHZ * 1e6, 1), "alias_16_99": (ALIAS_REFERENCE_MHZ * 1e6, 1),
-             "late_reference": (100e6, 0), "late_reference_x8": (50e6, 1), "override_clear": (100e6, 0), "dropout_first_count": (100e6, 0)}
+             "late_reference": (100e6, 0), "late_reference_x8": (50e6, 1), "override_clear": (100e6, 0),
+             "dropout_first_count": (100e6, 0)}
     if name in fixed:
         return fixed[name]
     if name == "override_neighbour":
