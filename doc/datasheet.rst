@@ -236,6 +236,49 @@ it, so a measurement over that band in x16 includes it.
 
 The 7 ps stretch row is printed like every row, and a miss gates nothing. Only the 10 ps row fails CI.
 
+Corner across the lock range
+----------------------------
+
+The estimate takes one beta, at the lock point. Away from it the corner moves, because a ring detuned by D a
+reference period sits where the phase response equals D, and beta there is the response's own slope. At the
+two ends of the lock range the slope, and with it the corner, falls to zero. ``make corner`` measures each width
+step's whole phase response at tt (48 pulses a period on the ring deck at 800 MHz in x8) and plots the corner
+-f_ref ln(1 - beta) / (2 pi) at 100 MHz against the position in the lock range (``doc/corner.png``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16
+
+   * - at tt
+     - width step 0
+     - width step 1
+     - width step 2
+     - width step 3
+   * - lock range, ps a period
+     - 391
+     - 390
+     - 346
+     - 239
+   * - corner at the middle, MHz
+     - 10.2
+     - 9.2
+     - 11.9
+     - 12.9
+   * - range with the corner above half of that
+     - 86 %
+     - 91 %
+     - 86 %
+     - 56 %
+
+These are schematic figures from ``make corner`` on the tree of commit 5dd843b (1,986 s of CPU, 18 minutes with
+other runs beside it). The lock point itself lies at 0.46 to 0.49 of the range. The curve is not a dome. Just
+late of the zero the response flattens (the bend noted above), so the corner dips to 2.5, 4.0, 6.4 and 7.4 MHz
+at 0.58 to 0.74 of the range, and it peaks early of the middle. In lock, tracking keeps the ring within a few
+picoseconds of the zero, well inside the dip's reach of about 40 ps, but a ring left detuned by a stuck fine
+code sits where the corner can be a quarter of its value at the lock point. Boulmirat's LC oscillator keeps a
+good noise profile over about 75 % of its lock band (the thesis above, section 2.3.4.2, after Eq. 2.48). By the
+same half-corner measure this ring does better for the three narrower width steps and worse for the widest.
+
 Benches
 -------
 
