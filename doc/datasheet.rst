@@ -273,9 +273,9 @@ step's whole phase response at tt (48 pulses a period on the ring deck at 800 MH
 These are schematic figures from ``make corner`` on the tree of commit 5dd843b (1,986 s of CPU, 18 minutes with
 other runs beside it). The lock point itself lies at 0.46 to 0.49 of the range. The curve is not a dome. Just
 late of the zero the response flattens (the bend noted above), so the corner dips to 2.5, 4.0, 6.4 and 7.4 MHz
-at 0.58 to 0.74 of the range, and it peaks early of the middle. In lock, tracking keeps the ring within a few
-picoseconds of the zero, well inside the dip's reach of about 40 ps, but a ring left detuned by a stuck fine
-code sits where the corner can be a quarter of its value at the lock point. Boulmirat's LC oscillator keeps a
+at 0.58 to 0.74 of the range, and it peaks early of the middle. The dip lies 35 to 67 ps a period of detuning late
+of the lock point. In lock, tracking holds the detuning to a few picoseconds, but a ring left detuned by a stuck
+fine code can sit where the corner is a quarter of its value at the lock point. Boulmirat's LC oscillator keeps a
 good noise profile over about 75 % of its lock band (the thesis above, section 2.3.4.2, after Eq. 2.48). By the
 same half-corner measure this ring does better for the three narrower width steps and worse for the widest.
 
