@@ -218,8 +218,7 @@ DR23 to DR27.
 
 The review of the loop locked at every corner (commit 4acac59) read its netlists, benches, waveforms, noise model
 and logic and reran the loop bench at typical and slow. It added DR28 to DR43. The rows below are those on the
-circuits, the benches and the noise model. Those on the logic (DR31, DR32, DR35, DR38, DR39 and DR43) are not
-built yet and are not listed here.
+circuits, the benches, the noise model and the logic.
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +236,10 @@ built yet and are not listed here.
      - major
      - ``|1 - H hold|^2 S(f)`` plus ``|H hold|^2`` times the ring's noise at every other multiple of f_ref, the
        hold complex with its half-period delay (datasheet, jitter).
-     - ``model.jitter_ps``; a pytest against a seeded time-domain ring at beta 0.6 and 1.
+     - ``model.jitter_ps``; a pytest against a seeded time-domain ring at beta 0.6 and 1; the thesis's
+       injected-oscillator filters as pytests, with the ring's high-pass at beta 0.6 and 0.8 kept as expected
+       failures; the corner across the lock range at tt from ``make corner`` (datasheet, corner across the
+       lock range).
    * - DR29
      - All four tails mirror ``vbn``, so its noise reaches every stage together, but each node's noise was
        added in power.
@@ -252,6 +254,46 @@ built yet and are not listed here.
      - major
      - The jitter row stays random jitter, and the line's rms is printed beside it.
      - ``loop.ref_line_ps``, and ``model.ref_line_bound_ps`` at the -30 dBc limit.
+   * - DR31
+     - Locked in x16 at 40 MHz at fast, a reference step to 42.6 MHz left the held ring at 15.01 times it. The
+       relock's half-window count read 31 of 32, the drift step went straight to injection, and lock rose at
+       640 MHz against 682. The try count was cleared on every loss, so lock rose on the wrong multiple 16 more
+       times in 32,000 cycles.
+     - blocker
+     - Lock after a relock waits for a whole tracking window within one count of its target (about 1.6 %),
+       counted beside the lock count. A window that misses and every loss of lock spend a try, so a ring that
+       keeps finding a wrong multiple ends in the full sequence (control logic, relock).
+     - The logic bench's ``alias_15_01`` and ``alias_16_99`` at every corner plant, which check the multiple at
+       every cycle that lock is high.
+   * - DR32
+     - Clearing a band override set from reset jumped the band to 16, the calibrated band's reset value, because
+       the band search was skipped. A neighbour band written in lock cost 64 relock tries, and the band search
+       that followed ignored the override and left the calibrated band at 0.
+     - major
+     - The band search always runs, and the override is used from the fine searches on. A write that changes the
+       band in use reruns the fine searches, the trim and the gain step on the new band, and clearing the
+       override returns to the calibrated band the same way (control logic, band override).
+     - The logic bench's ``override_clear`` and ``override_neighbour`` at every corner plant.
+   * - DR35
+     - A 2 us reference dropout in the first band count at fast inflated the count, the search ended one band
+       off, the single band retry failed, and ``cal_fail`` stuck with no exit but a register write.
+     - minor
+     - One automatic retry of the whole sequence before ``cal_fail`` rises, which then holds until a calibrate
+       or enable write or a reset (control logic, failed calibration).
+     - The logic bench's ``dropout_first_count`` at every corner plant.
+   * - DR38
+     - With the mode written 50 us before the reference changed, the relock spent its 64 tries in about 41 us,
+       fell back to the full sequence aimed at 1.6 GHz and ended in ``cal_fail``.
+     - major
+     - A relock count within one of the old mode's multiple spends no try.
+     - The logic bench's ``late_reference`` (into x16) and ``late_reference_x8`` at every corner plant.
+   * - DR39
+     - A full count that had to match exactly missed by one under ordinary detuning, each miss costing 2.56 us
+       at 50 MHz.
+     - major
+     - Every full-window check accepts one count either side and runs beside the lock count.
+     - The ``relock`` and ``cold_start`` rows (model bench, at every corner); the logic bench's
+       ``cold_x8_100mhz``, ``relock_reference_first`` and ``relock_write_first``.
    * - DR30, DR36
      - The trim curve had holes of 60 to 72 ps at codes 3-4, 7-8 and 11-12 (a width step moved the lock point
        14 to 17 ps and a start-delay step 108 ps), so a target in a hole was trimmed to within 36 ps at best.
