@@ -18,6 +18,9 @@ The plant is read from a JSON file, one a corner. Times are in seconds and frequ
         "beta":         {width: ...}, minus the slope of the response at its lock point
       }
       "buffer_delay_s": delay of the phase buffers under a pulse train, ring to phase pin
+      "supply_drift_s_per_v": (optional) drift of phase 0 per reference period per volt of analog
+                        supply, at f_ref_nominal in the mode the bands were locked in; positive
+                        when a higher supply slows the ring
     }
 
 Width codes are the keys "0" to "31", and a file with any other set is refused. The fine code is
@@ -28,6 +31,10 @@ the ring drifts by D = N (T_ring - T_ref / N), and a pulse moves the error by th
 response, e' = e + PRC(e - lock(sel, width)), where lock(sel, width) = lock_s + buffer_delay_s - sel
 T / 8. The response wraps over the period and scales with the ring period, while the lock point is a
 time from the reference. The TDC reads the error before the pulse.
+
+A supply off its nominal level scales every band's period by 1 + f_ref_nominal S dV, with S the
+supply-to-drift gain, so the drift per reference period moves by S dV at f_ref_nominal and in
+proportion at other references and multiples.
 """
 
 import json
@@ -71,6 +78,7 @@ class ChipPlant:
     tdc_mid: int = 16
     tdc_wrap: float = TDC_WRAP
     source: str = ""
+    supply_drift: float = None
 
     # Reading and writing
 
@@ -109,8 +117,12 @@ class ChipPlant:
                         beta=beta, buffer_delay=float(data["buffer_delay_s"]),
                         tdc_stages=int(tdc.get("stages", 32)), tdc_mid=int(tdc.get("mid", 16)),
                         tdc_wrap=float(tdc.get("wrap_s", TDC_WRAP)), source=str(data["source"]))
-        except (KeyError, TypeError) as missing:
+            if "supply_drift_s_per_v" in data:
+                plant.supply_drift = float(data["supply_drift_s_per_v"])
+        except (KeyError, TypeError, ValueError) as missing:
             raise PlantError(f"plant description lacks {missing}") from None
+        if plant.supply_drift is not None and not abs(plant.supply_drift) < 1e-8:
+            raise PlantError(f"supply drift {plant.supply_drift:g} s/V is not a drift per reference period")
         if not 0 < plant.tdc_lsb < 1e-10:
             raise PlantError(f"TDC LSB {plant.tdc_lsb:g} s is not a vernier step")
         return plant
@@ -140,15 +152,26 @@ class ChipPlant:
                 "beta": {str(w): self.beta[w] for w in range(WIDTHS)},
             },
             "buffer_delay_s": self.buffer_delay,
+            **({} if self.supply_drift is None else {"supply_drift_s_per_v": self.supply_drift}),
         }
 
     # Ring
 
-    def ring_period(self, band, fine):
+    def ring_period(self, band, fine, supply=0.0):
         """1/f is linear in the fine code between the band's two measured ends. The code is in fine
-        steps, so a half step (fine_half) counts 0.5."""
+        steps, so a half step (fine_half) counts 0.5. supply is the analog supply's offset from
+        nominal, in volts."""
         low, high = self.bands[int(band)]
-        return 1.0 / low + (1.0 / high - 1.0 / low) * fine / FINE_TOP
+        period = 1.0 / low + (1.0 / high - 1.0 / low) * fine / FINE_TOP
+        if supply:
+            period *= 1.0 + self.pushing() * supply
+        return period
+
+    def pushing(self):
+        """Relative change of the ring period per volt of supply."""
+        if self.supply_drift is None:
+            raise PlantError(f"the {self.corner} plant has no supply-to-drift gain (supply_drift_s_per_v)")
+        return self.supply_drift * self.f_ref_nominal
 
     def frequency_range(self):
         return (min(low for low, _ in self.bands.values()), max(high for _, high in self.bands.values()))
@@ -209,6 +232,7 @@ class Ring:
     reached: float = 0.25
     running: bool = False
     period: float = field(default=None)
+    supply: float = 0.0
 
     def __post_init__(self):
         if self.period is None:
@@ -235,7 +259,7 @@ class Ring:
         self.running = bool(bias)
         if not self.running:
             return []
-        self.period = self.plant.ring_period(band, fine)
+        self.period = self.plant.ring_period(band, fine, self.supply)
         start = self.cycles
         self.cycles += ref_period / self.period
         toggles = []
