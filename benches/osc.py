@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Oscillator bench: free-running frequency of every band at both fine ends, and the drift of the period."""
+"""Oscillator bench: free-running frequency of every band at both fine ends, the drift of the period, and
+the pushing of the analog supply."""
 
 import csv
+import json
 import os
 import resource
 import subprocess
@@ -17,6 +19,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from jolic import decks  # noqa: E402
 from jolic.injection import SETTLE_TIME  # noqa: E402
 from jolic.measure import RawFileError, read_raw, rising_edges  # noqa: E402
+from jolic.plant import ChipPlant, PlantError  # noqa: E402
 from jolic.spice import SimulationError, corner_from_environment, run, set_priority, slot  # noqa: E402
 
 BANDS = range(32)
@@ -41,6 +44,21 @@ SIZING_STEP = 25e-12
 STEP_TOLERANCE = 1.1
 # the band sweep in two ngspice processes, each with half the bands in order, beside the drift run
 SWEEP_PARTS = 2
+
+# Pushing on the loop's ring deck, at the codes nearest each target's mid-fine
+PUSH_TARGETS = (800e6, 400e6)
+PUSH_DROP = 0.05
+PUSH_RAMP = 1e-9
+PUSH_CYCLES = 8
+PUSH_STEPS_PER_CYCLE = 80
+# After the drop the period creeps up with a time constant near 8 ns (a 60 ns tail at band 4, fine 31,
+# tt: 0.9 ps short of its last value 20 ns after the ramp, 0.07 ps after 40 ns), so we wait 40 ns.
+PUSH_WAIT = 40e-9
+# the two halves of the low window may differ by this share of the period's change
+PUSH_SETTLED = 0.02
+REF_NOMINAL = 100e6
+MULTIPLE = 8
+PLANTS = ROOT / "tests" / "cases"
 
 
 class BenchError(RuntimeError):
@@ -271,6 +289,68 @@ def least_overlap(table):
     return worst
 
 
+def push_codes(table, target):
+    """Band and fine code nearest the middle of the fine range that put the ring on the target, with
+    1/f linear in the fine code between the band's ends."""
+    best = None
+    for band in BANDS:
+        low, high = table[band, 0] * 1e6, table[band, 63] * 1e6
+        fine = 63 * (1 / target - 1 / low) / (1 / high - 1 / low)
+        if 0 <= fine <= 63 and (best is None or abs(fine - 31.5) < abs(best[1] - 31.5)):
+            best = (band, fine)
+    if best is None:
+        raise BenchError(f"no band reaches {target / 1e6:.0f} MHz")
+    return best[0], int(round(best[1]))
+
+
+def push_run(corner, band, fine, period):
+    """Settled period at the corner's supply and PUSH_DROP below it, from one run of the ring deck.
+
+    The analog supply (ring core, coarse bank, bias, pulse generator, reference buffer, phase buffers
+    and lane samplers) ramps down after the settle time and a nominal window. The code lines' kit
+    buffers stay on the logic's supply, as in the loop."""
+    vdd = corner.vdd
+    drop = SETTLE_TIME + (PUSH_CYCLES + 2) * period
+    late = drop + PUSH_RAMP + PUSH_WAIT
+    stop = late + (PUSH_CYCLES + 2) * period * STEP_TOLERANCE
+    supply = f"pwl(0 {vdd:g} {drop:.6e} {vdd:g} {drop + PUSH_RAMP:.6e} {vdd - PUSH_DROP:g})"
+    codes = {"coarse": band, "fine": fine, "inj_en": 0, "bias_en": 1}
+    deck = decks.ring_deck(corner, f"jolic oscillator bench: pushing at band {band}, fine {fine}", codes,
+                           decks.single_reference(vdd), supply=supply)
+    step = period / PUSH_STEPS_PER_CYCLE
+    # No code line moves in this run, so trap is safe here, and it needs fewer steps than Gear.
+    deck += ".option method=trap\n" + decks.run_control(stop, step, ["v(xring.p0)", "v(xring.p4)"], "bench.raw")
+    name = f"push_b{band:02d}_f{fine:02d}"
+    folder = corner.folder / name
+    folder.mkdir(exist_ok=True)
+    try:
+        run(deck, name, folder)
+        trace = read_raw(folder / "bench.raw")
+    except SimulationError as error:
+        raise BenchError(str(error)) from None
+    except (OSError, RawFileError) as error:
+        raise BenchError(f"{name}: {error}") from None
+    edges = rising_edges(trace["time"], trace["v(xring.p0)"] - trace["v(xring.p4)"], 0.0)
+
+    windows = []
+    for start in (SETTLE_TIME, late):
+        window = edges[edges >= start][:PUSH_CYCLES + 1]
+        if len(window) < PUSH_CYCLES + 1:
+            raise BenchError(f"{name}: {len(window)} rising edges of phase 0 after {start * 1e9:.0f} ns")
+        windows.append(window)
+    if windows[0][-1] >= drop:
+        raise BenchError(f"{name}: the nominal window runs past the supply's drop")
+    nominal, low = ((window[-1] - window[0]) / PUSH_CYCLES for window in windows)
+    half = PUSH_CYCLES // 2
+    first, second = ((part[-1] - part[0]) / half for part in (windows[1][:half + 1], windows[1][half:]))
+    if abs(second - first) > PUSH_SETTLED * abs(low - nominal):
+        raise BenchError(f"{name}: period not settled after the drop, {first * 1e12:.2f} then {second * 1e12:.2f} ps")
+    largest = float(np.max(np.diff(trace["time"])))
+    if largest > STEP_TOLERANCE * step:
+        raise BenchError(f"{name}: time step up to {largest * 1e12:.2f} ps, over {step * 1e12:.2f} ps")
+    return nominal, low
+
+
 def sweep(header, netlist, folder, vdd, part):
     """One part of the band sweep: a deck of adjacent bands, in its own folder."""
     size = -(-len(BANDS) // SWEEP_PARTS)
@@ -304,14 +384,19 @@ def main():
             (folder / raw_name(band, fine)).unlink(missing_ok=True)
     (folder / "osc_drift.raw").unlink(missing_ok=True)
 
-    # the sweep's parts and the drift run need nothing from each other: three ngspice processes
+    # The sweep's parts and the drift run need nothing from each other: three ngspice processes.
+    # The pushing runs take their codes from the sweep, beside the drift run if it still runs.
     with ThreadPoolExecutor(max_workers=SWEEP_PARTS + 1) as pool:
         drifting = pool.submit(drift_run, corner)
         parts = [pool.submit(sweep, header, netlist, folder, vdd, part) for part in range(SWEEP_PARTS)]
         logs = [part.result() for part in parts]
+        table = {(band, fine): frequency(folder / raw_name(band, fine), vdd) for band in BANDS for fine in FINE_ENDS}
+        points = [push_codes(table, target) for target in PUSH_TARGETS]
+        pushes = [pool.submit(push_run, corner, band, fine, 1 / target)
+                  for (band, fine), target in zip(points, PUSH_TARGETS)]
+        pushed = [push.result() for push in pushes]
         periods = drifting.result()
 
-    table = {(band, fine): frequency(folder / raw_name(band, fine), vdd) for band in BANDS for fine in FINE_ENDS}
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "fine", "mhz"])
@@ -330,6 +415,21 @@ def main():
                 currents.append(-float(words[3]))
             except ValueError:
                 pass
+    # Pushing, and what it does to phase 0 in x8 at the nominal reference under injection
+    pushing = [(low - nominal) / nominal / -PUSH_DROP for nominal, low in pushed]
+    drift = pushing[0] / REF_NOMINAL
+    try:
+        plant = ChipPlant.load(PLANTS / f"plant_{corner.name}.json")
+    except PlantError as error:
+        raise BenchError(f"no beta for the static shift: {error}") from None
+    beta = min(plant.beta.values())
+    push = {"corner": corner.name, "vdd": vdd, "drop_v": PUSH_DROP, "f_ref": REF_NOMINAL, "multiple": MULTIPLE,
+            "points": [{"target_hz": target, "band": band, "fine": fine, "period_s": nominal, "period_low_s": low,
+                        "pushing_per_v": value}
+                       for target, (band, fine), (nominal, low), value in zip(PUSH_TARGETS, points, pushed, pushing)],
+            "supply_drift_s_per_v": drift, "beta": beta, "shift_s_per_v": drift / beta}
+    (folder / "pushing.json").write_text(json.dumps(push, indent=1) + "\n")
+
     ngspice = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     with open(folder / "osc_summary.txt", "w") as handle:
@@ -338,6 +438,9 @@ def main():
         for start, period in zip(DRIFT_TIMES, periods):
             handle.write(f"band {DRIFT_BAND} fine {DRIFT_FINE}: period {period * 1e12:.3f} ps after {start * 1e9:.0f} ns\n")
         handle.write(f"fine step {step * 1e12:.3f} ps, drift {drift_steps:+.3g} steps\n")
+        for (band, fine), (nominal, low) in zip(points, pushed):
+            handle.write(f"band {band} fine {fine}: period {nominal * 1e12:.3f} ps at {vdd:g} V, "
+                         f"{low * 1e12:.3f} ps at {vdd - PUSH_DROP:g} V\n")
         handle.write(f"ngspice cpu time {ngspice.ru_utime + ngspice.ru_stime:.1f} s\n")
 
     overlap = least_overlap(table)
@@ -345,6 +448,13 @@ def main():
     print(f"fmax_mhz = {max(table.values()):.2f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"period_drift_steps = {abs(drift_steps):.3g}")
+    for target, (band, fine), value in zip(PUSH_TARGETS, points, pushing):
+        print(f"pushing_{target / 1e6:.0f}mhz_pct_per_v = {100 * value:.3g}  "
+              f"# period change per volt of analog supply, band {band} fine {fine}")
+    print(f"supply_drift_ps_per_mv = {drift * 1e12 / 1e3:.4g}  # phase 0 drift per reference period per mV, "
+          f"x8 at {REF_NOMINAL / 1e6:.0f} MHz")
+    print(f"supply_shift_ps_per_mv = {drift / beta * 1e12 / 1e3:.4g}  # static shift under injection, D/beta with "
+          f"beta {beta:.3g}, the smallest over the widths of tests/cases/plant_{corner.name}.json")
     print(f"cpu_s = {ngspice.ru_utime + ngspice.ru_stime + own.ru_utime + own.ru_stime:.0f}")
 
 

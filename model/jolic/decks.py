@@ -179,12 +179,13 @@ def half_steps(schedule):
             "fine_half": [(time, code % 2) for time, code in schedule]}
 
 
-def ring_deck(corner, title, codes, reference, state=None, steps=None, schedules=None):
-    """jolic_ring with its lane loads, the taps loaded as the tdc and prescaler load them."""
+def ring_deck(corner, title, codes, reference, state=None, steps=None, schedules=None, supply=None):
+    """jolic_ring with its lane loads, the taps loaded as the tdc and prescaler load them. supply, a
+    source's value such as a pwl(...), drives the analog supply in place of the corner's level."""
     vdd = corner.vdd
     codes = dict(RING_CODES, **codes)
     lines = [f"* {title}", includes(corner, "dco.spice", "jolic_ring.spice"), "",
-             f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}", "vss vss 0 0", "",
+             f"vdd vdd 0 {supply or vdd}", f"vddd vddd 0 {vdd}", "vss vss 0 0", "",
              "xring " + " ".join(RING_PINS) + " jolic_ring", ""] + lanes() + [""]
     lines += ["* tdc and prescaler inputs on the taps"]
     lines += [f"ctap{k} tap{k} vss {load:.3g}" for k, load in TAP_LOAD.items()]
