@@ -13,6 +13,10 @@ With new assumed figures on the bands of the plants already written, which keep 
 From the plants that a model bench run has measured at each corner, in the same schema:
 
     python3 scripts/plant_cases.py --from-model build/signoff/jolic.sim.model/spec/model
+
+Every plant also takes its supply-to-drift gain from the oscillator bench's pushing.json at its
+corner (--pushing, --pushing-run). A corner without one may take another corner's with
+--pushing-assumed CORNER, and its source then says so.
 """
 
 import argparse
@@ -139,6 +143,38 @@ def measured_plant(corner, path):
     return data
 
 
+def read_pushing(corner, folder):
+    path = Path(folder) / corner / "pushing.json"
+    try:
+        data = json.loads(path.read_text())
+        gain = float(data["supply_drift_s_per_v"])
+        point = data["points"][0]
+        words = (f"{100 * point['pushing_per_v']:.2f} %/V at band {point['band']}, fine {point['fine']} "
+                 f"({point['target_hz'] / 1e6:.0f} MHz), {data['drop_v'] * 1e3:.0f} mV below {data['vdd']:g} V")
+    except (OSError, json.JSONDecodeError, KeyError, IndexError, TypeError, ValueError) as problem:
+        raise PlantError(f"{path}: no pushing ({problem})") from None
+    if data.get("corner") != corner:
+        raise PlantError(f"{path} describes corner {data.get('corner')!r}, not {corner}")
+    if not abs(gain) < 1e-8:
+        raise PlantError(f"{path}: supply drift {gain:g} s/V is not a drift per reference period")
+    return gain, words
+
+
+def with_pushing(data, corner, folder, run, assumed=None):
+    """The plant with its supply-to-drift gain, the pushing run named in its source."""
+    if assumed and not (Path(folder) / corner / "pushing.json").is_file():
+        gain, words = read_pushing(assumed, folder)
+        text = (f" Assumed, not measured: the supply-to-drift gain, {gain * 1e9:.4g} ps per reference period "
+                f"per mV, is {assumed}'s, from the oscillator bench's pushing of {words} on the loop's ring deck "
+                f"({run.format(corner=assumed)}, schematic); no pushing run was made at {corner}.")
+    else:
+        gain, words = read_pushing(corner, folder)
+        text = (f" Measured: the supply-to-drift gain, {gain * 1e9:.4g} ps per reference period per mV, from the "
+                f"oscillator bench's pushing of {words} on the loop's ring deck ({run.format(corner=corner)}, "
+                f"schematic).")
+    return dict(data, source=data["source"] + text, supply_drift_s_per_v=gain)
+
+
 def dump(data):
     """JSON with every list of numbers on one line."""
     text = json.dumps(data, indent=2)
@@ -154,6 +190,11 @@ def main():
                         help="the run that made the tuning tables, for the source key; {corner} is filled in")
     parser.add_argument("--bands-from", type=Path, help="folder holding plant_CORNER.json, whose bands are kept")
     parser.add_argument("--from-model", type=Path, help="folder holding CORNER/plant.json from a model bench run")
+    parser.add_argument("--pushing", type=Path, default=OSC, help="folder holding CORNER/pushing.json")
+    parser.add_argument("--pushing-run", default="signoff sim signoff/jolic.toml osc --corner {corner}",
+                        help="the run that measured the pushing, for the source key; {corner} is filled in")
+    parser.add_argument("--pushing-assumed", choices=CORNERS,
+                        help="the corner whose pushing stands in where a corner has none")
     parser.add_argument("--out", type=Path, default=OUT)
     args = parser.parse_args()
 
@@ -165,12 +206,14 @@ def main():
             data = assumed_plant(corner, earlier_bands(corner, args.bands_from), args.osc_run)
         else:
             data = assumed_plant(corner, read_tuning(args.osc / corner / "tuning.csv"), args.osc_run)
+        data = with_pushing(data, corner, args.pushing, args.pushing_run, args.pushing_assumed)
         plant = ChipPlant.from_dict(data)
         low, high = plant.frequency_range()
         path = args.out / f"plant_{corner}.json"
         path.write_text(dump(data))
         print(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}: "
-              f"{low / 1e6:.1f} to {high / 1e6:.1f} MHz, LSB {plant.tdc_lsb * 1e12:.1f} ps")
+              f"{low / 1e6:.1f} to {high / 1e6:.1f} MHz, LSB {plant.tdc_lsb * 1e12:.1f} ps, "
+              f"supply drift {plant.supply_drift * 1e9:.3g} ps/mV")
 
 
 if __name__ == "__main__":
