@@ -95,6 +95,10 @@ def main():
     for outcome in failed:
         print(f"failed {outcome['case']} at {outcome['corner']}: {outcome['reason']}")
     for outcome in outcomes:
+        if "return_us" in outcome["figures"]:
+            print(f"{outcome['case']}_return_us_{outcome['corner']} = {outcome['figures']['return_us']:.3g}  "
+                  f"# phase 0 back within 25 ps after a 50 mV supply drop, model")
+    for outcome in outcomes:
         reason = listed(misses, outcome)
         if reason and not outcome["passed"]:
             print(f"listed miss {outcome['case']} at {outcome['corner']}: {outcome['reason']} ({reason})")

@@ -55,6 +55,9 @@ FEEBLE_BETA = 0.01
 TRIM_REFERENCES_MHZ = (100.0, 87.5, 75.0, 62.5, 50.0)
 FINER_VERNIER = 4
 SETTLE_PULSES = 300
+SUPPLY_DROP = 0.05
+SUPPLY_CYCLES = 2000
+RETURN_WINDOW = 25e-12
 
 # Every case runs at every corner, with its start phase drawn from a seed of its own
 CASES = [
@@ -64,6 +67,7 @@ CASES = [
     "weak_injection", "strong_injection",
     "outside_20mhz", "outside_120mhz", "outside_200mhz",
     "phase_step", "frequency_step", "reset_in_search", "first_lock_timeout", "trim_nearest",
+    "supply_drop", "supply_drop_x16",
 ]
 
 # A file named by JOLIC_TRACE gets one line a reference cycle, for debugging a case
@@ -496,6 +500,42 @@ async def case_frequency_step(bench, figures):
     await hold_lock(bench, HOLD_CYCLES, figures, lol=True)
 
 
+async def case_supply_drop(bench, mode, figures):
+    """A 50 mV drop of the analog supply in lock, as a step of the drift through the plant's supply
+    gain. Lock must hold with phase 0 in the lock window, and tracking must pull the fine code until
+    phase 0 sits within 25 ps of where it was."""
+    await cold_start(bench, mode, figures)
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    before = figures["settled_error_ps"] * 1e-12
+    figures["fine_before"] = figures["fine"]
+    multiple = 16 if mode else 8
+    held = bench.plant.ring_period(bench.coarse, bench.fine)
+    figures["drift_step_ps"] = multiple * (bench.plant.ring_period(bench.coarse, bench.fine, -SUPPLY_DROP) - held) * 1e12
+
+    bench.ring.supply = -SUPPLY_DROP
+    errors = []
+    for _ in range(SUPPLY_CYCLES):
+        await bench.step()
+        check(bench.lock, f"lock fell {len(errors) + 1} cycles after the drop")
+        check(not bench.lol, f"lol rose {len(errors) + 1} cycles after the drop")
+        errors.append(bench.error() - bench.plant.tdc_zero)
+    figures["peak_shift_ps"] = (max(errors, key=lambda error: abs(error - before)) - before) * 1e12
+    worst = max(abs(error) for error in errors)
+    check(worst < SETTLED_WINDOW * bench.ring.period,
+          f"phase 0 left the lock window by {worst * 1e12:.0f} ps after the drop, with lock held")
+
+    # back once it stays within the window of its level before the drop
+    away = [index for index, error in enumerate(errors) if abs(error - before) > RETURN_WINDOW]
+    check(not away or away[-1] < len(errors) - HOLD_CYCLES,
+          f"phase 0 still {(errors[away[-1]] - before) * 1e12:.0f} ps from where it sat {away[-1] + 1} cycles "
+          f"after the drop")
+    back = away[-1] + 1 if away else 0
+    figures["return_cycles"] = back
+    figures["return_us"] = back * bench.period * 1e-6
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    figures["fine_pull"] = figures["fine"] - figures["fine_before"]
+
+
 async def case_trim_nearest(bench, figures):
     """A calibration at each of several x8 references from 800 down to 400 MHz, each trim judged
     against the settled residue of every width code at the codes it held. On the corner's plant a
@@ -581,7 +621,8 @@ def case_setup(name, plant):
              "outside_20mhz": (20e6, 0), "outside_120mhz": (120e6, 0), "outside_200mhz": (200e6, 0),
              "phase_step": (100e6, 0), "frequency_step": (100e6, 0), "reset_in_search": (100e6, 0),
              "first_lock_timeout": (100e6, 0), "trim_nearest": (TRIM_REFERENCES_MHZ[0] * 1e6, 0),
-             "weak_injection": (100e6, 0), "strong_injection": (25e6, 1)}
+             "weak_injection": (100e6, 0), "strong_injection": (25e6, 1), "supply_drop": (100e6, 0),
+             "supply_drop_x16": (50e6, 1)}
     if name in fixed:
         return fixed[name]
     return band_targets(plant)[name] / 8, 0
@@ -634,6 +675,8 @@ async def run_case(dut, name):
             await case_first_lock_timeout(bench, figures)
         elif name == "trim_nearest":
             await case_trim_nearest(bench, figures)
+        elif name.startswith("supply_drop"):
+            await case_supply_drop(bench, mode, figures)
         else:
             raise CaseFailure(f"no case named {name}")
         outcome["passed"] = True
