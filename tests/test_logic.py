@@ -1,6 +1,7 @@
 """Directed tests of the control logic in Icarus, judged by their printed result lines, and of the
 plant that closes the logic's cocotb testbench."""
 
+import dataclasses
 import functools
 import json
 import math
@@ -170,6 +171,50 @@ def test_plant_drift_and_prescaler(plant):
     toggles = sum(len(ring.advance(band, 32, reference, True, True)) for _ in range(64))
     assert toggles == 64 * 8 // 16
     assert sum(len(ring.advance(band, 32, reference, True, False)) for _ in range(8)) == 0
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_plant_case_has_a_supply_gain(corner):
+    data = json.loads((CASES_FOLDER / f"plant_{corner}.json").read_text())
+    assert "supply_drift_s_per_v" in data
+    # a lower supply slows the ring, so the drift per volt is negative, and well under a period
+    assert -5e-9 < ChipPlant.from_dict(data).supply_drift < 0
+
+
+def test_plant_supply_scales_the_period(plant):
+    gained = dataclasses.replace(plant, supply_drift=-1.2e-9)
+    period = gained.ring_period(4, 32)
+    # -1.2 ns a volt at 100 MHz is -12 %/V, so 50 mV lower is 0.6 % slower
+    assert gained.ring_period(4, 32, -0.05) == pytest.approx(period * 1.006, rel=1e-12)
+    assert gained.ring_period(4, 32, 0.05) == pytest.approx(period * 0.994, rel=1e-12)
+    ring = Ring(gained, cycles=0.1, reached=0.1)
+    reference = 8 * period
+    ring.advance(4, 32, reference, True, False)
+    settled = ring.error()
+    ring.supply = -0.05
+    ring.advance(4, 32, reference, True, False)
+    assert ring.error() - settled == pytest.approx(8 * period * 0.006, rel=1e-6)
+
+
+def test_plant_supply_gain_read_and_written():
+    data = json.loads((CASES_FOLDER / "plant_tt.json").read_text())
+    data["supply_drift_s_per_v"] = -1.5e-9
+    loaded = ChipPlant.from_dict(data)
+    assert loaded.supply_drift == -1.5e-9
+    assert ChipPlant.from_dict(loaded.to_dict()).supply_drift == -1.5e-9
+
+
+def test_plant_without_or_with_a_garbled_supply_gain_fails():
+    data = json.loads((CASES_FOLDER / "plant_tt.json").read_text())
+    data.pop("supply_drift_s_per_v", None)
+    plant = ChipPlant.from_dict(data)
+    assert plant.ring_period(4, 32) > 0
+    with pytest.raises(PlantError, match="no supply-to-drift gain"):
+        plant.ring_period(4, 32, -0.05)
+    for garbled in ("fast", None, 1.2e-3):
+        data["supply_drift_s_per_v"] = garbled
+        with pytest.raises(PlantError):
+            ChipPlant.from_dict(data)
 
 
 def test_plant_garbled_or_incomplete_fails(tmp_path):
