@@ -144,6 +144,62 @@ The jitter estimate is 5.31, 5.82 and 4.47 ps at tt, slow and fast, cold start 3
 The power is that of the analog supply in the transistor run, with all eight phases driving their lane loads.
 The control logic and the kit buffers that carry its codes run from their own supply and are not included.
 
+Supply sensitivity
+------------------
+
+The ring's period rises when the analog supply falls, and in lock that is a step of the drift, which the
+injection turns into a static shift of about D/beta until tracking pulls the fine code back. The oscillator
+bench measures it on the loop's ring deck. The ring settles 80 ns at the corner's supply, then the analog supply
+(ring core, coarse bank, bias, pulse generator, reference buffer, phase buffers and lane samplers) ramps 50 mV
+lower over 1 ns, and the period is read again 40 ns later. The kit buffers on the code lines stay on the logic's
+supply. The codes are those nearest mid-fine at 800 and 400 MHz in the bench's own band sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 18
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - codes near 800 MHz (band, fine)
+     - 4, 34
+     - 1, 27
+     - 9, 41
+   * - pushing near 800 MHz, %/V
+     - -12.7
+     - -12.9
+     - -12.2
+   * - pushing near 400 MHz, %/V
+     - -9.84
+     - -11.3
+     - -7.99
+   * - drift per reference period in x8 at 100 MHz, ps/mV
+     - -1.27
+     - -1.29
+     - -1.22
+   * - static shift D/beta at beta 0.35, ps/mV
+     - -3.64
+     - -3.69
+     - -3.47
+   * - phase 0 back within 25 ps after a 50 mV drop in x8, us
+     - 0.74
+     - 0.68
+     - 0.61
+
+The pushing figures are from ``signoff sim signoff/jolic.toml osc --corner tt`` (and slow, fast) on commit
+dfbc9a3, schematic. A negative figure means a lower supply gives a longer period. The static shift takes
+beta 0.35, the smallest beta of the logic bench's plants, which is assumed there, not measured. The recovery
+times are from ``python3 benches/logic.py`` on commit 6017f02, model: the plants of ``tests/cases`` carry each
+corner's drift per volt from those runs.
+
+For example, at tt a 50 mV drop drifts phase 0 by about 64 ps a reference period in x8. Injection alone would
+leave it about 180 ps late, beyond the lock window of T/8 (156 ps), but tracking raises the fine code by about
+2.7 codes, so phase 0 peaked 127 ps late and lock held. In x16 from 50 MHz the drift doubles to about 127 ps a
+period, more than one pulse of the plant's phase response takes back, and phase 0 slips ring cycles. That case
+fails at every corner and is listed as a miss of the logic bench (design failures, ring core and tracking).
+A regulated ring supply is left for later.
+
 Jitter
 ------
 

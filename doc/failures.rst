@@ -225,8 +225,8 @@ Blocks
      - ``Plant.tdc_code`` wraps as the transistors do, and ``simulate`` forms the residue as the decode does.
    * - ring core and tracking
      - In x16 from 50 MHz, a 50 mV drop of the analog supply in lock lost lock at tt and slow in the logic
-       bench's ``supply_drop_x16`` case, and at fast lock stayed high while phase 0 slipped ring cycles (up to
-       594 ps off). The same drop in x8 holds lock at every corner.
+       bench's ``supply_drop_x16`` case, and at fast lock stayed high while phase 0 slipped ring cycles (about
+       595 ps off). The same drop in x8 holds lock at every corner.
      - The ring's period rises 12.2 to 12.9 %/V as the supply falls (oscillator bench, schematic), so the drop
        drifts phase 0 by 122 to 129 ps a reference period in x16. One pulse of the plant's phase response takes
        back at most beta T / 2 pi, 70 to 119 ps over the widths, so injection alone cannot hold phase 0 until
