@@ -62,6 +62,9 @@ LATE_REFERENCE_US = 50.0
 DROPOUT_US = 2.0
 DROPOUT_INTO_SEARCH = 100
 OVERRIDE_CYCLES = 3000
+SUPPLY_DROP = 0.05
+SUPPLY_CYCLES = 2000
+RETURN_WINDOW = 25e-12
 
 # Every case runs at every corner, with its start phase drawn from a seed of its own
 CASES = [
@@ -73,6 +76,7 @@ CASES = [
     "phase_step", "frequency_step", "reset_in_search", "first_lock_timeout", "trim_nearest",
     "alias_15_01", "alias_16_99", "late_reference", "late_reference_x8", "override_clear", "override_neighbour",
     "dropout_first_count",
+    "supply_drop", "supply_drop_x16",
 ]
 
 # Cases whose bench checks the multiple whenever lock is high
@@ -511,6 +515,42 @@ async def case_frequency_step(bench, figures):
     await hold_lock(bench, HOLD_CYCLES, figures, lol=True)
 
 
+async def case_supply_drop(bench, mode, figures):
+    """A 50 mV drop of the analog supply in lock, as a step of the drift through the plant's supply
+    gain. Lock must hold with phase 0 in the lock window, and tracking must pull the fine code until
+    phase 0 sits within 25 ps of where it was."""
+    await cold_start(bench, mode, figures)
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    before = figures["settled_error_ps"] * 1e-12
+    figures["fine_before"] = figures["fine"]
+    multiple = 16 if mode else 8
+    held = bench.plant.ring_period(bench.coarse, bench.fine)
+    figures["drift_step_ps"] = multiple * (bench.plant.ring_period(bench.coarse, bench.fine, -SUPPLY_DROP) - held) * 1e12
+
+    bench.ring.supply = -SUPPLY_DROP
+    errors = []
+    for _ in range(SUPPLY_CYCLES):
+        await bench.step()
+        check(bench.lock, f"lock fell {len(errors) + 1} cycles after the drop")
+        check(not bench.lol, f"lol rose {len(errors) + 1} cycles after the drop")
+        errors.append(bench.error() - bench.plant.tdc_zero)
+    figures["peak_shift_ps"] = (max(errors, key=lambda error: abs(error - before)) - before) * 1e12
+    worst = max(abs(error) for error in errors)
+    check(worst < SETTLED_WINDOW * bench.ring.period,
+          f"phase 0 left the lock window by {worst * 1e12:.0f} ps after the drop, with lock held")
+
+    # back once it stays within the window of its level before the drop
+    away = [index for index, error in enumerate(errors) if abs(error - before) > RETURN_WINDOW]
+    check(not away or away[-1] < len(errors) - HOLD_CYCLES,
+          f"phase 0 still {(errors[away[-1]] - before) * 1e12:.0f} ps from where it sat {away[-1] + 1} cycles "
+          f"after the drop")
+    back = away[-1] + 1 if away else 0
+    figures["return_cycles"] = back
+    figures["return_us"] = back * bench.period * 1e-6
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    figures["fine_pull"] = figures["fine"] - figures["fine_before"]
+
+
 async def case_trim_nearest(bench, figures):
     """A calibration at each of several x8 references from 800 down to 400 MHz, each trim judged
     against the settled residue of every width code at the codes it held. On the corner's plant a
@@ -767,7 +807,9 @@ def case_setup(name, plant):
              "weak_injection": (100e6, 0), "strong_injection": (25e6, 1),
              "alias_15_01": (ALIAS_REFERENCE_MHZ * 1e6, 1), "alias_16_99": (ALIAS_REFERENCE_MHZ * 1e6, 1),
              "late_reference": (100e6, 0), "late_reference_x8": (50e6, 1), "override_clear": (100e6, 0),
-             "dropout_first_count": (100e6, 0)}
+             "dropout_first_count": (100e6, 0),
+             "supply_drop": (100e6, 0),
+             "supply_drop_x16": (50e6, 1)}
     if name in fixed:
         return fixed[name]
     if name == "override_neighbour":
@@ -835,6 +877,8 @@ async def run_case(dut, name):
             await case_override_neighbour(bench, figures)
         elif name == "dropout_first_count":
             await case_dropout(bench, figures)
+        elif name.startswith("supply_drop"):
+            await case_supply_drop(bench, mode, figures)
         else:
             raise CaseFailure(f"no case named {name}")
         outcome["passed"] = True
