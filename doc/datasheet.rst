@@ -199,7 +199,10 @@ leave it about 180 ps late, beyond the lock window of T/8 (156 ps), but tracking
 2.7 codes, so phase 0 peaked 127 ps late and lock held. In x16 from 50 MHz the drift doubles to about 127 ps a
 period, more than one pulse of the plant's phase response takes back, and phase 0 slips ring cycles. That case
 fails at every corner and is listed as a miss of the logic bench (design failures, ring core and tracking).
-A regulated ring supply is left for later.
+The plants' phase response is a sine with the assumed beta. The measured one at tt reaches 110 to 205 ps a
+pulse (``make corner``, corner across the lock range below), so the case is pessimistic for the three narrower
+width steps, but a drift of 127 ps a period would still sit near the end of their lock range, where the corner
+is small. A regulated ring supply is left for later.
 
 Jitter
 ------

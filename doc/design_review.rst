@@ -294,6 +294,17 @@ circuits, the benches, the noise model and the logic.
      - Every full-window check accepts one count either side and runs beside the lock count.
      - The ``relock`` and ``cold_start`` rows (model bench, at every corner); the logic bench's
        ``cold_x8_100mhz``, ``relock_reference_first`` and ``relock_write_first``.
+   * - DR43
+     - A 50 mV drop of the analog supply in lock (the loop bench's deck at tt, reference step taken out) moved
+       phase 0 later by 127 ps over five reference edges, still moving. The period rose from 1252 to 1259 ps,
+       about 11 %/V of pushing, near 125 ps of static shift against a lock window of 156 ps.
+     - major
+     - The oscillator bench measures the pushing at every corner, and the plants carry it as a supply-to-drift
+       gain (``supply_drift_s_per_v``). A regulated ring supply is left for later (datasheet, supply
+       sensitivity).
+     - ``osc`` bench's pushing figures at every corner; the logic bench's ``supply_drop`` (x8, holds at every
+       corner) and ``supply_drop_x16`` (listed miss at every corner: the drift of about 127 ps a period is more
+       than one pulse of the plants' phase response takes back).
    * - DR30, DR36
      - The trim curve had holes of 60 to 72 ps at codes 3-4, 7-8 and 11-12 (a width step moved the lock point
        14 to 17 ps and a start-delay step 108 ps), so a target in a hole was trimmed to within 36 ps at best.
