@@ -810,6 +810,9 @@ def model_rows(measured, plant, gains, corner):
           "jitter and leaves it out")
     emit("ref_line_bound_ps", noise.line_jitter(noise.SPUR_BOUND_DBC) * 1e12)
     emit("ring_vbn_share_1mhz_pct", 100 * estimate["vbn_share_1mhz"])
+    emit("k_vbn_mhz_per_v", estimate["k_vbn"] / 1e6)
+    emit("ring_vbn_dbc_1mhz", estimate["vbn_dbc_1mhz"])
+    emit("ring_vbn_isf_dbc_1mhz", estimate["vbn_isf_dbc_1mhz"])
     for mode, shares in sorted(estimate["modes"].items()):
         for source in ("total", "ring", "injected", "tdc", "dither"):
             if source in shares:

@@ -52,7 +52,12 @@ def main():
     emit("drift_per_code_ps", result["drift_per_code"] * 1e12, f"ps a reference period in x{N_MULT}, schematic")
     emit("ring_dbc_1mhz", result["ring_dbc_1mhz"], "dBc/Hz at 800 MHz, free-running ring, model estimate")
     emit("vbn_share_1mhz_pct", 100 * result["vbn_share_1mhz"],
-         "% of the ring's noise at 1 MHz that comes through vbn, added over the nodes in amplitude")
+         "% of the ring's noise at 1 MHz that comes through vbn, its gain times its own noise")
+    emit("k_vbn_mhz_per_v", result["k_vbn"] / 1e6, "ring frequency against vbn at the loads, schematic")
+    emit("s_vbn_1mhz", result["s_vbn_1mhz"], "V^2/Hz of vbn at 1 MHz, schematic")
+    emit("vbn_dbc_1mhz", result["vbn_dbc_1mhz"], "dBc/Hz of the free-running ring through vbn, model estimate")
+    emit("vbn_isf_dbc_1mhz", result["vbn_isf_dbc_1mhz"],
+         "dBc/Hz, the same summed over the nodes through the ISF, a check not in the estimate")
     emit("isf_rms_ps_per_fc", result["isf_rms"] * 1e-3, "ps of delay per fC on one ring node, schematic")
     emit("isf_mean_ps_per_fc", result["isf_mean"] * 1e-3, "schematic")
     emit("isf_linearity_pct", 100 * result["isf_linearity"], "% of the ISF's peak, kicks of two sizes")

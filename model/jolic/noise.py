@@ -49,6 +49,11 @@ VBN_FREE = 1e-18
 VBN_HELD = 1.0
 VBN_HOLD_SLACK = 0.01
 
+# ring's frequency against vbn: an offset either way at the loads, and the settled stretch measured
+VBN_OFFSET = 2e-3
+VBN_RUN_TIME = 100e-9
+VBN_SETTLED_FROM = 50e-9
+
 # injected path
 PATH_SPACING = 2.5e-9
 PATH_HIGH = 1.2e-9
@@ -214,13 +219,14 @@ def dco_ports():
     return connect
 
 
-def ring_circuit(corner, cells, band, fine, lanes=False):
+def ring_circuit(corner, cells, band, fine, lanes=False, vbn_offset=False):
     """Bias, oscillator and the eight phase buffers, with the injection lines held low.
 
     Without lanes each buffer drives its 60 fF of wire alone. The lane samplers sit behind the
     buffers' input pairs and make a run four to five times slower, so the benches leave them out. At
     typical, band 4, fine 32, they moved the ring's period by under 0.001 ps and left the noise into a
-    ring node unchanged to four digits.
+    ring node unchanged to four digits. With vbn_offset the bias drives vbn through a source, voffset,
+    which sets every load's vbn apart from the bias's own.
     """
     vdd = corner.vdd
     lines = [f".include {corner.header}", f".include {corner.netlist}",
@@ -230,9 +236,11 @@ def ring_circuit(corner, cells, band, fine, lanes=False):
              "* bias, enabled through a kit buffer",
              f"vbias_en bias_en 0 {vdd}",
              "xb_bias_en bias_en vss vss vddd vddd bias_en_b sky130_fd_sc_hd__buf_2",
-             "xbias bias_en_b width0_b width1_b vbn vinj vdd vss bias",
+             f"xbias bias_en_b width0_b width1_b {'vbn_bias' if vbn_offset else 'vbn'} vinj vdd vss bias",
              "* estimated wire, 200 um bias spine and 200 um along the injection sources",
              "cw_vbn vbn vss 20f", "cw_vinj vinj vss 20f", "", "* oscillator"]
+    if vbn_offset:
+        lines[-2:-2] = ["voffset vbn vbn_bias dc 0"]
     lines.append(instance(cells, "dco", "xdco", dco_ports()))
     lines += ["", "* injection lines held low through kit resistors, near the pulse generator's drive"]
     lines += [f"xhold_inj{k} inj{k} vss vss sky130_fd_pr__res_high_po_1p41 l=1" for k in range(8)]
@@ -544,14 +552,15 @@ def noise_control(runs, raw):
 
 def ring_noise(corner, cells, band, fine, levels):
     """Current noise into p0 with the ring broken open, every ring node held at its voltage at each
-    snapshot: as built, and again with vbn held, which leaves out the part that comes through vbn."""
+    snapshot: as built, and again with vbn held, which leaves out the part that comes through vbn.
+    A first run gives vbn's own voltage noise (V^2/Hz) at the first snapshot."""
     lines = ["* jolic noise: device noise into p0 at the cycle's bias points"]
     lines += ring_circuit(corner, cells, band, fine)
     lines += ["", "* ring nodes held at the snapshot, and the current into p0 read through a 1 ohm probe"]
     lines += [f"vhold{k} p{k} 0 dc {levels[0][k]:.5f} ac 1" for k in range(8)]
     lines += ["hprobe probe 0 vhold0 1", "", "* vbn held for the second set of runs, through 1 F",
               f"chold_vbn vbn 0 {VBN_FREE}", "", ".options sparse num_threads=1", ""]
-    runs = []
+    runs = [([], "vbn", "vhold0")]
     for held in (False, True):
         for index, row in enumerate(levels):
             alters = [f"alter chold_vbn = {VBN_HELD}"] if held and index == 0 else []
@@ -561,9 +570,10 @@ def ring_noise(corner, cells, band, fine, levels):
     (corner.folder / "ring_noise.raw").unlink(missing_ok=True)
     run("\n".join(lines), "ring_noise", corner.folder)
     frequency, spectra = noise_spectra(corner.folder / "ring_noise.raw")
-    if len(spectra) != 2 * len(levels):
-        raise SimulationError(f"ring noise: {len(spectra)} spectra for {len(levels)} snapshots, free and held")
-    return frequency, spectra[:len(levels)], spectra[len(levels):]
+    if len(spectra) != 2 * len(levels) + 1:
+        raise SimulationError(f"ring noise: {len(spectra)} spectra for vbn and {len(levels)} snapshots, free and "
+                              "held")
+    return frequency, spectra[1:len(levels) + 1], spectra[len(levels) + 1:], spectra[0]
 
 
 def through_vbn(frequency, free, held):
@@ -576,6 +586,34 @@ def through_vbn(frequency, free, held):
         raise SimulationError("holding vbn raised the noise into p0 inside the band; the held runs are not the "
                               "free ones less vbn")
     return np.clip(free - held, 0.0, None)
+
+
+def vbn_gain(corner, cells, band, fine, period):
+    """The ring's frequency against vbn at its loads (Hz/V), from two settled runs with vbn offset either way.
+
+    The ring's noise through vbn is this gain times vbn's own noise. The held-node currents summed over
+    the cycle through the ISF gave 1.78 times this gain at tt (band 4, fine 34), 5 dB too much. That sum
+    is a small difference of large terms, since the ISF's mean is about 1 % of its rms, so it is printed
+    beside the estimate as a check and no longer used.
+    """
+    step = period / STEPS_PER_CYCLE
+    lines = ["* jolic noise: ring frequency with vbn offset at the loads"]
+    lines += ring_circuit(corner, cells, band, fine, vbn_offset=True)
+    lines += ["", running_start(corner.vdd), TRANSIENT_OPTIONS, "", ".control", "set filetype=binary"]
+    offsets = (-VBN_OFFSET, VBN_OFFSET)
+    for index, offset in enumerate(offsets):
+        lines += [f"alter voffset dc = {offset:g}", f"tran {step:.4e} {VBN_RUN_TIME:g} 0 {step:.4e}",
+                  f"write vbn_gain_{index}.raw v(p0) v(p4)", "destroy all"]
+    lines += ["rusage totcputime", ".endc", ".end", ""]
+    run("\n".join(lines), "vbn_gain", corner.folder)
+    frequencies = []
+    for index in range(len(offsets)):
+        edges = differential_edges(measure.read_raw(corner.folder / f"vbn_gain_{index}.raw"))
+        settled = edges[edges > VBN_SETTLED_FROM]
+        if len(settled) < SETTLE_CYCLES + 1:
+            raise SimulationError(f"ring not oscillating with vbn offset by {offsets[index] * 1e3:g} mV")
+        frequencies.append((len(settled) - 1) / (settled[-1] - settled[0]))
+    return (frequencies[1] - frequencies[0]) / (offsets[1] - offsets[0])
 
 
 def split_white(frequency, spectra):
@@ -629,6 +667,7 @@ def shared_timing_rate(isf, phases, frequency, spectra, grid):
     Node k runs k/8 of a cycle behind p0, so at any moment the nodes sit at eight phases an eighth
     apart, each with p0's sensitivity and noise at its own phase. A rise of vbn raises every tail's
     current and pulls each node down by its share of its tail, so the eight shares add with one sign.
+    The estimate takes vbn's part from vbn_gain instead, and prints this sum beside it as a check.
     """
     count = len(phases)
     if count % RING_NODES or not np.allclose(phases, np.arange(count) / count):
@@ -1030,19 +1069,25 @@ def estimate(corner, beta, tdc_lsb, drift_per_code_s, loop_filter, f_ref=100e6, 
     ring = ring_kicks(corner, cells, band, fine, period)
     if ring["linearity"] > LINEARITY_LIMIT:
         raise SimulationError(f"kicks twice as large miss the ISF by {100 * ring['linearity']:.1f} % of its peak")
-    frequency, spectra, held = ring_noise(corner, cells, band, fine, ring["levels"])
+    frequency, spectra, held, vbn_noise = ring_noise(corner, cells, band, fine, ring["levels"])
+    gain = vbn_gain(corner, cells, band, fine, ring["period"])
     path = injected_path(corner, cells, band, fine, ring["mean_level"])
     if path["linearity"] > LINEARITY_LIMIT:
         raise SimulationError(f"doubled kicks on the injected path miss by {100 * path['linearity']:.1f} %")
 
     grid = np.logspace(np.log10(BAND_EDGES[0]), np.log10(BAND_EDGES[1]), points)
     own_white, own_flicker = ring_timing_rate(ring["isf"], ring["snapshot_phases"], frequency, held, grid)
-    shared_white, shared_flicker = shared_timing_rate(ring["isf"], ring["snapshot_phases"], frequency,
-                                                      through_vbn(frequency, spectra, held), grid)
-    white_rate = own_white + shared_white
-    ring_rate = RingRate(white_rate, grid, own_flicker + shared_flicker)
-    vbn_share = (shared_white + shared_flicker) / ring_rate(grid)
+    isf_white, isf_flicker = shared_timing_rate(ring["isf"], ring["snapshot_phases"], frequency,
+                                                through_vbn(frequency, spectra, held), grid)
+
+    # vbn's part as a rate: its noise times the fractional frequency gain, squared
+    shared = (gain * ring["period"]) ** 2 * on_grid(frequency, vbn_noise, grid)[0]
+    ring_rate = RingRate(own_white, grid, own_flicker + shared)
+    vbn_share = shared / ring_rate(grid)
     free_ring = ring_rate(grid) / (2 * np.pi * grid) ** 2
+
+    def at_1mhz(rate):
+        return float(np.interp(6.0, np.log10(grid), to_dbc(rate / (2 * np.pi * grid) ** 2, f_out)))
     path_variance, path_flicker = path_timing(path, grid)
 
     per_cycle = abs(drift_per_code_s) / n_mult
@@ -1078,7 +1123,9 @@ def estimate(corner, beta, tdc_lsb, drift_per_code_s, loop_filter, f_ref=100e6, 
             "kicks": ring["kicks"], "path_linearity": path["linearity"],
             "path_jitter": np.sqrt(path_variance), "path_floor": path["floor"],
             "ring_dbc_1mhz": float(np.interp(6.0, np.log10(grid), to_dbc(free_ring, f_out))),
-            "white_rate": white_rate, "vbn_share_1mhz": float(np.interp(6.0, np.log10(grid), vbn_share))}
+            "white_rate": own_white, "vbn_share_1mhz": float(np.interp(6.0, np.log10(grid), vbn_share)),
+            "k_vbn": gain, "s_vbn_1mhz": float(on_grid(frequency, vbn_noise, np.array([1e6]))[0][0]),
+            "vbn_dbc_1mhz": at_1mhz(shared), "vbn_isf_dbc_1mhz": at_1mhz(isf_white + isf_flicker)}
 
 
 def write_table(path, grid, free_ring, spectra_by_mode):
