@@ -105,9 +105,9 @@ Blocks
      - 122
      - ``spice/coarse_bank.spice``
    * - bias
-     - constant-gm reference with res_high_po and a start-up branch, and the injection current DAC on its own
-       pfet diode
-     - 23
+     - constant-gm reference of eight 100 uA copies in parallel with res_high_po and a start-up branch, and the
+       injection current DAC on its own pfet diode
+     - 30
      - ``spice/bias.spice``
    * - phase_buffer
      - CML-to-CMOS converter with a self-biased detector and a tap inverter, eight instances
@@ -144,6 +144,8 @@ model's step response is 6.5, 2.6 and 8.2 % off the transistors'.
 
 The power is that of the analog supply in the transistor run, with all eight phases driving their lane loads.
 The control logic and the kit buffers that carry its codes run from their own supply and are not included.
+Since that run the bias draws 0.70 mA more at tt (1.00 against 0.30 mA, about 1.3 mW, in a deck of the bias
+with its gate loads, schematic), and 0.75 and 0.68 mA more at slow and fast.
 
 Jitter
 ------
@@ -179,12 +181,21 @@ because the hold delays the correction by half a period. The two agree within 5 
 (0.8 %) and 0.4 (4.4 %), and miss by 14 % at beta 0.6 and 46 % at 0.8. The model keeps the sampled form, and
 the tests at 0.6 and 0.8 are kept as expected failures.
 
-All four tails of the ring mirror ``vbn``, so its noise reaches every stage at once. The ring's ``.noise``
-runs are repeated with ``vbn`` held by 1 F, and the difference is the part that comes through ``vbn``. That part
-adds over the eight ring nodes in amplitude, each node at its own phase of the cycle, and the rest adds in
-power. At tt, 98 % of the ring's noise at 1 MHz comes through ``vbn``, and the amplitude sum puts the free
-ring 8.5 dB above the power sum (-79.7 against -88.2 dBc/Hz at 1 MHz). The repeat takes the ring's noise
-deck from about 6 to 13 s at tt.
+All four tails of the ring mirror ``vbn``, so its noise reaches every stage at once and moves the ring's
+frequency as a whole. The model takes that part from the ring's frequency gain against ``vbn``, K_vbn, and from
+``vbn``'s own noise, S_vbn, as L(f) = K_vbn^2 S_vbn(f) / (2 f^2) for the free-running ring. K_vbn comes from two
+settled runs of the ring deck with ``vbn`` offset by 2 mV either way at its loads, and S_vbn from ``.noise`` of
+the same deck. At tt K_vbn is 826 MHz/V. The rest of the ring's noise comes from the ``.noise`` runs with
+``vbn`` held by 1 F and adds over the nodes in power. The two runs add about a minute to the noise bench at tt.
+
+We first summed the part through ``vbn`` node by node through the ISF, in amplitude. That sum reads 5 dB above
+K_vbn^2 S_vbn at tt (an implied gain of 1,465 MHz/V), because the ISF's mean is about 1 % of its rms and the sum
+is a small difference of large terms. The noise bench still prints it (``vbn_isf_dbc_1mhz``) as a check, and
+it no longer enters the estimate.
+
+The bias is eight copies of a 100 uA beta multiplier in parallel, so ``vbn`` has the voltage of one copy and
+an eighth of its noise power. With a single copy, ``vbn`` carried 93 % of the free ring's noise at 1 MHz
+(-84.4 dBc/Hz in all) and the x16 estimate at tt was 8.90 ps. With eight it carries 62 % (-91.6 dBc/Hz).
 
 The phase response bends at its zero. Width step 1 at typical pulls about 0.59 of an error back when phase 0 is
 late and 0.43 when it is early (pulse bench, both sides printed at every corner), so beta is the mean of the two
@@ -202,8 +213,8 @@ bandwidth.
      - x8 from 100 MHz
      - x16 from 50 MHz
    * - ring, through 1 - H hold and folded
-     - 6.84
-     - 12.51
+     - 2.28
+     - 3.66
    * - reference buffer and pulse generator, through H hold
      - 0.21
      - 0.21
@@ -214,16 +225,17 @@ bandwidth.
      - 2.27
      - 4.84
    * - total
-     - 7.21
-     - 13.42
+     - 3.23
+     - 6.08
 
-These are model figures from the noise bench (``benches/noise.py``) at tt on the tree of commit 28d5add, run alone
-with ``signoff sim``. That bench takes beta 0.5 and the TDC's typical LSB and finds its own codes, so it is not
-the model bench's calibrated estimate. On the tree of commit cce2bfb, before the change, the same bench gave 2.96
-ps in x8 and 5.83 ps in x16, with the ring at 1.88 and 3.23 ps. Recomputed from the data of these two runs, the
-ring's share grew 1.51 times in x8 and 1.52 times in x16 from the transfer alone, and 2.4 and 2.5 times more from
-``vbn``. The x16 total is over the 10 ps row (see the design failures). The model bench's figures at every corner,
-and ``doc/phase_noise.png``, come from the next CI run. The last CI run, of commit 3dfaca5, still used the old
+These are model figures from the noise bench (``benches/noise.py``) at tt on the tree of commit 51c80c9, run alone
+with ``signoff sim`` (band 4, fine 34). That bench takes beta 0.5 and the TDC's typical LSB and finds its own
+codes, so it is not the model bench's calibrated estimate. The x16 total of 6.08 ps is under the 10 ps row and
+the 7 ps stretch row at tt. The same bench on the same tree with the single-copy bias of commit ec51449 gave
+4.74 ps in x8 and 8.90 ps in x16, with the ring at 4.15 and 7.45 ps. On the tree of commit 28d5add, with
+``vbn``'s part summed through the ISF, it gave 7.21 and 13.42 ps, and on the tree of commit cce2bfb, before the
+ring's folded noise and ``vbn``'s shared noise went in, 2.96 and 5.83 ps. The model bench's figures at every
+corner, and ``doc/phase_noise.png``, come from the next CI run. The last CI run, of commit 3dfaca5, still used the old
 estimate (5.31, 5.82 and 4.47 ps at tt, slow and fast). Note that the model leaves out the tracking loop's pull on
 the ring's slow wander below its bandwidth of about 250 kHz, so the ring's share is somewhat high.
 

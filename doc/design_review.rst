@@ -242,10 +242,11 @@ built yet and are not listed here.
      - All four tails mirror ``vbn``, so its noise reaches every stage together, but each node's noise was
        added in power.
      - major
-     - The ring's ``.noise`` runs are repeated with ``vbn`` held by 1 F, and the difference adds over the nodes
-       in amplitude. At tt it carries 98 % of the ring's noise at 1 MHz and takes the noise bench's estimate
-       over the 10 ps row (design failures, bias).
-     - ``model.jitter_ps`` and ``model.ring_vbn_share_1mhz_pct``.
+     - ``vbn``'s part is the ring's frequency gain against ``vbn``, from two settled runs with ``vbn`` offset,
+       squared, times ``vbn``'s own noise, and the rest of the ring's noise comes from runs with ``vbn`` held by
+       1 F. The bias is eight copies in parallel, which takes ``vbn``'s share at 1 MHz from 93 % to 62 % at tt
+       and the noise bench's x16 estimate from 8.90 to 6.08 ps (design failures, bias and noise model).
+     - ``model.jitter_ps``, ``model.ring_vbn_share_1mhz_pct`` and ``model.k_vbn_mhz_per_v``.
    * - DR37
      - In x16 the reference line (25 to 50 MHz) lies inside the 10 kHz to 50 MHz band, and -30 dBc alone is
        8.9 ps rms.

@@ -29,11 +29,23 @@ Blocks
      - Benches load ``vbn`` with real mirror units.
    * - bias
      - The jitter estimate at tt rose to 13.4 ps in x16 once ``vbn``'s noise was added over the ring's nodes in
-       amplitude (noise bench, beta 0.5), over the 10 ps row. It was 5.8 ps before.
-     - ``vbn``, mostly the bias's own flicker, drives all four tails together and carries 98 % of the ring's
-       noise at 1 MHz. Added node by node in power, as the model did, it read seven times (8.5 dB) too low.
-     - Open. The ring's tails need a quieter ``vbn`` (a filtered mirror or a quieter reference, neither yet sized
-       against the bias's settling), and the estimate must then be rerun at every corner.
+       amplitude (noise bench, beta 0.5), over the 10 ps row. It was 5.8 ps before. With ``vbn``'s part taken
+       from the ring's measured gain instead (see noise model below), the same bench gave 8.90 ps, inside the
+       row by 11 %.
+     - The beta multiplier's noise, mostly xm1's flicker, reached the ring's four tails at a mirror ratio of
+       eight (16 units against xm1's 2) and carried 93 % of the free ring's noise at 1 MHz. Added node by node
+       in power, as the model first did, it read 3.8 dB too low (-88.2 against -84.4 dBc/Hz for the free ring).
+     - The core is eight copies in parallel: xm1 16 units, xm2 64, xm3 and xm4 16 each, eight 2.7 kohm
+       resistors, and the enable and kick devices eight times. ``vbn`` is the same to 1 uV at tt, slow and fast
+       (bias ``.op`` decks, schematic), and S_vbn at 1 MHz falls from 1.00e-14 to 1.27e-15 V^2/Hz at tt. The
+       noise bench at tt (model, tree of 51c80c9) gives 6.08 ps in x16 and 3.23 ps in x8. The bias draws 0.70
+       mA more at tt, and it settles within 1 % of ``vbn`` 56, 70 and 48 ns after enable at tt, slow and fast,
+       against 131, 175 and 101 ns. The kick turns off after 21 to 24 ns at every corner.
+   * - bias
+     - The first eight-copy core held ``vbn`` at 0.64 V at tt with the kick half on, and the bias drew 57 uA.
+     - xr1 was written with m=8, and the kit's res_high_po subcircuit ignores m, so the core ran eight times
+       the devices on one 2.7 kohm resistor.
+     - Eight resistor instances, xr1 to xr1h.
    * - pulsegen
      - The first width line gave 560 ps at code 0.
      - Switched-off capacitors still loaded the node through their junctions.
@@ -327,6 +339,17 @@ Benches and tools
      - The hold's half-period delay puts the sampled corner at beta f_ref / (pi (2 - beta)), below the thesis's
        K = -f_ref ln(1 - beta) / (2 pi).
      - None. The sampled form stands, and the tests at beta 0.6 and 0.8 stay in as expected failures.
+   * - noise model
+     - The ring's part through ``vbn``, summed over the eight nodes through the ISF, read 5 dB above the ring's
+       frequency gain against ``vbn`` times ``vbn``'s own noise (-79.8 against -84.7 dBc/Hz at 1 MHz at tt with
+       the single-copy bias, -88.7 against -93.6 with eight copies).
+     - The sum implies a gain of 1,465 MHz/V, where two settled ring runs with ``vbn`` offset by 2 mV either way
+       at its loads give 826 MHz/V. The ISF's mean is about 1 % of its rms, so the sum is a small difference of
+       large terms. Whether the ISF's shape or the held-node split of the tail current is off was not pinned
+       down.
+     - ``vbn``'s part is K_vbn^2 S_vbn, with K_vbn from those two runs and S_vbn from ``.noise`` of the ring
+       deck, which agrees with ``.noise`` of the bias alone with its gate loads to 0.02 %. The ISF sum is printed
+       beside it as a check. The two runs took the noise bench at tt from 3.2 to 4.2 minutes.
    * - TDC transfer
      - At slow the last seven of the sixteen runs had no done strobe.
      - The strobe comes 2.3 ns after the reference edge at tt and 3.1 ns at slow, and a fixed 5.2 ns window cut

@@ -38,9 +38,9 @@ in `signoff/pending` with their reasons.
 | lock | 1 at every corner | 1 | 1 | 1 | loop bench, with the TDC's word in the residue's window at every locked edge | met |
 | static_phase_error, ps | at most 25 | 14.4 | 2.8 | 17.9 | loop bench, reference pin to phase 0 pin, mean of the last two locked edges before the step | met |
 | ref_spur, dBc | at most -30 | -38.4 | -35.3 | -50.6 | loop bench, the five locked periods before the step | met |
-| power, mW | at most 20 | 14.1 | (13.1) | (16.0) | loop bench, analog supply, all phases into their lane loads | met |
+| power, mW | at most 20 | 14.1 | (13.1) | (16.0) | loop bench, analog supply, all phases into their lane loads | met; the new bias adds about 1.3 mW until the next CI run (datasheet) |
 | model_agreement, % | at most 20 | 6.5 | 2.6 | 8.2 | loop bench, step decay on transistors against the model, each from its own level before the step | met |
-| jitter, ps (model) | at most 10 | 5.31 | 5.82 | 4.47 | model bench, worse of x8 and x16, with the ring's noise through 1 - H and vbn's noise added in power | missed by the new estimate: the noise bench at tt gives 13.4 (datasheet, Jitter) |
+| jitter, ps (model) | at most 10 | 5.31 | 5.82 | 4.47 | model bench, worse of x8 and x16, with the ring's noise through 1 - H and vbn's noise added in power | open until the next CI run: the noise bench at tt gives 6.1 with the new bias (datasheet, Jitter) |
 | cold_start, us (model) | at most 40 | 36.2 | 35.8 | 33.2 | model bench, the logic in cocotb around the corner's plant | met |
 | relock, us (model) | at most 10 | 5.12 | 5.94 | 5.12 | model bench | met |
 | tracking_bandwidth, kHz (model) | at most 500 | 364 | 348 | 317 | model bench, every width in x8 and x16, the steeper side of the phase response | met |
