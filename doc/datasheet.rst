@@ -185,8 +185,9 @@ All four tails of the ring mirror ``vbn``, so its noise reaches every stage at o
 frequency as a whole. The model takes that part from the ring's frequency gain against ``vbn``, K_vbn, and from
 ``vbn``'s own noise, S_vbn, as L(f) = K_vbn^2 S_vbn(f) / (2 f^2) for the free-running ring. K_vbn comes from two
 settled runs of the ring deck with ``vbn`` offset by 2 mV either way at its loads, and S_vbn from ``.noise`` of
-the same deck. At tt K_vbn is 826 MHz/V. The rest of the ring's noise comes from the ``.noise`` runs with
-``vbn`` held by 1 F and adds over the nodes in power. The two runs add about a minute to the noise bench at tt.
+the same deck. At tt K_vbn is 826 MHz/V (noise bench, schematic). The rest of the ring's noise comes from the
+``.noise`` runs with ``vbn`` held by 1 F and adds over the nodes in power. The two runs add about a minute to
+the noise bench at tt.
 
 We first summed the part through ``vbn`` node by node through the ISF, in amplitude. That sum reads 5 dB above
 K_vbn^2 S_vbn at tt (an implied gain of 1,465 MHz/V), because the ISF's mean is about 1 % of its rms and the sum
@@ -235,8 +236,8 @@ the 7 ps stretch row at tt. The same bench on the same tree with the single-copy
 4.74 ps in x8 and 8.90 ps in x16, with the ring at 4.15 and 7.45 ps. On the tree of commit 28d5add, with
 ``vbn``'s part summed through the ISF, it gave 7.21 and 13.42 ps, and on the tree of commit cce2bfb, before the
 ring's folded noise and ``vbn``'s shared noise went in, 2.96 and 5.83 ps. The model bench's figures at every
-corner, and ``doc/phase_noise.png``, come from the next CI run. The last CI run, of commit 3dfaca5, still used the old
-estimate (5.31, 5.82 and 4.47 ps at tt, slow and fast). Note that the model leaves out the tracking loop's pull on
+corner, and ``doc/phase_noise.png``, come from the next CI run. The last CI run, of commit 3dfaca5, still used
+the old estimate (5.31, 5.82 and 4.47 ps at tt, slow and fast). Note that the model leaves out the tracking loop's pull on
 the ring's slow wander below its bandwidth of about 250 kHz, so the ring's share is somewhat high.
 
 The reference line is not random jitter, so it is kept out of the row and printed beside it. A line of L dBc on
