@@ -8,9 +8,10 @@ xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 * beta multiplier core
 * The core is eight copies of a 100 uA beta multiplier in parallel. Every device carries eight
 * times the units of one copy and xr1 to xr1h are eight resistors in parallel, so every node sits
-* at the voltage of one copy at every corner. The tails now mirror vbn one to one (16 units against
-* xm1's 16), and the core's noise on vbn, flicker and thermal alike, falls eight times in power.
-* A single copy put 98 % of the ring's noise at 1 MHz on vbn.
+* at the voltage of one copy at every corner. The tails mirror vbn one to one (16 units against
+* xm1's 16), and the core's noise on vbn, flicker and thermal alike, is an eighth of one copy's in
+* power. A single copy put 93 % of the ring's noise at 1 MHz on vbn, and eight take the x16 jitter
+* estimate at tt from 8.9 to 6.1 ps for 0.7 mA more.
 * Within a copy, xm1 is two reference units at 50 uA, so vbn is the gate voltage of one unit at 25 uA.
 xm1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16  $ two units a copy, 400 uA
 xm2 fold vbn src vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=64  $ K = 4 against xm1
