@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from jolic import noise  # noqa: E402
 from jolic.measure import RawFileError  # noqa: E402
 from jolic.model import LoopFilter, tracking_bandwidth  # noqa: E402
-from jolic.spice import SimulationError  # noqa: E402
+from jolic.spice import Corner, SimulationError  # noqa: E402
 
 F_REF = 100e6
 PERIOD = 1.25e-9
@@ -354,6 +354,22 @@ def test_vbn_part_is_the_free_noise_less_the_held():
         noise.through_vbn(frequency, held, free)
     # far above the band a held run may read higher
     assert noise.through_vbn(frequency, free, held * [[1.0, 1.2]])[:, 1] == pytest.approx([0.0, 0.0])
+
+
+def test_vbn_offset_sits_between_the_bias_and_its_loads(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.spice").read_text()
+                                 for cell in ("bias", "ring_core", "coarse_bank", "phase_buffer")))
+    corner = Corner("tt", 1.8, 27.0, tmp_path / "header.spice", netlist, tmp_path)
+    monkeypatch.setattr(noise, "kit_cells", lambda folder, names: tmp_path / "kit_cells.spice")
+    cells = noise.design_cells(corner)
+    plain = noise.ring_circuit(corner, cells, 4, 34)
+    offset = noise.ring_circuit(corner, cells, 4, 34, vbn_offset=True)
+    assert "voffset vbn vbn_bias dc 0" in offset
+    bias = [line for line in offset if line.startswith("xbias ")]
+    assert bias == ["xbias bias_en_b width0_b width1_b vbn_bias vinj vdd vss bias"]
+    rest = [line for line in offset if not line.startswith(("xbias ", "voffset "))]
+    assert rest == [line for line in plain if not line.startswith("xbias ")]
 
 
 def test_path_timing_adds_crossings_of_one_node_in_amplitude():
