@@ -345,8 +345,11 @@ Benches and tools
        the single-copy bias, -88.7 against -93.6 with eight copies).
      - The sum implies a gain of 1,465 MHz/V, where two settled ring runs with ``vbn`` offset by 2 mV either way
        at its loads give 826 MHz/V. The ISF's mean is about 1 % of its rms, so the sum is a small difference of
-       large terms. Whether the ISF's shape or the held-node split of the tail current is off was not pinned
-       down.
+       large terms. A steady 5 uA into p0 either way moves the ring by 5.5 kHz/uA, a mean ISF of -0.007 ps/fC,
+       where the kicks' fit gives +0.017 ps/fC (ring deck at tt, schematic). That error accounts for about a
+       quarter of the excess. The rest lies in the ISF's shape or in the held-node split of the tail current,
+       which was not pinned down. The ring's own flicker goes through a like weighted mean and may carry a like
+       error.
      - ``vbn``'s part is K_vbn^2 S_vbn, with K_vbn from those two runs and S_vbn from ``.noise`` of the ring
        deck, which agrees with ``.noise`` of the bias alone with its gate loads to 0.02 %. The ISF sum is printed
        beside it as a check. The two runs took the noise bench at tt from 3.2 to 4.2 minutes.
