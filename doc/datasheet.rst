@@ -235,8 +235,10 @@ codes, so it is not the model bench's calibrated estimate. The x16 total of 6.08
 the 7 ps stretch row at tt. The same bench on the same tree with the single-copy bias of commit ec51449 gave
 4.74 ps in x8 and 8.90 ps in x16, with the ring at 4.15 and 7.45 ps. On the tree of commit 28d5add, with
 ``vbn``'s part summed through the ISF, it gave 7.21 and 13.42 ps, and on the tree of commit cce2bfb, before the
-ring's folded noise and ``vbn``'s shared noise went in, 2.96 and 5.83 ps. The model bench's figures at every
-corner, and ``doc/phase_noise.png``, come from the next CI run. The last CI run, of commit 3dfaca5, still used
+ring's folded noise and ``vbn``'s shared noise went in, 2.96 and 5.83 ps. The model bench at tt on the tree of
+commit 7c7b97f, run alone with ``signoff sim``, gave 5.72 ps in x16 (ring 3.23, dither 4.70 ps) and 2.97 ps in
+x8 with its calibrated beta of 0.58 (model), and cold start in 33.6 us. Its figures at slow and fast, and
+``doc/phase_noise.png``, come from the next CI run. The last CI run, of commit 3dfaca5, still used
 the old estimate (5.31, 5.82 and 4.47 ps at tt, slow and fast). Note that the model leaves out the tracking loop's pull on
 the ring's slow wander below its bandwidth of about 250 kHz, so the ring's share is somewhat high.
 

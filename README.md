@@ -40,7 +40,7 @@ in `signoff/pending` with their reasons.
 | ref_spur, dBc | at most -30 | -38.4 | -35.3 | -50.6 | loop bench, the five locked periods before the step | met |
 | power, mW | at most 20 | 14.1 | (13.1) | (16.0) | loop bench, analog supply, all phases into their lane loads | met; the new bias adds about 1.3 mW until the next CI run (datasheet) |
 | model_agreement, % | at most 20 | 6.5 | 2.6 | 8.2 | loop bench, step decay on transistors against the model, each from its own level before the step | met |
-| jitter, ps (model) | at most 10 | 5.31 | 5.82 | 4.47 | model bench, worse of x8 and x16, with the ring's noise through 1 - H and vbn's noise added in power | open until the next CI run: the noise bench at tt gives 6.1 with the new bias (datasheet, Jitter) |
+| jitter, ps (model) | at most 10 | 5.31 | 5.82 | 4.47 | model bench, worse of x8 and x16, with the ring's noise through 1 - H and vbn's noise added in power | open until the next CI run: with the new bias the model bench at tt gives 5.72 and the noise bench 6.08 (datasheet, Jitter) |
 | cold_start, us (model) | at most 40 | 36.2 | 35.8 | 33.2 | model bench, the logic in cocotb around the corner's plant | met |
 | relock, us (model) | at most 10 | 5.12 | 5.94 | 5.12 | model bench | met |
 | tracking_bandwidth, kHz (model) | at most 500 | 364 | 348 | 317 | model bench, every width in x8 and x16, the steeper side of the phase response | met |
