@@ -232,7 +232,8 @@ bandwidth.
 These are model figures from the noise bench (``benches/noise.py``) at tt on the tree of commit 51c80c9, run alone
 with ``signoff sim`` (band 4, fine 34). That bench takes beta 0.5 and the TDC's typical LSB and finds its own
 codes, so it is not the model bench's calibrated estimate. The x16 total of 6.08 ps is under the 10 ps row and
-the 7 ps stretch row at tt. The same bench on the same tree with the single-copy bias of commit ec51449 gave
+the 7 ps stretch row at tt. At slow and fast the same bench on the same tree gave 6.52 and 5.50 ps in x16, and
+3.39 and 2.99 ps in x8. The same bench on the same tree with the single-copy bias of commit ec51449 gave
 4.74 ps in x8 and 8.90 ps in x16, with the ring at 4.15 and 7.45 ps. On the tree of commit 28d5add, with
 ``vbn``'s part summed through the ISF, it gave 7.21 and 13.42 ps, and on the tree of commit cce2bfb, before the
 ring's folded noise and ``vbn``'s shared noise went in, 2.96 and 5.83 ps. The model bench at tt on the tree of

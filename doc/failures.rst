@@ -342,7 +342,8 @@ Benches and tools
    * - noise model
      - The ring's part through ``vbn``, summed over the eight nodes through the ISF, read 5 dB above the ring's
        frequency gain against ``vbn`` times ``vbn``'s own noise (-79.8 against -84.7 dBc/Hz at 1 MHz at tt with
-       the single-copy bias, -88.7 against -93.6 with eight copies).
+       the single-copy bias, -88.7 against -93.6 with eight copies). It read 4.6 and 4.1 dB high at slow and
+       fast.
      - The sum implies a gain of 1,465 MHz/V, where two settled ring runs with ``vbn`` offset by 2 mV either way
        at its loads give 826 MHz/V. The ISF's mean is about 1 % of its rms, so the sum is a small difference of
        large terms. A steady 5 uA into p0 either way moves the ring by 5.5 kHz/uA, a mean ISF of -0.007 ps/fC,
