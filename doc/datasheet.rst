@@ -231,17 +231,18 @@ bandwidth.
 
 These are model figures from the noise bench (``benches/noise.py``) at tt on the tree of commit 51c80c9, run alone
 with ``signoff sim`` (band 4, fine 34). That bench takes beta 0.5 and the TDC's typical LSB and finds its own
-codes, so it is not the model bench's calibrated estimate. The x16 total of 6.08 ps is under the 10 ps row and
-the 7 ps stretch row at tt. At slow and fast the same bench on the same tree gave 6.52 and 5.50 ps in x16, and
-3.39 and 2.99 ps in x8. The same bench on the same tree with the single-copy bias of commit ec51449 gave
-4.74 ps in x8 and 8.90 ps in x16, with the ring at 4.15 and 7.45 ps. On the tree of commit 28d5add, with
-``vbn``'s part summed through the ISF, it gave 7.21 and 13.42 ps, and on the tree of commit cce2bfb, before the
-ring's folded noise and ``vbn``'s shared noise went in, 2.96 and 5.83 ps. The model bench at tt on the tree of
-commit 7c7b97f, run alone with ``signoff sim``, gave 5.72 ps in x16 (ring 3.23, dither 4.70 ps) and 2.97 ps in
-x8 with its calibrated beta of 0.58 (model), and cold start in 33.6 us. Its figures at slow and fast, and
-``doc/phase_noise.png``, come from the next CI run. The last CI run, of commit 3dfaca5, still used
-the old estimate (5.31, 5.82 and 4.47 ps at tt, slow and fast). Note that the model leaves out the tracking loop's pull on
-the ring's slow wander below its bandwidth of about 250 kHz, so the ring's share is somewhat high.
+codes, so it is not the model bench's calibrated estimate. The x16 total of 6.08 ps is under the 10 ps row and the
+7 ps stretch row at tt. On that tree with the single-copy bias of commit ec51449, the bench gave 4.74 ps in x8 and
+8.90 ps in x16, with the ring at 4.15 and 7.45 ps. On the tree of commit 28d5add, with ``vbn``'s part summed
+through the ISF, it gave 7.21 and 13.42 ps, and on the tree of commit cce2bfb, before the ring's folded noise and
+``vbn``'s shared noise went in, 2.96 and 5.83 ps. At slow and fast the bench on the tree of commit 7aa6b0b, whose
+netlists and model differ from 51c80c9 only in comments, gave 6.52 and 5.50 ps in x16, and 3.39 and 2.99 ps in x8.
+The model bench at tt on the tree of commit 7c7b97f, run alone with ``signoff sim``, gave 5.72 ps in x16 (ring
+3.23, dither 4.70 ps) and 2.97 ps in x8 with its calibrated beta of 0.58 (model), and cold start in 33.6 us. Its
+figures at slow and fast, and ``doc/phase_noise.png``, come from the next CI run. The last CI run, of commit
+3dfaca5, still used the old estimate (5.31, 5.82 and 4.47 ps at tt, slow and fast). Note that the model leaves out
+the tracking loop's pull on the ring's slow wander below its bandwidth of about 250 kHz, so the ring's share is
+somewhat high.
 
 The reference line is not random jitter, so it is kept out of the row and printed beside it. A line of L dBc on
 either side of the carrier is sqrt(2 10^(L/10)) / (2 pi f_out) rms, so the ref_spur limit of -30 dBc alone is
