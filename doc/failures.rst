@@ -40,7 +40,8 @@ Blocks
        (bias ``.op`` decks, schematic), and S_vbn at 1 MHz falls from 1.00e-14 to 1.27e-15 V^2/Hz at tt. The
        noise bench at tt (model, tree of 51c80c9) gives 6.08 ps in x16 and 3.23 ps in x8. The bias draws 0.70
        mA more at tt, and it settles within 1 % of ``vbn`` 56, 70 and 48 ns after enable at tt, slow and fast,
-       against 131, 175 and 101 ns. The kick turns off after 21 to 24 ns at every corner.
+       against 131, 175 and 101 ns. The kick turns off after 21 to 24 ns at every corner. The oscillator bench
+       at tt on the tree of 7aa6b0b gives the range of the last CI run, 266.2 to 1202.8 MHz.
    * - bias
      - The first eight-copy core held ``vbn`` at 0.64 V at tt with the kick half on, and the bias drew 57 uA.
      - xr1 was written with m=8, and the kit's res_high_po subcircuit ignores m, so the core ran eight times
