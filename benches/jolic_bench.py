@@ -124,6 +124,18 @@ def band_scan(corner, folder, target=F_TARGET):
     return bands, fit, worst
 
 
+def tuning_extension(codes, fine):
+    """Fine codes to add so that the tuning table reaches half a span past the settled code and past
+    the pulse train's upper code on either side."""
+    low, high = int(np.floor(fine)) - TUNING_SPAN // 2, int(np.floor(fine)) + FINE_STEP + TUNING_SPAN // 2
+    extra = []
+    if low < min(codes):
+        extra.append(max(0, int(round(fine)) - TUNING_SPAN))
+    if high > max(codes):
+        extra.append(min(63, int(round(fine)) + TUNING_SPAN))
+    return sorted(set(extra) - set(codes))
+
+
 # Block measurements at the corner
 
 class Measurements:
@@ -179,6 +191,14 @@ class Measurements:
                 self.tuning = timed.result()
                 self.fine, self.drift_per_code, self.tuning_residual = calibrate.drift_curve(self.tuning, N_MULT,
                                                                                              self.target)
+                # The band scan's guess can land the settled code near an end of the table (slow, band 1:
+                # guess 22, settled 29.2), and the train's upper code past it, where the drift was read
+                # clamped. The table is widened there on the same deck and the fit taken again.
+                extra = tuning_extension([code for code, _ in self.tuning], self.fine)
+                if extra:
+                    self.tuning = sorted(self.tuning + bench.tuning(extra))
+                    self.fine, self.drift_per_code, self.tuning_residual = calibrate.drift_curve(
+                        self.tuning, N_MULT, self.target)
             self.curve = calibrate.trim_curve(bench.timing, self.responses, bench.period)
             stage("tuning and zeros")
             if pending is not None:

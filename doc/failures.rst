@@ -717,6 +717,17 @@ loads) started from saved settled node voltages.
        zero over some 40 periods, more than the run holds, so the static error is read where the presets
        put the transistors.
      - Open; the static error is met at every corner (14.4, 2.8 and 17.9 ps).
+   * - loop bench, tuning table at slow
+     - With the eight-copy bias, the CI run of commit c47a329 missed lock, the static error (30.1 ps) and the
+       model's agreement (22.5 %) at slow, with the pulse train's fit at 0.56 of the single-pulse response and
+       7.6 ps rms left, where it had been 1.15.
+     - The band scan guessed fine 22, so the tuning took codes 14, 22 and 30, and the ring settled at 29.2.
+       The train runs at 29 and then 31, and the drift at 31 was read off the table's end at 30, a fine step
+       (27 ps a period) short, which the fit took up as a weaker pulse. The model and the loop gains then took
+       beta 0.30 where the train's own decay shows about 0.5. The same train and table, extended by the line
+       through them, fit 1.17 with 2.1 ps left (the run's CSV files, recomputed).
+     - When the settled code lies within half a span of an end of the table, or the train's upper code past
+       it, the bench adds a tuning point a span beyond on the same deck and fits again.
    * - TDC transfer without the operating point
      - The TDC transfer's chip deck takes its own state from a 3 ns run started from the ring's state, whose
        operating point needs gmin stepping for the TDC and prescaler nodes (99 s at typical). Started without it

@@ -116,3 +116,13 @@ def test_fit_leaves_out_the_first_pulse():
     scale, lock, _ = injection_fit(corner, 1, train)
     assert scale == pytest.approx(0.8, rel=0.01)
     assert lock == pytest.approx(-5e-12, abs=0.5e-12)
+
+
+def test_tuning_reaches_past_the_trains_upper_code():
+    from jolic_bench import FINE_STEP, TUNING_SPAN, tuning_extension
+
+    # settled near the top of the table: one code a span beyond it
+    assert tuning_extension([14, 22, 30], 29.2) == [29 + TUNING_SPAN]
+    assert tuning_extension([26, 34, 42], 33.95) == []
+    assert tuning_extension([10, 18, 26], 11.0) == [11 - TUNING_SPAN]
+    assert tuning_extension([47, 55, 63], 63 - FINE_STEP) == []
