@@ -356,6 +356,34 @@ module sequencer #(
     // The step is centred on the held code, kept one code off either rail
     assign gain_centre = (fine_search == 6'd0) ? 6'd1 : (fine_search == 6'd63) ? 6'd62 : fine_search;
 
+    // Band search from its first trial
+    task automatic start_search();
+        state_q <= COARSE;
+        bit_index <= 3'd4;
+        band_result <= '0;
+        band_cal <= 5'b10000;
+        kept_valid <= 1'b0;
+        fine_search <= 6'd32;
+    endtask
+
+    // A band that failed: the next band once, then the whole sequence once more, then give up
+    task automatic band_failed();
+        if (band_fail && sequence_retried)
+            state_q <= FAIL;
+        else if (band_fail) begin
+            sequence_retried <= 1'b1;
+            band_retry <= 1'b0;
+            relocking <= 1'b0;
+            start_search();
+        end else begin
+            band_retry <= 1'b1;
+            band_cal <= band_next;
+            state_q <= FINE_COUNT;
+            bit_index <= 3'd2;
+            fine_search <= 6'b100_100;
+        end
+    endtask
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state_q <= IDLE;
@@ -475,12 +503,7 @@ module sequencer #(
                     fine_search <= 6'b100_100;
                 end else begin
                     relock_tries <= '0;
-                    state_q <= COARSE;
-                    bit_index <= 3'd4;
-                    band_result <= '0;
-                    band_cal <= 5'b10000;
-                    kept_valid <= 1'b0;
-                    fine_search <= 6'd32;
+                    start_search();
                 end
             end else begin
                 case (state_q)
@@ -493,12 +516,7 @@ module sequencer #(
                             if (preset)
                                 state_q <= PRESET;
                             else begin
-                                state_q <= COARSE;
-                                bit_index <= 3'd4;
-                                band_result <= '0;
-                                band_cal <= 5'b10000;
-                                kept_valid <= 1'b0;
-                                fine_search <= 6'd32;
+                                start_search();
                             end
                         end else
                             timer <= timer + 8'd1;
@@ -592,26 +610,8 @@ module sequencer #(
                                             state_q <= INJECT;
                                             frequency_checked <= 1'b1;
                                             width_cal <= 5'b10000;
-                                        end
-                                        else if (band_fail && sequence_retried)
-                                            state_q <= FAIL;
-                                        else if (band_fail) begin
-                                            sequence_retried <= 1'b1;
-                                            band_retry <= 1'b0;
-                                            relocking <= 1'b0;
-                                            state_q <= COARSE;
-                                            bit_index <= 3'd4;
-                                            band_result <= '0;
-                                            band_cal <= 5'b10000;
-                                            kept_valid <= 1'b0;
-                                            fine_search <= 6'd32;
-                                        end else begin
-                                            band_retry <= 1'b1;
-                                            band_cal <= band_next;
-                                            state_q <= FINE_COUNT;
-                                            bit_index <= 3'd2;
-                                            fine_search <= 6'b100_100;
-                                        end
+                                        end else
+                                            band_failed();
 
                                     // A count at the old mode's multiple means that the reference has
                                     // not changed yet, so it spends no try.
@@ -621,12 +621,7 @@ module sequencer #(
                                         else if (!relock_old && relock_tries == RELOCK_LAST) begin
                                             relocking <= 1'b0;
                                             relock_tries <= '0;
-                                            state_q <= COARSE;
-                                            bit_index <= 3'd4;
-                                            band_result <= '0;
-                                            band_cal <= 5'b10000;
-                                            kept_valid <= 1'b0;
-                                            fine_search <= 6'd32;
+                                            start_search();
                                         end else if (!relock_old)
                                             relock_tries <= relock_tries + 7'd1;
                                     end
@@ -693,25 +688,7 @@ module sequencer #(
                                     end else if ((slow && fine_search == 6'd63) || (!slow && fine_search == 6'd0)) begin
                                         // Fine range exhausted: step the band once, then the whole
                                         // sequence once more, then give up
-                                        if (band_fail && sequence_retried)
-                                            state_q <= FAIL;
-                                        else if (band_fail) begin
-                                            sequence_retried <= 1'b1;
-                                            band_retry <= 1'b0;
-                                            relocking <= 1'b0;
-                                            state_q <= COARSE;
-                                            bit_index <= 3'd4;
-                                            band_result <= '0;
-                                            band_cal <= 5'b10000;
-                                            kept_valid <= 1'b0;
-                                            fine_search <= 6'd32;
-                                        end else begin
-                                            band_retry <= 1'b1;
-                                            band_cal <= band_next;
-                                            state_q <= FINE_COUNT;
-                                            bit_index <= 3'd2;
-                                            fine_search <= 6'b100_100;
-                                        end
+                                        band_failed();
                                     end else begin
                                         measurements <= measurements + 5'd1;
                                         fine_step <= next_step;
@@ -889,12 +866,7 @@ module sequencer #(
                             end else if (relock_tries == RELOCK_LAST) begin
                                 cal_done <= 1'b0;
                                 relock_tries <= '0;
-                                state_q <= COARSE;
-                                bit_index <= 3'd4;
-                                band_result <= '0;
-                                band_cal <= 5'b10000;
-                                kept_valid <= 1'b0;
-                                fine_search <= 6'd32;
+                                start_search();
                                 gain_adjust <= '0;
                                 gain_half <= 1'b0;
                             end else begin
