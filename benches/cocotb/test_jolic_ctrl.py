@@ -828,6 +828,13 @@ def with_beta(plant, beta):
     return dataclasses.replace(plant, shift=shift, beta={width: beta for width in plant.beta})
 
 
+# Cases that take only the bench and the figures
+SINGLE_CASES = {"phase_step": case_phase_step, "frequency_step": case_frequency_step,
+                "reset_in_search": case_reset_in_search, "first_lock_timeout": case_first_lock_timeout,
+                "trim_nearest": case_trim_nearest, "override_clear": case_override_clear,
+                "override_neighbour": case_override_neighbour, "dropout_first_count": case_dropout}
+
+
 async def run_case(dut, name):
     plant = ChipPlant.load(os.environ["JOLIC_PLANT"])
     frequency, mode = case_setup(name, plant)
@@ -857,26 +864,12 @@ async def run_case(dut, name):
             await case_cold(bench, frequency, mode, figures)
         elif name.startswith("outside_"):
             await case_outside(bench, figures)
-        elif name == "phase_step":
-            await case_phase_step(bench, figures)
-        elif name == "frequency_step":
-            await case_frequency_step(bench, figures)
-        elif name == "reset_in_search":
-            await case_reset_in_search(bench, figures)
-        elif name == "first_lock_timeout":
-            await case_first_lock_timeout(bench, figures)
-        elif name == "trim_nearest":
-            await case_trim_nearest(bench, figures)
+        elif name in SINGLE_CASES:
+            await SINGLE_CASES[name](bench, figures)
         elif name.startswith("alias_"):
             await case_alias(bench, float(name[len("alias_"):].replace("_", ".")), figures)
         elif name.startswith("late_reference"):
             await case_late_reference(bench, name == "late_reference", figures)
-        elif name == "override_clear":
-            await case_override_clear(bench, figures)
-        elif name == "override_neighbour":
-            await case_override_neighbour(bench, figures)
-        elif name == "dropout_first_count":
-            await case_dropout(bench, figures)
         elif name.startswith("supply_drop"):
             await case_supply_drop(bench, mode, figures)
         else:
