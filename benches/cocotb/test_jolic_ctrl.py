@@ -434,6 +434,20 @@ async def case_cold(bench, frequency, mode, figures, limit_us=None):
     await judge_tracking(bench, 16 if mode else 8, figures)
 
 
+async def judge_relock(bench, band, multiple, start, later, figures):
+    """From the reference change: lock again on the same band without the full sequence, within the
+    relock row, and hold it. The relock's time counts from start (ns) and later (cycle)."""
+    relocked = await bench.run(4000, until=lambda b: b.lock or b.state == COARSE or b.cal_fail)
+    check(bench.state != COARSE and not bench.cal_fail, f"relock fell back to the full sequence at cycle {bench.cycle}")
+    check(relocked, f"no lock within 4000 cycles of the change (state {bench.state})")
+    figures["relock_us"] = (bench.now - start) * 1e-6
+    figures["relock_cycles"] = bench.cycle - later
+    check(bench.coarse == band, f"band moved from {band} to {bench.coarse} in the relock")
+    check(figures["relock_us"] <= RELOCK_US, f"relock took {figures['relock_us']:.2f} us, limit {RELOCK_US:.0f} us")
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    await judge_tracking(bench, multiple, figures)
+
+
 async def case_relock(bench, reference_first, figures):
     """Lock in x8 at 100 MHz, then x16 at 50 MHz: the reference and the mode write 1 us apart."""
     await cold_start(bench, 0, figures)
@@ -453,15 +467,7 @@ async def case_relock(bench, reference_first, figures):
 
     fell = await bench.run(200, until=lambda b: not b.lock)
     check(fell, "lock stayed high through the relock")
-    relocked = await bench.run(4000, until=lambda b: b.lock or b.state == COARSE)
-    check(bench.state != COARSE, f"relock fell back to the full sequence at cycle {bench.cycle}")
-    check(relocked, f"no lock within 4000 cycles of the change (state {bench.state})")
-    figures["relock_us"] = (bench.now - start) * 1e-6
-    figures["relock_cycles"] = bench.cycle - later
-    check(bench.coarse == band, f"band moved from {band} to {bench.coarse} in the relock")
-    check(figures["relock_us"] <= RELOCK_US, f"relock took {figures['relock_us']:.2f} us, limit {RELOCK_US:.0f} us")
-    await hold_lock(bench, HOLD_CYCLES, figures)
-    await judge_tracking(bench, 16, figures)
+    await judge_relock(bench, band, 16, start, later, figures)
 
 
 async def case_outside(bench, figures):
@@ -697,15 +703,7 @@ async def case_late_reference(bench, to_x16, figures):
     bench.period = reference_period_ps(50e6 if to_x16 else 100e6)
     later = bench.cycle
     start = bench.now
-    relocked = await bench.run(4000, until=lambda b: b.lock or b.state == COARSE or b.cal_fail)
-    check(bench.state != COARSE and not bench.cal_fail, f"relock fell back to the full sequence at cycle {bench.cycle}")
-    check(relocked, f"no lock within 4000 cycles of the change (state {bench.state})")
-    figures["relock_us"] = (bench.now - start) * 1e-6
-    figures["relock_cycles"] = bench.cycle - later
-    check(bench.coarse == band, f"band moved from {band} to {bench.coarse} in the relock")
-    check(figures["relock_us"] <= RELOCK_US, f"relock took {figures['relock_us']:.2f} us, limit {RELOCK_US:.0f} us")
-    await hold_lock(bench, HOLD_CYCLES, figures)
-    await judge_tracking(bench, bench.multiple, figures)
+    await judge_relock(bench, band, bench.multiple, start, later, figures)
 
 
 def fine_inside(plant, band, frequency):
