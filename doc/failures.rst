@@ -728,6 +728,14 @@ loads) started from saved settled node voltages.
        through them, fit 1.17 with 2.1 ps left (the run's CSV files, recomputed).
      - When the settled code lies within half a span of an end of the table, or the train's upper code past
        it, the bench adds a tuning point a span beyond on the same deck and fits again.
+   * - loop bench, prescaler ratio at slow
+     - With the tuning table mended, the CI run of commit bc13e9a still read ``loop.locked`` 0 at slow, with the
+       static error at 1.0 ps and the model 3.3 % off, because the prescaler read 31.45 ring periods against 32.
+     - The ratio was taken against the calibration's free-running period, that of the ring settled at the band
+       scan's guess (fine 22, 1274.7 ps), while the locked ring runs at 1250 ps, 2 % faster.
+     - The ratio is taken against the reference pins' mean period over N, which the locked ring must follow
+       (32.07 from the same run's prescaler edges). The calibration's pulse runs still sit at the guessed
+       code, 2 % off the locked period at slow, and are left as they are.
    * - TDC transfer without the operating point
      - The TDC transfer's chip deck takes its own state from a 3 ns run started from the ring's state, whose
        operating point needs gmin stepping for the TDC and prescaler nodes (99 s at typical). Started without it
