@@ -133,19 +133,19 @@ Results
 -------
 
 The results table is kept in the README, with the run that made each figure. All figures are from the
-schematic or from the model fitted to it. In short, from the benches of the CI run of commit 3dfaca5, the
-oscillator covers 400 to 800 MHz with margin at every corner, every width step's beta lies between 0.42 and 0.60,
-the trim moves the lock point 463 to 649 ps with no step over 1.74 times the mean, and the loop on transistors
-locked at tt, slow and fast, with the TDC's word inside the residue's window at every locked edge, 14.4, 2.8 and
-17.9 ps of static phase error and -38.4, -35.3 and -50.6 dBc of reference spur. At tt the power was 14.1 mW.
-The jitter estimate was 5.31, 5.82 and 4.47 ps at tt, slow and fast, before the ring's folded noise and
-``vbn``'s shared noise went in (see Jitter). Cold start took 33 to 36 us and relock 5.1 to 5.9 us, and the
-model's step response is 6.5, 2.6 and 8.2 % off the transistors'.
+schematic or from the model fitted to it. In short, from the benches of the CI run of commit 5cd2b1c, the
+oscillator covers 400 to 800 MHz with margin at every corner, every width step's beta lies between 0.42 and 0.58,
+the trim moves the lock point 464 to 649 ps with no step over 1.71 times the mean, and the loop on transistors
+locked at tt, slow and fast, with the TDC's word inside the residue's window at every locked edge, 10.3, 1.0 and
+20.7 ps of static phase error and -32.3, -33.6 and -36.2 dBc of reference spur. At tt the power was 15.3 mW.
+The jitter estimate is 5.72, 6.22 and 4.91 ps at tt, slow and fast, worse in x16 at every corner. Cold start
+took 33.6 to 35.8 us and relock 6.5 us, and the model's step response is 7.2, 3.3 and 8.8 % off the
+transistors'.
 
 The power is that of the analog supply in the transistor run, with all eight phases driving their lane loads.
 The control logic and the kit buffers that carry its codes run from their own supply and are not included.
-Since that run the bias draws 0.70 mA more at tt (1.00 against 0.30 mA, about 1.3 mW, in a deck of the bias
-with its gate loads, schematic), and 0.75 and 0.68 mA more at slow and fast.
+The eight-copy bias draws 0.70 mA more than the single copy at tt (1.00 against 0.30 mA, about 1.3 mW, in a
+deck of the bias with its gate loads, schematic), and 0.75 and 0.68 mA more at slow and fast.
 
 Supply sensitivity
 ------------------
@@ -170,31 +170,32 @@ supply. The codes are those nearest mid-fine at 800 and 400 MHz in the bench's o
      - 1, 27
      - 9, 41
    * - pushing near 800 MHz, %/V
-     - -12.7
-     - -12.9
-     - -12.2
+     - -12.8
+     - -13.1
+     - -12.1
    * - pushing near 400 MHz, %/V
-     - -9.84
-     - -11.3
-     - -7.99
+     - -9.88
+     - -11.4
+     - -7.89
    * - drift per reference period in x8 at 100 MHz, ps/mV
-     - -1.27
-     - -1.29
-     - -1.22
+     - -1.28
+     - -1.31
+     - -1.21
    * - static shift D/beta at beta 0.35, ps/mV
-     - -3.64
-     - -3.69
-     - -3.47
+     - -3.65
+     - -3.75
+     - -3.46
    * - phase 0 back within 25 ps after a 50 mV drop in x8, us
      - 0.74
      - 0.68
      - 0.61
 
-The pushing figures are from ``signoff sim signoff/jolic.toml osc --corner tt`` (and slow, fast) on commit
-dfbc9a3, schematic. A negative figure means a lower supply gives a longer period. The static shift takes
+The pushing figures are from the oscillator bench in the CI run of commit 5cd2b1c, schematic, with the
+eight-copy bias (the single copy gave -12.7, -12.9 and -12.2 %/V near 800 MHz, ``signoff sim`` on commit
+dfbc9a3). A negative figure means a lower supply gives a longer period. The static shift takes
 beta 0.35, the smallest beta of the logic bench's plants, which is assumed there, not measured. The recovery
-times are from ``python3 benches/logic.py`` on commit 6017f02, model: the plants of ``tests/cases`` carry each
-corner's drift per volt from those runs.
+times are from the logic bench in the same CI run, model: the plants of ``tests/cases`` carry each corner's
+drift per volt from the runs on commit dfbc9a3.
 
 For example, at tt a 50 mV drop drifts phase 0 by about 64 ps a reference period in x8. Injection alone would
 leave it about 180 ps late, beyond the lock window of T/8 (156 ps), but tracking raises the fine code by about
@@ -273,39 +274,39 @@ bandwidth.
      - x8 from 100 MHz
      - x16 from 50 MHz
    * - ring, through 1 - H hold and folded
-     - 2.28
-     - 3.66
-   * - reference buffer and pulse generator, through H hold
-     - 0.21
-     - 0.21
-   * - TDC quantisation
-     - 0.24
-     - 0.34
-   * - sigma-delta dither
-     - 2.27
-     - 4.84
-   * - total
+     - 2.00
      - 3.23
-     - 6.08
+   * - reference buffer and pulse generator, through H hold
+     - 0.23
+     - 0.23
+   * - TDC quantisation
+     - 0.20
+     - 0.29
+   * - sigma-delta dither
+     - 2.17
+     - 4.70
+   * - total
+     - 2.97
+     - 5.72
 
-These are model figures from the noise bench (``benches/noise.py``) at tt on the tree of commit 51c80c9, run alone
-with ``signoff sim`` (band 4, fine 34). That bench takes beta 0.5 and the TDC's typical LSB and finds its own
-codes, so it is not the model bench's calibrated estimate. The x16 total of 6.08 ps is under the 10 ps row and the
-7 ps stretch row at tt. On that tree with the single-copy bias of commit ec51449, the bench gave 4.74 ps in x8 and
-8.90 ps in x16, with the ring at 4.15 and 7.45 ps. On the tree of commit 28d5add, with ``vbn``'s part summed
-through the ISF, it gave 7.21 and 13.42 ps, and on the tree of commit cce2bfb, before the ring's folded noise and
-``vbn``'s shared noise went in, 2.96 and 5.83 ps. At slow and fast the bench on the tree of commit 7aa6b0b, whose
-netlists and model differ from 51c80c9 only in comments, gave 6.52 and 5.50 ps in x16, and 3.39 and 2.99 ps in x8.
-The model bench at tt on the tree of commit 7c7b97f, run alone with ``signoff sim``, gave 5.72 ps in x16 (ring
-3.23, dither 4.70 ps) and 2.97 ps in x8 with its calibrated beta of 0.58 (model), and cold start in 33.6 us. Its
-figures at slow and fast, and ``doc/phase_noise.png``, come from the next CI run. The last CI run, of commit
-3dfaca5, still used the old estimate (5.31, 5.82 and 4.47 ps at tt, slow and fast). Note that the model leaves out
-the tracking loop's pull on the ring's slow wander below its bandwidth of about 250 kHz, so the ring's share is
-somewhat high.
+These are from the model bench at tt in the CI run of commit 5cd2b1c (``doc/phase_noise.png``), with its
+calibrated beta of 0.58. The worse mode, x16, totals 6.22 ps at slow (ring 2.80, dither 5.51) and 4.91 ps at
+fast (ring 2.97, dither 3.89), under the 10 ps row and the 7 ps stretch row at every corner. ``vbn`` carries 62,
+57 and 67 % of the free ring's noise at 1 MHz at tt, slow and fast.
+
+The noise bench (``benches/noise.py``, run alone with ``signoff sim``, beta 0.5 and its own codes) shows each
+step at tt, model. On the tree of commit cce2bfb, before the ring's folded noise and ``vbn``'s shared noise went
+in, it gave 2.96 ps in x8 and 5.83 ps in x16. With ``vbn``'s part summed through the ISF (commit 28d5add) it gave
+7.21 and 13.42 ps, with ``vbn``'s part from K_vbn and the single-copy bias (commit ec51449 with the model of
+51c80c9) 4.74 and 8.90 ps, and with the eight-copy bias (commit 51c80c9) 3.23 and 6.08 ps. The CI run of commit
+3dfaca5 still used the first estimate (5.31, 5.82 and 4.47 ps at tt, slow and fast). Note that the model leaves
+out the tracking loop's pull on the ring's slow wander below its bandwidth of about 300 kHz, so the ring's share
+is somewhat high.
 
 The reference line is not random jitter, so it is kept out of the row and printed beside it. A line of L dBc on
 either side of the carrier is sqrt(2 10^(L/10)) / (2 pi f_out) rms, so the ref_spur limit of -30 dBc alone is
-8.9 ps at 800 MHz. The loop bench prints the figure from its measured spur (``ref_line_ps``), and the model
+8.9 ps at 800 MHz. The loop bench prints the figure from its measured spur (``ref_line_ps``: 6.86, 5.86 and
+4.35 ps at tt, slow and fast in the CI run of commit 5cd2b1c), and the model
 and noise benches, which measure no spur, print the bound at -30 dBc (``ref_line_bound_ps``). In x8 the line
 at 100 MHz lies outside the 10 kHz to 50 MHz band, but in x16 the line, at f_ref = 25 to 50 MHz, falls inside
 it, so a measurement over that band in x16 includes it.
@@ -346,8 +347,9 @@ step's whole phase response at tt (48 pulses a period on the ring deck at 800 MH
      - 86 %
      - 56 %
 
-These are schematic figures from ``make corner`` on the tree of commit 5dd843b (1,986 s of CPU, 18 minutes with
-other runs beside it). The lock point itself lies at 0.46 to 0.49 of the range. The curve is not a dome. Just
+These are schematic figures from ``make corner`` on the tree of commit 5dd843b, with the single-copy bias
+(1,986 s of CPU, 18 minutes with other runs beside it). The eight-copy bias holds ``vbn`` at the same voltage,
+but the corner bench has not been run again with it. The lock point itself lies at 0.46 to 0.49 of the range. The curve is not a dome. Just
 late of the zero the response flattens (the bend noted above), so the corner dips to 2.5, 4.0, 6.4 and 7.4 MHz
 at 0.58 to 0.74 of the range, and it peaks early of the middle. The dip lies 35 to 67 ps a period of detuning late
 of the lock point. In lock, tracking holds the detuning to a few picoseconds, but a ring left detuned by a stuck

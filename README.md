@@ -21,7 +21,7 @@ the middle of the lock range by trimming its fine code against a TDC.
 
 ## Results
 
-The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit 3dfaca5), which
+The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit 5cd2b1c), which
 ran `signoff run signoff/jolic.toml -j 8`, as its benches printed them in their logs. Every figure is from the
 schematic: the blocks are hand-written netlists with junction areas and estimated wire loads, and nothing is
 extracted yet. Jitter, cold start, relock and the tracking bandwidth are from the phase-domain model fitted at
@@ -30,30 +30,32 @@ in `signoff/pending` with their reasons.
 
 | row | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| range_low, MHz | at most 400 | 266.2 | 191.7 | 373.5 | oscillator bench, every band at both fine ends | met |
-| range_high, MHz | at least 800 | 1202.9 | 982.4 | 1489.2 | oscillator bench | met |
-| band_overlap, % | at least 25 | 50.6 | 39.4 | 57.8 | oscillator bench | met |
-| period drift, fine steps (DR19) | | 0.012 | 0.068 | 0.003 | oscillator bench, period at 80 ns (the benches' settle) against 300 ns | |
+| range_low, MHz | at most 400 | 266.2 | 191.7 | 373.3 | oscillator bench, every band at both fine ends | met |
+| range_high, MHz | at least 800 | 1202.8 | 983.0 | 1488.0 | oscillator bench | met |
+| band_overlap, % | at least 25 | 50.6 | 39.5 | 57.8 | oscillator bench | met |
+| period drift, fine steps (DR19) | | 0.006 | 0.027 | 0.001 | oscillator bench, period at 80 ns (the benches' settle) against 300 ns | |
+| supply pushing near 800 MHz, %/V (DR43) | | -12.8 | -13.1 | -12.1 | oscillator bench, the period 50 mV below the corner's supply (datasheet, supply sensitivity) | |
 | lock_typical | 1 | 1 | | | loop bench: settling run in the model and the transistor run with a 100 ps step | met |
 | lock | 1 at every corner | 1 | 1 | 1 | loop bench, with the TDC's word in the residue's window at every locked edge | met |
-| static_phase_error, ps | at most 25 | 14.4 | 2.8 | 17.9 | loop bench, reference pin to phase 0 pin, mean of the last two locked edges before the step | met |
-| ref_spur, dBc | at most -30 | -38.4 | -35.3 | -50.6 | loop bench, the five locked periods before the step | met |
-| power, mW | at most 20 | 14.1 | (13.1) | (16.0) | loop bench, analog supply, all phases into their lane loads | met; the new bias adds about 1.3 mW until the next CI run (datasheet) |
-| model_agreement, % | at most 20 | 6.5 | 2.6 | 8.2 | loop bench, step decay on transistors against the model, each from its own level before the step | met |
-| jitter, ps (model) | at most 10 | 5.31 | 5.82 | 4.47 | model bench, worse of x8 and x16, with the ring's noise through 1 - H and vbn's noise added in power | open until the next CI run: with the new bias the model bench at tt gives 5.72 and the noise bench 6.08 (datasheet, Jitter) |
-| cold_start, us (model) | at most 40 | 36.2 | 35.8 | 33.2 | model bench, the logic in cocotb around the corner's plant | met |
-| relock, us (model) | at most 10 | 5.12 | 5.94 | 5.12 | model bench | met |
-| tracking_bandwidth, kHz (model) | at most 500 | 364 | 348 | 317 | model bench, every width in x8 and x16, the steeper side of the phase response | met |
-| injection_beta_low | at least 0.3 | 0.442 | 0.418 | 0.520 | pulse bench, smallest beta over the four width steps (mean of the two sides' slopes) | met |
-| injection_beta_high | at most 0.7 | 0.579 | 0.579 | 0.604 | pulse bench, largest beta | met |
-| trim_reach, ps | at least 156 | 568.5 | 649.4 | 463.3 | pulse bench, lock point's travel over the 32 width codes | met |
-| trim_steps | at most 2 | 1.56 | 1.19 | 1.74 | pulse bench, largest step of the trim curve against its mean | met |
+| static_phase_error, ps | at most 25 | 10.3 | 1.0 | 20.7 | loop bench, reference pin to phase 0 pin, mean of the last two locked edges before the step | met |
+| ref_spur, dBc | at most -30 | -32.3 | -33.6 | -36.2 | loop bench, the five locked periods before the step | met |
+| power, mW | at most 20 | 15.3 | (14.4) | (17.3) | loop bench, analog supply, all phases into their lane loads | met |
+| model_agreement, % | at most 20 | 7.2 | 3.3 | 8.8 | loop bench, step decay on transistors against the model, each from its own level before the step | met |
+| jitter, ps (model) | at most 10 | 5.72 | 6.22 | 4.91 | model bench, worse of x8 and x16 (x16 at every corner), random jitter only: the ring through 1 - H hold with its folded noise, vbn's part from the ring's gain against vbn | met, and the 7 ps stretch row too |
+| reference line, ps rms | printed beside jitter | 6.86 | 5.86 | 4.35 | loop bench, the measured spur as a line on both sides (in x16 it falls inside the band) | |
+| cold_start, us (model) | at most 40 | 33.6 | 35.8 | 33.6 | model bench, the logic in cocotb around the corner's plant | met |
+| relock, us (model) | at most 10 | 6.46 | 6.46 | 6.46 | model bench, lock after the whole tracking window that confirms the multiple | met |
+| tracking_bandwidth, kHz (model) | at most 500 | 369 | 343 | 281 | model bench, every width in x8 and x16, the steeper side of the phase response | met |
+| injection_beta_low | at least 0.3 | 0.442 | 0.417 | 0.509 | pulse bench, smallest beta over the four width steps (mean of the two sides' slopes) | met |
+| injection_beta_high | at most 0.7 | 0.579 | 0.579 | 0.564 | pulse bench, largest beta | met |
+| trim_reach, ps | at least 156 | 568.7 | 649.2 | 463.8 | pulse bench, lock point's travel over the 32 width codes | met |
+| trim_steps | at most 2 | 1.55 | 1.19 | 1.71 | pulse bench, largest step of the trim curve against its mean | met |
 | phase_spacing, ps | at most 8 | | | | phases bench | not built |
 | logic_bench | 0 | 0 | | | logic bench with the model's plants | met |
 | reset_unknowns | 0 | 0 | | | logic bench, Icarus reset test | met |
 | route_violations | 0 | 0 | | | flow bench, sky130hd | met |
-| setup_slack, ns | at least 0 | | 0.099 | | flow bench, 5 % derate | met |
-| hold_slack, ns | at least 0 | | | 0.092 | flow bench, 5 % derate | met |
+| setup_slack, ns | at least 0 | | 0.238 | | flow bench, 5 % derate | met |
+| hold_slack, ns | at least 0 | | | 0.103 | flow bench, 5 % derate | met |
 
 The loop on transistors is judged by the two runs that the specification allows where the whole settling run
 would take over 30 minutes a corner. The settling run is the phase-domain model fitted at the corner from the
@@ -69,22 +71,28 @@ and the model error compares the step's decay on transistors with the model's, r
 each period, each read from its own level before the step.
 
 The loop locked on transistors at all three corners, with the TDC's word in the window at all five locked edges
-of each. The TDC's stop path now carries scaled copies of the reference buffer's stages and of the phase
-buffer's output stage at their own loads, so its zero lies -1.0, -4.0 and -2.7 ps from the port-to-port zero at
-tt, slow and fast (it was -55.7 ps at slow), and the static error at slow fell from 36.3 to 2.8 ps. The locked
-stretch is not quiet: the logic's proportional path moves the fine code by a half step when the residue crosses
-a vernier step, and the sigma-delta dithers it, so phase 0 moves by up to 12 ps from one period to the next
-(`loop.settle_ps`: 9.2, 11.6 and 0.4 ps over the last two periods at tt, slow and fast), and the model, run with
-the same codes, moves the same way. At tt and fast the transistors sit 14 to 17 ps earlier than the model at the
-same codes, where at slow the two agree; this is open (design failures, loop bench). The loop bench took 2,150,
-1,933 and 2,591 s of CPU at tt, slow and fast, with a peak of 1,824 MB, and at most 43 minutes.
+of each. The TDC's stop path carries scaled copies of the reference buffer's stages and of the phase buffer's
+output stage at their own loads, so its zero lies -0.9, -4.0 and -2.8 ps from the port-to-port zero at tt, slow
+and fast. The locked stretch is not always quiet: the logic's proportional path moves the fine code by a half
+step when the residue crosses a vernier step, and the sigma-delta dithers it, so phase 0 can move by several
+picoseconds from one period to the next (`loop.settle_ps`: 0.1, 0.9 and 5.5 ps over the last two periods at tt,
+slow and fast), and the model, run with the same codes, moves the same way. The loop bench took 1,589, 1,449
+and 1,980 s of CPU at tt, slow and fast, with a peak of 1,824 MB, and at most 35 minutes.
+
+The bias is eight copies of its constant-gm core in parallel (design failures, bias). All four ring tails
+mirror `vbn`, so its noise reaches every stage at once, and at eight times the reference current it is eight
+times lower in power against the tails' current, at the same `vbn`. That costs about 1.3 mW, and with the model carrying `vbn`'s part
+and the ring's noise between pulses it took the noise bench's estimate in x16 at tt from 8.9 to 6.1 ps
+(datasheet, jitter). The control logic now locks after a relock only on a whole tracking window within
+one count, every loss spends a relock try, the band override holds its band and clearing it returns to the
+calibrated band, and a failed calibration is repeated once by itself (`doc/control_logic.rst`).
 
 Two planted faults stand in `signoff/jolic.toml`, each a patch that the sign-off applies to a copy of the
 project. In `tests/faults/residue_sign.patch` the residue reaches the tracking filter with its sign inverted, and
 the logic bench must catch it. In `tests/faults/injection_source.patch` phase 0's injection source is drawn as one
-unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit 3dfaca5
-caught both. That run took 49.6 minutes: 42.6 in the benches and 6.4 in the faults (the datasheet's budget
-table gives each bench). Every ngspice process of every bench takes one of a machine-wide set of slots, one a
+unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit 5cd2b1c
+caught both. That run took CIMIN minutes on an otherwise idle machine (the datasheet's budget table gives each
+bench). Every ngspice process of every bench takes one of a machine-wide set of slots, one a
 core, and the loop bench's runs take a freed slot first, since its chain ends CI.
 
 The phase response of one pulse (first plot below) crosses zero once a period, so the ring has one lock point.
@@ -92,7 +100,8 @@ Its slope differs on the two sides of the zero (width step 0 at tt: 0.53 when ph
 early), so beta is the mean of the two and both are printed at every corner. The trim curve (second) moves
 the lock point by 569 ps over the 32 width codes at tt, against T/8 of 156 ps, with no step over 1.74 times
 the mean at any corner. The plots, the loop bench's step response with the model beside it, and the phase
-noise are from the CI run of 3dfaca5 at tt, the phase noise still by the old estimate. `make lock` shows an injection lock on the ring deck at tt from
+noise are from the CI run of 5cd2b1c at tt. The corner
+of the injection transfer across the lock range is from `make corner` at tt (last plot). `make lock` shows an injection lock on the ring deck at tt from
 single pulses at the reference rate and writes `build/lock.png`; on commit 3dfaca5 it took 7.2 minutes (510 s of CPU) on an idle machine. The
 corner crossings are in `doc/crossings.rst`: every block works at all four (`make crossings` on commit 77be236,
 with the delay-matched sampler taps), and `make tdczero` gives the TDC's zero at the three corners and the four
@@ -133,7 +142,7 @@ Python packages, cocotb among them, are listed in `requirements.txt`.
 | `make lock` | runs an injection lock at 800 MHz at typical on transistors and writes `build/lock.png` (7.2 minutes and 510 s of CPU on commit 3dfaca5) |
 | `make test` | runs everything that CI runs: pytest, the logic's bench, the lock comparison and `signoff run` on every configuration |
 | `make osc` | runs the oscillator bench at typical and writes `doc/tuning.png` |
-| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of 3dfaca5 it took 43 minutes at fast beside the other benches and locked with 17.9 ps of static error) |
+| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of 5cd2b1c it took 35 minutes at fast beside the other benches and locked with 20.7 ps of static error) |
 | `make trim400` | the trim curve at 400 MHz at the fast corner (on commit 0aa76b7 it moved 460 ps against T/8 of 312 ps, monotonic) |
 | `make tdczero` | the TDC's zero against the port-to-port zero at the three corners and the four crossings, outside CI (on commit 40ddb4d: -7.1 to +5.2 ps; its run ends SIGNOFF FAIL: the vernier's LSB misses the design review's 10 to 15 ps at slow (15.9 ps) and fast (9.2 ps), and at fast a point past the range reads on the wrong side (design failures, TDC range at fast) |
 | `make crossings` | every block once at the four corner crossings, outside CI |
