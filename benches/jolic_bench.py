@@ -510,9 +510,9 @@ def loop_figures(trace, rises, vdd, period, plant, locked):
     prescaled = prescaled[prescaled > pins[first]]
     if len(prescaled) < 2:
         raise SimulationError(f"{len(prescaled)} prescaler edges after injection started")
-    # against the locked ring's period, from the reference: the free-running period of the calibration's
+    # against the locked ring's period, the target's: the free-running period of the calibration's
     # settled ring is that of the band scan's guess, 2 % longer at slow where the guess was 7 codes off
-    ratio = float(np.mean(np.diff(prescaled)) / (np.mean(np.diff(pins)) / N_MULT))
+    ratio = float(np.mean(np.diff(prescaled)) * F_TARGET)
     count_ok = all(count == N_MULT for count in counts) and abs(ratio - 32) < 0.5
 
     # window: at every locked edge the sampled word, held from that edge to the next, must put phase 0

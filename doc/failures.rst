@@ -733,8 +733,9 @@ loads) started from saved settled node voltages.
        static error at 1.0 ps and the model 3.3 % off, because the prescaler read 31.45 ring periods against 32.
      - The ratio was taken against the calibration's free-running period, that of the ring settled at the band
        scan's guess (fine 22, 1274.7 ps), while the locked ring runs at 1250 ps, 2 % faster.
-     - The ratio is taken against the reference pins' mean period over N, which the locked ring must follow
-       (32.07 from the same run's prescaler edges). The calibration's pulse runs still sit at the guessed
+     - The ratio is taken against the target's period, 1250 ps, which the locked ring follows (32.07 from the
+       same run's prescaler edges). A first try took the reference pins' mean spacing over N and read 40.1,
+       because the three start edges come 1.2 ns apart (CI run of commit 5cd2b1c, stopped). The calibration's pulse runs still sit at the guessed
        code, 2 % off the locked period at slow, and are left as they are.
    * - TDC transfer without the operating point
      - The TDC transfer's chip deck takes its own state from a 3 ns run started from the ring's state, whose
