@@ -133,7 +133,7 @@ Results
 -------
 
 The results table is kept in the README, with the run that made each figure. All figures are from the
-schematic or from the model fitted to it. In short, from the benches of the CI run of commit 5cd2b1c, the
+schematic or from the model fitted to it. In short, from the benches of the CI run of commit e90e1ae, the
 oscillator covers 400 to 800 MHz with margin at every corner, every width step's beta lies between 0.42 and 0.58,
 the trim moves the lock point 464 to 649 ps with no step over 1.71 times the mean, and the loop on transistors
 locked at tt, slow and fast, with the TDC's word inside the residue's window at every locked edge, 10.3, 1.0 and
@@ -190,7 +190,7 @@ supply. The codes are those nearest mid-fine at 800 and 400 MHz in the bench's o
      - 0.68
      - 0.61
 
-The pushing figures are from the oscillator bench in the CI run of commit 5cd2b1c, schematic, with the
+The pushing figures are from the oscillator bench in the CI run of commit e90e1ae, schematic, with the
 eight-copy bias (the single copy gave -12.7, -12.9 and -12.2 %/V near 800 MHz, ``signoff sim`` on commit
 dfbc9a3). A negative figure means a lower supply gives a longer period. The static shift takes
 beta 0.35, the smallest beta of the logic bench's plants, which is assumed there, not measured. The recovery
@@ -289,7 +289,7 @@ bandwidth.
      - 2.97
      - 5.72
 
-These are from the model bench at tt in the CI run of commit 5cd2b1c (``doc/phase_noise.png``), with its
+These are from the model bench at tt in the CI run of commit e90e1ae (``doc/phase_noise.png``), with its
 calibrated beta of 0.58. The worse mode, x16, totals 6.22 ps at slow (ring 2.80, dither 5.51) and 4.91 ps at
 fast (ring 2.97, dither 3.89), under the 10 ps row and the 7 ps stretch row at every corner. ``vbn`` carries 62,
 57 and 67 % of the free ring's noise at 1 MHz at tt, slow and fast.
@@ -306,7 +306,7 @@ is somewhat high.
 The reference line is not random jitter, so it is kept out of the row and printed beside it. A line of L dBc on
 either side of the carrier is sqrt(2 10^(L/10)) / (2 pi f_out) rms, so the ref_spur limit of -30 dBc alone is
 8.9 ps at 800 MHz. The loop bench prints the figure from its measured spur (``ref_line_ps``: 6.86, 5.86 and
-4.35 ps at tt, slow and fast in the CI run of commit 5cd2b1c), and the model
+4.35 ps at tt, slow and fast in the CI run of commit e90e1ae), and the model
 and noise benches, which measure no spur, print the bound at -30 dBc (``ref_line_bound_ps``). In x8 the line
 at 100 MHz lies outside the 10 kHz to 50 MHz band, but in x16 the line, at f_ref = 25 to 50 MHz, falls inside
 it, so a measurement over that band in x16 includes it.
@@ -374,7 +374,7 @@ one a core, so the benches that the sign-off runs side by side never hold more p
 A waiting run takes a freed slot sooner the longer its bench's chain: the loop bench first, whose transistor run
 ends CI, then the model bench, the flow and the oscillator's corners, then the rest.
 
-The table is the CI run of commit 3dfaca5 (``.ci/run`` on a clean clone, on an otherwise idle machine). CPU is
+The table is the CI run of commit e90e1ae (``.ci/run`` on a clean clone, on an otherwise idle machine). CPU is
 each bench's whole CPU time as its ``cpu_s`` prints it, every process included; wall is from the bench's start to
 its end, beside the other benches. The logic and flow benches print no CPU time. The peak memory of the loop and
 model benches, their largest ngspice process, was 1,823 to 1,824 MB.
@@ -388,37 +388,40 @@ model benches, their largest ngspice process, was 1,823 to 1,824 MB.
      - slow
      - fast
    * - oscillator
-     - 953 and 8.8
-     - 876 and 8.6
-     - 1,030 and 13.4
+     - 680 and 6.1
+     - 599 and 5.7
+     - 826 and 8.8
    * - pulse
-     - 475 and 24.7
-     - 408 and 10.8
-     - 497 and 7.8
+     - 343 and 19.7
+     - 302 and 6.8
+     - 424 and 5.8
    * - model
-     - 2,077 and 36.3
-     - 1,817 and 33.3
-     - 2,037 and 32.7
+     - 1,581 and 28.8
+     - 1,316 and 27.0
+     - 1,706 and 23.8
    * - loop
-     - 2,150 and 38.3
-     - 1,933 and 34.4
-     - 2,591 and 42.6
+     - 1,468 and 28.5
+     - 1,327 and 25.2
+     - 1,912 and 36.6
    * - logic, flow (once)
-     - 3.7 and 15.4 minutes
+     - 0.7 and 14.4 minutes
      -
      -
    * - faults (pulse bench at three corners and logic bench, on patched copies)
-     - 6.4 minutes
+     - 5.4 minutes
      -
      -
    * - whole run
-     - 49.6 minutes: 42.6 in the benches (16,844 s of CPU printed), 6.4 in the faults
+     - 42.7 minutes: 36.6 in the benches (12,482 s of CPU printed), 5.4 in the faults
      -
      -
 
+The CI run of commit 3dfaca5 took 49.6 minutes (42.6 in the benches, 16,844 s of CPU printed). What made the
+difference was not run down. The phases bench is not built, so its line is missing from both.
+
 The CPU of a run depends on what runs beside it. The model bench's tuning deck at tt took 31 to 35 s of CPU
-alone, 37 s with seven copies of itself beside it, and 53 to 57 s beside this run's eight processes, so the
-figures above are about 1.7 times those of the same runs alone (the model bench at tt, run alone with ``signoff sim`` on the tree of
+alone, 37 s with seven copies of itself beside it, and 53 to 57 s beside the eight processes of the CI run of 3dfaca5, so
+that run's figures were about 1.7 times those of the same runs alone (the model bench at tt, run alone with ``signoff sim`` on the tree of
 commit 263c631 before the slots went in, took 1,552 s of CPU, against 2,077 here). The CI run of commit 263c631, with the slots but without the
 order, took 52.4 minutes (45.6 in the benches), the loop bench at fast taking 31 minutes of wall to reach its transistor run, for 24 minutes of CPU.
 

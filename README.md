@@ -21,7 +21,7 @@ the middle of the lock range by trimming its fine code against a TDC.
 
 ## Results
 
-The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit 5cd2b1c), which
+The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit e90e1ae), which
 ran `signoff run signoff/jolic.toml -j 8`, as its benches printed them in their logs. Every figure is from the
 schematic: the blocks are hand-written netlists with junction areas and estimated wire loads, and nothing is
 extracted yet. Jitter, cold start, relock and the tracking bandwidth are from the phase-domain model fitted at
@@ -90,8 +90,8 @@ calibrated band, and a failed calibration is repeated once by itself (`doc/contr
 Two planted faults stand in `signoff/jolic.toml`, each a patch that the sign-off applies to a copy of the
 project. In `tests/faults/residue_sign.patch` the residue reaches the tracking filter with its sign inverted, and
 the logic bench must catch it. In `tests/faults/injection_source.patch` phase 0's injection source is drawn as one
-unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit 5cd2b1c
-caught both. That run took CIMIN minutes on an otherwise idle machine (the datasheet's budget table gives each
+unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit e90e1ae
+caught both. That run took 42.7 minutes on an otherwise idle machine (the datasheet's budget table gives each
 bench). Every ngspice process of every bench takes one of a machine-wide set of slots, one a
 core, and the loop bench's runs take a freed slot first, since its chain ends CI.
 
@@ -100,7 +100,7 @@ Its slope differs on the two sides of the zero (width step 0 at tt: 0.53 when ph
 early), so beta is the mean of the two and both are printed at every corner. The trim curve (second) moves
 the lock point by 569 ps over the 32 width codes at tt, against T/8 of 156 ps, with no step over 1.74 times
 the mean at any corner. The plots, the loop bench's step response with the model beside it, and the phase
-noise are from the CI run of 5cd2b1c at tt. The corner
+noise are from the CI run of e90e1ae at tt. The corner
 of the injection transfer across the lock range is from `make corner` at tt (last plot). `make lock` shows an injection lock on the ring deck at tt from
 single pulses at the reference rate and writes `build/lock.png`; on commit 3dfaca5 it took 7.2 minutes (510 s of CPU) on an idle machine. The
 corner crossings are in `doc/crossings.rst`: every block works at all four (`make crossings` on commit 77be236,
@@ -142,7 +142,7 @@ Python packages, cocotb among them, are listed in `requirements.txt`.
 | `make lock` | runs an injection lock at 800 MHz at typical on transistors and writes `build/lock.png` (7.2 minutes and 510 s of CPU on commit 3dfaca5) |
 | `make test` | runs everything that CI runs: pytest, the logic's bench, the lock comparison and `signoff run` on every configuration |
 | `make osc` | runs the oscillator bench at typical and writes `doc/tuning.png` |
-| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of 5cd2b1c it took 35 minutes at fast beside the other benches and locked with 20.7 ps of static error) |
+| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of e90e1ae it took 35 minutes at fast beside the other benches and locked with 20.7 ps of static error) |
 | `make trim400` | the trim curve at 400 MHz at the fast corner (on commit 0aa76b7 it moved 460 ps against T/8 of 312 ps, monotonic) |
 | `make tdczero` | the TDC's zero against the port-to-port zero at the three corners and the four crossings, outside CI (on commit 40ddb4d: -7.1 to +5.2 ps; its run ends SIGNOFF FAIL: the vernier's LSB misses the design review's 10 to 15 ps at slow (15.9 ps) and fast (9.2 ps), and at fast a point past the range reads on the wrong side (design failures, TDC range at fast) |
 | `make crossings` | every block once at the four corner crossings, outside CI |
