@@ -76,8 +76,8 @@ output stage at their own loads, so its zero lies -0.9, -4.0 and -2.8 ps from th
 and fast. The locked stretch is not always quiet: the logic's proportional path moves the fine code by a half
 step when the residue crosses a vernier step, and the sigma-delta dithers it, so phase 0 can move by several
 picoseconds from one period to the next (`loop.settle_ps`: 0.1, 0.9 and 5.5 ps over the last two periods at tt,
-slow and fast), and the model, run with the same codes, moves the same way. The loop bench took 1,589, 1,449
-and 1,980 s of CPU at tt, slow and fast, with a peak of 1,824 MB, and at most 35 minutes.
+slow and fast), and the model, run with the same codes, moves the same way. The loop bench took 1,468, 1,327
+and 1,912 s of CPU at tt, slow and fast, with a peak of 1,824 MB, and at most 37 minutes.
 
 The bias is eight copies of its constant-gm core in parallel (design failures, bias). All four ring tails
 mirror `vbn`, so its noise reaches every stage at once, and at eight times the reference current it is eight
@@ -142,7 +142,7 @@ Python packages, cocotb among them, are listed in `requirements.txt`.
 | `make lock` | runs an injection lock at 800 MHz at typical on transistors and writes `build/lock.png` (7.2 minutes and 510 s of CPU on commit 3dfaca5) |
 | `make test` | runs everything that CI runs: pytest, the logic's bench, the lock comparison and `signoff run` on every configuration |
 | `make osc` | runs the oscillator bench at typical and writes `doc/tuning.png` |
-| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of e90e1ae it took 35 minutes at fast beside the other benches and locked with 20.7 ps of static error) |
+| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of e90e1ae it took 37 minutes at fast beside the other benches and locked with 20.7 ps of static error) |
 | `make trim400` | the trim curve at 400 MHz at the fast corner (on commit 0aa76b7 it moved 460 ps against T/8 of 312 ps, monotonic) |
 | `make tdczero` | the TDC's zero against the port-to-port zero at the three corners and the four crossings, outside CI (on commit 40ddb4d: -7.1 to +5.2 ps; its run ends SIGNOFF FAIL: the vernier's LSB misses the design review's 10 to 15 ps at slow (15.9 ps) and fast (9.2 ps), and at fast a point past the range reads on the wrong side (design failures, TDC range at fast) |
 | `make crossings` | every block once at the four corner crossings, outside CI |
