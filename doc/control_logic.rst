@@ -101,7 +101,7 @@ the calibration scales both by the loop gain it measures (see Sequence). Registe
      - 0x90
    * - 3
      - lock_thr
-     - [4:0] lock threshold in vernier steps
+     - [4:0] lock threshold in vernier steps, used as 1 when written 0
      - 4
    * - 4
      - window
@@ -221,7 +221,16 @@ not lower the residue leaves the register gains as they are.
 Tracking then starts from the held code. Lock is declared after 64 consecutive cycles in the lock window and
 within lock_thr, and only once a count over the whole window has confirmed the multiple. In the full sequence that
 count is the one before injection. After a relock and in the preset start, lock waits for the first tracking window
-that matches within one count.
+that matches within one count. The settled residue dithers between -1, 0 and +1, so a lock_thr of 0 is used as one
+vernier step. At 0 itself the 64 quiet cycles never came, and a relock at fast never locked.
+
+Once locked, phase 0 must stay in the lock window. Cycles outside it count up and cycles inside count down, and
+the count reaching 16 is a loss of lock. A plain run of 16 outside cycles is not enough, because a ring that slips
+a cycle passes through the window on the way round. In the testbench's ``supply_drop_x16`` case at fast such a
+slip took about 12 reference cycles, and even the leaky count peaked at 13 to 15. The detector therefore also sums
+the sampled sector's steps into phase 0's phase since lock, in eighths of a period, and a move of six eighths
+either way is a loss by itself. The sum unwraps the phase as long as it moves less than half a period a reference
+cycle. A phase step of half a period that the pulses pull back the short way sums to zero again and keeps lock.
 
 A mode change, or a loss of lock by phase or count, turns injection off and holds the codes. A half-window count
 then repeats until it matches the multiple in force, a drift check follows, and injection and tracking resume with
@@ -661,9 +670,13 @@ without a relock are the same as in the run of ``signoff sim signoff/jolic.toml 
      - 7.6 of 14.8 ps
      - 7.4 of 14.3 ps
    * - phase step
+     - a slip, lock falls, lock again 502 cycles after the step
      - lock holds
      - lock holds
-     - lock holds
+   * - slip after a 50 mV drop in x16
+     - lock falls 11 cycles after the drop
+     - 12 cycles
+     - 18 cycles
    * - first-lock time-out
      - injection off after 4097 cycles
      - injection off after 4097 cycles
@@ -676,9 +689,10 @@ without a relock are the same as in the run of ``signoff sim signoff/jolic.toml 
 Every other case passes at every corner. Two cases fail and stay in as listed misses. The 120 MHz target of
 960 MHz lies inside the bands at every corner (the top band reaches 1213, 982 and 1512 MHz), so the sequence finds
 it and locks there. The logic has no time reference of its own to reject an output above 800 MHz. The 20 and
-200 MHz cases lie outside every band and end in cal_fail. After a step of half a period, the pulses bring phase 0
-back into the lock window within 8 to 13 cycles, before the 16 cycles that a loss of lock takes, so lock holds and
-the phase step fails at every corner. The frequency step takes the loss-of-lock path at every corner. At the fast
+200 MHz cases lie outside every band and end in cal_fail. After a step of half a period at slow and fast, the
+pulses bring phase 0 back into the lock window the short way within 8 to 13 cycles, before the outside count
+reaches 16, so lock holds and the phase step stays a listed miss there. That is the right outcome, since the clock
+never slipped. At typical the same step is pulled back the long way, a slip of a whole cycle, and lock falls. The frequency step takes the loss-of-lock path at every corner. At the fast
 corner two cases at 400 MHz needed the select step and second trim, which adds 222 cycles to their cold start.
 The slow corner's largest miss on its own plant is a tie of two residues (-1 and +1 vernier steps), which keeps
 the lower code, while the finer vernier takes the code 9.0 ps on the other side.

@@ -289,6 +289,22 @@ Blocks
      - The check before injection and the relock's tracking window both take one count either way. The relock
        took 5.96 to 7.20 us and the cold start in x8 at 100 MHz 32.3 to 36.6 us in the logic bench on commit
        0710fda.
+   * - control logic
+     - Lock stayed high while phase 0 slipped a ring cycle, in the logic bench's ``supply_drop_x16`` case at fast
+       (about 595 ps off; design review, DR44).
+     - Loss needed 16 consecutive cycles outside the lock window. The slip took phase 0 round the period in about
+       12 reference cycles and back into the window, so the run was cleared before it reached 16. A leaky count,
+       up outside and down inside, peaked at 13 to 15 there and still held lock.
+     - The outside count leaks rather than clears, and the sampled sectors are summed into phase 0's unwrapped
+       phase since lock, so a move of six eighths of a cycle either way is a loss by itself. Lock then fell 11,
+       12 and 18 cycles after the drop at tt, slow and fast, and the new ``slip_flag_x16`` case fails on the
+       previous lock detector at tt and fast.
+   * - control logic
+     - With lock_thr written 0 in x8 lock and then a change to x16 at 50 MHz, the relock never locked at slow
+       and fast in the logic bench's ``threshold_zero`` case (design review, DR45).
+     - The settled residue dithers between -1, 0 and +1, so 64 quiet cycles at a threshold of 0 never come.
+     - A threshold of 0 is used as one vernier step, as the window register is clamped. The case then relocked
+       in 6.46 us at every corner.
    * - ring core and tracking
      - In x16 from 50 MHz, a 50 mV drop of the analog supply in lock lost lock at tt and slow in the logic
        bench's ``supply_drop_x16`` case, and at fast lock stayed high while phase 0 slipped ring cycles (about
@@ -297,7 +313,8 @@ Blocks
        drifts phase 0 by 122 to 129 ps a reference period in x16. One pulse of the plant's phase response takes
        back at most beta T / 2 pi, 70 to 119 ps over the widths, so injection alone cannot hold phase 0 until
        tracking has moved the fine code.
-     - None yet. The case stays in as a listed miss. A regulated ring supply would remove most of the drift.
+     - The lock flag now falls on the slip (the row above). The recovery has no fix yet, so the case stays in as a
+       listed miss. A regulated ring supply would remove most of the drift.
 
 Benches and tools
 -----------------

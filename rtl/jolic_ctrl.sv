@@ -342,6 +342,7 @@ module jolic_ctrl #(
         .injecting  (inj_en),
         .tracking   (tracking),
         .residue    (residue),
+        .sector     (sector),
         .in_window  (in_window),
         .threshold  (threshold),
         .rail       (rail),

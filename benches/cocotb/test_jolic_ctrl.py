@@ -65,6 +65,10 @@ OVERRIDE_CYCLES = 3000
 SUPPLY_DROP = 0.05
 SUPPLY_CYCLES = 2000
 RETURN_WINDOW = 25e-12
+LOSS_COUNT = 16
+LOSS_LATENCY = 4
+LOCK_THRESHOLD = 3
+THRESHOLD_TOP = 31
 
 # Every case runs at every corner, with its start phase drawn from a seed of its own
 CASES = [
@@ -76,7 +80,7 @@ CASES = [
     "phase_step", "frequency_step", "reset_in_search", "first_lock_timeout", "trim_nearest",
     "alias_15_01", "alias_16_99", "late_reference", "late_reference_x8", "override_clear", "override_neighbour",
     "dropout_first_count",
-    "supply_drop", "supply_drop_x16",
+    "supply_drop", "supply_drop_x16", "slip_flag_x16", "threshold_zero", "threshold_top",
 ]
 
 # Cases whose bench checks the multiple whenever lock is high
@@ -470,6 +474,24 @@ async def case_relock(bench, reference_first, figures):
     await judge_relock(bench, band, 16, start, later, figures)
 
 
+async def case_threshold(bench, threshold, figures):
+    """lock_thr written in x8 lock at 100 MHz, then x16 at 50 MHz, the write first. A threshold of 0 is
+    taken as one vernier step, since the settled residue dithers by one and never gives a quiet run at 0."""
+    await cold_start(bench, 0, figures)
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    bench.write(LOCK_THRESHOLD, threshold)
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    band = bench.coarse
+    bench.write(CTRL, 0x03)
+    await bench.run(50)
+    bench.period = reference_period_ps(50e6)
+    later = bench.cycle
+    start = bench.now
+    fell = await bench.run(200, until=lambda b: not b.lock)
+    check(fell, "lock stayed high through the relock")
+    await judge_relock(bench, band, 16, start, later, figures)
+
+
 async def case_outside(bench, figures):
     """A target outside every band must end in cal_fail, and lock must never rise."""
     await bench.start()
@@ -555,6 +577,67 @@ async def case_supply_drop(bench, mode, figures):
     figures["return_us"] = back * bench.period * 1e-6
     await hold_lock(bench, HOLD_CYCLES, figures)
     figures["fine_pull"] = figures["fine"] - figures["fine_before"]
+
+
+class SlipWatch:
+    """Phase 0 against the lock window while lock is high. Two things must drop lock: a leaky count of the
+    cycles outside the window (up outside, down inside) reaching the loss count, and a slip of a whole ring
+    cycle, followed by unwrapping the error from one reference period to the next. The logic sees the TDC
+    three edges later, so lock must be low within that latency and a cycle more."""
+
+    def __init__(self):
+        self.count = 0
+        self.peak = 0
+        self.phase = 0.0
+        self.last = None
+        self.slipped = None
+
+    def update(self, bench):
+        period = bench.ring.period
+        error = wrap_error(bench)
+        if not bench.lock:
+            self.count, self.phase, self.last, self.slipped = 0, 0.0, None, None
+            return
+        if self.last is not None:
+            step = error - self.last
+            self.phase += step - period * math.floor(step / period + 0.5)
+        self.last = error
+        outside = abs(error) >= SETTLED_WINDOW * period
+        self.count = self.count + 1 if outside else max(self.count - 1, 0)
+        self.peak = max(self.peak, self.count)
+        if self.slipped is None and abs(self.phase) >= period:
+            self.slipped = bench.cycle
+        check(self.count < LOSS_COUNT + LOSS_LATENCY,
+              f"lock high at cycle {bench.cycle} with phase 0 outside the lock window for {self.count} cycles "
+              f"more than inside")
+        if self.slipped is not None:
+            check(bench.cycle < self.slipped + LOSS_LATENCY,
+                  f"lock high at cycle {bench.cycle}, {bench.cycle - self.slipped} cycles after phase 0 slipped "
+                  f"a whole ring cycle")
+
+
+async def case_slip_flag(bench, figures):
+    """The drop of supply_drop_x16, judged on the lock flag alone. Phase 0 slips ring cycles there, so
+    lock must fall, and it must never be high once phase 0 has spent the loss count more cycles
+    outside the lock window than inside."""
+    await cold_start(bench, 1, figures)
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    bench.ring.supply = -SUPPLY_DROP
+    watch = SlipWatch()
+    worst = 0.0
+    fell = None
+    for cycle in range(1, SUPPLY_CYCLES + 1):
+        await bench.step()
+        watch.update(bench)
+        worst = max(worst, abs(wrap_error(bench)))
+        if fell is None and not bench.lock:
+            fell = cycle
+    figures["worst_error_ps"] = worst * 1e12
+    figures["lock_fell_cycles"] = fell
+    figures["outside_peak"] = watch.peak
+    check(worst >= SETTLED_WINDOW * bench.ring.period,
+          f"phase 0 stayed within {worst * 1e12:.0f} ps of its zero, so the drop tests no slip")
+    check(fell is not None, f"lock held for all {SUPPLY_CYCLES} cycles with phase 0 slipping")
 
 
 async def case_trim_nearest(bench, figures):
@@ -807,7 +890,8 @@ def case_setup(name, plant):
              "late_reference": (100e6, 0), "late_reference_x8": (50e6, 1), "override_clear": (100e6, 0),
              "dropout_first_count": (100e6, 0),
              "supply_drop": (100e6, 0),
-             "supply_drop_x16": (50e6, 1)}
+             "supply_drop_x16": (50e6, 1), "slip_flag_x16": (50e6, 1),
+             "threshold_zero": (100e6, 0), "threshold_top": (100e6, 0)}
     if name in fixed:
         return fixed[name]
     if name == "override_neighbour":
@@ -870,6 +954,10 @@ async def run_case(dut, name):
             await case_late_reference(bench, name == "late_reference", figures)
         elif name.startswith("supply_drop"):
             await case_supply_drop(bench, mode, figures)
+        elif name == "slip_flag_x16":
+            await case_slip_flag(bench, figures)
+        elif name.startswith("threshold_"):
+            await case_threshold(bench, 0 if name == "threshold_zero" else THRESHOLD_TOP, figures)
         else:
             raise CaseFailure(f"no case named {name}")
         outcome["passed"] = True
