@@ -37,7 +37,7 @@ def train(gain):
 def test_ratio_of_a_train_that_pulls_harder():
     # drift over beta predicts -47.2 ps a code, and the train moved -37.8
     ratio, gain = injection_ratio(measured(), 1, train(-37.8e-12))
-    assert gain == pytest.approx(-37.8e-12)
+    assert 1e12 * gain == pytest.approx(-37.8)
     assert ratio == pytest.approx(47.2 / 37.8, rel=1e-9)
 
 

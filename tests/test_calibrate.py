@@ -19,7 +19,7 @@ def test_drift_curve_finds_the_code_and_the_gain():
     tuning = [(code, 1.25e-9 - (code - 30) * 2.5e-12) for code in (22, 30, 38)]
     centre, drift, residual = calibrate.drift_curve(tuning, 8, 800e6)
     assert centre == pytest.approx(30.0, abs=1e-6)
-    assert drift == pytest.approx(-8 * 2.5e-12, rel=1e-6)
+    assert 1e12 * drift == pytest.approx(-8 * 2.5, rel=1e-6)
     assert residual < 1e-18
 
 
@@ -49,9 +49,9 @@ def test_trim_curve_adds_the_start_delay():
                  for width in range(4)}
     timing = {code: (500e-12 + (code % 4) * 50e-12 + (code // 4) * 160e-12, 150e-12) for code in range(16)}
     curve = calibrate.trim_curve(timing, responses, PERIOD)
-    assert curve[5] - curve[1] == pytest.approx(160e-12)
+    assert 1e12 * (curve[5] - curve[1]) == pytest.approx(160.0)
     assert calibrate.monotonic(curve, PERIOD)
-    assert calibrate.reach(curve, PERIOD) == pytest.approx(3 * 160e-12 + 3 * 50e-12)
+    assert 1e12 * calibrate.reach(curve, PERIOD) == pytest.approx(3 * 160 + 3 * 50)
 
 
 def test_trim_curve_takes_start_delays_from_one_deck():
@@ -61,8 +61,8 @@ def test_trim_curve_takes_start_delays_from_one_deck():
     timing = {code: (507e-12 + (code % 4) * 50e-12 + (code // 4) * 160e-12, 150e-12) for code in range(16)}
     curve = calibrate.trim_curve(timing, responses, PERIOD)
     for code in range(4):
-        assert curve[code] == pytest.approx(responses[code].lock())
-    assert curve[9] - curve[1] == pytest.approx(320e-12)
+        assert curve[code] == pytest.approx(responses[code].lock(), rel=1e-6, abs=0)
+    assert 1e12 * (curve[9] - curve[1]) == pytest.approx(320.0)
 
 
 def test_trim_curve_needs_every_width_step_timed():

@@ -215,7 +215,7 @@ def test_model_tdc_clamps_then_wraps_as_the_netlist_does():
 def test_settled_model_dithers_between_two_half_steps():
     plant = straight_plant(31.3)
     drift_at_half = plant.drift_at(31.5)
-    assert drift_at_half == pytest.approx((plant.drift_at(31) + plant.drift_at(32)) / 2)
+    assert drift_at_half == pytest.approx((plant.drift_at(31) + plant.drift_at(32)) / 2, rel=1e-9, abs=0)
     _, codes, residues = simulate(plant, LoopFilter(kp_shift=7, ki_shift=8), 3000, ZERO + 100e-12, 32)
     settled = codes[1500:]
     assert set(settled) == {31.0, 31.5}

@@ -131,7 +131,7 @@ def test_lock_point_from_the_pulse_middle():
                         phases=[0.52, 0.60], shifts=[-40e-12, 24e-12])
     zero = 0.52 + 0.08 * 40 / 64
     assert response.zero() == pytest.approx(zero)
-    assert response.lock() == pytest.approx(480e-12 - zero * PERIOD)
+    assert 1e12 * response.lock() == pytest.approx(1e12 * (480e-12 - zero * PERIOD))
 
 
 # Zero search: probes until the rising zero has points on both sides within the fit span
@@ -196,7 +196,8 @@ def test_corner_follows_the_slope_of_a_sine_response():
     positions, betas, corners, ends = lock_range_corners(phases, shifts, period, 100e6)
 
     # D = A sin x and beta = 0.5 cos x, so beta = 0.5 sqrt(1 - (2p - 1)^2) across the range
-    assert ends == pytest.approx((-0.5 * period / (2 * np.pi), 0.5 * period / (2 * np.pi)), rel=0.01)
+    edge = 0.5e12 * period / (2 * np.pi)
+    assert 1e12 * np.array(ends) == pytest.approx([-edge, edge], rel=0.01)
     expected = 0.5 * np.sqrt(1 - (2 * positions - 1) ** 2)
     assert np.max(np.abs(betas - expected)) < 0.04
     assert betas[0] < 0.05 and betas[-1] < 0.05

@@ -150,10 +150,10 @@ def test_plant_taps_follow_the_decode(plant):
 def test_plant_pulse_pulls_toward_the_lock_point(plant):
     period = plant.injection_period
     lock = plant.lock_point(0, 8, period)
-    assert plant.pulse_shift(lock + 10e-12, 0, 8, period) == pytest.approx(-plant.beta[8] * 10e-12, rel=0.05)
-    assert plant.pulse_shift(lock - 10e-12, 0, 8, period) == pytest.approx(plant.beta[8] * 10e-12, rel=0.05)
+    assert 1e12 * plant.pulse_shift(lock + 10e-12, 0, 8, period) == pytest.approx(-plant.beta[8] * 10, rel=0.05)
+    assert 1e12 * plant.pulse_shift(lock - 10e-12, 0, 8, period) == pytest.approx(plant.beta[8] * 10, rel=0.05)
     # a higher select moves phase 0 earlier by T/8, a wider pulse later
-    assert plant.lock_point(1, 8, period) == pytest.approx(lock - period / 8)
+    assert plant.lock_point(1, 8, period) == pytest.approx(lock - period / 8, rel=1e-9, abs=0)
     assert plant.lock_point(0, 9, period) > lock
 
 
@@ -185,15 +185,17 @@ def test_plant_supply_scales_the_period(plant):
     gained = dataclasses.replace(plant, supply_drift=-1.2e-9)
     period = gained.ring_period(4, 32)
     # -1.2 ns a volt at 100 MHz is -12 %/V, so 50 mV lower is 0.6 % slower
-    assert gained.ring_period(4, 32, -0.05) == pytest.approx(period * 1.006, rel=1e-12)
-    assert gained.ring_period(4, 32, 0.05) == pytest.approx(period * 0.994, rel=1e-12)
+    assert gained.ring_period(4, 32, -0.05) == pytest.approx(period * 1.006, rel=1e-12, abs=0)
+    assert gained.ring_period(4, 32, 0.05) == pytest.approx(period * 0.994, rel=1e-12, abs=0)
     ring = Ring(gained, cycles=0.1, reached=0.1)
     reference = 8 * period
     ring.advance(4, 32, reference, True, False)
     settled = ring.error()
     ring.supply = -0.05
     ring.advance(4, 32, reference, True, False)
-    assert ring.error() - settled == pytest.approx(8 * period * 0.006, rel=1e-6)
+    # 8 periods of 0.6 % drift, less 0.6 % of the 0.1 cycle the ring began with, which the error now
+    # reads in the longer period (0.75 ps here)
+    assert 1e12 * (ring.error() - settled) == pytest.approx((8 - 0.1) * 1e12 * period * 0.006, rel=1e-6)
 
 
 def test_plant_supply_gain_read_and_written():

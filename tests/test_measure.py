@@ -67,7 +67,7 @@ def test_phase_error_sign(offset):
 def test_phase_error_wraps_into_half_period():
     ref = np.array([10e-9])
     out = 10e-9 + 0.6 * T_OUT + np.arange(-3, 3) * T_OUT
-    assert phase_error(ref, out, T_OUT)[0] == pytest.approx(-0.4 * T_OUT)
+    assert 1e12 * phase_error(ref, out, T_OUT)[0] == pytest.approx(-0.4e12 * T_OUT)
 
 
 def test_static_phase_error_needs_settled_edges():
@@ -170,7 +170,7 @@ def test_raw_reads_rc_step(rc_raws, filetype):
     data = read_raw(rc_raws[filetype][0])
     assert {"time", "v(in)", "v(out)"} <= set(data)
     t, out = data["time"], data["v(out)"]
-    assert np.all(np.diff(t) > 0) and t[-1] == pytest.approx(6e-9)
+    assert np.all(np.diff(t) > 0) and 1e12 * t[-1] == pytest.approx(6000.0)
     expected = 1 - np.exp(-(4e-9 - 1.005e-9) / 1e-9)
     assert np.interp(4e-9, t, out) == pytest.approx(expected, abs=0.005)
 

@@ -23,6 +23,16 @@ def plant_and_loop(beta=0.5, f_ref=F_REF, n_mult=8, drift=24e-12):
     return plant, LoopFilter(kp_shift=8, ki_shift=8)
 
 
+# ring rates of 1e-16/Hz at 1 MHz, white and falling as 1/f
+WHITE_RATE = noise.RingRate(1e-16, np.array([1e3, 1e11]), np.zeros(2))
+FLICKER_RATE = noise.RingRate(0.0, np.array([1e3, 1e11]), 1e-16 * 1e6 / np.array([1e3, 1e11]))
+
+
+def ring_transfer(freq, f_ref, beta, rate, aliases=noise.ALIASES):
+    """Output timing PSD of the ring's noise over the free ring's, as the estimate carries it."""
+    return noise.ring_output(freq, f_ref, beta, rate, aliases) * (2 * np.pi * freq) ** 2 / rate(freq)
+
+
 # Integration and units
 
 def test_integral_of_a_random_walk_profile():
@@ -30,7 +40,7 @@ def test_integral_of_a_random_walk_profile():
     level = 1e-12 * 1e-12 * 1e6 ** 2
     psd = level / GRID ** 2
     expected = np.sqrt(level * (1 / GRID[0] - 1 / GRID[-1]))
-    assert noise.integrate(GRID, psd) == pytest.approx(expected, rel=1e-3)
+    assert noise.integrate(GRID, psd) == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 def test_flat_phase_noise_gives_known_jitter():
@@ -38,14 +48,15 @@ def test_flat_phase_noise_gives_known_jitter():
     dbc = -110.0
     psd = 2 * 10 ** (dbc / 10) / (2 * np.pi * noise.F_OUT) ** 2
     assert noise.to_dbc(psd) == pytest.approx(dbc, abs=1e-9)
-    expected = np.sqrt(2 * 10 ** (dbc / 10) * (GRID[-1] - GRID[0])) / (2 * np.pi * noise.F_OUT)
-    assert noise.integrate(GRID, np.full_like(GRID, psd)) == pytest.approx(expected, rel=1e-4)
-    assert expected == pytest.approx(6.29e-12, rel=1e-3)
+    expected = 1e12 * np.sqrt(2 * 10 ** (dbc / 10) * (GRID[-1] - GRID[0])) / (2 * np.pi * noise.F_OUT)
+    assert 1e12 * noise.integrate(GRID, np.full_like(GRID, psd)) == pytest.approx(expected, rel=1e-4)
+    assert expected == pytest.approx(6.29, rel=1e-3)
 
 
 def test_reference_line_at_the_spur_limit():
     # two sidebands at -30 dBc are 45 mrad rms of phase, 8.9 ps at 800 MHz
-    assert noise.line_jitter(noise.SPUR_BOUND_DBC) == pytest.approx(8.9e-12, rel=2e-3)
+    assert 1e12 * noise.line_jitter(noise.SPUR_BOUND_DBC) == pytest.approx(8.9, rel=2e-3)
+    assert 1e12 * noise.line_jitter(-40.0) == pytest.approx(8.9 / np.sqrt(10), rel=2e-3)
 
 
 # Injection and loop transfers
@@ -56,8 +67,13 @@ def test_injection_transfer_at_dc_and_half_the_reference(beta):
     low, half = 1e-6 * F_REF, 0.5 * F_REF
     gains = noise.transfers(np.array([low, half]), F_REF, beta, plant, loop)
     # 1 - H hold rises as 2 pi (f/f_ref)(2 - beta)/(2 beta) from DC, the drift's period average
-    assert abs(gains["ring"][0]) == pytest.approx(2 * np.pi * 1e-6 * (2 - beta) / (2 * beta), rel=1e-4)
-    assert abs(gains["ring"][1]) == pytest.approx(np.hypot(1, 2 * beta / (np.pi * (2 - beta))), rel=1e-9)
+    near_dc, at_half = 2 * np.pi * 1e-6 * (2 - beta) / (2 * beta), np.hypot(1, 2 * beta / (np.pi * (2 - beta)))
+    assert abs(gains["ring"][0]) == pytest.approx(near_dc, rel=1e-4, abs=0)
+    assert abs(gains["ring"][1]) == pytest.approx(at_half, rel=1e-9)
+    # the estimate's own ring term, without the folded noise, is the same
+    direct = np.sqrt(ring_transfer(np.array([low, half]), F_REF, beta, WHITE_RATE, aliases=0))
+    assert direct[0] == pytest.approx(near_dc, rel=1e-4, abs=0)
+    assert direct[1] == pytest.approx(at_half, rel=1e-9)
     assert abs(gains["injected"][0]) == pytest.approx(1.0, rel=1e-6)
     # H(f_ref/2) = beta / (2 - beta), and the hold of one period is 2/pi there
     assert abs(gains["injected"][1]) == pytest.approx(beta / (2 - beta) * 2 / np.pi, rel=1e-9)
@@ -93,28 +109,31 @@ def welch(samples, rate, points=WELCH_POINTS):
     return np.fft.rfftfreq(points, 1.0 / rate), 2.0 * power / len(starts) / (rate * np.sum(window ** 2))
 
 
-@pytest.mark.parametrize("beta, expected", [(0.6, 0.058e-12), (1.0, 0.048e-12)])
+@pytest.mark.parametrize("beta, expected", [(0.6, 0.0585), (1.0, 0.0481)])
 def test_ring_output_matches_a_corrected_ring_in_time(beta, expected):
     f_ref = noise.F_OUT / RING_CYCLES
     freq, psd = welch(corrected_ring(beta), noise.F_OUT)
     inside = (freq >= 1e6) & (freq <= f_ref)
-    measured = np.sqrt(np.sum(psd[inside]) * freq[1])
-    assert measured == pytest.approx(expected, rel=0.02)
+    measured = 1e12 * np.sqrt(np.sum(psd[inside]) * freq[1])
+    assert measured == pytest.approx(expected, rel=0.01)
 
     rate = noise.RingRate(2 * RING_SIGMA ** 2 * noise.F_OUT, np.array([1e3, 1e11]), np.zeros(2))
     grid = np.linspace(1e6, f_ref, 4000)
-    estimate = noise.integrate(grid, noise.ring_output(grid, f_ref, beta, rate))
-    assert estimate == pytest.approx(measured, rel=0.1)
+    estimate = 1e12 * noise.integrate(grid, noise.ring_output(grid, f_ref, beta, rate))
+    # The estimate folds a continuous wander, and reads 2.4 % above this ring at beta 0.6 and 3.5 % at
+    # beta 1, where the exact answer for a ring sampled at its edges is 0.0481 ps. Without the folded
+    # terms it would read 16 % low at beta 1, so the tolerance stays at 5 %.
+    assert estimate == pytest.approx(measured, rel=0.05)
     # the pulses' error alone, 1 - H, gives about half, and nothing at beta = 1
     after_pulse = np.abs(1 - noise.injection_transfer(beta, f_ref, grid)) ** 2 * rate(grid) / (2 * np.pi * grid) ** 2
-    assert noise.integrate(grid, after_pulse) < 0.6 * measured
+    assert 1e12 * noise.integrate(grid, after_pulse) < 0.6 * measured
 
 
 def test_ring_rate_holds_below_and_falls_above_its_grid():
     rate = noise.RingRate(1e-6, np.array([1e4, 1e6, 5e7]), np.array([1e-2, 1e-4, 2e-6]))
-    assert rate(np.array([0.0, 1e3, -1e4])) == pytest.approx([1e-2 + 1e-6] * 3)
-    assert rate(1e5) == pytest.approx(1e-3 + 1e-6, rel=1e-9)
-    assert rate(1e9) == pytest.approx(1e-7 + 1e-6, rel=1e-9)
+    assert rate(np.array([0.0, 1e3, -1e4])) == pytest.approx([1e-2 + 1e-6] * 3, rel=1e-9, abs=0)
+    assert rate(1e5) == pytest.approx(1e-3 + 1e-6, rel=1e-9, abs=0)
+    assert rate(1e9) == pytest.approx(1e-7 + 1e-6, rel=1e-9, abs=0)
 
 
 def test_folded_ring_noise_is_finite_at_the_reference():
@@ -148,17 +167,28 @@ def test_injected_noise_follows_the_thesis_low_pass(beta):
 HOLD_DELAY_MISS = ("the hold's half-period delay puts the ring's high-pass corner at beta f_ref / (pi (2 - beta)), "
                    "below the thesis's K, so |1 - H hold|^2 sits above f^2/(f^2 + K^2) by 14 % at beta 0.6 "
                    "and 46 % at 0.8 near DC")
+FOLDED_WHITE_MISS = ("white FM noise also folds in from the multiples of the reference, |H|^2 (1 - sinc^2(f/f_ref)) "
+                     "of it, which the thesis's continuous injection does not have, and with the hold's delay the "
+                     "ring's transfer sits above f^2/(f^2 + K^2) by 6.5 % at beta 0.4, 21 % at 0.6 and 67 % at 0.8 "
+                     "near DC")
 
 
-@pytest.mark.parametrize("beta", [0.2, 0.4,
-                                  pytest.param(0.6, marks=pytest.mark.xfail(strict=True, reason=HOLD_DELAY_MISS)),
-                                  pytest.param(0.8, marks=pytest.mark.xfail(strict=True, reason=HOLD_DELAY_MISS))])
-def test_ring_noise_follows_the_thesis_high_pass(beta):
-    plant, loop = plant_and_loop(beta)
+def thesis_miss(rate, beta, reason):
+    return pytest.param(rate, beta, marks=pytest.mark.xfail(strict=True, reason=reason))
+
+
+@pytest.mark.parametrize("rate, beta", [
+    (FLICKER_RATE, 0.2), (FLICKER_RATE, 0.4),
+    thesis_miss(FLICKER_RATE, 0.6, HOLD_DELAY_MISS), thesis_miss(FLICKER_RATE, 0.8, HOLD_DELAY_MISS),
+    (WHITE_RATE, 0.2), thesis_miss(WHITE_RATE, 0.4, FOLDED_WHITE_MISS),
+    thesis_miss(WHITE_RATE, 0.6, FOLDED_WHITE_MISS), thesis_miss(WHITE_RATE, 0.8, FOLDED_WHITE_MISS),
+], ids=["flicker-0.2", "flicker-0.4", "flicker-0.6", "flicker-0.8", "white-0.2", "white-0.4", "white-0.6",
+        "white-0.8"])
+def test_ring_noise_follows_the_thesis_high_pass(rate, beta):
     freq = THESIS_SPAN * F_REF
     corner = thesis_corner(beta, F_REF)
-    gains = noise.transfers(freq, F_REF, beta, plant, loop)
-    assert np.abs(gains["ring"]) ** 2 == pytest.approx(freq ** 2 / (freq ** 2 + corner ** 2), rel=THESIS_TOLERANCE)
+    assert ring_transfer(freq, F_REF, beta, rate) == pytest.approx(freq ** 2 / (freq ** 2 + corner ** 2),
+                                                                 rel=THESIS_TOLERANCE)
 
 
 @pytest.mark.parametrize("beta", [0.3, 0.5])
@@ -195,6 +225,20 @@ def test_dither_and_tdc_in_the_loop_stop_at_low_offsets():
     assert abs(gains["dither"][0]) < 1e-3 * abs(gains["dither"][1])
     # the loop follows the TDC's error, and the output carries its period average, (2 - beta)/2 of it
     assert abs(gains["tdc"][0]) == pytest.approx((2 - 0.5) / 2, rel=1e-2)
+
+
+def test_each_source_is_its_sequence_through_its_transfer():
+    # quantisation of one TDC step and of the dither's half step, white at the reference rate
+    plant, loop = plant_and_loop()
+    path_flicker = np.full_like(GRID, 1e-30)
+    spectra = noise.mode_spectra(GRID, F_REF, 0.5, plant, loop, WHITE_RATE, 1e-26, path_flicker)
+    gains = noise.transfers(GRID, F_REF, 0.5, plant, loop)
+    sequence = 2 / F_REF
+    assert spectra["tdc"] == pytest.approx(np.abs(gains["tdc"]) ** 2 * sequence * 12.3e-12 ** 2 / 12, rel=1e-9, abs=0)
+    assert spectra["dither"] == pytest.approx(np.abs(gains["dither"]) ** 2 * sequence * 0.5 ** 2 / 12, rel=1e-9, abs=0)
+    assert spectra["injected"] == pytest.approx(np.abs(gains["injected"]) ** 2 * (sequence * 1e-26 + path_flicker),
+                                                rel=1e-9, abs=0)
+    assert spectra["ring"] == pytest.approx(noise.ring_output(GRID, F_REF, 0.5, WHITE_RATE), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("n_mult", [8, 16])
@@ -274,10 +318,15 @@ def test_widest_gap_catches_clustered_kicks():
     phases = [((kick.time - noise.KICK_START) / (PERIOD * 0.995)) % 1.0 for kick in kicks]
     assert noise.widest_gap(phases) > noise.PHASE_GAP_LIMIT
     assert noise.widest_gap([0.9, 0.1]) == pytest.approx(0.8)
+    assert noise.widest_gap([0.1, 0.9]) == pytest.approx(0.8)
+    assert noise.widest_gap([0.6, 0.0, 0.1]) == pytest.approx(0.5)
+    assert noise.widest_gap([0.3, 0.6, 0.8]) == pytest.approx(0.5)
 
 
 def test_linearity_miss_is_a_share_of_the_peak():
     assert noise.linearity_miss([1.0, 2.0, -1.0], [1.0, 2.2, -1.1], 2.0) == pytest.approx(0.1)
+    assert noise.linearity_miss([1.0, 2.0, -1.0], [1.0, 1.8, -0.9], 2.0) == pytest.approx(0.1)
+    assert noise.linearity_miss([-1.0, 2.0, 1.0], [-1.1, 2.0, 1.0], 2.0) == pytest.approx(0.05)
 
 
 def test_too_few_edges_fail():
@@ -302,8 +351,8 @@ def test_ring_rate_with_flat_isf_and_noise():
     spectra = np.tile(white + flicker_at_1k * 1e3 / frequency, (8, 1))
     rate_white, rate_flicker = noise.ring_timing_rate(isf, phases, frequency, spectra, np.array([1e5]))
     floor = white + flicker_at_1k * 1e3 / 1e10
-    assert rate_white == pytest.approx(8 * 1e6 * floor, rel=1e-9)
-    assert rate_flicker[0] == pytest.approx(8 * 1e6 * (flicker_at_1k * 1e-2 + white - floor), rel=1e-4)
+    assert rate_white == pytest.approx(8 * 1e6 * floor, rel=1e-9, abs=0)
+    assert rate_flicker[0] == pytest.approx(8 * 1e6 * (flicker_at_1k * 1e-2 + white - floor), rel=1e-4, abs=0)
 
 
 def test_odd_isf_cancels_steady_flicker():
@@ -313,7 +362,7 @@ def test_odd_isf_cancels_steady_flicker():
     spectra = np.tile(1e-23 + 1e-18 * 1e3 / frequency, (32, 1))
     rate_white, rate_flicker = noise.ring_timing_rate(isf, phases, frequency, spectra, np.array([1e5]))
     assert rate_flicker[0] < 1e-6 * rate_white
-    assert rate_white == pytest.approx(8 * 0.5e6 * spectra[:, -1].min(), rel=1e-9)
+    assert rate_white == pytest.approx(8 * 0.5e6 * spectra[:, -1].min(), rel=1e-9, abs=0)
 
 
 def test_noise_shared_through_vbn_adds_in_amplitude():
@@ -324,8 +373,8 @@ def test_noise_shared_through_vbn_adds_in_amplitude():
     grid = np.array([1e5])
     apart = noise.ring_timing_rate(isf, phases, frequency, spectra, grid)
     together = noise.shared_timing_rate(isf, phases, frequency, spectra, grid)
-    assert together[0] == pytest.approx(noise.RING_NODES * apart[0], rel=1e-9)
-    assert together[1][0] == pytest.approx(noise.RING_NODES * apart[1][0], rel=1e-9)
+    assert together[0] == pytest.approx(noise.RING_NODES * apart[0], rel=1e-9, abs=0)
+    assert together[1][0] == pytest.approx(noise.RING_NODES * apart[1][0], rel=1e-9, abs=0)
 
 
 def test_shared_white_noise_cancels_under_an_odd_isf():
@@ -353,7 +402,7 @@ def test_vbn_part_is_the_free_noise_less_the_held():
     with pytest.raises(SimulationError):
         noise.through_vbn(frequency, held, free)
     # far above the band a held run may read higher
-    assert noise.through_vbn(frequency, free, held * [[1.0, 1.2]])[:, 1] == pytest.approx([0.0, 0.0])
+    assert noise.through_vbn(frequency, free, held * [[1.0, 1.2]])[:, 1] == pytest.approx([0.0, 0.0], abs=0)
 
 
 def test_vbn_offset_sits_between_the_bias_and_its_loads(tmp_path, monkeypatch):
@@ -379,8 +428,98 @@ def test_path_timing_adds_crossings_of_one_node_in_amplitude():
               {"node": "a", "sensitivity": 1e3, "window": 20e-12, "white": 1e-22, "flicker": flicker},
               {"node": "b", "sensitivity": -2e3, "window": 10e-12, "white": 4e-22, "flicker": flicker}]
     variance, psd = noise.path_timing({"points": points, "frequency": frequency}, np.array([1e3]))
-    assert variance == pytest.approx(2 * 1e6 * 0.5e-22 * 20e-12 + 4e6 * 2e-22 * 10e-12)
-    assert psd[0] == pytest.approx((2 * 1e3 * 20e-12) ** 2 * 1e-20 + (2e3 * 10e-12) ** 2 * 1e-20)
+    assert variance == pytest.approx(2 * 1e6 * 0.5e-22 * 20e-12 + 4e6 * 2e-22 * 10e-12, rel=1e-9, abs=0)
+    assert psd[0] == pytest.approx((2 * 1e3 * 20e-12) ** 2 * 1e-20 + (2e3 * 10e-12) ** 2 * 1e-20, rel=1e-9, abs=0)
+
+
+# vbn in the whole estimate, every bench replaced by a known answer
+
+NOISE_FREQUENCY = np.logspace(3, 10, 71)
+VBN_GAIN = 2e9
+VBN_AT_1MHZ = 1e-17
+ESTIMATE_GRID = np.logspace(np.log10(noise.BAND_EDGES[0]), np.log10(noise.BAND_EDGES[1]), 3000)
+MODES = {"x8": 100e6, "x16": 50e6}
+
+
+def stubbed_estimate(monkeypatch, tmp_path, gain, vbn_noise, beta=0.5):
+    """The estimate of a ring with a flat ISF of 1 ps/fC, white noise of 1e-23 A^2/Hz into every node,
+    vbn's gain and noise as given, and a silent injected path."""
+    device = np.full((noise.SNAPSHOTS, len(NOISE_FREQUENCY)), 1e-23)
+    ring = {"isf": noise.Isf(np.array([1e3] + [0.0] * 12)), "linearity": 0.0, "period": PERIOD,
+            "levels": np.zeros((noise.SNAPSHOTS, 8)), "snapshot_phases": np.arange(noise.SNAPSHOTS) / noise.SNAPSHOTS,
+            "mean_level": 1.2, "kicks": 48, "fit_residual": 0.0}
+    path = {"points": [], "frequency": NOISE_FREQUENCY, "linearity": 0.0, "centre": 0.0, "floor": 0.0}
+    monkeypatch.setattr(noise, "design_cells", lambda corner: {})
+    monkeypatch.setattr(noise, "tuning_runs", lambda corner, cells, settings, name: [(4, 32, 1 / PERIOD)])
+    monkeypatch.setattr(noise, "settled_period", lambda corner, cells, band, fine, guess: PERIOD)
+    monkeypatch.setattr(noise, "ring_kicks", lambda corner, cells, band, fine, period: ring)
+    monkeypatch.setattr(noise, "ring_noise",
+                        lambda corner, cells, band, fine, levels: (NOISE_FREQUENCY, device, device, vbn_noise))
+    monkeypatch.setattr(noise, "vbn_gain", lambda corner, cells, band, fine, period: gain)
+    monkeypatch.setattr(noise, "injected_path", lambda corner, cells, band, fine, level: path)
+    monkeypatch.setattr(noise, "bit_true_loop", lambda *args, **kwargs: 0.0)
+    corner = Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    loop = LoopFilter(kp_shift=8, ki_shift=8)
+    return noise.estimate(corner, beta, 12.3e-12, 24e-12, loop, band=4, fine=32, loop_filters={16: loop})
+
+
+def vbn_parts(monkeypatch, tmp_path, gain, vbn_noise):
+    """Each mode's rise of the total's square (ps^2) over the estimate without vbn."""
+    quiet = stubbed_estimate(monkeypatch, tmp_path, 0.0, vbn_noise)["modes"]
+    noisy = stubbed_estimate(monkeypatch, tmp_path, gain, vbn_noise)["modes"]
+    return {mode: 1e24 * (noisy[mode]["total"] ** 2 - quiet[mode]["total"] ** 2) for mode in MODES}
+
+
+def ring_output_part(rate, f_ref, beta=0.5):
+    """Integrated output timing (ps^2) of a ring rate through the held pulses, with its aliases."""
+    h = noise.injection_transfer(beta, f_ref, ESTIMATE_GRID)
+    multiples = np.array([m for m in range(-noise.ALIASES, noise.ALIASES + 1) if m])
+    offsets = ESTIMATE_GRID[None, :] - multiples[:, None] * f_ref
+    folded = np.sum(rate(offsets) * np.sinc(offsets / f_ref) ** 2, axis=0)
+    direct = np.abs(1 - h * noise.hold(ESTIMATE_GRID, f_ref)) ** 2 * rate(ESTIMATE_GRID)
+    psd = (direct + np.abs(h) ** 2 * folded) / (2 * np.pi * ESTIMATE_GRID) ** 2
+    return 1e24 * np.trapezoid(psd, ESTIMATE_GRID)
+
+
+def test_vbn_noise_reaches_the_total_through_the_rings_transfer(monkeypatch, tmp_path):
+    # vbn's noise falls as 1/f, so its rate (K T)^2 S_vbn is A/f, held below the band as the estimate holds it
+    vbn_noise = VBN_AT_1MHZ * 1e6 / NOISE_FREQUENCY
+    level = (VBN_GAIN * PERIOD) ** 2 * VBN_AT_1MHZ * 1e6
+    parts = vbn_parts(monkeypatch, tmp_path, VBN_GAIN, vbn_noise)
+    for mode, f_ref in MODES.items():
+        expected = ring_output_part(lambda f: level / np.maximum(np.abs(f), noise.BAND_EDGES[0]), f_ref)
+        assert parts[mode] == pytest.approx(expected, rel=1e-3, abs=0), mode
+
+    doubled = vbn_parts(monkeypatch, tmp_path, 2 * VBN_GAIN, vbn_noise)
+    for mode in MODES:
+        assert doubled[mode] == pytest.approx(4 * parts[mode], rel=1e-6, abs=0), mode
+
+    result = stubbed_estimate(monkeypatch, tmp_path, VBN_GAIN, vbn_noise)
+    assert result["k_vbn"] == VBN_GAIN
+    assert result["s_vbn_1mhz"] == pytest.approx(VBN_AT_1MHZ, rel=1e-6, abs=0)
+    # the ring's own white rate is 8 nodes x (1 ps/fC)^2 x 1e-23 A^2/Hz
+    own = 8 * 1e3 ** 2 * 1e-23
+    vbn = (VBN_GAIN * PERIOD) ** 2 * VBN_AT_1MHZ
+    assert result["vbn_share_1mhz"] == pytest.approx(vbn / (own + vbn), rel=1e-6, abs=0)
+    assert result["jitter_ps"] == pytest.approx(1e12 * result["modes"]["x16"]["total"], rel=1e-12)
+
+
+WHITE_VBN_MISS = ("the estimate puts vbn's rate among the flicker terms, which fall as 1/f above the band, so white "
+                  "vbn noise loses part of what folds in from the multiples of the reference: the vbn part reads "
+                  "2.2 % low in x8 and 1.0 % low in x16 at beta 0.5")
+
+
+@pytest.mark.xfail(strict=True, reason=WHITE_VBN_MISS)
+def test_white_vbn_noise_folds_as_the_rings_own(monkeypatch, tmp_path):
+    # a white rate R folds as |H|^2 (1 - sinc^2(f/f_ref)) R, since the sinc^2 terms sum to 1
+    level = (VBN_GAIN * PERIOD) ** 2 * VBN_AT_1MHZ
+    parts = vbn_parts(monkeypatch, tmp_path, VBN_GAIN, np.full_like(NOISE_FREQUENCY, VBN_AT_1MHZ))
+    for mode, f_ref in MODES.items():
+        h = noise.injection_transfer(0.5, f_ref, ESTIMATE_GRID)
+        transfer = np.abs(1 - h * noise.hold(ESTIMATE_GRID, f_ref)) ** 2 + np.abs(h) ** 2 * (
+            1 - np.sinc(ESTIMATE_GRID / f_ref) ** 2)
+        expected = 1e24 * np.trapezoid(level * transfer / (2 * np.pi * ESTIMATE_GRID) ** 2, ESTIMATE_GRID)
+        assert parts[mode] == pytest.approx(expected, rel=2e-3, abs=0), mode
 
 
 # Netlist reading
@@ -421,10 +560,10 @@ def test_subcircuit_without_ends_fails():
 
 # Raw files of .noise runs
 
-def noise_raw(path, values, points=None):
+def noise_raw(path, values, points=None, name="onoise_spectrum"):
     lines = ["Title: * test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
              "No. Variables: 2", f"No. Points: {points or len(values)}", "Variables:",
-             "\t0\tfrequency\tfrequency grid=3", "\t1\tonoise_spectrum\tvoltage-density", "Values:"]
+             "\t0\tfrequency\tfrequency grid=3", f"\t1\t{name}\tvoltage-density", "Values:"]
     for index, value in enumerate(values):
         lines += [f" {index}\t{10.0 ** (3 + index):.6e}", f"\t{value:.6e}"]
     path.write_text("\n".join(lines) + "\n")
@@ -433,14 +572,20 @@ def noise_raw(path, values, points=None):
 def test_noise_spectra_reads_densities(tmp_path):
     noise_raw(tmp_path / "good.raw", [3e-12, 2e-12, 1e-12])
     frequency, spectra = noise.noise_spectra(tmp_path / "good.raw")
-    assert frequency == pytest.approx([1e3, 1e4, 1e5])
-    assert spectra[0] == pytest.approx([9e-24, 4e-24, 1e-24])
+    assert frequency == pytest.approx([1e3, 1e4, 1e5], rel=1e-6)
+    assert spectra[0] == pytest.approx([9e-24, 4e-24, 1e-24], rel=1e-6, abs=0)
 
 
 def test_truncated_noise_raw_fails(tmp_path):
     noise_raw(tmp_path / "short.raw", [3e-12, 2e-12], points=3)
     with pytest.raises(RawFileError):
         noise.noise_spectra(tmp_path / "short.raw")
+
+
+def test_noise_raw_without_the_output_spectrum_fails(tmp_path):
+    noise_raw(tmp_path / "input.raw", [3e-12, 2e-12, 1e-12], name="inoise_spectrum")
+    with pytest.raises(RawFileError):
+        noise.noise_spectra(tmp_path / "input.raw")
 
 
 def test_zero_noise_fails(tmp_path):

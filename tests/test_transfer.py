@@ -21,16 +21,16 @@ def vernier(errors, lsb=12e-12, zero=8e-12):
 def test_lsb_and_zero():
     errors = np.arange(24) / 24 * PERIOD - PERIOD / 2
     result = fit(errors, vernier(errors), np.zeros(24), PERIOD)
-    assert result.lsb == pytest.approx(12e-12, rel=0.05)
-    assert result.zero == pytest.approx(8e-12, abs=3e-12)
-    assert result.monotonic and result.signed
+    assert 1e12 * result.lsb == pytest.approx(12.0, rel=0.01)
+    assert 1e12 * result.zero == pytest.approx(8.0, abs=1.0)
+    assert result.monotonic and result.signed is True
 
 
 def test_late_phase_reads_full_scale_and_early_reads_zero():
     errors = np.array([-300e-12, -100e-12, -20e-12, 30e-12, 100e-12, 300e-12])
     codes = vernier(errors)
     assert codes[0] == 0 and codes[-1] == 32
-    assert fit(errors, codes, np.zeros(6), PERIOD).signed
+    assert fit(errors, codes, np.zeros(6), PERIOD).signed is True
 
 
 def test_a_code_that_falls_is_not_monotonic():
@@ -42,19 +42,21 @@ def test_a_code_that_falls_is_not_monotonic():
 def test_wrong_sign_outside_the_range_is_caught():
     errors = np.array([-300e-12, -100e-12, 0.0, 100e-12, 300e-12])
     codes = np.array([32, 8, 16, 24, 0])
-    assert not fit(errors, codes, np.zeros(5), PERIOD).signed
+    assert fit(errors, codes, np.zeros(5), PERIOD).signed is False
 
 
 def test_sign_is_not_judged_without_points_past_the_range():
     errors = np.array([-120e-12, -60e-12, 0.0, 60e-12, 120e-12])
     result = fit(errors, vernier(errors), np.zeros(5), PERIOD)
     assert result.signed is None
-    assert result.lsb == pytest.approx(12e-12, rel=0.1)
+    assert 1e12 * result.lsb == pytest.approx(12.0, rel=0.01)
 
 
 def test_too_few_points_inside_fails():
     with pytest.raises(ValueError, match="inside the vernier"):
         fit([-300e-12, 0.0, 300e-12], [0, 16, 32], [0, 0, 0], PERIOD)
+    with pytest.raises(ValueError, match="inside the vernier"):
+        fit([-300e-12, -50e-12, 50e-12, 300e-12], [0, 12, 20, 32], [0, 0, 0, 0], PERIOD)
 
 
 def test_falling_code_fails():
@@ -94,6 +96,11 @@ def test_sector_decode_as_the_logic():
 def test_ideal_sampler_reads_the_window_near_the_zero():
     errors = np.arange(24) / 24 * PERIOD - PERIOD / 2
     assert fit(errors, vernier(errors), ideal_words(errors), PERIOD).windowed
+
+
+def test_a_sampler_a_twentieth_of_a_period_late_still_reads_the_window():
+    errors = np.arange(24) / 24 * PERIOD - PERIOD / 2
+    assert fit(errors, vernier(errors), ideal_words(errors + PERIOD / 20), PERIOD).windowed
 
 
 def test_a_late_sampler_is_caught():
