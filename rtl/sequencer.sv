@@ -5,10 +5,10 @@
 // injection off. Injection then comes on, the select is moved onto the lock window, the width is
 // trimmed to the code whose residue lies nearest zero, and a step of the fine code measures the loop
 // gain that scales the tracking filter before tracking takes over. A mode change or a loss of lock
-// holds the codes and counts until the count matches again, and the first full tracking window must
-// then agree before lock. A rail, a missed first lock or 64 spent relock tries restart the searches,
-// and a failed calibration is repeated once before cal_fail. The preset bit skips the searches and
-// tracks from the preset codes.
+// holds the codes and counts over a quarter window until the count matches again, and a whole window
+// started there must agree before lock. A rail, a missed first lock or 64 spent relock tries restart
+// the searches, and a failed calibration is repeated once before cal_fail. The preset bit skips the
+// searches and tracks from the preset codes.
 module sequencer #(
     parameter int BIAS_CYCLES = 200
 ) (
@@ -137,6 +137,9 @@ module sequencer #(
     logic        relock_half;
     logic        relocking;
     logic        confirming;
+    logic        confirm_done;
+    logic        confirm_near;
+    logic        relock_missed;
     logic        mode_locked;
     logic        relock_old;
     logic        sequence_retried;
@@ -155,18 +158,24 @@ module sequencer #(
     // Count windows
     // The window register is log2 of the x8 window, and x16 halves it, so both modes expect the
     // same count. The fine count and the check before injection keep the whole window in x16, since
-    // the drift search that follows aliases beyond 1/(2N) of the target. Relock counts over half a
-    // window until the count matches the new multiple. A held ring still at the old mode's multiple
-    // reads half or twice the half target. The lengths, the targets and the neighbours of the half,
-    // old and full targets are registered, so a window or mode write takes effect a cycle later.
+    // the drift search that follows aliases beyond 1/(2N) of the target. Relock counts over a quarter
+    // window until the count matches the new multiple, which reads 16 at the reset window. A held ring
+    // still at the old mode's multiple reads half or twice that. The relock counts over half a window
+    // instead below window 7, so that the old multiple's count stays two or more away from the target,
+    // and after a whole window has missed, because a ring near 15 or 17 times the reference in x16
+    // passes every quarter count and would spend each try on a drift check, injection and a whole
+    // window. The lengths, the targets and the neighbours of the relock, old and full targets are
+    // registered, so a window or mode write takes effect a cycle later.
     logic [3:0]  window_used;
+    logic [3:0]  relock_shift;
     logic [3:0]  length_full;
     logic [3:0]  length_fine;
+    logic [3:0]  length_relock;
     logic [11:0] expected_full;
     logic [11:0] expected_fine;
-    logic [11:0] expected_half;
-    logic [12:0] half_low;
-    logic [12:0] half_high;
+    logic [11:0] expected_relock;
+    logic [12:0] relock_low;
+    logic [12:0] relock_high;
     logic [12:0] old_low;
     logic [12:0] old_high;
     logic [12:0] full_low;
@@ -182,15 +191,18 @@ module sequencer #(
         else
             window_used = window;
 
+    assign relock_shift = (window_used > 4'd6 && !relock_missed) ? 4'd4 : 4'd3;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             length_full <= 4'd4;
             length_fine <= 4'd4;
             expected_full <= 12'd4;
             expected_fine <= 12'd4;
-            expected_half <= 12'd2;
-            half_low <= 13'd1;
-            half_high <= 13'd3;
+            length_relock <= 4'd3;
+            expected_relock <= 12'd2;
+            relock_low <= 13'd1;
+            relock_high <= 13'd3;
             old_low <= 13'd0;
             old_high <= 13'd2;
             full_low <= 13'd3;
@@ -200,18 +212,19 @@ module sequencer #(
             length_fine <= window_used;
             expected_full <= 12'd1 << (window_used - 4'd2);
             expected_fine <= 12'd1 << (window_used - 4'd2 + 4'(mode));
-            expected_half <= 12'd1 << (window_used - 4'd3);
-            half_low <= (13'd1 << (window_used - 4'd3)) - 13'd1;
-            half_high <= (13'd1 << (window_used - 4'd3)) + 13'd1;
-            old_low <= (13'd1 << (window_used - (mode ? 4'd4 : 4'd2))) - 13'd1;
-            old_high <= (13'd1 << (window_used - (mode ? 4'd4 : 4'd2))) + 13'd1;
+            length_relock <= window_used - 4'(mode) - relock_shift + 4'd2;
+            expected_relock <= 12'd1 << (window_used - relock_shift);
+            relock_low <= (13'd1 << (window_used - relock_shift)) - 13'd1;
+            relock_high <= (13'd1 << (window_used - relock_shift)) + 13'd1;
+            old_low <= (13'd1 << (window_used - (mode ? relock_shift + 4'd1 : relock_shift - 4'd1))) - 13'd1;
+            old_high <= (13'd1 << (window_used - (mode ? relock_shift + 4'd1 : relock_shift - 4'd1))) + 13'd1;
             full_low <= (13'd1 << (window_used - 4'd2)) - 13'd1;
             full_high <= (13'd1 << (window_used - 4'd2)) + 13'd1;
         end
 
     assign fine_window = (state_q == FINE_COUNT) || (state_q == VERIFY);
-    assign count_length = (state_q == RELOCK) ? length_full - 4'd1 : fine_window ? length_fine : length_full;
-    assign expected = (state_q == RELOCK) ? expected_half : expected_full;
+    assign count_length = (state_q == RELOCK) ? length_relock : fine_window ? length_fine : length_full;
+    assign expected = (state_q == RELOCK) ? expected_relock : expected_full;
     assign target = fine_window ? expected_fine : expected_full;
 
     // Phase drift per cycle, unwrapped modulo eight sectors
@@ -317,8 +330,8 @@ module sequencer #(
         // We step from the code that was measured, in half codes, and take one code for every 32/3 of
         // drift in x16 (16/3 in x8). That is about what one code moves at the slow corner, where the
         // fine step is largest. At the other corners a step falls short and the next one takes the
-        // rest. A count one off its target leaves the ring within 2/32 of it, so a drift whose sign
-        // disagrees with that count's may have wrapped, and it goes to the drift search instead.
+        // rest. A count one off its target puts the ring on that side of it, so a drift whose sign
+        // disagrees with that count's has wrapped, and it goes to the drift search instead.
         drift_size = slow ? 8'(drift) : 8'(-drift);
         drift_scaled = 9'(drift_size) + 9'(drift_size >> 1) + (mode ? 9'd4 : 9'd2);
         relock_halves = mode ? 7'(drift_scaled >> 3) : 7'(drift_scaled >> 2);
@@ -364,6 +377,7 @@ module sequencer #(
         band_cal <= 5'b10000;
         kept_valid <= 1'b0;
         fine_search <= 6'd32;
+        relock_missed <= 1'b0;
     endtask
 
     // A band that failed: the next band once, then the whole sequence once more, then give up
@@ -418,6 +432,9 @@ module sequencer #(
             relock_half <= 1'b0;
             relocking <= 1'b0;
             confirming <= 1'b0;
+            confirm_done <= 1'b0;
+            confirm_near <= 1'b0;
+            relock_missed <= 1'b0;
             mode_locked <= 1'b0;
             relock_old <= 1'b0;
             sequence_retried <= 1'b0;
@@ -479,7 +496,10 @@ module sequencer #(
                 band_retry <= 1'b0;
                 relocking <= 1'b0;
                 confirming <= 1'b0;
+                confirm_done <= 1'b0;
                 frequency_checked <= 1'b0;
+                if (relock || !hold)
+                    relock_missed <= 1'b0;
                 step <= SETTLE;
                 timer <= '0;
 
@@ -506,6 +526,15 @@ module sequencer #(
                     start_search();
                 end
             end else begin
+                // Relock confirmation
+                // The whole window starts with the relock count that matched and runs through the drift
+                // check and injection, so its verdict is kept for tracking to act on.
+                if (confirming && count_done && !count_start) begin
+                    confirming <= 1'b0;
+                    confirm_done <= 1'b1;
+                    confirm_near <= full_near;
+                end
+
                 case (state_q)
                     IDLE: state_q <= BIAS;
 
@@ -537,10 +566,10 @@ module sequencer #(
                                     at_or_above <= count >= target;
                                     at_or_below <= count <= target;
                                     error_measured <= distance(count, target);
-                                    relock_near <= ({1'b0, count} == half_low) || (count == expected_half)
-                                                   || ({1'b0, count} == half_high);
-                                    relock_slow <= count < expected_half;
-                                    relock_fast <= count > expected_half;
+                                    relock_near <= ({1'b0, count} == relock_low) || (count == expected_relock)
+                                                   || ({1'b0, count} == relock_high);
+                                    relock_slow <= count < expected_relock;
+                                    relock_fast <= count > expected_relock;
                                     relock_old <= (mode != mode_locked)
                                                   && ({1'b0, count} >= old_low) && ({1'b0, count} <= old_high);
                                     step <= DECIDE;
@@ -604,26 +633,38 @@ module sequencer #(
                                     // A drift search can settle on an alias at another multiple, so the
                                     // count must agree before injection comes on. The width then goes to
                                     // its middle code, so the select centres the trim's range and the
-                                    // trim's first trial needs no settling.
+                                    // trim's first trial needs no settling. A relock skips the select
+                                    // and the trim, so it keeps the width it had.
                                     VERIFY:
                                         if (error_measured <= 13'd1) begin
                                             state_q <= INJECT;
                                             frequency_checked <= 1'b1;
-                                            width_cal <= 5'b10000;
+                                            if (!relocking)
+                                                width_cal <= 5'b10000;
                                         end else
                                             band_failed();
 
                                     // A count at the old mode's multiple means that the reference has
-                                    // not changed yet, so it spends no try.
+                                    // not changed yet, so it spends no try. The codes are held, so a
+                                    // count that missed takes the next window, already running, and a
+                                    // match starts the whole-window count and the drift measurement at
+                                    // once.
                                     RELOCK: begin
-                                        if (relock_near)
+                                        if (relock_near) begin
                                             state_q <= RELOCK_DRIFT;
-                                        else if (!relock_old && relock_tries == RELOCK_LAST) begin
+                                            step <= MEASURE;
+                                            drift <= '0;
+                                            count_start <= 1'b1;
+                                            confirming <= 1'b1;
+                                        end else if (!relock_old && relock_tries == RELOCK_LAST) begin
                                             relocking <= 1'b0;
                                             relock_tries <= '0;
                                             start_search();
-                                        end else if (!relock_old)
-                                            relock_tries <= relock_tries + 7'd1;
+                                        end else begin
+                                            step <= MEASURE;
+                                            if (!relock_old)
+                                                relock_tries <= relock_tries + 7'd1;
+                                        end
                                     end
 
                                     default: ;
@@ -674,7 +715,11 @@ module sequencer #(
                                         relock_steps <= relock_steps + 2'd1;
                                         {fine_search, relock_half} <= relock_next;
                                     end else begin
+                                        // The search moves the ring, so the whole window starts again
+                                        // with tracking, after VERIFY's own count
                                         state_q <= DRIFT;
+                                        confirming <= 1'b0;
+                                        confirm_done <= 1'b0;
                                         fine_search <= held_code;
                                         fine_step <= 3'd4;
                                         last_sign <= 2'b00;
@@ -715,10 +760,12 @@ module sequencer #(
                             gain_phase <= '0;
                             if (relocking) begin
                                 state_q <= TRACK;
-                                count_start <= 1'b1;
                                 cal_done <= 1'b1;
                                 relocking <= 1'b0;
-                                confirming <= 1'b1;
+                                if (!confirming && !confirm_done) begin
+                                    count_start <= 1'b1;
+                                    confirming <= 1'b1;
+                                end
                             end else if (pulse_override)
                                 state_q <= GAIN;
                             else
@@ -852,14 +899,15 @@ module sequencer #(
                         mode_locked <= mode;
                     end
 
-                    // Relock confirmation
-                    // A half window within one passes a ring near 15 or 17 times the reference in
-                    // x16, so after a relock lock waits for the first whole tracking window, which
-                    // must lie within one of its target. A miss spends a try and holds the codes again.
+                    // Relock verdict
+                    // The relock's count passes a ring near 15 or 17 times the reference in x16, so
+                    // lock after a relock waits for the whole window, which must lie within one of its
+                    // target. A miss spends a try and holds the codes again.
                     TRACK:
-                        if (confirming && count_done && !count_start) begin
-                            confirming <= 1'b0;
-                            if (full_near) begin
+                        if (confirm_done) begin
+                            confirm_done <= 1'b0;
+                            if (confirm_near) begin
+                                relock_missed <= 1'b0;
                                 frequency_checked <= 1'b1;
                                 mode_locked <= mode;
                                 relock_tries <= '0;
@@ -871,6 +919,8 @@ module sequencer #(
                                 gain_half <= 1'b0;
                             end else begin
                                 cal_done <= 1'b0;
+                                frequency_checked <= 1'b0;
+                                relock_missed <= 1'b1;
                                 state_q <= RELOCK;
                                 relocking <= 1'b1;
                                 relock_tries <= relock_tries + 7'd1;

@@ -20,7 +20,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 CASES_FOLDER = ROOT / "tests" / "cases"
 
 sys.path.insert(0, str(ROOT / "model"))
-from jolic import cosim  # noqa: E402
+from jolic import cosim, logic_run  # noqa: E402
 from jolic.plant import WIDTHS, ChipPlant, PlantError, Ring  # noqa: E402
 
 CASES = {
@@ -241,6 +241,46 @@ def test_plant_needs_every_width_code():
         short["injection"][name] = {key: value for key, value in short["injection"][name].items() if int(key) < 16}
         with pytest.raises(PlantError, match=f"{name} holds 16 width codes, not the {WIDTHS}"):
             ChipPlant.from_dict(short)
+
+
+# Relock figures of the model bench
+
+
+def test_relock_cases_cover_both_ends_directions_and_orders():
+    names = logic_run.case_names()
+    for group, directions in ((logic_run.RELOCK_800_CASES, ("relock", "relock_x8")),
+                              (logic_run.RELOCK_400_CASES, ("relock_400", "relock_400_x8"))):
+        expected = {f"{direction}_{order}" for direction in directions for order in ("reference_first", "write_first")}
+        assert set(group) == expected
+        assert expected <= set(names)
+    assert set(logic_run.RELOCK_CASES) == set(logic_run.RELOCK_800_CASES) | set(logic_run.RELOCK_400_CASES)
+
+
+def test_relock_figures_are_the_worst_of_each_group(monkeypatch):
+    # every case a time of its own, so a figure taken from the wrong group or the wrong end shows
+    times = {name: 3.0 + index for index, name in enumerate(logic_run.RELOCK_CASES)}
+    times[logic_run.RELOCK_800_CASES[0]] = 9.5
+
+    def run_cases(plant, folder, cases):
+        outcomes = [{"case": logic_run.COLD_START_CASE, "passed": True, "reason": "",
+                     "figures": {"cold_start_us": 33.5}}]
+        outcomes += [{"case": name, "passed": name != logic_run.RELOCK_400_CASES[0], "reason": "late",
+                      "figures": {"relock_us": times[name]}} for name in logic_run.RELOCK_CASES]
+        assert list(cases) == [logic_run.COLD_START_CASE, *logic_run.RELOCK_CASES]
+        return outcomes
+
+    monkeypatch.setattr(logic_run, "run_cases", run_cases)
+    figures = logic_run.cold_start_and_relock("plant.json", "folder")
+    assert figures["cold_start_us"] == 33.5
+    assert figures["relock_us"] == 10.0
+    assert figures["relock_800_us"] == 9.5
+    assert figures["relock_400_us"] == 10.0
+    assert figures["failed"] == [f"{logic_run.RELOCK_400_CASES[0]}: late"]
+
+    times[logic_run.RELOCK_400_CASES[-1]] = 1.0
+    figures = logic_run.cold_start_and_relock("plant.json", "folder")
+    assert figures["relock_400_us"] == 9.0
+    assert figures["relock_us"] == 9.5
 
 
 # Co-simulation wrapper

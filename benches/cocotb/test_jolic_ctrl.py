@@ -33,6 +33,7 @@ KP_RESET = 0x87
 KI_RESET = 0x88
 COARSE = 2
 DRIFT = 5
+VERIFY = 13
 TRIM = 8
 GAIN = 14
 FAIL = 15
@@ -69,7 +70,9 @@ RETURN_WINDOW = 25e-12
 # Every case runs at every corner, with its start phase drawn from a seed of its own
 CASES = [
     "cold_x8_100mhz", "cold_x8_50mhz", "cold_x16_25mhz", "cold_x16_50mhz",
-    "relock_reference_first", "relock_write_first",
+    "relock_reference_first", "relock_write_first", "relock_x8_reference_first", "relock_x8_write_first",
+    "relock_400_reference_first", "relock_400_write_first", "relock_400_x8_reference_first",
+    "relock_400_x8_write_first", "relock_drift_search_write_first",
     "band_edge_low", "band_edge_high", "band_middle",
     "weak_injection", "strong_injection",
     "outside_20mhz", "outside_120mhz", "outside_200mhz",
@@ -78,6 +81,13 @@ CASES = [
     "dropout_first_count",
     "supply_drop", "supply_drop_x16",
 ]
+
+# Relocks at the same output frequency as (reference before, mode before, reference after), each run
+# with the reference changed before and after the mode write
+RELOCKS = {"relock": (100e6, 0, 50e6), "relock_x8": (50e6, 1, 100e6),
+           "relock_400": (50e6, 0, 25e6), "relock_400_x8": (25e6, 1, 50e6),
+           "relock_drift_search": (100e6, 0, 49e6)}
+RELOCK_GAP = 50
 
 # Cases whose bench checks the multiple whenever lock is high
 WATCHED = {"alias_15_01", "alias_16_99", "late_reference", "late_reference_x8", "override_clear",
@@ -133,6 +143,7 @@ class Bench:
         self.lock_seen = False
         self.trim_codes = None
         self.trims = []
+        self.visited = set()
 
     # Decoded outputs of the last read
     def field(self, name):
@@ -231,6 +242,7 @@ class Bench:
             state = self.state
             self.status = self.field("reg_rdata")
             self.watch_trim(state)
+            self.visited.add(self.state)
         elif self.bus == self.reading:
             self.read_value = self.field("reg_rdata")
             self.reading = None
@@ -434,40 +446,60 @@ async def case_cold(bench, frequency, mode, figures, limit_us=None):
     await judge_tracking(bench, 16 if mode else 8, figures)
 
 
-async def judge_relock(bench, band, multiple, start, later, figures):
-    """From the reference change: lock again on the same band without the full sequence, within the
-    relock row, and hold it. The relock's time counts from start (ns) and later (cycle)."""
+async def judge_relock(bench, band, multiple, start, later, figures, limit_us=RELOCK_US):
+    """From the reference change: lock again on the same band without the full sequence, within
+    limit_us, and hold it. The relock's time counts from start (ns) and later (cycle)."""
     relocked = await bench.run(4000, until=lambda b: b.lock or b.state == COARSE or b.cal_fail)
     check(bench.state != COARSE and not bench.cal_fail, f"relock fell back to the full sequence at cycle {bench.cycle}")
     check(relocked, f"no lock within 4000 cycles of the change (state {bench.state})")
     figures["relock_us"] = (bench.now - start) * 1e-6
     figures["relock_cycles"] = bench.cycle - later
     check(bench.coarse == band, f"band moved from {band} to {bench.coarse} in the relock")
-    check(figures["relock_us"] <= RELOCK_US, f"relock took {figures['relock_us']:.2f} us, limit {RELOCK_US:.0f} us")
+    if limit_us is not None:
+        check(figures["relock_us"] <= limit_us, f"relock took {figures['relock_us']:.2f} us, limit {limit_us:.0f} us")
     await hold_lock(bench, HOLD_CYCLES, figures)
     await judge_tracking(bench, multiple, figures)
 
 
-async def case_relock(bench, reference_first, figures):
-    """Lock in x8 at 100 MHz, then x16 at 50 MHz: the reference and the mode write 1 us apart."""
-    await cold_start(bench, 0, figures)
+def relock_setup(name):
+    """Relock of a case name as (reference before, mode before, reference after, reference first)."""
+    for order, reference_first in (("_reference_first", True), ("_write_first", False)):
+        if name.endswith(order) and name[:-len(order)] in RELOCKS:
+            return (*RELOCKS[name[:-len(order)]], reference_first)
+    raise CaseFailure(f"no relock named {name}")
+
+
+async def case_relock(bench, name, figures):
+    """Lock, then the other mode with the reference changed RELOCK_GAP cycles before or after the mode
+    write. The output stays where it was, except in the drift search case, whose reference is 2 %
+    slower than that. The held ring then drifts by about T/3 a reference period, too far for the drift
+    check's steps, so the relock must go through the drift search and its count check, and the
+    relock row's limit does not apply."""
+    _, mode, reference, reference_first = relock_setup(name)
+    searching = name.startswith("relock_drift_search")
+    await cold_start(bench, mode, figures)
     await hold_lock(bench, HOLD_CYCLES, figures)
     band = bench.coarse
-    gap = 50
+    written = 0x02 if mode else 0x03
+    figures["relock_into"] = "x8" if mode else "x16"
     if reference_first:
-        bench.period = reference_period_ps(50e6)
-        await bench.run(gap)
-        bench.write(CTRL, 0x03)
+        bench.period = reference_period_ps(reference)
+        await bench.run(RELOCK_GAP)
+        bench.write(CTRL, written)
     else:
-        bench.write(CTRL, 0x03)
-        await bench.run(gap)
-        bench.period = reference_period_ps(50e6)
+        bench.write(CTRL, written)
+        await bench.run(RELOCK_GAP)
+        bench.period = reference_period_ps(reference)
     later = bench.cycle
     start = bench.now
 
     fell = await bench.run(200, until=lambda b: not b.lock)
     check(fell, "lock stayed high through the relock")
-    await judge_relock(bench, band, 16, start, later, figures)
+    bench.visited.clear()
+    await judge_relock(bench, band, 8 if mode else 16, start, later, figures, None if searching else RELOCK_US)
+    figures["drift_search"] = DRIFT in bench.visited
+    if searching:
+        check(figures["drift_search"] and VERIFY in bench.visited, "the relock never went through the drift search")
 
 
 async def case_outside(bench, figures):
@@ -798,7 +830,7 @@ def band_targets(plant):
 def case_setup(name, plant):
     """Reference frequency and mode of each case."""
     fixed = {"cold_x8_100mhz": (100e6, 0), "cold_x8_50mhz": (50e6, 0), "cold_x16_25mhz": (25e6, 1),
-             "cold_x16_50mhz": (50e6, 1), "relock_reference_first": (100e6, 0), "relock_write_first": (100e6, 0),
+             "cold_x16_50mhz": (50e6, 1),
              "outside_20mhz": (20e6, 0), "outside_120mhz": (120e6, 0), "outside_200mhz": (200e6, 0),
              "phase_step": (100e6, 0), "frequency_step": (100e6, 0), "reset_in_search": (100e6, 0),
              "first_lock_timeout": (100e6, 0), "trim_nearest": (TRIM_REFERENCES_MHZ[0] * 1e6, 0),
@@ -810,6 +842,8 @@ def case_setup(name, plant):
              "supply_drop_x16": (50e6, 1)}
     if name in fixed:
         return fixed[name]
+    if name.startswith("relock_"):
+        return relock_setup(name)[:2]
     if name == "override_neighbour":
         return band_targets(plant)["band_middle"] / 8, 0
     return band_targets(plant)[name] / 8, 0
@@ -857,7 +891,7 @@ async def run_case(dut, name):
             limit = COLD_START_US if name == "cold_x8_100mhz" else None
             await case_cold(bench, frequency, mode, figures, limit)
         elif name.startswith("relock_"):
-            await case_relock(bench, name == "relock_reference_first", figures)
+            await case_relock(bench, name, figures)
         elif name.startswith("band_") or name.endswith("_injection"):
             await case_cold(bench, frequency, mode, figures)
         elif name.startswith("outside_"):

@@ -16,7 +16,13 @@ TEST_MODULE = "test_jolic_ctrl"
 TOPLEVEL = "jolic_ctrl_bench"
 
 COLD_START_CASE = "cold_x8_100mhz"
-RELOCK_CASES = ("relock_reference_first", "relock_write_first")
+# Relocks at either end of the output range, into x16 and into x8, with the reference changed before and after
+# the mode write
+RELOCK_800_CASES = ("relock_reference_first", "relock_write_first", "relock_x8_reference_first",
+                    "relock_x8_write_first")
+RELOCK_400_CASES = ("relock_400_reference_first", "relock_400_write_first", "relock_400_x8_reference_first",
+                    "relock_400_x8_write_first")
+RELOCK_CASES = RELOCK_800_CASES + RELOCK_400_CASES
 
 
 class LogicRunError(RuntimeError):
@@ -113,8 +119,10 @@ def run_cases(plant_json_path, folder, cases=None, hold_slot=True):
 
 
 def cold_start_and_relock(plant_json_path, folder):
-    """Cold start in x8 at 100 MHz and the worse relock from x8 at 100 MHz to x16 at 50 MHz, in us,
-    and the reasons of the cases that failed.
+    """Cold start in x8 at 100 MHz and the worst relock, in us, and the reasons of the cases that failed.
+
+    relock_us is the worst of every relock case, relock_800_us and relock_400_us the worst at 800 and
+    400 MHz.
 
     A case records its time only once the logic has raised lock, so a figure stands only for a run
     that locked; a case that locked late keeps its time and its reason. Raises LogicRunError when
@@ -129,6 +137,8 @@ def cold_start_and_relock(plant_json_path, folder):
         raise LogicRunError("no lock time from " + ", ".join(missing) + ": " + "; ".join(failed))
     return {"cold_start_us": figures[COLD_START_CASE]["cold_start_us"],
             "relock_us": max(figures[name]["relock_us"] for name in RELOCK_CASES),
+            "relock_800_us": max(figures[name]["relock_us"] for name in RELOCK_800_CASES),
+            "relock_400_us": max(figures[name]["relock_us"] for name in RELOCK_400_CASES),
             "failed": failed}
 
 
