@@ -220,15 +220,21 @@ not lower the residue leaves the register gains as they are.
 
 Tracking then starts from the held code. Lock is declared after 64 consecutive cycles in the lock window and
 within lock_thr, and only once a count over the whole window has confirmed the multiple. In the full sequence that
-count is the one before injection. After a relock and in the preset start, lock waits for the first tracking window
-that matches within one count.
+count is the one before injection. After a relock it is the whole window that the relock starts when its count
+matches (see below), and in the preset start the first tracking window that matches within one count.
 
-A mode change, or a loss of lock by phase or count, turns injection off and holds the codes. A half-window count
-then repeats until it matches the multiple in force, a drift check follows, and injection and tracking resume with
-the gains already measured. This covers a reference that changes before or after the mode write. The drift check
-passes up to T/32 a reference period. The detuning that tracking left doubles per reference period when x8 becomes
-x16, so a held code can fail the check by several codes. On the slow corner's measured plant the held code sat
-2.8 codes from zero drift in x16, a drift of 32 where the check passes 8.
+A mode change, or a loss of lock by phase or count, turns injection off and holds the codes. A count over a
+quarter of the window then repeats until it matches the multiple in force, a drift check follows, and injection
+and tracking resume with the gains already measured. This covers a reference that changes before or after the mode
+write. At the reset window the quarter count takes 32 cycles in x16 and 64 in x8 and reads 16 in both, while a ring
+still at the old mode's multiple reads 8 when x8 becomes x16 and 32 the other way. The codes are held, so a count
+that misses is followed at once by the next window, which the counter has already started, and a reference that
+changes during a count spoils only that count. Below window 7 the relock counts over half a window instead,
+because a quarter count of the old multiple would lie within two of the target there.
+
+The drift check passes up to T/32 a reference period. The detuning that tracking left doubles per reference period
+when x8 becomes x16, so a held code can fail the check by several codes. On the slow corner's measured plant the
+held code sat 2.8 codes from zero drift in x16, a drift of 32 where the check passes 8.
 
 A drift of up to T/4 a period (64) is therefore stepped out from the code that was measured, at most three times,
 before the drift search and the count check take over. The step is the drift rounded to half codes at one code
@@ -236,30 +242,44 @@ for every 32/3 in x16, or 16/3 in x8, which is about one code's drift at the slo
 largest (0.28 %). At typical and fast a step falls short and the next one takes the rest. The first step starts
 from the held code rounded to a half code, since that is where the ring ran while the drift was measured. For
 example, a held code of 20.0 with a drift of 32 in x16 is loaded as 23.0, and a held code of 32.5 with a drift of
-16 as 34.0. The step needs an unwrapped drift. A matching count puts the ring within 2/32 of its target, so a
-drift can only have wrapped when its sign disagrees with a count that was one off, and such a drift goes to the
-drift search.
+16 as 34.0. The step needs an unwrapped drift. A count that is one off puts the ring on that side of its target, so
+a drift whose sign disagrees with such a count has wrapped, and it goes to the drift search.
 
-A half window in x16 reads 32 and passes one count either way, which is ±3.1 %, half the spacing between
-multiples. A ring held near 15 or 17 times the new reference can therefore pass it, and the drift check can't tell
-either, because the sampled phase then moves by only a few hundredths of a period a cycle. For example, a ring held
-at 640 MHz in x16 reads 30 or 31 once the reference steps from 40 to 42.6 MHz, where it runs at 15.01 times the
-reference. Lock after a relock therefore waits for the first whole tracking window, which must lie within one count
-of its 64 (±1.6 %, where 15 and 17 times the reference read 60 and 68). The window (128 cycles in x16 at the
-reset window, 256 in x8) starts with tracking and runs beside the 64-cycle lock count, so lock comes at the end of
-the window, about 64 cycles later than the lock count alone would allow in x16 and 190 in x8. A window that misses
-turns injection off again and spends a relock try.
+The quarter count in x16 passes one count either way, which is ±6.3 %, a whole spacing between multiples. A ring
+held near 15 or 17 times the new reference therefore passes it, and the drift check can't tell either, because the
+sampled phase then moves by only a few hundredths of a period a cycle. For example, a ring held at 640 MHz in x16
+reads 15 or 16 once the reference steps from 40 to 42.6 MHz, where it runs at 15.02 times the reference. Lock after
+a relock therefore waits for a whole window within one count of its 64 (±1.6 %, where 15 and 17 times the
+reference read 60 and 68). That window starts as soon as the relock count matches and runs beside the drift check,
+injection and the 64-cycle lock count, so the relock takes the longer of the two rather than their sum. Into x16
+the serial path is the longer one (33 cycles of drift check, 48 of injection and 64 of lock count, against a window
+of 128 cycles at the reset window), and into x8 the window of 256 cycles is.
 
-The relock has 64 tries. Every failed half-window count, every tracking window that misses after a relock and
-every loss of lock spends one. Only a relock whose tracking window matches, a finished calibration and a write of
-the mode or the relock bit clear them. When they run out, the whole sequence starts again from the band search, so
-a ring that keeps finding a wrong multiple ends in the searches. In the testbench's alias cases that took 4830 to
-5710 cycles from the reference step.
+For example, from x8 at 50 MHz to x16 at 25 MHz with the mode written first, the counts at the old reference read
+8 and spend no try. The reference changes 50 cycles after the write, during a count, which then matches neither
+multiple and spends a try. The next count matches about 60 cycles after the change, and lock follows about 145
+cycles later, 205 cycles (8.2 us) after the change.
 
-After a mode write the reference may change much later. A count that still reads the old mode's multiple, half the
-target when x8 becomes x16 and twice it the other way (16 and 64 at the reset window), spends no try, because it
-only says that the reference has not changed yet. The relock then waits with injection off for as long as the
-reference takes, and its time counts from the later of the write and the reference change.
+The drift check's steps move the ring while the window runs, but only toward the multiple whose drift they null,
+which is the nearest one, so a ring that ends on a wrong multiple never averages within one count of the target.
+When the drift check hands over to the drift search, the window is dropped, since the search moves the ring
+further. The count check before injection must then pass, and a new whole window starts with tracking. A window
+that misses turns injection off again and spends a relock try.
+
+After a window has missed, the relock counts over half a window (±3.1 %) until a window matches, the mode or the
+relock bit is written, or the whole sequence starts. A ring near 15 or 17 times the reference passes every
+quarter count, so each try would otherwise cost a drift check, injection and a whole window, about 170 cycles in
+x16. The half count passes such a ring only now and then.
+
+The relock has 64 tries. Every failed relock count, every whole window that misses and every loss of lock spends
+one. Only a relock whose window matches, a finished calibration and a write of the mode or the relock bit clear
+them. When they run out, the whole sequence starts again from the band search, so a ring that keeps finding a
+wrong multiple ends in the searches. In the testbench's alias cases that took 4260 to 5400 cycles from the
+reference step.
+
+After a mode write the reference may change much later. A count that still reads the old mode's multiple spends no
+try, because it only says that the reference has not changed yet. The relock then waits with injection off for as
+long as the reference takes, and its time counts from the later of the write and the reference change.
 
 The whole sequence also starts again at once on a fine code held at a rail for 256 cycles or on a first lock
 missing 4096 cycles after injection on. That time-out also raises lol, like any loss of lock.
@@ -297,10 +317,10 @@ missing 4096 cycles after injection on. That time-out also raises lol, like any 
      - fine-code step and residue sums, gains scaled
    * - 9
      - track
-     - loop filter running, lock detection, the whole-window count after a relock
+     - loop filter running, lock detection, the verdict of the relock's whole window
    * - 10, 11
      - relock, relock drift
-     - codes held, half-window counts, drift check with proportional steps
+     - codes held, quarter-window counts, the whole window started, drift check with proportional steps
    * - 12
      - preset
      - load the preset fine code and fraction
@@ -530,6 +550,17 @@ and the model's tracking bandwidth with the gains in use must lie between 100 an
    * - ``relock_reference_first``, ``relock_write_first``
      - lock in x8 at 100 MHz, then x16 at 50 MHz with the reference changed 50 cycles before or after the mode
        write. Lock again within 10 us of the later of the two, on the same band, without the full sequence
+   * - ``relock_x8_reference_first``, ``relock_x8_write_first``
+     - the same from x16 at 50 MHz to x8 at 100 MHz
+   * - ``relock_400_reference_first``, ``relock_400_write_first``
+     - the same at 400 MHz, from x8 at 50 MHz to x16 at 25 MHz
+   * - ``relock_400_x8_reference_first``, ``relock_400_x8_write_first``
+     - the same at 400 MHz, from x16 at 25 MHz to x8 at 50 MHz
+   * - ``relock_drift_search_write_first``
+     - lock in x8 at 100 MHz, then the mode write and, 50 cycles later, x16 at 49 MHz. The held ring drifts by
+       about T/3 a period, beyond the drift check's steps, so the relock must pass through the drift search and
+       its count check and lock on the same band without the full sequence. The output moves by 2 %, so the
+       relock row's limit does not apply
    * - ``band_edge_low``, ``band_edge_high``, ``band_middle``
      - x8 targets just inside the bottom of a band, just inside the top of the next band, and halfway between
        their mid-fine frequencies
@@ -581,7 +612,7 @@ The alias, late reference, override and dropout cases check the multiple at ever
 reference period over the ring's period at its codes must round to 8 or 16. A lock already high when the case
 changes the reference, the mode or the band is excused until it falls.
 
-Results on the plants of ``tests/cases/`` (model), from ``python3 benches/logic.py`` on commit d54f9c2. The rows
+Results on the plants of ``tests/cases/`` (model), from ``python3 benches/logic.py`` on commit e4ce451. The rows
 without a relock are the same as in the run of ``signoff sim signoff/jolic.toml logic`` on commit baa23b5:
 
 .. list-table::
@@ -608,30 +639,58 @@ without a relock are the same as in the run of ``signoff sim signoff/jolic.toml 
      - 52.6 us, 245 kHz
      - 58.0 us, 263 kHz
      - 51.8 us, 325 kHz
-   * - relock, reference first
-     - 5.96 us
-     - 5.96 us
-     - 5.96 us
-   * - relock, write first
-     - 6.46 us
-     - 6.46 us
-     - 6.46 us
+   * - relock at 800 MHz into x16, reference first
+     - 3.82 us
+     - 3.82 us
+     - 3.82 us
+   * - the same, write first
+     - 4.10 us
+     - 4.10 us
+     - 4.10 us
+   * - relock at 800 MHz into x8, reference first
+     - 3.37 us
+     - 3.37 us
+     - 3.37 us
+   * - the same, write first
+     - 3.51 us
+     - 3.51 us
+     - 3.51 us
+   * - relock at 400 MHz into x16, reference first
+     - 7.64 us, 160 kHz
+     - 7.64 us, 147 kHz
+     - 7.64 us, 126 kHz
+   * - the same, write first
+     - 8.20 us, 160 kHz
+     - 8.20 us, 147 kHz
+     - 8.20 us, 126 kHz
+   * - relock at 400 MHz into x8, reference first
+     - 6.74 us, 136 kHz
+     - 6.74 us, 152 kHz
+     - 6.74 us, 138 kHz
+   * - the same, write first
+     - 7.02 us, 136 kHz
+     - 7.02 us, 152 kHz
+     - 7.02 us, 138 kHz
    * - relock, mode written 50 us before the reference
-     - 7.20 us
-     - 6.38 us
-     - 6.38 us
+     - 4.40 us
+     - 3.58 us
+     - 3.58 us
    * - the same into x8 at 100 MHz
-     - 4.88 us
-     - 4.88 us
-     - 4.88 us
+     - 3.29 us
+     - 3.29 us
+     - 3.29 us
+   * - relock through the drift search, into x16 at 49 MHz
+     - 15.5 us, 370 kHz
+     - 14.8 us, 345 kHz
+     - 16.3 us, 378 kHz
    * - alias at 15.01 times, cycles to the full sequence, windows that missed, band before and after
-     - 4832, none, 8 to 6
-     - 4832, none, 4 to 3
-     - 5051, one, 14 to 12
+     - 4260, one, 8 to 6
+     - 4260, one, 4 to 3
+     - 4544, three, 14 to 12
    * - alias at 16.99 times, the same
-     - 5708, four, 8 to 9
-     - 5051, one, 4 to 5
-     - 4832, none, 14 to 15
+     - 5396, nine, 8 to 9
+     - 4544, three, 4 to 5
+     - 4260, one, 14 to 15
    * - override on a neighbour band, cycles to lock on it and back on the calibrated band
      - 1817 and 1728 (10 to 11)
      - 1728 and 1769 (5 to 6)
@@ -683,8 +742,11 @@ corner two cases at 400 MHz needed the select step and second trim, which adds 2
 The slow corner's largest miss on its own plant is a tie of two residues (-1 and +1 vernier steps), which keeps
 the lower code, while the finer vernier takes the code 9.0 ps on the other side.
 
-The relocks into x16 take about 67 cycles longer than the lock count alone would allow, for the whole tracking
-window, and every relock stays within 10 us with at least 2.8 us to spare. In the alias cases the target lay beyond
+Every relock with the output unchanged locks within 10 us, the slowest in 8.20 us (400 MHz into x16, mode written
+first). Into x16 lock comes on the lock count, about 145 cycles after the relock count matches, and into x8 at the
+end of the whole window, about 260 cycles after it. A reference that changes during a count, as in the cases with
+the mode written first, adds 14 cycles. Through the drift search the relock took 727 to 800 cycles, and it kept
+its trimmed width. In the alias cases the target lay beyond
 the held band's fine range except at 16.99 times at typical and slow, where it lay inside it. Every alias case ended
 in the full sequence, which locked on another band, and lock never rose off 16 times the reference. With the mode
 written early, the relock waited the 50 us without leaving for the full sequence and locked within 10 us of the
@@ -692,8 +754,9 @@ reference change. In the dropout case the stopped reference sent the first band 
 the second sequence locked.
 
 ``model/jolic/logic_run.py`` runs the testbench on any plant file. Its ``cold_start_and_relock`` returns the cold
-start in x8 at 100 MHz and the worse of the two relocks, in microseconds, for the model bench to print with the
-plant it has measured at its corner. Setting ``JOLIC_TRACE`` to a file name writes one line a reference cycle.
+start in x8 at 100 MHz and the worst of the eight relocks at 400 and 800 MHz (``relock_us``), with the worst at each
+end of the range beside it (``relock_800_us``, ``relock_400_us``), in microseconds, for the model bench to print
+with the plant it has measured at its corner. Setting ``JOLIC_TRACE`` to a file name writes one line a reference cycle.
 
 ``tests/faults/residue_sign.patch`` is a deliberate bug for the logic fault: it inverts the residue's sign into the
 tracking filter. On a copy of commit baa23b5 with the patch applied, 30 of the 57 case runs fail and

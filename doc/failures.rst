@@ -289,6 +289,39 @@ Blocks
      - The check before injection and the relock's tracking window both take one count either way. The relock
        took 5.96 to 7.20 us and the cold start in x8 at 100 MHz 32.3 to 36.6 us in the logic bench on commit
        0710fda.
+   * - control logic
+     - At 400 MHz the relock took 11.58 to 12.92 us at every corner, against the 10 us row, from x8 at 50 MHz to
+       x16 at 25 MHz and back with the mode written first (the logic bench's ``relock_400`` cases on the
+       sequencer of commit 6e2be99; design review, DR54).
+     - The relock's counts, drift check and injection are fixed in reference cycles, and the half-window count,
+       the drift check, injection and the whole tracking window ran one after another. The same 298 to 579
+       cycles take twice as long at 400 MHz as at 800 MHz.
+     - The relock tells the ratio from a quarter window and starts the whole window as soon as that count
+       matches, so the window runs beside the drift check, injection and the lock count. A count that misses
+       takes the next window at once. On commit e4ce451 the relock took 6.74 to 8.20 us at 400 MHz and 3.37 to
+       4.10 us at 800 MHz.
+   * - control logic
+     - With the first quarter-window relock, the alias cases took 63 windows that missed and 11,069 cycles
+       before the full sequence, against none to four windows and 4832 to 5708 cycles before.
+     - A ring at 15.01 or 16.99 times the reference passes every quarter count, so each of the 64 tries ran the
+       drift check, injection and a whole window, about 173 cycles.
+     - After a whole window has missed, the relock counts over half a window until a window matches, the mode
+       or the relock bit is written, or the full sequence starts. The alias cases then reached the full sequence
+       after 4260 to 5396 cycles, with one to nine windows that missed.
+   * - control logic
+     - A relock that went through the drift search tracked with the width at its middle code instead of the
+       trimmed one. The ``relock_drift_search_write_first`` case (x8 at 100 MHz to x16 at 49 MHz) read a
+       tracking bandwidth of 564 to 627 kHz, over the 500 kHz limit, at every corner, on the sequencer of
+       commit 6e2be99 too.
+     - The count check before injection sets the width to its middle code for the trim, but a relock goes from
+       injection straight to tracking, without the select and the trim.
+     - The count check leaves the width alone in a relock. The case then read 345 to 378 kHz.
+   * - control logic
+     - Found by reading the sequencer, and reached by no case: after a relock through the drift search, a
+       tracking window that missed went back to the relock counts with the frequency check still set, so the
+       next tracking stretch could lock on its 64-cycle count before any whole window had matched.
+     - The count check before injection sets the frequency check, and only the restart paths cleared it.
+     - A window that misses clears the frequency check.
    * - ring core and tracking
      - In x16 from 50 MHz, a 50 mV drop of the analog supply in lock lost lock at tt and slow in the logic
        bench's ``supply_drop_x16`` case, and at fast lock stayed high while phase 0 slipped ring cycles (about
