@@ -822,6 +822,9 @@ def model_rows(measured, plant, gains, corner):
     stage("cold start and relock")
     emit("cold_start_us", times["cold_start_us"])
     emit("relock_us", times["relock_us"])
+    print("# relock_us is the worst of both directions and both orders at both ends of the output range")
+    emit("relock_800_us", times["relock_800_us"])
+    emit("relock_400_us", times["relock_400_us"])
     estimate = noise.estimate(corner, plant.beta, measured.tdc.lsb, measured.drift_per_code,
                               LoopFilter(**gains), F_REF, N_MULT, measured.band, int(round(measured.fine)),
                               corner.folder / "noise")
