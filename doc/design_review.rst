@@ -76,9 +76,10 @@ today. Where that run does not exist yet, the table says so, and the open part s
    * - DR9
      - Relock keyed to the mode write failed when the reference changed before or after it.
      - major
-     - Hold the codes on the write, repeat a half-length count until it matches the new N, then check drift.
-     - ``model.relock_us`` at every corner, the worse of the two orders, and the logic bench's two relock
-       cases.
+     - Hold the codes on the write, repeat a short count until it matches the new N, then check drift. The count
+       has been a quarter window since DR54.
+     - ``model.relock_us`` at every corner, the worst of both orders and both directions at 400 and 800 MHz,
+       and the logic bench's eight relock cases.
    * - DR10
      - The phase-spacing budget did not close with 2.7 ps sigma.
      - major
@@ -294,7 +295,7 @@ circuits, the benches, the noise model and the logic.
      - major
      - Every full-window check accepts one count either side and runs beside the lock count.
      - The ``relock`` and ``cold_start`` rows (model bench, at every corner); the logic bench's
-       ``cold_x8_100mhz``, ``relock_reference_first`` and ``relock_write_first``.
+       ``cold_x8_100mhz`` and its relock cases.
    * - DR43
      - A 50 mV drop of the analog supply in lock (the loop bench's deck at tt, reference step taken out) moved
        phase 0 later by 127 ps over five reference edges, still moving. The period rose from 1252 to 1259 ps,
@@ -358,3 +359,52 @@ circuits, the benches, the noise model and the logic.
      - Both sides' slopes are measured, beta is their mean, and the bandwidth row takes the side that gives the
        higher bandwidth. The noise estimate takes the mean (datasheet, jitter).
      - The pulse bench's ``beta_wN_late`` and ``beta_wN_early`` at every corner, ``model.tracking_bw_khz``.
+   * - DR44
+     - Lock stayed high while phase 0 slipped ring cycles: in x16 at fast after a 50 mV supply drop phase 0 left
+       the lock window by 595 ps with lock held, because loss needed 16 consecutive cycles outside and a
+       slipping ring passes through the window.
+     - blocker
+     - The outside count leaks (up outside, down inside, loss at 16), and the sampled sectors are summed into
+       phase 0's unwrapped phase since lock, so a move of six eighths of a cycle is a loss by itself. A leaky
+       count alone peaked at 13 to 15 on the quick slip at fast.
+     - The logic bench's ``slip_flag_x16`` at every corner: lock must fall, and never be high once phase 0 has
+       slipped a whole cycle or spent 16 more cycles outside the window than inside (lock fell 11, 12 and 18
+       cycles after the drop at tt, slow and fast; the previous detector fails the case at tt and fast).
+       ``supply_drop_x16`` stays a listed miss for its recovery (DR52).
+   * - DR45
+     - With lock_thr written 0 in x8 lock and then a change to x16 at 50 MHz, the relock never locked at fast
+       and locked only after a whole sequence at slow, since the settled residue dithers by one step.
+     - major
+     - lock_thr is used as one vernier step when it is 0, as the window register is clamped.
+     - The logic bench's ``threshold_zero`` and ``threshold_top`` (lock_thr 0 and 31 in lock, then the relock
+       into x16) at every corner. ``threshold_zero`` fails at slow and fast on the previous detector.
+   * - DR49
+     - Tests that could not fail: ``pytest.approx`` keeps 1e-12 absolute, 1 ps on a time, so the time-domain
+       ring test passed the old 1 - H transfer and a factor of 2, several checks passed their function scaled
+       by 1.1 to 3, the thesis's high-pass test checked a transfer no figure uses, and nothing tested the vbn
+       term.
+     - major
+     - Every test compares times in ps or with abs=0. The thesis test checks ``ring_output``, the transfer that
+       the estimate takes, and a new test drives the estimate with a known K_vbn and S_vbn.
+     - The project's pytest cases. Each noise test was run once against a scratch copy with the old
+       |1 - H|\ :sup:`2` form, with a factor of 2 and without the aliases in the transfer it checks, and
+       failed. The thesis test's ring part misses at beta 0.6 and 0.8, and with white ring noise at 0.4 to
+       0.8, and those stay strict expected failures. The vbn test found white vbn noise folded in low,
+       which stands in ``signoff/pending``.
+   * - DR52
+     - In x16 a pulse holds only about 0.35 to 0.6 % of detuning, and the ring pushes 12 to 13 %/V, so a 50 mV
+       supply drop slips cycles at every corner.
+     - major, no limit
+     - None yet: a regulated ring supply or a ring with less pushing. DR44 makes the loss visible meanwhile.
+     - ``supply_drop_x16`` in the logic bench, a listed miss at every corner; ``slip_flag_x16`` judges the flag.
+   * - DR54
+     - The relock's counts were fixed in reference cycles, so at 400 MHz it took 11.58 to 12.92 us against the
+       10 us row.
+     - blocker
+     - The relock tells the new ratio from a quarter window and starts the whole-window count there, beside the
+       drift check, injection and the lock count. After a whole window has missed it counts half windows, so
+       a ring near 15 or 17 times the reference reaches the full sequence as before.
+     - ``model.relock_us``, the worst of eight relock cases (400 and 800 MHz, into x8 and into x16, the
+       reference changed before and after the write) at every corner, with ``model.relock_400_us`` and
+       ``model.relock_800_us`` beside it; the same cases in the logic bench (4.10 and 8.20 us at 800 and
+       400 MHz on the committed plants).
