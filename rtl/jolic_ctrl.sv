@@ -126,6 +126,7 @@ module jolic_ctrl #(
     logic [11:0] filter_fraction;
     logic signed [3:0] gain_adjust;
     logic       gain_half;
+    logic       gain_fallback;
 
     registers #(
         .CTRL_RESET      (CTRL_RESET),
@@ -176,7 +177,8 @@ module jolic_ctrl #(
         .tdc_code        (code),
         .fraction_used   (filter_fraction[11:4]),
         .gain_adjust     (gain_adjust),
-        .gain_half       (gain_half)
+        .gain_half       (gain_half),
+        .gain_fallback   (gain_fallback)
     );
 
     // Prescaler count
@@ -258,6 +260,7 @@ module jolic_ctrl #(
         .tracking        (tracking),
         .gain_adjust     (gain_adjust),
         .gain_half       (gain_half),
+        .gain_fallback   (gain_fallback),
         .frequency_checked (frequency_checked),
         .cal_done        (cal_done),
         .cal_fail        (cal_fail),

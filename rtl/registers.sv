@@ -53,7 +53,8 @@ module registers #(
     input  logic [5:0] tdc_code,
     input  logic [7:0] fraction_used,
     input  logic [3:0] gain_adjust,
-    input  logic       gain_half
+    input  logic       gain_half,
+    input  logic       gain_fallback
 );
 
     localparam logic [3:0] CTRL = 4'd0;
@@ -148,7 +149,7 @@ module registers #(
             KI: rdata = ki_register;
             TDC: rdata = {bubble_seen, 1'b0, tdc_code};
             FRACTION_USED: rdata = fraction_used;
-            GAIN_USED: rdata = {3'b000, gain_half, gain_adjust};
+            GAIN_USED: rdata = {2'b00, gain_fallback, gain_half, gain_adjust};
             default: rdata = 8'h00;
         endcase
 

@@ -55,6 +55,7 @@ module sequencer #(
     output logic               tracking,
     output logic signed [3:0]  gain_adjust,
     output logic               gain_half,
+    output logic               gain_fallback,
     output logic               frequency_checked,
     output logic               cal_done,
     output logic               cal_fail,
@@ -90,10 +91,11 @@ module sequencer #(
     localparam logic [7:0]  SETTLE_LAST = 8'd7;
     localparam logic [7:0]  INJECT_LAST = 8'd47;
     localparam logic [7:0]  TRIM_SETTLE_LAST = 8'd23;
-    localparam logic [7:0]  GAIN_SETTLE_LAST = 8'd39;
+    localparam logic [7:0]  GAIN_SETTLE_LAST = 8'd23;
     localparam logic [7:0]  DRIFT_LAST = 8'd31;
     localparam logic [7:0]  AVERAGE_LAST = 8'd7;
     localparam logic [7:0]  GAIN_SUM_LAST = 8'd15;
+    localparam logic [1:0]  GAIN_REPEATS = 2'd3;
     localparam logic [4:0]  DRIFT_MEASUREMENTS = 5'd24;
     localparam logic [6:0]  RELOCK_TRIES = 7'd64;
     localparam logic [6:0]  RELOCK_LAST = RELOCK_TRIES - 7'd1;
@@ -146,7 +148,16 @@ module sequencer #(
     logic signed [9:0] residue_sum;
     logic signed [3:0] sector_previous;
     logic [1:0]  gain_phase;
-    logic [5:0]  gain_centre;
+    logic        gain_up;
+    logic        gain_rail;
+    logic [5:0]  gain_away;
+    logic        gain_away_half;
+    logic [5:0]  gain_toward;
+    logic        gain_toward_half;
+    logic        gain_spoiled;
+    logic        gain_away_spoiled;
+    logic [1:0]  gain_repeats;
+    logic signed [9:0] away_sum;
     logic signed [9:0] base_sum;
     logic signed [10:0] gain_difference;
     logic        gain_update;
@@ -353,8 +364,16 @@ module sequencer #(
         gain_offset = 5'(gain_top) - 5'(GAIN_OCTAVE) + 5'sd1;
     end
 
-    // The step is centred on the held code, kept one code off either rail
-    assign gain_centre = (fine_search == 6'd0) ? 6'd1 : (fine_search == 6'd63) ? 6'd62 : fine_search;
+    // Gain step codes
+    // The held code can sit up to a whole code off zero drift, which in x16 at the slow corner is
+    // three quarters of the lock range, so the step away from zero drift can leave the lock range
+    // while the one toward it can't. The codes are registered before the step starts. On a rail
+    // there is no code beyond the held one, and the step goes inward from it alone.
+    logic [6:0] held_steps;
+    logic [6:0] step_size;
+
+    assign held_steps = {fine_search, 1'b0};
+    assign step_size = mode ? 7'd1 : 7'd2;
 
     // Band search from its first trial
     task automatic start_search();
@@ -427,6 +446,17 @@ module sequencer #(
             residue_sum <= '0;
             sector_previous <= '0;
             gain_phase <= '0;
+            gain_up <= 1'b0;
+            gain_rail <= 1'b0;
+            gain_away <= '0;
+            gain_away_half <= 1'b0;
+            gain_toward <= '0;
+            gain_toward_half <= 1'b0;
+            gain_spoiled <= 1'b0;
+            gain_away_spoiled <= 1'b0;
+            gain_repeats <= '0;
+            gain_fallback <= 1'b0;
+            away_sum <= '0;
             base_sum <= '0;
             gain_difference <= '0;
             gain_update <= 1'b0;
@@ -445,11 +475,25 @@ module sequencer #(
             band_override_previous <= band_override;
             band_register_previous <= band_register;
             gain_update <= 1'b0;
+            if (state_q != GAIN) begin
+                gain_repeats <= '0;
+                gain_rail <= (fine_search == 6'd0) || (fine_search == 6'd63);
+                if ((fine_search == 6'd0) || (fine_search != 6'd63 && slow)) begin
+                    gain_up <= 1'b1;
+                    {gain_toward, gain_toward_half} <= held_steps + step_size;
+                    {gain_away, gain_away_half} <= (fine_search == 6'd0) ? held_steps : held_steps - step_size;
+                end else begin
+                    gain_up <= 1'b0;
+                    {gain_toward, gain_toward_half} <= held_steps - step_size;
+                    {gain_away, gain_away_half} <= (fine_search == 6'd63) ? held_steps : held_steps + step_size;
+                end
+            end
             if (gain_update) begin
                 // A step that did not lower the residue leaves the register gains as they are
                 if (gain_measured <= 11'sd0) begin
                     gain_adjust <= '0;
                     gain_half <= 1'b0;
+                    gain_fallback <= 1'b1;
                 end else begin
                     gain_adjust <= 4'(gain_offset);
                     gain_half <= !gain_next_bit;
@@ -486,6 +530,7 @@ module sequencer #(
                 if (!hold || (!relock && relock_tries == RELOCK_LAST)) begin
                     gain_adjust <= '0;
                     gain_half <= 1'b0;
+                    gain_fallback <= 1'b0;
                 end
 
                 if (hold && (relock || relock_tries != RELOCK_LAST)) begin
@@ -800,13 +845,19 @@ module sequencer #(
                         endcase
 
                     // Loop gain with injection on
-                    // The filter is loaded below the held code and then above it, and the residue is
-                    // summed over 16 cycles at each end. The held code is then loaded again for
-                    // tracking.
+                    // The residue is summed over 16 cycles one step away from zero drift, at the held
+                    // code and one step toward zero drift, and the held code is then loaded again for
+                    // tracking, so no move is larger than the step. A sum that saw a cycle outside the
+                    // window or at a vernier end is spoiled. Away from zero drift another try would
+                    // only slip again, so the gain is then taken from the other two sums, with their
+                    // difference doubled. Those two are taken again when spoiled, at most three times
+                    // in all, and then the register gains are kept and flagged.
                     GAIN:
                         case (step)
-                            SETTLE:
-                                if (gain_phase == 2'd2 && timer == SETTLE_LAST) begin
+                            SETTLE: begin
+                                if (gain_phase == 2'd0)
+                                    gain_fallback <= 1'b0;
+                                if (gain_phase == 2'd3 && timer == SETTLE_LAST) begin
                                     timer <= '0;
                                     state_q <= TRACK;
                                     count_start <= 1'b1;
@@ -814,15 +865,23 @@ module sequencer #(
                                     mode_locked <= mode;
                                     relock_tries <= '0;
                                     sequence_retried <= 1'b0;
-                                end else if (gain_phase != 2'd2 && timer == GAIN_SETTLE_LAST) begin
+                                end else if (gain_phase == 2'd0 && gain_rail) begin
+                                    timer <= '0;
+                                    gain_away_spoiled <= 1'b1;
+                                    gain_phase <= 2'd1;
+                                end else if (gain_phase != 2'd3 && timer == GAIN_SETTLE_LAST) begin
                                     timer <= '0;
                                     step <= MEASURE;
                                     residue_sum <= '0;
+                                    gain_spoiled <= 1'b0;
                                 end else
                                     timer <= timer + 8'd1;
+                            end
 
                             MEASURE: begin
                                 residue_sum <= residue_sum + 10'(residue);
+                                if (!in_window || residue == 6'sd16 || residue == -6'sd16)
+                                    gain_spoiled <= 1'b1;
                                 if (timer == GAIN_SUM_LAST) begin
                                     timer <= '0;
                                     step <= DECIDE;
@@ -830,15 +889,32 @@ module sequencer #(
                                     timer <= timer + 8'd1;
                             end
 
+                            // The lower code reads the later phase, so its sum comes first
                             DECIDE: begin
                                 step <= SETTLE;
                                 if (gain_phase == 2'd0) begin
-                                    base_sum <= residue_sum;
+                                    away_sum <= residue_sum;
+                                    gain_away_spoiled <= gain_spoiled;
                                     gain_phase <= 2'd1;
-                                end else begin
-                                    gain_difference <= 11'(base_sum) - 11'(residue_sum);
-                                    gain_update <= 1'b1;
+                                end else if (gain_spoiled && gain_repeats != GAIN_REPEATS)
+                                    gain_repeats <= gain_repeats + 2'd1;
+                                else if (gain_spoiled) begin
+                                    gain_adjust <= '0;
+                                    gain_half <= 1'b0;
+                                    gain_fallback <= 1'b1;
+                                    gain_phase <= 2'd3;
+                                end else if (gain_phase == 2'd1) begin
+                                    base_sum <= residue_sum;
                                     gain_phase <= 2'd2;
+                                end else begin
+                                    if (!gain_away_spoiled)
+                                        gain_difference <= gain_up ? 11'(away_sum) - 11'(residue_sum)
+                                                                   : 11'(residue_sum) - 11'(away_sum);
+                                    else
+                                        gain_difference <= gain_up ? (11'(base_sum) - 11'(residue_sum)) <<< 1
+                                                                   : (11'(residue_sum) - 11'(base_sum)) <<< 1;
+                                    gain_update <= 1'b1;
+                                    gain_phase <= 2'd3;
                                 end
                             end
 
@@ -909,11 +985,11 @@ module sequencer #(
             load_code = preset_fine;
             load_fraction = {preset_fraction, 4'b0000};
         end else if (state_q == GAIN && gain_phase == 2'd0) begin
-            load_code = gain_centre - 6'd1;
-            load_fraction = mode ? 12'h800 : 12'd0;
-        end else if (state_q == GAIN && gain_phase == 2'd1) begin
-            load_code = mode ? gain_centre : gain_centre + 6'd1;
-            load_fraction = mode ? 12'h800 : 12'd0;
+            load_code = gain_away;
+            load_fraction = gain_away_half ? 12'h800 : 12'd0;
+        end else if (state_q == GAIN && gain_phase == 2'd2) begin
+            load_code = gain_toward;
+            load_fraction = gain_toward_half ? 12'h800 : 12'd0;
         end
         run = (state_q == TRACK);
         tracking = (state_q == TRACK);

@@ -31,6 +31,7 @@ STATUS = 5
 GAIN_USED = 15
 KP_RESET = 0x87
 KI_RESET = 0x88
+GAIN_FALLBACK = 0x20
 COARSE = 2
 DRIFT = 5
 TRIM = 8
@@ -69,6 +70,7 @@ RETURN_WINDOW = 25e-12
 # Every case runs at every corner, with its start phase drawn from a seed of its own
 CASES = [
     "cold_x8_100mhz", "cold_x8_50mhz", "cold_x16_25mhz", "cold_x16_50mhz",
+    "cold_x8_51mhz", "cold_x8_99mhz", "cold_x16_26mhz", "cold_x16_49mhz",
     "relock_reference_first", "relock_write_first",
     "band_edge_low", "band_edge_high", "band_middle",
     "weak_injection", "strong_injection",
@@ -77,6 +79,7 @@ CASES = [
     "alias_15_01", "alias_16_99", "late_reference", "late_reference_x8", "override_clear", "override_neighbour",
     "dropout_first_count",
     "supply_drop", "supply_drop_x16",
+    "gain_fallback",
 ]
 
 # Cases whose bench checks the multiple whenever lock is high
@@ -432,6 +435,8 @@ async def case_cold(bench, frequency, mode, figures, limit_us=None):
     await cold_start(bench, mode, figures, limit_us)
     await hold_lock(bench, HOLD_CYCLES, figures)
     await judge_tracking(bench, 16 if mode else 8, figures)
+    check(not figures["gain_register"] & GAIN_FALLBACK,
+          f"the gain step fell back to the register gains (gain in use 0x{figures['gain_register']:02x})")
 
 
 async def judge_relock(bench, band, multiple, start, later, figures):
@@ -622,6 +627,40 @@ async def case_first_lock_timeout(bench, figures):
         figures["lol_after_timeout"] = bench.lol
 
 
+class GlitchingRing(Ring):
+    """A ring whose TDC reads an empty vernier whenever glitch is set."""
+
+    glitch = False
+
+    def measure(self):
+        therm, taps = super().measure()
+        return (0, taps) if self.glitch else (therm, taps)
+
+
+class GlitchingBench(Bench):
+    """A bench whose vernier reads empty once every eight cycles while the sequencer is in its gain step."""
+
+    def __init__(self, dut, plant, frequency, seed):
+        super().__init__(dut, plant, frequency, seed)
+        self.ring = GlitchingRing(plant, cycles=self.ring.cycles, reached=0.0)
+
+    async def step(self):
+        self.ring.glitch = self.state == GAIN and self.cycle % 8 == 0
+        await super().step()
+
+
+async def case_gain_fallback(bench, figures):
+    """x8 at 100 MHz with every sum of the gain step spoiled by an empty vernier. The gain step must give
+    up after its repeats with the fallback flag set and the register gains in use, and the loop must
+    still lock and track."""
+    await cold_start(bench, 0, figures)
+    await hold_lock(bench, HOLD_CYCLES, figures)
+    await judge_tracking(bench, 8, figures)
+    register = figures["gain_register"]
+    check(register & GAIN_FALLBACK, f"gain in use 0x{register:02x} without the fallback flag")
+    check(register & 0x1f == 0, f"gain in use 0x{register:02x}, not the register gains")
+
+
 class WatchedBench(Bench):
     """A bench that checks the multiple whenever lock is high and counts the band searches and the
     times injection comes on. A case that changes the reference, the mode or the band in lock excuses
@@ -798,7 +837,8 @@ def band_targets(plant):
 def case_setup(name, plant):
     """Reference frequency and mode of each case."""
     fixed = {"cold_x8_100mhz": (100e6, 0), "cold_x8_50mhz": (50e6, 0), "cold_x16_25mhz": (25e6, 1),
-             "cold_x16_50mhz": (50e6, 1), "relock_reference_first": (100e6, 0), "relock_write_first": (100e6, 0),
+             "cold_x16_50mhz": (50e6, 1), "cold_x8_51mhz": (51e6, 0), "cold_x8_99mhz": (99e6, 0),
+             "cold_x16_26mhz": (26e6, 1), "cold_x16_49mhz": (49e6, 1), "relock_reference_first": (100e6, 0), "relock_write_first": (100e6, 0),
              "outside_20mhz": (20e6, 0), "outside_120mhz": (120e6, 0), "outside_200mhz": (200e6, 0),
              "phase_step": (100e6, 0), "frequency_step": (100e6, 0), "reset_in_search": (100e6, 0),
              "first_lock_timeout": (100e6, 0), "trim_nearest": (TRIM_REFERENCES_MHZ[0] * 1e6, 0),
@@ -807,7 +847,8 @@ def case_setup(name, plant):
              "late_reference": (100e6, 0), "late_reference_x8": (50e6, 1), "override_clear": (100e6, 0),
              "dropout_first_count": (100e6, 0),
              "supply_drop": (100e6, 0),
-             "supply_drop_x16": (50e6, 1)}
+             "supply_drop_x16": (50e6, 1),
+             "gain_fallback": (100e6, 0)}
     if name in fixed:
         return fixed[name]
     if name == "override_neighbour":
@@ -830,7 +871,8 @@ def with_beta(plant, beta):
 SINGLE_CASES = {"phase_step": case_phase_step, "frequency_step": case_frequency_step,
                 "reset_in_search": case_reset_in_search, "first_lock_timeout": case_first_lock_timeout,
                 "trim_nearest": case_trim_nearest, "override_clear": case_override_clear,
-                "override_neighbour": case_override_neighbour, "dropout_first_count": case_dropout}
+                "override_neighbour": case_override_neighbour, "dropout_first_count": case_dropout,
+                "gain_fallback": case_gain_fallback}
 
 
 async def run_case(dut, name):
@@ -848,6 +890,8 @@ async def run_case(dut, name):
     seed = zlib.crc32(f"{plant.corner}:{name}".encode())
     if name in WATCHED:
         bench = WatchedBench(dut, plant, frequency, seed, 16 if mode else 8)
+    elif name == "gain_fallback":
+        bench = GlitchingBench(dut, plant, frequency, seed)
     else:
         bench = Bench(dut, plant, frequency, seed)
     figures = {"f_ref_mhz": bench.frequency / 1e6, "mode": "x16" if mode else "x8"}
