@@ -95,6 +95,7 @@ module sequencer #(
     localparam logic [7:0]  DRIFT_LAST = 8'd31;
     localparam logic [7:0]  AVERAGE_LAST = 8'd7;
     localparam logic [7:0]  GAIN_SUM_LAST = 8'd15;
+    localparam logic [7:0]  GAIN_WATCH_FIRST = 8'd7;
     localparam logic [1:0]  GAIN_REPEATS = 2'd3;
     localparam logic [4:0]  DRIFT_MEASUREMENTS = 5'd24;
     localparam logic [6:0]  RELOCK_TRIES = 7'd64;
@@ -150,15 +151,10 @@ module sequencer #(
     logic [1:0]  gain_phase;
     logic        gain_up;
     logic        gain_rail;
-    logic [5:0]  gain_away;
-    logic        gain_away_half;
-    logic [5:0]  gain_toward;
-    logic        gain_toward_half;
     logic        gain_spoiled;
     logic        gain_away_spoiled;
     logic [1:0]  gain_repeats;
     logic signed [9:0] away_sum;
-    logic signed [9:0] base_sum;
     logic signed [10:0] gain_difference;
     logic        gain_update;
     logic        enable_previous;
@@ -367,13 +363,20 @@ module sequencer #(
     // Gain step codes
     // The held code can sit up to a whole code off zero drift, which in x16 at the slow corner is
     // three quarters of the lock range, so the step away from zero drift can leave the lock range
-    // while the one toward it can't. The codes are registered before the step starts. On a rail
-    // there is no code beyond the held one, and the step goes inward from it alone.
-    logic [6:0] held_steps;
-    logic [6:0] step_size;
+    // while the one toward it can't. On a rail there is no code beyond the held one, and the step
+    // goes inward from it alone. The residue is summed with the sign of the step toward zero drift,
+    // so the away sum less the toward sum is the lower code's less the higher code's either way.
+    logic       gain_higher;
+    logic [5:0] gain_fine;
+    logic       gain_fine_half;
+    logic signed [5:0] gain_residue;
+    logic       gain_clean;
 
-    assign held_steps = {fine_search, 1'b0};
-    assign step_size = mode ? 7'd1 : 7'd2;
+    assign gain_higher = (gain_phase == 2'd2) ? gain_up : !gain_up;
+    assign {gain_fine, gain_fine_half} = gain_higher ? {fine_search, 1'b0} + (mode ? 7'd1 : 7'd2)
+                                                     : {fine_search, 1'b0} - (mode ? 7'd1 : 7'd2);
+    assign gain_residue = gain_up ? residue : -residue;
+    assign gain_clean = in_window && residue != 6'sd16 && residue != -6'sd16;
 
     // Band search from its first trial
     task automatic start_search();
@@ -448,16 +451,11 @@ module sequencer #(
             gain_phase <= '0;
             gain_up <= 1'b0;
             gain_rail <= 1'b0;
-            gain_away <= '0;
-            gain_away_half <= 1'b0;
-            gain_toward <= '0;
-            gain_toward_half <= 1'b0;
             gain_spoiled <= 1'b0;
             gain_away_spoiled <= 1'b0;
             gain_repeats <= '0;
             gain_fallback <= 1'b0;
             away_sum <= '0;
-            base_sum <= '0;
             gain_difference <= '0;
             gain_update <= 1'b0;
             gain_adjust <= '0;
@@ -478,15 +476,7 @@ module sequencer #(
             if (state_q != GAIN) begin
                 gain_repeats <= '0;
                 gain_rail <= (fine_search == 6'd0) || (fine_search == 6'd63);
-                if ((fine_search == 6'd0) || (fine_search != 6'd63 && slow)) begin
-                    gain_up <= 1'b1;
-                    {gain_toward, gain_toward_half} <= held_steps + step_size;
-                    {gain_away, gain_away_half} <= (fine_search == 6'd0) ? held_steps : held_steps - step_size;
-                end else begin
-                    gain_up <= 1'b0;
-                    {gain_toward, gain_toward_half} <= held_steps - step_size;
-                    {gain_away, gain_away_half} <= (fine_search == 6'd63) ? held_steps : held_steps + step_size;
-                end
+                gain_up <= (fine_search == 6'd0) || (fine_search != 6'd63 && slow);
             end
             if (gain_update) begin
                 // A step that did not lower the residue leaves the register gains as they are
@@ -873,14 +863,21 @@ module sequencer #(
                                     timer <= '0;
                                     step <= MEASURE;
                                     residue_sum <= '0;
-                                    gain_spoiled <= 1'b0;
                                 end else
                                     timer <= timer + 8'd1;
+
+                                // A code beyond the lock range slips once every few tens of cycles, which
+                                // can fall between the 16 cycles of a sum, so the watch also covers the
+                                // last 16 cycles of settling.
+                                if (timer == GAIN_WATCH_FIRST)
+                                    gain_spoiled <= 1'b0;
+                                else if (timer > GAIN_WATCH_FIRST && !gain_clean)
+                                    gain_spoiled <= 1'b1;
                             end
 
                             MEASURE: begin
-                                residue_sum <= residue_sum + 10'(residue);
-                                if (!in_window || residue == 6'sd16 || residue == -6'sd16)
+                                residue_sum <= residue_sum + 10'(gain_residue);
+                                if (!gain_clean)
                                     gain_spoiled <= 1'b1;
                                 if (timer == GAIN_SUM_LAST) begin
                                     timer <= '0;
@@ -889,7 +886,6 @@ module sequencer #(
                                     timer <= timer + 8'd1;
                             end
 
-                            // The lower code reads the later phase, so its sum comes first
                             DECIDE: begin
                                 step <= SETTLE;
                                 if (gain_phase == 2'd0) begin
@@ -904,15 +900,11 @@ module sequencer #(
                                     gain_fallback <= 1'b1;
                                     gain_phase <= 2'd3;
                                 end else if (gain_phase == 2'd1) begin
-                                    base_sum <= residue_sum;
+                                    if (gain_away_spoiled)
+                                        away_sum <= residue_sum;
                                     gain_phase <= 2'd2;
                                 end else begin
-                                    if (!gain_away_spoiled)
-                                        gain_difference <= gain_up ? 11'(away_sum) - 11'(residue_sum)
-                                                                   : 11'(residue_sum) - 11'(away_sum);
-                                    else
-                                        gain_difference <= gain_up ? (11'(base_sum) - 11'(residue_sum)) <<< 1
-                                                                   : (11'(residue_sum) - 11'(base_sum)) <<< 1;
+                                    gain_difference <= (11'(away_sum) - 11'(residue_sum)) <<< gain_away_spoiled;
                                     gain_update <= 1'b1;
                                     gain_phase <= 2'd3;
                                 end
@@ -984,12 +976,9 @@ module sequencer #(
         else if (state_q == PRESET) begin
             load_code = preset_fine;
             load_fraction = {preset_fraction, 4'b0000};
-        end else if (state_q == GAIN && gain_phase == 2'd0) begin
-            load_code = gain_away;
-            load_fraction = gain_away_half ? 12'h800 : 12'd0;
-        end else if (state_q == GAIN && gain_phase == 2'd2) begin
-            load_code = gain_toward;
-            load_fraction = gain_toward_half ? 12'h800 : 12'd0;
+        end else if (state_q == GAIN && ((gain_phase == 2'd0 && !gain_rail) || gain_phase == 2'd2)) begin
+            load_code = gain_fine;
+            load_fraction = gain_fine_half ? 12'h800 : 12'd0;
         end
         run = (state_q == TRACK);
         tracking = (state_q == TRACK);
