@@ -150,7 +150,8 @@ the calibration scales both by the loop gain it measures (see Sequence). Registe
      - 
    * - 15
      - gain in use
-     - [4] both mantissas raised by half, [3:0] octaves added to both shifts, signed (read only)
+     - [5] the gain step fell back to the register gains, [4] both mantissas raised by half, [3:0] octaves
+       added to both shifts, signed (read only)
      - 
 
 The reset values are parameters of ``jolic_ctrl``, so a testbench can start the logic from other values without a
@@ -207,16 +208,36 @@ settled residue uneven. Across a start delay step they reached 36 ps against a m
 ``trim_nearest`` case at typical (see the results under Tests).
 
 The tracking gains must follow the loop gain from fine code to residue. That gain carries the fine step, the
-vernier step and beta, and beta alone spans 0.3 to 0.7 over the width codes. After the trim
-the filter is loaded one code below the held code and then one code above it (half a code each way in x16), and
-the residue is summed over 16 cycles at each end after 40 cycles of settling. Three quarters of the difference is
-taken, and its octave and the bit below it scale the register gains. A result from 64 to 127 leaves both shifts
-as they are, each octave above or below moves them by one, and a result in the lower half of its octave raises
-both mantissas by half. The normalised loop gain then lies within 0.75 to 1.125 of its aim, which keeps the
-tracking bandwidth between 100 and 500 kHz at every reference, mode and corner (120 to 380 kHz in the testbench's
-cases). The x16 step is halved because the residue per code doubles for the same ring, so the
-bandwidth, which goes as the gain times the reference rate, comes out the same in both modes. A step that does
-not lower the residue leaves the register gains as they are.
+vernier step and beta, and beta alone spans 0.3 to 0.7 over the width codes. After the trim the fine code is
+stepped by one code in x8 and by half a code in x16, and the residue is summed over 16 cycles at three codes in
+turn, each after 24 cycles of settling: one step away from zero drift, the held code, and one step toward zero
+drift. The held code is then loaded again for tracking, so the code never moves by more than one step at a time.
+The difference of the two outer sums (the lower code's less the higher code's) spans two steps. Three quarters of
+it is taken, and its octave and the bit below it scale the register gains. A result from 64 to 127 leaves both
+shifts as they are, each octave above or below moves them by one, and a result in the lower half of its octave
+raises both mantissas by half. The normalised loop gain then lies within 0.75 to 1.125 of its aim, which keeps the
+tracking bandwidth between 100 and 500 kHz at every reference, mode and corner (123 to 386 kHz in the testbench's
+cases). The x16 step is halved because the residue per code doubles for the same ring, so the bandwidth, which goes
+as the gain times the reference rate, comes out the same in both modes.
+
+The drift search made its last measurement at the held code, so its sign tells which way zero drift lies. The held
+code can sit up to one code off zero drift, and in x16 at the slow corner near 800 MHz one code is about 55 ps of
+drift a reference period, against a lock range (beta T/2 pi) of 71 ps at beta 0.35. The code away from zero drift
+can then lie outside the lock range, while the code toward it never drifts more than the held code does. In the
+testbench's cold start in x16 at 49 MHz at slow, for example, the held code 18 drifts 50 ps a period, code 18.5
+drifts 23 ps and settles, and code 17.5 drifts 77 ps, so the ring slipped a cycle 35 cycles after the code moved
+there.
+
+A sum is spoiled when any of its cycles, or of the last 16 cycles of settling before it, reads outside the lock
+window or at either end of the vernier, where the residue reads -16 or +16. A code beyond the lock range slips once
+every few tens of cycles, and the 16 cycles of a sum alone could fall between two slips. Trying the code away from
+zero drift again would only slip again, so when its sum is spoiled the gain is taken from the held code and the
+code toward zero drift alone, with their difference doubled. That difference carries twice the rounding of the
+residue sums, so it is used only then. A spoiled sum at the held code or toward zero drift is taken again after
+settling, at most three times over the whole step. When the repeats run out, or when the difference is not
+positive, the register gains are used as they are and bit 5 of register 15 is set. The bit clears when the next
+gain step starts or the calibration restarts. On a fine rail there is no code beyond the held one, and the gain
+comes from the held code and the code inward from it.
 
 Tracking then starts from the held code. Lock is declared after 64 consecutive cycles in the lock window and
 within lock_thr, and only once a count over the whole window has confirmed the multiple. In the full sequence that
@@ -308,8 +329,9 @@ missing 4096 cycles after injection on. That time-out also raises lol, like any 
      - fail
      - cal_fail raised, injection off
 
-The cold start in x8 at 100 MHz takes 3230 to 3670 reference cycles on the testbench's plants, so the
-specification's 40 us leaves at least 330 cycles of margin. The counts take most of it.
+The cold start in x8 at 100 MHz takes 3235 to 3673 reference cycles on the testbench's plants, so the
+specification's 40 us leaves at least 320 cycles of margin, enough for the gain step's three repeats. The counts
+take most of it.
 
 .. list-table::
    :header-rows: 1
@@ -333,8 +355,10 @@ specification's 40 us leaves at least 330 cycles of margin. The counts take most
      - 174
    * - select step and second trim, only when the first ends off an end code
      - 222
-   * - loop gain
-     - 122
+   * - loop gain, three sums of 41 cycles and the return to the held code
+     - 131
+   * - each repeat of a spoiled sum in the loop gain, at most three
+     - 41
    * - lock count
      - 64 and up
 
@@ -515,7 +539,8 @@ measured and which were assumed. The same script takes the plants that the model
 
 Every case runs at every corner, from a start phase of its own, and checks its own outcome. A locked case holds
 lock for 600 cycles with phase 0 in the lock window, lol low and the fine code at least 4 codes off either rail,
-and the model's tracking bandwidth with the gains in use must lie between 100 and 500 kHz.
+and the model's tracking bandwidth with the gains in use must lie between 100 and 500 kHz. A cold start must
+also end with bit 5 of register 15 clear, so that its gain was measured.
 
 .. list-table::
    :header-rows: 1
@@ -527,6 +552,8 @@ and the model's tracking bandwidth with the gains in use must lie between 100 an
      - cold start in x8 at 100 MHz, lock within the specification's 40 us
    * - ``cold_x8_50mhz``, ``cold_x16_25mhz``, ``cold_x16_50mhz``
      - cold starts at the other ends of both reference ranges, lock within 4000 reference cycles
+   * - ``cold_x8_51mhz``, ``cold_x8_99mhz``, ``cold_x16_26mhz``, ``cold_x16_49mhz``
+     - cold starts just inside the ends of both reference ranges, lock within 4000 reference cycles
    * - ``relock_reference_first``, ``relock_write_first``
      - lock in x8 at 100 MHz, then x16 at 50 MHz with the reference changed 50 cycles before or after the mode
        write. Lock again within 10 us of the later of the two, on the same band, without the full sequence
@@ -576,13 +603,17 @@ and the model's tracking bandwidth with the gains in use must lie between 100 an
    * - ``dropout_first_count``
      - x8 at 100 MHz with the reference stopped for 2 us, 100 cycles into the first band count. The logic must
        lock by itself within 12000 cycles of the dropout, without cal_fail
+   * - ``gain_fallback``
+     - x8 at 100 MHz with the vernier reading empty once every eight cycles through the gain step, so every sum
+       there is spoiled. Register 15 must read 0x20 (the fall-back flag and the register gains), and the loop must
+       still lock within 4000 cycles and track between 100 and 500 kHz
 
 The alias, late reference, override and dropout cases check the multiple at every cycle with lock high: the
 reference period over the ring's period at its codes must round to 8 or 16. A lock already high when the case
 changes the reference, the mode or the band is excused until it falls.
 
-Results on the plants of ``tests/cases/`` (model), from ``python3 benches/logic.py`` on commit d54f9c2. The rows
-without a relock are the same as in the run of ``signoff sim signoff/jolic.toml logic`` on commit baa23b5:
+Results on the plants of ``tests/cases/`` (model), from ``python3 benches/logic.py`` on commit 0ff20c7. A cold start
+gives its time, the gain in use (register 15) and the model's tracking bandwidth:
 
 .. list-table::
    :header-rows: 1
@@ -593,21 +624,41 @@ without a relock are the same as in the run of ``signoff sim signoff/jolic.toml 
      - slow
      - fast
    * - cold start, x8 100 MHz
-     - 32.7 us, 362 kHz
-     - 36.6 us, 339 kHz
-     - 32.3 us, 370 kHz
+     - 32.8 us, 0x10, 362 kHz
+     - 36.7 us, 0x10, 339 kHz
+     - 32.4 us, 0x10, 370 kHz
+   * - cold start, x8 99 MHz
+     - 32.7 us, 0x10, 306 kHz
+     - 37.5 us, 0x00, 266 kHz
+     - 35.8 us, 0x00, 291 kHz
+   * - cold start, x8 51 MHz
+     - 71.2 us, 0x10, 159 kHz
+     - 71.2 us, 0x00, 144 kHz
+     - 65.2 us, 0x11, 141 kHz
    * - cold start, x8 50 MHz
-     - 67.1 us, 183 kHz
-     - 73.3 us, 142 kHz
-     - 75.3 us, 123 kHz, second trim
-   * - cold start, x16 25 MHz
-     - 110.4 us, 142 kHz
-     - 112.7 us, 157 kHz
-     - 111.0 us, 144 kHz
+     - 67.3 us, 0x10, 183 kHz
+     - 73.5 us, 0x00, 142 kHz
+     - 75.4 us, 0x00, 123 kHz, second trim
    * - cold start, x16 50 MHz
-     - 52.6 us, 245 kHz
-     - 58.0 us, 263 kHz
-     - 51.8 us, 325 kHz
+     - 52.8 us, 0x00, 245 kHz
+     - 58.2 us, 0x11, 263 kHz
+     - 52.0 us, 0x10, 325 kHz
+   * - cold start, x16 49 MHz
+     - 54.7 us, 0x11, 276 kHz
+     - 59.3 us, 0x11, 257 kHz
+     - 57.5 us, 0x10, 319 kHz
+   * - cold start, x16 26 MHz
+     - 107.1 us, 0x11, 148 kHz
+     - 106.5 us, 0x10, 163 kHz
+     - 103.3 us, 0x00, 160 kHz
+   * - cold start, x16 25 MHz
+     - 110.8 us, 0x11, 142 kHz
+     - 113.0 us, 0x10, 157 kHz
+     - 111.4 us, 0x11, 144 kHz
+   * - every gain-step sum spoiled, x8 100 MHz
+     - 33.6 us, 0x20, 239 kHz
+     - 37.5 us, 0x20, 224 kHz
+     - 33.2 us, 0x20, 244 kHz
    * - relock, reference first
      - 5.96 us
      - 5.96 us
@@ -625,25 +676,25 @@ without a relock are the same as in the run of ``signoff sim signoff/jolic.toml 
      - 4.88 us
      - 4.88 us
    * - alias at 15.01 times, cycles to the full sequence, windows that missed, band before and after
-     - 4832, none, 8 to 6
+     - 4832, none, 8 to 7
      - 4832, none, 4 to 3
-     - 5051, one, 14 to 12
+     - 4832, none, 14 to 12
    * - alias at 16.99 times, the same
-     - 5708, four, 8 to 9
-     - 5051, one, 4 to 5
-     - 4832, none, 14 to 15
+     - 5927, five, 8 to 9
+     - 5927, five, 4 to 5
+     - 4832, none, 14 to 16
    * - override on a neighbour band, cycles to lock on it and back on the calibrated band
-     - 1817 and 1728 (10 to 11)
-     - 1728 and 1769 (5 to 6)
-     - 1769 and 1687 (18 to 17)
+     - 1826 and 1737 (10 to 11)
+     - 1778 and 1860 (5 to 6)
+     - 1778 and 1778 (18 to 17)
    * - override on the calibrated band, cleared in lock
      - lock holds
      - lock holds
      - lock holds
    * - 2 us reference dropout in the first band count
-     - one sequence, lock 3267 cycles after release
-     - one sequence, 3664 cycles
-     - second sequence, 6881 cycles
+     - one sequence, lock 3276 cycles after release
+     - one sequence, 3673 cycles
+     - second sequence, 6890 cycles
    * - weak injection
      - 319 kHz
      - 298 kHz
@@ -673,12 +724,14 @@ without a relock are the same as in the run of ``signoff sim signoff/jolic.toml 
      - locks at 960 MHz
      - locks at 960 MHz
 
-Every other case passes at every corner. Two cases fail and stay in as listed misses. The 120 MHz target of
+Every other case passes at every corner. Three cases fail and stay in as listed misses. The 120 MHz target of
 960 MHz lies inside the bands at every corner (the top band reaches 1213, 982 and 1512 MHz), so the sequence finds
 it and locks there. The logic has no time reference of its own to reject an output above 800 MHz. The 20 and
 200 MHz cases lie outside every band and end in cal_fail. After a step of half a period, the pulses bring phase 0
 back into the lock window within 8 to 13 cycles, before the 16 cycles that a loss of lock takes, so lock holds and
-the phase step fails at every corner. The frequency step takes the loss-of-lock path at every corner. At the fast
+the phase step fails at every corner. A 50 mV supply drop in x16 drifts phase 0 by more a period than one pulse
+takes back, so lock falls at typical and slow, and at fast phase 0 slips ring cycles with lock held. The frequency
+step takes the loss-of-lock path at every corner. At the fast
 corner two cases at 400 MHz needed the select step and second trim, which adds 222 cycles to their cold start.
 The slow corner's largest miss on its own plant is a tie of two residues (-1 and +1 vernier steps), which keeps
 the lower code, while the finer vernier takes the code 9.0 ps on the other side.

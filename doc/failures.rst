@@ -298,6 +298,32 @@ Blocks
        back at most beta T / 2 pi, 70 to 119 ps over the widths, so injection alone cannot hold phase 0 until
        tracking has moved the fine code.
      - None yet. The case stays in as a listed miss. A regulated ring supply would remove most of the drift.
+   * - control logic
+     - A cold start in x16 at 49 MHz at the slow corner set the gain in use to 0x0f, an octave high, and the
+       tracking bandwidth to 810 kHz (the logic bench's ``cold_x16_49mhz`` case, sequencer of commit 6e2be99;
+       design review, DR46). At 50 MHz on the same band it read 0x11.
+     - The drift search left the held code 18 drifting 50 ps a reference period, against a lock range of 71 ps
+       at beta 0.35. The gain step's low code, 17.5, drifts 77 ps, so the ring slipped a cycle within its
+       16-cycle sum, the residue ran to +16 and then read -16, and the sum was used.
+     - The gain step sums one step away from zero drift, at the held code and one step toward zero drift, one
+       step at a time. A sum is spoiled by a cycle outside the window or at a vernier end, in it or in the last
+       16 cycles of settling before it. A spoiled sum away from zero drift gives way to the held code and the
+       step toward zero drift, with their difference doubled. The other two are taken again up to three times in all, and then the register gains stay and
+       bit 5 of register 15 is set. The case then read 0x11 and 257 kHz, and every other cold start kept its
+       gain.
+   * - control logic
+     - A first version of that fix took the gain from the held code and one step toward zero drift alone, with
+       32 cycles summed at each. The cold start in x16 at 26 MHz at slow then read 0x00 and 106 kHz, where the
+       two-sided step reads 0x10 and 163 kHz. With beta 0.01 (the ``first_lock_timeout`` case) at typical, the
+       gain step fell back to the register gains, and lock rose in tracking.
+     - Half the span carries twice the relative rounding of the noiseless residue sums: at 26 MHz the two codes
+       read 0 and -4 where the ring differed by 3.2 vernier steps. With beta 0.01 the fine code dithered between
+       30.5 and 31.5 near zero drift, and the tracking loop alone held phase 0 within the lock threshold for
+       64 cycles.
+     - The two-sided step stays, and the one-sided difference serves only when the step away from zero drift is
+       spoiled. With that, the ``first_lock_timeout`` case passes at every corner, though its second attempt
+       at typical also ends with the register gains. Whether tracking alone locks with such feeble pulses
+       depends on how near zero drift the drift search ends.
 
 Benches and tools
 -----------------

@@ -838,7 +838,8 @@ def case_setup(name, plant):
     """Reference frequency and mode of each case."""
     fixed = {"cold_x8_100mhz": (100e6, 0), "cold_x8_50mhz": (50e6, 0), "cold_x16_25mhz": (25e6, 1),
              "cold_x16_50mhz": (50e6, 1), "cold_x8_51mhz": (51e6, 0), "cold_x8_99mhz": (99e6, 0),
-             "cold_x16_26mhz": (26e6, 1), "cold_x16_49mhz": (49e6, 1), "relock_reference_first": (100e6, 0), "relock_write_first": (100e6, 0),
+             "cold_x16_26mhz": (26e6, 1), "cold_x16_49mhz": (49e6, 1),
+             "relock_reference_first": (100e6, 0), "relock_write_first": (100e6, 0),
              "outside_20mhz": (20e6, 0), "outside_120mhz": (120e6, 0), "outside_200mhz": (200e6, 0),
              "phase_step": (100e6, 0), "frequency_step": (100e6, 0), "reset_in_search": (100e6, 0),
              "first_lock_timeout": (100e6, 0), "trim_nearest": (TRIM_REFERENCES_MHZ[0] * 1e6, 0),
