@@ -126,6 +126,7 @@ module jolic_ctrl #(
     logic [11:0] filter_fraction;
     logic signed [3:0] gain_adjust;
     logic       gain_half;
+    logic       gain_fallback;
 
     registers #(
         .CTRL_RESET      (CTRL_RESET),
@@ -176,7 +177,8 @@ module jolic_ctrl #(
         .tdc_code        (code),
         .fraction_used   (filter_fraction[11:4]),
         .gain_adjust     (gain_adjust),
-        .gain_half       (gain_half)
+        .gain_half       (gain_half),
+        .gain_fallback   (gain_fallback)
     );
 
     // Prescaler count
@@ -258,6 +260,7 @@ module jolic_ctrl #(
         .tracking        (tracking),
         .gain_adjust     (gain_adjust),
         .gain_half       (gain_half),
+        .gain_fallback   (gain_fallback),
         .frequency_checked (frequency_checked),
         .cal_done        (cal_done),
         .cal_fail        (cal_fail),
@@ -266,7 +269,9 @@ module jolic_ctrl #(
 
     // Injection enable
     // The pulse generator gates ref_clk with inj_en, so an enable that changed while ref_clk is high
-    // would start a pulse late or cut one short. We change it on the falling edge.
+    // would start a pulse late or cut one short. We change it on the falling edge. This flop drives
+    // the pin alone, because it has only half a period to reach it; the lock detector takes the
+    // sequencer's enable, which holds the same value at every rising edge.
     always_ff @(negedge ref_clk or negedge rst_core_n)
         if (!rst_core_n)
             inj_en <= 1'b0;
@@ -339,7 +344,7 @@ module jolic_ctrl #(
     lock_detect detector (
         .clk        (ref_clk),
         .rst_n      (rst_core_n),
-        .injecting  (inj_en),
+        .injecting  (inj_en_next),
         .tracking   (tracking),
         .residue    (residue),
         .sector     (sector),
