@@ -653,7 +653,7 @@ The alias, late reference, override and dropout cases check the multiple at ever
 reference period over the ring's period at its codes must round to 8 or 16. A lock already high when the case
 changes the reference, the mode or the band is excused until it falls.
 
-Results on the plants of ``tests/cases/`` (model), from ``python3 benches/logic.py`` on commit MERGED. A cold start
+Results on the plants of ``tests/cases/`` (model), from ``python3 benches/logic.py`` on commit b121d54. A cold start
 gives its time, the gain in use (register 15) and the model's tracking bandwidth:
 
 .. list-table::
@@ -745,12 +745,12 @@ gives its time, the gain in use (register 15) and the model's tracking bandwidth
      - 14.8 us, 345 kHz
      - 16.3 us, 378 kHz
    * - alias at 15.01 times, cycles to the full sequence, windows that missed, band before and after
-     - 4260, one, 8 to 6
+     - 4260, one, 8 to 7
      - 4260, one, 4 to 3
-     - 4544, three, 14 to 12
+     - 4402, two, 14 to 12
    * - alias at 16.99 times, the same
-     - 5396, nine, 8 to 9
-     - 4544, three, 4 to 5
+     - 5538, ten, 8 to 9
+     - 4686, four, 4 to 5
      - 4260, one, 14 to 15
    * - override on a neighbour band, cycles to lock on it and back on the calibrated band
      - 1826 and 1737 (10 to 11)
@@ -781,13 +781,21 @@ gives its time, the gain in use (register 15) and the model's tracking bandwidth
      - 7.6 of 14.8 ps
      - 7.4 of 14.3 ps
    * - phase step
-     - a slip, lock falls, lock again 502 cycles after the step
+     - a slip, lock falls, lock again 349 cycles after the step
      - lock holds
      - lock holds
    * - slip after a 50 mV drop in x16
      - lock falls 11 cycles after the drop
      - 12 cycles
      - 18 cycles
+   * - lock_thr 0 in x8 lock, then into x16 at 50 MHz, write first
+     - 4.10 us
+     - 4.36 us
+     - 4.74 us
+   * - lock_thr 31, the same
+     - 4.92 us
+     - 4.10 us
+     - 4.10 us
    * - first-lock time-out
      - injection off after 4097 cycles
      - injection off after 4097 cycles
@@ -803,10 +811,11 @@ it and locks there. The logic has no time reference of its own to reject an outp
 200 MHz cases lie outside every band and end in cal_fail. After a step of half a period at slow and fast, the
 pulses bring phase 0 back into the lock window the short way within 8 to 13 cycles, before the outside count
 reaches 16, so lock holds and the phase step stays a listed miss there. That is the right outcome, since the clock
-never slipped. At typical the same step is pulled back the long way, a slip of a whole cycle, and lock falls. A 50 mV supply drop in x16 drifts phase 0 by more a period than one pulse takes back, so phase
-0 slips ring cycles and lock falls at every corner. The frequency step takes the loss-of-lock path at every corner. At the fast
-corner two cases at 400 MHz needed the select step and second trim, which adds 222 cycles to their cold start.
-The slow corner's largest miss on its own plant is a tie of two residues (-1 and +1 vernier steps), which keeps
+never slipped. At typical the same step is pulled back the long way, a slip of a whole cycle, and lock falls. A
+50 mV supply drop in x16 drifts phase 0 by more a reference period than one pulse takes back, so phase 0 slips ring
+cycles and lock falls at every corner, but the case stays a listed miss for its recovery. The frequency step takes
+the loss-of-lock path at every corner. At the fast corner two cases at 400 MHz needed the select step and second
+trim, which adds 222 cycles to their cold start. The slow corner's largest miss on its own plant is a tie of two residues (-1 and +1 vernier steps), which keeps
 the lower code, while the finer vernier takes the code 9.0 ps on the other side.
 
 Every relock with the output unchanged locks within 10 us, the slowest in 8.20 us (400 MHz into x16, mode written
