@@ -378,6 +378,30 @@ circuits, the benches, the noise model and the logic.
      - lock_thr is used as one vernier step when it is 0, as the window register is clamped.
      - The logic bench's ``threshold_zero`` and ``threshold_top`` (lock_thr 0 and 31 in lock, then the relock
        into x16) at every corner. ``threshold_zero`` fails at slow and fast on the previous detector.
+   * - DR46
+     - A cold start in x16 at 49 MHz at slow set the gain register an octave high (0x0f against 0x11 at 50 MHz),
+       so the tracking bandwidth was 810 kHz against the 500 kHz limit. The ring slipped inside the gain step's
+       16-cycle sum, and the sum was used.
+     - major
+     - The gain step reads only cycles inside the lock window and off the vernier's ends, over its sum and the
+       last 16 settling cycles before it, and takes a spoiled sum again (DR55).
+     - ``tracking_bandwidth`` (model bench); the logic bench's cold starts near the ends of both modes
+       (``cold_x8_51mhz``, ``cold_x8_99mhz``, ``cold_x16_26mhz``, ``cold_x16_49mhz``) at every corner, each judged
+       on lock, on 4000 reference cycles and on a bandwidth of 100 to 500 kHz from the gain it chose
+       (``cold_x16_49mhz`` at slow: 0x11, 257 kHz).
+   * - DR55
+     - In x16 one fine code is about 40 ps of drift a reference period against a lock range of 60 to 115 ps, so
+       the gain step's jump of a whole code reached the vernier's end or slipped, every time.
+     - major
+     - No move of the code is larger than one step (half a code in x16, one in x8): a sum one step away from
+       zero drift, one at the held code and one a step toward zero drift. The held code can itself sit off
+       zero drift (50 ps a period in the DR46 case), where half a code further is outside the lock range, so a
+       spoiled sum away from zero drift gives way to the other two with their difference doubled. The other
+       sums are taken again up to three times in all, then the register gains stay and bit 5 of register 15
+       is set.
+     - As DR46, and the logic bench's ``gain_fallback`` (every gain-step sum spoiled by an empty vernier word
+       once in eight cycles): the flag must be set, the gains the registers', and the loop must lock and track
+       within 100 to 500 kHz at every corner.
    * - DR49
      - Tests that could not fail: ``pytest.approx`` keeps 1e-12 absolute, 1 ps on a time, so the time-domain
        ring test passed the old 1 - H transfer and a factor of 2, several checks passed their function scaled
