@@ -200,8 +200,10 @@ drift per volt from the runs on commit dfbc9a3.
 For example, at tt a 50 mV drop drifts phase 0 by about 64 ps a reference period in x8. Injection alone would
 leave it about 180 ps late, beyond the lock window of T/8 (156 ps), but tracking raises the fine code by about
 2.7 codes, so phase 0 peaked 127 ps late and lock held. In x16 from 50 MHz the drift doubles to about 127 ps a
-period, more than one pulse of the plant's phase response takes back, and phase 0 slips ring cycles. That case
-fails at every corner and is listed as a miss of the logic bench (design failures, ring core and tracking).
+period, more than one pulse of the plant's phase response takes back, and phase 0 slips ring cycles. Lock falls
+11, 12 and 18 reference cycles after the drop at tt, slow and fast (the logic bench's ``slip_flag_x16``, on commit
+b121d54), so a receiver never sees lock over a slipped clock, but the recovery fails at every corner and the case
+is listed as a miss of the logic bench (design failures, ring core and tracking).
 The plants' phase response is a sine with the assumed beta. The measured one at tt reaches 110 to 205 ps a
 pulse (``make corner``, corner across the lock range below), so the case is pessimistic for the three narrower
 width steps, but a drift of 127 ps a period would still sit near the end of their lock range, where the corner

@@ -338,6 +338,16 @@ Blocks
        next tracking stretch could lock on its 64-cycle count before any whole window had matched.
      - The count check before injection sets the frequency check, and only the restart paths cleared it.
      - A window that misses clears the frequency check.
+   * - control logic, flow
+     - With the slip detector and the quarter-window relock merged, the flow bench's setup slack at slow was
+       -0.084 ns (``python3 benches/flow.py`` on the merged tree, before commit b121d54), on the path from
+       ``inj_en``'s falling-edge flop to its pin. The landed RTL had 0.238 ns, that path 0.299 ns.
+     - The path has half a reference period less the pin's 2 ns, and the flop also drove the lock detector, so
+       its smallest size drove 29 fF and took 1.08 ns to its output, after 1.49 ns of clock tree that had grown
+       with the added flops.
+     - The flop drives only the pin, and the lock detector takes the sequencer's enable, which holds the same
+       value at every rising edge. On commit b121d54 the setup slack at slow was 0.162 ns (``inj_en`` again,
+       0 route violations, hold 0.100 ns at fast).
    * - ring core and tracking
      - In x16 from 50 MHz, a 50 mV drop of the analog supply in lock lost lock at tt and slow in the logic
        bench's ``supply_drop_x16`` case, and at fast lock stayed high while phase 0 slipped ring cycles (about

@@ -83,9 +83,12 @@ The bias is eight copies of its constant-gm core in parallel (design failures, b
 mirror `vbn`, so its noise reaches every stage at once, and at eight times the reference current it is eight
 times lower in power against the tails' current, at the same `vbn`. That costs about 1.3 mW, and with the model carrying `vbn`'s part
 and the ring's noise between pulses it took the noise bench's estimate in x16 at tt from 8.9 to 6.1 ps
-(datasheet, jitter). The control logic now locks after a relock only on a whole tracking window within
-one count, every loss spends a relock try, the band override holds its band and clearing it returns to the
-calibrated band, and a failed calibration is repeated once by itself (`doc/control_logic.rst`).
+(datasheet, jitter). The control logic tells a relock's new ratio from a quarter window and confirms it with a
+whole window that runs beside the drift check and injection. The slowest relock, at 400 MHz into x16 with the
+mode written first, took 8.20 us in the logic bench on commit b121d54 (model), against 12.92 us before. Lock falls on a slip of phase 0 as well as on 16
+more cycles outside the lock window than inside, a lock_thr of 0 is used as one vernier step, and the gain step
+moves the fine code by at most half a code in x16 and takes its sums only from cycles inside the window
+(`doc/control_logic.rst`).
 
 Two planted faults stand in `signoff/jolic.toml`, each a patch that the sign-off applies to a copy of the
 project. In `tests/faults/residue_sign.patch` the residue reaches the tracking filter with its sign inverted, and
