@@ -133,13 +133,13 @@ Results
 -------
 
 The results table is kept in the README, with the run that made each figure. All figures are from the
-schematic or from the model fitted to it. In short, from the benches of the CI run of commit e90e1ae, the
+schematic or from the model fitted to it. In short, from the benches of the CI run of commit a47ff2e, the
 oscillator covers 400 to 800 MHz with margin at every corner, every width step's beta lies between 0.42 and 0.58,
 the trim moves the lock point 464 to 649 ps with no step over 1.71 times the mean, and the loop on transistors
 locked at tt, slow and fast, with the TDC's word inside the residue's window at every locked edge, 10.3, 1.0 and
 20.7 ps of static phase error and -32.3, -33.6 and -36.2 dBc of reference spur. At tt the power was 15.3 mW.
 The jitter estimate is 5.72, 6.22 and 4.91 ps at tt, slow and fast, worse in x16 at every corner. Cold start
-took 33.6 to 35.8 us and relock 6.5 us, and the model's step response is 7.2, 3.3 and 8.8 % off the
+took 33.6 to 35.8 us and relock at most 8.2 us (into x16 at 400 MHz, 4.1 us at 800 MHz), and the model's step response is 7.2, 3.3 and 8.8 % off the
 transistors'.
 
 The power is that of the analog supply in the transistor run, with all eight phases driving their lane loads.
@@ -376,7 +376,7 @@ one a core, so the benches that the sign-off runs side by side never hold more p
 A waiting run takes a freed slot sooner the longer its bench's chain: the loop bench first, whose transistor run
 ends CI, then the model bench, the flow and the oscillator's corners, then the rest.
 
-The table is the CI run of commit e90e1ae (``.ci/run`` on a clean clone, on an otherwise idle machine). CPU is
+The table is the CI run of commit a47ff2e (``.ci/run`` on a clean clone, on an otherwise idle machine). CPU is
 each bench's whole CPU time as its ``cpu_s`` prints it, every process included; wall is from the bench's start to
 its end, beside the other benches. The logic and flow benches print no CPU time. The peak memory of the loop and
 model benches, their largest ngspice process, was 1,823 to 1,824 MB.
@@ -390,36 +390,38 @@ model benches, their largest ngspice process, was 1,823 to 1,824 MB.
      - slow
      - fast
    * - oscillator
-     - 680 and 6.1
-     - 599 and 5.7
-     - 826 and 8.8
+     - 823 and 7.9
+     - 737 and 7.4
+     - 1,031 and 21.1
    * - pulse
-     - 343 and 19.7
-     - 302 and 6.8
-     - 424 and 5.8
+     - 478 and 12.8
+     - 435 and 12.1
+     - 603 and 9.1
    * - model
-     - 1,581 and 28.8
-     - 1,316 and 27.0
-     - 1,706 and 23.8
+     - 2,032 and 36.7
+     - 1,827 and 34.0
+     - 2,235 and 37.8
    * - loop
-     - 1,468 and 28.5
-     - 1,327 and 25.2
-     - 1,912 and 36.6
+     - 1,899 and 34.1
+     - 1,653 and 29.8
+     - 2,389 and 40.7
    * - logic, flow (once)
-     - 0.7 and 14.4 minutes
+     - 0.9 and 13.9 minutes
      -
      -
    * - faults (pulse bench at three corners and logic bench, on patched copies)
-     - 5.4 minutes
+     - 8.2 minutes
      -
      -
    * - whole run
-     - 42.7 minutes: 36.6 in the benches (12,482 s of CPU printed), 5.4 in the faults
+     - 54.4 minutes: 45.3 in the benches (16,142 s of CPU printed), 8.2 in the faults
      -
      -
 
-The CI run of commit 3dfaca5 took 49.6 minutes (42.6 in the benches, 16,844 s of CPU printed). What made the
-difference was not run down. The phases bench is not built, so its line is missing from both.
+The CI run of commit e90e1ae took 42.7 minutes (36.6 in the benches, 12,482 s of CPU printed) and that of
+commit 3dfaca5 49.6 minutes (42.6 in the benches, 16,844 s). The analog benches of the run above printed the same
+figures as that of e90e1ae, the logic's changes in between reaching none of them, with 29 % more CPU. What made
+the difference was not run down. The phases bench is not built, so its line is missing from all three.
 
 The CPU of a run depends on what runs beside it. The model bench's tuning deck at tt took 31 to 35 s of CPU
 alone, 37 s with seven copies of itself beside it, and 53 to 57 s beside the eight processes of the CI run of 3dfaca5, so

@@ -21,7 +21,7 @@ the middle of the lock range by trimming its fine code against a TDC.
 
 ## Results
 
-The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit e90e1ae), which
+The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit a47ff2e), which
 ran `signoff run signoff/jolic.toml -j 8`, as its benches printed them in their logs. Every figure is from the
 schematic: the blocks are hand-written netlists with junction areas and estimated wire loads, and nothing is
 extracted yet. Jitter, cold start, relock and the tracking bandwidth are from the phase-domain model fitted at
@@ -44,7 +44,7 @@ in `signoff/pending` with their reasons.
 | jitter, ps (model) | at most 10 | 5.72 | 6.22 | 4.91 | model bench, worse of x8 and x16 (x16 at every corner), random jitter only: the ring through 1 - H hold with its folded noise, vbn's part from the ring's gain against vbn | met, and the 7 ps stretch row too |
 | reference line, ps rms | printed beside jitter | 6.86 | 5.86 | 4.35 | loop bench, the measured spur as a line on both sides (in x16 it falls inside the band) | |
 | cold_start, us (model) | at most 40 | 33.6 | 35.8 | 33.6 | model bench, the logic in cocotb around the corner's plant | met |
-| relock, us (model) | at most 10 | 6.46 | 6.46 | 6.46 | model bench, lock after the whole tracking window that confirms the multiple | met |
+| relock, us (model) | at most 10 | 8.20 | 8.20 | 8.20 | model bench, worst of eight relocks: 400 and 800 MHz, into x8 and x16, the reference changed before and after the write (4.10 at 800 MHz) | met |
 | tracking_bandwidth, kHz (model) | at most 500 | 369 | 343 | 281 | model bench, every width in x8 and x16, the steeper side of the phase response | met |
 | injection_beta_low | at least 0.3 | 0.442 | 0.417 | 0.509 | pulse bench, smallest beta over the four width steps (mean of the two sides' slopes) | met |
 | injection_beta_high | at most 0.7 | 0.579 | 0.579 | 0.564 | pulse bench, largest beta | met |
@@ -54,8 +54,8 @@ in `signoff/pending` with their reasons.
 | logic_bench | 0 | 0 | | | logic bench with the model's plants | met |
 | reset_unknowns | 0 | 0 | | | logic bench, Icarus reset test | met |
 | route_violations | 0 | 0 | | | flow bench, sky130hd | met |
-| setup_slack, ns | at least 0 | | 0.238 | | flow bench, 5 % derate | met |
-| hold_slack, ns | at least 0 | | | 0.103 | flow bench, 5 % derate | met |
+| setup_slack, ns | at least 0 | | 0.162 | | flow bench, 5 % derate | met |
+| hold_slack, ns | at least 0 | | | 0.100 | flow bench, 5 % derate | met |
 
 The loop on transistors is judged by the two runs that the specification allows where the whole settling run
 would take over 30 minutes a corner. The settling run is the phase-domain model fitted at the corner from the
@@ -76,8 +76,8 @@ output stage at their own loads, so its zero lies -0.9, -4.0 and -2.8 ps from th
 and fast. The locked stretch is not always quiet: the logic's proportional path moves the fine code by a half
 step when the residue crosses a vernier step, and the sigma-delta dithers it, so phase 0 can move by several
 picoseconds from one period to the next (`loop.settle_ps`: 0.1, 0.9 and 5.5 ps over the last two periods at tt,
-slow and fast), and the model, run with the same codes, moves the same way. The loop bench took 1,468, 1,327
-and 1,912 s of CPU at tt, slow and fast, with a peak of 1,824 MB, and at most 37 minutes.
+slow and fast), and the model, run with the same codes, moves the same way. The loop bench took 1,899, 1,653
+and 2,389 s of CPU at tt, slow and fast, with a peak of 1,824 MB, and at most 41 minutes.
 
 The bias is eight copies of its constant-gm core in parallel (design failures, bias). All four ring tails
 mirror `vbn`, so its noise reaches every stage at once, and at eight times the reference current it is eight
@@ -93,8 +93,8 @@ moves the fine code by at most half a code in x16 and takes its sums only from c
 Two planted faults stand in `signoff/jolic.toml`, each a patch that the sign-off applies to a copy of the
 project. In `tests/faults/residue_sign.patch` the residue reaches the tracking filter with its sign inverted, and
 the logic bench must catch it. In `tests/faults/injection_source.patch` phase 0's injection source is drawn as one
-unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit e90e1ae
-caught both. That run took 42.7 minutes on an otherwise idle machine (the datasheet's budget table gives each
+unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit a47ff2e
+caught both. That run took 54.4 minutes on an otherwise idle machine (the datasheet's budget table gives each
 bench). Every ngspice process of every bench takes one of a machine-wide set of slots, one a
 core, and the loop bench's runs take a freed slot first, since its chain ends CI.
 
@@ -145,7 +145,7 @@ Python packages, cocotb among them, are listed in `requirements.txt`.
 | `make lock` | runs an injection lock at 800 MHz at typical on transistors and writes `build/lock.png` (7.2 minutes and 510 s of CPU on commit 3dfaca5) |
 | `make test` | runs everything that CI runs: pytest, the logic's bench, the lock comparison and `signoff run` on every configuration |
 | `make osc` | runs the oscillator bench at typical and writes `doc/tuning.png` |
-| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of e90e1ae it took 37 minutes at fast beside the other benches and locked with 20.7 ps of static error) |
+| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of a47ff2e it took 41 minutes at fast beside the other benches and locked with 20.7 ps of static error) |
 | `make trim400` | the trim curve at 400 MHz at the fast corner (on commit 0aa76b7 it moved 460 ps against T/8 of 312 ps, monotonic) |
 | `make tdczero` | the TDC's zero against the port-to-port zero at the three corners and the four crossings, outside CI (on commit 40ddb4d: -7.1 to +5.2 ps; its run ends SIGNOFF FAIL: the vernier's LSB misses the design review's 10 to 15 ps at slow (15.9 ps) and fast (9.2 ps), and at fast a point past the range reads on the wrong side (design failures, TDC range at fast) |
 | `make crossings` | every block once at the four corner crossings, outside CI |
