@@ -420,7 +420,7 @@ model benches, their largest ngspice process, was 1,823 to 1,824 MB.
 
 The CI run of commit e90e1ae took 42.7 minutes (36.6 in the benches, 12,482 s of CPU printed) and that of
 commit 3dfaca5 49.6 minutes (42.6 in the benches, 16,844 s). The analog benches of the run above printed the same
-figures as that of e90e1ae, the logic's changes in between reaching none of them, with 29 % more CPU. What made
+figures as that of e90e1ae in every row of the results table, with 29 % more CPU. What made
 the difference was not run down. The phases bench is not built, so its line is missing from all three.
 
 The CPU of a run depends on what runs beside it. The model bench's tuning deck at tt took 31 to 35 s of CPU
