@@ -630,10 +630,85 @@ def trim_reach(target_mhz):
             handle.write(f"{code},{lock * 1e12:.3f}\n")
 
 
+# Phase spacing where the loop sits: the trimmed code, with the ring detuned so that tracking's
+# offset from the response's zero is the trim's miss
+
+SPACING_SETTLE = 6
+SPACING_CYCLES = 2
+# the dithered fraction of a half step is rounded to eighths, so a dither cycle is at most 8 periods
+SPACING_FRACTION = 8
+
+
+def tracked_fine(measured, code, miss):
+    """The fine code, in half steps as the logic dithers it, that holds phase 0 at the TDC's zero:
+    the ring then sits `miss` ahead of its lock point, and each pulse takes back beta times that,
+    which the detuning must bring back a reference period."""
+    beta = measured.responses[code % 4].beta()
+    fine = measured.fine + (-beta * miss) / measured.drift_per_code
+    return round(2 * fine * SPACING_FRACTION) / (2 * SPACING_FRACTION)
+
+
+def dither_cycle(fine):
+    """Periods of the dither's cycle for a fine code in half steps with a fraction of eighths."""
+    fraction = round((2 * fine - np.floor(2 * fine)) * SPACING_FRACTION) % SPACING_FRACTION
+    return SPACING_FRACTION // np.gcd(fraction, SPACING_FRACTION) if fraction else 1
+
+
+def spacing_run(measured, select, code, miss, folder):
+    """A pulse train at the trimmed code and the tracked fine code, with every phase pin saved.
+
+    Returns the worst adjacent spacing error at the pins over pairs and cycle positions, each
+    position averaged over whole dither cycles after the settling periods, with the run's
+    details. The steered tail of the selected stage is saved as well, for its current inside and
+    outside the window."""
+    bench = measured.bench
+    corner = measured.corner
+    period = bench.period
+    fine = tracked_fine(measured, code, miss)
+    cycle = dither_cycle(fine)
+    repeats = SPACING_CYCLES * max(1, int(np.ceil(4 / cycle)))
+    count = SPACING_SETTLE + repeats * cycle
+    lock = measured.curve[code] - select * period / 8
+    rises = [first_rise(measured, lock) + miss + index / F_REF for index in range(count + 1)]
+    codes = dither(fine, count + 1)
+    schedule = [(0.0, codes[0])] + [(rise + CODE_DELAY, value) for rise, value in zip(rises, codes[1:])]
+    deck = decks.ring_deck(corner, "jolic phase spacing at the trimmed code, tracked fine code",
+                           dict(bench.codes, sel=select, width=code, inj_en=1),
+                           decks.train_reference(rises, corner.vdd), bench.state,
+                           schedules=decks.half_steps(schedule))
+    steered = f"@m.xring.xdco.xcore.xsteer{select % 4}.msky130_fd_pr__nfet_01v8[id]"
+    saves = ["v(ref_in)"] + [f"v(phase{k})" for k in range(8)] + [f"v(xring.main{select % 4})", steered]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = rises[-1] + period
+    run(deck + decks.run_control(stop, injection.STEP, saves, folder / "spacing.raw"), "spacing", folder)
+    trace = measure.read_raw(folder / "spacing.raw")
+    time_axis = trace["time"]
+    pins = measure.rising_edges(time_axis, trace["v(ref_in)"], corner.vdd / 2)
+    if len(pins) != len(rises):
+        raise SimulationError(f"{len(pins)} reference edges in the spacing run, {len(rises)} driven")
+    start, end = pins[SPACING_SETTLE] - period / 2, pins[-1] - period / 2
+    edges = []
+    for k in range(8):
+        found = measure.rising_edges(time_axis, trace[f"v(phase{k})"], corner.vdd / 2)
+        edges.append(found[(found >= start) & (found < end + period)])
+    error, pair, position = measure.spacing_error(edges, period, N_MULT, pins[SPACING_SETTLE:-1])
+    current = np.abs(trace[f"i({steered})"])
+    window = trace[f"v(xring.main{select % 4})"] < corner.vdd / 2
+    late = time_axis > start
+    if not np.any(window & late) or not np.any(~window & late):
+        raise SimulationError("the spacing run shows no realigning window on the selected stage")
+    inside = float(np.mean(current[window & late]))
+    outside = float(np.mean(current[~window & late]))
+    return {"error": error, "pair": pair, "position": position, "fine": fine, "cycle": cycle,
+            "periods": repeats * cycle, "steered_inside": inside, "steered_outside": outside}
+
+
 def pulse_figures():
-    """Each width's beta and the trim curve at 800 MHz, from single pulses on the settled ring."""
+    """Each width's beta, the trim curve at 800 MHz, from single pulses on the settled ring, and the
+    phase spacing at the pins where the loop sits."""
     corner = corner_from_environment()
-    measured = Measurements(corner).take(tdc_points=None, tuning_too=False)
+    measured = Measurements(corner).take(tdc_points="inside")
     period = measured.bench.period
     betas = [measured.responses[width].beta() for width in range(4)]
     for width, beta in enumerate(betas):
@@ -646,6 +721,19 @@ def pulse_figures():
     emit("trim_reach_ps", calibrate.reach(measured.curve, period) * 1e12)
     emit("trim_monotonic", int(calibrate.monotonic(measured.curve, period)))
     emit("trim_step_ratio", calibrate.step_ratio(measured.curve, period))
+    select, code, miss, _ = calibration(measured)
+    emit("select", select)
+    emit("width", code)
+    emit("trim_miss_ps", miss * 1e12)
+    spacing = spacing_run(measured, select, code, miss, corner.folder / "spacing")
+    stage("phase spacing")
+    emit("spacing_fine_code", spacing["fine"])
+    emit("spacing_dither_periods", spacing["periods"])
+    emit("spacing_error_ps", spacing["error"], "nominal, at the pins, schematic")
+    emit("spacing_pair", spacing["pair"][0])
+    emit("spacing_position", spacing["position"])
+    emit("steered_ua", spacing["steered_inside"] * 1e6)
+    emit("steered_ratio", spacing["steered_inside"] / spacing["steered_outside"])
     emit("cpu_s", cpu_seconds())
 
 

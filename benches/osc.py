@@ -96,20 +96,22 @@ def deck(header, netlist, folder, vdd, bands=BANDS):
              "* bias, enabled through a kit buffer",
              "vbias_en bias_en_src 0 {vdd}",
              "xb_bias_en bias_en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2",
-             "xbias bias_en 0 0 vbn vinj vdd 0 bias",
-             "* estimated wire, 200 um bias spine and 200 um along the injection sources",
+             "xbias bias_en vbn vdd 0 bias",
+             "* estimated wire, 200 um bias spine",
              "cw_vbn vbn 0 20f",
-             "cw_vinj vinj 0 20f",
              "",
              "* oscillator",
-             "xdco p0 p1 p2 p3 p4 p5 p6 p7 inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7",
+             "xdco p0 p1 p2 p3 p4 p5 p6 p7 inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 main0 main1 main2 main3",
              "+ fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b 0 coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b",
-             "+ vbn vinj vdd_ring 0 dco",
+             "+ vbn vdd_ring 0 dco",
              "",
-             "* injection lines held low through kit resistors, near the pulse generator's drive"]
+             "* realigning lines held low and stage switches held high through kit resistors, near the"
+             " pulse generator's drive"]
     lines += [f"xhold{k} inj{k} 0 0 sky130_fd_pr__res_high_po_1p41 l=1" for k in range(8)]
+    lines += [f"xhold_main{k} vdd main{k} 0 sky130_fd_pr__res_high_po_1p41 l=1" for k in range(4)]
     lines += ["* estimated wire, 100 um a line from the pulse generator"]
     lines += [f"cw_inj{k} inj{k} 0 10f" for k in range(8)]
+    lines += [f"cw_main{k} main{k} 0 10f" for k in range(4)]
     lines += ["", "* code lines through kit buffers"]
     for bit in range(5):
         lines.append(f"vcoarse{bit} coarse{bit} 0 0")

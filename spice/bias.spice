@@ -1,5 +1,5 @@
 * bias: constant-gm reference for the unit nfet gate vbn
-.subckt bias en w0 w1 vbn vinj vdd vss
+.subckt bias en vbn vdd vss
 
 * enable inverter
 xinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static, small
@@ -13,8 +13,8 @@ xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 * power. A single copy put 93 % of the ring's noise at 1 MHz on vbn, and eight take the x16 jitter
 * estimate at tt from 8.9 to 6.1 ps for 0.7 mA more.
 * Within a copy, xm1 is two reference units at 50 uA, so vbn is the gate voltage of one unit at 25 uA.
-xm1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16  $ two units a copy, 400 uA
-xm2 fold vbn src vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=64  $ K = 4 against xm1
+xm1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16  $ two units a copy, 400 uA
+xm2 fold vbn src vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=64 m=64  $ K = 4 against xm1
 * The kit's resistor ignores m, so the eight copies of xr1 are written out.
 xr1 src vss vss sky130_fd_pr__res_high_po_1p41 l=10.3  $ 2.7 kohm a copy sets 25 uA a unit at tt, wide for matching
 xr1b src vss vss sky130_fd_pr__res_high_po_1p41 l=10.3
@@ -24,13 +24,13 @@ xr1e src vss vss sky130_fd_pr__res_high_po_1p41 l=10.3
 xr1f src vss vss sky130_fd_pr__res_high_po_1p41 l=10.3
 xr1g src vss vss sky130_fd_pr__res_high_po_1p41 l=10.3
 xr1h src vss vss sky130_fd_pr__res_high_po_1p41 l=10.3
-xm3 fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=16  $ 1.25 V source-gate at 50 uA a copy, leaves 0.3 V on xm2 at ss
-xm4 vbn fold vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=16  $ same as xm3
+xm3 fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=16 m=16  $ 1.25 V source-gate at 50 uA a copy, leaves 0.3 V on xm2 at ss
+xm4 vbn fold vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=16 m=16  $ same as xm3
 
 * power down
 * Both switches scale with the core, since each one fights a core device until the other node has moved.
-xoff_p fold en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=8
-xoff_n vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=8  $ mirror gates to 10 % within 8 ns
+xoff_p fold en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8
+xoff_n vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8  $ mirror gates to 10 % within 8 ns
 
 * start-up
 * The sense inverter must trip well below the lowest settled vbn (0.85 V at ff). With a weaker
@@ -38,28 +38,5 @@ xoff_n vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 xkick_p kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, 2 uA at most once started
 xkick_n kick vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ trips at 0.55 to 0.65 V, 0.2 V under the settled vbn
 xkick_r kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xkick fold kick vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ weak, one a copy, only lifts vbn past the trip point
-
-* injection current
-* The injection sources in the ring mirror vinj three to one. Their current falls as the pulse
-* widens, 12, 8, 6 and 4 units of 12.5 uA for width steps 0 to 3, so that beta changes little
-* over the width codes. The shortest pulse moves the ring least for its charge, so it gets the
-* most units.
-* The DAC hangs on its own pfet diode, not on fold. On fold, a width change kicked the
-* constant-gm loop, and vbn took over 30 ns to recover, moving the ring by 15 ps a period.
-xinj_ref pinj vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two units, 50 uA, as one copy of xm1
-xinj_pd pinj pinj vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2  $ as one copy of xm3, so pinj sits at fold
-xinj_off pinj en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ DAC off with the bias
-xdac_fixed vinj pinj vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4  $ units of 12.5 uA, half of xm3's device
-xdac0 dac0 pinj vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
-xdac0_sw vinj w0 dac0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ on while the bit is low
-xdac1 dac1 pinj vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4
-xdac1_sw vinj w1 dac1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-
-* shortest width only
-xdac2 dac2 pinj vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
-xdac2_sw0 dac2_mid w0 dac2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ two in series, twice as wide
-xdac2_sw1 vinj w1 dac2_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xdac_diode vinj vinj vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two ring units, so 6 units a node carry three times the DAC
-xdac_off vinj enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ injection off with the bias
+xkick fold kick vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8  $ weak, one a copy, only lifts vbn past the trip point
 .ends bias

@@ -15,7 +15,8 @@ from jolic.injection import Response  # noqa: E402
 from jolic.spice import SimulationError  # noqa: E402
 from jolic import calibrate  # noqa: E402
 from jolic.model import LoopFilter, simulate  # noqa: E402
-from jolic_bench import TRAIN_PULSES, injection_fit, injection_ratio, plant_at, response_table  # noqa: E402
+from jolic_bench import (TRAIN_PULSES, dither, dither_cycle, injection_fit, injection_ratio, plant_at,  # noqa: E402
+                         response_table, tracked_fine)
 
 PERIOD = 1.25e-9
 
@@ -126,3 +127,27 @@ def test_tuning_reaches_past_the_trains_upper_code():
     assert tuning_extension([26, 34, 42], 33.95) == []
     assert tuning_extension([10, 18, 26], 11.0) == [11 - TUNING_SPAN]
     assert tuning_extension([47, 55, 63], 63 - FINE_STEP) == []
+
+
+def test_tracked_fine_runs_the_ring_fast_when_it_locks_late():
+    # the lock point lies 10 ps after the TDC's zero, so the ring sits 10 ps early and each pulse
+    # delays it by 5 ps: the ring must gain 5 ps a period, 0.212 of a code at -23.6 ps a code
+    fine = tracked_fine(measured(beta=0.5), 1, 10e-12)
+    assert fine == pytest.approx(33.5 + 0.1875, abs=1e-9)
+    assert tracked_fine(measured(beta=0.5), 1, -10e-12) == pytest.approx(33.5 - 0.1875, abs=1e-9)
+
+
+def test_tracked_fine_follows_beta():
+    assert tracked_fine(measured(beta=0.25), 1, 10e-12) == pytest.approx(33.5 + 0.125, abs=1e-9)
+
+
+def test_dither_cycle_of_eighths_of_a_half_step():
+    assert dither_cycle(33.5) == 1
+    assert dither_cycle(33.0 + 1 / 16) == 8
+    assert dither_cycle(33.0 + 2 / 16) == 4
+    assert dither_cycle(33.0 + 4 / 16) == 2
+    assert dither_cycle(33.0 + 6 / 16) == 4
+    # the dither's own codes repeat with that cycle
+    codes = dither(33.0 + 6 / 16, 12)
+    assert codes[:4] == codes[4:8] == codes[8:12]
+    assert sum(codes[:4]) == 4 * 66 + 3

@@ -416,7 +416,7 @@ def test_vbn_offset_sits_between_the_bias_and_its_loads(tmp_path, monkeypatch):
     offset = noise.ring_circuit(corner, cells, 4, 34, vbn_offset=True)
     assert "voffset vbn vbn_bias dc 0" in offset
     bias = [line for line in offset if line.startswith("xbias ")]
-    assert bias == ["xbias bias_en_b width0_b width1_b vbn_bias vinj vdd vss bias"]
+    assert bias == ["xbias bias_en_b vbn_bias vdd vss bias"]
     rest = [line for line in offset if not line.startswith(("xbias ", "voffset "))]
     assert rest == [line for line in plain if not line.startswith("xbias ")]
 

@@ -77,13 +77,13 @@ def ring_only(corner, title, body, control):
              f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}", "vss vss 0 0", "",
              "* bias and code lines through kit buffers, as in jolic_analog",
              "xb_bias_en bias_en vss vss vddd vddd bias_en_b sky130_fd_sc_hd__buf_2",
-             "xbias bias_en_b vss vss vbn vinj vdd vss bias", "cw_vinj vinj vss 20f"]
+             "xbias bias_en_b vbn vdd vss bias"]
     codes = [f"fine{k}" for k in range(6)] + [f"coarse{k}" for k in range(5)]
     for code in codes:
         lines.append(f"xb_{code} {code} vss vss vddd vddd {code}_b sky130_fd_sc_hd__buf_2")
-    lines.append("xdco " + " ".join([f"p{k}" for k in range(8)] + ["vss"] * 8
+    lines.append("xdco " + " ".join([f"p{k}" for k in range(8)] + ["vss"] * 8 + ["vdd"] * 4
                                     + [f"fine{k}_b" for k in range(6)] + ["vss"] + [f"coarse{k}_b" for k in range(5)]
-                                    + ["vbn", "vinj", "vdd", "vss", "dco"]))
+                                    + ["vbn", "vdd", "vss", "dco"]))
     for k in range(8):
         lines.append(f"xphase{k} p{k} p{(k + 4) % 8} phase{k} tap{k} vdd vss vbn phase_buffer")
         lines.append(f"cw_phase{k} phase{k} vss 60f")
@@ -195,11 +195,10 @@ def ring_deck(corner, title, codes, reference, state=None, steps=None, schedules
 
 
 def pulse_deck(corner, title, codes, reference):
-    """The reference buffer and pulse generator with the bias, each injection line loaded by the ring
-    core's own injection device with its current source. The core's tails are off, so the ring stands
-    still and a pulse's timing costs a fraction of a run on the ring deck. Its loads and the nodes
-    on its drains sit at their DC levels, which moves a pulse's edges by the same amount at every
-    start delay."""
+    """The reference buffer and pulse generator with the bias, each line loaded by the ring core's
+    own realigning and switch devices. The core's tails are off, so the ring stands still and a
+    pulse's timing costs a fraction of a run on the ring deck. Its loads and the nodes on its drains
+    sit at their DC levels, which moves a pulse's edges by the same amount at every start delay."""
     vdd = corner.vdd
     codes = dict(RING_CODES, **codes)
     widths = [f"width{k}_b" for k in range(VCTL_BITS["width"])]
@@ -210,12 +209,13 @@ def pulse_deck(corner, title, codes, reference):
         lines.append(f"xb_{pin} {pin} vss vss vddd vddd {pin}_b sky130_fd_sc_hd__buf_2")
     lines += ["", "* reference buffer, bias and pulse generator",
               "xrefbuf ref_in ref_int vdd vss refbuf", "cw_ref_int ref_int vss 8f",
-              "xbias bias_en_b width0_b width1_b vbn vinj vdd vss bias", "cw_vbn vbn vss 20f", "cw_vinj vinj vss 20f",
+              "xbias bias_en_b vbn vdd vss bias", "cw_vbn vbn vss 20f",
               "xpulse ref_int inj_en_b " + " ".join(widths + selects) + " "
-              + " ".join(f"inj{k}" for k in range(8)) + " vdd vss pulsegen",
+              + " ".join(f"inj{k}" for k in range(8)) + " " + " ".join(f"main{k}" for k in range(4))
+              + " vdd vss pulsegen",
               "", "* the ring core as the lines' load, tails off",
-              "xcore " + " ".join(f"p{k}" for k in range(8)) + " " + " ".join(f"inj{k}" for k in range(8))
-              + " vss vss vss vss vss vss vss vss vinj vdd vss ring_core"]
+              "xcore " + " ".join(f"p{k}" for k in range(8)) + " " + " ".join(f"inj{k}" for k in range(8)) + " "
+              + " ".join(f"main{k}" for k in range(4)) + " vss vss vss vss vss vss vss vss vdd vss ring_core"]
     lines += ["", "* codes and reference"] + code_sources(vdd, codes) + reference
     return "\n".join(lines) + "\n"
 
@@ -252,12 +252,10 @@ def state_control(stop, step, raw):
 
 
 # Nodes that a saved state leaves to the operating point: the reference source and pin, and the
-# width lines with the injection current's mirror, which must follow the width code of every run.
-# Held width lines switched at time zero, and vinj then took over 10 ns to reach its level, so the
-# first pulse carried the old width's charge. Every other node is held, the other code lines too,
-# because the operating point then converges without gmin stepping at the fast corner. A code
-# that a run changes switches its lines at time zero.
-STATE_SKIP = re.compile(r"^(ref_src|ref_in|(xchip\.)?(vinj|xring\.vinj|width[0-4]|xring\.width[0-4]_b|xring\.xbias\.(dac.*|pinj)))$")
+# width lines, which must follow the width code of every run. Every other node is held, the other
+# code lines too, because the operating point then converges without gmin stepping at the fast
+# corner. A code that a run changes switches its lines at time zero.
+STATE_SKIP = re.compile(r"^(ref_src|ref_in|(xchip\.)?(width[0-4]|xring\.width[0-4]_b))$")
 
 
 def read_state(raw):

@@ -211,9 +211,10 @@ def code_levels(band, fine, vdd):
 
 
 def dco_ports():
-    connect = {"vbn": "vbn", "vinj": "vinj", "vdd": "vdd", "vss": "vss", "fh": "fine_half_b"}
+    connect = {"vbn": "vbn", "vdd": "vdd", "vss": "vss", "fh": "fine_half_b"}
     connect.update({f"p{k}": f"p{k}" for k in range(8)})
     connect.update({f"inj{k}": f"inj{k}" for k in range(8)})
+    connect.update({f"main{k}": f"main{k}" for k in range(4)})
     connect.update({f"f{k}": f"fine{k}_b" for k in range(6)})
     connect.update({f"c{k}": f"coarse{k}_b" for k in range(5)})
     return connect
@@ -236,15 +237,18 @@ def ring_circuit(corner, cells, band, fine, lanes=False, vbn_offset=False):
              "* bias, enabled through a kit buffer",
              f"vbias_en bias_en 0 {vdd}",
              "xb_bias_en bias_en vss vss vddd vddd bias_en_b sky130_fd_sc_hd__buf_2",
-             f"xbias bias_en_b width0_b width1_b {'vbn_bias' if vbn_offset else 'vbn'} vinj vdd vss bias",
-             "* estimated wire, 200 um bias spine and 200 um along the injection sources",
-             "cw_vbn vbn vss 20f", "cw_vinj vinj vss 20f", "", "* oscillator"]
+             f"xbias bias_en_b {'vbn_bias' if vbn_offset else 'vbn'} vdd vss bias",
+             "* estimated wire, 200 um bias spine",
+             "cw_vbn vbn vss 20f", "", "* oscillator"]
     if vbn_offset:
         lines[-2:-2] = ["voffset vbn vbn_bias dc 0"]
     lines.append(instance(cells, "dco", "xdco", dco_ports()))
-    lines += ["", "* injection lines held low through kit resistors, near the pulse generator's drive"]
+    lines += ["", "* realigning lines held low and stage switches held high through kit resistors, near the",
+              "* pulse generator's drive"]
     lines += [f"xhold_inj{k} inj{k} vss vss sky130_fd_pr__res_high_po_1p41 l=1" for k in range(8)]
+    lines += [f"xhold_main{k} vdd main{k} vss sky130_fd_pr__res_high_po_1p41 l=1" for k in range(4)]
     lines += [f"cw_inj{k} inj{k} vss 10f" for k in range(8)]
+    lines += [f"cw_main{k} main{k} vss 10f" for k in range(4)]
     lines += ["", "* code lines through kit buffers"]
     for source, level in code_levels(band, fine, vdd).items():
         node = source[1:]
@@ -706,6 +710,7 @@ def path_cells_lines(corner, cells, band, fine, ring_level, rises):
     connect.update({f"w{k}": f"width{k}_b" for k in range(decks.VCTL_BITS["width"])})
     connect.update({f"s{k}": f"sel{k}_b" for k in range(3)})
     connect.update({f"inj{k}": f"inj{k}" for k in range(8)})
+    connect.update({f"main{k}": f"main{k}" for k in range(4)})
     lines += ["", instance(cells, "pulsegen", "xpulse", connect), "", "* control lines through kit buffers"]
     codes = {f"width{bit}": (WIDTH_CODE >> bit) & 1 for bit in range(decks.VCTL_BITS["width"])}
     codes.update({f"sel{bit}": (SELECT_CODE >> bit) & 1 for bit in range(3)})
@@ -717,25 +722,33 @@ def path_cells_lines(corner, cells, band, fine, ring_level, rises):
         lines += [f"v{node} {node} 0 {vdd * bit:g}",
                   f"xb_{node} {node} vss vss vddd vddd {node}_b sky130_fd_sc_hd__buf_2"]
     lines += ["", "* bias and oscillator as the lines' load, the ring nodes held at their mean over a cycle",
-              "xbias bias_en_b width0_b width1_b vbn vinj vdd vss bias", "cw_vbn vbn vss 20f", "cw_vinj vinj vss 20f"]
+              "xbias bias_en_b vbn vdd vss bias", "cw_vbn vbn vss 20f"]
     lines.append(instance(cells, "dco", "xdco", dco_ports()))
     lines += [f"vring{k} p{k} 0 {ring_level:.4f}" for k in range(8)]
     return lines
 
 
+def realigning_lines(select=SELECT_CODE):
+    """The line whose window opens at the realigning edge, and the opposite node's line, whose
+    window closes there."""
+    return f"inj{select}", f"inj{(select + 4) % 8}"
+
+
 def path_nodes(cells, select=SELECT_CODE):
-    """Nodes of refbuf and pulsegen, ref_int and the lines; `active` leaves out the lines not selected."""
+    """Nodes of refbuf and pulsegen, ref_int and the lines; `active` leaves out the lines and stage
+    switches that the select leaves idle."""
     nodes = internal_nodes(cells, "refbuf", "xrefbuf", {"ref_in": "ref_in", "ref_clk": "ref_int"})
     nodes += internal_nodes(cells, "pulsegen", "xpulse", {"ref_clk": "ref_int"})
     nodes += ["ref_int"] + [f"inj{k}" for k in range(8)]
     nodes = [node for node in dict.fromkeys(nodes) if node not in ("vdd", "vss", "0")]
+    used = realigning_lines(select)
     idle = []
     for line in cells["pulsegen"][1]:
         connected, called = element_nodes(line)
-        lines_driven = [node for node in connected if node.startswith("inj")]
-        if called in cells and lines_driven and f"inj{select}" not in lines_driven:
+        lines_driven = [node for node in connected if node.startswith("inj") or node.startswith("main")]
+        if called in cells and lines_driven and not set(used) & set(lines_driven):
             idle.append(f"xpulse.{line.split()[0]}.")
-    idle += [f"inj{k}" for k in range(8) if k != select]
+    idle += [f"inj{k}" for k in range(8) if f"inj{k}" not in used]
     active = [node for node in nodes if not any(node.startswith(prefix) for prefix in idle)]
     return nodes, active
 
@@ -763,13 +776,22 @@ def transition_window(time, value, when, sense, start):
     return float(when - (t0 + (level - v0) / (v1 - v0) * (t1 - t0)))
 
 
-def pulse_centre(trace, line, vdd, start, stop):
+def window(trace, line, vdd, start, stop):
+    """(opening, closing) crossings of the single window on a line after start."""
     found = crossings(trace["time"], trace[f"v({line})"], vdd / 2, start, stop)
     rises = [t for t, sense in found if sense > 0]
     falls = [t for t, sense in found if sense < 0]
     if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
-        raise SimulationError(f"no single pulse on {line} after the edge at {start * 1e9:.2f} ns")
-    return 0.5 * (rises[0] + falls[0])
+        raise SimulationError(f"no single window on {line} after the edge at {start * 1e9:.2f} ns")
+    return rises[0], falls[0]
+
+
+def realigning_edge(trace, vdd, start, stop, select=SELECT_CODE):
+    """The realigning edge: the mean of the opening of the selected line's window and the closing
+    of the opposite line's, where the steered current moves from one node of the stage to the
+    other."""
+    after, before = realigning_lines(select)
+    return 0.5 * (window(trace, after, vdd, start, stop)[0] + window(trace, before, vdd, start, stop)[1])
 
 
 def path_deck(corner, cells, band, fine, ring_level, rises, title, extra, saves, stop):
@@ -781,9 +803,9 @@ def path_deck(corner, cells, band, fine, ring_level, rises, title, extra, saves,
 
 
 def injected_path(corner, cells, band, fine, ring_level):
-    """Per-edge timing noise of the injection pulse's centre: white variance (s^2) and flicker PSD terms."""
+    """Per-edge timing noise of the realigning edge: white variance (s^2) and flicker PSD terms."""
     vdd = corner.vdd
-    line = f"inj{SELECT_CODE}"
+    lines = realigning_lines()
     nodes, active = path_nodes(cells)
     saves = ["v(ref_in)"] + [f"v({node})" for node in nodes]
 
@@ -798,8 +820,9 @@ def injected_path(corner, cells, band, fine, ring_level):
     if len(pin) != len(rises):
         raise SimulationError(f"{len(pin)} reference edges at the pin, {len(rises)} driven")
     edge = pin[-1]
-    centre = pulse_centre(trace, line, vdd, edge, edge + PATH_SPACING - PATH_HIGH / 2)
-    end = max(t for t, sense in crossings(time, trace[f"v({line})"], vdd / 2, edge, edge + PATH_SPACING) if sense < 0)
+    # the last crossing that can move the edge: the selected line's opening or the opposite line's closing
+    span = (edge, edge + PATH_SPACING - PATH_HIGH / 2)
+    end = max(window(trace, lines[0], vdd, *span)[0], window(trace, lines[1], vdd, *span)[1])
     points = []
     for node in active:
         for when, sense in crossings(time, trace[f"v({node})"], vdd / 2, edge, end + PATH_SPACING / 10):
@@ -830,14 +853,14 @@ def injected_path(corner, cells, band, fine, ring_level):
             kicks.append(Kick(rises[slot] + pin_delay + point["time"], charge))
         sources.append(kick_source(point["node"], kicks, PATH_KICK_HALF_WIDTH, name=f"ikick{index}"))
     stop = rises[-1] + PATH_SPACING
-    saves = ["v(ref_in)", f"v({line})"]
+    saves = ["v(ref_in)"] + [f"v({line})" for line in lines]
     run(path_deck(corner, cells, band, fine, ring_level, rises, "injected path, kicks on every switching node",
                   ["* kicks"] + sources, saves, stop), "path_kicks", corner.folder)
     trace = measure.read_raw(corner.folder / "path.raw")
     pin = measure.rising_edges(trace["time"], trace["v(ref_in)"], vdd / 2)
     if len(pin) != len(rises):
         raise SimulationError(f"{len(pin)} reference edges at the pin, {len(rises)} driven")
-    centres = np.array([pulse_centre(trace, line, vdd, t, t + PATH_SPACING - PATH_HIGH / 2) for t in pin]) - pin
+    centres = np.array([realigning_edge(trace, vdd, t, t + PATH_SPACING - PATH_HIGH / 2) for t in pin]) - pin
     clean = 0.5 * (centres[1] + centres[-1])
     floor = abs(centres[1] - centres[-1])
     shifts = centres[2:-1] - clean
@@ -874,12 +897,12 @@ def injected_path(corner, cells, band, fine, ring_level):
     for point, floor_value, excess in zip(points, white, flicker):
         point["white"] = float(floor_value)
         point["flicker"] = excess
-    return {"points": points, "frequency": frequency, "linearity": linearity, "centre": centre - edge,
+    return {"points": points, "frequency": frequency, "linearity": linearity, "edge": clean,
             "floor": floor}
 
 
 def path_timing(path, grid):
-    """Per-edge white variance (s^2) of the pulse centre, and its flicker PSD (s^2/Hz) on the grid.
+    """Per-edge white variance (s^2) of the realigning edge, and its flicker PSD (s^2/Hz) on the grid.
 
     A node's charge noise counts over the time it spends in its transition before the crossing. The
     crossings of one node share its slow noise, so their flicker adds in amplitude.
