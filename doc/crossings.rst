@@ -226,6 +226,7 @@ on the whole analog deck. On commit 40ddb4d (schematic) it read:
 
 The run ends in SIGNOFF FAIL: the LSB lies outside its 10 to 15 ps budget at slow and fast, as it did before, and
 ``tdc_signed`` fails at fast, where a phase 0 300 ps early reads full scale (design failures, TDC range at fast).
+The datasheet's vernier step section gives what that budget is for and why the stage is kept.
 The other crossings were not rerun with the new trim and replica.
 
 Earlier runs

@@ -27,11 +27,11 @@ A current DAC in the bias block lowers the injection current as the pulse widens
 diode, so a width change does not disturb the ring's bias.
 
 The TDC compares the reference with phase 0 on every reference edge. Its eight sampling latches give the sector
-of the error over a whole ring period, and its vernier measures the error within the lock sector to about 12 ps.
-The TDC's start path carries a copy of the tap inverter at the tap's load, and its stop path scaled copies of the
-reference buffer's two stages, of the TDC's own polarity inverter and of the phase buffer's output stage, each
-into its own load scaled alike, so a zero residue means that phase 0 and the reference line up at the pins at
-every corner. The latches take their word when a write pulse of about
+of the error over a whole ring period, and its vernier measures the error within the lock sector to one step
+(see Vernier step). The TDC's start path carries a copy of the tap inverter at the tap's load, and its stop
+path scaled copies of the reference buffer's two stages, of the TDC's own polarity inverter and of the phase
+buffer's output stage, each into its own load scaled alike, so a zero residue means that phase 0 and the
+reference line up at the pins at every corner. The latches take their word when a write pulse of about
 250 ps ends, so each tap reaches them through a copy of that pulse's path, and the word shows the taps as they
 stood at the reference: phase 0 at the reference decodes into the residue's window at every corner. The control logic integrates the vernier residue into the
 ring's fine code. A first-order sigma-delta modulator dithers the fractional part in half steps through the
@@ -146,6 +146,81 @@ The power is that of the analog supply in the transistor run, with all eight pha
 The control logic and the kit buffers that carry its codes run from their own supply and are not included.
 The eight-copy bias draws 0.70 mA more than the single copy at tt (1.00 against 0.30 mA, about 1.3 mW, in a
 deck of the bias with its gate loads, schematic), and 0.75 and 0.68 mA more at slow and fast.
+
+Vernier step
+------------
+
+The vernier's step (its LSB) is the delay of a slow stage less that of a fast one. A slow stage is a fast
+stage with a 0.35 by 5.25 um res_high_po resistor ahead of its first gate. The step's budget is 10 to 15 ps at
+every corner, and it misses it at slow and at fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - step, ps
+     - 12.0
+     - 15.8
+     - 9.2
+   * - span of 32 steps, ps
+     - 384
+     - 505
+     - 295
+   * - zero against port alignment, ps
+     - -0.9
+     - -4.0
+     - -2.8
+   * - offset that tracking can't see (the zero and half a step), ps
+     - 6.9
+     - 11.9
+     - 7.4
+   * - largest trim miss (half the largest trim step and half a step), ps
+     - 20.2
+     - 20.3
+     - 17.4
+   * - default lock_thr of 4 steps, ps
+     - 48
+     - 63
+     - 37
+   * - TDC quantisation in the x16 jitter estimate, ps rms (model)
+     - 0.29
+     - 0.57
+     - 0.21
+
+The figures are from the loop bench of the CI run of commit a47ff2e (schematic), and the quantisation from the
+model bench of the same run, whose own transfer read 12.2, 15.9 and 9.2 ps.
+
+The floor of the budget is the span's. Thirty-two steps of 10 ps span 320 ps, about the residue's window at
+800 MHz (one T/8 sector on either side of phase 0), so the vernier would give a reading wherever the decode
+takes its code. At fast it reads over 148 ps either side of its zero. Past either end the decode gives +16 or
+-16 with the sign of the sampled sector, the same value as the last code, so tracking still pulls the right
+way at its full rate. Nothing that reads the residue as a number goes that far out. Tracking holds the
+residue within a step of zero, the trim compares the two codes on either side of zero, at most one trim step
+apart (25.5 ps at fast), the gain step moves it by one code's injection-on gain (30 ps at fast) from where the
+trim left it and drops any sum that reaches an end, and the loop bench's reference step moved it by 94 ps at
+fast. The window
+is not centred on the zero anyway. In the same run's transfers a lead of 121 ps already reads sector -2 at
+fast, and at tt a lag of 193 ps still reads sector 0 with the vernier full, so the 12.0 ps step at tt leaves
+the window's late end uncovered as well.
+
+The ceiling is the resolution that the loop works to, and the table gives each use at the measured step. The
+offset that tracking can't see stays under half of the specification's 25 ps of static phase error. The trim
+misses by at most half a trim step plus half a vernier step, and at slow the step adds 0.4 ps to that against a
+15 ps step. Tracking holds such a miss by detuning the ring, so it shows as spur and as the correction made in
+the pulse's own cycle. The lock threshold counts in steps, and its default stays well inside the window of T/8
+(156 ps). The quantisation reaches the output through the tracking loop with at most 1.3 % of the jitter
+estimate's power, at any corner and in either mode.
+
+The logic bench's plants carry steps of 15 and 10 ps at slow and fast. We reran it with the measured 15.8 and
+9.2 ps on a scratch copy of commit 04fbe5c, and only the three listed misses failed at each corner, as before.
+The trim's largest miss stayed 21.2 ps of a 30.2 ps trim step at slow, where two residues tied, the tracking
+bandwidth lay between 133 and 356 kHz, and the relock with lock_thr at 0 took 4.52 us at fast. The model bench
+runs its cold start, relock and bandwidth on the step that it measures. The stage is not resized, because no
+single size fits the budget at all three corners (design failures, tdc).
 
 Supply sensitivity
 ------------------

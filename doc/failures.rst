@@ -202,6 +202,22 @@ Blocks
        too light). The replica takes 113 uW at tt, about 50 uW more than the old one. The vernier's LSB, 9.2 ps
        at fast and 15.9 ps at slow, was outside its 10 to 15 ps budget before and after, and ``tdc_signed``
        still fails at fast (TDC range at fast, below), so ``make tdczero`` ends in SIGNOFF FAIL on those rows.
+   * - tdc
+     - The vernier's step read 9.2, 12.0 and 15.8 ps at fast, tt and slow (loop bench, CI run of commit a47ff2e),
+       outside its 10 to 15 ps budget at both ends, where the slow stage's comment had given 11 to 14 ps.
+     - The step follows the slow stage's resistor more than linearly. At ss and 125 C it read 15.9 ps with high
+       resistors and 10.9 ps with low ones (``make tdczero`` on commit 40ddb4d), and the specification's corners
+       pair ss with high resistors and ff with low ones. On a scratch deck of the two chains, 16 stages each with
+       their arbiters, the present stage read 9.7, 12.5 and 16.4 ps (about 4 % above the TDC's transfer), and the
+       ratio from fast to slow stayed 1.63 to 1.72 for resistors of 2 to 8 um. One size can't fit a budget with a
+       ratio of 1.5, and a resize leaves either fast at about 8.8 ps or slow at about 17.1 ps.
+     - Not resized. A step set by a gate load follows the corner less. A slow stage loaded with one more minimum
+       inverter, and a 1 um resistor ahead of each fast stage, read 10.3, 12.1 and 14.7 ps on the scratch deck,
+       about 9.8 ps at fast in the transfer, but 18.1 ps at ss_cold and 9.2 ps at ff_passives_high, where the
+       present stage reads 15.2 and 13.4 ps on the same deck. It would only move the miss from two corners to two
+       crossings. A MIM load (1 by 1 um) on each slow stage spread 2.6 times from fast to slow. The step is judged
+       against what the budget is for (datasheet, vernier step), and ``make tdczero`` still fails its
+       ``tdc_lsb`` row at slow and fast.
    * - control logic
      - The loop bench's transistor run at typical found phase 0 57 ps late at its first locked edge (signoff sim
        on commit 4acac59), where the presets had placed it at the model's level.

@@ -32,9 +32,9 @@ cw_y y vss 1f
 .ends tdc_fast
 
 * slow vernier stage
-* The series resistor into the next gate sets the slow-fast difference as an RC product,
-* which moves far less over corners than an inverter delay does. 5.25 um gives an LSB
-* of 11 to 14 ps from fast to slow.
+* The series resistor into the next gate sets the slow-fast difference. 5.25 um gave an LSB of
+* 9.2 to 15.8 ps from fast to slow (loop bench, CI run of commit a47ff2e). The step follows the
+* resistor's corner as well as the transistors', so it spreads about as widely as an inverter delay.
 .subckt tdc_slow a y vdd vss rl=5.25
 xr a ar vss sky130_fd_pr__res_high_po_0p35 l={rl}
 x1 ar m vdd vss tdc_inv
