@@ -25,10 +25,11 @@ SCAN_OFFSETS = (-4, 0, 4, 8)
 BAND0_PERIOD = 0.917e-9
 BAND_STEP = 0.0866e-9
 TUNING_SPAN = 8
-ZERO_GUESS = 0.59
-# a width's zero moves about two thirds as far as its pulse's middle (0.026, 0.051 and 0.076 of a
-# period for middles 0.037, 0.075 and 0.114 later at typical, loop bench of commit 4acac59)
-ZERO_SLOPE = 0.67
+ZERO_GUESS = 0.25
+# A width step moves the realigning edge and the window's end but not its start, so the window's
+# middle moves half as far as the lock point, and the zero, read as the ring's phase at that middle,
+# moves back by as much as the middle.
+ZERO_SLOPE = -1.0
 NEAR_ZERO = (-0.15, -0.1, -0.06, 0.06, 0.1, 0.15)
 # the model bench's whole-period response runs in this many ngspice processes beside the pulse train
 WIDEN_PARTS = 2

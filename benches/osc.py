@@ -101,17 +101,15 @@ def deck(header, netlist, folder, vdd, bands=BANDS):
              "cw_vbn vbn 0 20f",
              "",
              "* oscillator",
-             "xdco p0 p1 p2 p3 p4 p5 p6 p7 inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 main0 main1 main2 main3",
+             "xdco p0 p1 p2 p3 p4 p5 p6 p7 win0 win1 win2 win3 main0 main1 main2 main3 edge_a edge_b",
              "+ fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b 0 coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b",
              "+ vbn vdd_ring 0 dco",
              "",
-             "* realigning lines held low and stage switches held high through kit resistors, near the"
-             " pulse generator's drive"]
-    lines += [f"xhold{k} inj{k} 0 0 sky130_fd_pr__res_high_po_1p41 l=1" for k in range(8)]
-    lines += [f"xhold_main{k} vdd main{k} 0 sky130_fd_pr__res_high_po_1p41 l=1" for k in range(4)]
-    lines += ["* estimated wire, 100 um a line from the pulse generator"]
-    lines += [f"cw_inj{k} inj{k} 0 10f" for k in range(8)]
-    lines += [f"cw_main{k} main{k} 0 10f" for k in range(4)]
+             "* the pulse generator's lines held through kit resistors, near its drive: windows closed, main",
+             "* switches closed, the edge at rest"]
+    for line, level in zip(decks.CORE_LINES, decks.IDLE_LINES):
+        rail = "vdd" if level == "vdd" else "0"
+        lines += [f"xhold_{line} {rail} {line} 0 sky130_fd_pr__res_high_po_1p41 l=1", f"cw_{line} {line} 0 10f"]
     lines += ["", "* code lines through kit buffers"]
     for bit in range(5):
         lines.append(f"vcoarse{bit} coarse{bit} 0 0")

@@ -322,6 +322,7 @@ Blocks
      - A threshold of 0 is used as one vernier step, as the window register is clamped. The case then relocked
        in 6.46 us at every corner with the half-window relock, and in 4.10 to 4.74 us with the quarter-window
        relock.
+   * - control logic
      - At 400 MHz the relock took 11.58 to 12.92 us at every corner, against the 10 us row, from x8 at 50 MHz to
        x16 at 25 MHz and back with the mode written first (the logic bench's ``relock_400`` cases on the
        sequencer of commit 6e2be99; design review, DR54).

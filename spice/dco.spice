@@ -1,9 +1,9 @@
 * dco: ring core and coarse bank with their wiring
-.subckt dco p0 p1 p2 p3 p4 p5 p6 p7 inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 main0 main1 main2 main3
+.subckt dco p0 p1 p2 p3 p4 p5 p6 p7 win0 win1 win2 win3 main0 main1 main2 main3 edge_a edge_b
 + f0 f1 f2 f3 f4 f5 fh c0 c1 c2 c3 c4 vbn vdd vss
 
-xcore p0 p1 p2 p3 p4 p5 p6 p7 inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 main0 main1 main2 main3 f0 f1 f2
-+ f3 f4 f5 fh vbn vdd vss ring_core
+xcore p0 p1 p2 p3 p4 p5 p6 p7 win0 win1 win2 win3 main0 main1 main2 main3 edge_a edge_b f0 f1 f2 f3
++ f4 f5 fh vbn vdd vss ring_core
 xbank p0 p1 p2 p3 p4 p5 p6 p7 c0 c1 c2 c3 c4 vdd vss coarse_bank
 
 * estimated wire, 150 um a node to the bank and to two phase buffers

@@ -39,14 +39,14 @@ xbias bias_en_b vbn vdd vss bias
 * estimated wire, 200 um bias spine
 cw_vbn vbn vss 20f
 
-* pulse generator onto the eight realigning lines and the four stage switches
-xpulse ref_int inj_en_b width0_b width1_b width2_b width3_b width4_b sel0_b sel1_b sel2_b inj0 inj1 inj2
-+ inj3 inj4 inj5 inj6 inj7 main0 main1 main2 main3 vdd vss pulsegen
+* pulse generator onto the stages' windows and switches and the realigning edge
+xpulse ref_int inj_en_b width0_b width1_b width2_b width3_b width4_b sel0_b sel1_b sel2_b win0 win1 win2
++ win3 main0 main1 main2 main3 edge_a edge_b vdd vss pulsegen
 
 * oscillator
-xdco p0 p1 p2 p3 p4 p5 p6 p7 inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 main0 main1 main2 main3 fine0_b
-+ fine1_b fine2_b fine3_b fine4_b fine5_b fine_half_b coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b vbn
-+ vdd vss dco
+xdco p0 p1 p2 p3 p4 p5 p6 p7 win0 win1 win2 win3 main0 main1 main2 main3 edge_a edge_b fine0_b fine1_b
++ fine2_b fine3_b fine4_b fine5_b fine_half_b coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b vbn vdd vss
++ dco
 
 * phase buffers, phase k from (p_k, p_k+4)
 xphase0 p0 p4 phase0 tap0 vdd vss vbn phase_buffer

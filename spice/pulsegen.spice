@@ -1,47 +1,8 @@
-* pulsegen: realigning windows with width code and stage select
+* pulsegen: realigning edge and windows with width code and stage select
 
-* One ring node's line. It carries the window after the realigning edge when the select names this
-* node, and the window before it when the select names the other node of the same stage. The eight
-* instances are identical so that every select path has the same delay.
-.subckt pulsegen_line before after a b c c_b inj vdd vss
-
-* select decode
-xafter_pa after_top a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xafter_pb after_mid b after_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xafter_pc pick_after c after_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xafter_na pick_after a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xafter_nb pick_after b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xafter_nc pick_after c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xbefore_pa before_top a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xbefore_pb before_mid b before_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xbefore_pc pick_before c_b before_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xbefore_na pick_before a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xbefore_nb pick_before b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xbefore_nc pick_before c_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-
-* window gate
-* The windows sit next to the output in the stacks, and the static picks below them.
-xgate_na gate after stack_a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_nka stack_a pick_after vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_nb gate before stack_b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_nkb stack_b pick_before vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_pa pull after vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgate_pka pull pick_after vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgate_pb gate before pull vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgate_pkb gate pick_before pull vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 10 um from gate to driver
-cw_gate gate vss 1f
-
-* line driver
-* Both edges of a line steer current, so the driver is balanced.
-xdrv_p inj gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 30 ps edges into 20 fF of line and steering gate
-xdrv_n inj gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends pulsegen_line
-
-* One stage's main switch, low while the stage is picked and either window is open. The before
-* window reaches it through two more inverters than the lines, and the after window through one
-* fewer, so the steered current always has a path while it moves between the pairs.
-.subckt pulsegen_stage before_late after a b main vdd vss
+* One stage's window and main-pair switch. The window opens before the switch closes and closes
+* after it opens again, so the stage's steered current always has a path.
+.subckt pulsegen_stage wide narrow a b win main vdd vss
 
 * stage decode
 xpick_pa pick_top a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
@@ -49,17 +10,38 @@ xpick_pb pick b pick_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 xpick_na pick a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
 xpick_nb pick b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
 
-* switch gate
-xmain_na main before_late stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmain_nb main after stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmain_nk stack pick vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmain_pk main pick vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmain_pa main before_late pull vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmain_pb pull after vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* window
+xwin_na win_n wide win_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwin_nk win_stack pick vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwin_pa win_n wide vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwin_pk win_n pick vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwin_p win win_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 20 fF of line and switch gate
+xwin_n win win_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* main switch
+xmain_na main narrow main_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmain_nk main_stack pick vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmain_pa main narrow vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmain_pk main pick vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends pulsegen_stage
 
-.subckt pulsegen ref_clk en w0 w1 w2 w3 w4 s0 s1 s2 inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 main0 main1
-+ main2 main3 vdd vss
+* One side of the edge select, as a multiplexer on the top select bit. The two sides are identical
+* and only their inputs are swapped, so select k and k+4 lock half a period apart.
+.subckt pulsegen_edge low_select high_select s s_b edge vdd vss
+xmux_na mux_n low_select mux_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmux_nsa mux_a s_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmux_nb mux_n high_select mux_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmux_nsb mux_b s vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmux_pa mux_pull low_select vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmux_psa mux_pull s_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmux_pb mux_n high_select mux_pull vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmux_psb mux_n s mux_pull vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrv_p edge mux_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ the replica's input and 10 fF of line
+xdrv_n edge mux_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends pulsegen_edge
+
+.subckt pulsegen ref_clk en w0 w1 w2 w3 w4 s0 s1 s2 win0 win1 win2 win3 main0 main1 main2 main3 edge_a
++ edge_b vdd vss
 
 * clock gate
 xen_na clk_n ref_clk clk_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 12 fF on ref_clk
@@ -97,7 +79,7 @@ xearly1_p early1 clk_db vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 
 xearly1_n early1 clk_db vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xearly2_p early2 early1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ fan-out 3 into the early driver
 xearly2_n early2 early1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xearly_p early early2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ fan-out 2 into the before window
+xearly_p early early2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ fan-out 2 into the windows
 xearly_n early early2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * width ramp
@@ -119,67 +101,68 @@ xlate1_n late1 ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0
 xlate2_p late2 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ fan-out 3
 xlate2_n late2 late1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlate_p late_b late2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlate_n late_b late2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ fan-out 2 into the before window and the end ramp
+xlate_n late_b late2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ fan-out 2 into the edge select and the end ramp
 
 * window end
 xend_p end_ramp late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.66 l=0.15 nf=1 ad=0.4814 as=0.4814 pd=3.9 ps=3.9  $ as the width ramp
 xend_n end_ramp late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the ramp between edges
-xend_cap vdd end_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4  $ window after the edge near 300 ps
+xend_cap vdd end_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2  $ window after the edge near 200 ps
 xend1_p end_b end_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xend1_n end_b end_ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * windows
-* The after window opens on late2, one stage ahead of late_b, so that it overlaps the before window
-* by one stage and the steered current never loses its path at the edge.
-xbef_na before_n early bef_stack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbef_nb bef_stack late_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbef_pa before_n early vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbef_pb before_n late_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbef_p before before_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ eight line gates and four stage gates, about 110 fF
-xbef_n before before_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xaft_na after_n late2 aft_stack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xaft_nb aft_stack end_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xaft_pa after_n late2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xaft_pb after_n end_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xaft_p after after_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same load as before
-xaft_n after after_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 100 um along the eight line cells
-cw_before before vss 10f
-cw_after after vss 10f
-
-* before window for the stage switches, two inverters later
-xbd1_p before_d1 before vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbd1_n before_d1 before vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbd2_p before_late before_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ four stage gates
-xbd2_n before_late before_d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_before_late before_late vss 5f
+* The wide window opens with the early edge and closes two inverters after the end, the narrow one
+* opens two inverters after the early edge and closes with the end.
+xearly_d1_p early_d1 early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xearly_d1_n early_d1 early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xearly_d_p early_d early_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xearly_d_n early_d early_d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xend_d1_p end_d1 end_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xend_d1_n end_d1 end_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xend_d_p end_d end_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xend_d_n end_d end_d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwide_na wide_n early wide_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwide_nb wide_stack end_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwide_pa wide_n early vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwide_pb wide_n end_d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwide_p wide wide_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ four stage gates
+xwide_n wide wide_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnarrow_na narrow_n early_d narrow_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnarrow_nb narrow_stack end_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnarrow_pa narrow_n early_d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnarrow_pb narrow_n end_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnarrow_p narrow narrow_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ four stage gates
+xnarrow_n narrow narrow_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 100 um along the stage cells
+cw_wide wide vss 10f
+cw_narrow narrow vss 10f
 
 * select literals
 xsel0_p s0_b s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
 xsel0_n s0_b s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
 xsel1_p s1_b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
 xsel1_n s1_b s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xsel2_p s2_b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
+xsel2_p s2_b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static, two mux gates
 xsel2_n s2_b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
 
-* eight identical lines
-xline0 before after s0 s1 s2 s2_b inj0 vdd vss pulsegen_line
-xline1 before after s0_b s1 s2 s2_b inj1 vdd vss pulsegen_line
-xline2 before after s0 s1_b s2 s2_b inj2 vdd vss pulsegen_line
-xline3 before after s0_b s1_b s2 s2_b inj3 vdd vss pulsegen_line
-xline4 before after s0 s1 s2_b s2 inj4 vdd vss pulsegen_line
-xline5 before after s0_b s1 s2_b s2 inj5 vdd vss pulsegen_line
-xline6 before after s0 s1_b s2_b s2 inj6 vdd vss pulsegen_line
-xline7 before after s0_b s1_b s2_b s2 inj7 vdd vss pulsegen_line
+* realigning edge, in the select's polarity
+xedge_a late2 late_b s2 s2_b edge_a vdd vss pulsegen_edge
+xedge_b late_b late2 s2 s2_b edge_b vdd vss pulsegen_edge
 
-* four identical stage switches
-xstage0 before_late after s0 s1 main0 vdd vss pulsegen_stage
-xstage1 before_late after s0_b s1 main1 vdd vss pulsegen_stage
-xstage2 before_late after s0 s1_b main2 vdd vss pulsegen_stage
-xstage3 before_late after s0_b s1_b main3 vdd vss pulsegen_stage
+* four identical stages
+xstage0 wide narrow s0 s1 win0 main0 vdd vss pulsegen_stage
+xstage1 wide narrow s0_b s1 win1 main1 vdd vss pulsegen_stage
+xstage2 wide narrow s0 s1_b win2 main2 vdd vss pulsegen_stage
+xstage3 wide narrow s0_b s1_b win3 main3 vdd vss pulsegen_stage
 * 100 um a line to the ring
+cw_win0 win0 vss 10f
+cw_win1 win1 vss 10f
+cw_win2 win2 vss 10f
+cw_win3 win3 vss 10f
 cw_main0 main0 vss 10f
 cw_main1 main1 vss 10f
 cw_main2 main2 vss 10f
 cw_main3 main3 vss 10f
+cw_edge_a edge_a vss 10f
+cw_edge_b edge_b vss 10f
 .ends pulsegen

@@ -1,23 +1,38 @@
 * ring_core: four CML stages with realigning pairs, 6-bit fine loads and a half-step load
-.subckt ring_core p0 p1 p2 p3 p4 p5 p6 p7 inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 main0 main1 main2
-+ main3 f0 f1 f2 f3 f4 f5 fh vbn vdd vss
+.subckt ring_core p0 p1 p2 p3 p4 p5 p6 p7 win0 win1 win2 win3 main0 main1 main2 main3 edge_a edge_b
++ f0 f1 f2 f3 f4 f5 fh vbn vdd vss
 
 * Each stage's tail is split. Six of its 16 units normally run through the main pair, and while the
-* stage is realigned it is steered into the pair on inj, which switches the stage at the reference's
-* edge. The stage's current stays the same, so no node leaves its normal levels, and beta is set by
-* the steered fraction. The steering devices' gates swing to vdd, like the main pair's inputs, so
-* the steered tail's drain stays within 0.1 V whichever way it is steered.
+* stage is realigned they are steered into a second pair on the same loads. That pair follows a
+* replica stage, which turns the pulse generator's edge into one with the ring's own levels and RC,
+* so the steered current moves over as the main pair's would and no node leaves its normal levels.
+* Beta is then set by the steered fraction.
+
+* replica stage
+* Six bias units into twice a ring load, so the swing is the ring's. The realigning gates of all four
+* stages and 20 fF more give it about the RC of a ring node.
+xrep_a align_b edge_a rep_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep_b align_a edge_b rep_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep_tail rep_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
+xrep_load_a vdd align_a vss sky130_fd_pr__res_high_po_1p41 l=11.3  $ 3.2 kohm
+xrep_load_b vdd align_b vss sky130_fd_pr__res_high_po_1p41 l=11.3
+xrep_cap_a align_a vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xrep_cap_b align_b vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* estimated wire, 100 um across the four stages
+cw_align_a align_a vss 10f
+cw_align_b align_b vss 10f
 
 * stage 0, driven by p7 and p3
 * pair at 12.5 uA/um a side, gm/ID 13 (gmid_nfet_01v8, tt, L 0.15, VGS 0.78), wide for offset
 xin0a p4 p7 t0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xin0b p0 p3 t0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* 10 bias units, 250 uA, and 6 steered units: at 4 beta read 0.26 at tt
+* 10 bias units, 250 uA, and 6 steered units: with 4, beta read 0.26 at tt
 xtail0 t0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
 xsteer0 s0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
 xmain0 t0 main0 s0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 75 mV at 150 uA
-xalign0 p0 inj0 s0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ the main pair's current density
-xalign4 p4 inj4 s0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xenable0 r0 win0 s0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as the main switch
+xalign0 p0 align_a r0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ the main pair's current density
+xalign4 p4 align_b r0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 1.6 kohm, about 0.5 V single-ended swing
 xload0a vdd p4 vss sky130_fd_pr__res_high_po_1p41 l=5.65
 xload0b vdd p0 vss sky130_fd_pr__res_high_po_1p41 l=5.65
@@ -31,8 +46,9 @@ xin1b p1 p4 t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1
 xtail1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
 xsteer1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
 xmain1 t1 main1 s1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xalign1 p1 inj1 s1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xalign5 p5 inj5 s1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xenable1 r1 win1 s1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xalign1 p1 align_a r1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xalign5 p5 align_b r1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload1a vdd p5 vss sky130_fd_pr__res_high_po_1p41 l=5.65
 xload1b vdd p1 vss sky130_fd_pr__res_high_po_1p41 l=5.65
 cw_t1 t1 vss 2f
@@ -44,8 +60,9 @@ xin2b p2 p5 t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1
 xtail2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
 xsteer2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
 xmain2 t2 main2 s2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xalign2 p2 inj2 s2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xalign6 p6 inj6 s2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xenable2 r2 win2 s2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xalign2 p2 align_a r2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xalign6 p6 align_b r2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload2a vdd p6 vss sky130_fd_pr__res_high_po_1p41 l=5.65
 xload2b vdd p2 vss sky130_fd_pr__res_high_po_1p41 l=5.65
 cw_t2 t2 vss 2f
@@ -57,8 +74,9 @@ xin3b p3 p6 t3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1
 xtail3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
 xsteer3 s3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
 xmain3 t3 main3 s3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xalign3 p3 inj3 s3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xalign7 p7 inj7 s3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xenable3 r3 win3 s3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xalign3 p3 align_a r3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xalign7 p7 align_b r3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload3a vdd p7 vss sky130_fd_pr__res_high_po_1p41 l=5.65
 xload3b vdd p3 vss sky130_fd_pr__res_high_po_1p41 l=5.65
 cw_t3 t3 vss 2f

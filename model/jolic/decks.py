@@ -69,6 +69,12 @@ def schedule_const(value):
     return [(0.0, value)]
 
 
+# The pulse generator's lines into the core between reference edges: windows closed, main switches
+# closed, the edge at rest
+CORE_LINES = [f"win{k}" for k in range(4)] + [f"main{k}" for k in range(4)] + ["edge_a", "edge_b"]
+IDLE_LINES = ["vss"] * 4 + ["vdd"] * 4 + ["vss", "vdd"]
+
+
 def ring_only(corner, title, body, control):
     """The oscillator with its bias and the eight phase buffers as its loads, for frequency alone;
     control holds the lines between .control and .endc."""
@@ -81,7 +87,7 @@ def ring_only(corner, title, body, control):
     codes = [f"fine{k}" for k in range(6)] + [f"coarse{k}" for k in range(5)]
     for code in codes:
         lines.append(f"xb_{code} {code} vss vss vddd vddd {code}_b sky130_fd_sc_hd__buf_2")
-    lines.append("xdco " + " ".join([f"p{k}" for k in range(8)] + ["vss"] * 8 + ["vdd"] * 4
+    lines.append("xdco " + " ".join([f"p{k}" for k in range(8)] + IDLE_LINES
                                     + [f"fine{k}_b" for k in range(6)] + ["vss"] + [f"coarse{k}_b" for k in range(5)]
                                     + ["vbn", "vdd", "vss", "dco"]))
     for k in range(8):
@@ -210,12 +216,9 @@ def pulse_deck(corner, title, codes, reference):
     lines += ["", "* reference buffer, bias and pulse generator",
               "xrefbuf ref_in ref_int vdd vss refbuf", "cw_ref_int ref_int vss 8f",
               "xbias bias_en_b vbn vdd vss bias", "cw_vbn vbn vss 20f",
-              "xpulse ref_int inj_en_b " + " ".join(widths + selects) + " "
-              + " ".join(f"inj{k}" for k in range(8)) + " " + " ".join(f"main{k}" for k in range(4))
-              + " vdd vss pulsegen",
+              "xpulse ref_int inj_en_b " + " ".join(widths + selects + CORE_LINES) + " vdd vss pulsegen",
               "", "* the ring core as the lines' load, tails off",
-              "xcore " + " ".join(f"p{k}" for k in range(8)) + " " + " ".join(f"inj{k}" for k in range(8)) + " "
-              + " ".join(f"main{k}" for k in range(4)) + " vss vss vss vss vss vss vss vss vdd vss ring_core"]
+              "xcore " + " ".join([f"p{k}" for k in range(8)] + CORE_LINES) + " vss vss vss vss vss vss vss vss vdd vss ring_core"]
     lines += ["", "* codes and reference"] + code_sources(vdd, codes) + reference
     return "\n".join(lines) + "\n"
 

@@ -39,8 +39,14 @@ def ring_edges(trace):
     return measure.rising_edges(trace["time"], trace["v(xring.p0)"] - trace["v(xring.p4)"], 0.0)
 
 
+def window_line(select):
+    """The line that opens the selected stage's realigning window, a pulse that starts with the early
+    edge and ends after the window closes, so that its middle follows the start delay."""
+    return f"win{select % 4}"
+
+
 def pulse_middle(time, line, vdd):
-    """Middle and width of the first pulse on an injection line."""
+    """Middle and width of the first pulse on a line."""
     rises = measure.rising_edges(time, line, vdd / 2)
     if len(rises) == 0:
         raise ValueError("no injection pulse")
@@ -250,7 +256,7 @@ class PulseBench:
         """Pulse middle after the reference pin edge, and width, for each width code, on the pulse
         deck (decks.pulse_deck), which needs no settled state. Runs of the same bench that go side
         by side need their own names."""
-        line = f"v(inj{self.codes['sel']})"
+        line = f"v({window_line(self.codes['sel'])})"
         runs = [(f"{name}_w{code:02d}", self.values({"width": code, "inj_en": 1}, 0.2e-9), TIMING_WINDOW, STEP / 2)
                 for code in codes]
         deck = decks.pulse_deck(self.corner, f"jolic {name}: pulse timing", self.codes,
@@ -272,7 +278,7 @@ class PulseBench:
         missing = sorted({code for code, _ in plan} - set(self.timing))
         if missing:
             self.pulse_timing(missing)
-        line = f"v(xring.inj{self.codes['sel']})"
+        line = f"v(xring.{window_line(self.codes['sel'])})"
         anchor = self.quiet[1]
         runs = []
         for index, (code, phase) in enumerate(plan):

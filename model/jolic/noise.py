@@ -213,8 +213,7 @@ def code_levels(band, fine, vdd):
 def dco_ports():
     connect = {"vbn": "vbn", "vdd": "vdd", "vss": "vss", "fh": "fine_half_b"}
     connect.update({f"p{k}": f"p{k}" for k in range(8)})
-    connect.update({f"inj{k}": f"inj{k}" for k in range(8)})
-    connect.update({f"main{k}": f"main{k}" for k in range(4)})
+    connect.update({line: line for line in decks.CORE_LINES})
     connect.update({f"f{k}": f"fine{k}_b" for k in range(6)})
     connect.update({f"c{k}": f"coarse{k}_b" for k in range(5)})
     return connect
@@ -243,12 +242,10 @@ def ring_circuit(corner, cells, band, fine, lanes=False, vbn_offset=False):
     if vbn_offset:
         lines[-2:-2] = ["voffset vbn vbn_bias dc 0"]
     lines.append(instance(cells, "dco", "xdco", dco_ports()))
-    lines += ["", "* realigning lines held low and stage switches held high through kit resistors, near the",
-              "* pulse generator's drive"]
-    lines += [f"xhold_inj{k} inj{k} vss vss sky130_fd_pr__res_high_po_1p41 l=1" for k in range(8)]
-    lines += [f"xhold_main{k} vdd main{k} vss sky130_fd_pr__res_high_po_1p41 l=1" for k in range(4)]
-    lines += [f"cw_inj{k} inj{k} vss 10f" for k in range(8)]
-    lines += [f"cw_main{k} main{k} vss 10f" for k in range(4)]
+    lines += ["", "* the pulse generator's lines held through kit resistors, near its drive: windows closed,",
+              "* main switches closed, the edge at rest"]
+    for line, level in zip(decks.CORE_LINES, decks.IDLE_LINES):
+        lines += [f"xhold_{line} {level} {line} vss sky130_fd_pr__res_high_po_1p41 l=1", f"cw_{line} {line} vss 10f"]
     lines += ["", "* code lines through kit buffers"]
     for source, level in code_levels(band, fine, vdd).items():
         node = source[1:]
@@ -709,8 +706,7 @@ def path_cells_lines(corner, cells, band, fine, ring_level, rises):
     connect[ports[0]] = "ref_int"
     connect.update({f"w{k}": f"width{k}_b" for k in range(decks.VCTL_BITS["width"])})
     connect.update({f"s{k}": f"sel{k}_b" for k in range(3)})
-    connect.update({f"inj{k}": f"inj{k}" for k in range(8)})
-    connect.update({f"main{k}": f"main{k}" for k in range(4)})
+    connect.update({line: line for line in decks.CORE_LINES})
     lines += ["", instance(cells, "pulsegen", "xpulse", connect), "", "* control lines through kit buffers"]
     codes = {f"width{bit}": (WIDTH_CODE >> bit) & 1 for bit in range(decks.VCTL_BITS["width"])}
     codes.update({f"sel{bit}": (SELECT_CODE >> bit) & 1 for bit in range(3)})
@@ -728,27 +724,21 @@ def path_cells_lines(corner, cells, band, fine, ring_level, rises):
     return lines
 
 
-def realigning_lines(select=SELECT_CODE):
-    """The line whose window opens at the realigning edge, and the opposite node's line, whose
-    window closes there."""
-    return f"inj{select}", f"inj{(select + 4) % 8}"
-
-
 def path_nodes(cells, select=SELECT_CODE):
-    """Nodes of refbuf and pulsegen, ref_int and the lines; `active` leaves out the lines and stage
-    switches that the select leaves idle."""
+    """Nodes of refbuf and pulsegen, ref_int and the lines; `active` leaves out the stages that the
+    select leaves idle."""
     nodes = internal_nodes(cells, "refbuf", "xrefbuf", {"ref_in": "ref_in", "ref_clk": "ref_int"})
     nodes += internal_nodes(cells, "pulsegen", "xpulse", {"ref_clk": "ref_int"})
-    nodes += ["ref_int"] + [f"inj{k}" for k in range(8)]
+    nodes += ["ref_int"] + list(decks.CORE_LINES)
     nodes = [node for node in dict.fromkeys(nodes) if node not in ("vdd", "vss", "0")]
-    used = realigning_lines(select)
+    used = {f"win{select % 4}", f"main{select % 4}", "edge_a", "edge_b"}
     idle = []
     for line in cells["pulsegen"][1]:
         connected, called = element_nodes(line)
-        lines_driven = [node for node in connected if node.startswith("inj") or node.startswith("main")]
-        if called in cells and lines_driven and not set(used) & set(lines_driven):
+        lines_driven = [node for node in connected if node in decks.CORE_LINES]
+        if called in cells and lines_driven and not used & set(lines_driven):
             idle.append(f"xpulse.{line.split()[0]}.")
-    idle += [f"inj{k}" for k in range(8) if f"inj{k}" not in used]
+    idle += [line for line in decks.CORE_LINES if line not in used]
     active = [node for node in nodes if not any(node.startswith(prefix) for prefix in idle)]
     return nodes, active
 
@@ -776,22 +766,18 @@ def transition_window(time, value, when, sense, start):
     return float(when - (t0 + (level - v0) / (v1 - v0) * (t1 - t0)))
 
 
-def window(trace, line, vdd, start, stop):
-    """(opening, closing) crossings of the single window on a line after start."""
-    found = crossings(trace["time"], trace[f"v({line})"], vdd / 2, start, stop)
-    rises = [t for t, sense in found if sense > 0]
-    falls = [t for t, sense in found if sense < 0]
-    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
-        raise SimulationError(f"no single window on {line} after the edge at {start * 1e9:.2f} ns")
-    return rises[0], falls[0]
-
-
-def realigning_edge(trace, vdd, start, stop, select=SELECT_CODE):
-    """The realigning edge: the mean of the opening of the selected line's window and the closing
-    of the opposite line's, where the steered current moves from one node of the stage to the
-    other."""
-    after, before = realigning_lines(select)
-    return 0.5 * (window(trace, after, vdd, start, stop)[0] + window(trace, before, vdd, start, stop)[1])
+def realigning_edge(trace, vdd, start, stop):
+    """The realigning edge after start: the mean of the two edge lines' first crossings, where the
+    replica stage switches. The lines cross back when the reference falls."""
+    found = []
+    for line in ("edge_a", "edge_b"):
+        crossed = crossings(trace["time"], trace[f"v({line})"], vdd / 2, start, stop)
+        if not crossed:
+            raise SimulationError(f"no crossing of {line} after the edge at {start * 1e9:.2f} ns")
+        found.append(crossed[0])
+    if found[0][1] == found[1][1]:
+        raise SimulationError("the edge lines cross the same way at the realigning edge")
+    return 0.5 * (found[0][0] + found[1][0])
 
 
 def path_deck(corner, cells, band, fine, ring_level, rises, title, extra, saves, stop):
@@ -805,7 +791,6 @@ def path_deck(corner, cells, band, fine, ring_level, rises, title, extra, saves,
 def injected_path(corner, cells, band, fine, ring_level):
     """Per-edge timing noise of the realigning edge: white variance (s^2) and flicker PSD terms."""
     vdd = corner.vdd
-    lines = realigning_lines()
     nodes, active = path_nodes(cells)
     saves = ["v(ref_in)"] + [f"v({node})" for node in nodes]
 
@@ -820,9 +805,9 @@ def injected_path(corner, cells, band, fine, ring_level):
     if len(pin) != len(rises):
         raise SimulationError(f"{len(pin)} reference edges at the pin, {len(rises)} driven")
     edge = pin[-1]
-    # the last crossing that can move the edge: the selected line's opening or the opposite line's closing
-    span = (edge, edge + PATH_SPACING - PATH_HIGH / 2)
-    end = max(window(trace, lines[0], vdd, *span)[0], window(trace, lines[1], vdd, *span)[1])
+    # the last crossing that can move the edge is the later of the edge lines'
+    end = max(crossings(time, trace[f"v({line})"], vdd / 2, edge, edge + PATH_SPACING - PATH_HIGH / 2)[0][0]
+              for line in ("edge_a", "edge_b"))
     points = []
     for node in active:
         for when, sense in crossings(time, trace[f"v({node})"], vdd / 2, edge, end + PATH_SPACING / 10):
@@ -853,7 +838,7 @@ def injected_path(corner, cells, band, fine, ring_level):
             kicks.append(Kick(rises[slot] + pin_delay + point["time"], charge))
         sources.append(kick_source(point["node"], kicks, PATH_KICK_HALF_WIDTH, name=f"ikick{index}"))
     stop = rises[-1] + PATH_SPACING
-    saves = ["v(ref_in)"] + [f"v({line})" for line in lines]
+    saves = ["v(ref_in)", "v(edge_a)", "v(edge_b)"]
     run(path_deck(corner, cells, band, fine, ring_level, rises, "injected path, kicks on every switching node",
                   ["* kicks"] + sources, saves, stop), "path_kicks", corner.folder)
     trace = measure.read_raw(corner.folder / "path.raw")
