@@ -101,6 +101,19 @@ Blocks
      - Phases 4 to 7 lagged 0 to 3 by 13 to 24 ps on the real oscillator after a start.
      - The 120 kohm detector bias recovers slowly from the start-up kick.
      - 70 kohm settles within 40 ns in the buffer's own bench. Not yet committed, because it has not been through the loop.
+   * - phase_buffer
+     - At slow the tail sat only 19 mV above its saturation voltage at the input edges (0.367 against 0.348 V),
+       so its current followed the ring's common mode, 4.7 % for 0.1 V.
+     - The ring swings between 1.07 and 1.62 V at slow, and the 4/0.3 pair needed 1.24 V of gate-source voltage
+       at the whole tail current at ss, 125 C.
+     - A 6.5/0.15 pair, which keeps the tail 111 mV above saturation at slow and the input charge within 1 % at
+       every corner (one buffer into its lane samplers, ring-level sources, schematic). The ring with eight such
+       buffers runs 0.3 to 0.5 % slower at its codes near 800 MHz. Three other tries failed.
+       An 8/0.15 pair of the old area gave 125 mV but 20 % more input charge and slowed the ring by 3.3 % at
+       slow. A low-threshold 6/0.35 pair drew 65 % more input charge. A tail of sixteen stacks of two bias units
+       ran at 183 uA with no more room, because any tail on ``vbn`` runs at the bias unit's overdrive. The short
+       pair costs its area in matching, and the buffer's own delay sigma from the kit's mismatch at tt rose from
+       1.00 to 1.13 ps (20 seeds, the shared ``vbn`` term taken out).
    * - tdc
      - The phase flip-flops left an output at mid-rail for a whole period.
      - A TSPC stage froze a partial evaluation when a tap toggled back during the clock-high phase.

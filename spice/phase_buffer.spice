@@ -3,8 +3,11 @@
 
 * input pair and tail
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8  $ eight bias units, 200 uA
-xpair_p load_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 7.3 at 25 uA/um (gmid_nfet_01v8, tt, L 0.3, VGS 0.9), 10 fF on the ring
-xpair_n load_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as xpair_p
+* The pair is short so that at slow, where the ring swings between 1.07 and 1.62 V, its gate-source
+* voltage at the whole tail current still leaves the tail 110 mV above saturation. At 4/0.3 the margin
+* was 20 mV, and the tail current followed the ring's common mode.
+xpair_p load_p inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ gm/ID 12 at 15 uA/um (gmid_nfet_01v8, tt, L 0.15, VGS 0.8), 9 fF on the ring as at 4/0.3
+xpair_n load_n inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ same as xpair_p
 xload_p vdd load_p vss sky130_fd_pr__res_high_po_1p41 l=20  $ 4.9 kohm, wide for matching
 xload_n vdd load_n vss sky130_fd_pr__res_high_po_1p41 l=20  $ same as xload_p, keeps the pair balanced
 * estimated wire, 15 um from the pair to the load and the coupling capacitor
