@@ -89,7 +89,7 @@ xdly_p ramp clk_db vdd vdd sky130_fd_pr__pfet_01v8 w=1.66 l=0.15 nf=1 ad=0.4814 
 xdly_n ramp clk_db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the ramp between edges
 * 15 um around the load units
 cw_ramp ramp vss 1.5f
-xbase vdd ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6  $ fixed, sets the window before the edge near 200 ps
+xbase vdd ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=3 m=3  $ fixed, sets the window before the realigning edge near 200 ps
 xsw0 ramp w0 load0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a quarter of a start step a unit
 xcap0 vdd load0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.76 l=1 nf=1 ad=0.2204 as=0.2204 pd=2.1 ps=2.1  $ about 6 fF
 xsw1 ramp w1 load1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
@@ -106,7 +106,7 @@ xlate_n late_b late2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=
 * window end
 xend_p end_ramp late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.66 l=0.15 nf=1 ad=0.4814 as=0.4814 pd=3.9 ps=3.9  $ as the width ramp
 xend_n end_ramp late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the ramp between edges
-xend_cap vdd end_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2  $ window after the edge near 200 ps
+xend_cap vdd end_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4  $ window after the edge near 300 ps
 xend1_p end_b end_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xend1_n end_b end_ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
