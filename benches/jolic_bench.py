@@ -376,7 +376,11 @@ def plant_at(measured, code):
 
 
 def write_plant_file(measured, code, path, run_name, buffer_delay):
-    """The logic testbench's plant: the chosen width's whole phase response, scaled to each width's beta."""
+    """The logic testbench's plant: the chosen width's whole phase response, scaled to each width's beta.
+
+    The lock points are unwrapped over the codes, because the plant takes them as times from the
+    reference at other ring periods too. Wrapped at 800 MHz, the curve jumped by a period between two
+    codes, half a period at 400 MHz, and the trim there could not converge."""
     bench = measured.bench
     shape = measured.responses[code % 4]
     phases = calibrate.wrap(shape.zero() - np.asarray(shape.phases), 1.0)
@@ -389,7 +393,7 @@ def write_plant_file(measured, code, path, run_name, buffer_delay):
         path, measured.corner.name, F_REF, measured.bands,
         {"lsb_s": measured.tdc.lsb, "zero_s": measured.tdc.zero, "stages": 32, "mid": 16},
         bench.period, (list(np.asarray(phases)[order]), shifts),
-        {other: lock for other, lock in measured.curve.items()},
+        calibrate.unwrapped(measured.curve, bench.period),
         {other: measured.ratio * measured.responses[other % 4].beta() for other in range(WIDTH_CODES)},
         buffer_delay,
         f"written by benches/jolic_bench.py ({run_name}) at corner {measured.corner.name}: bands fitted to a "

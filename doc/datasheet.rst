@@ -10,21 +10,25 @@ layout. Nothing is extracted yet, because the ring core has not been drawn.
 Operation
 ---------
 
-A four-stage CML ring runs near N times the reference. The pulse generator turns each reference edge into a pulse
-on one of eight injection lines, and the injection device on the selected ring output pulls that node for the
-length of the pulse. Each injection device draws from its own current source, a mirror of ``vinj``, so a pulse
-adds a bounded charge whatever the stage is doing. The ring's phase response then crosses zero once a period,
-and that zero is the lock point. One pulse near the lock point removes a fraction beta of the ring's timing
-error.
+A four-stage CML ring runs near N times the reference. On each reference edge one stage is realigned: six of
+the sixteen units of its tail, which normally run through its main pair, are steered into a second pair on the
+same loads for a window of about 450 ps. That pair is driven by a replica stage (half a stage's current into
+twice its load) that switches on the pulse generator's realigning edge, so the steered current moves from one
+node of the stage to the other with the ring's own levels and about its RC, and the stage's current stays the
+same. A ring that is late is pulled early and one that is early is held back, so the phase response crosses zero
+once a period, and that zero is the lock point. One edge near the lock point removes a fraction beta of the
+ring's timing error, which the steered fraction sets (about 0.53 at tt). This is the ring-oscillator
+realignment of Ye, Jansson and Galton (IEEE Journal of Solid-State Circuits, December 2002). The first design
+sank a pulse of charge from one node instead, and that pulse spread the phases by about 20 ps in its own cycle
+(design review, DR58).
 
-The select moves the lock point in steps of T/8. The 5-bit width code trims it between those steps: its two low
-bits set the pulse width (about 200 to 490 ps at tt in steps of about 95 ps), and its three high bits add a binary
-start delay of about 74 ps a step at tt. A width step moves the lock point by 14 to 17 ps at tt, and a delay step
-is worth about four width steps, so the lock point rises evenly over the 32 codes. The width's step nearly
-doubles from fast to slow, so the start delay runs from a long pull-up whose delay grows with the corner too.
-A current DAC in the bias block lowers the injection current as the pulse widens (12, 8, 6 and 4 units of
-12.5 uA, mirrored three to one), so beta changes little over the width codes. The DAC hangs on its own pfet
-diode, so a width change does not disturb the ring's bias.
+The select picks the stage (its two low bits) and the polarity of the edge (its top bit), so it moves the lock
+point in steps of T/8. The 5-bit width code trims it between those steps: its two low bits set the width of the
+pulse between the early edge and the realigning edge (steps of about 18 ps at tt), and its three high bits add
+a binary start delay of about 74 ps a step at tt to every edge. The realigning edge ends the pulse, so a width
+step moves the lock point by a whole width step, and a delay step is four width steps, so the lock point rises
+evenly over the 32 codes. The window for each stage opens on the early edge, before its main switch opens,
+and closes after the main switch has closed again, so the steered current always has a path.
 
 The TDC compares the reference with phase 0 on every reference edge. Its eight sampling latches give the sector
 of the error over a whole ring period, and its vernier measures the error within the lock sector to one step
@@ -90,14 +94,15 @@ Blocks
      - 4
      - ``spice/refbuf.spice``
    * - pulsegen
-     - edge and delayed inverse, start delay and width ramps on the 5-bit width code, 3-bit select onto eight
-       matched line drivers
-     - 187
+     - early edge, start delay and width ramps on the 5-bit width code, the realigning edge in the select's
+       polarity, and a window and a main-switch line for each of the four stages
+     - 144
      - ``spice/pulsegen.spice``
    * - ring_core
-     - four CML stages, res_high_po loads, NMOS tails, eight injection devices each with its own current source,
-       6-bit MOS-capacitor fine loads and a half-step load
-     - 88
+     - four CML stages, res_high_po loads, NMOS tails with six units of each steered through main and window
+       switches into a realigning pair, one replica stage for the realigning edge, 6-bit MOS-capacitor fine
+       loads and a half-step load
+     - 99
      - ``spice/ring_core.spice``
    * - coarse_bank
      - 5-bit binary cap_mim_m3_1 bank with NMOS switches on every ring output and weak pull-downs on the
@@ -105,9 +110,8 @@ Blocks
      - 122
      - ``spice/coarse_bank.spice``
    * - bias
-     - constant-gm reference of eight 100 uA copies in parallel with res_high_po and a start-up branch, and the
-       injection current DAC on its own pfet diode
-     - 30
+     - constant-gm reference of eight 100 uA copies in parallel with res_high_po and a start-up branch
+     - 20
      - ``spice/bias.spice``
    * - phase_buffer
      - CML-to-CMOS converter with a self-biased detector and a tap inverter, eight instances
@@ -441,7 +445,7 @@ The model and loop benches each measure the band scan, the settled ring's tuning
 timing, each width's phase response near its zero and the TDC's transfer, all from saved settled node voltages,
 and then calibrate; the pulse bench measures the part that its rows need. Each quantity is measured on the
 smallest deck that holds its path: the pulse timing on the reference buffer, pulse generator, bias and the
-core's injection devices alone, the phase response and the tuning on the ring deck, the TDC's transfer on the
+core's switch and replica devices alone, the phase response and the tuning on the ring deck, the TDC's transfer on the
 whole analog deck, five points inside the vernier's range for the loop and nine or a whole period for the model.
 Runs that need nothing from each other go side by side, each ngspice process under its own names, and the
 transistor run continues a lock made on the ring deck. Every transient deck solves with KLU.

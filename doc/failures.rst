@@ -921,3 +921,70 @@ took 3.7 minutes in the idle CI runs here. Its three cocotb runs each waited for
 claim, behind the loop, model and oscillator benches, so on a busier machine they did not start in time. The
 logic's runs now take no slot. The bench alone took 17 s of wall and 50 s of CPU on commit 1c8c281, with
 the machine otherwise idle. No whole CI run has been made on this change yet.
+
+Realigning injection
+--------------------
+
+The pulse on one node spread the phases by about 20 ps in its own cycle with no mismatch (design review, DR58),
+so the injection was rebuilt as a realignment of the selected stage: part of its tail is steered into a second
+pair on its loads for a window around an edge taken from the reference. These attempts were judged on the
+nominal spacing error at the phase pins, each cycle position averaged over whole dither cycles, at the trimmed
+code with the ring detuned by the trim's miss (the pulse bench's spacing run). Unless a row says otherwise, the
+runs were scratch decks at tt that reuse one pulse bench's saved measurements (band, settled state, trim curve,
+tuning and TDC zero) and rerun only the spacing train with every ring node and phase pin saved, schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - attempt
+     - failure
+     - cause
+     - fix
+   * - steered quarter of the tail
+     - With four of the sixteen tail units steered, beta read 0.26 at every width in the pulse bench at tt, under
+       its 0.3.
+     - Beta follows the steered fraction, and a quarter gave less than the behavioural ring's 0.35.
+     - Six units are steered (``xsteer``), ten stay on the main pair. Beta then read 0.38 to 0.39 at tt and 0.38 at
+       slow in the pulse bench.
+   * - steering lines switched in CMOS
+     - The select's node was pulled by a CMOS line during the window after the edge and the other node of the stage
+       during the window before it. The spacing error was 3.4 ps at tt (trim miss -0.9 ps) and 7.8 ps at slow
+       (pulse bench, miss 0.9 ps), on the pair into the realigned stage, one output cycle after the reference
+       edge.
+     - The lines move the steered current in about 30 ps, while the main pair moves its own over about 200 ps, so
+       the realigned stage's node takes a different shape even where the net shift is zero. The ring's crossing
+       came about 200 ps after the line's edge, where the window closed, and the next stage and the phase buffer
+       read the changed shape as 1.4 to 3.7 ps of spacing.
+     - See the next rows.
+   * - longer window after the edge
+     - With the window after the edge 250 ps long in place of 200 ps, the worst ring pair rose from 3.7 to 5.8 ps.
+     - The steered current pulls the node for longer before its own crossing.
+     - Not kept.
+   * - slow line edges
+     - Current-limited pull-downs in the line drivers (one bias unit each) slowed the line's falling edge to about
+       450 ps. The pins read 4.2 ps.
+     - The move of the current then followed the falling line alone, and the end of the window moved past the
+       ring's crossing.
+     - Not kept.
+   * - a replica stage for each stage
+     - A replica stage on each stage's two lines gave the steered pair the ring's levels and RC. The pins read
+       4.1 ps on pairs of the cycle before, at the window's start.
+     - With both lines low, the replica rested with both outputs high, so at the window's start the steered
+       current split evenly between the two nodes for about 100 ps until the replica switched.
+     - One replica stage for the core, driven by the realigning edge itself in the select's polarity, so it is
+       already in the state before the edge when a window opens. Each stage gets a window line for its enable
+       switch and a main-switch line, with the window opening before the main switch opens and closing after it
+       closes again. In the pulse bench at tt beta read 0.53 at every width, and the scratch runs gave 2.6 ps at
+       select 5, width code 5 and 5.4 ps at select 0, width code 30 (miss -1.7 and -3.3 ps).
+   * - wider steering pair
+     - Twice the width on the steered pair, to bring its source to the main pair's level, detuned the ring by
+       about 1.8 ps a cycle and gave 12 to 39 ps.
+     - The extra drain capacitance on every ring node moved the free-running period, so the saved tuning no longer
+       held.
+     - Not kept.
+   * - window centred on the edge
+     - With the window before the edge shortened (three base units in the width ramp in place of six) and the one
+       after it lengthened, the pins read 2.2 ps at select 5, width code 5 and 3.1 ps at select 0, width code 30.
+     - The window had opened about 290 ps before the replica's crossing and closed its main switch 150 ps after.
+     - Kept. The figures at every corner are the pulse bench's, in the results.

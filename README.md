@@ -2,17 +2,18 @@
 
 jolic is an injection-locked receive clock for a four-lane SerDes on SKY130. It multiplies a 50 to 100 MHz
 reference by 8, or a 25 to 50 MHz reference by 16, into eight phases 45 degrees apart between 400 and 800 MHz.
-A four-stage CML ring runs near the target, and a narrow pulse on each reference edge pulls its phase back into
-line. Each injection device draws a bounded charge from its own current source, so the ring has exactly one
-lock point a period. An all-digital loop, clocked by the reference, keeps the ring's free-running frequency at
-the middle of the lock range by trimming its fine code against a TDC.
+A four-stage CML ring runs near the target, and on each reference edge one of its stages is realigned: part of
+that stage's tail is steered for a short window into a second pair, which follows an edge derived from the
+reference, so the ring's phase is pulled back into line without any node leaving its normal levels. The ring
+has exactly one lock point a period. An all-digital loop, clocked by the reference, keeps the ring's
+free-running frequency at the middle of the lock range by trimming its fine code against a TDC.
 
 ```
- ref_in ─► refbuf ─┬─► pulsegen ─► inj[7:0] ─┐                  ┌─► phase_buffer x8 ─► phase[7:0] ─► 4 lanes
-                   │  (width, select)         ▼                  │        └─ tap x8 ─► tdc, prescaler
-                   │   bias ─ vbn, vinj ─► ring_core (4 CML stages, 8 current-limited injection devices,
-                   │   (width DAC)          │            6-bit fine loads and a half-step load)
-                   │                        └──── coarse_bank (5-bit MIM)
+ ref_in ─► refbuf ─┬─► pulsegen ─► win[3:0], main[3:0], edge ─┐        ┌─► phase_buffer x8 ─► phase[7:0] ─► 4 lanes
+                   │  (width, select)                          ▼        │        └─ tap x8 ─► tdc, prescaler
+                   │   bias ─ vbn ─────────────────► ring_core (4 CML stages with steered tails, a replica
+                   │                                  │         stage, 6-bit fine loads and a half-step load)
+                   │                                  └──── coarse_bank (5-bit MIM)
                    ├─► tdc start: eight-phase sampler and 32-stage vernier on phase 0
                    └─► ref_clk ─► jolic_ctrl (SystemVerilog) ◄── tdc code, sampled phases, prescaler count
                                   │ coarse, fine, fine_half, sel, width, inj_en, pre_en, bias_en
