@@ -402,6 +402,18 @@ circuits, the benches, the noise model and the logic.
      - As DR46, and the logic bench's ``gain_fallback`` (every gain-step sum spoiled by an empty vernier word
        once in eight cycles): the flag must be set, the gains the registers', and the loop must lock and track
        within 100 to 500 kHz at every corner.
+   * - DR48
+     - The injection's current source left saturation at slow (0.33 V across it against 0.55 V of saturation
+       voltage), so the width steps' designed currents 3 : 2 : 1.5 : 1 came out as 2.1 : 1.74 : 1.43 : 1. The
+       phase buffer's tail sat 21 mV above its saturation voltage at slow.
+     - major
+     - The injection no longer has a current source of its own: the realignment steers six of the selected
+       stage's sixteen tail units, whose drain sits at 0.6 to 0.9 V at tt, and the width code sets no current.
+       The phase buffer's input pair is 6.5/0.15 in place of 4/0.3, which leaves its tail 111 mV above its
+       saturation voltage at slow (design failures, phase buffer).
+     - The pulse bench's ``steered_ua`` and ``steered_ratio`` at every corner, the steered tail's current inside
+       the window and its ratio to the current outside it (1.005 at fast and 1.014 at slow, pulse bench on
+       commit 824eb29, schematic); the buffer's tail from a scratch deck at the three corners.
    * - DR49
      - Tests that could not fail: ``pytest.approx`` keeps 1e-12 absolute, 1 ps on a time, so the time-domain
        ring test passed the old 1 - H transfer and a factor of 2, several checks passed their function scaled
@@ -411,10 +423,18 @@ circuits, the benches, the noise model and the logic.
      - Every test compares times in ps or with abs=0. The thesis test checks ``ring_output``, the transfer that
        the estimate takes, and a new test drives the estimate with a known K_vbn and S_vbn.
      - The project's pytest cases. Each noise test was run once against a scratch copy with the old
-       |1 - H|\ :sup:`2` form, with a factor of 2 and without the aliases in the transfer it checks, and
+       \|1 - H\|\ :sup:`2` form, with a factor of 2 and without the aliases in the transfer it checks, and
        failed. The thesis test's ring part misses at beta 0.6 and 0.8, and with white ring noise at 0.4 to
        0.8, and those stay strict expected failures. The vbn test found white vbn noise folded in low,
        which stands in ``signoff/pending``.
+   * - DR50
+     - The vernier's step read 9.2, 12.0 and 15.8 ps at fast, tt and slow, outside its 10 to 15 ps budget and its
+       comment's 11 to 14 ps.
+     - minor
+     - Not resized: one stage can't fit a fast-to-slow ratio of 1.72 inside 1.5, and a gate-loaded stage that
+       nearly did moved the miss to two corner crossings. The budget's reasons hold at the measured steps, and
+       the datasheet states them once (vernier step); the comment gives the measured steps.
+     - ``loop.tdc_lsb_ps`` at every corner; the logic bench rerun on scratch plants with 15.8 and 9.2 ps steps.
    * - DR52
      - In x16 a pulse holds only about 0.35 to 0.6 % of detuning, and the ring pushes 12 to 13 %/V, so a 50 mV
        supply drop slips cycles at every corner.
@@ -432,3 +452,24 @@ circuits, the benches, the noise model and the logic.
        reference changed before and after the write) at every corner, with ``model.relock_400_us`` and
        ``model.relock_800_us`` beside it; the same cases in the logic bench (4.10 and 8.20 us at 800 and
        400 MHz on the committed plants).
+   * - DR58
+     - The pulse on one node spread the phases in its own cycle by +20.1 ps on one pair with no mismatch,
+       because it held the node about 250 mV below its normal low level and the node's next rise came late.
+     - blocker
+     - The injection is a realignment: six of the selected stage's sixteen tail units are steered into a second
+       pair on its loads, driven by a replica stage that switches on the realigning edge with the ring's levels
+       and RC, for a window from the early edge to about 300 ps after the edge (datasheet, operation). The
+       realigning edge ends the pulse, so the width code still trims the lock point. Attempts and their figures
+       are in the design failures (realigning injection).
+     - ``pulse.spacing_error_ps``, the project's ``spacing_nominal`` row (at most 3 ps) at every corner, and the
+       beta, trim and loop rows. On commit 824eb29 the pulse bench read 5.1 ps at slow and 1.8 ps at fast, so the
+       row is missed at slow and stands in ``signoff/pending``.
+   * - DR60
+     - Tracking holds the TDC's zero up to half a trim step from the response's zero, so every pulse corrects
+       beta times that offset in its own cycle, and the dither swings it. The spacing was read as a mean over
+       whole periods.
+     - major
+     - The spacing is read at the pins at the trimmed code, with the ring detuned so that it sits the trim's
+       miss from the response's zero, as tracking holds it, each cycle position averaged over whole dither cycles
+       after six settling periods. The trim now moves the lock point by about 18 ps a code at tt.
+     - ``pulse.spacing_error_ps`` with ``pulse.trim_miss_ps`` and ``pulse.spacing_dither_periods`` at every corner.

@@ -625,3 +625,22 @@ def test_table_without_x16_fails(tmp_path):
                                               "x8,1e4,-60,-90,-120,-130,-140,-90\n")
     with pytest.raises(SystemExit):
         plots.phase_noise(tmp_path, tmp_path / "phase_noise.png")
+
+
+def test_transition_window_of_a_node_that_switches_within_one_step():
+    # high, then 0 V up to 100 ps and 1.8 V from 110 ps: the 10 % point (0.18 V) is 1 ps after the
+    # last point before the 50 % crossing at 105 ps, so the window is 4 ps
+    time = np.array([0.0, 40e-12, 50e-12, 100e-12, 110e-12, 200e-12])
+    value = np.array([1.8, 1.8, 0.0, 0.0, 1.8, 1.8])
+    window = noise.transition_window(time, value, 105e-12, +1, 0.0)
+    assert window * 1e12 == pytest.approx(4.0, abs=1e-6)
+
+
+def test_transition_window_of_a_falling_ramp():
+    # low, up to 1.8 V by 50 ps, then down from 1.8 V at 100 ps to 0 V at 200 ps: the 90 % point is at
+    # 110 ps and the crossing at 150 ps
+    time = np.linspace(0.0, 300e-12, 301)
+    value = np.where(time < 100e-12, np.clip(1.8 * (time - 20e-12) / 30e-12, 0.0, 1.8),
+                     np.clip(1.8 - 1.8 * (time - 100e-12) / 100e-12, 0.0, 1.8))
+    window = noise.transition_window(time, value, 150e-12, -1, 0.0)
+    assert window * 1e12 == pytest.approx(40.0, abs=1e-3)

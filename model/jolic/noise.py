@@ -760,9 +760,11 @@ def transition_window(time, value, when, sense, start):
     beyond = (value[before] <= level) if sense > 0 else (value[before] >= level)
     if not np.any(beyond):
         raise SimulationError("a path node crosses without a swing before it")
-    last = np.nonzero(beyond)[0][-1]
-    t0, t1 = time[before][last], time[before][last + 1]
-    v0, v1 = value[before][last], value[before][last + 1]
+    # The last point beyond the level may be the last one before the crossing, on a node that
+    # switches within one time step, so the point after it is taken from the whole trace.
+    last = np.nonzero(before)[0][np.nonzero(beyond)[0][-1]]
+    t0, t1 = time[last], time[last + 1]
+    v0, v1 = value[last], value[last + 1]
     return float(when - (t0 + (level - v0) / (v1 - v0) * (t1 - t0)))
 
 
