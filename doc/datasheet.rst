@@ -17,7 +17,7 @@ twice its load) that switches on the pulse generator's realigning edge, so the s
 node of the stage to the other with the ring's own levels and about its RC, and the stage's current stays the
 same. A ring that is late is pulled early and one that is early is held back, so the phase response crosses zero
 once a period, and that zero is the lock point. One edge near the lock point removes a fraction beta of the
-ring's timing error, which the steered fraction sets (about 0.53 at tt). This is the ring-oscillator
+ring's timing error, which the steered fraction sets (0.51 to 0.53 at the three corners). This is the ring-oscillator
 realignment of Ye, Jansson and Galton (IEEE Journal of Solid-State Circuits, December 2002). The first design
 sank a pulse of charge from one node instead, and that pulse spread the phases by about 20 ps in its own cycle
 (design review, DR58).
@@ -137,14 +137,16 @@ Results
 -------
 
 The results table is kept in the README, with the run that made each figure. All figures are from the
-schematic or from the model fitted to it. In short, from the benches of the CI run of commit a47ff2e, the
-oscillator covers 400 to 800 MHz with margin at every corner, every width step's beta lies between 0.42 and 0.58,
-the trim moves the lock point 464 to 649 ps with no step over 1.71 times the mean, and the loop on transistors
-locked at tt, slow and fast, with the TDC's word inside the residue's window at every locked edge, 10.3, 1.0 and
-20.7 ps of static phase error and -32.3, -33.6 and -36.2 dBc of reference spur. At tt the power was 15.3 mW.
-The jitter estimate is 5.72, 6.22 and 4.91 ps at tt, slow and fast, worse in x16 at every corner. Cold start
-took 33.6 to 35.8 us and relock at most 8.2 us (into x16 at 400 MHz, 4.1 us at 800 MHz), and the model's step response is 7.2, 3.3 and 8.8 % off the
-transistors'.
+schematic or from the model fitted to it. In short, from the benches of the CI run of commit 7acaa35, the
+oscillator covers 400 to 800 MHz with margin at every corner, every width step's beta lies between 0.51 and 0.53,
+the trim moves the lock point 481 to 638 ps with no step over 1.46 times the mean, and the loop on transistors
+locked at tt, slow and fast, with the TDC's word inside the residue's window at every locked edge, 12.7, 0.7 and
+14.9 ps of static phase error and -51.5, -35.3 and -50.9 dBc of reference spur. At tt the power was 15.2 mW.
+The jitter estimate is 6.12, 6.48 and 5.58 ps at tt, slow and fast, worse in x16 at every corner. Cold start
+took 33.2 to 35.9 us and relock at most 8.2 us (into x16 at 400 MHz, 4.1 to 4.9 us at 800 MHz), and the model's
+step response is 1.3, 2.0 and 0.9 % off the transistors'. The realigning injection's own spread of the phases
+at the pins, with no mismatch, is 2.37, 5.10 and 1.84 ps at tt, slow and fast against the project's 3 ps, so the
+row is missed at slow and stands in ``signoff/pending``.
 
 The power is that of the analog supply in the transistor run, with all eight phases driving their lane loads.
 The control logic and the kit buffers that carry its codes run from their own supply and are not included.
@@ -339,9 +341,9 @@ The bias is eight copies of a 100 uA beta multiplier in parallel, so ``vbn`` has
 an eighth of its noise power. With a single copy, ``vbn`` carried 93 % of the free ring's noise at 1 MHz
 (-84.4 dBc/Hz in all) and the x16 estimate at tt was 8.90 ps. With eight it carries 62 % (-91.6 dBc/Hz).
 
-The phase response bends at its zero. Width step 1 at typical pulls about 0.59 of an error back when phase 0 is
-late and 0.43 when it is early (pulse bench, both sides printed at every corner), so beta is the mean of the two
-sides' slopes. The noise estimate takes that mean, scaled by the fit to the pulse train, because in lock the
+The phase response bends a little at its zero. The trimmed width at typical pulls about 0.47 of an error back
+when phase 0 is late and 0.54 when it is early (model bench in the CI run of commit 7acaa35, both sides printed
+at every corner), so beta is the mean of the two sides' slopes. The noise estimate takes that mean, scaled by the fit to the pulse train, because in lock the
 sigma-delta dither moves phase 0 a few picoseconds to either side of the zero from one period to the next, and
 the corrections it sees average the two sides. The early side alone would put the injection corner about a
 sixth lower and raise the ring's share. The tracking bandwidth row takes whichever side gives the higher
@@ -355,25 +357,27 @@ bandwidth.
      - x8 from 100 MHz
      - x16 from 50 MHz
    * - ring, through 1 - H hold and folded
-     - 2.00
-     - 3.23
+     - 2.35
+     - 3.80
    * - reference buffer and pulse generator, through H hold
-     - 0.23
-     - 0.23
+     - 0.25
+     - 0.25
    * - TDC quantisation
-     - 0.20
-     - 0.29
+     - 0.24
+     - 0.37
    * - sigma-delta dither
-     - 2.17
-     - 4.70
+     - 2.23
+     - 4.78
    * - total
-     - 2.97
-     - 5.72
+     - 3.26
+     - 6.12
 
-These are from the model bench at tt in the CI run of commit e90e1ae (``doc/phase_noise.png``), with its
-calibrated beta of 0.58. The worse mode, x16, totals 6.22 ps at slow (ring 2.80, dither 5.51) and 4.91 ps at
-fast (ring 2.97, dither 3.89), under the 10 ps row and the 7 ps stretch row at every corner. ``vbn`` carries 62,
-57 and 67 % of the free ring's noise at 1 MHz at tt, slow and fast.
+These are from the model bench at tt in the CI run of commit 7acaa35 (``doc/phase_noise.png``), with its
+calibrated beta of 0.50. The worse mode, x16, totals 6.48 ps at slow (ring 3.46, dither 5.46) and 5.58 ps at
+fast (ring 3.89, dither 3.99), under the 10 ps row and the 7 ps stretch row at every corner. ``vbn`` carries 65,
+57 and 69 % of the free ring's noise at 1 MHz at tt, slow and fast. With the first injection (CI run of commit
+e90e1ae, beta 0.58 at tt) the x16 totals were 5.72, 6.22 and 4.91 ps. The injected path is now the realigning
+edge, the mean of the two edge lines' crossings, in place of a pulse's middle.
 
 The noise bench (``benches/noise.py``, run alone with ``signoff sim``, beta 0.5 and its own codes) shows each
 step at tt, model. On the tree of commit cce2bfb, before the ring's folded noise and ``vbn``'s shared noise went
@@ -386,8 +390,8 @@ is somewhat high.
 
 The reference line is not random jitter, so it is kept out of the row and printed beside it. A line of L dBc on
 either side of the carrier is sqrt(2 10^(L/10)) / (2 pi f_out) rms, so the ref_spur limit of -30 dBc alone is
-8.9 ps at 800 MHz. The loop bench prints the figure from its measured spur (``ref_line_ps``: 6.86, 5.86 and
-4.35 ps at tt, slow and fast in the CI run of commit e90e1ae), and the model
+8.9 ps at 800 MHz. The loop bench prints the figure from its measured spur (``ref_line_ps``: 0.75, 4.81 and
+0.80 ps at tt, slow and fast in the CI run of commit 7acaa35), and the model
 and noise benches, which measure no spur, print the bound at -30 dBc (``ref_line_bound_ps``). In x8 the line
 at 100 MHz lies outside the 10 kHz to 50 MHz band, but in x16 the line, at f_ref = 25 to 50 MHz, falls inside
 it, so a measurement over that band in x16 includes it.
@@ -455,10 +459,10 @@ one a core, so the benches that the sign-off runs side by side never hold more p
 A waiting run takes a freed slot sooner the longer its bench's chain: the loop bench first, whose transistor run
 ends CI, then the model bench, the flow and the oscillator's corners, then the rest.
 
-The table is the CI run of commit a47ff2e (``.ci/run`` on a clean clone, on an otherwise idle machine). CPU is
+The table is the CI run of commit 7acaa35 (``.ci/run`` on a clean clone, on an otherwise idle machine). CPU is
 each bench's whole CPU time as its ``cpu_s`` prints it, every process included; wall is from the bench's start to
 its end, beside the other benches. The logic and flow benches print no CPU time. The peak memory of the loop and
-model benches, their largest ngspice process, was 1,823 to 1,824 MB.
+model benches, their largest ngspice process, was about 1,785 MB.
 
 .. list-table::
    :header-rows: 1
@@ -469,33 +473,38 @@ model benches, their largest ngspice process, was 1,823 to 1,824 MB.
      - slow
      - fast
    * - oscillator
-     - 823 and 7.9
-     - 737 and 7.4
-     - 1,031 and 21.1
+     - 991 and 9.8
+     - 891 and 11.1
+     - 1,275 and 14.8
    * - pulse
-     - 478 and 12.8
-     - 435 and 12.1
-     - 603 and 9.1
+     - 1,181 and 32.2
+     - 998 and 17.4
+     - 1,166 and 13.3
    * - model
-     - 2,032 and 36.7
-     - 1,827 and 34.0
-     - 2,235 and 37.8
+     - 2,349 and 41.9
+     - 2,062 and 39.8
+     - 2,116 and 38.2
    * - loop
-     - 1,899 and 34.1
-     - 1,653 and 29.8
-     - 2,389 and 40.7
+     - 2,311 and 39.7
+     - 2,020 and 39.2
+     - 2,537 and 47.3
    * - logic, flow (once)
-     - 0.9 and 13.9 minutes
+     - 1.2 and 17.1 minutes
      -
      -
    * - faults (pulse bench at three corners and logic bench, on patched copies)
-     - 8.2 minutes
+     - 12.6 minutes
      -
      -
    * - whole run
-     - 54.4 minutes: 45.3 in the benches (16,142 s of CPU printed), 8.2 in the faults
+     - 66.1 minutes: 52.6 in the benches (19,897 s of CPU printed), 12.6 in the faults
      -
      -
+
+The pulse bench now calibrates as the loop bench does (the TDC's zero, the tuning) and runs a 22-period train
+for the phase spacing, about 1,000 to 1,200 s of CPU a corner against 435 to 603 s before, and it waits behind
+the loop and model benches for its slots. The CI run of commit a47ff2e took 54.4 minutes (45.3 in the benches,
+16,142 s of CPU printed, 8.2 in the faults).
 
 The CI run of commit e90e1ae took 42.7 minutes (36.6 in the benches, 12,482 s of CPU printed) and that of
 commit 3dfaca5 49.6 minutes (42.6 in the benches, 16,844 s). The analog benches of the run above printed the same

@@ -412,8 +412,8 @@ circuits, the benches, the noise model and the logic.
        The phase buffer's input pair is 6.5/0.15 in place of 4/0.3, which leaves its tail 111 mV above its
        saturation voltage at slow (design failures, phase buffer).
      - The pulse bench's ``steered_ua`` and ``steered_ratio`` at every corner, the steered tail's current inside
-       the window and its ratio to the current outside it (1.005 at fast and 1.014 at slow, pulse bench on
-       commit 824eb29, schematic); the buffer's tail from a scratch deck at the three corners.
+       the window and its ratio to the current outside it (1.007, 1.014 and 1.005 at tt, slow and fast, pulse
+       bench in the CI run of commit 7acaa35, schematic); the buffer's tail from a scratch deck at the three corners.
    * - DR49
      - Tests that could not fail: ``pytest.approx`` keeps 1e-12 absolute, 1 ps on a time, so the time-domain
        ring test passed the old 1 - H transfer and a factor of 2, several checks passed their function scaled
@@ -462,8 +462,8 @@ circuits, the benches, the noise model and the logic.
        realigning edge ends the pulse, so the width code still trims the lock point. Attempts and their figures
        are in the design failures (realigning injection).
      - ``pulse.spacing_error_ps``, the project's ``spacing_nominal`` row (at most 3 ps) at every corner, and the
-       beta, trim and loop rows. On commit 824eb29 the pulse bench read 5.1 ps at slow and 1.8 ps at fast, so the
-       row is missed at slow and stands in ``signoff/pending``.
+       beta, trim and loop rows. In the CI run of commit 7acaa35 the pulse bench read 2.37, 5.10 and 1.84 ps at tt,
+       slow and fast, so the row is missed at slow and stands in ``signoff/pending``.
    * - DR60
      - Tracking holds the TDC's zero up to half a trim step from the response's zero, so every pulse corrects
        beta times that offset in its own cycle, and the dither swings it. The spacing was read as a mean over

@@ -549,6 +549,23 @@ Benches and tools
        once.
      - The zero search now steps until each width's zero is bracketed (see beta fit at fast). ``make trim400`` on
        commit c0dd5d0 then reached 363 ps against T/8 of 312 ps, monotonic, with beta 0.32 to 0.39.
+   * - plant's lock points
+     - With the realigning injection the model bench at tt stopped at its logic runs: the four relocks at
+       400 MHz tracked for 4000 cycles without lock, and the trace showed the cold start at 50 MHz in x8 already
+       slipping through whole periods after its trim.
+     - The bench wrote each code's lock point wrapped into one 800 MHz period, and the new trim curve crosses
+       that period's edge between codes 15 and 16. The plant takes the lock points as times from the reference at
+       every ring period, so at 400 MHz the curve jumped by half a period there and the trim could not converge.
+     - The plant file takes the trim curve unwrapped over the codes. On that bench's own plant, with its lock
+       points unwrapped by hand, the relocks at 400 MHz took 8.2 and 6.74 us; the CI run of commit 7acaa35
+       gave 8.2 us at every corner.
+   * - noise path at a fast node
+     - A scratch run of the jitter estimate at tt, before CI, stopped on the realigning pulse generator with an
+       index past the end of a trace.
+     - An inner node of the edge select's pull-up switches within one time step, so the last point beyond its 10 %
+       level was the last point before its crossing, and the window read one point past its slice.
+     - The window takes the point after it from the whole trace; a test covers a node that switches within one
+       step.
 
 Attempts at lock at typical
 ---------------------------

@@ -22,7 +22,7 @@ free-running frequency at the middle of the lock range by trimming its fine code
 
 ## Results
 
-The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit a47ff2e), which
+The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit 7acaa35), which
 ran `signoff run signoff/jolic.toml -j 8`, as its benches printed them in their logs. Every figure is from the
 schematic: the blocks are hand-written netlists with junction areas and estimated wire loads, and nothing is
 extracted yet. Jitter, cold start, relock and the tracking bandwidth are from the phase-domain model fitted at
@@ -31,26 +31,28 @@ in `signoff/pending` with their reasons.
 
 | row | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| range_low, MHz | at most 400 | 266.2 | 191.7 | 373.3 | oscillator bench, every band at both fine ends | met |
-| range_high, MHz | at least 800 | 1202.8 | 983.0 | 1488.0 | oscillator bench | met |
-| band_overlap, % | at least 25 | 50.6 | 39.5 | 57.8 | oscillator bench | met |
-| period drift, fine steps (DR19) | | 0.006 | 0.027 | 0.001 | oscillator bench, period at 80 ns (the benches' settle) against 300 ns | |
-| supply pushing near 800 MHz, %/V (DR43) | | -12.8 | -13.1 | -12.1 | oscillator bench, the period 50 mV below the corner's supply (datasheet, supply sensitivity) | |
+| range_low, MHz | at most 400 | 266.6 | 191.8 | 373.8 | oscillator bench, every band at both fine ends | met |
+| range_high, MHz | at least 800 | 1195.6 | 973.1 | 1483.0 | oscillator bench | met |
+| band_overlap, % | at least 25 | 50.7 | 39.4 | 58.0 | oscillator bench | met |
+| period drift, fine steps (DR19) | | 0.009 | 0.028 | 0.001 | oscillator bench, period at 80 ns (the benches' settle) against 300 ns | |
+| supply pushing near 800 MHz, %/V (DR43) | | -13.6 | -17.2 | -12.5 | oscillator bench, the period 50 mV below the corner's supply (datasheet, supply sensitivity) | |
 | lock_typical | 1 | 1 | | | loop bench: settling run in the model and the transistor run with a 100 ps step | met |
 | lock | 1 at every corner | 1 | 1 | 1 | loop bench, with the TDC's word in the residue's window at every locked edge | met |
-| static_phase_error, ps | at most 25 | 10.3 | 1.0 | 20.7 | loop bench, reference pin to phase 0 pin, mean of the last two locked edges before the step | met |
-| ref_spur, dBc | at most -30 | -32.3 | -33.6 | -36.2 | loop bench, the five locked periods before the step | met |
-| power, mW | at most 20 | 15.3 | (14.4) | (17.3) | loop bench, analog supply, all phases into their lane loads | met |
-| model_agreement, % | at most 20 | 7.2 | 3.3 | 8.8 | loop bench, step decay on transistors against the model, each from its own level before the step | met |
-| jitter, ps (model) | at most 10 | 5.72 | 6.22 | 4.91 | model bench, worse of x8 and x16 (x16 at every corner), random jitter only: the ring through 1 - H hold with its folded noise, vbn's part from the ring's gain against vbn | met, and the 7 ps stretch row too |
-| reference line, ps rms | printed beside jitter | 6.86 | 5.86 | 4.35 | loop bench, the measured spur as a line on both sides (in x16 it falls inside the band) | |
-| cold_start, us (model) | at most 40 | 33.6 | 35.8 | 33.6 | model bench, the logic in cocotb around the corner's plant | met |
-| relock, us (model) | at most 10 | 8.20 | 8.20 | 8.20 | model bench, worst of eight relocks: 400 and 800 MHz, into x8 and x16, the reference changed before and after the write (4.10 at 800 MHz) | met |
-| tracking_bandwidth, kHz (model) | at most 500 | 369 | 343 | 281 | model bench, every width in x8 and x16, the steeper side of the phase response | met |
-| injection_beta_low | at least 0.3 | 0.442 | 0.417 | 0.509 | pulse bench, smallest beta over the four width steps (mean of the two sides' slopes) | met |
-| injection_beta_high | at most 0.7 | 0.579 | 0.579 | 0.564 | pulse bench, largest beta | met |
-| trim_reach, ps | at least 156 | 568.7 | 649.2 | 463.8 | pulse bench, lock point's travel over the 32 width codes | met |
-| trim_steps | at most 2 | 1.55 | 1.19 | 1.71 | pulse bench, largest step of the trim curve against its mean | met |
+| static_phase_error, ps | at most 25 | 12.7 | 0.7 | 14.9 | loop bench, reference pin to phase 0 pin, mean of the last two locked edges before the step | met |
+| ref_spur, dBc | at most -30 | -51.5 | -35.3 | -50.9 | loop bench, the five locked periods before the step | met, and the -35 dBc stretch row too |
+| power, mW | at most 20 | 15.2 | (14.4) | (17.2) | loop bench, analog supply, all phases into their lane loads | met |
+| model_agreement, % | at most 20 | 1.3 | 2.0 | 0.9 | loop bench, step decay on transistors against the model, each from its own level before the step | met |
+| jitter, ps (model) | at most 10 | 6.12 | 6.48 | 5.58 | model bench, worse of x8 and x16 (x16 at every corner), random jitter only: the ring through 1 - H hold with its folded noise, vbn's part from the ring's gain against vbn | met, and the 7 ps stretch row too |
+| reference line, ps rms | printed beside jitter | 0.75 | 4.81 | 0.80 | loop bench, the measured spur as a line on both sides (in x16 it falls inside the band) | |
+| cold_start, us (model) | at most 40 | 33.2 | 35.9 | 33.6 | model bench, the logic in cocotb around the corner's plant | met |
+| relock, us (model) | at most 10 | 8.20 | 8.20 | 8.20 | model bench, worst of eight relocks: 400 and 800 MHz, into x8 and x16, the reference changed before and after the write (4.10, 4.92 and 4.10 at 800 MHz) | met |
+| tracking_bandwidth, kHz (model) | at most 500 | 265 | 250 | 273 | model bench, every width in x8 and x16, the steeper side of the phase response | met |
+| injection_beta_low | at least 0.3 | 0.508 | 0.517 | 0.519 | pulse bench, smallest beta over the four width steps (mean of the two sides' slopes) | met |
+| injection_beta_high | at most 0.7 | 0.510 | 0.518 | 0.525 | pulse bench, largest beta | met |
+| trim_reach, ps | at least 156 | 577.1 | 638.4 | 480.5 | pulse bench, lock point's travel over the 32 width codes | met |
+| trim_steps | at most 2 | 1.07 | 1.46 | 1.19 | pulse bench, largest step of the trim curve against its mean | met |
+| spacing_nominal, ps | at most 3 | 2.37 | 5.10 | 1.84 | pulse bench, nominal spacing error at the pins at the trimmed code and the tracked fine code, each cycle position averaged over whole dither cycles (trim miss -0.44, -0.19 and -0.49 ps) | missed at slow, pending |
+| steered current, uA (DR48) | | 147.3 | 153.2 | 145.3 | pulse bench, the steered tail of the realigned stage inside its window, 1.007, 1.014 and 1.005 times its current outside it | |
 | phase_spacing, ps | at most 8 | | | | phases bench | not built |
 | logic_bench | 0 | 0 | | | logic bench with the model's plants | met |
 | reset_unknowns | 0 | 0 | | | logic bench, Icarus reset test | met |
@@ -93,19 +95,20 @@ moves the fine code by at most half a code in x16 and takes its sums only from c
 
 Two planted faults stand in `signoff/jolic.toml`, each a patch that the sign-off applies to a copy of the
 project. In `tests/faults/residue_sign.patch` the residue reaches the tracking filter with its sign inverted, and
-the logic bench must catch it. In `tests/faults/injection_source.patch` phase 0's injection source is drawn as one
-unit in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit a47ff2e
-caught both. That run took 54.4 minutes on an otherwise idle machine (the datasheet's budget table gives each
+the logic bench must catch it. In `tests/faults/injection_source.patch` stage 0's steered tail is drawn as one unit
+in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit 7acaa35
+caught both: beta fell to 0.14 to 0.28. That run took 66.1 minutes on an otherwise idle machine (the datasheet's budget table gives each
 bench). Every ngspice process of every bench takes one of a machine-wide set of slots, one a
 core, and the loop bench's runs take a freed slot first, since its chain ends CI.
 
-The phase response of one pulse (first plot below) crosses zero once a period, so the ring has one lock point.
-Its slope differs on the two sides of the zero (width step 0 at tt: 0.53 when phase 0 is late, 0.36 when it is
-early), so beta is the mean of the two and both are printed at every corner. The trim curve (second) moves
-the lock point by 569 ps over the 32 width codes at tt, against T/8 of 156 ps, with no step over 1.74 times
-the mean at any corner. The plots, the loop bench's step response with the model beside it, and the phase
-noise are from the CI run of e90e1ae at tt. The corner
-of the injection transfer across the lock range is from `make corner` at tt (last plot). `make lock` shows an injection lock on the ring deck at tt from
+The phase response of one realigning edge (first plot below) crosses zero going up once a period, and that
+rising zero is the ring's one lock point. Its slope differs a little on the two sides of the zero (the trimmed
+width at tt: 0.47 when phase 0 is late, 0.54 when it is early), so beta is the mean of the two and both are printed at every corner. The
+trim curve (second) moves the lock point by 577 ps over the 32 width codes at tt, against T/8 of 156 ps, with no
+step over 1.46 times the mean at any corner. The plots, the loop bench's step response with the model beside it,
+the phase noise and the tuning are from the CI run of 7acaa35 at tt. The corner of the injection transfer across
+the lock range (last plot) is from `make corner` at tt on commit 5dd843b, with the first injection (a pulse of
+charge on one node), and has not been run on the realigning one. `make lock` shows an injection lock on the ring deck at tt from
 single pulses at the reference rate and writes `build/lock.png`; on commit 3dfaca5 it took 7.2 minutes (510 s of CPU) on an idle machine. The
 corner crossings are in `doc/crossings.rst`: every block works at all four (`make crossings` on commit 77be236,
 with the delay-matched sampler taps), and `make tdczero` gives the TDC's zero at the three corners and the four
@@ -146,7 +149,7 @@ Python packages, cocotb among them, are listed in `requirements.txt`.
 | `make lock` | runs an injection lock at 800 MHz at typical on transistors and writes `build/lock.png` (7.2 minutes and 510 s of CPU on commit 3dfaca5) |
 | `make test` | runs everything that CI runs: pytest, the logic's bench, the lock comparison and `signoff run` on every configuration |
 | `make osc` | runs the oscillator bench at typical and writes `doc/tuning.png` |
-| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of a47ff2e it took 41 minutes at fast beside the other benches and locked with 20.7 ps of static error) |
+| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of 7acaa35 it took 47 minutes at fast beside the other benches and locked with 14.9 ps of static error) |
 | `make trim400` | the trim curve at 400 MHz at the fast corner (on commit 0aa76b7 it moved 460 ps against T/8 of 312 ps, monotonic) |
 | `make tdczero` | the TDC's zero against the port-to-port zero at the three corners and the four crossings, outside CI (on commit 40ddb4d: -7.1 to +5.2 ps; its run ends SIGNOFF FAIL: the vernier's LSB misses the design review's 10 to 15 ps at slow (15.9 ps) and fast (9.2 ps), and at fast a point past the range reads on the wrong side (design failures, TDC range at fast) |
 | `make crossings` | every block once at the four corner crossings, outside CI |
