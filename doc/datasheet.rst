@@ -12,8 +12,8 @@ Operation
 
 A four-stage CML ring runs near N times the reference. On each reference edge one stage is realigned: six of
 the sixteen units of its tail, which normally run through its main pair, are steered into a second pair on the
-same loads for a window of about 450 ps. That pair is driven by a replica stage (half a stage's current into
-twice its load) that switches on the pulse generator's realigning edge, so the steered current moves from one
+same loads for a window of about 500 ps. That pair is driven by a replica stage (six bias units into twice a
+ring load) that switches on the pulse generator's realigning edge, so the steered current moves from one
 node of the stage to the other with the ring's own levels and about its RC, and the stage's current stays the
 same. A ring that is late is pulled early and one that is early is held back, so the phase response crosses zero
 once a period, and that zero is the lock point. One edge near the lock point removes a fraction beta of the

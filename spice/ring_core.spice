@@ -26,7 +26,7 @@ cw_align_b align_b vss 10f
 * pair at 12.5 uA/um a side, gm/ID 13 (gmid_nfet_01v8, tt, L 0.15, VGS 0.78), wide for offset
 xin0a p4 p7 t0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xin0b p0 p3 t0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* 10 bias units, 250 uA, and 6 steered units: with 4, beta read 0.26 at tt
+* 10 bias units, 250 uA, and 6 steered units, which set beta near 0.5
 xtail0 t0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
 xsteer0 s0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
 xmain0 t0 main0 s0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 75 mV at 150 uA
