@@ -417,30 +417,27 @@ step's whole phase response at tt (48 pulses a period on the ring deck at 800 MH
      - width step 2
      - width step 3
    * - lock range, ps a period
-     - 391
-     - 390
-     - 346
-     - 239
+     - 237
+     - 232
+     - 242
+     - 253
    * - corner at the middle, MHz
-     - 10.2
-     - 9.2
-     - 11.9
-     - 12.9
+     - 10.8
+     - 11.2
+     - 11.8
+     - 11.7
    * - range with the corner above half of that
-     - 86 %
-     - 91 %
-     - 86 %
-     - 56 %
+     - 89 %
+     - 92 %
+     - 93 %
+     - 92 %
 
-These are schematic figures from ``make corner`` on the tree of commit 5dd843b, with the single-copy bias
-(1,986 s of CPU, 18 minutes with other runs beside it). The eight-copy bias holds ``vbn`` at the same voltage,
-but the corner bench has not been run again with it. The lock point itself lies at 0.46 to 0.49 of the range. The curve is not a dome. Just
-late of the zero the response flattens (the bend noted above), so the corner dips to 2.5, 4.0, 6.4 and 7.4 MHz
-at 0.58 to 0.74 of the range, and it peaks early of the middle. The dip lies 35 to 67 ps a period of detuning late
-of the lock point. In lock, tracking holds the detuning to a few picoseconds, but a ring left detuned by a stuck
-fine code can sit where the corner is a quarter of its value at the lock point. Boulmirat's LC oscillator keeps a
-good noise profile over about 75 % of its lock band (the thesis above, section 2.3.4.2, after Eq. 2.48). By the
-same half-corner measure this ring does better for the three narrower width steps and worse for the widest.
+These are schematic figures from ``make corner`` on the tree of commit 77e15b0, with the realigning injection
+(2,404 s of CPU, about 26 minutes on an otherwise idle machine). With the first injection (commit 5dd843b) the
+lock range was 239 to 391 ps a period and the corner dipped to 2.5 to 7.4 MHz just late of the zero, where that
+response flattened. With the realigning one the corner stays above about 9 MHz from 0.07 to 0.8 of the range at
+every width step, and the range with the corner above half its middle value is 89 to 93 %. Near the late end
+width step 0 dips to about 2 MHz before the range closes.
 
 Benches
 -------

@@ -107,8 +107,7 @@ width at tt: 0.47 when phase 0 is late, 0.54 when it is early), so beta is the m
 trim curve (second) moves the lock point by 577 ps over the 32 width codes at tt, against T/8 of 156 ps, with no
 step over 1.46 times the mean at any corner. The plots, the loop bench's step response with the model beside it,
 the phase noise and the tuning are from the CI run of 7acaa35 at tt. The corner of the injection transfer across
-the lock range (last plot) is from `make corner` at tt on commit 5dd843b, with the first injection (a pulse of
-charge on one node), and has not been run on the realigning one. `make lock` shows an injection lock on the ring deck at tt from
+the lock range (last plot) is from `make corner` at tt on commit 77e15b0 (2,404 s of CPU, about 26 minutes). `make lock` shows an injection lock on the ring deck at tt from
 single pulses at the reference rate and writes `build/lock.png`; on commit 3dfaca5 it took 7.2 minutes (510 s of CPU) on an idle machine. The
 corner crossings are in `doc/crossings.rst`: every block works at all four (`make crossings` on commit 77be236,
 with the delay-matched sampler taps), and `make tdczero` gives the TDC's zero at the three corners and the four
