@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from jolic import calibrate, decks, injection, measure, transfer  # noqa: E402
 from jolic.spice import SimulationError, corner_from_environment, run  # noqa: E402
-from jolic_bench import ZERO_GUESS, band_scan, cpu_seconds, emit  # noqa: E402
+from jolic_bench import band_scan, cpu_seconds, emit  # noqa: E402
 
 F_HIGH = 800e6
 F_LOW = 400e6
@@ -153,12 +153,13 @@ def pulse_checks(crossing, bench):
 
 
 def injection_checks(crossing, bench):
+    guess = bench.zero_guesses([WIDTHS[0], BETA_CODE])[BETA_CODE]
     try:
-        response = bench.zeros([BETA_CODE], ZERO_GUESS)[BETA_CODE]
+        response = bench.zeros([BETA_CODE], guess)[BETA_CODE]
         zero = response.zero()
     except ValueError as error:
         # the search did not settle a zero, so one pass over the whole period finds it or shows there is none
-        print(f"crossings: no zero near phase {ZERO_GUESS} ({error}), the whole period follows", file=sys.stderr)
+        print(f"crossings: no zero near phase {guess:.3f} ({error}), the whole period follows", file=sys.stderr)
         response = bench.phase_response(BETA_CODE, FALLBACK_PHASES)
         zero = response.zero()
     crossing.figure(f"zero_w{BETA_CODE}", zero)

@@ -107,9 +107,7 @@ def deck(header, netlist, folder, vdd, bands=BANDS):
              "",
              "* the pulse generator's lines held through kit resistors, near its drive: windows closed, main",
              "* switches closed, the edge at rest"]
-    for line, level in zip(decks.CORE_LINES, decks.IDLE_LINES):
-        rail = "vdd" if level == "vdd" else "0"
-        lines += [f"xhold_{line} {rail} {line} 0 sky130_fd_pr__res_high_po_1p41 l=1", f"cw_{line} {line} 0 10f"]
+    lines += decks.held_lines(ground="0")
     lines += ["", "* code lines through kit buffers"]
     for bit in range(5):
         lines.append(f"vcoarse{bit} coarse{bit} 0 0")

@@ -71,13 +71,14 @@ width code 1, the TDC on the whole analog deck, and a free run of the ring with 
        one, over the second half of the free run
      - 1
    * - ``pulse_exists``
-     - injection line 0 carries a pulse at width codes 0 to 3
+     - on the pulse deck, the window line of stage 0 (``win0``) carries a pulse at width codes 0 to 3
      - 1
    * - ``width_monotonic``
      - the pulse width rises with the width code
      - 1
    * - ``injection_zero``
-     - the phase response of width code 1 crosses zero going up, bracketed near 0.59 of a period
+     - the phase response of width code 1 crosses zero going up, bracketed near the model bench's guess for that
+       code (0.25 of a period at width code 0, moved back by as much as the window's middle moves from code 0)
      - 1
    * - ``tdc_monotonic``
      - four reference edges 120 and 40 ps either side of phase 0 at the pins, through the TDC transfer of the

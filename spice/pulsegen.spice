@@ -1,7 +1,7 @@
 * pulsegen: realigning edge and windows with width code and stage select
 
-* One stage's window and main-pair switch. The window opens before the switch closes and closes
-* after it opens again, so the stage's steered current always has a path.
+* One stage's window and main-pair switch. The window opens before the main switch opens and closes
+* after the switch has closed again, so the stage's steered current always has a path.
 .subckt pulsegen_stage wide narrow a b win main vdd vss
 
 * stage decode

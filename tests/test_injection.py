@@ -167,7 +167,7 @@ def test_search_stops_on_two_rising_zeros():
         next_probe([0.40, 0.50, 0.60, 0.70], [-1e-11, 1e-11, -1e-11, 1e-11], 0.59)
 
 
-# Pulse middle and width on an injection line
+# Pulse middle and width on a window line
 
 def test_pulse_middle_and_width():
     time = np.linspace(0, 2e-9, 2001)

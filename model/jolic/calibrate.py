@@ -12,21 +12,10 @@ BANDWIDTH_RANGE = (100e3, 500e3)
 
 
 def wrap(value, period):
-    return (np.asarray(value) + period / 2) % period - period / 2
+    return (np.asarray(value, dtype=float) + period / 2) % period - period / 2
 
 
 # Band and fine code
-
-def pick_band(table, f_target):
-    """Band whose mid-fine frequency is the target, by 1/f being linear in the band's capacitance."""
-    bands = np.array([row[0] for row in table], dtype=float)
-    inverse = np.array([1.0 / row[2] for row in table])
-    order = np.argsort(inverse)
-    if not inverse[order[0]] <= 1.0 / f_target <= inverse[order[-1]]:
-        raise ValueError(f"{f_target / 1e6:.0f} MHz lies outside the bands measured "
-                         f"({1e-6 / inverse[order[-1]]:.0f} to {1e-6 / inverse[order[0]]:.0f} MHz)")
-    return int(round(np.interp(1.0 / f_target, inverse[order], bands[order])))
-
 
 def fine_for(fine_table, f_target):
     """Fractional fine code for a frequency, 1/f linear between the measured codes."""

@@ -10,7 +10,6 @@ from .spice import includes
 
 VCTL_BITS = {"coarse": 5, "fine": 6, "sel": 3, "width": 5}
 LANES_PER_PHASE = 4
-THRESHOLD = 0.5
 
 
 def code_pins():
@@ -71,8 +70,20 @@ def schedule_const(value):
 
 # The pulse generator's lines into the core between reference edges: windows closed, main switches
 # closed, the edge at rest
-CORE_LINES = [f"win{k}" for k in range(4)] + [f"main{k}" for k in range(4)] + ["edge_a", "edge_b"]
+EDGE_LINES = ("edge_a", "edge_b")
+CORE_LINES = [f"win{k}" for k in range(4)] + [f"main{k}" for k in range(4)] + list(EDGE_LINES)
 IDLE_LINES = ["vss"] * 4 + ["vdd"] * 4 + ["vss", "vdd"]
+
+
+def held_lines(ground="vss", supply="vdd"):
+    """The core's lines held at their idle levels through kit resistors, each with 10 fF, for decks
+    without the pulse generator."""
+    rails = {"vss": ground, "vdd": supply}
+    lines = []
+    for line, level in zip(CORE_LINES, IDLE_LINES):
+        lines += [f"xhold_{line} {rails[level]} {line} {ground} sky130_fd_pr__res_high_po_1p41 l=1",
+                  f"cw_{line} {line} {ground} 10f"]
+    return lines
 
 
 def ring_only(corner, title, body, control):

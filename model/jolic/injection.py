@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import decks, measure
+from .calibrate import wrap
 from .spice import SimulationError, run
 
 # The ring's period after this long lies within a tenth of a fine step of its value at 300 ns at
@@ -14,22 +15,20 @@ SETTLE_TIME = 80e-9
 STEP = 10e-12
 WINDOW = 9e-9
 TIMING_WINDOW = 2.4e-9
-REF_TIME = 2.0e-9
 SHIFT_EDGES = 3
 PHASES = 24
 ZERO_SPAN = 0.04
+# The zero search starts at ZERO_GUESS at the lowest width. A width step moves the realigning edge and
+# the window's end but not its start, so the window's middle moves half as far as the lock point, and
+# the zero, read as the ring's phase at that middle, moves back by as much as the middle.
+ZERO_GUESS = 0.25
+ZERO_SLOPE = -1.0
 # a search step past the outermost point, under two fit spans so that the bracket it closes
 # leaves a point within a fit span of the zero; and the most searching rounds a width may take
 ZERO_STEP = 0.1
 ZERO_ROUNDS = 8
-WIDTH_STEPS = 4
-START_STEPS = 8
 FIT_SPAN = 1 / 16
 SAVES = ["v(xring.p0)", "v(xring.p4)", "v(phase0)", "v(ref_in)"]
-
-
-def wrap(value, period):
-    return (np.asarray(value, dtype=float) + period / 2) % period - period / 2
 
 
 # Measurement on one pulse against the run without it
@@ -40,8 +39,8 @@ def ring_edges(trace):
 
 
 def window_line(select):
-    """The line that opens the selected stage's realigning window, a pulse that starts with the early
-    edge and ends after the window closes, so that its middle follows the start delay."""
+    """The selected stage's window line, high while its window is open, from the early edge until two
+    inverters after the window's end."""
     return f"win{select % 4}"
 
 
@@ -296,6 +295,15 @@ class PulseBench:
     def phase_response(self, code, phases=PHASES):
         """The whole period at one code: every 1/phases of a period."""
         return self.responses(f"prc_w{code:02d}", [(code, index / phases) for index in range(phases)])[code]
+
+    def zero_guesses(self, widths):
+        """Where each width's zero search starts: ZERO_GUESS at the lowest width, the others moved by
+        ZERO_SLOPE times their window middle's shift from it. Widths not yet timed are timed first."""
+        missing = sorted(set(widths) - set(self.timing))
+        if missing:
+            self.pulse_timing(missing)
+        first = self.timing[min(widths)][0]
+        return {width: ZERO_GUESS + ZERO_SLOPE * (self.timing[width][0] - first) / self.period for width in widths}
 
     def zeros(self, codes, guess, span=ZERO_SPAN, rounds=ZERO_ROUNDS, name="zero"):
         """Each code's rising zero: a bracket around the guess (one phase, or one for each code),

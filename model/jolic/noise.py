@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibrate, decks, measure
+from . import calibrate, decks, injection, measure
 from .model import LoopFilter, Plant, injection_transfer, simulate, tracking_bandwidth
 from .spice import ROOT, SimulationError, kit_cells, run
 
@@ -203,10 +203,10 @@ def design_cells(corner):
 # Ring with its loads
 
 def code_levels(band, fine, vdd):
-    """Code pins of the ring benches, with the injection off at width code 0."""
+    """Band and fine code pins of the ring benches, with fine_half low."""
     levels = {f"vcoarse{bit}": vdd * ((band >> bit) & 1) for bit in range(5)}
     levels.update({f"vfine{bit}": vdd * ((fine >> bit) & 1) for bit in range(6)})
-    levels.update({"vfine_half": 0.0, "vwidth0": 0.0, "vwidth1": 0.0})
+    levels["vfine_half"] = 0.0
     return levels
 
 
@@ -220,7 +220,8 @@ def dco_ports():
 
 
 def ring_circuit(corner, cells, band, fine, lanes=False, vbn_offset=False):
-    """Bias, oscillator and the eight phase buffers, with the injection lines held low.
+    """Bias, oscillator and the eight phase buffers, with the pulse generator's lines held idle: the
+    windows low, the main switches high, edge_a low and edge_b high.
 
     Without lanes each buffer drives its 60 fF of wire alone. The lane samplers sit behind the
     buffers' input pairs and make a run four to five times slower, so the benches leave them out. At
@@ -244,8 +245,7 @@ def ring_circuit(corner, cells, band, fine, lanes=False, vbn_offset=False):
     lines.append(instance(cells, "dco", "xdco", dco_ports()))
     lines += ["", "* the pulse generator's lines held through kit resistors, near its drive: windows closed,",
               "* main switches closed, the edge at rest"]
-    for line, level in zip(decks.CORE_LINES, decks.IDLE_LINES):
-        lines += [f"xhold_{line} {level} {line} vss sky130_fd_pr__res_high_po_1p41 l=1", f"cw_{line} {line} vss 10f"]
+    lines += decks.held_lines()
     lines += ["", "* code lines through kit buffers"]
     for source, level in code_levels(band, fine, vdd).items():
         node = source[1:]
@@ -731,7 +731,7 @@ def path_nodes(cells, select=SELECT_CODE):
     nodes += internal_nodes(cells, "pulsegen", "xpulse", {"ref_clk": "ref_int"})
     nodes += ["ref_int"] + list(decks.CORE_LINES)
     nodes = [node for node in dict.fromkeys(nodes) if node not in ("vdd", "vss", "0")]
-    used = {f"win{select % 4}", f"main{select % 4}", "edge_a", "edge_b"}
+    used = {injection.window_line(select), f"main{select % 4}", *decks.EDGE_LINES}
     idle = []
     for line in cells["pulsegen"][1]:
         connected, called = element_nodes(line)
@@ -768,15 +768,21 @@ def transition_window(time, value, when, sense, start):
     return float(when - (t0 + (level - v0) / (v1 - v0) * (t1 - t0)))
 
 
-def realigning_edge(trace, vdd, start, stop):
-    """The realigning edge after start: the mean of the two edge lines' first crossings, where the
-    replica stage switches. The lines cross back when the reference falls."""
+def edge_crossings(trace, vdd, start, stop):
+    """First crossing of each edge line inside (start, stop), as (time, sense)."""
     found = []
-    for line in ("edge_a", "edge_b"):
+    for line in decks.EDGE_LINES:
         crossed = crossings(trace["time"], trace[f"v({line})"], vdd / 2, start, stop)
         if not crossed:
             raise SimulationError(f"no crossing of {line} after the edge at {start * 1e9:.2f} ns")
         found.append(crossed[0])
+    return found
+
+
+def realigning_edge(trace, vdd, start, stop):
+    """The realigning edge after start: the mean of the two edge lines' first crossings, where the
+    replica stage switches. The lines cross back when the reference falls."""
+    found = edge_crossings(trace, vdd, start, stop)
     if found[0][1] == found[1][1]:
         raise SimulationError("the edge lines cross the same way at the realigning edge")
     return 0.5 * (found[0][0] + found[1][0])
@@ -808,8 +814,7 @@ def injected_path(corner, cells, band, fine, ring_level):
         raise SimulationError(f"{len(pin)} reference edges at the pin, {len(rises)} driven")
     edge = pin[-1]
     # the last crossing that can move the edge is the later of the edge lines'
-    end = max(crossings(time, trace[f"v({line})"], vdd / 2, edge, edge + PATH_SPACING - PATH_HIGH / 2)[0][0]
-              for line in ("edge_a", "edge_b"))
+    end = max(when for when, _ in edge_crossings(trace, vdd, edge, edge + PATH_SPACING - PATH_HIGH / 2))
     points = []
     for node in active:
         for when, sense in crossings(time, trace[f"v({node})"], vdd / 2, edge, end + PATH_SPACING / 10):
@@ -840,7 +845,7 @@ def injected_path(corner, cells, band, fine, ring_level):
             kicks.append(Kick(rises[slot] + pin_delay + point["time"], charge))
         sources.append(kick_source(point["node"], kicks, PATH_KICK_HALF_WIDTH, name=f"ikick{index}"))
     stop = rises[-1] + PATH_SPACING
-    saves = ["v(ref_in)", "v(edge_a)", "v(edge_b)"]
+    saves = ["v(ref_in)"] + [f"v({line})" for line in decks.EDGE_LINES]
     run(path_deck(corner, cells, band, fine, ring_level, rises, "injected path, kicks on every switching node",
                   ["* kicks"] + sources, saves, stop), "path_kicks", corner.folder)
     trace = measure.read_raw(corner.folder / "path.raw")

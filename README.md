@@ -152,7 +152,7 @@ Python packages, cocotb among them, are listed in `requirements.txt`.
 | `make trim400` | the trim curve at 400 MHz at the fast corner (on commit 0aa76b7 it moved 460 ps against T/8 of 312 ps, monotonic) |
 | `make tdczero` | the TDC's zero against the port-to-port zero at the three corners and the four crossings, outside CI (on commit 40ddb4d: -7.1 to +5.2 ps; its run ends SIGNOFF FAIL: the vernier's LSB misses the design review's 10 to 15 ps at slow (15.9 ps) and fast (9.2 ps), and at fast a point past the range reads on the wrong side (design failures, TDC range at fast) |
 | `make crossings` | every block once at the four corner crossings, outside CI |
-| `make corner` | each width step's whole phase response at typical, and the injection transfer's corner across the lock range in `doc/corner.png` (on commit 5dd843b: 1,986 s of CPU, 18 minutes beside other runs) |
+| `make corner` | each width step's whole phase response at typical, and the injection transfer's corner across the lock range in `doc/corner.png` (on commit 77e15b0: 2,404 s of CPU, about 26 minutes on an otherwise idle machine) |
 | `make tables` | regenerates the device tables |
 
 The test command is `make test`. CI runs `.ci/run`, which installs the packages it uses and calls it.
