@@ -25,11 +25,6 @@ SCAN_OFFSETS = (-4, 0, 4, 8)
 BAND0_PERIOD = 0.917e-9
 BAND_STEP = 0.0866e-9
 TUNING_SPAN = 8
-ZERO_GUESS = 0.25
-# A width step moves the realigning edge and the window's end but not its start, so the window's
-# middle moves half as far as the lock point, and the zero, read as the ring's phase at that middle,
-# moves back by as much as the middle.
-ZERO_SLOPE = -1.0
 NEAR_ZERO = (-0.15, -0.1, -0.06, 0.06, 0.1, 0.15)
 # the model bench's whole-period response runs in this many ngspice processes beside the pulse train
 WIDEN_PARTS = 2
@@ -38,23 +33,31 @@ FINE_STEP = 2
 INITIAL_ERROR = 100e-12
 SETTLING_CYCLES = 600
 REFERENCE_STEP = 100e-12
-PRELOCK_EDGES = 5
+# ring-deck prelock: each try runs settling edges after its fine change, then a block of whole
+# dither cycles whose mean residue decides whether the next try moves the fine code
+PRELOCK_SETTLE = 3
+PRELOCK_TRIES = 4
+# the fine code in quarters of a half step, so that a dither cycle is at most four periods; a
+# quarter moves the settled phase by 5 to 7 ps, less than a vernier step at every corner
+PRELOCK_QUARTERS = 4
 # the ring deck's locked run ends this long after its last edge, with the pulse over and the pin low
 PRELOCK_TAIL = 3e-9
 START_EDGES = 3
 START_FIRST = 1.2e-9
 START_SPACING = 1.2e-9
 START_HIGH = 0.5e-9
-# locked edges before the step. With four, the last two periods differed by 2.5, 0.5 and 0.8 ps at
-# tt, slow and fast (CI run of commit 263c631); with five, by 9.2, 11.6 and 0.4 ps (CI run of 3dfaca5),
-# where the logic's proportional path stepped the fine code by a half step at the fifth edge
-LOCKED_EDGES = 5
+# the settled stretch before the step is two blocks, and the two means must agree this closely
+SETTLED_WITHIN = 2e-12
 STEP_EDGES = 5
 # the logic updates its codes this long after a reference pin edge
 CODE_DELAY = 0.3e-9
 # and its code lines have settled this long after the edge
 CODE_SETTLED = 1e-9
-LOOP_STEP = 10e-12
+# The chip deck's co-simulated logic holds ngspice near 5 ps steps, where the ring deck runs at its
+# 10 ps limit, and at 10 ps the ring runs about 0.08 % slow: 18 ps of lock level at fast. The prelock
+# and the transistor run therefore both step at 5 ps, so that a residue centred on the ring deck
+# stays centred on the chip deck.
+LOOP_STEP = 5e-12
 WIDTH_CODES = 1 << decks.VCTL_BITS["width"]
 STARTED = time.monotonic()
 
@@ -181,8 +184,7 @@ class Measurements:
                 pending = pool.submit(transfer.measure_transfer, corner, codes, bench.state, bench.period,
                                       self.folder / "tdc", times, processes)
             timed = pool.submit(bench.tuning, fines) if tuning_too else None
-            guesses = {width: ZERO_GUESS + ZERO_SLOPE * (bench.timing[width][0] - bench.timing[widths[0]][0]) / bench.period
-                       for width in widths}
+            guesses = bench.zero_guesses(widths)
             searches = [pool.submit(bench.zeros, half, guesses, name=f"zero{index}")
                         for index, half in enumerate((widths[0::2], widths[1::2])) if half]
             self.responses = {}
@@ -418,30 +420,71 @@ def dither(fine, count):
     return codes
 
 
-def prelock(measured, presets, folder):
-    """The ring deck locked at the presets before the transistor run: PRELOCK_EDGES pulses at the
-    reference rate from the settled free-running ring, the first where the single-pulse curve puts
-    the lock point, with the fine code dithered in half steps as the logic dithers it. The chip deck
-    starts from the state at the end, so that its reference edges only continue a settled lock.
+def quartered(fine):
+    return round(2 * fine * PRELOCK_QUARTERS) / (2 * PRELOCK_QUARTERS)
+
+
+def dither_block(fine):
+    """Whole dither cycles of at least two periods, over which a level is read."""
+    cycle = dither_cycle(fine)
+    return cycle * int(np.ceil(2 / cycle))
+
+
+def prelock(measured, presets, beta, folder):
+    """The ring deck locked at the presets before the transistor run, from the settled free-running
+    ring: the first pulse where the single-pulse curve puts the lock point, then a pulse every
+    reference period with the fine code dithered as the logic dithers it. After each try the mean
+    residue over a block of whole dither cycles moves the fine fraction as tracking would, by the
+    tuning's drift and the train's beta, until it lies within half a vernier step of the TDC's zero.
+    The chip deck starts from the last try's state, so that its reference edges continue a lock that
+    tracking would leave alone.
 
     Returns the state, the last edge's time in the state's own time, the port-to-port error that
-    the first edge was placed at and the fine code of every period after an edge, in half steps."""
+    the first edge was placed at, the fine code of every period after an edge in half steps, the
+    centred fine code and its block, and each try's figures."""
     corner = measured.corner
     bench = measured.bench
-    lock = measured.curve[presets["width"]] - presets["select"] * bench.period / 8
-    rises = [first_rise(measured, lock) + index / F_REF for index in range(PRELOCK_EDGES)]
-    codes = dither(presets["fine"], PRELOCK_EDGES + 1)
-    schedule = [(0.0, codes[0])] + [(rise + CODE_DELAY, code) for rise, code in zip(rises, codes[1:])]
-    deck = decks.ring_deck(corner, "jolic lock on the ring deck ahead of the transistor run",
-                           dict(bench.codes, sel=presets["select"], width=presets["width"], inj_en=1),
-                           decks.train_reference(rises, corner.vdd), bench.state,
-                           schedules=decks.half_steps(schedule))
-    stop = rises[-1] + PRELOCK_TAIL
+    period = bench.period
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    run(deck + decks.state_control(stop, injection.STEP, folder / "prelock.raw"), "prelock", folder)
-    return {"state": decks.read_state(folder / "prelock.raw"), "last": rises[-1] - stop,
-            "error": float(calibrate.wrap(lock + bench.buffer_delay, bench.period)), "codes": codes[1:]}
+    lock = measured.curve[presets["width"]] - presets["select"] * period / 8
+    fine = quartered(presets["fine"])
+    state, last, codes_run, tries = bench.state, None, [], []
+    for attempt in range(PRELOCK_TRIES):
+        block = dither_block(fine)
+        count = PRELOCK_SETTLE + block
+        if last is None:
+            rises = [first_rise(measured, lock) + index / F_REF for index in range(count)]
+            codes = dither(fine, count + 1)
+        else:
+            rises = [last + (index + 1) / F_REF for index in range(count)]
+            codes = [codes_run[-1]] + dither(fine, count)
+        schedule = [(0.0, codes[0])] + [(rise + CODE_DELAY, code) for rise, code in zip(rises, codes[1:])]
+        deck = decks.ring_deck(corner, "jolic lock on the ring deck ahead of the transistor run",
+                               dict(bench.codes, sel=presets["select"], width=presets["width"], inj_en=1),
+                               decks.train_reference(rises, corner.vdd), state,
+                               schedules=decks.half_steps(schedule))
+        stop = rises[-1] + PRELOCK_TAIL
+        raw = folder / f"prelock{attempt}.raw"
+        run(deck + decks.phase_probe(rises[-block:], period, corner.vdd)
+            + decks.state_control(stop, LOOP_STEP, raw), f"prelock{attempt}", folder)
+        state = decks.read_state(raw)
+        error = decks.probe_error(state, block)
+        if abs(error) > period / 8:
+            raise SimulationError(f"prelock try {attempt}: phase 0 sits {error * 1e12:.1f} ps from the pin, "
+                                  "outside the phase probe's window")
+        residue = error - measured.tdc.zero
+        codes_run += codes[1:]
+        last = rises[-1] - stop
+        tries.append({"fine": fine, "block": block, "error": error, "residue": residue})
+        if abs(residue) <= measured.tdc.lsb / 2:
+            break
+        fine = quartered(min(max(fine - residue * beta / measured.drift_per_code, 0.0), 63.0))
+    else:
+        raise SimulationError(f"the prelock's residue is {residue * 1e12:.1f} ps after {PRELOCK_TRIES} tries, "
+                              f"more than half a vernier step ({measured.tdc.lsb * 1e12 / 2:.1f} ps)")
+    return {"state": state, "last": last, "error": float(calibrate.wrap(lock + bench.buffer_delay, period)),
+            "codes": codes_run, "fine": tries[-1]["fine"], "block": tries[-1]["block"], "tries": tries}
 
 
 def transistor_run(measured, presets, plant, gains, folder, locked):
@@ -453,12 +496,15 @@ def transistor_run(measured, presets, plant, gains, folder, locked):
 
     # The logic needs three edges from reset release to its first injecting state, which come while
     # the ring runs on from its last locked pulse, with injection still off. The fourth edge is the
-    # next one of the locked train, a reference period after that pulse.
+    # next one of the locked train, a reference period after that pulse. The locked edges before the
+    # step are two blocks of whole dither cycles and one more, because the logic's dither starts
+    # afresh at reset.
     last = locked["last"]
     period = 1.0 / F_REF
+    locked_edges = 1 + 2 * locked["block"]
     starts = [START_FIRST + index * START_SPACING for index in range(START_EDGES)]
-    train = [last + (index + 1) * period + (REFERENCE_STEP if index >= LOCKED_EDGES else 0.0)
-             for index in range(LOCKED_EDGES + STEP_EDGES)]
+    train = [last + (index + 1) * period + (REFERENCE_STEP if index >= locked_edges else 0.0)
+             for index in range(locked_edges + STEP_EDGES)]
     if train[0] - starts[-1] < 3e-9:
         raise SimulationError("the locked train's first edge comes too soon after the logic's start edges")
     rises = starts + train
@@ -483,6 +529,15 @@ def transistor_run(measured, presets, plant, gains, folder, locked):
     return loop_figures(trace, rises, corner.vdd, measured.bench.period, plant, locked)
 
 
+def settled_stretch(errors, step, block):
+    """Mean error over the two blocks of whole dither cycles before the step, and how far apart
+    the two blocks' means lie."""
+    if step < 2 * block:
+        raise SimulationError(f"{step} edges before the step, fewer than two blocks of {block}")
+    first, second = errors[step - 2 * block:step - block], errors[step - block:step]
+    return float(np.mean(np.concatenate([first, second]))), abs(float(np.mean(second) - np.mean(first)))
+
+
 def loop_figures(trace, rises, vdd, period, plant, locked):
     time = trace["time"]
     pins = measure.rising_edges(time, trace["v(ref_in)"], vdd / 2)
@@ -493,7 +548,8 @@ def loop_figures(trace, rises, vdd, period, plant, locked):
     if not any(injecting):
         raise SimulationError("injection never started")
     first = injecting.index(True)
-    step = START_EDGES + LOCKED_EDGES
+    block = locked["block"]
+    step = len(rises) - STEP_EDGES
     if first != START_EDGES:
         raise SimulationError(f"injection started at edge {first}, not at the first edge of the locked train")
     errors = measure.phase_error(pins, edges, period)
@@ -527,48 +583,46 @@ def loop_figures(trace, rises, vdd, period, plant, locked):
     words = [transfer.sampled_word(trace, index, vdd) for index in held]
     window_edges = sum(transfer.in_window(word) for word in words)
 
-    # correction: the step takes the error down by 100 ps, the pulses bring it back
-    before = float(np.mean(errors[step - 2:step]))
-    jump = errors[step] - before
-    recovery = errors[step + 1:step + 4] - before
-    sign_ok = bool(jump < -0.5 * REFERENCE_STEP and recovery[0] > jump and abs(recovery[-1]) < abs(jump) / 2)
-
-    # Static error, spur and power over the settled stretch before the step. The sigma-delta can
-    # toggle the fine code every period, which moves phase 0 by several ps from one period to the
-    # next, so the stretch is judged settled by the last period against the one two before it,
-    # at the same point of a two-period dither.
-    static = before
-    settle = abs(errors[step - 1] - errors[step - 2])
-    settle_dither = abs(errors[step - 1] - errors[step - 3])
-    stretch = edges[(edges >= pins[first] - period / 2) & (edges < pins[step] - period / 2)]
+    # Static error, spur and power over the settled stretch, two blocks of whole dither cycles
+    # before the step. The dither moves phase 0 by several ps from one period to the next, so the
+    # stretch is settled when the two blocks' means agree.
+    static, settle = settled_stretch(errors, step, block)
+    stretch = edges[(edges >= pins[step - 2 * block] - period / 2) & (edges < pins[step] - period / 2)]
     spur = measure.ref_spur_dbc(stretch, F_REF, N_MULT)
     inside = (time >= pins[first]) & (time <= pins[step])
     power = -np.trapezoid(trace["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0]) * vdd
 
     # The model's response to the same step. It runs the ring deck's locked pulses from where the
     # first was placed and then the transistor run's injected edges, each period at the fine code that
-    # the transistors ran, so that both carry the same sigma-delta dither, which moves phase 0 by
-    # several ps from one period to the next. The model's own filter is the logic's, bit for bit,
-    # but starts from another accumulator. Each decay is read against its own level just before the
-    # step: where each run settles is the static error's row. A model started at the transistors'
-    # first error kept moving toward its own lock point through the step and read that as decay
-    # (48.9 % at slow in the CI run of 99d0436).
+    # the transistors ran, so that both carry the same sigma-delta dither. The model's own filter is
+    # the logic's, bit for bit, but starts from another accumulator. The model's level over the same
+    # stretch, against the transistors', is the level gap. Each decay is read against its own level,
+    # from the first edge after the step: the step's own edge moves both by the step and agrees by
+    # construction. A model started at the transistors' first error kept moving toward its own lock
+    # point through the step and read that as decay (48.9 % at slow in the CI run of 99d0436).
     history = list(locked["codes"][:-1]) + [2 * start_code] + list(2 * chip_codes[first:])
     model_all, _, _ = simulate(plant, None, len(history), locked["error"], None,
                                ref_steps={len(locked["codes"]) + step - first: REFERENCE_STEP},
                                codes=np.asarray(history) / 2)
     model_errors = model_all[len(locked["codes"]):]
     model_codes = chip_codes[first:]
-    measured_decay = errors[step:] - before
-    model_before = float(np.mean(model_errors[step - first - 2:step - first]))
-    modelled_decay = model_errors[step - first:] - model_before
+    model_step = step - first
+    model_before = float(np.mean(model_errors[model_step - 2 * block:model_step]))
+    measured_decay = errors[step + 1:] - static
+    modelled_decay = model_errors[model_step + 1:] - model_before
     model_error = 100.0 * float(np.sqrt(np.mean((measured_decay - modelled_decay) ** 2))) / REFERENCE_STEP
 
+    # correction: the step takes the error down by 100 ps, the pulses bring it back
+    jump = errors[step] - static
+    recovery = errors[step + 1:step + 4] - static
+    sign_ok = bool(jump < -0.5 * REFERENCE_STEP and recovery[0] > jump and abs(recovery[-1]) < abs(jump) / 2)
+
     return {"count_ok": count_ok, "sign_ok": sign_ok, "window_ok": window_edges == len(words),
+            "settled": settle <= SETTLED_WITHIN, "level_gap_ps": (static - model_before) * 1e12,
+            "static_signed_ps": static * 1e12,
             "window_edges": window_edges, "locked_edges": len(words),
             "edges_per_period": float(np.mean(counts)),
             "prescaler_ratio": ratio, "static_phase_error_ps": abs(static) * 1e12, "settle_ps": settle * 1e12,
-            "settle_dither_ps": settle_dither * 1e12,
             "ref_spur_dbc": spur,
             "power_mw": power * 1e3, "model_error_pct": model_error, "step_ps": jump * 1e12,
             "pins": pins, "errors": errors, "model_errors": model_errors, "first": first,
@@ -859,20 +913,29 @@ def main(mode, *arguments):
         settling = calibrate.settling_run(plant, gains, measured.fine, INITIAL_ERROR, SETTLING_CYCLES)
         if not np.isfinite(settling["lock_cycle"]):
             raise SimulationError("the settling run in the model did not lock")
-        presets = {"band": measured.band, "fine": settling["settled_fine"], "select": select, "width": code,
-                   "settled_error": settling["settled_error"]}
-        locked = prelock(measured, presets, corner.folder / "loop" / "prelock")
+        presets = {"band": measured.band, "fine": settling["settled_fine"], "select": select, "width": code}
+        locked = prelock(measured, presets, plant.beta, corner.folder / "loop" / "prelock")
         stage("lock on the ring deck")
+        for attempt, done in enumerate(locked["tries"]):
+            print(f"# prelock try {attempt}: fine {done['fine']:.3f}, block of {done['block']} periods, "
+                  f"error {done['error'] * 1e12:.2f} ps, residue {done['residue'] * 1e12:.2f} ps")
+        emit("prelock_tries", len(locked["tries"]))
+        emit("prelock_residue_ps", locked["tries"][-1]["residue"] * 1e12)
+        emit("prelock_fine", locked["fine"])
+        emit("dither_block", locked["block"])
+        presets["fine"] = locked["fine"]
         result = transistor_run(measured, presets, plant, gains, corner.folder / "loop", locked)
         stage("transistor run")
         write_lock_table(corner.folder / "lock.csv", result)
         emit("locked", int(settling["locked"] and result["count_ok"] and result["sign_ok"] and result["window_ok"]))
+        print(f"# settled: the two blocks' means within {SETTLED_WITHIN * 1e12:g} ps")
+        emit("settled", int(result["settled"]))
         emit("window_edges", result["window_edges"])
         emit("locked_edges", result["locked_edges"])
         emit("settle_lock_cycle", settling["lock_cycle"])
         emit("settled_error_model_ps", settling["settled_error"] * 1e12)
-        for name in ("static_phase_error_ps", "settle_ps", "settle_dither_ps", "ref_spur_dbc", "power_mw", "model_error_pct", "step_ps",
-                     "edges_per_period", "prescaler_ratio"):
+        for name in ("static_phase_error_ps", "static_signed_ps", "level_gap_ps", "settle_ps", "ref_spur_dbc",
+                     "power_mw", "model_error_pct", "step_ps", "edges_per_period", "prescaler_ratio"):
             emit(name, result[name])
         emit("ref_line_ps", noise.line_jitter(result["ref_spur_dbc"]) * 1e12)
     emit("cpu_s", cpu_seconds())

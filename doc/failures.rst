@@ -566,6 +566,44 @@ Benches and tools
        level was the last point before its crossing, and the window read one point past its slice.
      - The window takes the point after it from the whole trace; a test covers a node that switches within one
        step.
+   * - loop bench
+     - The transistor run held the model's settled codes, so its static error was the model's level error there
+       (14.9 ps at fast in the CI run of commit 7acaa35, where the model settled at -0.8 ps), and at fast the
+       dither broke in the last locked edges.
+     - Tracking moves the fine code by a few thousandths of a code a period, so ten periods can't find the
+       transistors' own level.
+     - The ring deck's prelock is repeated, each try moving the fine fraction by its mean residue over whole
+       dither cycles as tracking would, until the residue is within half a vernier step of the TDC's zero. A
+       phase probe in the deck carries the residue to the state's last point, since a state run keeps no trace.
+   * - loop bench
+     - Centred on the ring deck at fast (residue -3.4 ps), the transistor run settled 15 ps lower and its dither
+       broke (scratch runs of the loop bench at fast on saved block measurements).
+     - The chip deck's co-simulated logic holds ngspice near 5 ps steps, while the ring deck runs at its 10 ps
+       limit, and at 10 ps the ring runs about 0.08 % slow. From the same locked state at fast, the ring deck
+       sat at -6.3 ps with 10 ps steps and -24.3 ps with 5 ps steps, and the chip deck with the logic's outputs
+       replayed by sources, without the logic, followed the step in the same way (-4.8 against -11.1 ps at its
+       first locked edge, -10.3 with the logic).
+     - The prelock and the transistor run both step at 5 ps. The calibration's decks still step at 10 ps, so
+       the model's level gap to the transistors carries most of this (19.8 ps at fast in the scratch run).
+   * - loop bench
+     - With the residue centred (-1.6 ps of static error at fast), the transistor run's two blocks of four
+       periods before the step still differed by 7.3 ps against the 2 ps that settles them. The logic's fine
+       code left its four-period dither after the first tracking edges: 38.5, 38.5, 38.5, 38, 38, 38, 38.5,
+       38.5, 38 for a centred 38.375, where the bit-true model of the filter gives three of every four at 38.5.
+     - Not run down. The TDC reads code 0 (residue -16) at the logic's three start edges, which come 1.25 ns
+       apart, and the filter registers a residue on every edge, so one of them can reach the integrator at the
+       first tracking edge (the model's filter with one -16 there also leaves the four-period pattern, though
+       not in the same way).
+     - Four attempts at fast, each on the same block measurements: centring on the ring deck at 10 ps steps
+       (7.35 ps); the prelock and transistor run at 5 ps (7.30 ps); the start edges moved onto phase 0's own
+       edges (7.30 ps, the same codes); the last start pulse held high 2.5 ns (a scratch deck, the same codes,
+       and its conversion still read 0). The row ``loop_settled`` stands in ``signoff/pending``, and
+       ``loop.locked`` does not include it.
+   * - scratch decks
+     - Decks run by hand outside the sign-off tool ran the ring at 1234 ps a period, against 1250 ps in the
+       benches at the same code.
+     - The tool gives ngspice its own start-up file through ``SPICE_USERINIT_DIR``, and the hand runs had none.
+     - Scratch runs set ``SPICE_USERINIT_DIR`` to the tool's folder of the same run.
 
 Attempts at lock at typical
 ---------------------------

@@ -36,15 +36,29 @@ def lock(folder, output=None):
     # the loop bench's table carries the fine codes; the lock transient of make lock has none
     loop = "fine_chip" in rows[0]
     cycle = [int(row["cycle"]) for row in rows]
+    errors = [float(row["error_ps"]) for row in rows]
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axis.plot(cycle, [float(row["error_ps"]) for row in rows], ".-", label="transistors")
+    axis.plot(cycle, errors, ".-", label="transistors")
     axis.plot(cycle, [float(row["model_ps"]) for row in rows], "--", label="model")
     axis.set_ylabel("phase 0 pin after reference pin (ps)")
     axis.set_xlabel("reference period after injection starts")
     axis.legend()
     axis.grid(alpha=0.3)
-    what = "Loop on transistors and a 100 ps reference step" if loop else "Injection lock from a 100 ps error, ring deck"
-    axis.set_title(f"{what}, 800 MHz in x8, {Path(folder).name}, schematic", fontsize=9)
+    if loop:
+        title = f"Loop on transistors and a 100 ps reference step, 800 MHz in x8, {Path(folder).name}, schematic"
+    else:
+        # The ring starts 100 ps from the lock point of select 0 and width step 1. The fine code
+        # stays at the free-running ring's whole code, so its detuning moves where phase 0 settles,
+        # and nothing trims or tracks it to the reference pin.
+        settled = float(np.mean(errors[-3:]))
+        title = (f"Injection lock on the ring deck, 800 MHz in x8, {Path(folder).name}, schematic\n"
+                 f"{errors[0] - settled:.1f} ps from its settled phase at the first pin")
+        axis.axhline(settled, color="grey", lw=0.8)
+        side = "after" if settled >= 0 else "before"
+        axis.annotate(f"phase 0 settles {abs(settled):.0f} ps {side} the pin: the lock point of select 0\n"
+                      "and width step 1, moved by the held fine code's detuning\n(no trim and no tracking)",
+                      (0.3, 0.5), xycoords="axes fraction", fontsize=8)
+    axis.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(output or DOC / "lock.png")
 

@@ -15,8 +15,8 @@ from jolic.injection import Response  # noqa: E402
 from jolic.spice import SimulationError  # noqa: E402
 from jolic import calibrate  # noqa: E402
 from jolic.model import LoopFilter, simulate  # noqa: E402
-from jolic_bench import (TRAIN_PULSES, dither, dither_cycle, injection_fit, injection_ratio, plant_at,  # noqa: E402
-                         response_table, tracked_fine)
+from jolic_bench import (TRAIN_PULSES, dither, dither_block, dither_cycle, injection_fit, injection_ratio,  # noqa: E402
+                         plant_at, quartered, response_table, settled_stretch, tracked_fine)
 
 PERIOD = 1.25e-9
 
@@ -151,3 +151,38 @@ def test_dither_cycle_of_eighths_of_a_half_step():
     codes = dither(33.0 + 6 / 16, 12)
     assert codes[:4] == codes[4:8] == codes[8:12]
     assert sum(codes[:4]) == 4 * 66 + 3
+
+
+def test_fine_code_in_quarters_of_a_half_step():
+    assert quartered(38.93) == 38.875
+    assert quartered(38.94) == 39.0
+    assert quartered(12.1) == 12.125
+
+
+def test_dither_block_is_whole_cycles_of_two_periods_or_more():
+    assert dither_block(38.0) == 2
+    assert dither_block(38.5) == 2
+    assert dither_block(38.25) == 2
+    assert dither_block(38.125) == 4
+    assert dither_block(38.875) == 4
+
+
+def test_settled_stretch_over_two_blocks_of_a_dither_cycle():
+    # a four-period dither cycle repeated, so both blocks agree whatever the cut
+    cycle = [-9.5, 0.3, -3.1, -5.5]
+    errors = np.array([40.0, 12.0] + cycle * 2 + [-110.0]) * 1e-12
+    static, settle = settled_stretch(errors, 10, 4)
+    assert static * 1e12 == pytest.approx(-4.45, abs=1e-9)
+    assert settle * 1e12 == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settled_stretch_sees_a_drifting_level():
+    errors = np.array([0.0, 0.0, 0.0, 0.0, -3.0, -3.0, -3.0, -3.0, -100.0]) * 1e-12
+    static, settle = settled_stretch(errors, 8, 4)
+    assert static * 1e12 == pytest.approx(-1.5, abs=1e-9)
+    assert settle * 1e12 == pytest.approx(3.0, abs=1e-9)
+
+
+def test_settled_stretch_needs_two_blocks():
+    with pytest.raises(SimulationError):
+        settled_stretch(np.zeros(6), 5, 4)

@@ -265,6 +265,36 @@ def state_control(stop, step, raw):
                       f"write {raw}", "rusage totcputime", ".endc", ".end", ""])
 
 
+# Phase probe on a state run, which keeps only its last points: the two integrators carry the
+# port-to-port error of the chosen edges to the end of the run. Each integrates, at 1 mA into
+# 1 pF, how long its pin sits above half supply inside a window of half a ring period around every
+# chosen edge, so their difference is the sum of the edges' errors at 1 V a nanosecond. The smooth
+# threshold keeps the step size at the pins' edges what the ring needs anyway.
+PROBE_NODES = ("probe_ref", "probe_phase")
+PROBE_RATE = 1e9
+
+
+def phase_probe(rises, period, vdd, ramp=10e-12):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        start = rise - period / 4 - ramp / 2
+        points += [(start, 0.0), (start + ramp, 1.0), (start + period / 2, 1.0), (start + period / 2 + ramp, 0.0)]
+    window = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    lines = ["", "* phase probe", f"vprobe_window probe_window 0 pwl({window})"]
+    for node, pin in zip(PROBE_NODES, ("ref_in", "phase0")):
+        lines += [f"b{node} 0 {node} i=1m*v(probe_window)*(0.5+0.5*tanh((v({pin})-{vdd / 2:.4g})/{0.1 * vdd:.4g}))",
+                  f"c{node} {node} 0 1p", f"r{node} {node} 0 1e15"]
+    lines.append(".ic " + " ".join(f"v({node})=0" for node in PROBE_NODES))
+    return "\n".join(lines) + "\n"
+
+
+def probe_error(state, edges):
+    """Mean port-to-port error of the probed edges, taking the probe's nodes out of the state."""
+    reference, phase = (state.pop(node) for node in PROBE_NODES)
+    state.pop("probe_window", None)
+    return (reference - phase) / PROBE_RATE / edges
+
+
 # Nodes that a saved state leaves to the operating point: the reference source and pin, and the
 # width lines, which must follow the width code of every run. Every other node is held, the other
 # code lines too, because the operating point then converges without gmin stepping at the fast

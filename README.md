@@ -63,15 +63,22 @@ in `signoff/pending` with their reasons.
 The loop on transistors is judged by the two runs that the specification allows where the whole settling run
 would take over 30 minutes a corner. The settling run is the phase-domain model fitted at the corner from the
 oscillator, pulse and TDC measurements, with the logic's tracking filter copied bit for bit and its lock rule.
-The transistor run first locks the ring deck: five pulses at the reference rate at the presets that the
-calibration and the settling run found, with the fine code dithered in half steps as the logic dithers it.
-The whole deck, with the RTL in the loop through `d_cosim`, then continues from that state: the logic loads its
-presets on three start edges while the ring runs on, five injected edges continue the locked train, and the
-reference then steps by 100 ps. `loop.locked` needs eight phase 0 edges in every reference period, the prescaler
-at 32 periods, a correction of the right sign after the step, and the TDC's sampled word inside the residue's
-window at every locked edge. The static phase error is the port-to-port offset at the last two locked edges,
-and the model error compares the step's decay on transistors with the model's, run with the same fine code
-each period, each read from its own level before the step.
+The transistor run first locks the ring deck at the presets that the calibration and the settling run found,
+with the fine code in quarters of a half step and dithered as the logic dithers it. Each try runs three
+settling pulses and a block of whole dither cycles (two or four periods), and a phase probe in the deck reads
+the block's mean residue against the TDC's zero. Until that residue lies within half a vernier step, the next
+try continues the lock with the fine fraction moved as tracking would move it, by the tuning's drift and the
+train's beta (at most four tries). The whole deck, with the RTL in the loop through `d_cosim`, then continues
+from that state at the centred code: the logic loads its presets on three start edges while the ring runs on,
+two blocks and one more injected edge continue the locked train, and the reference then steps by 100 ps. Both
+step at 5 ps, because the co-simulated logic holds ngspice near 5 ps, and with 10 ps steps the ring deck's ring
+runs about 0.08 % slow, 18 ps of lock level at fast (design failures, loop bench). `loop.locked` needs eight
+phase 0 edges in every reference period, the prescaler at 32 periods, a correction of the right sign after the
+step, and the TDC's sampled word inside the residue's window at every locked edge. The stretch counts as
+settled when the two blocks' means agree within 2 ps (`loop.settle_ps`, the project's `loop_settled` row), and
+the static phase error and the spur are read over the two blocks. The model runs the same pulses with the same fine codes, and its level over the same blocks, against
+the transistors', is printed as `loop.level_gap_ps`. The model error compares the step's decay on transistors
+with the model's from the first edge after the step, each read from its own level.
 
 The loop locked on transistors at all three corners, with the TDC's word in the window at all five locked edges
 of each. The TDC's stop path carries scaled copies of the reference buffer's stages and of the phase buffer's
