@@ -25,13 +25,13 @@ signoff:
 	done
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
-# injection lock at 800 MHz at typical from a 100 ps error on the ring deck, plotted in build/lock.png
+# injection lock at 800 MHz at typical on the ring deck, started 100 ps from the lock point, plotted in build/lock.png
 # (doc/lock.png is the loop bench's step response, from a CI run)
 lock:
 	signoff sim benches/sweeps/lock.toml lock --corner tt
 	$(PYTHON) scripts/plots.py lock build/signoff/lock.sim.lock/spec/lock/tt build/lock.png
 
-# the loop bench at one corner, as CI runs it (at fast it takes over an hour)
+# the loop bench at one corner, as CI runs it (71 minutes at fast beside the other benches in the CI run of 12ce816)
 CORNER ?= fast
 loop:
 	signoff sim signoff/jolic.toml loop --corner $(CORNER)

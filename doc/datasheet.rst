@@ -137,14 +137,17 @@ Results
 -------
 
 The results table is kept in the README, with the run that made each figure. All figures are from the
-schematic or from the model fitted to it. In short, from the benches of the CI run of commit 7acaa35, the
+schematic or from the model fitted to it. In short, from the benches of the CI run of commit 12ce816, the
 oscillator covers 400 to 800 MHz with margin at every corner, every width step's beta lies between 0.51 and 0.53,
 the trim moves the lock point 481 to 638 ps with no step over 1.46 times the mean, and the loop on transistors
-locked at tt, slow and fast, with the TDC's word inside the residue's window at every locked edge, 12.7, 0.7 and
-14.9 ps of static phase error and -51.5, -35.3 and -50.9 dBc of reference spur. At tt the power was 15.2 mW.
+locked at tt, slow and fast, with the TDC's word inside the residue's window at every locked edge. After the
+prelock centred the residue, the static phase error was 6.0, 1.5 and 1.6 ps and the reference spur -43.4, -36.6
+and -46.0 dBc, read over two blocks of whole dither cycles, whose means still differ by 5.6 to 8.6 ps against the
+project's 2 ps (``loop_settled``, pending). The model sits 12.7 to 19.8 ps later than the transistors at the same
+codes. At tt the power was 15.2 mW.
 The jitter estimate is 6.12, 6.48 and 5.58 ps at tt, slow and fast, worse in x16 at every corner. Cold start
 took 33.2 to 35.9 us and relock at most 8.2 us (into x16 at 400 MHz, 4.1 to 4.9 us at 800 MHz), and the model's
-step response is 1.3, 2.0 and 0.9 % off the transistors'. The realigning injection's own spread of the phases
+step response is 0.84, 2.88 and 0.84 % off the transistors' from the first edge after the step. The realigning injection's own spread of the phases
 at the pins, with no mismatch, is 2.37, 5.10 and 1.84 ps at tt, slow and fast against the project's 3 ps, so the
 row is missed at slow and stands in ``signoff/pending``.
 
@@ -449,14 +452,16 @@ smallest deck that holds its path: the pulse timing on the reference buffer, pul
 core's switch and replica devices alone, the phase response and the tuning on the ring deck, the TDC's transfer on the
 whole analog deck, five points inside the vernier's range for the loop and nine or a whole period for the model.
 Runs that need nothing from each other go side by side, each ngspice process under its own names, and the
-transistor run continues a lock made on the ring deck. Every transient deck solves with KLU.
+transistor run continues a lock made on the ring deck and centred there by up to four prelock tries. The
+calibration's decks step at 10 ps, the prelock and the transistor run at 5 ps (design failures, loop bench).
+Every transient deck solves with KLU.
 
 Every ngspice process of every bench, the logic's simulations and the flow take slots from one machine-wide set,
 one a core, so the benches that the sign-off runs side by side never hold more processes than there are cores.
 A waiting run takes a freed slot sooner the longer its bench's chain: the loop bench first, whose transistor run
 ends CI, then the model bench, the flow and the oscillator's corners, then the rest.
 
-The table is the CI run of commit 7acaa35 (``.ci/run`` on a clean clone, on an otherwise idle machine). CPU is
+The table is the CI run of commit 12ce816 (``.ci/run`` on a clean clone, on an otherwise idle machine). CPU is
 each bench's whole CPU time as its ``cpu_s`` prints it, every process included; wall is from the bench's start to
 its end, beside the other benches. The logic and flow benches print no CPU time. The peak memory of the loop and
 model benches, their largest ngspice process, was about 1,785 MB.
@@ -470,33 +475,39 @@ model benches, their largest ngspice process, was about 1,785 MB.
      - slow
      - fast
    * - oscillator
-     - 991 and 9.8
-     - 891 and 11.1
-     - 1,275 and 14.8
+     - 1,740 and 19.2
+     - 1,604 and 20.9
+     - 1,956 and 26.6
    * - pulse
-     - 1,181 and 32.2
-     - 998 and 17.4
-     - 1,166 and 13.3
+     - 1,627 and 39.1
+     - 1,325 and 23.8
+     - 1,456 and 17.7
    * - model
-     - 2,349 and 41.9
-     - 2,062 and 39.8
-     - 2,116 and 38.2
+     - 3,284 and 57.5
+     - 2,686 and 61.9
+     - 2,969 and 49.1
    * - loop
-     - 2,311 and 39.7
-     - 2,020 and 39.2
-     - 2,537 and 47.3
+     - 3,775 and 68.0
+     - 3,406 and 67.8
+     - 4,024 and 71.1
    * - logic, flow (once)
-     - 1.2 and 17.1 minutes
+     - 1.5 and 20.6 minutes
      -
      -
    * - faults (pulse bench at three corners and logic bench, on patched copies)
-     - 12.6 minutes
+     - 15.3 minutes
      -
      -
    * - whole run
-     - 66.1 minutes: 52.6 in the benches (19,897 s of CPU printed), 12.6 in the faults
+     - 91.7 minutes: 75.3 in the benches (29,853 s of CPU printed), 15.3 in the faults
      -
      -
+
+That run missed the 90 minutes that CI must land under (the limit is 120). Against the CI run of commit 7acaa35
+(66.1 minutes, 52.6 in the benches, 19,897 s of CPU printed), the loop
+bench's prelock tries and its transistor run at 5 ps steps with nine locked edges added about 1,100 to 1,500 s
+of CPU a corner. Every other bench also took 30 to 75 % more CPU on unchanged code (the oscillator at tt 1,740
+against 991 s), which was not run down.
 
 The pulse bench now calibrates as the loop bench does (the TDC's zero, the tuning) and runs a 22-period train
 for the phase spacing, about 1,000 to 1,200 s of CPU a corner against 435 to 603 s before, and it waits behind

@@ -348,10 +348,9 @@ circuits, the benches, the noise model and the logic.
        The logic's preset start injects from its first state, and ``inj_en`` changes on the falling edge of the
        reference, so injection never starts with a late pulse. The model runs the same pulses with the same
        fine codes.
-     - ``loop.settle_ps`` and ``loop.settle_dither_ps`` with the static error, the spur and the model's error
-       at every corner. In the CI run of commit 3dfaca5 the last two periods differed by 9.2, 11.6 and 0.4 ps
-       at tt, slow and fast, where the logic's proportional path stepped the fine code (design failures,
-       loop bench), so the 2 ps asked for is met at fast only.
+     - ``loop.settle_ps`` with the static error, the spur and the model's error at every corner, read since DR56
+       over two blocks of whole dither cycles (8.63, 5.59 and 7.30 ps at tt, slow and fast in the CI run of
+       commit 12ce816, so the project's ``loop_settled`` row stands in ``signoff/pending``).
    * - DR42
      - The phase response bends at its zero (width step 1 at tt: about 0.63 on the late side and 0.3 on the early
        side), while the beta rows, the tracking bandwidth and the noise model each took one slope.
@@ -402,6 +401,32 @@ circuits, the benches, the noise model and the logic.
      - As DR46, and the logic bench's ``gain_fallback`` (every gain-step sum spoiled by an empty vernier word
        once in eight cycles): the flag must be set, the gains the registers', and the loop must lock and track
        within 100 to 500 kHz at every corner.
+   * - DR47
+     - The transistor run started at the model's settled codes and held them, since tracking moves the code by
+       a few thousandths a period. Its static error was then the model's level error at those codes (14.9 ps
+       at fast in the CI run of commit 7acaa35, where the model settled at -0.8 ps), and the gap to the model
+       was printed nowhere.
+     - major
+     - The ring deck's prelock is repeated on the fine fraction, in quarters of a half step. Each try reads the
+       mean residue over a block of whole dither cycles with a phase probe and moves the fraction by the
+       tuning's drift and the train's beta, until the residue is within half a vernier step of the TDC's zero
+       (at most four tries). The prelock and the transistor run step at 5 ps, as the chip deck's co-simulated
+       logic does, because at 10 ps the ring runs about 0.08 % slow (design failures, loop bench). The level
+       gap to the model at the same codes is printed.
+     - ``loop.prelock_residue_ps`` (-0.20, -3.20 and -4.10 ps at tt, slow and fast after two tries each),
+       ``loop.static_phase_error_ps`` (6.0, 1.5 and 1.6 ps) and ``loop.level_gap_ps`` (-18.2, -12.7 and
+       -19.8 ps), loop bench in the CI run of commit 12ce816, schematic.
+   * - DR56
+     - With the fine fraction dithered, two successive periods differ by design, so the last two periods
+       agreeing within 2 ps could not be the test, and with a longer cycle it passed or failed by where the
+       cycle was cut.
+     - major
+     - The fine code sits on quarters of a half step, so a dither cycle is at most four periods. The static
+       error and the spur are read over two blocks of whole dither cycles (two or four periods each), and the
+       stretch is settled when the blocks' means agree within 2 ps, the project's ``loop_settled`` row.
+     - ``loop.settle_ps``: 8.63, 5.59 and 7.30 ps at tt, slow and fast (CI run of commit 12ce816), so the row is
+       missed and stands in ``signoff/pending``. The logic's fine code leaves its four-period dither after the
+       first tracking edges; four attempts are in the design failures (loop bench).
    * - DR48
      - The injection's current source left saturation at slow (0.33 V across it against 0.55 V of saturation
        voltage), so the width steps' designed currents 3 : 2 : 1.5 : 1 came out as 2.1 : 1.74 : 1.43 : 1. The
@@ -435,6 +460,11 @@ circuits, the benches, the noise model and the logic.
        nearly did moved the miss to two corner crossings. The budget's reasons hold at the measured steps, and
        the datasheet states them once (vernier step); the comment gives the measured steps.
      - ``loop.tdc_lsb_ps`` at every corner; the logic bench rerun on scratch plants with 15.8 and 9.2 ps steps.
+   * - DR51
+     - The model-agreement figure included the step's own edge, which agrees by construction.
+     - minor
+     - The figure starts at the first edge after the step.
+     - ``loop.model_error_pct``: 0.84, 2.88 and 0.84 % at tt, slow and fast (CI run of commit 12ce816).
    * - DR52
      - In x16 a pulse holds only about 0.35 to 0.6 % of detuning, and the ring pushes 12 to 13 %/V, so a 50 mV
        supply drop slips cycles at every corner.

@@ -22,7 +22,7 @@ free-running frequency at the middle of the lock range by trimming its fine code
 
 ## Results
 
-The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit 7acaa35), which
+The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit 12ce816), which
 ran `signoff run signoff/jolic.toml -j 8`, as its benches printed them in their logs. Every figure is from the
 schematic: the blocks are hand-written netlists with junction areas and estimated wire loads, and nothing is
 extracted yet. Jitter, cold start, relock and the tracking bandwidth are from the phase-domain model fitted at
@@ -38,10 +38,12 @@ in `signoff/pending` with their reasons.
 | supply pushing near 800 MHz, %/V (DR43) | | -13.6 | -17.2 | -12.5 | oscillator bench, the period 50 mV below the corner's supply (datasheet, supply sensitivity) | |
 | lock_typical | 1 | 1 | | | loop bench: settling run in the model and the transistor run with a 100 ps step | met |
 | lock | 1 at every corner | 1 | 1 | 1 | loop bench, with the TDC's word in the residue's window at every locked edge | met |
-| static_phase_error, ps | at most 25 | 12.7 | 0.7 | 14.9 | loop bench, reference pin to phase 0 pin, mean of the last two locked edges before the step | met |
-| ref_spur, dBc | at most -30 | -51.5 | -35.3 | -50.9 | loop bench, the five locked periods before the step | met, and the -35 dBc stretch row too |
+| loop_settled, ps | at most 2 | 8.63 | 5.59 | 7.30 | loop bench, the two blocks of whole dither cycles before the step, difference of their means | missed, pending |
+| static_phase_error, ps | at most 25 | 6.0 | 1.5 | 1.6 | loop bench, reference pin to phase 0 pin, mean over two blocks of whole dither cycles after the prelock centred the residue (-0.20, -3.20 and -4.10 ps, two tries at each corner) | met |
+| level gap to the model, ps (DR47) | | -18.2 | -12.7 | -19.8 | loop bench, transistors less the model over the same blocks at the same codes | |
+| ref_spur, dBc | at most -30 | -43.4 | -36.6 | -46.0 | loop bench, the two blocks of whole dither cycles before the step | met, and the -35 dBc stretch row too |
 | power, mW | at most 20 | 15.2 | (14.4) | (17.2) | loop bench, analog supply, all phases into their lane loads | met |
-| model_agreement, % | at most 20 | 1.3 | 2.0 | 0.9 | loop bench, step decay on transistors against the model, each from its own level before the step | met |
+| model_agreement, % | at most 20 | 0.84 | 2.88 | 0.84 | loop bench, step decay on transistors against the model from the first edge after the step, each from its own level | met |
 | jitter, ps (model) | at most 10 | 6.12 | 6.48 | 5.58 | model bench, worse of x8 and x16 (x16 at every corner), random jitter only: the ring through 1 - H hold with its folded noise, vbn's part from the ring's gain against vbn | met, and the 7 ps stretch row too |
 | reference line, ps rms | printed beside jitter | 0.75 | 4.81 | 0.80 | loop bench, the measured spur as a line on both sides (in x16 it falls inside the band) | |
 | cold_start, us (model) | at most 40 | 33.2 | 35.9 | 33.6 | model bench, the logic in cocotb around the corner's plant | met |
@@ -80,14 +82,15 @@ the static phase error and the spur are read over the two blocks. The model runs
 the transistors', is printed as `loop.level_gap_ps`. The model error compares the step's decay on transistors
 with the model's from the first edge after the step, each read from its own level.
 
-The loop locked on transistors at all three corners, with the TDC's word in the window at all five locked edges
-of each. The TDC's stop path carries scaled copies of the reference buffer's stages and of the phase buffer's
-output stage at their own loads, so its zero lies -0.9, -4.0 and -2.8 ps from the port-to-port zero at tt, slow
-and fast. The locked stretch is not always quiet: the logic's proportional path moves the fine code by a half
-step when the residue crosses a vernier step, and the sigma-delta dithers it, so phase 0 can move by several
-picoseconds from one period to the next (`loop.settle_ps`: 0.1, 0.9 and 5.5 ps over the last two periods at tt,
-slow and fast), and the model, run with the same codes, moves the same way. The loop bench took 1,899, 1,653
-and 2,389 s of CPU at tt, slow and fast, with a peak of 1,824 MB, and at most 41 minutes.
+The loop locked on transistors at all three corners, with the TDC's word in the window at all nine locked edges
+of each. Two prelock tries centred the residue at every corner (-0.20, -3.20 and -4.10 ps at tt, slow and fast),
+and the transistor run then read 6.0, -1.5 and -1.6 ps of static phase error, against 12.7, 0.7 and 14.9 ps in
+the CI run of commit 7acaa35, which held the model's codes. The model sits 18.2, 12.7 and 19.8 ps later than
+the transistors at the same codes (`loop.level_gap_ps`), most of it the 10 ps steps of the calibration's decks
+(design failures, loop bench). The stretch is not settled by the project's 2 ps: the two blocks differ by 8.63,
+5.59 and 7.30 ps, because the logic's fine code leaves its four-period dither after the first tracking edges, and
+the `loop_settled` row stands in `signoff/pending`. The loop bench took 3,775, 3,406 and 4,024 s of CPU at tt,
+slow and fast in that run, and 68 to 71 minutes beside the other benches.
 
 The bias is eight copies of its constant-gm core in parallel (design failures, bias). All four ring tails
 mirror `vbn`, so its noise reaches every stage at once, and at eight times the reference current it is eight
@@ -103,19 +106,22 @@ moves the fine code by at most half a code in x16 and takes its sums only from c
 Two planted faults stand in `signoff/jolic.toml`, each a patch that the sign-off applies to a copy of the
 project. In `tests/faults/residue_sign.patch` the residue reaches the tracking filter with its sign inverted, and
 the logic bench must catch it. In `tests/faults/injection_source.patch` stage 0's steered tail is drawn as one unit
-in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit 7acaa35
-caught both: beta fell to 0.14 to 0.28. That run took 66.1 minutes on an otherwise idle machine (the datasheet's budget table gives each
-bench). Every ngspice process of every bench takes one of a machine-wide set of slots, one a
+in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit 12ce816
+caught both. That run took 91.7 minutes on an otherwise idle machine, over the 90 minutes that CI must land
+under (the datasheet's budget table gives each bench). Every ngspice process of every bench takes one of a machine-wide set of slots, one a
 core, and the loop bench's runs take a freed slot first, since its chain ends CI.
 
 The phase response of one realigning edge (first plot below) crosses zero going up once a period, and that
 rising zero is the ring's one lock point. Its slope differs a little on the two sides of the zero (the trimmed
 width at tt: 0.47 when phase 0 is late, 0.54 when it is early), so beta is the mean of the two and both are printed at every corner. The
 trim curve (second) moves the lock point by 577 ps over the 32 width codes at tt, against T/8 of 156 ps, with no
-step over 1.46 times the mean at any corner. The plots, the loop bench's step response with the model beside it,
-the phase noise and the tuning are from the CI run of 7acaa35 at tt. The corner of the injection transfer across
+step over 1.46 times the mean at any corner. The plots, the phase noise and the tuning are from the CI run of 7acaa35 at tt, and the loop bench's step
+response with the model beside it from the CI run of 12ce816 at tt. The corner of the injection transfer across
 the lock range (last plot) is from `make corner` at tt on commit 77e15b0 (2,404 s of CPU, about 26 minutes). `make lock` shows an injection lock on the ring deck at tt from
-single pulses at the reference rate and writes `build/lock.png`; on commit 3dfaca5 it took 7.2 minutes (510 s of CPU) on an idle machine. The
+single pulses at the reference rate and writes `build/lock.png`. The ring starts 100 ps from the lock point of select 0 and
+width step 1 and the first pin reads 74.2 ps from the settled phase, because the held fine code's detuning moves
+where it settles (614 ps before the pin at tt), and nothing trims or tracks in that run; the plot says so. On
+the benches of commit 70cf0d4 it took 8.1 minutes (561 s of CPU) beside other runs. The
 corner crossings are in `doc/crossings.rst`: every block works at all four (`make crossings` on commit 77be236,
 with the delay-matched sampler taps), and `make tdczero` gives the TDC's zero at the three corners and the four
 crossings.
@@ -152,10 +158,10 @@ Python packages, cocotb among them, are listed in `requirements.txt`.
 
 | command | what it does |
 |---|---|
-| `make lock` | runs an injection lock at 800 MHz at typical on transistors and writes `build/lock.png` (7.2 minutes and 510 s of CPU on commit 3dfaca5) |
+| `make lock` | runs an injection lock at 800 MHz at typical on the ring deck and writes `build/lock.png` (8.1 minutes and 561 s of CPU on the benches of commit 70cf0d4, beside other runs) |
 | `make test` | runs everything that CI runs: pytest, the logic's bench, the lock comparison and `signoff run` on every configuration |
 | `make osc` | runs the oscillator bench at typical and writes `doc/tuning.png` |
-| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of 7acaa35 it took 47 minutes at fast beside the other benches and locked with 14.9 ps of static error) |
+| `make loop` | the loop bench at one corner, as CI runs it (`CORNER=fast` by default; in the CI run of 12ce816 it took 71 minutes at fast beside the other benches and locked with 1.6 ps of static error) |
 | `make trim400` | the trim curve at 400 MHz at the fast corner (on commit 0aa76b7 it moved 460 ps against T/8 of 312 ps, monotonic) |
 | `make tdczero` | the TDC's zero against the port-to-port zero at the three corners and the four crossings, outside CI (on commit 40ddb4d: -7.1 to +5.2 ps; its run ends SIGNOFF FAIL: the vernier's LSB misses the design review's 10 to 15 ps at slow (15.9 ps) and fast (9.2 ps), and at fast a point past the range reads on the wrong side (design failures, TDC range at fast) |
 | `make crossings` | every block once at the four corner crossings, outside CI |
