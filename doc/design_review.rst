@@ -503,3 +503,8 @@ circuits, the benches, the noise model and the logic.
        miss from the response's zero, as tracking holds it, each cycle position averaged over whole dither cycles
        after six settling periods. The trim now moves the lock point by about 18 ps a code at tt.
      - ``pulse.spacing_error_ps`` with ``pulse.trim_miss_ps`` and ``pulse.spacing_dither_periods`` at every corner.
+   * - DR61
+     - At ss, 1.71 V and -40 C the start-up tied fold to vbn, holding the bias at 0.29 uA a unit.
+     - blocker
+     - The kick sinks current from fold to ground.
+     - ``bias_start`` at every corner, at -40, 27 and 125 C.

@@ -47,6 +47,22 @@ Blocks
      - xr1 was written with m=8, and the kit's res_high_po subcircuit ignores m, so the core ran eight times
        the devices on one 2.7 kohm resistor.
      - Eight resistor instances, xr1 to xr1h.
+   * - bias
+     - At ss, 1.71 V and -40 C the bias never started. From every supply ramp (20 ns to 100 us) and every
+       enable, ``vbn`` settled at 0.624 V with 0.29 uA in each mirror unit, so the ring, the calibration and the
+       lock never ran. At -40 C the bench's other starts worked from 1.72 V, while its 100 us ramp still failed
+       at 1.73 V and worked at 1.8 V.
+     - The kick device joined ``fold`` to ``vbn``. With the two mirror gates tied, the core is a pfet diode on an
+       nfet diode, whose current at ss and -40 C left ``vbn`` below the sense's 0.69 V trip point, so the kick
+       stayed on and held the core where it was meant to leave it. Every bench began from a DC operating point
+       with ``bias_en`` high, which lands in the running state, and the enable runs above were at tt, slow and
+       fast only.
+     - The kick sinks current from ``fold`` to ground and xm4 mirrors it into ``vbn``, so no state holds the
+       kick on. The bias start-up bench (``bias_start`` row) read 0.29 uA at slow and -40 C before the change and
+       15.9 uA after, and the same current as before at every other corner and temperature (``signoff sim``,
+       schematic). ``vbn`` now settles within 1 % 19 to 51 ns after enable at the three corners and four
+       crossings, against 46 to 69 ns before where it started. A kick from ``vdd`` into ``vbn`` also started, but
+       settled in 79 to 117 ns.
    * - pulsegen
      - The first width line gave 560 ps at code 0.
      - Switched-off capacitors still loaded the node through their junctions.

@@ -33,10 +33,13 @@ xoff_p fold en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 xoff_n vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8  $ mirror gates to 10 % within 8 ns
 
 * start-up
-* The sense inverter must trip well below the lowest settled vbn (0.85 V at ff). With a weaker
-* sense nfet the kick device stayed on at ff and held the core at 3.5 uA.
+* The kick sinks current from fold, so xm4 mirrors it into vbn. With the kick on, xm1 must carry more
+* than xm2, which the core does only above its settled point, so no state can hold the kick on.
+* The kick must never join fold to vbn: with the mirror gates tied the core is a pfet diode on an nfet
+* diode, which at ss, 1.71 V and -40 C settles below the sense's trip point.
+* The sense trips at 0.50 to 0.69 V at the corners and crossings, at least 0.17 V under the settled vbn.
 xkick_p kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, 2 uA at most once started
-xkick_n kick vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ trips at 0.55 to 0.65 V, 0.2 V under the settled vbn
+xkick_n kick vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sense, strong against the pull-up
 xkick_r kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
-xkick fold kick vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8  $ weak, one a copy, only lifts vbn past the trip point
+xkick fold kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8  $ one a copy, vbn within 1 % 19 to 51 ns after enable
 .ends bias
