@@ -50,6 +50,11 @@ fitted band misses the target, the next band towards it is tried once. Everythin
 near 800 MHz. That covers the phase 0 pin against the ring, the pulse at width codes 0 to 3, the phase response of
 width code 1, the TDC on the whole analog deck, and a free run of the ring with the prescaler on tap 0.
 
+Every deck of the crossings bench starts from a DC operating point with ``bias_en`` high, which puts the bias in
+its running state, so the bias's own start is judged by the bias start-up bench, which this configuration runs
+as well. It ramps the supply with ``bias_en`` in 100 us and in 20 ns, raises ``bias_en`` after the supply, and
+raises it again after a power-down, and reads a mirror unit's current 2 us after each start.
+
 .. list-table::
    :header-rows: 1
    :widths: 22 58 20
@@ -87,6 +92,9 @@ width code 1, the TDC on the whole analog deck, and a free run of the ring with 
    * - ``prescaler_ratio``
      - phase 0 edges between the first two ``pre_clk`` falls after ``pre_en``, in a free run of 53 periods
      - 31.5 to 32.5
+   * - ``bias_start``
+     - the lowest mirror unit current 2 us after each start of the bias start-up bench
+     - at least 10 uA
 
 A check that the circuit fails, such as a ring that does not start or a response with no zero, prints its figure as
 0 and the bench goes on. A check that depends on one that failed also prints 0. A simulation that fails, or a
@@ -230,8 +238,17 @@ The run ends in SIGNOFF FAIL: the LSB lies outside its 10 to 15 ps budget at slo
 The datasheet's vernier step section gives what that budget is for and why the stage is kept.
 The other crossings were not rerun with the new trim and replica.
 
+The bias start-up bench, run at each crossing with ``signoff sim benches/sweeps/crossings.toml bias_start`` on
+commit ed09313 (schematic), read 15.9, 43.4, 45.5 and 15.8 uA at ``ss_cold``, ``ff_hot_low``,
+``ss_passives_low`` and ``ff_passives_high``, the same from every start. The crossings bench's other checks were
+not rerun on that commit.
+
 Earlier runs
 ------------
+
+Before commit ed09313 the bias did not start at ``ss_cold``: from every start of the bias start-up bench, a
+mirror unit carried 0.29 uA, with the start-up branch held on (design failures, bias). The run on commit
+77be236 could not show it, because its decks start from the operating point.
 
 A first run on commit 08c1392 did not finish at ``ff_passives_high``. The TDC check runs the whole analog deck,
 whose operating point took gmin stepping on every run, because the ring's saved state holds no node of the TDC,

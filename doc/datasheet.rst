@@ -46,6 +46,17 @@ The loop's gains are scaled by the injection-on gain, the settled move of the re
 with injection on, which is the fine gain divided by beta. In x16 a fine step drifts twice as far in a reference
 period as in x8, and the calibration picks the gains for each mode.
 
+After reset the sequencer enables the bias and gives it 200 reference cycles, 2 us at 100 MHz, before the band
+search. The bias is a constant-gm core with a start-up branch. While ``vbn`` lies below a sense inverter's trip
+point, a kick device sinks current from the gates of the core's pfet mirror, and the mirror passes it on into
+``vbn``. ``vbn`` comes within 1 % of its settled value 19 to 51 ns after ``bias_en`` at the three corners and
+the four crossings (a scratch deck of the bias with its mirror loads, ``signoff sim`` on commit ed09313,
+schematic). The bias start-up bench ramps the supply with ``bias_en`` in 100 us and in 20 ns, raises ``bias_en``
+1 us after the supply, and raises it again after a 500 ns power-down, at every corner at -40, 27 and 125 C. It
+reads one mirror unit's current 2 us after each start against the project's 10 uA (``bias_start``). The lowest
+is 15.9 uA, at slow and -40 C, where a unit carries 16.8 uA at 1.89 V and still 11.0 uA at 1.4 V
+(``signoff sim`` with ``--at vdd`` at ``ss_cold`` on the same tree).
+
 Pins
 ----
 

@@ -62,7 +62,9 @@ Blocks
        15.9 uA after, and the same current as before at every other corner and temperature (``signoff sim``,
        schematic). ``vbn`` now settles within 1 % 19 to 51 ns after enable at the three corners and four
        crossings, against 46 to 69 ns before where it started. A kick from ``vdd`` into ``vbn`` also started, but
-       settled in 79 to 117 ns.
+       settled in 79 to 117 ns. In ``jolic_ring`` at ``ss_cold``, from a 200 ns supply ramp at band 4 and
+       fine code 32, the ring now swings 0.60 V between p0 and p4 and the supply draws 4.95 mA (scratch deck,
+       ``signoff sim`` on the tree of commit ed09313).
    * - pulsegen
      - The first width line gave 560 ps at code 0.
      - Switched-off capacitors still loaded the node through their junctions.

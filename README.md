@@ -53,6 +53,7 @@ in `signoff/pending` with their reasons.
 | injection_beta_high | at most 0.7 | 0.510 | 0.518 | 0.525 | pulse bench, largest beta | met |
 | trim_reach, ps | at least 156 | 577.1 | 638.4 | 480.5 | pulse bench, lock point's travel over the 32 width codes | met |
 | trim_steps | at most 2 | 1.07 | 1.46 | 1.19 | pulse bench, largest step of the trim curve against its mean | met |
+| bias_start, uA | at least 10 | 19.7 | 15.9 | 25.6 | bias start-up bench, a mirror unit 2 us after each of four starts (supply ramps of 100 us and 20 ns with bias_en, bias_en after the supply, bias_en after a power-down), worst of -40, 27 and 125 C, which is -40 C at every corner (`signoff sim` on commit ed09313) | met |
 | spacing_nominal, ps | at most 3 | 2.37 | 5.10 | 1.84 | pulse bench, nominal spacing error at the pins at the trimmed code and the tracked fine code, each cycle position averaged over whole dither cycles (trim miss -0.44, -0.19 and -0.49 ps) | missed at slow, pending |
 | steered current, uA (DR48) | | 147.3 | 153.2 | 145.3 | pulse bench, the steered tail of the realigned stage inside its window, 1.007, 1.014 and 1.005 times its current outside it | |
 | phase_spacing, ps | at most 8 | | | | phases bench | not built |
@@ -123,7 +124,7 @@ width step 1 and the first pin reads 74.2 ps from the settled phase, because the
 where it settles (614 ps before the pin at tt), and nothing trims or tracks in that run; the plot says so. On
 the benches of commit 70cf0d4 it took 8.1 minutes (561 s of CPU) beside other runs. The
 corner crossings are in `doc/crossings.rst`: every block works at all four (`make crossings` on commit 77be236,
-with the delay-matched sampler taps), and `make tdczero` gives the TDC's zero at the three corners and the four
+with the delay-matched sampler taps, and the bias start-up bench on commit ed09313), and `make tdczero` gives the TDC's zero at the three corners and the four
 crossings.
 
 ![phase response](doc/prc.png)
