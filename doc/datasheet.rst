@@ -148,7 +148,7 @@ Results
 -------
 
 The results table is kept in the README, with the run that made each figure. All figures are from the
-schematic or from the model fitted to it. In short, from the benches of the CI run of commit 12ce816, the
+schematic or from the model fitted to it. In short, from the benches of the CI run of commit 36a0955, the
 oscillator covers 400 to 800 MHz with margin at every corner, every width step's beta lies between 0.51 and 0.53,
 the trim moves the lock point 481 to 638 ps with no step over 1.46 times the mean, and the loop on transistors
 locked at tt, slow and fast, with the TDC's word inside the residue's window at every locked edge. After the
@@ -404,8 +404,8 @@ is somewhat high.
 
 The reference line is not random jitter, so it is kept out of the row and printed beside it. A line of L dBc on
 either side of the carrier is sqrt(2 10^(L/10)) / (2 pi f_out) rms, so the ref_spur limit of -30 dBc alone is
-8.9 ps at 800 MHz. The loop bench prints the figure from its measured spur (``ref_line_ps``: 0.75, 4.81 and
-0.80 ps at tt, slow and fast in the CI run of commit 7acaa35), and the model
+8.9 ps at 800 MHz. The loop bench prints the figure from its measured spur (``ref_line_ps``: 1.90, 4.16 and
+1.41 ps at tt, slow and fast in the CI run of commit 36a0955), and the model
 and noise benches, which measure no spur, print the bound at -30 dBc (``ref_line_bound_ps``). In x8 the line
 at 100 MHz lies outside the 10 kHz to 50 MHz band, but in x16 the line, at f_ref = 25 to 50 MHz, falls inside
 it, so a measurement over that band in x16 includes it.
@@ -472,9 +472,10 @@ one a core, so the benches that the sign-off runs side by side never hold more p
 A waiting run takes a freed slot sooner the longer its bench's chain: the loop bench first, whose transistor run
 ends CI, then the model bench, the flow and the oscillator's corners, then the rest.
 
-The table is the CI run of commit 12ce816 (``.ci/run`` on a clean clone, on an otherwise idle machine). CPU is
+The table is the CI run of commit 36a0955 (``.ci/run`` on a clean clone, on an otherwise idle machine). CPU is
 each bench's whole CPU time as its ``cpu_s`` prints it, every process included; wall is from the bench's start to
-its end, beside the other benches. The logic and flow benches print no CPU time. The peak memory of the loop and
+its end, beside the other benches. The logic and flow benches print no CPU time, and the bias start-up bench's
+CPU is ngspice's own analysis time. The peak memory of the loop and
 model benches, their largest ngspice process, was about 1,785 MB.
 
 .. list-table::
@@ -486,39 +487,45 @@ model benches, their largest ngspice process, was about 1,785 MB.
      - slow
      - fast
    * - oscillator
-     - 1,740 and 19.2
-     - 1,604 and 20.9
-     - 1,956 and 26.6
+     - 960 and 8.9
+     - 890 and 9.1
+     - 1,143 and 11.6
    * - pulse
-     - 1,627 and 39.1
-     - 1,325 and 23.8
-     - 1,456 and 17.7
+     - 1,229 and 35.1
+     - 1,013 and 15.8
+     - 1,198 and 13.8
    * - model
-     - 3,284 and 57.5
-     - 2,686 and 61.9
-     - 2,969 and 49.1
+     - 2,148 and 36.5
+     - 1,816 and 37.7
+     - 2,039 and 34.6
    * - loop
-     - 3,775 and 68.0
-     - 3,406 and 67.8
-     - 4,024 and 71.1
+     - 2,665 and 46.2
+     - 2,466 and 44.3
+     - 2,819 and 51.3
+   * - bias start-up (at -40, 27 and 125 C)
+     - 4.8 and 0.1
+     - 5.6 and 0.1
+     - 4.2 and 0.1
    * - logic, flow (once)
-     - 1.5 and 20.6 minutes
+     - 1.1 and 22.5 minutes
      -
      -
    * - faults (pulse bench at three corners and logic bench, on patched copies)
-     - 15.3 minutes
+     - 11.8 minutes
      -
      -
    * - whole run
-     - 91.7 minutes: 75.3 in the benches (29,853 s of CPU printed), 15.3 in the faults
+     - 64.3 minutes: 51.4 in the benches (20,386 s of CPU printed), 11.8 in the faults; 25,555 s of CPU in all
      -
      -
 
-That run missed the 90 minutes that CI must land under (the limit is 120). Against the CI run of commit 7acaa35
-(66.1 minutes, 52.6 in the benches, 19,897 s of CPU printed), the loop
-bench's prelock tries and its transistor run at 5 ps steps with nine locked edges added about 1,100 to 1,500 s
-of CPU a corner. Every other bench also took 30 to 75 % more CPU on unchanged code (the oscillator at tt 1,740
-against 991 s), which was not run down.
+The whole run's CPU is what ``time`` gave for ``.ci/run`` (user and system). The CI run of commit 12ce816 took
+91.7 minutes (75.3 in the benches, 29,853 s of CPU printed) and printed the same figures in every row. Its
+benches took 30 to 80 % more CPU on the same code (the oscillator at tt 1,740 against 960 s, the loop at fast
+4,024 against 2,819 s), which was not run down, so a landing run can come near the 90 minutes that CI must land
+under. Against the CI run of commit 7acaa35 (66.1 minutes, 52.6 in the benches, 19,897 s of CPU printed), the
+loop bench's prelock tries and its transistor run at 5 ps steps with nine locked edges added about 1,100 to
+1,500 s of CPU a corner in the run of 12ce816.
 
 The pulse bench now calibrates as the loop bench does (the TDC's zero, the tuning) and runs a 22-period train
 for the phase spacing, about 1,000 to 1,200 s of CPU a corner against 435 to 603 s before, and it waits behind

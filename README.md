@@ -22,30 +22,31 @@ free-running frequency at the middle of the lock range by trimming its fine code
 
 ## Results
 
-The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit 12ce816), which
+The figures below come from the benches of one CI run (`.ci/run` on a clean clone of commit 36a0955), which
 ran `signoff run signoff/jolic.toml -j 8`, as its benches printed them in their logs. Every figure is from the
 schematic: the blocks are hand-written netlists with junction areas and estimated wire loads, and nothing is
 extracted yet. Jitter, cold start, relock and the tracking bandwidth are from the phase-domain model fitted at
 each corner to the transistor benches, with the logic's own filter. Rows that are not met, or not built, stand
-in `signoff/pending` with their reasons.
+in `signoff/pending` with their reasons. The CI run of commit 12ce816, which some figures below still name,
+printed the same figures in every row of the specification.
 
 | row | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
 | range_low, MHz | at most 400 | 266.6 | 191.8 | 373.8 | oscillator bench, every band at both fine ends | met |
 | range_high, MHz | at least 800 | 1195.6 | 973.1 | 1483.0 | oscillator bench | met |
 | band_overlap, % | at least 25 | 50.7 | 39.4 | 58.0 | oscillator bench | met |
-| period drift, fine steps (DR19) | | 0.009 | 0.028 | 0.001 | oscillator bench, period at 80 ns (the benches' settle) against 300 ns | |
+| period drift, fine steps (DR19) | | 0.009 | 0.030 | 0.001 | oscillator bench, period at 80 ns (the benches' settle) against 300 ns | |
 | supply pushing near 800 MHz, %/V (DR43) | | -13.6 | -17.2 | -12.5 | oscillator bench, the period 50 mV below the corner's supply (datasheet, supply sensitivity) | |
 | lock_typical | 1 | 1 | | | loop bench: settling run in the model and the transistor run with a 100 ps step | met |
 | lock | 1 at every corner | 1 | 1 | 1 | loop bench, with the TDC's word in the residue's window at every locked edge | met |
 | loop_settled, ps | at most 2 | 8.63 | 5.59 | 7.30 | loop bench, the two blocks of whole dither cycles before the step, difference of their means | missed, pending |
-| static_phase_error, ps | at most 25 | 6.0 | 1.5 | 1.6 | loop bench, reference pin to phase 0 pin, mean over two blocks of whole dither cycles after the prelock centred the residue (-0.20, -3.20 and -4.10 ps, two tries at each corner) | met |
+| static_phase_error, ps | at most 25 | 6.0 | 1.5 | 1.6 | loop bench, reference pin to phase 0 pin, mean over two blocks of whole dither cycles after the prelock centred the residue (-0.20, -3.21 and -4.06 ps, two tries at each corner) | met |
 | level gap to the model, ps (DR47) | | -18.2 | -12.7 | -19.8 | loop bench, transistors less the model over the same blocks at the same codes | |
 | ref_spur, dBc | at most -30 | -43.4 | -36.6 | -46.0 | loop bench, the two blocks of whole dither cycles before the step | met, and the -35 dBc stretch row too |
 | power, mW | at most 20 | 15.2 | (14.4) | (17.2) | loop bench, analog supply, all phases into their lane loads | met |
 | model_agreement, % | at most 20 | 0.84 | 2.88 | 0.84 | loop bench, step decay on transistors against the model from the first edge after the step, each from its own level | met |
 | jitter, ps (model) | at most 10 | 6.12 | 6.48 | 5.58 | model bench, worse of x8 and x16 (x16 at every corner), random jitter only: the ring through 1 - H hold with its folded noise, vbn's part from the ring's gain against vbn | met, and the 7 ps stretch row too |
-| reference line, ps rms | printed beside jitter | 0.75 | 4.81 | 0.80 | loop bench, the measured spur as a line on both sides (in x16 it falls inside the band) | |
+| reference line, ps rms | printed beside jitter | 1.90 | 4.16 | 1.41 | loop bench, the measured spur as a line on both sides (in x16 it falls inside the band) | |
 | cold_start, us (model) | at most 40 | 33.2 | 35.9 | 33.6 | model bench, the logic in cocotb around the corner's plant | met |
 | relock, us (model) | at most 10 | 8.20 | 8.20 | 8.20 | model bench, worst of eight relocks: 400 and 800 MHz, into x8 and x16, the reference changed before and after the write (4.10, 4.92 and 4.10 at 800 MHz) | met |
 | tracking_bandwidth, kHz (model) | at most 500 | 265 | 250 | 273 | model bench, every width in x8 and x16, the steeper side of the phase response | met |
@@ -53,7 +54,7 @@ in `signoff/pending` with their reasons.
 | injection_beta_high | at most 0.7 | 0.510 | 0.518 | 0.525 | pulse bench, largest beta | met |
 | trim_reach, ps | at least 156 | 577.1 | 638.4 | 480.5 | pulse bench, lock point's travel over the 32 width codes | met |
 | trim_steps | at most 2 | 1.07 | 1.46 | 1.19 | pulse bench, largest step of the trim curve against its mean | met |
-| bias_start, uA | at least 10 | 19.7 | 15.9 | 25.6 | bias start-up bench, a mirror unit 2 us after each of four starts (supply ramps of 100 us and 20 ns with bias_en, bias_en after the supply, bias_en after a power-down), worst of -40, 27 and 125 C, which is -40 C at every corner (`signoff sim` on commit ed09313) | met |
+| bias_start, uA | at least 10 | 19.7 | 15.9 | 25.6 | bias start-up bench, a mirror unit 2 us after each of four starts (supply ramps of 100 us and 20 ns with bias_en, bias_en after the supply, bias_en after a power-down), worst of -40, 27 and 125 C, which is -40 C at every corner | met |
 | spacing_nominal, ps | at most 3 | 2.37 | 5.10 | 1.84 | pulse bench, nominal spacing error at the pins at the trimmed code and the tracked fine code, each cycle position averaged over whole dither cycles (trim miss -0.44, -0.19 and -0.49 ps) | missed at slow, pending |
 | steered current, uA (DR48) | | 147.3 | 153.2 | 145.3 | pulse bench, the steered tail of the realigned stage inside its window, 1.007, 1.014 and 1.005 times its current outside it | |
 | phase_spacing, ps | at most 8 | | | | phases bench | not built |
@@ -84,14 +85,14 @@ the transistors', is printed as `loop.level_gap_ps`. The model error compares th
 with the model's from the first edge after the step, each read from its own level.
 
 The loop locked on transistors at all three corners, with the TDC's word in the window at all nine locked edges
-of each. Two prelock tries centred the residue at every corner (-0.20, -3.20 and -4.10 ps at tt, slow and fast),
+of each. Two prelock tries centred the residue at every corner (-0.20, -3.21 and -4.06 ps at tt, slow and fast),
 and the transistor run then read 6.0, -1.5 and -1.6 ps of static phase error, against 12.7, 0.7 and 14.9 ps in
 the CI run of commit 7acaa35, which held the model's codes. The model sits 18.2, 12.7 and 19.8 ps later than
 the transistors at the same codes (`loop.level_gap_ps`), most of it the 10 ps steps of the calibration's decks
 (design failures, loop bench). The stretch is not settled by the project's 2 ps: the two blocks differ by 8.63,
 5.59 and 7.30 ps, because the logic's fine code leaves its four-period dither after the first tracking edges, and
-the `loop_settled` row stands in `signoff/pending`. The loop bench took 3,775, 3,406 and 4,024 s of CPU at tt,
-slow and fast in that run, and 68 to 71 minutes beside the other benches.
+the `loop_settled` row stands in `signoff/pending`. The loop bench took 2,665, 2,466 and 2,819 s of CPU at tt,
+slow and fast in that run, and 44 to 51 minutes beside the other benches.
 
 The bias is eight copies of its constant-gm core in parallel (design failures, bias). All four ring tails
 mirror `vbn`, so its noise reaches every stage at once, and at eight times the reference current it is eight
@@ -107,9 +108,10 @@ moves the fine code by at most half a code in x16 and takes its sums only from c
 Two planted faults stand in `signoff/jolic.toml`, each a patch that the sign-off applies to a copy of the
 project. In `tests/faults/residue_sign.patch` the residue reaches the tracking filter with its sign inverted, and
 the logic bench must catch it. In `tests/faults/injection_source.patch` stage 0's steered tail is drawn as one unit
-in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit 12ce816
-caught both. That run took 91.7 minutes on an otherwise idle machine, over the 90 minutes that CI must land
-under (the datasheet's budget table gives each bench). Every ngspice process of every bench takes one of a machine-wide set of slots, one a
+in place of six, and the pulse bench's `injection_beta_low` must catch it. The CI run of commit 36a0955
+caught both. That run took 64.3 minutes and 25,555 s of CPU on an otherwise idle machine, under the 90 minutes
+that CI must land under, while the run of 12ce816 took 91.7 minutes on the same benches (the datasheet's
+budget table gives each bench). Every ngspice process of every bench takes one of a machine-wide set of slots, one a
 core, and the loop bench's runs take a freed slot first, since its chain ends CI.
 
 The phase response of one realigning edge (first plot below) crosses zero going up once a period, and that
