@@ -59,8 +59,8 @@ Blocks
        fast only.
      - The kick sinks current from ``fold`` to ground and xm4 mirrors it into ``vbn``, so no state holds the
        kick on. The bias start-up bench (``bias_start`` row) read 0.29 uA at slow and -40 C before the change and
-       15.9 uA after, and the same current as before at every other corner and temperature (``signoff sim``,
-       schematic). ``vbn`` now settles within 1 % 19 to 51 ns after enable at the three corners and four
+       15.9 uA after, and the same current as before at every other corner and temperature (``signoff sim`` on
+       commits a6cb411 and ed09313, schematic). ``vbn`` now settles within 1 % 19 to 51 ns after enable at the three corners and four
        crossings, against 46 to 69 ns before where it started. A kick from ``vdd`` into ``vbn`` also started, but
        settled in 79 to 117 ns. In ``jolic_ring`` at ``ss_cold``, from a 200 ns supply ramp at band 4 and
        fine code 32, the ring now swings 0.60 V between p0 and p4 and the supply draws 4.95 mA (scratch deck,
